@@ -1,0 +1,81 @@
+"""Run one ngspice deck in its own folder and read back its `.measure` results.
+
+A run that exits non-zero, reports an error or a convergence failure, or leaves a
+wanted measurement unmeasured raises `IrvaError`; no default value stands in.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+from .errors import IrvaError
+from .kit import Kit
+
+DECKS = Path(__file__).parent / "decks"
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
+_BRANCH = re.compile(r"^\s*([\w.#:]+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
+_FAILURES = [
+    re.compile(p, re.I | re.M) for p in (
+        r"^\s*error\b", r"\bfailed!?\s*$", r"timestep too small", r"singular matrix",
+        r"no convergence", r"gmin stepping failed", r"source stepping failed",
+        r"could not find", r"unknown subckt", r"fatal",
+    )
+]
+
+
+def render(template: str, **values) -> str:
+    """Fill a deck template from `decks/`; a placeholder left unfilled is an error."""
+    text = (DECKS / template).read_text()
+    try:
+        return Template(text).substitute(**{k: str(v) for k, v in values.items()})
+    except KeyError as e:
+        raise IrvaError(values.get("cell", "?"), "deck", f"{template}: no value for {e}") from e
+
+
+def run(deck: str, folder: Path, kit: Kit, cell: str, step: str) -> str:
+    """Run `deck` in `folder` (made fresh) with the kit's .spiceinit; return stdout."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.env(),
+                              capture_output=True, text=True)
+    except FileNotFoundError as e:
+        raise IrvaError(cell, step, "ngspice is not installed") from e
+    out = proc.stdout + "\n" + proc.stderr
+    (folder / "ngspice.out").write_text(out)
+    if proc.returncode != 0:
+        raise IrvaError(cell, step, f"ngspice exited {proc.returncode} in {folder}: "
+                        f"{_first_problem(out) or out.strip()[-300:]}")
+    problem = _first_problem(out)
+    if problem:
+        raise IrvaError(cell, step, f"ngspice run in {folder}: {problem}")
+    return out
+
+
+def _first_problem(out: str) -> str | None:
+    for line in out.splitlines():
+        if any(p.search(line) for p in _FAILURES):
+            if "warning" in line.lower() and "error" not in line.lower():
+                continue
+            return line.strip()
+    return None
+
+
+def measures(out: str, wanted: list[str], cell: str, step: str) -> dict[str, float]:
+    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+    missing = [w for w in wanted if w.lower() not in found]
+    if missing:
+        raise IrvaError(cell, step, f"not measured: {', '.join(missing)}")
+    return {w: found[w.lower()] for w in wanted}
+
+
+def op_values(out: str) -> dict[str, float]:
+    """`print all` after `op`: node voltages and source branch currents."""
+    return {m.group(1).lower(): float(m.group(2)) for m in _BRANCH.finditer(out)}
