@@ -80,6 +80,10 @@ def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dic
     t_r = 50 * PS
     t_f = t_r + window
     t_end = t_f + window
+    tmax = min(ramp / 10, 5 * PS)
+    # ngspice 45 can fail with "timestep too small" on the very last step when the stop
+    # time is a whole number of maximum steps; keep it a third of a step off
+    t_stop = t_end + 20 * PS + tmax / 3
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in", setup.pin: "out"}
     side_sources = []
     for name, value in setup.side:
@@ -94,9 +98,9 @@ def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dic
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
         vdd=c.vdd, load=f"{load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}", t_f=f"{t_f:.6e}",
-        t_end=f"{t_end:.6e}", t_stop=f"{t_end + 20 * PS:.6e}", side_sources="\n".join(side_sources), v_start=0, v_mid=c.vdd,
+        t_end=f"{t_end:.6e}", t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources), v_start=0, v_mid=c.vdd,
         ports=" ".join(pins[p] for p in setup.ports), tstep=f"{min(ramp / 20, 1 * PS):.3e}",
-        tmax=f"{min(ramp / 10, 5 * PS):.3e}", in_first="rise", in_second="fall",
+        tmax=f"{tmax:.6e}", in_first="rise", in_second="fall",
         out_after_rise=setup.out_after_rise, out_after_fall=out_after_fall,
         v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo,
         v_slew_hi=c.vdd * hi)
@@ -284,6 +288,7 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     sub = read_subckt(netlist_path, cell)
     logic = analyse(sub)
     header = read_shipped_header(kit, corner)
+    run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))

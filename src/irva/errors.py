@@ -7,3 +7,6 @@ class IrvaError(Exception):
     def __init__(self, cell: str, step: str, message: str):
         self.cell, self.step, self.message = cell, step, message
         super().__init__(f"{cell}: {step}: {message}")
+
+    def __reduce__(self):  # so that an error raised in a pool worker reaches the caller
+        return (IrvaError, (self.cell, self.step, self.message))

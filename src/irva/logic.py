@@ -199,10 +199,11 @@ def net_functions(sub: Subckt, inputs: list[str], outputs: list[str], power: str
 # ---------------------------------------------------------------- Liberty strings
 
 def liberty_function(expr: sympy.Basic) -> str:
-    """Liberty `function`: the shorter of the DNF of f and !(DNF of !f)."""
+    """Liberty `function`: of the DNF of f and !(DNF of !f), the one with fewer
+    negations, then the shorter ("!(A*B)" for a NAND, "!A" for an inverter)."""
     direct = _lib(sympy.simplify_logic(expr, form="dnf"))
     inverse = "!(" + _lib(sympy.simplify_logic(Not(expr), form="dnf")) + ")"
-    return direct if len(direct) <= len(inverse) else inverse
+    return min(direct, inverse, key=lambda s: (s.count("!"), len(s)))
 
 
 def _lib(e: sympy.Basic, top: bool = True) -> str:

@@ -15,12 +15,12 @@ XDUT ${ports} ${cell}
 * the load through a 0 V source, so its current and energy are measured
 VLOAD out outc 0
 CLOAD outc 0 'cl'
-BPLOAD pload 0 v='v(out)*i(VLOAD)'
 
 .tran ${tstep} ${t_stop} 0 ${tmax}
 
 .control
 run
+let pload = v(out)*i(VLOAD)
 * first edge: input ${in_first}, output ${out_after_rise}
 meas tran delay_1 trig v(in) val=${v_in_th} ${in_first}=1 targ v(out) val=${v_out_th} ${out_after_rise}=1
 meas tran tlo_1 when v(out)=${v_slew_lo} ${out_after_rise}=1
@@ -28,7 +28,7 @@ meas tran thi_1 when v(out)=${v_slew_hi} ${out_after_rise}=1
 meas tran qvdd_1 integ i(VDD) from=${t_r} to=${t_f}
 meas tran qvss_1 integ i(VSS) from=${t_r} to=${t_f}
 meas tran qin_1 integ i(VIN) from=${t_r} to=${t_f}
-meas tran eload_1 integ v(pload) from=${t_r} to=${t_f}
+meas tran eload_1 integ pload from=${t_r} to=${t_f}
 meas tran vend_1 find v(out) at=${t_f}
 * second edge: input ${in_second}, output ${out_after_fall}
 meas tran delay_2 trig v(in) val=${v_in_th} ${in_second}=1 targ v(out) val=${v_out_th} ${out_after_fall}=1
@@ -37,7 +37,7 @@ meas tran thi_2 when v(out)=${v_slew_hi} ${out_after_fall}=1
 meas tran qvdd_2 integ i(VDD) from=${t_f} to=${t_end}
 meas tran qvss_2 integ i(VSS) from=${t_f} to=${t_end}
 meas tran qin_2 integ i(VIN) from=${t_f} to=${t_end}
-meas tran eload_2 integ v(pload) from=${t_f} to=${t_end}
+meas tran eload_2 integ pload from=${t_f} to=${t_end}
 meas tran vend_2 find v(out) at=${t_end}
 .endc
 .end

@@ -1,0 +1,61 @@
+# Irva: `make` installs what is missing and writes the sample libraries; `make test` tests.
+SHELL      := /bin/bash
+PYTHON     ?= python3.11
+VENV       := .venv
+PY         := $(VENV)/bin/python
+IRVA       := $(VENV)/bin/irva
+KIT        := ihp-sg13g2
+CDL        := $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+CORNER     := tt_1p20V_25C
+CELLS      := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1
+EXTRACTED  := sg13g2_a21oi_1
+SOURCES    := $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl) pyproject.toml
+
+CELL_LIBS  := $(foreach c,$(CELLS),build/cells/$(c)__$(CORNER).lib)
+EXT_LIBS   := $(foreach c,$(EXTRACTED),build/cells_extracted/$(c)__$(CORNER).lib)
+LIBRARY    := build/irva_$(CORNER).lib
+EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
+
+export TMPDIR ?= /tmp
+
+.PHONY: all install libraries test samples clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: libraries
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+libraries: $(LIBRARY) $(EXT_LIBRARY)
+
+build/cells/%__$(CORNER).lib: $(VENV)/.installed $(SOURCES)
+	$(IRVA) characterize $(CDL) --cell $* --out build/cells --runs build/runs
+
+build/extracted/%.pex.spice: $(VENV)/.installed $(SOURCES)
+	$(IRVA) extract $* --out build/extracted
+
+build/cells_extracted/%__$(CORNER).lib: build/extracted/%.pex.spice
+	$(IRVA) characterize $< --cell $* --out build/cells_extracted --runs build/runs --run-suffix _extracted
+
+$(LIBRARY): $(CELL_LIBS)
+	$(IRVA) merge $^ --out $@
+
+$(EXT_LIBRARY): $(EXT_LIBS)
+	$(IRVA) merge $^ --out $@
+
+# the committed samples: the libraries as the last `make` wrote them
+samples: libraries
+	mkdir -p samples
+	cp $(LIBRARY) $(EXT_LIBRARY) samples/
+
+test: libraries
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+"""`irva` command line."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .errors import IrvaError
+
+
+def cmd_arcs(args) -> int:
+    from .logic import analyse
+    from .netlist import read_subckt
+
+    logic = analyse(read_subckt(args.netlist, args.cell))
+    data = {
+        "cell": logic.cell,
+        "inputs": logic.inputs,
+        "outputs": logic.outputs,
+        "function": {o: logic.function_string(o) for o in logic.outputs},
+        "arcs": [{"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
+                  "timing_type": "combinational", "when": a.when, "sdf_cond": a.sdf_cond,
+                  "state": a.state} for a in logic.arcs],
+        "leakage_states": [s.when for s in logic.leakage_states],
+    }
+    if args.json:
+        print(json.dumps(data, indent=2))
+        return 0
+    print(f"cell {logic.cell}")
+    for o in logic.outputs:
+        print(f"  pin {o}: function \"{data['function'][o]}\"")
+    for a in data["arcs"]:
+        when = f'when "{a["when"]}"' if a["when"] else "(unconditional)"
+        print(f"  arc {a['related_pin']} -> {a['pin']}  {a['timing_sense']:15s} {when}")
+    for s in data["leakage_states"]:
+        print(f"  leakage_power when \"{s}\"")
+    return 0
+
+
+def cmd_characterize(args) -> int:
+    from .characterize import characterize_cell
+    from .kit import corner, open_kit
+    from .liberty import write_cell
+
+    kit = open_kit(args.kit)
+    c = corner(args.corner, args.vdd, args.temp)
+    run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{args.run_suffix}"
+    ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit)
+    path = write_cell(ch, Path(args.out), kit.name)
+    print(path)
+    return 0
+
+
+def cmd_merge(args) -> int:
+    from .liberty import merge
+
+    print(merge([Path(f) for f in args.files], Path(args.out)))
+    return 0
+
+
+def cmd_extract(args) -> int:
+    from .layout import main_extract
+
+    print(main_extract(args.cell, Path(args.out)))
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="irva", description=__doc__)
+    sub = p.add_subparsers(dest="command", required=True)
+
+    a = sub.add_parser("arcs", help="function, arcs and leakage states; no simulation")
+    a.add_argument("netlist")
+    a.add_argument("--cell", required=True)
+    a.add_argument("--json", action="store_true")
+    a.set_defaults(func=cmd_arcs)
+
+    c = sub.add_parser("characterize", help="simulate a cell and write its Liberty")
+    c.add_argument("netlist")
+    c.add_argument("--cell", required=True)
+    c.add_argument("--kit", default="ihp-sg13g2")
+    c.add_argument("--corner", default="tt")
+    c.add_argument("--vdd", type=float, default=1.20)
+    c.add_argument("--temp", type=float, default=25.0)
+    c.add_argument("--out", required=True)
+    c.add_argument("--runs", default="runs", help="folder for the ngspice run folders")
+    c.add_argument("--run-suffix", default="", help=argparse.SUPPRESS)
+    c.set_defaults(func=cmd_characterize)
+
+    m = sub.add_parser("merge", help="merge per-cell Liberty files of one corner")
+    m.add_argument("files", nargs="+")
+    m.add_argument("--out", required=True)
+    m.set_defaults(func=cmd_merge)
+
+    e = sub.add_parser("extract", help="extract a cell's layout from the kit's GDS with Magic")
+    e.add_argument("cell")
+    e.add_argument("--out", required=True)
+    e.set_defaults(func=cmd_extract)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except IrvaError as e:
+        print(f"irva: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

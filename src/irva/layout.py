@@ -1,0 +1,195 @@
+"""From the kit's layout: Magic extraction of a cell and Netgen LVS against its CDL.
+
+`extract_parasitic` writes a C-only extracted netlist for simulation (`.subckt` ports in
+the CDL's order, one `X ... sg13_lv_*` device per finger with ad/as/pd/ps, `C` elements);
+`extract_lvs` writes a device-only netlist for `lvs`, which compares it with the CDL cell.
+Each step runs its tool in a work folder beside the output and moves the result into
+place only when the step succeeded; a failure raises `IrvaError` naming the cell.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import IrvaError
+from .kit import Kit, open_kit
+
+SCRIPTS = Path(__file__).parent / "layout"
+
+_ERROR = re.compile(r"^IRVA-ERROR:\s*(.*)$", re.M)
+
+
+def _work_dir(out_dir: Path, cell: str, step: str) -> Path:
+    work = out_dir / f".{cell}.{step}.work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    return work
+
+
+def _tool(cmd: list[str], work: Path, env: dict[str, str], cell: str, step: str,
+          log: str) -> str:
+    """Run a tool in `work` with no input; return its output, also kept in `work/log`."""
+    try:
+        proc = subprocess.run(cmd, cwd=work, env=env, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, errors="replace")
+    except FileNotFoundError as e:
+        raise IrvaError(cell, step, f"{cmd[0]} is not installed") from e
+    out = proc.stdout + "\n" + proc.stderr
+    (work / log).write_text(out)
+    if proc.returncode != 0:
+        raise IrvaError(cell, step, f"{cmd[0]} exited {proc.returncode}; log in {work / log}")
+    return out
+
+
+def _magic(kit: Kit, cell: str, script: str, out_dir: Path, out_name: str, tag: str,
+           extra_env: dict[str, str] | None = None) -> Path:
+    """Run a Magic script on `cell`; move its SPICE output to `out_dir/out_name`."""
+    if not kit.gds.is_file():
+        raise IrvaError(cell, "extract", f"the kit has no {kit.gds.name}")
+    if not kit.cdl.is_file():
+        raise IrvaError(cell, "extract", f"the kit has no {kit.cdl.name}")
+    if not kit.magicrc.is_file():
+        raise IrvaError(cell, "extract", f"the kit has no {kit.magicrc.name}")
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    work = _work_dir(out_dir, cell, tag)
+    partial = work / out_name
+    env = kit.env()
+    env.update(IRVA_GDS=str(kit.gds), IRVA_CDL=str(kit.cdl), IRVA_CELL=cell,
+               IRVA_OUT=str(partial), **(extra_env or {}))
+    out = _tool(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc),
+                 str(SCRIPTS / script)], work, env, cell, "extract", "magic.log")
+    err = _ERROR.search(out)
+    if err:
+        raise IrvaError(cell, "extract", f"magic: {err.group(1).strip()}")
+    if "IRVA-DONE" not in out:
+        raise IrvaError(cell, "extract", f"magic stopped before the end of {script}; "
+                        f"log in {work / 'magic.log'}")
+    if not partial.is_file() or not _has_subckt(partial, cell):
+        raise IrvaError(cell, "extract", f"magic wrote no .subckt {cell}; "
+                        f"log in {work / 'magic.log'}")
+    final = out_dir / out_name
+    os.replace(partial, final)
+    shutil.rmtree(work, ignore_errors=True)
+    return final
+
+
+def _has_subckt(path: Path, cell: str) -> bool:
+    pat = re.compile(rf"^\.subckt\s+{re.escape(cell)}(\s|$)", re.I | re.M)
+    return bool(pat.search(path.read_text(errors="replace")))
+
+
+def extract_parasitic(kit: Kit, cell: str, out_dir: str | Path, coupling: bool = False) -> Path:
+    """C-only extraction of `cell` from the kit's GDS -> `out_dir/<cell>.pex.spice`.
+
+    Ports follow the CDL's order; each finger is one `X` device with ad/as/pd/ps.
+    With `coupling` False (the default) the C elements are each net's capacitance to
+    the substrate (area and perimeter); True adds net-to-net coupling capacitance.
+    """
+    return _magic(kit, cell, "extract_parasitic.tcl", Path(out_dir), f"{cell}.pex.spice",
+                  "pex", {"IRVA_COUPLING": "1" if coupling else "0"})
+
+
+def extract_lvs(kit: Kit, cell: str, out_dir: str | Path) -> Path:
+    """Device-only extraction of `cell` for LVS -> `out_dir/<cell>.lvs.spice`."""
+    return _magic(kit, cell, "extract_lvs.tcl", Path(out_dir), f"{cell}.lvs.spice", "lvs-extract")
+
+
+# ---------------------------------------------------------------- LVS
+
+_FINAL = re.compile(r"^Final result:\s*\n?\s*(.+?)\s*$", re.M)
+# anywhere in a report: a mismatch, whatever the final line says
+_BAD = [re.compile(p, re.I | re.M) for p in (
+    r"^.*\bdo not match\b.*$", r"^.*\bproperty errors\b.*$", r"^.*failed pin matching.*$",
+    r"^.*\bmismatch\b.*$", r"^.*\bunmatched\b.*$",
+)]
+
+
+def lvs_verdict(report: str) -> tuple[bool, str]:
+    """(match, why) from a Netgen report: every `Final result` must say the circuits
+    match uniquely, and nothing in the report may name a mismatch, a pin-matching
+    failure or property errors (Netgen ends `Circuits match uniquely.` then
+    `Property errors were found.` when only device sizes differ)."""
+    finals = [m.group(1).strip().rstrip(".") for m in _FINAL.finditer(report)]
+    if not finals:
+        return False, "netgen gave no final result"
+    for text in finals:
+        if "match uniquely" not in text.lower():
+            return False, text
+    for pat in _BAD:
+        m = pat.search(report)
+        if m:
+            return False, m.group(0).strip().rstrip(".")
+    return True, finals[-1]
+
+
+def _json_verdict(path: Path) -> str | None:
+    """A mismatch the JSON report shows (bad nets or elements, unequal counts), if any."""
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    for entry in data if isinstance(data, list) else []:
+        name = entry.get("name", ["?"])[0]
+        if entry.get("badnets") or entry.get("badelements"):
+            return f"{name}: unmatched nets or devices"
+        nets = entry.get("nets")
+        if nets and len(nets) == 2 and nets[0] != nets[1]:
+            return f"{name}: {nets[0]} nets in the layout, {nets[1]} in the CDL"
+        pins = entry.get("pins")
+        if pins and len(pins) == 2 and sorted(pins[0]) != sorted(pins[1]):
+            return f"{name}: pins differ"
+    return None
+
+
+def lvs(kit: Kit, cell: str, layout_netlist: str | Path, out_dir: str | Path,
+        cdl: str | Path | None = None) -> Path:
+    """Netgen LVS of `layout_netlist` against the `cell` of the kit's CDL (or `cdl`).
+
+    Returns `out_dir/<cell>.lvs.report` when the circuits match uniquely; raises
+    `IrvaError(cell, "lvs", ...)` otherwise (the report is then left in the work folder).
+    """
+    layout_netlist = Path(layout_netlist).resolve()
+    cdl = Path(cdl).resolve() if cdl else kit.cdl
+    setup = kit.netgen_setup
+    for path, what in ((layout_netlist, "layout netlist"), (cdl, "CDL"), (setup, "netgen setup")):
+        if not path.is_file():
+            raise IrvaError(cell, "lvs", f"no {what} {path.name}")
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    work = _work_dir(out_dir, cell, "lvs")
+    _tool(["netgen", "-batch", "lvs", f"{layout_netlist} {cell}", f"{cdl} {cell}",
+                 str(setup), "lvs.report", "-json"], work, kit.env(), cell, "lvs", "netgen.log")
+    report = work / "lvs.report"
+    if not report.is_file():
+        raise IrvaError(cell, "lvs", f"netgen wrote no report; log in {work / 'netgen.log'}")
+    text = report.read_text(errors="replace")
+    ok, why = lvs_verdict(text)
+    if ok:
+        problem = _json_verdict(work / "lvs.json")
+        if problem:
+            ok, why = False, problem
+    if not ok:
+        raise IrvaError(cell, "lvs", f"layout does not match the CDL: {why} "
+                        f"(report in {report})")
+    final = out_dir / f"{cell}.lvs.report"
+    os.replace(report, final)
+    shutil.rmtree(work, ignore_errors=True)
+    return final
+
+
+# ---------------------------------------------------------------- CLI entry
+
+def main_extract(cell: str, out_dir: str | Path, kit_name: str | None = None) -> Path:
+    """`irva extract CELL --out DIR`: LVS-check the cell's layout against the CDL, then
+    write its parasitic netlist `DIR/<cell>.pex.spice` (also `<cell>.lvs.spice` and
+    `<cell>.lvs.report`). Returns the parasitic netlist's path."""
+    kit = open_kit(kit_name) if kit_name else open_kit()
+    out_dir = Path(out_dir)
+    lvs(kit, cell, extract_lvs(kit, cell, out_dir), out_dir)
+    return extract_parasitic(kit, cell, out_dir)

@@ -1,0 +1,212 @@
+"""Liberty writer: one library file per cell and corner, and the merge of such files."""
+from __future__ import annotations
+
+import os
+from datetime import date
+from pathlib import Path
+
+import numpy as np
+
+from .characterize import POWER_TABLES, TABLES, CellCharacterization
+from .errors import IrvaError
+from .kit import Corner, Header
+from .liberty_parse import Group, parse
+
+INDENT = "  "
+
+
+def library_name(corner: Corner) -> str:
+    return f"irva_{corner.tag}"
+
+
+def cell_file_name(cell: str, corner: Corner) -> str:
+    return f"{cell}__{corner.tag}.lib"
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(values) -> str:
+    return '"' + ", ".join(_num(v) for v in values) + '"'
+
+
+def _table(kind: str, template: str, header: Header, values: np.ndarray, ind: str) -> list[str]:
+    idx1 = header.index(template, 1)
+    idx2 = header.index(template, 2)
+    if values.shape != (len(idx1), len(idx2)):
+        raise ValueError(f"{kind}: table {values.shape} does not fit {template}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{kind}: table holds a value that is not finite")
+    rows = [f"{ind}{INDENT}{INDENT}{_row(r)}" for r in values]
+    return ([f"{ind}{kind} ({template}) {{",
+             f'{ind}{INDENT}index_1 ("{", ".join(_num(v) for v in idx1)}");',
+             f'{ind}{INDENT}index_2 ("{", ".join(_num(v) for v in idx2)}");',
+             f"{ind}{INDENT}values ( \\"]
+            + [r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+            + [f"{ind}{INDENT});", f"{ind}}}"])
+
+
+def header_lines(header: Header, corner: Corner, name: str, kit: str) -> list[str]:
+    a = header.attributes
+    i = INDENT
+    out = [f"library ({name}) {{",
+           f'{i}comment : "Irva characterisation of {kit} cells from their netlists, ngspice, '
+           f'{corner.mos_section}";',
+           f'{i}date : "{os.environ.get("IRVA_DATE", date.today().isoformat())}";',
+           f'{i}revision : "irva";',
+           f"{i}delay_model : {a['delay_model']};",
+           f"{i}capacitive_load_unit ({a['capacitive_load_unit']});"]
+    for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit",
+                "voltage_unit"):
+        out.append(f'{i}{key} : "{a[key]}";')
+    for key in ("input_threshold_pct_fall", "input_threshold_pct_rise",
+                "output_threshold_pct_fall", "output_threshold_pct_rise",
+                "slew_derate_from_library", "slew_lower_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "default_cell_leakage_power",
+                "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+                "default_leakage_power_density", "default_max_transition",
+                "default_output_pin_cap"):
+        if key in a:
+            out.append(f"{i}{key} : {a[key]};")
+    out += [f"{i}nom_process : 1;",
+            f"{i}nom_temperature : {_num(corner.temp)};",
+            f"{i}nom_voltage : {_num(corner.vdd)};",
+            f"{i}operating_conditions ({name}) {{",
+            f"{i}{i}process : 1;",
+            f"{i}{i}temperature : {_num(corner.temp)};",
+            f"{i}{i}voltage : {_num(corner.vdd)};",
+            f"{i}}}",
+            f"{i}default_operating_conditions : {name};",
+            f"{i}voltage_map (VDD, {_num(corner.vdd)});",
+            f"{i}voltage_map (VSS, 0);"]
+    for tname in (header.delay_template, header.power_template):
+        t = header.templates[tname]
+        out.append(f"{i}{t.type} ({tname}) {{")
+        for n, v, _ in t.attributes:
+            out.append(f"{i}{i}{n} : {v};")
+        for n, args, _ in t.complex:
+            out.append(f'{i}{i}{n} ("{", ".join(args)}");')
+        out.append(f"{i}}}")
+    return out
+
+
+def cell_lines(ch: CellCharacterization) -> list[str]:
+    lg, h = ch.logic, ch.header
+    i1, i2, i3, i4 = (INDENT * k for k in (1, 2, 3, 4))
+    out = [f"{i1}cell ({lg.cell}) {{",
+           f"{i2}area : {_num(ch.area)};",
+           f"{i2}cell_leakage_power : {_num(ch.cell_leakage_power)};",
+           f"{i2}pg_pin (VDD) {{", f"{i3}pg_type : primary_power;", f"{i3}voltage_name : VDD;",
+           f"{i2}}}",
+           f"{i2}pg_pin (VSS) {{", f"{i3}pg_type : primary_ground;", f"{i3}voltage_name : VSS;",
+           f"{i2}}}"]
+    for state, value in ch.leakage:
+        out += [f"{i2}leakage_power () {{", f"{i3}value : {_num(value)};",
+                f'{i3}when : "{state.when}";', f"{i3}related_pg_pin : VDD;", f"{i2}}}"]
+    for pin in lg.inputs:
+        c = ch.pin_caps[pin]
+        out += [f"{i2}pin ({pin}) {{", f"{i3}direction : input;",
+                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;",
+                f"{i3}max_transition : {_num(max(ch.slews))};",
+                f"{i3}capacitance : {_num(c.capacitance)};",
+                f"{i3}rise_capacitance : {_num(c.rise_capacitance)};",
+                f"{i3}rise_capacitance_range ({_num(c.rise_range[0])}, {_num(c.rise_range[1])});",
+                f"{i3}fall_capacitance : {_num(c.fall_capacitance)};",
+                f"{i3}fall_capacitance_range ({_num(c.fall_range[0])}, {_num(c.fall_range[1])});",
+                f"{i2}}}"]
+    for pin in lg.outputs:
+        out += [f"{i2}pin ({pin}) {{", f"{i3}direction : output;",
+                f'{i3}function : "{lg.function_string(pin)}";',
+                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;",
+                f"{i3}min_capacitance : {_num(min(ch.loads))};",
+                f"{i3}max_capacitance : {_num(max(ch.loads))};"]
+        for at in (a for a in ch.arcs if a.arc.pin == pin):
+            arc = at.arc
+            out += [f"{i3}timing () {{", f'{i4}related_pin : "{arc.related_pin}";']
+            if arc.when:
+                out.append(f'{i4}sdf_cond : "{arc.sdf_cond}";')
+            out += [f"{i4}timing_sense : {arc.timing_sense};",
+                    f"{i4}timing_type : combinational;"]
+            if arc.when:
+                out.append(f'{i4}when : "{arc.when}";')
+            for t in TABLES:
+                out += _table(t, h.delay_template, h, at.tables[t], i4)
+            out.append(f"{i3}}}")
+        for at in (a for a in ch.arcs if a.arc.pin == pin):
+            arc = at.arc
+            out += [f"{i3}internal_power () {{", f'{i4}related_pin : "{arc.related_pin}";',
+                    f"{i4}related_pg_pin : VDD;"]
+            if arc.when:
+                out.append(f'{i4}when : "{arc.when}";')
+            for t in POWER_TABLES:
+                out += _table(t, h.power_template, h, at.tables[t], i4)
+            out.append(f"{i3}}}")
+        out.append(f"{i2}}}")
+    out.append(f"{i1}}}")
+    return out
+
+
+def write_atomic(path: Path, text: str) -> None:
+    """Write through a temporary name: a failed step never leaves a partial file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".partial")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def cell_library(ch: CellCharacterization, kit: str) -> str:
+    lines = header_lines(ch.header, ch.corner, library_name(ch.corner), kit) + cell_lines(ch) + ["}", ""]
+    text = "\n".join(lines)
+    parse(text)  # the writer's own output must read back
+    return text
+
+
+def write_cell(ch: CellCharacterization, out_dir: Path, kit: str) -> Path:
+    path = Path(out_dir) / cell_file_name(ch.logic.cell, ch.corner)
+    write_atomic(path, cell_library(ch, kit))
+    return path
+
+
+def merge(files: list[Path], out: Path, name: str | None = None) -> Path:
+    """One library of the cells of several per-cell files of the same corner: the first
+    file's header, every file's cell groups. Headers must agree."""
+    if not files:
+        raise IrvaError("-", "merge", "no Liberty files to merge")
+    texts = [Path(f).read_text() for f in files]
+    heads, cells = [], []
+    for f, text in zip(files, texts):
+        lib = parse(text)
+        start = _first_cell_offset(text)
+        head = text[:start]
+        if heads and _normal_header(head) != _normal_header(heads[0]):
+            raise IrvaError(lib.name, "merge", f"{Path(f).name}: header differs from {Path(files[0]).name}")
+        heads.append(head)
+        body_end = text.rstrip().rfind("}")
+        cells.append(text[start:body_end].rstrip() + "\n")
+        for c in lib.sub("cell"):
+            if any(f"cell ({c.name})" in prev for prev in cells[:-1]):
+                raise IrvaError(c.name, "merge", "cell appears in two files")
+    head = heads[0]
+    if name:
+        first = parse(texts[0]).name
+        head = head.replace(f"library ({first})", f"library ({name})", 1).replace(
+            f"operating_conditions ({first})", f"operating_conditions ({name})").replace(
+            f"default_operating_conditions : {first};", f"default_operating_conditions : {name};")
+    text = head + "".join(cells) + "}\n"
+    parse(text)
+    write_atomic(out, text)
+    return out
+
+
+def _first_cell_offset(text: str) -> int:
+    import re
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not m:
+        raise IrvaError("-", "merge", "a Liberty file without a cell")
+    return m.start()
+
+
+def _normal_header(head: str) -> str:
+    return "\n".join(l for l in head.splitlines() if "date :" not in l and not l.startswith("library"))

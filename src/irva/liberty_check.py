@@ -1,0 +1,298 @@
+"""Strict Liberty checks that OpenSTA does not make (it accepts unknown attributes
+silently): attribute names per group from the Liberty reference, table shapes and
+index values against their templates, finite numbers, and `function` / `when`
+expressions over the cell's own pins."""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+from pathlib import Path
+
+from .liberty_parse import Group, LibertySyntaxError, floats, parse
+
+# Attribute names (simple and complex) each group may hold, from the Liberty reference;
+# only the groups and attributes a combinational NLDM library uses.
+ALLOWED = {
+    "library": {
+        "comment", "date", "revision", "delay_model", "capacitive_load_unit", "current_unit",
+        "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit",
+        "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+        "output_threshold_pct_rise", "slew_derate_from_library", "slew_lower_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "default_cell_leakage_power", "default_fanout_load",
+        "default_inout_pin_cap", "default_input_pin_cap", "default_leakage_power_density",
+        "default_max_transition", "default_output_pin_cap", "default_max_capacitance",
+        "default_max_fanout", "nom_process", "nom_temperature", "nom_voltage",
+        "default_operating_conditions", "voltage_map", "in_place_swap_mode",
+        "default_wire_load", "default_wire_load_mode", "default_wire_load_selection",
+        "default_wire_load_area", "default_wire_load_capacitance", "default_wire_load_resistance",
+    },
+    "operating_conditions": {"process", "temperature", "voltage"},
+    "lu_table_template": {"variable_1", "variable_2", "variable_3", "index_1", "index_2", "index_3"},
+    "power_lut_template": {"variable_1", "variable_2", "index_1", "index_2"},
+    "cell": {"area", "cell_footprint", "cell_leakage_power", "dont_use", "dont_touch"},
+    "pg_pin": {"pg_type", "voltage_name"},
+    "leakage_power": {"value", "when", "related_pg_pin"},
+    "pin": {
+        "direction", "function", "capacitance", "rise_capacitance", "fall_capacitance",
+        "rise_capacitance_range", "fall_capacitance_range", "max_transition", "max_capacitance",
+        "min_capacitance", "related_power_pin", "related_ground_pin",
+    },
+    "timing": {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
+    "internal_power": {"related_pin", "related_pg_pin", "when"},
+    "cell_rise": {"index_1", "index_2", "values"},
+    "cell_fall": {"index_1", "index_2", "values"},
+    "rise_transition": {"index_1", "index_2", "values"},
+    "fall_transition": {"index_1", "index_2", "values"},
+    "rise_power": {"index_1", "index_2", "values"},
+    "fall_power": {"index_1", "index_2", "values"},
+}
+CHILDREN = {
+    "library": {"operating_conditions", "lu_table_template", "power_lut_template", "cell"},
+    "cell": {"pg_pin", "leakage_power", "pin"},
+    "pin": {"timing", "internal_power"},
+    "timing": {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+    "internal_power": {"rise_power", "fall_power"},
+}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+TIMING_TYPES = {"combinational"}
+
+
+class ExprError(ValueError):
+    pass
+
+
+def parse_expr(text: str, names: set[str]):
+    """A Liberty Boolean expression -> function(dict name->bool) -> bool.
+    Operators: ! and postfix ', * & or juxtaposition for AND, + | for OR, ^ for XOR."""
+    toks = re.findall(r"[A-Za-z_][\w\[\]\.]*|[01]|[!'*&+|^()]|\S", text)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def primary():
+        t = peek()
+        if t is None:
+            raise ExprError(f"{text!r}: ends too soon")
+        if t == "!":
+            take()
+            f = primary()
+            return postfix(lambda env, f=f: not f(env))
+        if t == "(":
+            take()
+            f = orexpr()
+            if take() != ")":
+                raise ExprError(f"{text!r}: missing ')'")
+            return postfix(f)
+        if t in ("0", "1"):
+            take()
+            return postfix(lambda env, v=(t == "1"): v)
+        if re.match(r"[A-Za-z_]", t):
+            take()
+            if t not in names:
+                raise ExprError(f"{text!r}: {t} is not a pin of the cell")
+            return postfix(lambda env, n=t: bool(env[n]))
+        raise ExprError(f"{text!r}: unexpected {t!r}")
+
+    def postfix(f):
+        while peek() == "'":
+            take()
+            f = (lambda g: lambda env: not g(env))(f)
+        return f
+
+    def andexpr():
+        f = primary()
+        while peek() in ("*", "&") or (peek() is not None and (peek() in ("!", "(", "0", "1")
+                                                               or re.match(r"[A-Za-z_]", peek()))):
+            if peek() in ("*", "&"):
+                take()
+            g = primary()
+            f = (lambda a, b: lambda env: a(env) and b(env))(f, g)
+        return f
+
+    def xorexpr():
+        f = andexpr()
+        while peek() == "^":
+            take()
+            g = andexpr()
+            f = (lambda a, b: lambda env: a(env) != b(env))(f, g)
+        return f
+
+    def orexpr():
+        f = xorexpr()
+        while peek() in ("+", "|"):
+            take()
+            g = xorexpr()
+            f = (lambda a, b: lambda env: a(env) or b(env))(f, g)
+        return f
+
+    f = orexpr()
+    if pos != len(toks):
+        raise ExprError(f"{text!r}: unexpected {toks[pos]!r}")
+    return f
+
+
+def truth_table(text: str, inputs: list[str]) -> tuple[bool, ...]:
+    f = parse_expr(text, set(inputs))
+    return tuple(f(dict(zip(inputs, bits))) for bits in itertools.product((False, True), repeat=len(inputs)))
+
+
+def check_text(text: str, where: str = "") -> list[str]:
+    """Problems found in a Liberty text; empty when it is clean."""
+    try:
+        lib = parse(text)
+    except LibertySyntaxError as e:
+        return [f"{where}: syntax: {e}"]
+    problems: list[str] = []
+    _names(lib, problems, where)
+    templates = {g.name: g for g in lib.groups if g.type in ("lu_table_template", "power_lut_template")}
+    for t in templates.values():
+        for k in (1, 2):
+            idx = t.cattr(f"index_{k}")
+            if idx is None or not _increasing(idx[0]):
+                problems.append(f"{where}: template {t.name}: index_{k} missing or not increasing")
+    for cell in lib.sub("cell"):
+        _check_cell(cell, templates, problems, f"{where}: cell {cell.name}")
+    return problems
+
+
+def check_file(path: str | Path) -> list[str]:
+    return check_text(Path(path).read_text(), Path(path).name)
+
+
+def _names(g: Group, problems: list[str], where: str) -> None:
+    allowed = ALLOWED.get(g.type)
+    if allowed is None:
+        problems.append(f"{where}: line {g.line}: group {g.type} is not one Irva writes")
+        return
+    for name, _, line in g.attributes + [(n, a, l) for n, a, l in g.complex]:
+        if name not in allowed:
+            problems.append(f"{where}: line {line}: {g.type} has unknown attribute {name}")
+    seen = set()
+    for name, _, line in g.attributes:
+        if name in seen:
+            problems.append(f"{where}: line {line}: {g.type} repeats attribute {name}")
+        seen.add(name)
+    for sub in g.groups:
+        if sub.type not in CHILDREN.get(g.type, set()):
+            problems.append(f"{where}: line {sub.line}: {sub.type} may not sit in {g.type}")
+        else:
+            _names(sub, problems, where)
+
+
+def _increasing(text: str) -> bool:
+    try:
+        v = floats(text)
+    except LibertySyntaxError:
+        return False
+    return len(v) > 0 and all(b > a for a, b in zip(v, v[1:]))
+
+
+def _number(text, what, problems, where, positive=False) -> float | None:
+    try:
+        v = float(text)
+    except (TypeError, ValueError):
+        problems.append(f"{where}: {what} is not a number: {text!r}")
+        return None
+    if not math.isfinite(v) or v < 0 or (positive and v == 0):
+        problems.append(f"{where}: {what} = {v} is out of range")
+    return v
+
+
+def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -> None:
+    pins = {p.name: p for p in cell.sub("pin")}
+    inputs = [n for n, p in pins.items() if p.attr("direction") == "input"]
+    for n, p in pins.items():
+        if p.attr("direction") not in ("input", "output"):
+            problems.append(f"{where}: pin {n}: direction {p.attr('direction')!r}")
+    _number(cell.attr("area"), "area", problems, where, positive=True)
+    _number(cell.attr("cell_leakage_power"), "cell_leakage_power", problems, where)
+    pg = {g.name for g in cell.sub("pg_pin")}
+    for lk in cell.sub("leakage_power"):
+        _number(lk.attr("value"), "leakage_power value", problems, where)
+        _expr(lk.attr("when"), set(pins), problems, f"{where}: leakage_power")
+    for n in inputs:
+        p = pins[n]
+        for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            _number(p.attr(a), f"pin {n} {a}", problems, where, positive=True)
+    for n, p in pins.items():
+        for a in ("related_power_pin", "related_ground_pin"):
+            if p.attr(a) is not None and p.attr(a) not in pg:
+                problems.append(f"{where}: pin {n}: {a} {p.attr(a)} is not a pg_pin")
+        if p.attr("direction") != "output":
+            continue
+        if p.attr("function") is None:
+            problems.append(f"{where}: output {n} has no function")
+        else:
+            _expr(p.attr("function"), set(inputs), problems, f"{where}: pin {n} function")
+        for t in p.sub("timing"):
+            w = f"{where}: pin {n} timing from {t.attr('related_pin')}"
+            if t.attr("related_pin") not in inputs:
+                problems.append(f"{w}: related_pin is not an input")
+            if t.attr("timing_sense") not in TIMING_SENSES:
+                problems.append(f"{w}: timing_sense {t.attr('timing_sense')!r}")
+            if t.attr("timing_type") not in TIMING_TYPES:
+                problems.append(f"{w}: timing_type {t.attr('timing_type')!r}")
+            if (t.attr("when") is None) != (t.attr("sdf_cond") is None):
+                problems.append(f"{w}: when and sdf_cond come together")
+            _expr(t.attr("when"), set(inputs), problems, w)
+            kinds = {g.type for g in t.groups}
+            if kinds != {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}:
+                problems.append(f"{w}: tables {sorted(kinds)}")
+            for g in t.groups:
+                _table(g, templates, problems, f"{w} {g.type}")
+        for ip in p.sub("internal_power"):
+            w = f"{where}: pin {n} internal_power from {ip.attr('related_pin')}"
+            if ip.attr("related_pin") not in inputs:
+                problems.append(f"{w}: related_pin is not an input")
+            if ip.attr("related_pg_pin") is not None and ip.attr("related_pg_pin") not in pg:
+                problems.append(f"{w}: related_pg_pin is not a pg_pin")
+            _expr(ip.attr("when"), set(inputs), problems, w)
+            for g in ip.groups:
+                _table(g, templates, problems, f"{w} {g.type}", allow_negative=True)
+
+
+def _expr(text, names, problems, where):
+    if text is None:
+        return
+    try:
+        parse_expr(text, names)
+    except ExprError as e:
+        problems.append(f"{where}: {e}")
+
+
+def _table(g: Group, templates: dict, problems: list[str], where: str, allow_negative=False) -> None:
+    t = templates.get(g.name)
+    if t is None:
+        problems.append(f"{where}: template {g.name!r} is not defined")
+        return
+    idx = []
+    for k in (1, 2):
+        own = g.cattr(f"index_{k}")
+        tmpl = floats(t.cattr(f"index_{k}")[0])
+        if own is not None and floats(own[0]) != tmpl:
+            problems.append(f"{where}: index_{k} differs from template {g.name}")
+        idx.append(len(floats(own[0])) if own else len(tmpl))
+    rows = g.cattr("values")
+    if rows is None:
+        problems.append(f"{where}: no values")
+        return
+    try:
+        vals = [floats(r) for r in rows]
+    except LibertySyntaxError as e:
+        problems.append(f"{where}: {e}")
+        return
+    if len(vals) != idx[0] or any(len(r) != idx[1] for r in vals):
+        problems.append(f"{where}: values are not {idx[0]}x{idx[1]}")
+    for r in vals:
+        for v in r:
+            if not math.isfinite(v) or (v < 0 and not allow_negative):
+                problems.append(f"{where}: value {v} out of range")
+                return

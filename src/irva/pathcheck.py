@@ -1,0 +1,382 @@
+"""Whole-path check: OpenSTA's arrival through a chain of cells against ngspice.
+
+The chain (`tests/cases/chain4.v`, wire capacitances in `tests/cases/chain4.spef`)
+is timed by OpenSTA from the library under test, its input port to its output port,
+for a rising and a falling input; OpenSTA writes an SDF, and a fresh OpenSTA run
+reads it back with no Warning or Error. ngspice then simulates the same chain at
+transistor level: the kit's cells, the SPEF's wire capacitances to ground, the same
+output load and an input ramp whose slew (between the library's slew thresholds,
+derated) is the transition set in OpenSTA. The path delay, 50 % input to 50 %
+output, is compared edge by edge.
+
+The check reports; it does not judge: `check_chain` returns both delays and the
+relative error, and `within_tolerance` says whether every edge is inside it.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import IrvaError
+from .kit import Corner, Kit, corner as make_corner, open_kit
+from .liberty_parse import read_header
+from .netlist import read_subckt
+from . import ngspice, sta
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"
+TOLERANCE = 0.10
+NS, PF, FF = 1e-9, 1e-12, 1e-15
+
+
+@dataclass(frozen=True)
+class Chain:
+    """A chain design and how it is driven."""
+    verilog: Path
+    spef: Path
+    top: str
+    input: str
+    output: str
+    ties: tuple[tuple[str, int], ...]  # inputs held at 0 or 1
+    slew: float = 0.1  # ns, at the library's slew thresholds
+    load: float = 0.01  # pF on the output port, besides its wire
+
+
+CHAIN4 = Chain(CASES / "chain4.v", CASES / "chain4.spef", "chain4", "a", "y",
+               (("hi", 1), ("lo", 0)))
+
+
+# ---------------------------------------------------------------- design files
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict[str, str]  # cell pin -> net
+
+
+@dataclass
+class Module:
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    instances: list[Instance] = field(default_factory=list)
+
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.S)
+_DECL = re.compile(r"\b(input|output|wire)\s+([^;]*);")
+_INST = re.compile(r"\b(\w+)\s+(\w+)\s*\(\s*(\.[^;]*)\)\s*;", re.S)
+_CONN = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+
+
+def read_verilog(path: Path, top: str) -> Module:
+    """A flat structural netlist: scalar ports, wires, instances with named connections."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    for m in _MODULE.finditer(text):
+        if m.group(1) != top:
+            continue
+        body = m.group(3)
+        mod = Module(top, [], [])
+        for kind, names in _DECL.findall(body):
+            if kind != "wire":
+                getattr(mod, kind + "s").extend(n.strip() for n in names.split(","))
+        body = _DECL.sub("", body)
+        for cell, name, conns in _INST.findall(body):
+            mod.instances.append(Instance(name, cell, dict(_CONN.findall(conns))))
+        return mod
+    raise IrvaError(top, "pathcheck", f"no module {top} in {Path(path).name}")
+
+
+def read_spef_caps(path: Path) -> dict[str, float]:
+    """Total capacitance per net (F) from a SPEF's *D_NET lines."""
+    text = Path(path).read_text()
+    unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(FF|PF)\s*$", text, re.M)
+    if not unit:
+        raise IrvaError(Path(path).name, "pathcheck", "no *C_UNIT in FF or PF")
+    scale = float(unit.group(1)) * (FF if unit.group(2) == "FF" else PF)
+    return {n: float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M)}
+
+
+# ---------------------------------------------------------------- OpenSTA side
+
+@dataclass
+class StaPath:
+    arrival: dict[str, float]  # input edge -> ns
+    points: dict[str, list[tuple[str, str, float]]]  # input edge -> (pin, ^|v, ns)
+    report: str
+
+
+def _chain_params(liberty: Path, chain: Chain) -> list[tuple[str, object]]:
+    params: list[tuple[str, object]] = [
+        ("liberty", Path(liberty).resolve()), ("verilog", chain.verilog.resolve()), ("top", chain.top),
+        ("input", chain.input), ("output", chain.output), ("slew", chain.slew), ("load", chain.load)]
+    params += [("tie", f"{p} {v}") for p, v in chain.ties]
+    return params
+
+
+def _read_path(run: sta.StaRun, what: str) -> StaPath:
+    if run.returncode != 0 or not run.tagged("done"):
+        raise IrvaError(what, "pathcheck", "\n".join(run.problems() or run.output.strip().splitlines()[-5:]))
+    arrival = {e: (None if v == "none" else float(v) / NS) for e, v in run.tagged("arrival")}
+    if set(arrival) != {"rise", "fall"}:
+        raise IrvaError(what, "pathcheck", f"OpenSTA gave arrivals for {sorted(arrival)}")
+    points: dict[str, list] = {"rise": [], "fall": []}
+    edge = iter(("rise", "fall"))
+    current = next(edge)
+    for ln in run.output.splitlines():
+        if ln.startswith("irva-path "):
+            _, pin, rf, t = ln.split()
+            points[current].append((pin, rf, float(t) / NS))
+        elif ln.startswith("irva-arrival "):
+            current = next(edge, None)
+    return StaPath(arrival, points, run.output)
+
+
+def sta_chain(liberty: Path, chain: Chain, folder: Path) -> tuple[StaPath, StaPath, list[str]]:
+    """Time the chain with its SPEF and write an SDF; then time it again from the SDF
+    alone. Returns both, and the Warning/Error lines of the SDF run."""
+    sdf = folder / f"{chain.top}.sdf"
+    run = sta.run_script("chain.tcl", _chain_params(liberty, chain)
+                         + [("spef", chain.spef.resolve()), ("write_sdf", sdf.resolve())],
+                         folder / "sta_spef")
+    spef_path = _read_path(run, chain.top)
+    if not sdf.is_file():
+        raise IrvaError(chain.top, "pathcheck", "OpenSTA wrote no SDF")
+    back = sta.run_script("chain.tcl", _chain_params(liberty, chain) + [("sdf", sdf.resolve())],
+                          folder / "sta_sdf")
+    return spef_path, _read_path(back, f"{chain.top} (SDF)"), back.problems()
+
+
+# ---------------------------------------------------------------- ngspice side
+
+@dataclass
+class Thresholds:
+    v_in: float  # fraction of VDD
+    v_out: float
+    slew_lo: float
+    slew_hi: float
+    derate: float
+
+
+def thresholds(liberty: Path) -> Thresholds:
+    a = {n: v for n, v, _ in read_header(liberty).attributes}
+
+    def pct(name):
+        rise, fall = float(a[name + "_rise"]), float(a[name + "_fall"])
+        if rise != fall:
+            raise IrvaError(Path(liberty).name, "pathcheck", f"{name}_rise differs from _fall")
+        return rise / 100
+
+    return Thresholds(pct("input_threshold_pct"), pct("output_threshold_pct"),
+                      pct("slew_lower_threshold_pct"), pct("slew_upper_threshold_pct"),
+                      float(a.get("slew_derate_from_library", 1)))
+
+
+def spice_chain(chain: Chain, th: Thresholds, corner: Corner, kit: Kit, folder: Path) -> dict:
+    """Simulate the chain: path delay per input edge (ns) and per-net arrivals."""
+    mod = read_verilog(chain.verilog, chain.top)
+    caps = read_spef_caps(chain.spef)
+    ties = dict(chain.ties)
+    node = {chain.input: chain.input}
+    node.update({p: f"tie_{p}" for p in ties})
+
+    def net(n):
+        return node.get(n, n)
+
+    instances = []
+    driven = []
+    for inst in mod.instances:
+        sub = read_subckt(kit.spice, inst.cell)
+        nodes = []
+        for p in sub.pins:
+            if p.upper() == "VDD":
+                nodes.append("vdd")
+            elif p.upper() == "VSS":
+                nodes.append("vss")
+            elif p in inst.pins:
+                nodes.append(net(inst.pins[p]))
+            else:
+                raise IrvaError(inst.name, "pathcheck", f"pin {p} of {inst.cell} not connected")
+        instances.append(f"X{inst.name} {' '.join(nodes)} {inst.cell}")
+        driven += [inst.pins[p] for p in sub.pins if p in inst.pins and p in _outputs(sub)]
+    wire_caps = [f"CW_{n} {net(n)} 0 {c:.6e}" for n, c in caps.items() if n not in ties]
+    tie_sources = [f"VTIE_{p} {net(p)} 0 {corner.vdd * v:g}" for p, v in ties.items()]
+    ramp = chain.slew * NS * th.derate / (th.slew_hi - th.slew_lo)
+    window = 3 * NS + 20 * ramp
+    t_r, t_f = 0.1 * NS, 0.1 * NS + window
+    t_stop = t_f + window
+    v_in, v_out = th.v_in * corner.vdd, th.v_out * corner.vdd
+    stage = []
+    for n in driven:
+        if n == chain.output:
+            continue
+        for e, t in (("rise", t_r), ("fall", t_f)):
+            stage.append(f"meas tran at_{e}_{n} trig v({chain.input}) val={v_in:g} {e}=1 "
+                         f"targ v({n}) val={v_out:g} cross=1 td={t:.6e}")
+    deck = ngspice.render(
+        "chain.sp", design=chain.top, input=chain.input, output=chain.output,
+        slew_lo_pct=f"{th.slew_lo * 100:g}", slew_hi_pct=f"{th.slew_hi * 100:g}",
+        mos_lib=kit.mos_lib, mos_section=corner.mos_section, cells=kit.spice, temp=corner.temp,
+        vdd=corner.vdd, ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}", t_f=f"{t_f:.6e}",
+        ties="\n".join(tie_sources), instances="\n".join(instances), wire_caps="\n".join(wire_caps),
+        load=f"{chain.load * PF:.6e}", tstep=f"{min(ramp / 20, 1e-12):.3e}", t_stop=f"{t_stop:.6e}",
+        tmax=f"{min(ramp / 10, 5e-12):.3e}", v_in_th=f"{v_in:g}", v_out_th=f"{v_out:g}",
+        stage_measures="\n".join(stage))
+    out = ngspice.run(deck, folder, kit, chain.top, "pathcheck ngspice")
+    names = ["delay_rise", "delay_fall", "vend_rise", "vend_fall"]
+    m = ngspice.measures(out, names, chain.top, "pathcheck ngspice")
+    ends = sorted((m["vend_rise"], m["vend_fall"]))
+    if ends[0] > 0.05 * corner.vdd or ends[1] < 0.95 * corner.vdd:
+        raise IrvaError(chain.top, "pathcheck ngspice", f"output did not settle: {m['vend_rise']:.3g} V "
+                        f"after the rise, {m['vend_fall']:.3g} V after the fall")
+    found = {k.lower(): v for k, v in ngspice.measures(
+        out, [s.split()[2] for s in stage], chain.top, "pathcheck ngspice").items()}
+    nets = {e: {n: found[f"at_{e}_{n}".lower()] / NS for n in driven if n != chain.output}
+            for e in ("rise", "fall")}
+    for e in ("rise", "fall"):
+        nets[e][chain.output] = m[f"delay_{e}"] / NS
+    return {"delay": {e: m[f"delay_{e}"] / NS for e in ("rise", "fall")}, "nets": nets}
+
+
+def _outputs(sub) -> set[str]:
+    """A cell's output pins: the signal pins that are no transistor's gate."""
+    gates = {m.g for m in sub.devices}
+    return {p for p in sub.pins if p not in gates and p.upper() not in ("VDD", "VSS")}
+
+
+# ---------------------------------------------------------------- the check
+
+def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
+                corner: Corner | None = None, tolerance: float = TOLERANCE) -> dict:
+    """Run both sides and compare. Returns
+    {"library", "sta": {edge: ns}, "sta_sdf": {edge: ns}, "spice": {edge: ns},
+     "error": {edge: (sta - spice) / spice}, "max_error", "tolerance",
+     "within_tolerance", "sdf_problems": [lines], "passed", "stages": {edge: [(pin, ^|v, sta ns, spice ns)]}}.
+    Raises IrvaError only when a tool fails; a wrong delay is reported, not raised."""
+    liberty = Path(liberty)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    corner = corner or make_corner("tt", 1.2, 25)
+    kit = open_kit()
+    spef_path, sdf_path, sdf_problems = sta_chain(liberty, chain, out_dir)
+    sim = spice_chain(chain, thresholds(liberty), corner, kit, out_dir / "ngspice")
+    # no OpenSTA path for an edge (an arc disabled because it contradicts the held
+    # inputs) counts as an infinite error
+    error = {e: (float("inf") if spef_path.arrival[e] is None
+                 else (spef_path.arrival[e] - sim["delay"][e]) / sim["delay"][e]) for e in ("rise", "fall")}
+    mod = read_verilog(chain.verilog, chain.top)
+    drivers = {}  # instance output pin -> its net
+    for inst in mod.instances:
+        for p in _outputs(read_subckt(kit.spice, inst.cell)):
+            if p in inst.pins:
+                drivers[f"{inst.name}/{p}"] = inst.pins[p]
+    stages = {e: [(pin, rf, t, sim["nets"][e].get(drivers[pin]))
+                  for pin, rf, t in spef_path.points[e] if pin in drivers] for e in ("rise", "fall")}
+    max_error = max(abs(v) for v in error.values())
+    result = {
+        "library": liberty.name, "sta": spef_path.arrival, "sta_sdf": sdf_path.arrival,
+        "spice": sim["delay"], "error": error, "max_error": max_error, "tolerance": tolerance,
+        "within_tolerance": max_error <= tolerance, "sdf_problems": sdf_problems,
+        "passed": max_error <= tolerance and not sdf_problems, "stages": stages,
+        "slew": chain.slew, "load": chain.load, "design": chain.top,
+    }
+    return result
+
+
+# ---------------------------------------------------------------- one arc
+
+def check_arc(liberty: Path | str, cell: str, related_pin: str, pin: str,
+              points: list[tuple[float, float]], when: str | None, out_dir: Path | str,
+              corner: Corner | None = None, tolerance: float = TOLERANCE) -> dict:
+    """OpenSTA's delay and slew for one conditional arc (`sta.dcalc`) against ngspice
+    on the kit's transistor netlist, at (input slew ns, load pF) points, both input
+    edges. `when` as the library spells it, or None for a cell with one state.
+    Returns {"rows": [{edge, slew, load, sta_delay, spice_delay, delay_error,
+    sta_slew, spice_slew, slew_error}], "max_error", "within_tolerance"}."""
+    from .characterize import arc_setup, simulate_arc
+    from .kit import Header
+    from .logic import analyse
+    from .netlist import to_spice
+
+    liberty, out_dir = Path(liberty), Path(out_dir)
+    corner = corner or make_corner("tt", 1.2, 25)
+    kit = open_kit()
+    sub = read_subckt(kit.cdl, cell)
+    logic = analyse(sub)
+    want = sta.normalise_when(when) if when else None
+    arcs = [a for a in logic.arcs if a.related_pin == related_pin and a.pin == pin and a.state is not None
+            and (sta.normalise_when(a.when) if a.when else None) == want]
+    if len(arcs) != 1:
+        raise IrvaError(cell, "check_arc", f"{len(arcs)} measurable arcs {related_pin}->{pin} when {when}")
+    header = read_header(liberty)
+    attrs = {n: v for n, v, _ in header.attributes}
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = out_dir / f"{cell}.spice"
+    netlist.write_text(to_spice(sub))
+    setup = arc_setup(kit, corner, Header(attrs, {}, "", ""), sub, logic, netlist, arcs[0])
+    stapts = [(e, s, c) for s, c in points for e in ("rise", "fall")]
+    got = sta.dcalc(liberty, cell, related_pin, pin, stapts, out_dir / "sta")
+    rows = []
+    for k, (s, c) in enumerate(points):
+        sim = simulate_arc(setup, s * NS, c * PF, out_dir / f"spice_{k}")
+        for e in ("rise", "fall"):
+            d = got[stapts.index((e, s, c))].get(when)
+            if d is None:
+                raise IrvaError(cell, "check_arc", f"OpenSTA has no arc {related_pin}->{pin} when {when}")
+            r = sim[e]
+            rows.append({"edge": e, "slew": s, "load": c, "sta_delay": d.delay, "spice_delay": r.delay / NS,
+                         "delay_error": (d.delay - r.delay / NS) / (r.delay / NS),
+                         "sta_slew": d.slew, "spice_slew": r.transition / NS,
+                         "slew_error": (d.slew - r.transition / NS) / (r.transition / NS)})
+    max_error = max(abs(r["delay_error"]) for r in rows)
+    return {"rows": rows, "max_error": max_error, "tolerance": tolerance,
+            "within_tolerance": max_error <= tolerance}
+
+
+def report(result: dict) -> str:
+    """A short text report of `check_chain`'s result."""
+    lines = [
+        f"Irva whole-path check: {result['design']} with {result['library']}",
+        f"input transition {result['slew']:g} ns, output load {result['load']:g} pF (+ wire), "
+        f"tolerance {result['tolerance'] * 100:g} %",
+        "",
+        f"{'input':<6} {'OpenSTA ns':>11} {'from SDF ns':>12} {'ngspice ns':>11} {'error':>8}",
+    ]
+    def ns(v, width):
+        return f"{v:{width}.5f}" if v is not None else f"{'no path':>{width}}"
+
+    for e in ("rise", "fall"):
+        lines.append(f"{e:<6} {ns(result['sta'][e], 11)} {ns(result['sta_sdf'][e], 12)} "
+                     f"{result['spice'][e]:11.5f} {result['error'][e] * 100:7.2f}%")
+    lines += ["", "arrival per stage output (ns): OpenSTA / ngspice"]
+    for e in ("rise", "fall"):
+        lines.append(f"  input {e}:")
+        for pin, rf, t, s in result["stages"][e]:
+            sim = f"{s:.5f}" if s is not None else "-"
+            lines.append(f"    {pin:<8} {rf}  {t:.5f} / {sim}")
+    lines += ["", "SDF read back: " + ("clean" if not result["sdf_problems"]
+                                       else "; ".join(result["sdf_problems"])),
+              f"result: {'PASS' if result['passed'] else 'FAIL'} "
+              f"(largest error {result['max_error'] * 100:.2f} %)", ""]
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m irva.pathcheck", description=__doc__.splitlines()[0])
+    ap.add_argument("liberty", type=Path)
+    ap.add_argument("--out", type=Path, default=Path("build/pathcheck"))
+    ap.add_argument("--report", type=Path, default=Path("reports/path_check.txt"))
+    args = ap.parse_args(argv)
+    result = check_chain(args.liberty, args.out)
+    text = report(result)
+    args.report.parent.mkdir(parents=True, exist_ok=True)
+    args.report.write_text(text)
+    sys.stdout.write(text)
+    return 0 if result["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

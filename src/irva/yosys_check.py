@@ -1,0 +1,117 @@
+"""Sign-off check: Yosys maps a design onto a Liberty library alone and proves it.
+
+`map_and_prove` runs `yosys/map.tcl` (in the repository root): it reads the
+library, synthesises the RTL, maps it with `abc -liberty` so that only library
+cells remain, writes the mapped netlist, then (`yosys/prove.tcl`) proves the
+netlist equivalent to the RTL with a miter and a SAT proof, the cells being
+modelled by the `function` attributes of the library. `prove` runs the proof
+alone on a given netlist. A failed step raises `IrvaError(top, "yosys", ...)`.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+from .errors import IrvaError
+
+SCRIPTS = Path(__file__).resolve().parents[2] / "yosys"
+TIMEOUT_S = 300
+
+PROOF_METHOD = ("miter -equiv -flatten -make_assert (RTL vs. mapped netlist, cells "
+                "modelled by their Liberty functions); sat -verify -prove-asserts -enable_undef")
+
+_SAT_OK = "SAT proof finished - no model found: SUCCESS!"
+_DONE = "IRVA_PROOF: PASS"
+_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", re.M)
+
+
+def library_cells(liberty: Path) -> set[str]:
+    return set(_CELL.findall(Path(liberty).read_text()))
+
+
+def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path, *,
+                  proof_liberty: Path | None = None) -> dict:
+    """Map `top` from `rtl` onto `liberty` and prove the result equivalent.
+
+    `proof_liberty` (default: `liberty`) supplies the cell models for the proof;
+    giving a different one is how a test plants a fault.
+    Returns cells used with counts, the proof result and any warning lines.
+    """
+    liberty, rtl, out_dir = _abs(liberty), _abs(rtl), _abs(out_dir)
+    proof_liberty = _abs(proof_liberty) if proof_liberty else liberty
+    text = _run("map.tcl", top, out_dir, [liberty, proof_liberty, rtl],
+                IRVA_LIB=liberty, IRVA_PROOF_LIB=proof_liberty, IRVA_RTL=rtl,
+                IRVA_TOP=top, IRVA_OUT=out_dir)
+    netlist = json.loads((out_dir / "mapped.json").read_text())
+    cells = Counter(c["type"] for c in netlist["modules"][top]["cells"].values())
+    foreign = sorted(set(cells) - library_cells(liberty))
+    if foreign:
+        raise IrvaError(top, "yosys", f"mapped netlist uses cells not in the library: {foreign}")
+    return {
+        "top": top,
+        "cells": dict(sorted(cells.items())),
+        "cell_count": sum(cells.values()),
+        "proof": "pass",
+        "proof_method": PROOF_METHOD,
+        "warnings": _lines(text, r"^Warning:"),
+        "abc_warnings": _lines(text, r"^ABC: Warnings?:"),
+        "netlist": out_dir / "mapped.v",
+        "log": out_dir / "yosys.log",
+    }
+
+
+def prove(liberty: Path, rtl: Path, top: str, netlist: Path, out_dir: Path) -> dict:
+    """Prove an existing gate-level `netlist` of `top` equivalent to `rtl`."""
+    liberty, rtl, netlist, out_dir = _abs(liberty), _abs(rtl), _abs(netlist), _abs(out_dir)
+    text = _run("prove.tcl", top, out_dir, [liberty, rtl, netlist],
+                IRVA_PROOF_LIB=liberty, IRVA_RTL=rtl, IRVA_TOP=top, IRVA_NETLIST=netlist)
+    return {"top": top, "proof": "pass", "proof_method": PROOF_METHOD,
+            "warnings": _lines(text, r"^Warning:"), "log": out_dir / "yosys.log"}
+
+
+def _abs(p) -> Path:
+    return Path(p).resolve()
+
+
+def _run(script: str, top: str, out_dir: Path, inputs: list[Path], **env_vars) -> str:
+    """Run one Yosys Tcl script in `out_dir`; return its log, or raise on failure."""
+    script_path = SCRIPTS / script
+    for p in [script_path, *inputs]:
+        if not p.is_file():
+            raise IrvaError(top, "yosys", f"missing file {p}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    log = out_dir / "yosys.log"
+    # abc can hang with a long TMPDIR, so keep its temporary files short-pathed.
+    env = dict(os.environ, TMPDIR="/tmp", **{k: str(v) for k, v in env_vars.items()})
+    try:
+        proc = subprocess.run(["yosys", "-q", "-l", str(log), "-c", str(script_path)],
+                              cwd=out_dir, env=env, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except FileNotFoundError as e:
+        raise IrvaError(top, "yosys", "yosys is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise IrvaError(top, "yosys", f"yosys ran over {TIMEOUT_S} s (log: {log})") from e
+    text = (log.read_text() if log.exists() else "") + "\n" + proc.stdout + "\n" + proc.stderr
+    if proc.returncode != 0:
+        raise IrvaError(top, "yosys", _failure(text, proc.returncode, log))
+    if _SAT_OK not in text or _DONE not in text:
+        raise IrvaError(top, "yosys", f"yosys exited 0 but the proof did not report success (log: {log})")
+    return text
+
+
+def _lines(text: str, pattern: str) -> list[str]:
+    rx = re.compile(pattern)
+    return sorted({ln.strip() for ln in text.splitlines() if rx.match(ln)})
+
+
+def _failure(text: str, rc: int, log: Path) -> str:
+    if "proof did fail" in text or "model found: FAIL" in text:
+        return f"mapped netlist is NOT equivalent to the RTL (SAT found a counterexample; log: {log})"
+    if "Assertion failed: selection is not empty" in text:
+        return f"cells outside the library remain after mapping (log: {log})"
+    errors = [ln.strip() for ln in text.splitlines() if ln.startswith("ERROR:")]
+    return f"yosys exited {rc}: {errors[0] if errors else text.strip()[-300:]} (log: {log})"

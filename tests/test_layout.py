@@ -1,0 +1,141 @@
+"""Magic extraction and Netgen LVS of kit cells (needs magic, netgen, ngspice and the kit)."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from irva import layout
+from irva.errors import IrvaError
+from irva.kit import open_kit
+from irva.logic import analyse
+from irva.netlist import read_subckt, to_spice
+
+
+A21OI = "sg13g2_a21oi_1"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+@pytest.fixture(scope="module")
+def pex(kit, tmp_path_factory):
+    return layout.extract_parasitic(kit, A21OI, tmp_path_factory.mktemp("pex"))
+
+
+def test_parasitic_extraction_a21oi(kit, pex):
+    assert pex.name == f"{A21OI}.pex.spice"
+    assert not list(pex.parent.glob(".*.work"))  # work folder gone after success
+    sub = read_subckt(pex, A21OI)
+    cdl = read_subckt(kit.cdl, A21OI)
+    assert sub.pins == cdl.pins  # CDL port order
+    assert len(sub.devices) == 6
+    assert all(t.model in ("sg13_lv_nmos", "sg13_lv_pmos") for t in sub.devices)
+    assert all(set(t.params) == {"ad", "as", "pd", "ps"} for t in sub.devices)
+    assert sub.capacitors and all(c.value > 0 for c in sub.capacitors)
+    assert 1e-16 < sum(c.value for c in sub.capacitors) < 1e-13
+    logic = analyse(sub)
+    assert logic.function_string("Y") == "!((A1*A2)+B1)"
+
+
+@pytest.mark.parametrize("cell,function", [("sg13g2_inv_1", "!A"), ("sg13g2_nand2_1", "!(A*B)")])
+def test_parasitic_extraction_function(kit, tmp_path, cell, function):
+    sub = read_subckt(layout.extract_parasitic(kit, cell, tmp_path), cell)
+    assert sub.capacitors
+    assert analyse(sub).function_string("Y") == function
+
+
+def test_extracted_netlist_simulates(kit, pex, tmp_path):
+    sub = read_subckt(pex, A21OI)
+    (tmp_path / "cell.sp").write_text(to_spice(sub))
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
+    # Y = !((A1*A2)+B1): A1=A2=1, B1=0 -> Y low
+    (tmp_path / "deck.sp").write_text("\n".join([
+        "* extracted a21oi_1 operating point",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".include cell.sp",
+        "VDD vdd 0 1.2", "VA1 a1 0 1.2", "VA2 a2 0 1.2", "VB1 b1 0 0",
+        f"X1 y a1 a2 b1 vdd 0 {A21OI}",
+        ".control", "op", "print v(y)", ".endc", ".end", ""]))
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=kit.env(),
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    m = re.search(r"v\(y\)\s*=\s*(\S+)", proc.stdout)
+    assert m, proc.stdout
+    assert float(m.group(1)) < 0.1
+
+
+@pytest.mark.parametrize("cell", [A21OI, "sg13g2_inv_1", "sg13g2_nand2_1"])
+def test_lvs_matches(kit, tmp_path, cell):
+    net = layout.extract_lvs(kit, cell, tmp_path)
+    assert net.name == f"{cell}.lvs.spice"
+    text = net.read_text()
+    assert not re.search(r"^C", text, re.M)  # no parasitics in the LVS netlist
+    report = layout.lvs(kit, cell, net, tmp_path)
+    assert report == tmp_path / f"{cell}.lvs.report"
+    assert layout.lvs_verdict(report.read_text())[0]
+
+
+def _doctored_cdl(kit, tmp_path, old: str, new: str):
+    text = kit.cdl.read_text()
+    start = text.index(f".SUBCKT {A21OI} ")
+    end = text.index(".ENDS", start)
+    body = text[start:end]
+    assert old in body
+    path = tmp_path / "doctored.cdl"
+    path.write_text(text[:start] + body.replace(old, new, 1) + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("old,new", [
+    ("MN0 Y B1 VSS", "MN0 Y A1 VSS"),  # wrong gate: topology differs
+    ("MP2 Y B1 net2 VDD sg13_lv_pmos m=1 w=1.12u", "MP2 Y B1 net2 VDD sg13_lv_pmos m=1 w=2.24u"),
+])
+def test_lvs_mismatch_raises(kit, tmp_path, old, new):
+    net = layout.extract_lvs(kit, A21OI, tmp_path)
+    cdl = _doctored_cdl(kit, tmp_path, old, new)
+    with pytest.raises(IrvaError) as e:
+        layout.lvs(kit, A21OI, net, tmp_path / "out", cdl=cdl)
+    assert e.value.cell == A21OI and e.value.step == "lvs"
+    assert not (tmp_path / "out" / f"{A21OI}.lvs.report").exists()
+
+
+def test_lvs_against_another_cell_raises(kit, tmp_path):
+    """The a21oi_1 layout netlist renamed as nand2_1 does not match nand2_1's CDL."""
+    net = layout.extract_lvs(kit, A21OI, tmp_path)
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(net.read_text().replace(A21OI, "sg13g2_nand2_1"))
+    with pytest.raises(IrvaError) as e:
+        layout.lvs(kit, "sg13g2_nand2_1", renamed, tmp_path / "out")
+    assert e.value.step == "lvs"
+
+
+def test_missing_cell_raises(kit, tmp_path):
+    with pytest.raises(IrvaError) as e:
+        layout.extract_parasitic(kit, "sg13g2_no_such_cell", tmp_path)
+    assert e.value.step == "extract" and "not in the GDS" in e.value.message
+    assert not (tmp_path / "sg13g2_no_such_cell.pex.spice").exists()
+
+
+@pytest.mark.parametrize("text,ok", [
+    ("Final result: \nCircuits match uniquely.\n.\n", True),
+    ("Final result: Circuits match uniquely.\n", True),
+    ("Final result: \nNetlists do not match.\n", False),
+    ("Final result: \nTop level cell failed pin matching.\n", False),
+    ("Final result: \nCircuits match uniquely with property errors.\n", False),
+    ("Final result: Circuits match uniquely.\nFinal result: Netlists do not match.\n", False),
+    ("Final result: Circuits match uniquely.\nProperty errors were found.\n", False),
+    ("LVS Done.\n", False),
+])
+def test_lvs_verdict(text, ok):
+    assert layout.lvs_verdict(text)[0] is ok
+
+
+def test_main_extract(kit, tmp_path):
+    path = layout.main_extract("sg13g2_inv_1", tmp_path)
+    assert path == tmp_path / "sg13g2_inv_1.pex.spice"
+    assert (tmp_path / "sg13g2_inv_1.lvs.report").is_file()

@@ -1,0 +1,252 @@
+"""OpenSTA sign-off checks: the library reads cleanly, OpenSTA's delays are sane, and a
+chain timed by OpenSTA matches ngspice within 10 %; planted faults must fail."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from irva import sta
+from irva.errors import IrvaError
+from irva.liberty_parse import parse, table_values
+from irva.pathcheck import CHAIN4, check_arc, check_chain, report
+
+CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1")
+WHENS = ("(A1 * !A2)", "(!A1 * A2)", "(!A1 * !A2)")
+# the arc the swap fault plants: used by the chain (u5: B1 with A1 = A2 = 0)
+SWAP_ARC = ("sg13g2_a21oi_1", "B1", "(!A1 * !A2)")
+
+
+# ---------------------------------------------------------------- Liberty text edits
+
+def _block_end(text: str, start: int) -> int:
+    depth = 0
+    for j in range(text.index("{", start), len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return j + 1
+    raise ValueError("unbalanced braces")
+
+
+def timing_span(text: str, cell: str, related_pin: str, when: str | None = None) -> tuple[int, int]:
+    """Where the timing() group of `cell` for `related_pin` (and `when`) sits in `text`."""
+    c = re.search(rf'^\s*cell\s*\(\s*"?{cell}"?\s*\)', text, re.M)
+    assert c, cell
+    end_cell = _block_end(text, c.start())
+    timing = re.compile(r"^\s*timing\s*\(\s*\)", re.M)
+    pos = c.end()
+    while (m := timing.search(text, pos, end_cell)):
+        end = _block_end(text, m.start())
+        body = text[m.start():end]
+        w = re.search(r'\bwhen\s*:\s*"([^"]*)"', body)
+        if (re.search(rf'\brelated_pin\s*:\s*"?{related_pin}"?\s*;', body)
+                and (sta.normalise_when(w.group(1)) if w else None)
+                == (sta.normalise_when(when) if when else None)):
+            return m.start(), end
+        pos = end
+    raise AssertionError(f"no timing group {cell} {related_pin} when {when}")
+
+
+def edit_timing(text: str, cell: str, related_pin: str, when: str | None, fn) -> str:
+    a, b = timing_span(text, cell, related_pin, when)
+    changed = fn(text[a:b])
+    assert changed != text[a:b], "the edit changed nothing"
+    return text[:a] + changed + text[b:]
+
+
+def swap_rise_fall(body: str) -> str:
+    return body.replace("cell_rise", "@@").replace("cell_fall", "cell_rise").replace("@@", "cell_fall")
+
+
+def flip_sense(body: str) -> str:
+    return body.replace("negative_unate", "positive_unate")
+
+
+def planted(tmp_path: Path, merged: Path, name: str, text: str) -> Path:
+    assert text != merged.read_text()
+    path = tmp_path / f"{name}.lib"
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------- read checks
+
+def test_read_check_merged(merged_liberty):
+    run = sta.read_check([merged_liberty])
+    assert run.returncode == 0 and not run.problems()
+
+
+def test_read_check_cells(cell_liberty_dir):
+    for cell in CELLS:
+        libs = sorted(cell_liberty_dir.glob(f"{cell}__*.lib"))
+        assert libs, f"no per-cell library for {cell}"
+        for lib in libs:
+            sta.read_check([lib])
+
+
+def test_read_check_design(merged_liberty):
+    sta.read_check([merged_liberty], verilog=CHAIN4.verilog, spef=CHAIN4.spef, top=CHAIN4.top)
+
+
+def test_read_check_raises_on_warning(tmp_path, merged_liberty):
+    # an unknown cell in the netlist: OpenSTA links it with a warning
+    v = tmp_path / "bad.v"
+    v.write_text("module bad (a, y);\n  input a;\n  output y;\n"
+                 "  sg13g2_no_such_cell u0 (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(IrvaError) as e:
+        sta.read_check([merged_liberty], verilog=v, top="bad")
+    assert e.value.step == "sta"
+    assert "Warning" in e.value.message or "Error" in e.value.message
+
+
+def test_read_check_raises_on_syntax_error(tmp_path, merged_liberty):
+    bad = planted(tmp_path, merged_liberty, "broken", merged_liberty.read_text().replace("{", "", 3))
+    with pytest.raises(IrvaError) as e:
+        sta.read_check([bad])
+    assert e.value.cell == str(bad)
+
+
+# ---------------------------------------------------------------- dcalc
+
+def _tables(lib_path: Path, cell: str, related_pin: str, pin: str = "Y"):
+    lib = parse(lib_path.read_text())
+    out = {}
+    for t in lib.one("cell", cell).one("pin", pin).sub("timing"):
+        if t.attr("related_pin") == related_pin:
+            out[t.attr("when")] = {g.type: (g, table_values(g)) for g in t.groups}
+    return out
+
+
+def _index(group, n):
+    return [float(x) for x in group.cattr(f"index_{n}")[0].replace(",", " ").split()]
+
+
+def test_dcalc_on_grid_equals_table(merged_liberty):
+    """On a grid point OpenSTA's delay and slew are the table's values."""
+    tables = _tables(merged_liberty, "sg13g2_inv_1", "A")[None]
+    group, rise = tables["cell_rise"]
+    slews, loads = _index(group, 1), _index(group, 2)
+    i, j = 2, 3
+    got = sta.dcalc(merged_liberty, "sg13g2_inv_1", "A", "Y",
+                    [("fall", slews[i], loads[j]), ("rise", slews[i], loads[j])])
+    assert set(got[0]) == {None}
+    fall_in, rise_in = got[0][None], got[1][None]
+    assert fall_in.out_edge == "rise" and rise_in.out_edge == "fall"
+    assert fall_in.delay == pytest.approx(rise[i][j], rel=1e-4)
+    assert fall_in.slew == pytest.approx(tables["rise_transition"][1][i][j], rel=1e-4)
+    assert rise_in.delay == pytest.approx(tables["cell_fall"][1][i][j], rel=1e-4)
+    assert rise_in.slew == pytest.approx(tables["fall_transition"][1][i][j], rel=1e-4)
+
+
+def test_dcalc_split_by_when(merged_liberty):
+    """a21oi B1->Y: one value per `when`, None for the unconditional group."""
+    tables = _tables(merged_liberty, "sg13g2_a21oi_1", "B1")
+    assert set(tables) == set(WHENS) | {None}
+    group, _ = tables[None]["cell_rise"]
+    s, c = _index(group, 1)[3], _index(group, 2)[2]
+    got = sta.dcalc(merged_liberty, "sg13g2_a21oi_1", "B1", "Y", [("rise", s, c), ("fall", s, c)])
+    for k, (edge, out_table) in enumerate((("rise", "cell_fall"), ("fall", "cell_rise"))):
+        assert set(got[k]) == set(tables)
+        for when, t in tables.items():
+            assert got[k][when].delay == pytest.approx(t[out_table][1][3][2], rel=1e-4), (edge, when)
+
+
+def test_dcalc_sane(merged_liberty):
+    points = [(e, s, c) for e in ("rise", "fall") for s, c in ((0.02, 0.002), (0.1, 0.01), (0.5, 0.05), (1.0, 0.2))]
+    for cell, pins in (("sg13g2_inv_1", ("A",)), ("sg13g2_nand2_1", ("A", "B")),
+                       ("sg13g2_a21oi_1", ("A1", "A2", "B1"))):
+        for rp in pins:
+            got = sta.dcalc(merged_liberty, cell, rp, "Y", points)
+            assert len(got) == len(points)
+            for (edge, s, c), point in zip(points, got):
+                for when, d in point.items():
+                    assert d.in_edge == edge and d.out_edge != edge  # all inverting
+                    assert 0.001 < d.delay < 5 and 0.001 < d.slew < 5, (cell, rp, when, edge, s, c, d)
+            # monotonic in load at fixed slew
+            for k in range(1, 4):
+                for e0 in (0, 4):
+                    a, b = got[e0 + k - 1], got[e0 + k]
+                    for when in a:
+                        assert b[when].delay > a[when].delay and b[when].slew > a[when].slew
+
+
+# ---------------------------------------------------------------- whole path
+
+def test_chain_within_tolerance(merged_liberty, tmp_path):
+    result = check_chain(merged_liberty, tmp_path)
+    text = report(result)
+    print(text)
+    assert not result["sdf_problems"], result["sdf_problems"]
+    assert result["sta_sdf"]["rise"] == pytest.approx(result["sta"]["rise"], rel=1e-3)
+    assert result["sta_sdf"]["fall"] == pytest.approx(result["sta"]["fall"], rel=1e-3)
+    assert result["within_tolerance"], text
+    assert result["passed"]
+
+
+def test_sdf_reads_back(merged_liberty, tmp_path):
+    check = check_chain(merged_liberty, tmp_path)
+    assert not check["sdf_problems"]
+    sta.read_check([merged_liberty], verilog=CHAIN4.verilog, sdf=tmp_path / "chain4.sdf", top=CHAIN4.top)
+
+
+# ---------------------------------------------------------------- planted faults
+
+def test_fault_swapped_rise_fall(merged_liberty, tmp_path):
+    """cell_rise <-> cell_fall on an arc where they differ by more than 10 %: the arc
+    check (OpenSTA's dcalc against ngspice) reports a delay outside tolerance."""
+    cell, rp, when = SWAP_ARC
+    t = _tables(merged_liberty, cell, rp)[when]
+    rise, fall = t["cell_rise"][1], t["cell_fall"][1]
+    slews, loads = _index(t["cell_rise"][0], 1), _index(t["cell_rise"][0], 2)
+    # the grid point where rise and fall differ most, away from the smallest load
+    i, j = max(((i, j) for i in range(1, len(slews)) for j in range(1, len(loads))),
+               key=lambda ij: abs(rise[ij[0]][ij[1]] - fall[ij[0]][ij[1]]) / min(rise[ij[0]][ij[1]], fall[ij[0]][ij[1]]))
+    differ = abs(rise[i][j] - fall[i][j]) / min(rise[i][j], fall[i][j])
+    assert differ > 0.10, "the planted fault needs an arc whose rise and fall differ"
+    bad = planted(tmp_path, merged_liberty, "swapped",
+                  edit_timing(merged_liberty.read_text(), cell, rp, when, swap_rise_fall))
+    sta.read_check([bad])  # still a valid library
+    result = check_arc(bad, cell, rp, "Y", [(slews[i], loads[j])], when, tmp_path / "arc")
+    assert not result["within_tolerance"]
+    assert result["max_error"] > 0.10
+    # and the chain check still runs to the end and reports its numbers
+    chain = check_chain(bad, tmp_path / "chain")
+    assert chain["sta"]["rise"] is not None and chain["sta"]["fall"] is not None
+
+
+def test_fault_capacitance_unit(merged_liberty, tmp_path):
+    """capacitive_load_unit (1,ff): every capacitance is read 1000 times too small,
+    every load 1000 times too large: the chain check reports a delay far off."""
+    text = merged_liberty.read_text()
+    changed = re.sub(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", "capacitive_load_unit (1,ff)", text,
+                     flags=re.I)
+    bad = planted(tmp_path, merged_liberty, "cap_ff", changed)
+    result = check_chain(bad, tmp_path / "chain")
+    assert not result["within_tolerance"]
+    assert result["max_error"] > 0.10
+
+
+def test_fault_timing_sense(merged_liberty, tmp_path):
+    """negative_unate -> positive_unate on inv_1 A->Y (u1 and u4 of the chain):
+    OpenSTA times the wrong table, the chain check reports a delay outside tolerance."""
+    bad = planted(tmp_path, merged_liberty, "sense",
+                  edit_timing(merged_liberty.read_text(), "sg13g2_inv_1", "A", None, flip_sense))
+    result = check_chain(bad, tmp_path / "chain")
+    assert result["sta"]["rise"] is not None and result["sta"]["fall"] is not None
+    assert not result["within_tolerance"]
+    assert result["max_error"] > 0.10
+
+
+def test_fault_timing_sense_on_held_cell(merged_liberty, tmp_path):
+    """The same fault on a21oi B1->Y, whose side inputs the chain holds: OpenSTA
+    disables an arc that contradicts the function under the held inputs, so there is
+    no path; the check reports it (infinite error), it does not crash."""
+    bad = planted(tmp_path, merged_liberty, "sense_held",
+                  edit_timing(merged_liberty.read_text(), "sg13g2_a21oi_1", "B1", "(!A1 * !A2)", flip_sense))
+    result = check_chain(bad, tmp_path / "chain")
+    assert not result["within_tolerance"]
+    assert None in result["sta"].values()
+    assert "no path" in report(result)

@@ -1,0 +1,37 @@
+# Map a small combinational design onto the cells of one Liberty library and
+# prove the mapped netlist equivalent to the RTL.
+#
+# Run as:  yosys -c yosys/map.tcl   (the proof step is prove.tcl, sourced at the end)
+# Inputs come from the environment:
+#   IRVA_LIB        Liberty used for mapping (abc -liberty, stat -liberty)
+#   IRVA_PROOF_LIB  Liberty whose cell functions model the mapped cells in the
+#                   proof, read by prove.tcl (normally the same file as IRVA_LIB)
+#   IRVA_RTL        Verilog source of the design
+#   IRVA_TOP        top module name
+#   IRVA_OUT        output directory (mapped.v and mapped.json are written here)
+#   IRVA_NETLIST    set by this script to $IRVA_OUT/mapped.v for prove.tcl
+# Yosys exits non-zero if any cell outside the library remains or the proof fails.
+
+set lib       $::env(IRVA_LIB)
+set rtl       $::env(IRVA_RTL)
+set top       $::env(IRVA_TOP)
+set out       $::env(IRVA_OUT)
+set here       [file dirname [file normalize [info script]]]
+set abc_script [file join $here abc.script]
+
+# --- 1. map -------------------------------------------------------------
+yosys log -header "Map $top onto $lib"
+yosys read_liberty -lib $lib
+yosys read_verilog $rtl
+yosys synth -flatten -top $top
+yosys abc -liberty $lib -script $abc_script
+yosys opt_clean -purge
+# Only library cells may remain: no internal gates, no processes, no memories.
+yosys select -assert-none t:\$*
+yosys stat -liberty $lib
+yosys write_verilog -noattr -noexpr $out/mapped.v
+yosys write_json $out/mapped.json
+
+# --- 2. prove -----------------------------------------------------------
+set ::env(IRVA_NETLIST) $out/mapped.v
+source [file join $here prove.tcl]
