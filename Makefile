@@ -32,7 +32,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-libraries: $(LIBRARY) $(EXT_LIBRARY)
+EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
+
+libraries: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS)
 
 build/cells/%__$(CORNER).lib: $(VENV)/.installed $(SOURCES)
 	$(IRVA) characterize $(CDL) --cell $* --out build/cells --runs build/runs

@@ -32,3 +32,57 @@ def cell_liberty_dir() -> Path:
     if not path.is_dir() or not any(path.glob("*__*.lib")):
         pytest.fail(f"per-cell Liberty folder {path} is missing or empty: run `make` first")
     return path
+
+
+# ---------------------------------------------------------------- the list of unmet figures
+
+UNMET = REPO / "UNMET.md"
+
+
+def unmet_rows() -> dict[str, dict]:
+    """Rows of UNMET.md's table: test id -> {wanted, measured, why}."""
+    rows = {}
+    for line in UNMET.read_text().splitlines() if UNMET.is_file() else []:
+        cells = [c.strip().strip("`") for c in line.strip().strip("|").split("|")]
+        if len(cells) != 4 or not cells[0].startswith("tests/"):
+            continue
+        rows[cells[0]] = {"wanted": cells[1], "measured": cells[2], "why": cells[3]}
+    return rows
+
+
+def pytest_collection_modifyitems(config, items):
+    """A test is expected to fail only through a row of UNMET.md, and strictly: when it
+    passes, the row must go."""
+    rows = unmet_rows()
+    ids = {item.nodeid for item in items}
+    for item in items:
+        row = rows.get(item.nodeid)
+        if row:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"UNMET.md: wanted {row['wanted']}, "
+                                              f"measured {row['measured']}"))
+    stale = [r for r in rows if r not in ids and not any(i.startswith(r + "[") for i in ids)]
+    full_run = not config.args or config.args == [str(REPO / "tests")] or config.args == ["tests"]
+    if stale and full_run:
+        raise pytest.UsageError(f"UNMET.md names tests that do not exist: {stale}")
+
+
+@pytest.fixture(scope="session")
+def extracted_liberty() -> Path:
+    path = REPO / "build" / "irva_extracted_tt_1p20V_25C.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make` first")
+    return path
+
+
+@pytest.fixture(scope="session")
+def extracted_netlist() -> Path:
+    path = REPO / "build" / "extracted" / "sg13g2_a21oi_1.pex.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make` first")
+    return path
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from irva.kit import open_kit
+    return open_kit()

@@ -178,7 +178,7 @@ def test_dcalc_sane(merged_liberty):
 def test_chain_within_tolerance(merged_liberty, tmp_path):
     result = check_chain(merged_liberty, tmp_path)
     text = report(result)
-    print(text)
+    (Path(__file__).resolve().parents[1] / "reports" / "path_check.txt").write_text(text)
     assert not result["sdf_problems"], result["sdf_problems"]
     assert result["sta_sdf"]["rise"] == pytest.approx(result["sta"]["rise"], rel=1e-3)
     assert result["sta_sdf"]["fall"] == pytest.approx(result["sta"]["fall"], rel=1e-3)

@@ -34,6 +34,16 @@ SETTLE_PER_PF = 40 * NS  # about 10 time constants of the weakest x1 stack per p
 SETTLE_TOLERANCE = 0.005
 
 
+def max_step(ramp: float, load: float) -> float:
+    """Largest transient step: 1/20 of the input ramp and 1/40 of the output edge
+    (estimated from the load, or from a slow ramp), within 0.25 ps..5 ps. Against
+    0.1 ps runs on a21oi_1 it keeps delay within 0.1 ps, transition within 0.1 % and
+    internal energy within 0.5 %; a fixed 5 ps step was 10 % off in internal energy
+    and 4 % off in the load's energy at 1.6 fF."""
+    edge = max(3e3 * load + 10 * PS, 0.1 * ramp)  # about 3 ps per fF for an x1 output
+    return min(5 * PS, max(0.25 * PS, min(ramp / 20, edge / 40)))
+
+
 def pool_size() -> int:
     """Workers for ngspice runs: the cores this process may use (nproc)."""
     want = os.environ.get("IRVA_JOBS")
@@ -80,7 +90,7 @@ def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dic
     t_r = 50 * PS
     t_f = t_r + window
     t_end = t_f + window
-    tmax = min(ramp / 10, 5 * PS)
+    tmax = max_step(ramp, load)
     # ngspice 45 can fail with "timestep too small" on the very last step when the stop
     # time is a whole number of maximum steps; keep it a third of a step off
     t_stop = t_end + 20 * PS + tmax / 3

@@ -43,8 +43,11 @@ def cmd_characterize(args) -> int:
     from .kit import corner, open_kit
     from .liberty import write_cell
 
-    kit = open_kit(args.kit)
-    c = corner(args.corner, args.vdd, args.temp)
+    try:
+        kit = open_kit(args.kit)
+        c = corner(args.corner, args.vdd, args.temp)
+    except IrvaError as e:  # name the cell the command was for
+        raise IrvaError(args.cell, e.step, e.message) from None
     run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{args.run_suffix}"
     ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit)
     path = write_cell(ch, Path(args.out), kit.name)

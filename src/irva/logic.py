@@ -101,6 +101,8 @@ def pin_directions(sub: Subckt, power: str, ground: str) -> tuple[list[str], lis
             if pin not in channel:
                 raise IrvaError(sub.name, "logic", f"output pin {pin} touches no transistor channel")
             outputs.append(pin)
+        elif info == "B":
+            raise IrvaError(sub.name, "logic", f"inout pin {pin} is not supported")
         else:
             raise IrvaError(sub.name, "logic", f"pin {pin} connects to no transistor")
     for pin, info in sub.pininfo.items():
@@ -255,8 +257,14 @@ def find_arcs(cell: str, inputs: list[str], out: str, f: sympy.Basic) -> list[Ar
         sens = sympy.simplify_logic(sympy.Xor(f1, f0))
         if sens is false:
             continue  # the output does not depend on x
-        # the side inputs that matter: those either cofactor depends on
-        side = sorted((s.name for s in (f1.free_symbols | f0.free_symbols)), key=inputs.index)
+        # the side inputs that matter: those that decide whether x sensitises the
+        # output and, for a non-unate pin, those that decide the sense
+        support = set(sens.free_symbols)
+        rising = sympy.simplify_logic(sens & f1)  # x rising makes the output rise
+        falling = sympy.simplify_logic(sens & f0)
+        if rising is not false and falling is not false:
+            support |= rising.free_symbols | falling.free_symbols
+        side = sorted((s.name for s in support), key=inputs.index)
         states = []
         for bits in itertools.product((0, 1), repeat=len(side)):
             st = dict(zip(side, bits))

@@ -90,7 +90,7 @@ def parse_value(text: str, cell: str = "?") -> float:
     return value  # no suffix, or a bare unit such as "F" or "ohm"
 
 
-def _logical_lines(text: str) -> list[tuple[int, str]]:
+def _logical_lines(text: str, cell: str = "?") -> list[tuple[int, str]]:
     """Join `+` continuations, drop comments; keep `*.PININFO`. -> (lineno, line)."""
     out: list[tuple[int, str]] = []
     for no, raw in enumerate(text.splitlines(), 1):
@@ -105,7 +105,7 @@ def _logical_lines(text: str) -> list[tuple[int, str]]:
             continue
         if line.lstrip().startswith("+"):
             if not out:
-                raise IrvaError("?", "netlist", f"line {no}: continuation with nothing before it")
+                raise IrvaError(cell, "netlist", f"line {no}: continuation with nothing before it")
             pno, prev = out[-1]
             out[-1] = (pno, prev + " " + line.lstrip()[1:])
         else:
@@ -170,7 +170,7 @@ def read_subckt(path: str | Path, cell: str) -> Subckt:
     path = Path(path)
     if not path.is_file():
         raise IrvaError(cell, "netlist", f"no netlist file {path}")
-    lines = _logical_lines(path.read_text(errors="replace"))
+    lines = _logical_lines(path.read_text(errors="replace"), cell)
     sub = None
     for no, line in lines:
         head = line.split()[0].lower()

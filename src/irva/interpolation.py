@@ -1,0 +1,169 @@
+"""Sign-off check 4: OpenSTA's interpolation of the Liberty against direct ngspice.
+
+For every measured arc (each `when` state, or the single state of an unsplit arc) of
+every cell, points (input slew, load) off the table grid are drawn with a fixed seed;
+ngspice simulates each point on the cell's netlist, OpenSTA interpolates the written
+Liberty (set_input_transition / set_load / report_dcalc), and delay and output slew
+must agree within max(5 %, 2 ps) at every point: the worst case, not the median.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import sta
+from .characterize import NS, PF, arc_setup, run_pool, simulate_arc
+from .kit import corner as make_corner, open_kit, read_shipped_header
+from .liberty_parse import parse
+from .logic import analyse
+from .netlist import read_subckt, to_spice
+
+REL_TOL = 0.05
+ABS_TOL = 0.002  # ns
+POINTS = 20
+SEED = 20261216
+GRID_GAP = 0.02  # a drawn point is at least 2 % away from every grid value
+
+
+@dataclass
+class Point:
+    cell: str
+    related_pin: str
+    pin: str
+    when: str | None
+    in_edge: str
+    slew: float  # ns
+    load: float  # pF
+    spice_delay: float  # ns
+    sta_delay: float
+    spice_slew: float
+    sta_slew: float
+    e_supply: float  # J, from the ngspice run
+    e_internal: float
+    e_load: float  # measured on the load
+
+    @staticmethod
+    def _miss(sta_v: float, spice_v: float) -> float:
+        """How far outside the tolerance: <= 1 is within it."""
+        return abs(sta_v - spice_v) / max(REL_TOL * abs(spice_v), ABS_TOL)
+
+    @property
+    def delay_miss(self) -> float:
+        return self._miss(self.sta_delay, self.spice_delay)
+
+    @property
+    def slew_miss(self) -> float:
+        return self._miss(self.sta_slew, self.spice_slew)
+
+
+def off_grid_points(slews: list[float], loads: list[float], n: int, seed: int) -> list[tuple[float, float]]:
+    """`n` (slew, load) points, log-uniform inside the grid, none near a grid line."""
+    rng = np.random.default_rng(seed)
+    out = []
+    for _ in range(1000 * n):  # a bound by count; never reached on a 7x7 grid
+        s = float(np.exp(rng.uniform(np.log(slews[0]), np.log(slews[-1]))))
+        c = float(np.exp(rng.uniform(np.log(loads[0]), np.log(loads[-1]))))
+        if all(abs(s / g - 1) > GRID_GAP for g in slews) and all(abs(c / g - 1) > GRID_GAP for g in loads):
+            out.append((round(s, 5), round(c, 5)))
+        if len(out) == n:
+            return out
+    raise RuntimeError("could not draw off-grid points")
+
+
+def _job(job):
+    key, setup, slew, load, folder = job
+    return key, simulate_arc(setup, slew * NS, load * PF, Path(folder))
+
+
+def check_library(liberty: Path, netlist: Path, run_dir: Path, n: int = POINTS,
+                  seed: int = SEED, cells: list[str] | None = None) -> list[Point]:
+    kit = open_kit()
+    corner = make_corner("tt", 1.2, 25)
+    header = read_shipped_header(kit, corner)
+    lib = parse(Path(liberty).read_text())
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    jobs, arcs = [], {}
+    for cell in (c.name for c in lib.sub("cell")):
+        if cells and cell not in cells:
+            continue
+        sub = read_subckt(netlist, cell)
+        logic = analyse(sub)
+        spice = run_dir / f"{cell}.spice"
+        spice.write_text(to_spice(sub))
+        for k, arc in enumerate(a for a in logic.arcs if a.state is not None):
+            setup = arc_setup(kit, corner, header, sub, logic, spice, arc)
+            pts = off_grid_points(header.slews, header.loads, n, seed + k)
+            arcs[(cell, k)] = (arc, pts)
+            for p, (s, c) in enumerate(pts):
+                jobs.append(((cell, k, p), setup, s, c, str(run_dir / f"{cell}_arc{k}_p{p}")))
+    sims = {key: res for key, res in run_pool(_job, jobs)}
+    out = []
+    for (cell, k), (arc, pts) in arcs.items():
+        stapts = [(e, s, c) for s, c in pts for e in ("rise", "fall")]
+        got = sta.dcalc(liberty, cell, arc.related_pin, arc.pin, stapts, run_dir / f"sta_{cell}_{k}")
+        for (e, s, c), by_when in zip(stapts, got):
+            if arc.when not in by_when:
+                raise KeyError(f"{cell}: OpenSTA has no arc {arc.related_pin}->{arc.pin} when {arc.when}")
+            d = by_when[arc.when]
+            r = sims[(cell, k, pts.index((s, c)))][e]
+            out.append(Point(cell, arc.related_pin, arc.pin, arc.when, e, s, c,
+                             r.delay / NS, d.delay, r.transition / NS, d.slew,
+                             r.e_supply, r.e_internal, r.e_load))
+    return out
+
+
+def report(points: list[Point], title: str) -> str:
+    worst_d = max(points, key=lambda p: p.delay_miss)
+    worst_s = max(points, key=lambda p: p.slew_miss)
+    bad = [p for p in points if p.delay_miss > 1 or p.slew_miss > 1]
+    lines = [title, "",
+             f"{len(points)} points (arc x input edge x off-grid slew/load), tolerance "
+             f"max({REL_TOL*100:.0f} %, {ABS_TOL*1000:.0f} ps), worst case:",
+             f"  delay: worst {worst_d.delay_miss:.2f} of the tolerance at {_where(worst_d)}: "
+             f"OpenSTA {worst_d.sta_delay*1000:.2f} ps, ngspice {worst_d.spice_delay*1000:.2f} ps",
+             f"  slew:  worst {worst_s.slew_miss:.2f} of the tolerance at {_where(worst_s)}: "
+             f"OpenSTA {worst_s.sta_slew*1000:.2f} ps, ngspice {worst_s.spice_slew*1000:.2f} ps",
+             f"  points outside the tolerance: {len(bad)}", "",
+             "Per arc: worst |error| (delay %, slew %)"]
+    arcs: dict = {}
+    for p in points:
+        arcs.setdefault((p.cell, p.related_pin, p.pin, p.when), []).append(p)
+    for (cell, rel, pin, when), ps in arcs.items():
+        w = f' when "{when}"' if when else ""
+        de = max(abs(p.sta_delay / p.spice_delay - 1) for p in ps) * 100
+        se = max(abs(p.sta_slew / p.spice_slew - 1) for p in ps) * 100
+        dm = max(p.delay_miss for p in ps)
+        sm = max(p.slew_miss for p in ps)
+        lines.append(f"  {cell:16s} {rel}->{pin}{w:22s} delay {de:5.2f} % ({dm:.2f} of tol)  "
+                     f"slew {se:5.2f} % ({sm:.2f} of tol)")
+    return "\n".join(lines) + "\n"
+
+
+def _where(p: Point) -> str:
+    w = f' when "{p.when}"' if p.when else ""
+    return f"{p.cell} {p.related_pin}->{p.pin}{w} input {p.in_edge}, slew {p.slew} ns, load {p.load} pF"
+
+
+def main(argv=None) -> int:
+    a = argparse.ArgumentParser(description=__doc__)
+    a.add_argument("liberty")
+    a.add_argument("netlist")
+    a.add_argument("--runs", default="build/runs/interpolation")
+    a.add_argument("--out")
+    a.add_argument("--title", default="OpenSTA interpolation vs ngspice, off-grid points")
+    args = a.parse_args(argv)
+    points = check_library(Path(args.liberty), Path(args.netlist), Path(args.runs))
+    text = report(points, args.title)
+    if args.out:
+        Path(args.out).write_text(text)
+    print(text)
+    return 0 if all(p.delay_miss <= 1 and p.slew_miss <= 1 for p in points) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

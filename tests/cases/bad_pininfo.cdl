@@ -1,0 +1,6 @@
+* Irva bad input: *.PININFO names a pin Z that is not a port of the .SUBCKT line
+.SUBCKT irva_pininfo Y A VDD VSS
+*.PININFO A:I Z:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

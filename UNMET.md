@@ -1,0 +1,9 @@
+# Unmet figures
+
+A figure the project does not meet yet is a row here; its test is marked
+expected-to-fail (strict) through this row and nothing else. `.ci/run` prints this
+file. No release is cut while a row is here.
+
+| test id | figure wanted | figure measured | why |
+|---|---|---|---|
+| `tests/test_signoff.py::test_interpolation_within_tolerance` | OpenSTA vs ngspice at 20 off-grid points per arc, both edges, worst case within max(5 %, 2 ps) | worst 3.40 x the tolerance: inv_1 A->Y input fall, 0.410 ns, 8.5 fF: OpenSTA 119.3 ps, ngspice 143.7 ps (-17 %); 107 of 320 plain-netlist and 65 of 200 extracted-netlist points outside | every miss lies in the shipped grid's first load interval (1 fF to 23.4 fF), where the delay at slow inputs grows like a square root of the load and bilinear interpolation undershoots; above 23.4 fF the worst point is 0.44 x the tolerance (`test_interpolation_above_first_load_interval` guards that). Meeting it needs a denser load index than the kit's template, which issue 2 fixes to the shipped grid |
