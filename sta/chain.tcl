@@ -11,12 +11,7 @@ source [file join [file dirname [info script]] params.tcl]
 
 set params [irva_read_params]
 irva_read_design $params
-foreach spef [irva_all $params spef] {
-  read_spef $spef
-}
-foreach sdf [irva_all $params sdf] {
-  read_sdf $sdf
-}
+irva_read_annotations $params
 foreach tie [irva_all $params tie] {
   lassign $tie port value
   set_case_analysis $value [get_ports $port]

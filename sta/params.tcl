@@ -63,3 +63,13 @@ proc irva_read_design {params} {
     link_design [irva_one $params top]
   }
 }
+
+# Read the SPEF files, then the SDF files, given as parameters.
+proc irva_read_annotations {params} {
+  foreach spef [irva_all $params spef] {
+    read_spef $spef
+  }
+  foreach sdf [irva_all $params sdf] {
+    read_sdf $sdf
+  }
+}

@@ -4,10 +4,5 @@ source [file join [file dirname [info script]] params.tcl]
 
 set params [irva_read_params]
 irva_read_design $params
-foreach spef [irva_all $params spef] {
-  read_spef $spef
-}
-foreach sdf [irva_all $params sdf] {
-  read_sdf $sdf
-}
+irva_read_annotations $params
 puts "irva-done read_check"

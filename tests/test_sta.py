@@ -87,6 +87,14 @@ def test_read_check_cells(cell_liberty_dir):
             sta.read_check([lib])
 
 
+def test_read_check_every_written_liberty(merged_liberty, extracted_liberty):
+    build = merged_liberty.parent
+    libs = sorted(build.glob("*.lib")) + sorted(build.glob("cells*/*.lib"))
+    assert extracted_liberty in libs and len(libs) >= 6
+    for lib in libs:
+        sta.read_check([lib])
+
+
 def test_read_check_design(merged_liberty):
     sta.read_check([merged_liberty], verilog=CHAIN4.verilog, spef=CHAIN4.spef, top=CHAIN4.top)
 

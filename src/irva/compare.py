@@ -79,6 +79,26 @@ def compare_files(ours: Path, shipped: Path) -> list[TableError]:
     return errors
 
 
+def scalar_rows(ours: Path, shipped: Path) -> list[tuple[str, float, float]]:
+    """Leakage and input capacitance, ours against shipped: (label, ours, shipped)."""
+    mine, ref = parse(Path(ours).read_text()), parse(Path(shipped).read_text())
+    rows = []
+    for cell in mine.sub("cell"):
+        rc = ref.one("cell", cell.name)
+        rows.append((f"{cell.name} cell_leakage_power", float(cell.attr("cell_leakage_power")),
+                     float(rc.attr("cell_leakage_power"))))
+        theirs = {g.attr("when"): float(g.attr("value")) for g in rc.sub("leakage_power")}
+        for g in cell.sub("leakage_power"):
+            if g.attr("when") in theirs:
+                rows.append((f"{cell.name} leakage_power when {g.attr('when')}",
+                             float(g.attr("value")), theirs[g.attr("when")]))
+        for pin in (p for p in cell.sub("pin") if p.attr("direction") == "input"):
+            for a in ("rise_capacitance", "fall_capacitance"):
+                rows.append((f"{cell.name} {pin.name} {a}", float(pin.attr(a)),
+                             float(rc.one("pin", pin.name).attr(a))))
+    return rows
+
+
 def medians(errors: list[TableError]) -> dict[str, float]:
     """Median |relative error| per arc class over all points."""
     return {k: float(np.median(np.abs(np.concatenate([e.errors.ravel() for e in errors
@@ -104,7 +124,8 @@ def histogram(values: np.ndarray, width: int = 50) -> list[str]:
     return lines
 
 
-def report(errors: list[TableError], title: str, bounds: dict[str, float]) -> str:
+def report(errors: list[TableError], title: str, bounds: dict[str, float],
+           scalars: list[tuple[str, float, float]] = ()) -> str:
     lines = [title, "", "Median |error| per arc class (ours / shipped - 1, all table points):"]
     med = medians(errors)
     for k, v in med.items():
@@ -117,6 +138,10 @@ def report(errors: list[TableError], title: str, bounds: dict[str, float]) -> st
     for (cell, rel, pin, when, cls), v in per_arc_medians(errors).items():
         w = f' when "{when}"' if when else ""
         lines.append(f"  {cell:16s} {rel}->{pin}{w:24s} {cls:6s} {v*100:6.2f} %")
+    if scalars:
+        lines += ["", "Leakage (pW) and input capacitance (pF), no bound (information):"]
+        for label, mine, theirs in scalars:
+            lines.append(f"  {label:48s} {mine:10.5g} {theirs:10.5g}  {(mine / theirs - 1)*100:+7.2f} %")
     return "\n".join(lines) + "\n"
 
 
@@ -132,7 +157,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     bounds = {"delay": a.delay, "slew": a.slew, "power": a.power}
     errors = compare_files(Path(a.ours), Path(a.shipped))
-    text = report(errors, a.title, bounds)
+    text = report(errors, a.title, bounds, scalar_rows(Path(a.ours), Path(a.shipped)))
     if a.out:
         Path(a.out).write_text(text)
     print(text)

@@ -92,6 +92,22 @@ def header_lines(header: Header, corner: Corner, name: str, kit: str) -> list[st
     return out
 
 
+def _arc_group(at, group: str, attributes: list[str], tables, template: str,
+               h: Header) -> list[str]:
+    """A timing() or internal_power() group of one arc, at pin-group depth."""
+    i3, i4 = INDENT * 3, INDENT * 4
+    arc = at.arc
+    out = [f"{i3}{group} () {{", f'{i4}related_pin : "{arc.related_pin}";']
+    if arc.when and group == "timing":
+        out.append(f'{i4}sdf_cond : "{arc.sdf_cond}";')
+    out += [i4 + a for a in attributes]
+    if arc.when:
+        out.append(f'{i4}when : "{arc.when}";')
+    for t in tables:
+        out += _table(t, template, h, at.tables[t], i4)
+    return out + [f"{i3}}}"]
+
+
 def cell_lines(ch: CellCharacterization) -> list[str]:
     lg, h = ch.logic, ch.header
     i1, i2, i3, i4 = (INDENT * k for k in (1, 2, 3, 4))
@@ -122,27 +138,14 @@ def cell_lines(ch: CellCharacterization) -> list[str]:
                 f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;",
                 f"{i3}min_capacitance : {_num(min(ch.loads))};",
                 f"{i3}max_capacitance : {_num(max(ch.loads))};"]
-        for at in (a for a in ch.arcs if a.arc.pin == pin):
-            arc = at.arc
-            out += [f"{i3}timing () {{", f'{i4}related_pin : "{arc.related_pin}";']
-            if arc.when:
-                out.append(f'{i4}sdf_cond : "{arc.sdf_cond}";')
-            out += [f"{i4}timing_sense : {arc.timing_sense};",
-                    f"{i4}timing_type : combinational;"]
-            if arc.when:
-                out.append(f'{i4}when : "{arc.when}";')
-            for t in TABLES:
-                out += _table(t, h.delay_template, h, at.tables[t], i4)
-            out.append(f"{i3}}}")
-        for at in (a for a in ch.arcs if a.arc.pin == pin):
-            arc = at.arc
-            out += [f"{i3}internal_power () {{", f'{i4}related_pin : "{arc.related_pin}";',
-                    f"{i4}related_pg_pin : VDD;"]
-            if arc.when:
-                out.append(f'{i4}when : "{arc.when}";')
-            for t in POWER_TABLES:
-                out += _table(t, h.power_template, h, at.tables[t], i4)
-            out.append(f"{i3}}}")
+        arcs = [a for a in ch.arcs if a.arc.pin == pin]
+        for at in arcs:
+            out += _arc_group(at, "timing", [f"timing_sense : {at.arc.timing_sense};",
+                                             "timing_type : combinational;"],
+                              TABLES, h.delay_template, h)
+        for at in arcs:
+            out += _arc_group(at, "internal_power", ["related_pg_pin : VDD;"],
+                              POWER_TABLES, h.power_template, h)
         out.append(f"{i2}}}")
     out.append(f"{i1}}}")
     return out
