@@ -11,7 +11,7 @@ import pytest
 
 from irva import interpolation
 from irva.characterize import characterize_cell
-from irva.compare import CLASSES, compare_files, medians, report, scalar_rows
+from irva.compare import CLASSES, compare_libraries, medians, read_pair, report, scalar_rows
 from irva.kit import corner, read_shipped_header
 from irva.liberty import write_cell
 from irva.liberty_check import check_file
@@ -64,9 +64,9 @@ def test_strict_check_catches_unknown_attribute(merged_liberty, tmp_path):
 # ---------------------------------------------------------------- 3: the shipped tables
 
 def _against_shipped(kit, liberty: Path, bounds: dict, name: str, title: str):
-    errors = compare_files(liberty, kit.shipped_liberty(TT))
-    shipped = kit.shipped_liberty(TT)
-    (REPORTS / name).write_text(report(errors, title, bounds, scalar_rows(liberty, shipped)))
+    libs = read_pair(liberty, kit.shipped_liberty(TT))
+    errors = compare_libraries(*libs)
+    (REPORTS / name).write_text(report(errors, title, bounds, scalar_rows(*libs)))
     return errors
 
 

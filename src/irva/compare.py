@@ -70,18 +70,19 @@ def compare_cell(ours: Group, shipped: Group) -> list[TableError]:
     return out
 
 
-def compare_files(ours: Path, shipped: Path) -> list[TableError]:
-    mine = parse(Path(ours).read_text())
-    ref = parse(Path(shipped).read_text())
+def read_pair(ours: Path, shipped: Path) -> tuple[Group, Group]:
+    return parse(Path(ours).read_text()), parse(Path(shipped).read_text())
+
+
+def compare_libraries(mine: Group, ref: Group) -> list[TableError]:
     errors = []
     for cell in mine.sub("cell"):
         errors += compare_cell(cell, ref.one("cell", cell.name))
     return errors
 
 
-def scalar_rows(ours: Path, shipped: Path) -> list[tuple[str, float, float]]:
+def scalar_rows(mine: Group, ref: Group) -> list[tuple[str, float, float]]:
     """Leakage and input capacitance, ours against shipped: (label, ours, shipped)."""
-    mine, ref = parse(Path(ours).read_text()), parse(Path(shipped).read_text())
     rows = []
     for cell in mine.sub("cell"):
         rc = ref.one("cell", cell.name)
@@ -156,8 +157,9 @@ def main(argv=None) -> int:
     p.add_argument("--out")
     a = p.parse_args(argv)
     bounds = {"delay": a.delay, "slew": a.slew, "power": a.power}
-    errors = compare_files(Path(a.ours), Path(a.shipped))
-    text = report(errors, a.title, bounds, scalar_rows(Path(a.ours), Path(a.shipped)))
+    libs = read_pair(Path(a.ours), Path(a.shipped))
+    errors = compare_libraries(*libs)
+    text = report(errors, a.title, bounds, scalar_rows(*libs))
     if a.out:
         Path(a.out).write_text(text)
     print(text)

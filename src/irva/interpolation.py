@@ -12,6 +12,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -19,7 +20,7 @@ from . import sta
 from .characterize import NS, PF, arc_setup, run_pool, simulate_arc
 from .kit import corner as make_corner, open_kit, read_shipped_header
 from .liberty_parse import parse
-from .logic import analyse
+from .logic import Arc, analyse
 from .netlist import read_subckt, to_spice
 
 REL_TOL = 0.05
@@ -80,7 +81,12 @@ def _job(job):
 
 
 def check_library(liberty: Path, netlist: Path, run_dir: Path, n: int = POINTS,
-                  seed: int = SEED, cells: list[str] | None = None) -> list[Point]:
+                  seed: int = SEED, cells: list[str] | None = None,
+                  points: list[tuple[float, float]] | None = None,
+                  select: Callable[[Arc], bool] | None = None) -> list[Point]:
+    """OpenSTA on `liberty` against ngspice on `netlist`, every measured arc (or those
+    `select` keeps) of every cell (or `cells`), at `n` drawn off-grid points per arc
+    or at the given (slew ns, load pF) `points`."""
     kit = open_kit()
     corner = make_corner("tt", 1.2, 25)
     header = read_shipped_header(kit, corner)
@@ -96,8 +102,10 @@ def check_library(liberty: Path, netlist: Path, run_dir: Path, n: int = POINTS,
         spice = run_dir / f"{cell}.spice"
         spice.write_text(to_spice(sub))
         for k, arc in enumerate(a for a in logic.arcs if a.state is not None):
+            if select and not select(arc):
+                continue
             setup = arc_setup(kit, corner, header, sub, logic, spice, arc)
-            pts = off_grid_points(header.slews, header.loads, n, seed + k)
+            pts = points or off_grid_points(header.slews, header.loads, n, seed + k)
             arcs[(cell, k)] = (arc, pts)
             for p, (s, c) in enumerate(pts):
                 jobs.append(((cell, k, p), setup, s, c, str(run_dir / f"{cell}_arc{k}_p{p}")))

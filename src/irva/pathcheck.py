@@ -290,47 +290,26 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
 
 def check_arc(liberty: Path | str, cell: str, related_pin: str, pin: str,
               points: list[tuple[float, float]], when: str | None, out_dir: Path | str,
-              corner: Corner | None = None, tolerance: float = TOLERANCE) -> dict:
-    """OpenSTA's delay and slew for one conditional arc (`sta.dcalc`) against ngspice
-    on the kit's transistor netlist, at (input slew ns, load pF) points, both input
-    edges. `when` as the library spells it, or None for a cell with one state.
-    Returns {"rows": [{edge, slew, load, sta_delay, spice_delay, delay_error,
-    sta_slew, spice_slew, slew_error}], "max_error", "within_tolerance"}."""
-    from .characterize import arc_setup, simulate_arc
-    from .kit import Header
-    from .logic import analyse
-    from .netlist import to_spice
+              tolerance: float = TOLERANCE) -> dict:
+    """OpenSTA's delay and slew for one arc against ngspice on the kit's transistor
+    netlist, at (input slew ns, load pF) points, both input edges: the interpolation
+    check (`interpolation.check_library`) narrowed to one arc. `when` as the library
+    spells it, or None for a cell with one state. Returns {"rows": [{edge, slew, load,
+    sta_delay, spice_delay, delay_error, sta_slew, spice_slew, slew_error}],
+    "max_error", "within_tolerance"}."""
+    from . import interpolation
 
-    liberty, out_dir = Path(liberty), Path(out_dir)
-    corner = corner or make_corner("tt", 1.2, 25)
-    kit = open_kit()
-    sub = read_subckt(kit.cdl, cell)
-    logic = analyse(sub)
     want = sta.normalise_when(when) if when else None
-    arcs = [a for a in logic.arcs if a.related_pin == related_pin and a.pin == pin and a.state is not None
-            and (sta.normalise_when(a.when) if a.when else None) == want]
-    if len(arcs) != 1:
-        raise IrvaError(cell, "check_arc", f"{len(arcs)} measurable arcs {related_pin}->{pin} when {when}")
-    header = read_header(liberty)
-    attrs = {n: v for n, v, _ in header.attributes}
-    out_dir.mkdir(parents=True, exist_ok=True)
-    netlist = out_dir / f"{cell}.spice"
-    netlist.write_text(to_spice(sub))
-    setup = arc_setup(kit, corner, Header(attrs, {}, "", ""), sub, logic, netlist, arcs[0])
-    stapts = [(e, s, c) for s, c in points for e in ("rise", "fall")]
-    got = sta.dcalc(liberty, cell, related_pin, pin, stapts, out_dir / "sta")
-    rows = []
-    for k, (s, c) in enumerate(points):
-        sim = simulate_arc(setup, s * NS, c * PF, out_dir / f"spice_{k}")
-        for e in ("rise", "fall"):
-            d = got[stapts.index((e, s, c))].get(when)
-            if d is None:
-                raise IrvaError(cell, "check_arc", f"OpenSTA has no arc {related_pin}->{pin} when {when}")
-            r = sim[e]
-            rows.append({"edge": e, "slew": s, "load": c, "sta_delay": d.delay, "spice_delay": r.delay / NS,
-                         "delay_error": (d.delay - r.delay / NS) / (r.delay / NS),
-                         "sta_slew": d.slew, "spice_slew": r.transition / NS,
-                         "slew_error": (d.slew - r.transition / NS) / (r.transition / NS)})
+    found = interpolation.check_library(
+        Path(liberty), open_kit().cdl, Path(out_dir), cells=[cell], points=points,
+        select=lambda a: (a.related_pin, a.pin) == (related_pin, pin)
+        and (sta.normalise_when(a.when) if a.when else None) == want)
+    if {(p.related_pin, p.when) for p in found} != {(related_pin, when)}:
+        raise IrvaError(cell, "check_arc", f"no single measurable arc {related_pin}->{pin} when {when}")
+    rows = [{"edge": p.in_edge, "slew": p.slew, "load": p.load, "sta_delay": p.sta_delay,
+             "spice_delay": p.spice_delay, "delay_error": p.sta_delay / p.spice_delay - 1,
+             "sta_slew": p.sta_slew, "spice_slew": p.spice_slew,
+             "slew_error": p.sta_slew / p.spice_slew - 1} for p in found]
     max_error = max(abs(r["delay_error"]) for r in rows)
     return {"rows": rows, "max_error": max_error, "tolerance": tolerance,
             "within_tolerance": max_error <= tolerance}
