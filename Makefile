@@ -15,7 +15,17 @@ OWN_CELLS  := irva_maj3
 AREA_irva_maj3 := 18.144
 NETLIST_irva_maj3 := tests/cases/maj3.cdl
 EXTRACTED  := sg13g2_a21oi_1
-SOURCES    := $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl) pyproject.toml
+# what a library depends on (the solver's decks and code make no library)
+SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_tables.sp src/irva/decks/check_device%,\
+              $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) pyproject.toml
+SOLVER     := $(wildcard src/irva/solver/*.py src/irva/decks/device_tables.sp)
+
+# 348 K and 373 K: leakage_power per state only (their timing is not characterised yet)
+HOT_TEMPS  := 74.85 99.85
+hot_tag     = tt_1p20V_$(subst .,p,$(1))C
+HOT_LIBS   := $(foreach t,$(HOT_TEMPS),build/irva_$(call hot_tag,$(t))_leakage.lib)
+# the device tables of every geometry of the proving set, for Irva's own solver
+DEVICES    := build/devices/proving_set.txt
 
 CELL_LIBS  := $(foreach c,$(CELLS) $(OWN_CELLS),build/cells/$(c)__$(CORNER).lib)
 EXT_LIBS   := $(foreach c,$(EXTRACTED),build/cells_extracted/$(c)__$(CORNER).lib)
@@ -40,7 +50,25 @@ $(VENV)/.installed: pyproject.toml
 
 EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
 
-libraries: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS)
+libraries: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEVICES)
+
+$(DEVICES): $(VENV)/.installed $(SOURCES) $(SOLVER)
+	mkdir -p $(@D)
+	$(IRVA) devices $(CDL) $(foreach c,$(CELLS),--cell $(c)) > $@.partial
+	$(foreach c,$(OWN_CELLS),$(IRVA) devices $(NETLIST_$(c)) --cell $(c) >> $@.partial;)
+	mv $@.partial $@
+
+define hot_rules
+build/cells/sg13g2_%__$(call hot_tag,$(1))_leakage.lib: $(VENV)/.installed $(SOURCES)
+	$(IRVA) characterize $(CDL) --cell sg13g2_$$* --temp $(1) --scope leakage --out build/cells --runs build/runs
+
+build/cells/irva_%__$(call hot_tag,$(1))_leakage.lib: tests/cases/%.cdl $(VENV)/.installed $(SOURCES)
+	$(IRVA) characterize $$(NETLIST_irva_$$*) --cell irva_$$* --area $$(AREA_irva_$$*) --temp $(1) --scope leakage --out build/cells --runs build/runs
+
+build/irva_$(call hot_tag,$(1))_leakage.lib: $(foreach c,$(CELLS) $(OWN_CELLS),build/cells/$(c)__$(call hot_tag,$(1))_leakage.lib)
+	$(IRVA) merge $$^ --out $$@
+endef
+$(foreach t,$(HOT_TEMPS),$(eval $(call hot_rules,$(t))))
 
 build/cells/sg13g2_%__$(CORNER).lib: $(VENV)/.installed $(SOURCES)
 	$(IRVA) characterize $(CDL) --cell sg13g2_$* --out build/cells --runs build/runs
@@ -63,7 +91,7 @@ $(EXT_LIBRARY): $(EXT_LIBS)
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
 	mkdir -p samples
-	cp $(LIBRARY) $(EXT_LIBRARY) samples/
+	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) samples/
 
 test: libraries
 	$(PY) -m pytest -q

@@ -244,3 +244,37 @@ def test_independent_capacitance_gates_each_side(step):
             written = measured + sign * (spread + tol * factor * measured)
             assert _finding("capacitance", written, measured, beyond_spread(written, measured, spread),
                             tol).ok is passed
+
+
+# ---------------------------------------------------------------- device tables and solver
+
+def _within_cases(rel: float, floor: float, ref_big: float, step: float):
+    """(measured, reference, passes) just past and just inside the tolerance
+    max(rel * |ref|, floor): above and below a reference where rel decides, and where
+    the floor decides."""
+    out = []
+    for ref in (ref_big, 0.1 * floor / rel):
+        tol = max(rel * abs(ref), floor)
+        for sign in (+1, -1):
+            out.append((ref + sign * tol * (1 + step), ref, False))
+            out.append((ref + sign * tol * (1 - step), ref, True))
+    return out
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("kind", ["current", "cap"])
+def test_device_table_gate_each_side(kind, step):
+    from irva.signoff.gates import within_gate
+    spec = SPEC["devices"]
+    rel, floor = spec[f"{kind}_rel"], spec[f"{kind}_abs"]
+    for measured, reference, passed in _within_cases(rel, floor, 1e4 * floor, step):
+        _judged(within_gate([measured, reference], [reference, reference], rel, floor, "x"), passed)
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_solver_leakage_gate_each_side(step):
+    from irva.signoff.devices import leakage_gate
+    spec, vdd = SPEC["solver"], 1.2
+    floor = spec["leakage_abs_current"] * vdd / 1e-12  # pW
+    for measured, reference, passed in _within_cases(spec["leakage_rel"], floor, 900.0, step):
+        _judged(leakage_gate([measured, 50.0], [reference, 50.0], vdd, "leakage"), passed)

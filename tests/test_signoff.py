@@ -312,3 +312,19 @@ def test_energy_balance_on_every_characterised_point(merged_liberty, extracted_l
     v = energy_balance_gate([p["supply"] for p in points], [p["internal"] for p in points],
                             [p["load"] for p in points], SPEC["energy"]["balance"])
     assert v.passed, v.text
+
+
+def test_strict_check_of_a_leakage_only_library(tmp_path):
+    """A leakage-only library reads clean; one that carries a capacitance anyway, or a
+    cell without leakage_power, does not."""
+    lib = REPO / "build" / "irva_tt_1p20V_99p85C_leakage.lib"
+    text = lib.read_text()
+    assert not check_file(lib)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace("direction : input;", "direction : input;\n      capacitance : 0.002;", 1))
+    assert any("carries capacitance" in p for p in check_file(bad))
+    first = text.index("cell (")
+    pins = re.compile(r"\n\s*pin \(").search(text, first).start()
+    head = re.sub(r"\n\s*leakage_power \(\) \{[^}]*\}", "", text[first:pins])
+    bad.write_text(text[:first] + head + text[pins:])
+    assert any("without leakage_power" in p for p in check_file(bad))

@@ -179,3 +179,18 @@ def test_independent_window_is_characterize_s():
     ramp, load, drive = 1e-9, 1e-13, 2
     assert characterize.first_window(ramp, load, drive) == pytest.approx(
         w["ramps"] * ramp + w["fixed"] * 1e-9 + w["per_pf"] * 1e-9 * load / drive / 1e-12)
+
+
+def test_device_and_solver_checks_use_the_spec():
+    """The device-table and solver gates state the spec's bounds: what they judge by."""
+    from irva.signoff import devices
+    from irva.signoff.gates import within_gate
+
+    spec, solver = SPEC["devices"], SPEC["solver"]
+    v = devices.leakage_gate([1.0], [1.0], 1.2, "x")
+    assert f"max({solver['leakage_rel'] * 100:g} %, {solver['leakage_abs_current'] * 1.2e12:g} pW)" in v.text
+    src = inspect.getsource(devices)
+    for kind in ("current", "cap"):
+        assert f'spec["{kind}_rel"], spec["{kind}_abs"]' in src
+    assert 'spec["points"], spec["seed"]' in src
+    assert within_gate([1.0], [1.0], spec["current_rel"], spec["current_abs"], "A").passed

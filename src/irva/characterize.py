@@ -276,6 +276,7 @@ class CellCharacterization:
     pin_caps: dict[str, PinCapacitance]
     leakage: list[tuple[LeakageState, float]]  # pW
     hidden: list[HiddenTables] = field(default_factory=list)
+    scope: str = "full"  # or "leakage": only the leakage states were characterised
 
     @property
     def cell_leakage_power(self) -> float:
@@ -582,8 +583,16 @@ def output_drives(kit: Kit, sub: Subckt, logic: CellLogic) -> dict[str, int]:
     return {o: drive_strength(sub, o, unit) for o in logic.outputs}
 
 
+SCOPES = ("full", "leakage")
+
+
 def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Path,
-                      kit: Kit | None = None, area: float | None = None) -> CellCharacterization:
+                      kit: Kit | None = None, area: float | None = None,
+                      scope: str = "full") -> CellCharacterization:
+    """Everything of the cell at `corner`; with `scope` "leakage", its leakage states only
+    (a library of leakage_power alone, for a temperature whose timing is not needed)."""
+    if scope not in SCOPES:
+        raise IrvaError(cell, "characterize", f"unknown scope {scope!r} (known: {', '.join(SCOPES)})")
     kit = kit or open_kit()
     sub = read_subckt(netlist_path, cell)
     logic = analyse(sub)
@@ -596,6 +605,10 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     run_dir.mkdir(parents=True, exist_ok=True)
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))
+    if scope == "leakage":
+        leakage = characterize_leakage(kit, corner, sub, logic, spice, run_dir)
+        return CellCharacterization(logic, corner, header, area, header.slews, loads, drive, [], {},
+                                    leakage, [], scope)
     measured = [a for a in logic.arcs if a.state is not None]
     setups = [(a, arc_setup(kit, corner, header, sub, logic, spice, a, drive[a.pin])) for a in measured]
     tables = characterize_arcs(setups, header.slews, loads, run_dir)

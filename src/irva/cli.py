@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import IrvaError
+from .solver.tables import TEMPS
 
 
 def cmd_arcs(args) -> int:
@@ -51,10 +52,56 @@ def cmd_characterize(args) -> int:
         c = corner(args.corner, args.vdd, args.temp)
     except IrvaError as e:  # name the cell the command was for
         raise IrvaError(args.cell, e.step, e.message) from None
-    run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{args.run_suffix}"
-    ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit, area=args.area)
+    scope = "" if args.scope == "full" else f"_{args.scope}"
+    run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{scope}{args.run_suffix}"
+    ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit, area=args.area,
+                           scope=args.scope)
     path = write_cell(ch, Path(args.out), kit.name)
     print(path)
+    return 0
+
+
+def cmd_devices(args) -> int:
+    from .kit import corner, open_kit
+    from .netlist import read_subckt
+    from .solver.tables import cell_tables
+
+    names = args.cell or []
+    try:
+        kit = open_kit(args.kit)
+        section = corner(args.corner, 1.2, 25.0).mos_section
+    except IrvaError as e:
+        raise IrvaError(",".join(names) or "-", e.step, e.message) from None
+    netlist = Path(args.netlist) if args.netlist else kit.cdl
+    if not names:
+        raise IrvaError("-", "devices", "name at least one --cell")
+    subs = [read_subckt(netlist, n) for n in names]
+    tables, built = cell_tables(kit, section, subs, tuple(args.temp), Path(args.cache))
+    for g in sorted(tables, key=lambda g: g.key):
+        print(g.key)
+    print(f"{len(tables)} geometries, {built} built, {len(tables) - built} from the cache "
+          f"({args.cache})")
+    return 0
+
+
+def cmd_leakage(args) -> int:
+    from .kit import corner, open_kit
+    from .leakage import cell_leakage
+
+    try:
+        kit = open_kit(args.kit)
+        c = corner(args.corner, args.vdd, args.temp)
+    except IrvaError as e:
+        raise IrvaError(args.cell, e.step, e.message) from None
+    result = cell_leakage(kit, c, Path(args.netlist), args.cell, args.engine, Path(args.runs),
+                          Path(args.cache))
+    if args.json:
+        print(json.dumps(result.as_json(), indent=2))
+        return 0
+    print(f"cell {result.cell} at {c.tag}, {result.engine}")
+    for state, value in result.states:
+        print(f'  leakage_power {value:12.4f} pW  when "{state.when}"')
+    print(f"  cell_leakage_power {result.cell_leakage_power:.4f} pW (mean over the states)")
     return 0
 
 
@@ -72,6 +119,16 @@ def cmd_extract(args) -> int:
     return 0
 
 
+def _cell_at_corner(p: argparse.ArgumentParser) -> None:
+    """The arguments of a command on one cell at one corner."""
+    p.add_argument("netlist")
+    p.add_argument("--cell", required=True)
+    p.add_argument("--kit", default="ihp-sg13g2")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--vdd", type=float, default=1.20)
+    p.add_argument("--temp", type=float, default=25.0)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="irva", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -83,17 +140,32 @@ def parser() -> argparse.ArgumentParser:
     a.set_defaults(func=cmd_arcs)
 
     c = sub.add_parser("characterize", help="simulate a cell and write its Liberty")
-    c.add_argument("netlist")
-    c.add_argument("--cell", required=True)
-    c.add_argument("--kit", default="ihp-sg13g2")
-    c.add_argument("--corner", default="tt")
-    c.add_argument("--vdd", type=float, default=1.20)
-    c.add_argument("--temp", type=float, default=25.0)
+    _cell_at_corner(c)
     c.add_argument("--out", required=True)
     c.add_argument("--area", type=float, help="cell area in um^2 (default: from the kit's LEF)")
     c.add_argument("--runs", default="runs", help="folder for the ngspice run folders")
+    c.add_argument("--scope", choices=("full", "leakage"), default="full",
+                   help="leakage: the leakage states only (no timing, power or capacitance)")
     c.add_argument("--run-suffix", default="", help=argparse.SUPPRESS)
     c.set_defaults(func=cmd_characterize)
+
+    d = sub.add_parser("devices", help="build (or find cached) the device tables of cells")
+    d.add_argument("netlist", nargs="?", help="default: the kit's CDL")
+    d.add_argument("--cell", action="append", help="a cell whose devices to tabulate (repeat)")
+    d.add_argument("--kit", default="ihp-sg13g2")
+    d.add_argument("--corner", default="tt")
+    d.add_argument("--temp", type=float, nargs="+", default=list(TEMPS),
+                   help="temperatures of the current tables, C (the capacitances: 25 C)")
+    d.add_argument("--cache", default="build/devices")
+    d.set_defaults(func=cmd_devices)
+
+    k = sub.add_parser("leakage", help="leakage power per input state, by ngspice or the solver")
+    _cell_at_corner(k)
+    k.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice")
+    k.add_argument("--json", action="store_true")
+    k.add_argument("--runs", default="build/runs", help="folder for the ngspice run folders")
+    k.add_argument("--cache", default="build/devices", help="folder of the device tables")
+    k.set_defaults(func=cmd_leakage)
 
     m = sub.add_parser("merge", help="merge per-cell Liberty files of one corner")
     m.add_argument("files", nargs="+")

@@ -15,8 +15,11 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 # corner name -> section of cornerMOSlv.lib
 MOS_CORNERS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
-# the shipped library whose header a corner's library takes (units, grids, thresholds)
+# the shipped library whose tables a corner's library is compared with
 SHIPPED_LIBRARY = {("tt", 1.20, 25.0): "sg13g2_stdcell_typ_1p20V_25C.lib"}
+# the shipped library whose header a corner's library takes (units, grids, thresholds):
+# by process and supply; the temperature is the corner's own
+HEADER_LIBRARY = {("tt", 1.20): "sg13g2_stdcell_typ_1p20V_25C.lib"}
 
 
 @dataclass(frozen=True)
@@ -27,8 +30,8 @@ class Corner:
 
     @property
     def tag(self) -> str:
-        """`tt_1p20V_25C`, the kit's way of naming a corner."""
-        t = f"{self.temp:g}".replace("-", "m")
+        """`tt_1p20V_25C`, the kit's way of naming a corner (74.85 C: `74p85C`)."""
+        t = f"{self.temp:g}".replace("-", "m").replace(".", "p")
         return f"{self.process}_{self.vdd:.2f}".replace(".", "p") + f"V_{t}C"
 
     @property
@@ -86,6 +89,33 @@ class Kit:
         if key not in SHIPPED_LIBRARY:
             raise IrvaError("-", "kit", f"no shipped library header for corner {corner.tag}")
         return self.stdcell / "lib" / SHIPPED_LIBRARY[key]
+
+    def model_files(self, corner_file: str) -> list[Path]:
+        """The files a deck that reads `corner_file` depends on: it, every file it
+        includes (followed), the kit's .spiceinit and the OSDI binaries it loads."""
+        todo, seen = [self.models / corner_file], []
+        while todo:
+            path = todo.pop(0)
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise IrvaError("-", "kit", f"model file {path.name} is not in the kit")
+            seen.append(path)
+            # `.include FILE` and `.lib FILE SECTION`; a one-word `.lib SECTION` opens a section
+            for name in re.findall(r"^\s*\.(?:include\s+['\"]?([\w.\-/]+)|lib\s+['\"]?([\w.\-/]+)['\"]?"
+                                   r"\s+\w+)", path.read_text(errors="replace"), re.M | re.I):
+                name = name[0] or name[1]
+                todo.append(self.models / name)
+        init = self.ngspice_dir / ".spiceinit"
+        osdi = [self.ngspice_dir / "osdi" / n for n in
+                re.findall(r"^\s*osdi\s+'[^']*/osdi/([\w.]+)'", init.read_text(), re.M)]
+        return seen + [init] + osdi
+
+    def header_liberty(self, corner: Corner) -> Path:
+        key = (corner.process, round(corner.vdd, 2))
+        if key not in HEADER_LIBRARY:
+            raise IrvaError("-", "kit", f"no shipped library header for corner {corner.tag}")
+        return self.stdcell / "lib" / HEADER_LIBRARY[key]
 
     def spiceinit(self) -> str:
         """The kit's .spiceinit with one thread per run."""
@@ -171,7 +201,7 @@ HEADER_ATTRIBUTES = [
 
 
 def read_shipped_header(kit: Kit, corner: Corner) -> Header:
-    path = kit.shipped_liberty(corner)
+    path = kit.header_liberty(corner)
     if not path.is_file():
         raise IrvaError("-", "kit", f"shipped library {path.name} not in the kit")
     lib = read_header(path)

@@ -16,12 +16,12 @@ from .liberty_parse import Group, parse
 INDENT = "  "
 
 
-def library_name(corner: Corner) -> str:
-    return f"irva_{corner.tag}"
+def library_name(corner: Corner, scope: str = "full") -> str:
+    return f"irva_{corner.tag}" + ("" if scope == "full" else f"_{scope}")
 
 
-def cell_file_name(cell: str, corner: Corner) -> str:
-    return f"{cell}__{corner.tag}.lib"
+def cell_file_name(cell: str, corner: Corner, scope: str = "full") -> str:
+    return f"{cell}__{corner.tag}" + ("" if scope == "full" else f"_{scope}") + ".lib"
 
 
 def _num(x: float) -> str:
@@ -49,12 +49,15 @@ def _table(kind: str, template: str, values: np.ndarray, ind: str, index_1: list
             + [f"{ind}{INDENT});", f"{ind}}}"])
 
 
-def header_lines(header: Header, corner: Corner, name: str, kit: str) -> list[str]:
+def header_lines(header: Header, corner: Corner, name: str, kit: str,
+                 scope: str = "full") -> list[str]:
     a = header.attributes
     i = INDENT
+    only = "" if scope == "full" else (f"; {scope} only: no timing, internal power or "
+                                        "capacitance at this corner")
     out = [f"library ({name}) {{",
            f'{i}comment : "Irva characterisation of {kit} cells from their netlists, ngspice, '
-           f'{corner.mos_section}";',
+           f'{corner.mos_section}{only}";',
            f'{i}date : "{os.environ.get("IRVA_DATE", date.today().isoformat())}";',
            f'{i}revision : "irva";',
            f"{i}delay_model : {a['delay_model']};",
@@ -136,10 +139,13 @@ def cell_lines(ch: CellCharacterization) -> list[str]:
         out += [f"{i2}leakage_power () {{", f"{i3}value : {_num(value)};",
                 f'{i3}when : "{state.when}";', f"{i3}related_pg_pin : VDD;", f"{i2}}}"]
     for pin in lg.inputs:
-        c = ch.pin_caps[pin]
         out += [f"{i2}pin ({pin}) {{", f"{i3}direction : input;",
-                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;",
-                f"{i3}max_transition : {_num(max(ch.slews))};",
+                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;"]
+        if ch.scope == "leakage":  # no transient was run: no capacitance, no limits
+            out.append(f"{i2}}}")
+            continue
+        c = ch.pin_caps[pin]
+        out += [f"{i3}max_transition : {_num(max(ch.slews))};",
                 f"{i3}capacitance : {_num(c.capacitance)};",
                 f"{i3}rise_capacitance : {_num(c.rise_capacitance)};",
                 f"{i3}rise_capacitance_range ({_num(c.rise_range[0])}, {_num(c.rise_range[1])});",
@@ -151,9 +157,10 @@ def cell_lines(ch: CellCharacterization) -> list[str]:
     for pin in lg.outputs:
         out += [f"{i2}pin ({pin}) {{", f"{i3}direction : output;",
                 f'{i3}function : "{lg.function_string(pin)}";',
-                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;",
-                f"{i3}min_capacitance : {_num(ch.loads[pin][0])};",
-                f"{i3}max_capacitance : {_num(ch.loads[pin][-1])};"]
+                f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;"]
+        if ch.scope == "full":
+            out += [f"{i3}min_capacitance : {_num(ch.loads[pin][0])};",
+                    f"{i3}max_capacitance : {_num(ch.loads[pin][-1])};"]
         arcs = [a for a in ch.arcs if a.arc.pin == pin]
         for at in arcs:
             out += _arc_group(at, "timing", [f"timing_sense : {at.arc.timing_sense};",
@@ -176,14 +183,15 @@ def write_atomic(path: Path, text: str) -> None:
 
 
 def cell_library(ch: CellCharacterization, kit: str) -> str:
-    lines = header_lines(ch.header, ch.corner, library_name(ch.corner), kit) + cell_lines(ch) + ["}", ""]
+    lines = header_lines(ch.header, ch.corner, library_name(ch.corner, ch.scope), kit, ch.scope)
+    lines += cell_lines(ch) + ["}", ""]
     text = "\n".join(lines)
     parse(text)  # the writer's own output must read back
     return text
 
 
 def write_cell(ch: CellCharacterization, out_dir: Path, kit: str) -> Path:
-    path = Path(out_dir) / cell_file_name(ch.logic.cell, ch.corner)
+    path = Path(out_dir) / cell_file_name(ch.logic.cell, ch.corner, ch.scope)
     write_atomic(path, cell_library(ch, kit))
     return path
 

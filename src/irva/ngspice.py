@@ -91,3 +91,47 @@ def measures(out: str, wanted: list[str], cell: str, step: str) -> dict[str, flo
 def op_values(out: str) -> dict[str, float]:
     """`print all` after `op`: node voltages and source branch currents."""
     return {m.group(1).lower(): float(m.group(2)) for m in _BRANCH.finditer(out)}
+
+
+def read_raw(path: Path) -> dict[str, "np.ndarray"]:
+    """One plot of an ngspice binary raw file (`set filetype=binary`, `write`):
+    vector name -> values (complex for an `.ac` plot)."""
+    import numpy as np
+
+    data = Path(path).read_bytes()
+    at = data.find(b"Binary:\n")
+    if at < 0:
+        raise IrvaError("-", "raw", f"{path}: not a binary raw file")
+    lines = data[:at].decode(errors="replace").splitlines()
+    head = {ln.split(":", 1)[0]: ln.split(":", 1)[1].strip() for ln in lines if ":" in ln}
+    nvars, npoints = int(head["No. Variables"]), int(head["No. Points"])
+    first = next(k for k, ln in enumerate(lines) if ln.startswith("Variables:")) + 1
+    names = [ln.split()[1] for ln in lines[first:first + nvars]]
+    dtype = np.complex128 if "complex" in head.get("Flags", "") else np.float64
+    values = np.frombuffer(data, dtype=dtype, count=nvars * npoints, offset=at + 8)
+    if values.size != nvars * npoints:
+        raise IrvaError("-", "raw", f"{path}: {values.size} values, expected {nvars * npoints}")
+    table = values.reshape(npoints, nvars)
+    return {n: table[:, k] for k, n in enumerate(names)}
+
+
+def read_raw_plots(path: Path) -> list[dict[str, "np.ndarray"]]:
+    """Every plot of a binary raw file that `set appendwrite` grew, in order."""
+    import numpy as np
+
+    data = Path(path).read_bytes()
+    plots, at = [], 0
+    while True:
+        mark = data.find(b"Binary:\n", at)
+        if mark < 0:
+            return plots
+        lines = data[at:mark].decode(errors="replace").splitlines()
+        head = {ln.split(":", 1)[0]: ln.split(":", 1)[1].strip() for ln in lines if ":" in ln}
+        nvars, npoints = int(head["No. Variables"]), int(head["No. Points"])
+        first = next(k for k, ln in enumerate(lines) if ln.startswith("Variables:")) + 1
+        names = [ln.split()[1] for ln in lines[first:first + nvars]]
+        dtype = np.complex128 if "complex" in head.get("Flags", "") else np.float64
+        count = nvars * npoints
+        values = np.frombuffer(data, dtype=dtype, count=count, offset=mark + 8).reshape(npoints, nvars)
+        plots.append({n: values[:, k] for k, n in enumerate(names)})
+        at = mark + 8 + count * np.dtype(dtype).itemsize

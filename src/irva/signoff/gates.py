@@ -97,3 +97,14 @@ def energy_balance_gate(supply, internal, load, balance: float,
     figure = float(np.inf if np.isnan(err).any() else err.max())
     return _verdict(figure, balance, f"{what}: worst point {figure * 100:.3f} % over "
                                      f"{err.size} points, bound {balance * 100:g} %")
+
+
+def within_gate(measured, reference, rel: float, abs_tol: float, unit: str,
+                what: str = "within") -> Verdict:
+    """Every point within max(rel * |reference|, abs_tol), `abs_tol` in `unit` (the
+    device tables against direct ngspice, the solver's leakage against ngspice's).
+    The figure is the worst point's miss; the bound is 1 (the tolerance itself)."""
+    miss = misses(measured, reference, rel, abs_tol)
+    figure = float(np.inf if np.isnan(miss).any() else miss.max())
+    return _verdict(figure, 1.0, f"{what}: worst point {figure:.3g} x the tolerance "
+                                 f"max({rel * 100:g} %, {abs_tol:g} {unit}) over {miss.size} points")

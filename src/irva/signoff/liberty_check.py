@@ -158,9 +158,31 @@ def check_text(text: str, where: str = "") -> list[str]:
             idx = t.cattr(f"index_{k}")
             if idx is None or not _increasing(idx[0]):
                 problems.append(f"{where}: template {t.name}: index_{k} missing or not increasing")
+    # the writer marks a library of leakage_power alone (`--scope leakage`) in its comment:
+    # its pins carry no capacitance, and it must carry no timing or power table either
+    leakage_only = "leakage only" in (lib.attr("comment") or "")
     for cell in lib.sub("cell"):
-        _check_cell(cell, templates, problems, f"{where}: cell {cell.name}")
+        if leakage_only:
+            _check_leakage_cell(cell, problems, f"{where}: cell {cell.name}")
+        else:
+            _check_cell(cell, templates, problems, f"{where}: cell {cell.name}")
     return problems
+
+
+def _check_leakage_cell(cell: Group, problems: list[str], where: str) -> None:
+    pins = {p.name: p for p in cell.sub("pin")}
+    _number(cell.attr("area"), "area", problems, where, positive=True)
+    _number(cell.attr("cell_leakage_power"), "cell_leakage_power", problems, where)
+    if not cell.sub("leakage_power"):
+        problems.append(f"{where}: a leakage-only library's cell without leakage_power")
+    for lk in cell.sub("leakage_power"):
+        _number(lk.attr("value"), "leakage_power value", problems, where)
+        _expr(lk.attr("when"), set(pins), problems, f"{where}: leakage_power")
+    for n, p in pins.items():
+        extra = [g.type for g in p.groups] + [a for a in ("capacitance", "max_capacitance")
+                                              if p.attr(a) is not None]
+        if extra:
+            problems.append(f"{where}: pin {n} of a leakage-only library carries {', '.join(extra)}")
 
 
 def check_file(path: str | Path) -> list[str]:

@@ -1,0 +1,172 @@
+"""The device tables against direct ngspice: operating points off the table's grid,
+from a deck of their own (`decks/check_device.sp`), at a fixed seed."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+from ..errors import IrvaError
+from ..kit import Kit
+from ..liberty_parse import Group
+from ..solver.device import DeviceModel
+from ..solver.tables import DeviceTables
+from . import gates
+from .spec import SPEC
+
+_PRINTED = re.compile(r"^\s*i\((v[dgs])\)\s*=\s*(\S+)", re.M)
+
+
+def off_grid_points(tables: DeviceTables, count: int, seed: int) -> np.ndarray:
+    """`count` random (Vg, Vd, Vs) in the table's cube, in the device's own frame, none
+    on a grid plane (at least a tenth of a step from every one)."""
+    rng = np.random.default_rng(seed)
+    grid = tables.grid
+    step = grid[1] - grid[0]
+    cells = rng.integers(0, grid.size - 1, size=(count, 3))
+    frac = rng.uniform(0.1, 0.9, size=(count, 3))
+    return tables.geometry.polarity * (grid[0] + (cells + frac) * step)
+
+
+def direct_currents(kit: Kit, tables: DeviceTables, temp: float, points: np.ndarray,
+                    folder: Path) -> np.ndarray:
+    """(Id, Ig, Is) into the device at each point, from ngspice operating points."""
+    g = tables.geometry
+    lines = []
+    for vg, vd, vs in points:
+        lines += [f"alter vg dc = ({vg:.9g})", f"alter vd dc = ({vd:.9g})",
+                  f"alter vs dc = ({vs:.9g})", "op", "print i(vd) i(vg) i(vs)"]
+    deck = ngspice.render("check_device.sp", cell=g.key, model=g.model, geometry=g.spice,
+                          mos_lib=kit.models / g.flavour.corner_file, mos_section=tables.section,
+                          temp=f"{temp:g}", points="\n".join(lines))
+    out = ngspice.run(deck, folder, kit, g.key, f"device check at {temp:g} C")
+    found = _PRINTED.findall(out)
+    if len(found) != 3 * len(points):
+        raise IrvaError(g.key, f"device check at {temp:g} C",
+                        f"{len(found)} currents printed for {len(points)} points")
+    return -np.array([float(v) for _, v in found]).reshape(len(points), 3)
+
+
+def check_currents(kit: Kit, tables: DeviceTables, temp: float, folder: Path,
+                   count: int | None = None) -> tuple[gates.Verdict, np.ndarray]:
+    """Interpolated Id, Ig, Is against direct ngspice; -> (verdict, miss per point and
+    terminal in units of the tolerance)."""
+    spec = SPEC["devices"]
+    points = off_grid_points(tables, count or spec["points"], spec["seed"])
+    direct = direct_currents(kit, tables, temp, points, folder)
+    ours = np.stack(DeviceModel(tables, temp).currents(*points.T), axis=1)
+    miss = gates.misses(ours, direct, spec["current_rel"], spec["current_abs"]).reshape(ours.shape)
+    verdict = gates.within_gate(ours, direct, spec["current_rel"], spec["current_abs"], "A",
+                                f"{tables.geometry.key} currents at {temp:g} C")
+    return verdict, miss
+
+
+def leakage_gate(solver_pw, ngspice_pw, vdd: float, what: str) -> gates.Verdict:
+    """Solver against ngspice, leakage_power per state (pW): within the spec's share or
+    its current bound times VDD."""
+    spec = SPEC["solver"]
+    return gates.within_gate(solver_pw, ngspice_pw, spec["leakage_rel"],
+                             spec["leakage_abs_current"] * vdd / 1e-12, "pW", what)
+
+
+def library_leakage(lib: Group, cell: str) -> dict[str, float]:
+    """A library cell's leakage_power per `when`, pW."""
+    if (lib.attr("leakage_power_unit") or "").strip('"') != "1pW":
+        raise IrvaError(cell, "solver check", f"library {lib.name}: leakage_power_unit is not 1pW")
+    groups = [g for g in lib.sub("cell") if g.name == cell]
+    if not groups:
+        raise IrvaError(cell, "solver check", f"not in library {lib.name}")
+    return {g.attr("when"): float(g.attr("value")) for g in groups[0].sub("leakage_power")}
+
+
+# ---------------------------------------------------------------- capacitances
+
+CAP_VECTORS = [f"i(vk{k}_{j})" for k in "dgs" for j in "dgsb"]
+
+
+def off_cap_grid_points(tables: DeviceTables, count: int, seed: int) -> np.ndarray:
+    """As `off_grid_points`, on the capacitance grid."""
+    rng = np.random.default_rng(seed)
+    grid = tables.geometry.flavour.cap_grid
+    step = grid[1] - grid[0]
+    cells = rng.integers(0, grid.size - 1, size=(count, 3))
+    frac = rng.uniform(0.1, 0.9, size=(count, 3))
+    return tables.geometry.polarity * (grid[0] + (cells + frac) * step)
+
+
+def direct_capacitances(kit: Kit, tables: DeviceTables, points: np.ndarray,
+                        folder: Path) -> np.ndarray:
+    """C[j][k] at each point, [point, row d g s b, column d g s], by a direct `.ac`."""
+    from ..solver.tables import CAP_FREQUENCY, TIMING_TEMP
+
+    g = tables.geometry
+    lines = []
+    for p in points:
+        for t, v in zip("gds", p):
+            lines += [f"alter vk{k}_{t} dc = ({v:.9g})" for k in "dgs"]
+        lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                  f"write points.raw {' '.join(CAP_VECTORS)}", "destroy"]
+    deck = ngspice.render("check_device_caps.sp", cell=g.key, model=g.model, geometry=g.spice,
+                          mos_lib=kit.models / g.flavour.corner_file, mos_section=tables.section,
+                          temp=f"{TIMING_TEMP:g}", points="\n".join(lines))
+    ngspice.run(deck, folder, kit, g.key, "capacitance check")
+    plots = ngspice.read_raw_plots(folder / "points.raw")
+    if len(plots) != len(points):
+        raise IrvaError(g.key, "capacitance check", f"{len(plots)} points for {len(points)}")
+    c = np.array([[-p[v][0].imag / (2 * np.pi * p["frequency"][0].real) for v in CAP_VECTORS]
+                  for p in plots])
+    return c.reshape(len(points), 3, 4).transpose(0, 2, 1)
+
+
+def check_capacitances(kit: Kit, tables: DeviceTables, folder: Path,
+                       count: int | None = None) -> tuple[gates.Verdict, np.ndarray]:
+    """Interpolated C[j][k] against a direct `.ac` off the grid; -> (verdict, miss
+    [point, row, column] in units of the tolerance)."""
+    from ..solver.tables import TIMING_TEMP
+
+    spec = SPEC["devices"]
+    points = off_cap_grid_points(tables, count or spec["points"], spec["seed"])
+    direct = direct_capacitances(kit, tables, points, folder)
+    ours = DeviceModel(tables, TIMING_TEMP).capacitances(*points.T)
+    miss = gates.misses(ours, direct, spec["cap_rel"], spec["cap_abs"]).reshape(ours.shape)
+    verdict = gates.within_gate(ours, direct, spec["cap_rel"], spec["cap_abs"], "F",
+                                f"{tables.geometry.key} capacitances")
+    return verdict, miss
+
+
+def transient_capacitances(kit: Kit, tables: DeviceTables, point, folder: Path,
+                           dv: float = 0.01, ramp: float = 10e-12, hold: float = 20e-12,
+                           steps: int = 40) -> np.ndarray:
+    """C[j][k] at one point from a transient (`decks/check_device_charge.sp`): terminal k
+    steps up by dv and back, the others held; the charge into terminal j over the up
+    window less that over the down window, over 2 dv. The conduction charge is the same
+    in both windows and cancels."""
+    from ..solver.tables import TIMING_TEMP
+
+    g = tables.geometry
+    vg, vd, vs = point
+    deck = ngspice.render("check_device_charge.sp", cell=g.key, model=g.model, geometry=g.spice,
+                          mos_lib=kit.models / g.flavour.corner_file, mos_section=tables.section,
+                          vg=f"{vg:.9g}", vd=f"{vd:.9g}", vs=f"{vs:.9g}", dv=f"{dv:g}",
+                          tr=f"{ramp:g}", th=f"{hold:g}", tstep=f"{ramp / steps:g}",
+                          tstop=f"{3 * hold + 2 * ramp:g}", temp=f"{TIMING_TEMP:g}")
+    ngspice.run(deck, folder, kit, g.key, "capacitance by transient")
+    raw = ngspice.read_raw(folder / "check.raw")
+    t = raw["time"]
+    names = [f"i(vk{k}_{j})" for k in "dgs" for j in "dgsb"]
+    w0, w1, w2 = hold / 2, hold + ramp + hold / 2, 2 * (hold + ramp) + hold / 2
+    c = np.empty((4, 3))
+    for n, name in enumerate(names):
+        i = -raw[name]  # into the terminal
+        c[n % 4, n // 4] = (_charge(t, i, w0, w1) - _charge(t, i, w1, w2)) / (2 * dv)
+    return c
+
+
+def _charge(t: np.ndarray, i: np.ndarray, a: float, b: float) -> float:
+    """Trapezoid integral of i over [a, b], the ends interpolated."""
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    ii = np.concatenate(([np.interp(a, t, i)], i[inside], [np.interp(b, t, i)]))
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))

@@ -1,0 +1,135 @@
+"""One device's terminal currents at any bias, interpolated on its tables.
+
+The drain current is split into what flows at Vd = Vs (junction, gate and GIDL share:
+no channel current flows there) and the channel current I_ch. Below threshold
+I_ch = I_F * (1 - exp(-Vds/Ut)) with I_F exponential in Vg and Vs, so
+J = I_ch / (1 - exp(-Vds/Ut)) is smooth and positive; its logarithm is interpolated by
+cubic splines, which follow an exponential and a power law alike. Drain-induced barrier
+lowering goes with |Vds|, a kink at Vd = Vs that no spline follows, so forward (Vd > Vs)
+and reverse (Vd < Vs) are separate tables over (Vg, |Vds|, the lower terminal), with
+d and s swapped in the reverse one. At Vd = Vs, J is the limit -Ut * dId/dVs, from the
+slope copies. What flows at Vd = Vs into drain and source (junctions, gate share, GIDL) is
+a finer table of its own, multilinear; the gate current is a cubic spline per half too.
+Ib = -(Id + Ig + Is).
+"""
+from __future__ import annotations
+
+import numpy as np
+from scipy.interpolate import NdBSpline, RegularGridInterpolator, make_interp_spline
+
+from ..errors import IrvaError
+from .tables import DeviceTables
+
+K_OVER_Q = 8.617333262e-5  # V/K
+KELVIN = 273.15
+J_FLOOR = 1e-300  # A: only keeps log() finite; reverse-mode J is as small as 1e-50 A
+
+
+def thermal_voltage(temp: float) -> float:
+    return K_OVER_Q * (temp + KELVIN)
+
+
+class _Scaled:
+    """A table interpolated on its grid, values scaled to order one first: "cubic" is the
+    not-a-knot tensor-product spline, fitted by a direct solve one axis at a time (exact
+    at the grid points; scipy's RegularGridInterpolator fits it iteratively, to an
+    absolute tolerance that returns 0 for values in amperes), "linear" multilinear."""
+
+    def __init__(self, axes, values, method):
+        self.scale = float(np.max(np.abs(values))) or 1.0
+        v = values / self.scale
+        if method == "cubic":
+            c = v
+            for ax, x in enumerate(axes):
+                spline = make_interp_spline(x, c, k=3, axis=ax)
+                c = np.moveaxis(spline.c, 0, ax)
+                if ax == 0:
+                    knots = [spline.t]
+                else:
+                    knots.append(spline.t)
+            self.f = NdBSpline(tuple(knots), c, 3)
+        else:
+            self.f = RegularGridInterpolator(axes, v, method=method)
+
+    def __call__(self, pts):
+        return self.f(pts) * self.scale
+
+
+class _Half:
+    """Forward or reverse: the currents over (Vg, u, v), u = |Vds| and v the lower of
+    Vd and Vs; `sign` is +1 forward (I_ch = +J * den) and -1 reverse."""
+
+    def __init__(self, grid, cur, inc_d, j0, ut, sign):
+        n = grid.size
+        u = grid - grid[0]
+        den = -np.expm1(-u / ut)
+        v_d = grid[None, :] + (u[:, None] if sign > 0 else 0.0)  # the drain's voltage [u, v]
+        v_d = np.broadcast_to(np.clip(v_d, grid[0], grid[-1]), (n, n))
+        inc = inc_d(np.stack([np.broadcast_to(grid[:, None, None], (n, n, n)),
+                              np.broadcast_to(v_d[None], (n, n, n))], -1))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            j = sign * (cur[0] - inc) / den[None, :, None]
+        j[:, 0, :] = j0
+        axes = (grid, u, grid)
+        self.sign, self.ut = sign, ut
+        self.log_j = _Scaled(axes, np.log(np.maximum(np.abs(j), J_FLOOR)), "cubic")
+        self.ig = _Scaled(axes, cur[1], "cubic")
+
+    def channel(self, pts):
+        return self.sign * -np.expm1(-pts[:, 1] / self.ut) * np.exp(self.log_j(pts))
+
+
+class DeviceModel:
+    """Currents of one geometry at one temperature (C); voltages relative to its bulk."""
+
+    def __init__(self, tables: DeviceTables, temp: float):
+        t = tables.temp_index(temp)
+        self.tables, self.temp = tables, temp
+        self.polarity = tables.geometry.polarity
+        self.ut = thermal_voltage(temp)
+        grid = tables.grid
+        self.lo, self.hi = grid[0], grid[-1]
+        fine = (tables.geometry.flavour.fine_grid,) * 2
+        self._inc_d = _Scaled(fine, tables.diagonal[0, t], "linear")  # [vg, v] at Vd = Vs = v
+        self._inc_s = _Scaled(fine, tables.diagonal[1, t], "linear")
+        j0 = self.ut * tables.slope[t]
+        self._forward = _Half(grid, tables.forward[:, t], self._inc_d, j0, self.ut, +1)
+        self._reverse = _Half(grid, tables.reverse[:, t], self._inc_d, j0, self.ut, -1)
+        self._caps = None  # built when first asked for
+
+    def capacitances(self, vg, vd, vs) -> np.ndarray:
+        """C[j][k] = dQ_j/dV_k (F), [..., row d g s b, column d g s], for bulk-referenced
+        terminal voltages, at the tables' timing temperature."""
+        if self._caps is None:
+            t = self.tables
+            axes = (t.geometry.flavour.cap_grid,) * 3
+            self._caps = [[_Scaled(axes, t.caps[j, k], "cubic") for k in range(3)] for j in range(4)]
+        p = self.polarity
+        pts = np.stack(np.broadcast_arrays(*(p * np.asarray(v, float) for v in (vg, vd, vs))), -1)
+        if not all(self.inside(p * pts[..., k]) for k in range(3)):
+            raise IrvaError(self.tables.geometry.key, "solver",
+                            f"bias outside the table ({self.lo:g} to {self.hi:g} V)")
+        return np.stack([np.stack([f(pts) for f in row], -1) for row in self._caps], -2)
+
+    def inside(self, v: np.ndarray) -> bool:
+        w = self.polarity * np.asarray(v)
+        return bool(np.all((w >= self.lo - 1e-12) & (w <= self.hi + 1e-12)))
+
+    def currents(self, vg, vd, vs) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """(Id, Ig, Is) into the device, A, for bulk-referenced terminal voltages."""
+        p = self.polarity
+        g, d, s = (p * np.atleast_1d(np.asarray(v, float)) for v in (vg, vd, vs))
+        if not all(self.inside(p * v) for v in (g, d, s)):
+            raise IrvaError(self.tables.geometry.key, "solver",
+                            f"bias outside the table ({self.lo:g} to {self.hi:g} V)")
+        g, d, s = np.broadcast_arrays(g, d, s)
+        fwd = d >= s
+        ich, ig = np.empty(g.shape), np.empty(g.shape)
+        for half, mask, low in ((self._forward, fwd, s), (self._reverse, ~fwd, d)):
+            if mask.any():
+                pts = np.stack([g[mask], np.abs(d - s)[mask], low[mask]], axis=-1)
+                ich[mask] = half.channel(pts)
+                ig[mask] = half.ig(pts)
+        id_ = ich + self._inc_d(np.stack([g, d], -1))
+        is_ = -ich + self._inc_s(np.stack([g, s], -1))
+        return p * id_, p * ig, p * is_

@@ -26,7 +26,10 @@ does not meet yet.
 | `build/extracted/sg13g2_a21oi_1.pex.spice` | a21oi_1 extracted from the kit's GDS by Magic (C to substrate, `cthresh 0`) after Netgen LVS against the CDL |
 | `build/irva_extracted_tt_1p20V_25C.lib` | the library characterised from that extracted netlist |
 
-`make samples` copies the two merged libraries to `samples/`, where the committed
+| `build/irva_tt_1p20V_74p85C_leakage.lib`, `build/irva_tt_1p20V_99p85C_leakage.lib` | the proving set at 348 K and 373 K: `leakage_power` per state only (`irva characterize --scope leakage`); their timing is not characterised yet |
+| `build/devices/*.npz` | the device tables of every geometry of the proving set (a cache, keyed by the hash of the deck that built them and of the model files it reads) |
+
+`make samples` copies the merged libraries to `samples/`, where the committed
 copies live.
 
 ## Command line
@@ -35,7 +38,13 @@ copies live.
     irva characterize NETLIST --cell NAME [--corner tt] [--vdd 1.20] [--temp 25] [--area UM2] --out DIR
                                                 # writes DIR/NAME__tt_1p20V_25C.lib; the area comes
                                                 # from the kit's LEF unless given
+                 [--scope leakage]              # leakage_power per state only (no transient)
     irva merge FILE... --out LIB                # one library from per-cell files of one corner
+    irva devices [NETLIST] --cell NAME... [--corner tt] [--temp 25 74.85 99.85] [--cache build/devices]
+                                                # device tables of every geometry of the cells;
+                                                # a cached table is not built again
+    irva leakage NETLIST --cell NAME [--corner tt] [--vdd 1.20] [--temp T] [--engine ngspice|solver] [--json]
+                                                # leakage_power per state (pW, with its `when`) and the mean
     irva extract CELL --out DIR                 # Magic extraction + Netgen LVS of a kit cell
 
 Bad input (a malformed netlist, a missing pin, an unknown kit, a failed or
@@ -141,6 +150,30 @@ is lost or left half-written.
   by the input sources (gate leakage) at the DC operating point; `cell_leakage_power`
   is their mean. An operating point that Newton does not find (ngspice's
   transient-op fallback) is an error.
+- **Device tables** (`solver/tables.py`, `decks/device_tables.sp`): one ngspice session
+  per device geometry (model, w, l, ng, numbers normalised; `m` only multiplies) and MOS
+  corner, every terminal on an ideal source, bulk at 0 (a pmos in its mirror frame):
+  Id, Ig, Is over a 50 mV (Vg, Vd, Vs) grid from −0.2 to 1.4 V at 25, 74.85 and 99.85 C
+  (abstol 1e-15 A: ngspice's default 1 pA leaves sub-pA sweep currents tens of % off),
+  as two halves (forward Vd ≥ Vs and reverse, each over Vg, |Vds| and the lower terminal);
+  what flows at Vd = Vs on a 10 mV grid; the channel's slope at Vd = Vs from two copies
+  with the source 1 mV either side of the drain (−dId/dVs: dId/dVd would hold the junction's and GIDL's conductance);
+  and C[j][k] = dQ_j/dV_k (rows d g s b, columns d g s) on a 40 mV grid at 25 C
+  from a 1 MHz `.ac` per point on three copies (the op-point capacitances are 15–29 % off
+  in the d and s rows). Cached in `build/devices` by the sha256 of the deck and of every
+  model file it reads.
+- **Interpolation** (`solver/device.py`): the channel current I_ch = Id − Id(Vd = Vs)
+  divided by (1 − exp(−|Vds|/Ut)) is smooth and positive (below threshold it is the
+  forward current, exponential in Vg and Vs); its logarithm is a cubic spline, per half
+  (drain-induced barrier lowering goes with |Vds|: a kink at Vd = Vs). The gate current
+  and the capacitances are cubic splines, the Vd = Vs currents multilinear on their finer
+  grid. Splines are fitted by direct solves (scipy's RegularGridInterpolator fits cubic
+  splines iteratively to an absolute tolerance and returns 0 for values in amperes).
+- **DC solver** (`solver/dc.py`): modified nodal analysis, rails and inputs fixed, Newton
+  on the interpolated currents with a finite-difference Jacobian, every state of a cell
+  at once, from a switch-level first guess; steps clipped to 0.1 V, converged when no
+  net moves more than 1e-12 V, at most 200 iterations. Leakage is what VDD and the input
+  drivers deliver, as the kit counts it.
 - One folder per ngspice run, the kit's `.spiceinit` plus `set num_threads=1`, a
   process pool of `nproc` workers (`IRVA_JOBS` overrides).
 
@@ -165,13 +198,24 @@ compares what each check uses with it), and every pass/fail decision is a gate o
 | OpenSTA interpolation vs ngspice, 20 off-grid points per arc, 56 arcs | `test_interpolation_*` | **unmet** below each table's second load, see `UNMET.md`; within tolerance above it |
 | chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 −4.4 % rise, −3.6 % fall; chain5 −3.2 % rise, −1.7 % fall |
 | energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.93 % over 7784 characterised edges (1806 hidden) |
+| device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
+| capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
+| solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
+| planted fault: 25 C tables in a 373 K solve | `test_fault_25C_tables_into_373K_is_caught` | caught on every cell |
+| Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
+| leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
 
 Reports: `reports/shipped_compare*.txt` (histograms per arc class, per-cell medians,
 hidden power per cell, leakage and pin capacitance rows), `reports/drive_scale.txt`
 (the kit's own load scale against the derived drive), `reports/entries.txt`,
 `reports/interpolation.txt`, `reports/path_check.txt`, `reports/yosys.txt`,
-`reports/pin_capacitance.txt`.
+`reports/pin_capacitance.txt`, `reports/devices.txt` (Ion, Ioff and gate current per MOS
+flavour, lv and hv, at 298, 348 and 373 K, `solver/flavours.py`) and
+`reports/leakage_ranking.txt` (every state of every cell ranked by leakage at the three
+temperatures, with the stack depth of its dominant leak path and its gate-tunnelling
+share; `python -m irva.signoff.ranking` writes it). The tests fail when either report
+is not what a fresh run writes.
 
 ## What characterisation costs
 
