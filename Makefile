@@ -16,9 +16,9 @@ AREA_irva_maj3 := 18.144
 NETLIST_irva_maj3 := tests/cases/maj3.cdl
 EXTRACTED  := sg13g2_a21oi_1
 # what a library depends on (the solver's decks and code make no library)
-SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_tables.sp src/irva/decks/check_device%,\
+SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_% src/irva/decks/check_device%,\
               $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) pyproject.toml
-SOLVER     := $(wildcard src/irva/solver/*.py src/irva/decks/device_tables.sp)
+SOLVER     := $(wildcard src/irva/solver/*.py src/irva/decks/device_*.sp)
 
 # 348 K and 373 K: leakage_power per state only (their timing is not characterised yet)
 HOT_TEMPS  := 74.85 99.85

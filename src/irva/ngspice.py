@@ -36,14 +36,18 @@ def render(template: str, **values) -> str:
         raise IrvaError(values.get("cell", "?"), "deck", f"{template}: no value for {e}") from e
 
 
-def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = True) -> str:
-    """Run `deck` in `folder` (made fresh) with the kit's .spiceinit; return stdout.
-    With `check` False a reported problem (a failed measurement, say) is left for the
-    caller to `check`; a non-zero exit still raises."""
+def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = True,
+        files: dict[str, str] | None = None) -> str:
+    """Run `deck` in `folder` (made fresh) with the kit's .spiceinit and `files` (what the
+    deck `source`s or includes, by name) beside it; return stdout. With `check` False a
+    reported problem (a failed measurement, say) is left for the caller to `check`; a
+    non-zero exit still raises."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(kit.spiceinit())
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.env(),
@@ -69,8 +73,26 @@ def check_output(out: str, folder: Path, cell: str, step: str, ignore: list[str]
         raise IrvaError(cell, step, f"ngspice run in {folder}: {problem}")
 
 
+# every pattern of _FAILURES holds one of these words: only a line with one is read
+_WORDS = re.compile(r"error|fail|timestep|singular|convergence|could not find|unknown subckt|fatal",
+                    re.I)
+
+
+def _candidate_lines(out: str):
+    """The lines of `out` that hold one of `_WORDS`, in order (a table build prints
+    hundreds of thousands of lines, nearly all of them routine)."""
+    last = -1
+    for m in _WORDS.finditer(out):
+        start = out.rfind("\n", 0, m.start()) + 1
+        if start == last:
+            continue
+        last = start
+        end = out.find("\n", m.start())
+        yield out[start:] if end < 0 else out[start:end]
+
+
 def _first_problem(out: str, ignore: list[str] = ()) -> str | None:
-    for line in out.splitlines():
+    for line in _candidate_lines(out):
         if ignore and "meas" in line.lower() and any(i in line for i in ignore):
             continue
         if any(p.search(line) for p in _FAILURES):
@@ -94,25 +116,12 @@ def op_values(out: str) -> dict[str, float]:
 
 
 def read_raw(path: Path) -> dict[str, "np.ndarray"]:
-    """One plot of an ngspice binary raw file (`set filetype=binary`, `write`):
+    """The first plot of an ngspice binary raw file (`set filetype=binary`, `write`):
     vector name -> values (complex for an `.ac` plot)."""
-    import numpy as np
-
-    data = Path(path).read_bytes()
-    at = data.find(b"Binary:\n")
-    if at < 0:
+    plots = read_raw_plots(path)
+    if not plots:
         raise IrvaError("-", "raw", f"{path}: not a binary raw file")
-    lines = data[:at].decode(errors="replace").splitlines()
-    head = {ln.split(":", 1)[0]: ln.split(":", 1)[1].strip() for ln in lines if ":" in ln}
-    nvars, npoints = int(head["No. Variables"]), int(head["No. Points"])
-    first = next(k for k, ln in enumerate(lines) if ln.startswith("Variables:")) + 1
-    names = [ln.split()[1] for ln in lines[first:first + nvars]]
-    dtype = np.complex128 if "complex" in head.get("Flags", "") else np.float64
-    values = np.frombuffer(data, dtype=dtype, count=nvars * npoints, offset=at + 8)
-    if values.size != nvars * npoints:
-        raise IrvaError("-", "raw", f"{path}: {values.size} values, expected {nvars * npoints}")
-    table = values.reshape(npoints, nvars)
-    return {n: table[:, k] for k, n in enumerate(names)}
+    return plots[0]
 
 
 def read_raw_plots(path: Path) -> list[dict[str, "np.ndarray"]]:
@@ -132,6 +141,8 @@ def read_raw_plots(path: Path) -> list[dict[str, "np.ndarray"]]:
         names = [ln.split()[1] for ln in lines[first:first + nvars]]
         dtype = np.complex128 if "complex" in head.get("Flags", "") else np.float64
         count = nvars * npoints
+        if len(data) < mark + 8 + count * np.dtype(dtype).itemsize:
+            raise IrvaError("-", "raw", f"{path}: cut short, expected {count} values")
         values = np.frombuffer(data, dtype=dtype, count=count, offset=mark + 8).reshape(npoints, nvars)
         plots.append({n: values[:, k] for k, n in enumerate(names)})
         at = mark + 8 + count * np.dtype(dtype).itemsize

@@ -19,11 +19,13 @@ from .spec import SPEC
 _PRINTED = re.compile(r"^\s*i\((v[dgs])\)\s*=\s*(\S+)", re.M)
 
 
-def off_grid_points(tables: DeviceTables, count: int, seed: int) -> np.ndarray:
-    """`count` random (Vg, Vd, Vs) in the table's cube, in the device's own frame, none
-    on a grid plane (at least a tenth of a step from every one)."""
+def off_grid_points(tables: DeviceTables, count: int, seed: int,
+                    grid: np.ndarray | None = None) -> np.ndarray:
+    """`count` random (Vg, Vd, Vs) in the cube of `grid` (the currents' grid unless
+    given), in the device's own frame, none on a grid plane (at least a tenth of a step
+    from every one)."""
     rng = np.random.default_rng(seed)
-    grid = tables.grid
+    grid = tables.grid if grid is None else grid
     step = grid[1] - grid[0]
     cells = rng.integers(0, grid.size - 1, size=(count, 3))
     frac = rng.uniform(0.1, 0.9, size=(count, 3))
@@ -88,18 +90,13 @@ CAP_VECTORS = [f"i(vk{k}_{j})" for k in "dgs" for j in "dgsb"]
 
 def off_cap_grid_points(tables: DeviceTables, count: int, seed: int) -> np.ndarray:
     """As `off_grid_points`, on the capacitance grid."""
-    rng = np.random.default_rng(seed)
-    grid = tables.geometry.flavour.cap_grid
-    step = grid[1] - grid[0]
-    cells = rng.integers(0, grid.size - 1, size=(count, 3))
-    frac = rng.uniform(0.1, 0.9, size=(count, 3))
-    return tables.geometry.polarity * (grid[0] + (cells + frac) * step)
+    return off_grid_points(tables, count, seed, tables.geometry.flavour.cap_grid)
 
 
 def direct_capacitances(kit: Kit, tables: DeviceTables, points: np.ndarray,
                         folder: Path) -> np.ndarray:
     """C[j][k] at each point, [point, row d g s b, column d g s], by a direct `.ac`."""
-    from ..solver.tables import CAP_FREQUENCY, TIMING_TEMP
+    from ..solver.tables import CAP_FREQUENCY, TIMING_TEMP, capacitance_matrix
 
     g = tables.geometry
     lines = []
@@ -115,9 +112,9 @@ def direct_capacitances(kit: Kit, tables: DeviceTables, points: np.ndarray,
     plots = ngspice.read_raw_plots(folder / "points.raw")
     if len(plots) != len(points):
         raise IrvaError(g.key, "capacitance check", f"{len(plots)} points for {len(points)}")
-    c = np.array([[-p[v][0].imag / (2 * np.pi * p["frequency"][0].real) for v in CAP_VECTORS]
-                  for p in plots])
-    return c.reshape(len(points), 3, 4).transpose(0, 2, 1)
+    if any(p["frequency"][0].real != CAP_FREQUENCY for p in plots):
+        raise IrvaError(g.key, "capacitance check", f"an .ac not at {CAP_FREQUENCY:g} Hz")
+    return capacitance_matrix([[p[v][0].imag for v in CAP_VECTORS] for p in plots])
 
 
 def check_capacitances(kit: Kit, tables: DeviceTables, folder: Path,

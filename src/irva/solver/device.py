@@ -102,6 +102,8 @@ class DeviceModel:
         terminal voltages, at the tables' timing temperature."""
         if self._caps is None:
             t = self.tables
+            if t.caps is None:
+                raise IrvaError(t.geometry.key, "solver", "its tables hold currents only")
             axes = (t.geometry.flavour.cap_grid,) * 3
             self._caps = [[_Scaled(axes, t.caps[j, k], "cubic") for k in range(3)] for j in range(4)]
         p = self.polarity

@@ -18,7 +18,7 @@ from ..signoff import gates
 from ..signoff.devices import direct_currents
 from ..signoff.spec import SPEC
 from .device import KELVIN, DeviceModel
-from .tables import FLAVOURS, TEMPS, DeviceTables, Geometry, _build_job
+from .tables import ABSTOL, FLAVOURS, TEMPS, DeviceTables, Geometry, _build_job
 
 REFERENCE_W = 1e-6  # m
 UM = 1e-6  # m: the figures are per um of width
@@ -71,7 +71,9 @@ def reference_tables(kit: Kit, section: str, temps: tuple[float, ...],
     """The four reference tables, built in a pool where not cached; by model."""
     from ..characterize import run_pool
 
-    jobs = [(kit.name, section, reference_geometry(m), tuple(temps), str(cache)) for m in FLAVOURS]
+    # currents only: the figures need no capacitance
+    jobs = [(kit.name, section, reference_geometry(m), tuple(temps), str(cache), False)
+            for m in FLAVOURS]
     got = run_pool(_build_job, jobs)  # unordered
     return {t.geometry.model: t for t, _ in got}
 
@@ -132,10 +134,15 @@ def _temperature_note(figures: list[FlavourFigures], models: list[str], cold: fl
 def _gate_note(figures: list[FlavourFigures], models: list[str], temp: float) -> str:
     """The gate current as a share of Ioff: at the off bias (the off device's own gate)
     and at the on bias (an on device's gate leaks beside an off one, in a cell)."""
+    def share(f: FlavourFigures, ig: float) -> str:
+        if ig * f.tables.geometry.w / UM < ABSTOL:
+            return "0 %"  # below what the tables resolve: numerical noise, not a current
+        return f"{ig / f.ioff * 100:.3g} %"
+
     at = [_at(figures, m, temp) for m in models]
-    shares = ", ".join(f"{f.model} {f.ig_off / f.ioff * 100:.3g} % / {f.ig_on / f.ioff * 100:.3g} %"
-                       for f in at)
-    return f"Ig as a share of Ioff at {temp + KELVIN:.2f} K, at the off bias / the on bias:\n{shares}."
+    shares = ", ".join(f"{f.model} {share(f, f.ig_off)} / {share(f, f.ig_on)}" for f in at)
+    return (f"Ig as a share of Ioff at {temp + KELVIN:.2f} K, at the off bias / the on bias "
+            f"(0: under the tables' {ABSTOL:g} A):\n{shares}.")
 
 
 def report(figures: list[FlavourFigures], verdict: gates.Verdict) -> str:

@@ -1,13 +1,16 @@
 """Device tables: what ngspice says one MOS geometry does, on a grid, for the solver.
 
 For one geometry (model, w, l, ng; `m` only multiplies) at one MOS corner, one ngspice
-session (`decks/device_tables.sp`) sweeps the terminal currents Id, Ig, Is over a
+session (`decks/device_tables.sp`, which `source`s one circuit per sweep,
+`decks/device_{iv,slope,diagonal,caps}.sp`) sweeps the terminal currents Id, Ig, Is over a
 bulk-referenced (Vg, Vd, Vs) grid at each temperature asked for (Ib = -(Id + Ig + Is)),
 the channel's slope -dId/dVs at Vd = Vs from two copies with the source `DELTA` either
 side of the drain (dId/dVd would hold the drain junction's and GIDL's conductance), and the
 terminal capacitance matrix at the timing temperature (a low-frequency `.ac` per bias
-point: the op-point capacitances do not match what ngspice simulates in the d and s rows). A pmos is swept in its mirror
-frame (every voltage and current negated), so that both types share one grid.
+point: the op-point capacitances do not match what ngspice simulates in the d and s
+rows); the currents alone where no capacitance is wanted (the flavours' reference
+devices). A pmos is swept in its mirror frame (every voltage and current negated), so
+that both types share one grid.
 
 Tables are cached under `build/` by the hash of the deck that built them and of the model
 files it reads: a second request builds nothing.
@@ -29,9 +32,12 @@ from ..kit import Kit
 from ..netlist import Mosfet, Subckt
 
 DELTA = 1e-3  # V: the source offset of the two slope copies
+ABSTOL = 1e-15  # A: the decks' abstol (why, in decks/device_iv.sp): a current below it is 0
+GMIN = 1e-15  # S: the decks' gmin
 CAP_FREQUENCY = 1e6  # Hz: C = imag(I) / (2 pi f) is flat to 4 digits from 1 Hz to 1 GHz
 CAP_ROWS, CAP_COLUMNS = "dgsb", "dgs"
 CAP_VECTORS = [f"i(vc{k}_{j})" for k in CAP_COLUMNS for j in CAP_ROWS]
+CAP_FILE = "caps.txt"
 FINE = 5  # the Vd = Vs tables are this much finer: GIDL and junctions are exponential
 TIMING_TEMP = 25.0  # C: the kit's nominal temperature, where the capacitances are taken
 TEMPS = (25.0, 74.85, 99.85)  # C: 298.15 K, 348 K and 373 K
@@ -128,13 +134,11 @@ def _volts(v: float) -> str:
 def iv_sweep_lines(g: Geometry, temps: tuple[float, ...]) -> list[str]:
     """Per temperature, two halves: forward (Vd = Vs + u) and reverse (Vs = Vd + u), u
     from 0 over the grid's whole span, each a nested `.dc` over the high terminal (inner)
-    and Vg per value of the low one; then the slope copies over Vs and Vg, and the
-    Vd = Vs copy on the finer grid. Each `.dc` goes to its own binary raw file, and its
+    and Vg per value of the low one. Each `.dc` goes to its own binary raw file, and its
     plot is destroyed (plots that pile up slow every later analysis down)."""
     grid, p, step = g.flavour.grid, g.polarity, g.flavour.step
     span = grid[-1] - grid[0]
-    every = f"{_volts(p * grid[0])} {_volts(p * grid[-1])}"
-    gate = f"vg {every} {_volts(p * step)}"
+    gate = f"vg {_volts(p * grid[0])} {_volts(p * grid[-1])} {_volts(p * step)}"
     out = []
     for t, temp in enumerate(temps):
         out.append(f"option temp={temp:g}")
@@ -143,62 +147,107 @@ def iv_sweep_lines(g: Geometry, temps: tuple[float, ...]) -> list[str]:
                 out += [f"alter {low} dc = {_volts(p * v)}",
                         f"dc {high} {_volts(p * v)} {_volts(p * (v + span))} {_volts(p * step)} {gate}",
                         f"write {half}_t{t}_{k}.raw i(vd) i(vg) i(vs)", "destroy all"]
-        out += [f"dc vs2 {every} {_volts(p * step)} vg2 {every} {_volts(p * step)}",
-                f"write slope_t{t}.raw i(vdp) i(vdm)", "destroy all",
-                f"dc vs4 {every} {_volts(p * step / FINE)} vg4 {every} {_volts(p * step / FINE)}",
-                f"write diagonal_t{t}.raw i(ed4) i(vs4)", "destroy all"]
+    return out
+
+
+def copy_sweep_lines(g: Geometry, temps: tuple[float, ...], source: str, gate: str,
+                     step: float, name: str, vectors: str) -> list[str]:
+    """Per temperature, one nested `.dc` of a copy's `source` (inner) and `gate` over the
+    bias span at `step`, written to `<name>_t<k>.raw`: the slope copies on the grid, the
+    Vd = Vs copy on the finer one."""
+    grid, p = g.flavour.grid, g.polarity
+    every = f"{_volts(p * grid[0])} {_volts(p * grid[-1])} {_volts(p * step)}"
+    out = []
+    for t, temp in enumerate(temps):
+        out += [f"option temp={temp:g}", f"dc {source} {every} {gate} {every}",
+                f"write {name}_t{t}.raw {vectors}", "destroy all"]
     return out
 
 
 def cap_sweep_lines(g: Geometry) -> list[str]:
     """At the timing temperature, every (Vg, Vd, Vs) of the capacitance grid: nested
     `foreach` loops that `alter` each copy's sources, one single-frequency `.ac` per
-    point, appended to one binary raw file (`destroy` after each: plots that pile up
-    slow ngspice to a crawl)."""
+    point, its currents printed (12 digits) and appended to one text file, the plot
+    destroyed (plots that pile up slow ngspice to a crawl; a raw file per point costs a
+    quarter more than the print)."""
     p = g.polarity
     values = " ".join(f"{p * v:.6g}" for v in g.flavour.cap_grid)
-    lines = [f"option temp={TIMING_TEMP:g}", "set appendwrite"]
+    lines = ["source device_caps.sp", f"option temp={TIMING_TEMP:g}"]
     for depth, t in enumerate("gds"):
         indent = "  " * depth
         lines.append(f"{indent}foreach v{t} {values}")
         lines += [f"{indent}  alter vc{k}_{t} dc = ($v{t})" for k in CAP_COLUMNS]
     indent = "  " * 3
     lines += [f"{indent}ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-              f"{indent}write caps.raw {' '.join(CAP_VECTORS)}", f"{indent}destroy"]
+              f"{indent}print {' '.join(CAP_VECTORS)} >> {CAP_FILE}", f"{indent}destroy"]
     lines += ["  " * d + "end" for d in (2, 1, 0)]
-    return lines + ["unset appendwrite"]
+    return lines + ["remcirc"]
+
+
+_PRINTED = re.compile(r"^(i\(vc[dgs]_[dgsb]\)) = (\S+),(\S+)$", re.M)
+
+
+def capacitance_matrix(imag: np.ndarray) -> np.ndarray:
+    """C[j][k] = dQ_j/dV_k, F, [point, row d g s b, column d g s], from the imaginary
+    parts of the source currents named as CAP_VECTORS (column k, then row j) at
+    CAP_FREQUENCY, [point, 12]: the current into terminal j is minus its source's."""
+    c = -np.asarray(imag) / (2 * np.pi * CAP_FREQUENCY)
+    return c.reshape(-1, len(CAP_COLUMNS), len(CAP_ROWS)).transpose(0, 2, 1)
 
 
 def read_caps(path: Path, n: int) -> np.ndarray:
     """C[j][k] over the capacitance grid, F: [row d g s b, column d g s, vg, vd, vs]."""
-    plots = ngspice.read_raw_plots(path)
-    if len(plots) != n ** 3:
-        raise IrvaError("-", "device tables", f"{path}: {len(plots)} points, expected {n ** 3}")
-    freq = np.array([p["frequency"][0].real for p in plots])
-    current = np.array([[-p[v][0] for v in CAP_VECTORS] for p in plots])  # into the terminal
-    c = current.imag / (2 * np.pi * freq[:, None])  # [point, column * 4 + row]
-    c = c.T.reshape(len(CAP_COLUMNS), len(CAP_ROWS), n, n, n)
-    return c.transpose(1, 0, 2, 3, 4).copy()
+    found = _PRINTED.findall(path.read_text()) if path.is_file() else []
+    if len(found) != n ** 3 * len(CAP_VECTORS) or any(
+            name != CAP_VECTORS[k % len(CAP_VECTORS)] for k, (name, _, _) in enumerate(found)):
+        raise IrvaError("-", "device tables", f"{path}: {len(found)} currents, expected "
+                        f"{n ** 3} points of {len(CAP_VECTORS)}")
+    imag = np.array([float(im) for _, _, im in found]).reshape(n ** 3, len(CAP_VECTORS))
+    c = capacitance_matrix(imag)  # [point (vg, vd, vs), row, column]
+    return c.transpose(1, 2, 0).reshape(len(CAP_ROWS), len(CAP_COLUMNS), n, n, n).copy()
 
 
 # the two halves of the bias cube: the terminal held (low) and the one swept above it
 HALVES = {"forward": ("vs", "vd"), "reverse": ("vd", "vs")}
 
-
-def table_deck(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...]) -> str:
-    frame = "Mirror frame: every value negated." if g.polarity < 0 else ""
-    return ngspice.render(
-        "device_tables.sp", cell=g.key, model=g.model, geometry=g.spice, frame=frame,
-        mos_lib=kit.models / g.flavour.corner_file, mos_section=section,
-        delta_plus=f"{g.polarity * DELTA:g}", delta_minus=f"{-g.polarity * DELTA:g}",
-        cap_sweeps="\n".join(cap_sweep_lines(g)),
-        iv_sweeps="\n".join(iv_sweep_lines(g, temps)))
+CAPS_CIRCUIT = "device_caps.sp"
+CIRCUITS = ("device_iv.sp", "device_slope.sp", "device_diagonal.sp", CAPS_CIRCUIT)
 
 
-def deck_hash(kit: Kit, deck: str, g: Geometry) -> str:
-    """sha256 of the deck and of every model file it reads (corner file, what it includes,
-    the OSDI binaries and the .spiceinit that loads them)."""
-    h = hashlib.sha256(deck.encode())
+@dataclass(frozen=True)
+class TableDeck:
+    """The control deck of one table build and the circuits it `source`s, by file name."""
+    deck: str
+    circuits: dict[str, str]
+
+
+def table_deck(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...],
+               caps: bool = True) -> TableDeck:
+    """The build of `g`'s tables; without `caps`, the currents only."""
+    values = dict(cell=g.key, model=g.model, geometry=g.spice, mos_section=section,
+                  mos_lib=kit.models / g.flavour.corner_file,
+                  delta_plus=f"{g.polarity * DELTA:g}", delta_minus=f"{-g.polarity * DELTA:g}",
+                  abstol=f"{ABSTOL:g}", gmin=f"{GMIN:g}")
+    circuits = {name: ngspice.render(name, **values) for name in CIRCUITS
+                if caps or name != CAPS_CIRCUIT}
+    deck = ngspice.render(
+        "device_tables.sp", frame="Mirror frame: every value negated." if g.polarity < 0 else "",
+        iv_sweeps="\n".join(iv_sweep_lines(g, temps)),
+        slope_sweeps="\n".join(copy_sweep_lines(g, temps, "vs2", "vg2", g.flavour.step,
+                                                 "slope", "i(vdp) i(vdm)")),
+        diagonal_sweeps="\n".join(copy_sweep_lines(g, temps, "vs4", "vg4", g.flavour.step / FINE,
+                                                    "diagonal", "i(ed4) i(vs4)")),
+        cap_sweeps="\n".join(cap_sweep_lines(g)) if caps else "* currents only", **values)
+    return TableDeck(deck, circuits)
+
+
+def deck_hash(kit: Kit, deck: TableDeck, g: Geometry) -> str:
+    """sha256 of the deck, of the circuits it reads and of every model file they read
+    (corner file, what it includes, the OSDI binaries and the .spiceinit that loads them)."""
+    h = hashlib.sha256(deck.deck.encode())
+    for name in sorted(deck.circuits):
+        h.update(name.encode())
+        h.update(deck.circuits[name].encode())
     for path in kit.model_files(g.flavour.corner_file):
         h.update(path.name.encode())
         h.update(path.read_bytes())
@@ -218,8 +267,9 @@ class DeviceTables:
     reverse: np.ndarray  # A, Id Ig Is at Vs = Vd + u: [terminal, temp, vg, u, vd]
     slope: np.ndarray  # A/V, -dId/dVs at Vd = Vs: the channel's dI/dVds, [temp, vg, v]
     diagonal: np.ndarray  # A, Id and Is at Vd = Vs, fine grid: [terminal, temp, vg, v]
-    caps: np.ndarray  # F, dQ_row/dV_column: [row d g s b, column d g s, vg, vd, vs] on
-    # the flavour's cap_grid, at TIMING_TEMP (C is unchanged by the mirror frame)
+    caps: np.ndarray | None  # F, dQ_row/dV_column: [row d g s b, column d g s, vg, vd, vs]
+    # on the flavour's cap_grid, at TIMING_TEMP (C is unchanged by the mirror frame); None
+    # where the currents alone were built
 
     def temp_index(self, temp: float) -> int:
         hit = np.flatnonzero(np.isclose(self.temps, temp, atol=1e-6))
@@ -229,7 +279,8 @@ class DeviceTables:
         return int(hit[0])
 
 
-def _read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ...]) -> DeviceTables:
+def read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ...],
+                 caps: bool) -> DeviceTables:
     grid, fine = g.flavour.grid, g.flavour.fine_grid
     n, m, p = grid.size, fine.size, g.polarity
     halves = {h: np.zeros((3, len(temps), n, n, n)) for h in HALVES}
@@ -248,9 +299,9 @@ def _read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ..
         slope[t] = -(plus - minus) / (2 * DELTA)  # -dId/dVs, [vg, v]
         raw = ngspice.read_raw(folder / f"diagonal_t{t}.raw")
         diagonal[:, t] = [-p * raw[x].reshape(m, m) for x in ("i(ed4)", "i(vs4)")]
-    caps = read_caps(folder / "caps.raw", g.flavour.cap_grid.size)
+    c = read_caps(folder / CAP_FILE, g.flavour.cap_grid.size) if caps else None
     return DeviceTables(g, section, grid, np.array(temps, float), halves["forward"],
-                        halves["reverse"], slope, diagonal, caps)
+                        halves["reverse"], slope, diagonal, c)
 
 
 def cache_path(cache: Path, g: Geometry, section: str, digest: str) -> Path:
@@ -260,30 +311,34 @@ def cache_path(cache: Path, g: Geometry, section: str, digest: str) -> Path:
 def save(tables: DeviceTables, path: Path) -> None:
     """Write through a temporary name: a failed build never leaves a partial table."""
     tmp = path.with_name(f"{path.name}.{os.getpid()}.part")
+    caps = {} if tables.caps is None else {"caps": tables.caps}
     with open(tmp, "wb") as f:
         np.savez_compressed(f, grid=tables.grid, temps=tables.temps, forward=tables.forward,
                             reverse=tables.reverse, slope=tables.slope, diagonal=tables.diagonal,
-                            caps=tables.caps)
+                            **caps)
     tmp.replace(path)
 
 
 def load(path: Path, g: Geometry, section: str) -> DeviceTables:
     z = np.load(path)
     return DeviceTables(g, section, z["grid"], z["temps"], z["forward"], z["reverse"],
-                        z["slope"], z["diagonal"], z["caps"])
+                        z["slope"], z["diagonal"], z["caps"] if "caps" in z else None)
 
 
 def device_tables(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...] = TEMPS,
-                  cache: Path = Path("build/devices")) -> tuple[DeviceTables, bool]:
-    """The tables of `g` at `section`, from the cache or built now; -> (tables, built)."""
-    deck = table_deck(kit, section, g, tuple(temps))
+                  cache: Path = Path("build/devices"), caps: bool = True
+                  ) -> tuple[DeviceTables, bool]:
+    """The tables of `g` at `section`, from the cache or built now (without `caps`, the
+    currents only); -> (tables, built)."""
+    deck = table_deck(kit, section, g, tuple(temps), caps)
     path = cache_path(cache, g, section, deck_hash(kit, deck, g))
     if path.is_file():
         return load(path, g, section), False
     folder = cache / "runs" / f"{path.stem}.{os.getpid()}"  # two builders never share one
-    ngspice.run(deck, folder, kit, g.key, f"device tables at {section}")
-    tables = _read_tables(folder, g, section, tuple(temps))
-    if not all(np.all(np.isfinite(a)) for a in (tables.forward, tables.reverse, tables.caps)):
+    ngspice.run(deck.deck, folder, kit, g.key, f"device tables at {section}", files=deck.circuits)
+    tables = read_tables(folder, g, section, tuple(temps), caps)
+    arrays = (tables.forward, tables.reverse, tables.slope, tables.diagonal, tables.caps)
+    if not all(np.all(np.isfinite(a)) for a in arrays if a is not None):
         raise IrvaError(g.key, "device tables", f"non-finite current in {folder}")
     cache.mkdir(parents=True, exist_ok=True)
     save(tables, path)
@@ -292,9 +347,9 @@ def device_tables(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...] 
 
 
 def _build_job(job):
-    kit_name, section, g, temps, cache = job
+    kit_name, section, g, temps, cache, caps = job
     from ..kit import open_kit
-    return device_tables(open_kit(kit_name), section, g, temps, Path(cache))
+    return device_tables(open_kit(kit_name), section, g, temps, Path(cache), caps)
 
 
 def cell_tables(kit: Kit, section: str, subs: list[Subckt], temps: tuple[float, ...] = TEMPS,
@@ -304,5 +359,6 @@ def cell_tables(kit: Kit, section: str, subs: list[Subckt], temps: tuple[float, 
     from ..characterize import run_pool
 
     wanted = sorted({g for sub in subs for g in geometries(sub)}, key=lambda g: g.key)
-    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache)) for g in wanted])
+    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), True)
+                                for g in wanted])
     return {t.geometry: t for t, _ in got}, sum(built for _, built in got)

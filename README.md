@@ -152,7 +152,10 @@ is lost or left half-written.
   transient-op fallback) is an error.
 - **Device tables** (`solver/tables.py`, `decks/device_tables.sp`): one ngspice session
   per device geometry (model, w, l, ng, numbers normalised; `m` only multiplies) and MOS
-  corner, every terminal on an ideal source, bulk at 0 (a pmos in its mirror frame):
+  corner, which `source`s one circuit per sweep (`decks/device_{iv,slope,diagonal,caps}.sp`)
+  and drops it after (`remcirc`): every `.dc` point and `.ac` evaluates every device of its
+  circuit, and one circuit of all seven copies costs twice as much
+  (`bench/device_tables.py`). Every terminal on an ideal source, bulk at 0 (a pmos in its mirror frame):
   Id, Ig, Is over a 50 mV (Vg, Vd, Vs) grid from −0.2 to 1.4 V at 25, 74.85 and 99.85 C
   (abstol 1e-15 A: ngspice's default 1 pA leaves sub-pA sweep currents tens of % off),
   as two halves (forward Vd ≥ Vs and reverse, each over Vg, |Vds| and the lower terminal);
@@ -160,8 +163,11 @@ is lost or left half-written.
   with the source 1 mV either side of the drain (−dId/dVs: dId/dVd would hold the junction's and GIDL's conductance);
   and C[j][k] = dQ_j/dV_k (rows d g s b, columns d g s) on a 40 mV grid at 25 C
   from a 1 MHz `.ac` per point on three copies (the op-point capacitances are 15–29 % off
-  in the d and s rows). Cached in `build/devices` by the sha256 of the deck and of every
-  model file it reads.
+  in the d and s rows), its currents printed to 12 digits into one text file (a raw file
+  appended per point cost a third more). Cached in `build/devices` by the sha256 of the
+  deck, of the circuits it reads and of every model file they read. The flavours'
+  reference devices (`reports/devices.txt`) need currents only and get no capacitance
+  tables.
 - **Interpolation** (`solver/device.py`): the channel current I_ch = Id − Id(Vd = Vs)
   divided by (1 − exp(−|Vds|/Ut)) is smooth and positive (below threshold it is the
   forward current, exponential in Vg and Vs); its logarithm is a cubic spline, per half
@@ -248,6 +254,30 @@ test. On this machine (nproc 8, pool 8):
 The 11 cells take 3819 ngspice runs (0.17 per table value written; a run gives both
 edges of a point) and 2300 CPU-seconds, about 19 minutes on 2 cores; a221oi_1's 21
 measured arc states and 59 hidden-power states are two fifths of it.
+
+### Device tables
+
+`.venv/bin/python bench/device_tables.py SCRATCH [--geometry KEY ...]` builds each
+geometry's tables twice, side by side in one run: as Irva does (one circuit per sweep)
+and with every copy in one circuit, the same sweeps in the same order. It prints the
+CPU-seconds of each and their ratio, and the largest difference between the two tables
+per kind. A benchmark, not a test. On this machine:
+
+    geometry                         per sweep s one circuit s  ratio
+    -----------------------------------------------------------------
+    sg13_lv_nmos_w740n_l130n_ng1            33.9          65.2   1.92
+    sg13_lv_pmos_w1120n_l130n_ng1           34.1          68.0   1.99
+    -----------------------------------------------------------------
+    total                                   68.1         133.2   1.96
+    largest difference between the two sides' tables: forward 2.17e-19 A, reverse 2.17e-19 A,
+    slope 1.36e-17 A/V, diagonal 0 A, caps 0 F
+
+Of the 34 CPU-seconds, about 27 are the 68,921 capacitance points (one `.ac` each; ngspice
+spends most of an `.ac` of three devices on the analysis itself, not the devices), 7 the
+currents at three temperatures. Printing the capacitance currents instead of appending a
+raw file per point saved a quarter of the capacitance time (4.0 against 5.4 CPU-seconds
+per 9,261 points, measured apart). The proving set's 13 geometries take about 8 CPU-minutes
+(`make`), where the first build took about 25.
 
 ## Layout
 
