@@ -2,6 +2,7 @@
 grid, the cache, and leakage per state against ngspice at 298.15 K, 348 K and 373 K."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import subprocess
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from irva.errors import IrvaError
 from irva.kit import corner, open_kit
 from irva.leakage import cell_leakage
 from irva.liberty_parse import parse
@@ -21,7 +23,8 @@ from irva.signoff.devices import (check_capacitances, check_currents, direct_cap
                                   transient_capacitances)
 from irva.solver.dc import operating_points
 from irva.solver.device import DeviceModel
-from irva.solver.tables import TEMPS, cell_tables, device_tables, geometries
+from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, TEMPS, cell_tables,
+                               device_tables, geometries, read_caps)
 
 REPO = Path(__file__).resolve().parents[1]
 CACHE = REPO / "build" / "devices"
@@ -136,6 +139,40 @@ def test_unknown_temperature_is_refused():
     t = next(iter(tables().values()))
     with pytest.raises(Exception, match="no tables at 50 C"):
         DeviceModel(t, 50.0)
+
+
+def test_caps_file_read_back_in_its_order(tmp_path):
+    """Each point's 12 printed currents, column k then row j, give C[j][k] =
+    -imag / (2 pi f) at that point's (vg, vd, vs)."""
+    n = 2
+    imag = np.arange(n ** 3 * len(CAP_VECTORS), dtype=float).reshape(n ** 3, -1) * 1e-12
+    lines = [f"{v} = 0.0,{imag[p, k]:.12e}" for p in range(n ** 3) for k, v in enumerate(CAP_VECTORS)]
+    (tmp_path / "caps.txt").write_text("\n".join(["Doing analysis", *lines, ""]))
+    c = read_caps(tmp_path / "caps.txt", n, "geo")
+    point = 5  # (vg, vd, vs) = (1, 0, 1): vs varies fastest
+    for j, row in enumerate("dgsb"):
+        for k, col in enumerate("dgs"):
+            want = -imag[point, CAP_VECTORS.index(f"i(vc{col}_{row})")] / (2 * np.pi * CAP_FREQUENCY)
+            assert c[j, k, 1, 0, 1] == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["cut short", "out of order"])
+def test_caps_file_damaged_is_an_error(tmp_path, damage):
+    """A session that died mid-table, or printed out of order: an error naming the
+    geometry, never a partial table."""
+    lines = [f"{v} = 0.0,1e-9" for v in CAP_VECTORS] * 8
+    lines = lines[:-1] if damage == "cut short" else lines[1:] + lines[:1]
+    (tmp_path / "caps.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(IrvaError, match=r"geo: device tables: .* expected 8 points of 12"):
+        read_caps(tmp_path / "caps.txt", 2, "geo")
+
+
+def test_currents_only_tables_have_no_capacitance():
+    """The flavours' reference tables hold currents only: asking them for a capacitance
+    is an error, never a zero."""
+    t = dataclasses.replace(next(iter(tables().values())), caps=None)
+    with pytest.raises(IrvaError, match="currents only"):
+        DeviceModel(t, 25.0).capacitances(0.6, 1.2, 0.0)
 
 
 # ---------------------------------------------------------------- leakage

@@ -195,12 +195,13 @@ def capacitance_matrix(imag: np.ndarray) -> np.ndarray:
     return c.reshape(-1, len(CAP_COLUMNS), len(CAP_ROWS)).transpose(0, 2, 1)
 
 
-def read_caps(path: Path, n: int) -> np.ndarray:
-    """C[j][k] over the capacitance grid, F: [row d g s b, column d g s, vg, vd, vs]."""
+def read_caps(path: Path, n: int, key: str = "-") -> np.ndarray:
+    """C[j][k] over the capacitance grid, F: [row d g s b, column d g s, vg, vd, vs]; a
+    file cut short or out of order (a session that died mid-table) is an error."""
     found = _PRINTED.findall(path.read_text()) if path.is_file() else []
     if len(found) != n ** 3 * len(CAP_VECTORS) or any(
             name != CAP_VECTORS[k % len(CAP_VECTORS)] for k, (name, _, _) in enumerate(found)):
-        raise IrvaError("-", "device tables", f"{path}: {len(found)} currents, expected "
+        raise IrvaError(key, "device tables", f"{path}: {len(found)} currents, expected "
                         f"{n ** 3} points of {len(CAP_VECTORS)}")
     imag = np.array([float(im) for _, _, im in found]).reshape(n ** 3, len(CAP_VECTORS))
     c = capacitance_matrix(imag)  # [point (vg, vd, vs), row, column]
@@ -299,7 +300,7 @@ def read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ...
         slope[t] = -(plus - minus) / (2 * DELTA)  # -dId/dVs, [vg, v]
         raw = ngspice.read_raw(folder / f"diagonal_t{t}.raw")
         diagonal[:, t] = [-p * raw[x].reshape(m, m) for x in ("i(ed4)", "i(vs4)")]
-    c = read_caps(folder / CAP_FILE, g.flavour.cap_grid.size) if caps else None
+    c = read_caps(folder / CAP_FILE, g.flavour.cap_grid.size, g.key) if caps else None
     return DeviceTables(g, section, grid, np.array(temps, float), halves["forward"],
                         halves["reverse"], slope, diagonal, c)
 
