@@ -16,7 +16,7 @@ On a fresh machine with the kit and the EDA tools installed (see *Needs*):
 
 `.ci/run` runs `make test` and prints `UNMET.md`, the list of figures the project
 does not meet yet. On a clean clone with 2 cores (`taskset -c 0,1`) and an empty `HOME`
-it took 32 minutes here (1931 s: about 20 to build the libraries, 4 the device tables,
+it took 32 minutes here (1931 s: about 18 to build the libraries, 4 the device tables,
 10 the tests); the code before the device tables got their own circuits took 39
 (2350 s), run side by side with it on two other cores.
 
