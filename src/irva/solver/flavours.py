@@ -134,13 +134,14 @@ def _temperature_note(figures: list[FlavourFigures], models: list[str], cold: fl
 def _gate_note(figures: list[FlavourFigures], models: list[str], temp: float) -> str:
     """The gate current as a share of Ioff: at the off bias (the off device's own gate)
     and at the on bias (an on device's gate leaks beside an off one, in a cell)."""
-    def share(f: FlavourFigures, ig: float) -> str:
-        if ig * f.tables.geometry.w / UM < ABSTOL:
-            return "0 %"  # below what the tables resolve: numerical noise, not a current
-        return f"{ig / f.ioff * 100:.3g} %"
+    def off_on(f: FlavourFigures) -> str:
+        _, ioff, ig_on, ig_off = figure_values(f)  # A per device
+        # a current below what the tables resolve is numerical noise, not a current
+        return " / ".join("0 %" if ig < ABSTOL else f"{ig / ioff * 100:.3g} %"
+                          for ig in (ig_off, ig_on))
 
     at = [_at(figures, m, temp) for m in models]
-    shares = ", ".join(f"{f.model} {share(f, f.ig_off)} / {share(f, f.ig_on)}" for f in at)
+    shares = ", ".join(f"{f.model} {off_on(f)}" for f in at)
     return (f"Ig as a share of Ioff at {temp + KELVIN:.2f} K, at the off bias / the on bias "
             f"(0: under the tables' {ABSTOL:g} A):\n{shares}.")
 
