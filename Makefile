@@ -34,7 +34,7 @@ EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: all install libraries test samples clean
+.PHONY: all install libraries liberty devices test samples release release-check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -50,7 +50,12 @@ $(VENV)/.installed: pyproject.toml
 
 EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
 
-libraries: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEVICES)
+libraries: liberty devices
+
+# the Liberty files alone, and the device tables alone (CI times each on its own)
+liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS)
+
+devices: $(DEVICES)
 
 $(DEVICES): $(VENV)/.installed $(SOURCES) $(SOLVER)
 	mkdir -p $(@D)
@@ -95,6 +100,20 @@ samples: libraries
 
 test: libraries
 	$(PY) -m pytest -q
+
+# a release: refused while UNMET.md holds a row (a figure not met, an item not built)
+UNMET   ?= UNMET.md
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+
+release-check:
+	@rows=$$(grep -c '^| `tests/' $(UNMET)); \
+	if [ "$$rows" -ne 0 ]; then \
+	  echo "release refused: $(UNMET) holds $$rows row$$( [ $$rows -eq 1 ] || echo s) (figures not met, items not built)"; \
+	  exit 1; fi
+
+release: release-check test samples
+	mkdir -p dist
+	git archive --format=tar.gz --prefix=irva-$(VERSION)/ -o dist/irva-$(VERSION).tar.gz HEAD
 
 clean:
 	rm -rf build

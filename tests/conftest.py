@@ -1,4 +1,5 @@
-"""Shared pytest fixtures."""
+"""Shared pytest fixtures, and the rules of the list of unmet figures."""
+import json
 import os
 from pathlib import Path
 
@@ -43,27 +44,65 @@ def unmet_rows() -> dict[str, dict]:
     """Rows of UNMET.md's table: test id -> {wanted, measured, why}."""
     rows = {}
     for line in UNMET.read_text().splitlines() if UNMET.is_file() else []:
-        cells = [c.strip().strip("`") for c in line.strip().strip("|").split("|")]
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells[0] = cells[0].strip("`")
         if len(cells) != 4 or not cells[0].startswith("tests/"):
             continue
         rows[cells[0]] = {"wanted": cells[1], "measured": cells[2], "why": cells[3]}
     return rows
 
 
+def _row_of(nodeid: str, rows: dict) -> str | None:
+    """The row that names a test: its own id, or its function's for every parameter."""
+    if nodeid in rows:
+        return nodeid
+    base = nodeid.split("[", 1)[0]
+    return base if base in rows else None
+
+
 def pytest_collection_modifyitems(config, items):
     """A test is expected to fail only through a row of UNMET.md, and strictly: when it
-    passes, the row must go."""
+    passes, the row must go. A row names a test, or a parametrized test for every one of
+    its parameters."""
     rows = unmet_rows()
     ids = {item.nodeid for item in items}
     for item in items:
-        row = rows.get(item.nodeid)
+        row = _row_of(item.nodeid, rows)
         if row:
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"UNMET.md: wanted {row['wanted']}, "
-                                              f"measured {row['measured']}"))
+            r = rows[row]
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"UNMET.md: wanted {r['wanted']}, "
+                                              f"measured {r['measured']}"))
     stale = [r for r in rows if r not in ids and not any(i.startswith(r + "[") for i in ids)]
     full_run = not config.args or config.args == [str(REPO / "tests")] or config.args == ["tests"]
     if stale and full_run:
         raise pytest.UsageError(f"UNMET.md names tests that do not exist: {stale}")
+    marks = os.environ.get("IRVA_XFAIL_MARKS")
+    if marks:  # for the test of the list itself: what every collected test is marked
+        Path(marks).write_text(json.dumps({
+            item.nodeid: [{"strict": m.kwargs.get("strict"), "reason": m.kwargs.get("reason", "")}
+                          for m in item.iter_markers("xfail")]
+            + [{"skip": m.name} for m in item.iter_markers() if m.name in ("skip", "skipif")]
+            for item in items}))
+
+
+SKIPPED: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    """Nothing is skipped: a skip is a failure of the run (an expected failure is not)."""
+    if report.skipped and not hasattr(report, "wasxfail"):
+        SKIPPED.append(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if SKIPPED and exitstatus == 0:
+        session.exitstatus = 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if SKIPPED:
+        terminalreporter.write_line(f"FAILED: {len(SKIPPED)} tests skipped (nothing may be): "
+                                    + ", ".join(SKIPPED), red=True)
 
 
 @pytest.fixture(scope="session")

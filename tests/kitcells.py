@@ -1,5 +1,5 @@
 """The kit's cells as the tests sort them: the kit, its shipped typ library, and what
-that library says each cell is (a helper module of the tests, not a test)."""
+that library says each cell is (a module the tests share, not a test)."""
 from __future__ import annotations
 
 from functools import lru_cache

@@ -12,7 +12,7 @@ import pytest
 from irva.kit import open_kit
 from irva.liberty_parse import Group, parse, table_values
 from irva.signoff import independent
-from irva.signoff.independent import ENTRY_ORDER, CellView, report
+from irva.signoff.independent import CellView, report
 from irva.signoff.spec import SPEC
 
 REPO = Path(__file__).resolve().parents[1]
@@ -54,12 +54,9 @@ def test_every_entry_agrees_with_independent_runs(merged_liberty, runs):
     text = report(checked.findings, f"Every Liberty entry of {merged_liberty.name} against its own "
                   "ngspice run (irva.signoff.independent)", checked.runs)
     REPORT.write_text(text)
-    missing = [e for e in ENTRY_ORDER if not any(f.entry == e for f in checked.findings)]
-    assert not missing, f"entry types never checked: {missing}"
     cells = {g.name for g in parse(merged_liberty.read_text()).sub("cell")}
-    assert {f.cell for f in checked.findings} == cells
-    bad = [f.line() for f in checked.findings if not f.ok]
-    assert not bad, "\n".join(bad)
+    v = independent.verdict(checked.findings, cells)
+    assert v.passed, v.text
 
 
 # ---------------------------------------------------------------- editing the Liberty text

@@ -1,4 +1,4 @@
-"""The team's planted fault: one transistor dropped from the pull-down of sg13g2_o21ai_1.
+"""The specification's planted fault: one transistor dropped from the pull-down of sg13g2_o21ai_1.
 For each of its nmos devices, the netlist without it must never give the kit's function:
 `analyse` either derives another function or refuses the cell (step "logic") naming the
 input state where the output floats. No simulation."""

@@ -5,8 +5,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from irva.signoff.gates import (Verdict, energy_balance_gate, leakage_gate, median_gate,
-                                misses, path_gate, worst_case_gate)
+from irva.signoff.gates import (Verdict, clean_gate, each_gate, energy_balance_gate, leakage_gate,
+                                median_gate, misses, path_gate, worst_case_gate)
 from irva.signoff.spec import SPEC
 
 # how far past (or inside) a limit a case sits, as a fraction of the limit
@@ -278,3 +278,90 @@ def test_solver_leakage_gate_each_side(step):
     floor = spec["leakage_abs_current"] * vdd / 1e-12  # pW
     for measured, reference, passed in _within_cases(spec["leakage_rel"], floor, 900.0, step):
         _judged(leakage_gate([measured, 50.0], [reference, 50.0], vdd, "leakage"), passed)
+
+
+# ---------------------------------------------------------------- over several items
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("which,kind", SHIPPED)
+def test_each_gate_one_item_at_its_limit(which, kind, step):
+    """Items comfortably inside and one just past its bound, on either side: the whole
+    fails, naming that item alone, its figure the item's over its bound; just inside
+    passes."""
+    bound = SPEC["shipped"][which][kind]
+    inside = {f"cell{k}": median_gate(_around(0.3 * bound * (-1) ** k), bound, kind) for k in range(4)}
+    for sign in (+1, -1):
+        for factor, passed in ((1 + step, False), (1 - step, True)):
+            one = median_gate(_around(sign * bound * factor), bound, kind)
+            v = each_gate({**inside, "planted": one}, kind)
+            _judged(v, passed)
+            assert v.figure == pytest.approx(factor) and v.bound == 1.0
+            assert passed or v.text.split("; failing: ")[1].startswith(f"planted: {kind}: median |error| "
+                                                                      f"{bound * factor * 100:.2f} %")
+            assert "cell" not in v.text.split("failing")[-1]
+
+
+def test_each_gate_refuses_nothing_and_fails_nan():
+    bound = SPEC["shipped"]["plain"]["delay"]
+    with pytest.raises(ValueError):
+        each_gate({}, "cells")
+    items = {"a": median_gate([0.0], bound), "b": median_gate([np.nan], bound)}
+    v = each_gate(items, "cells")
+    _judged(v, False)
+    assert v.figure == np.inf and v.text.endswith("failing: b: median: median |error| nan % over 1 points, "
+                                                  "bound 25 %: OVER")
+
+
+def test_clean_gate_fails_on_one_problem():
+    _judged(clean_gate([], "read"), True)
+    v = clean_gate(["Warning: x.lib line 3, syntax"], "read")
+    _judged(v, False)
+    assert v.figure == 1 and "x.lib line 3" in v.text
+    _judged(each_gate({"a": clean_gate([], "a"), "b": v}, "reads"), False)
+
+
+# ---------------------------------------------------------------- the specification's items
+
+# (spec table, relative key, absolute floor key or None, unit): the within-gates of
+# tests/test_specification.py, each at the spec's bound
+WITHIN = [("admitted_states", "delay", None, "ns"), ("admitted_states", "transition", None, "ns"),
+          ("admitted_states", "power", None, "pJ"),
+          ("admitted_states", "hidden_power", "hidden_power_floor", "pJ"),
+          ("solver", "transient_rel", "transient_abs", "ns"), ("solver", "energy_rel", "energy_abs", "pJ"),
+          ("surface", "worst", None, "pW")]
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("table,rel,floor,unit", WITHIN)
+def test_specification_within_gate_each_side(table, rel, floor, unit, step):
+    from irva.signoff.gates import within_gate
+    r, f = SPEC[table][rel], SPEC[table][floor] if floor else 0.0
+    big = 1e4 * f if f else 1.0
+    cases = _within_cases(r, f, big, step) if f else [
+        (big + sign * r * big * factor, big, factor < 1)
+        for sign in (+1, -1) for factor in (1 + step, 1 - step)]
+    for measured, reference, passed in cases:
+        _judged(within_gate([measured, reference], [reference, reference], r, f, unit), passed)
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("kind", ["cell", "arc"])
+def test_internal_power_median_gate_each_side(kind, step):
+    bound = SPEC["internal_power"][kind]
+    for sign in (+1, -1):
+        _judged(median_gate(_around(sign * bound * (1 + step)), bound, kind), False)
+        _judged(median_gate(_around(sign * bound * (1 - step)), bound, kind), True)
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_rms_gate_each_side(step):
+    from irva.signoff.gates import rms_gate
+    bound = SPEC["surface"]["rms"]
+    shape = np.array([1.0, -1.0, 0.5, -0.2])
+    unit = shape / np.sqrt(np.mean(shape ** 2))  # RMS 1
+    for sign in (+1, -1):
+        v = rms_gate(sign * unit * bound * (1 + step), bound, "state")
+        _judged(v, False)
+        assert v.figure == pytest.approx(bound * (1 + step))
+        _judged(rms_gate(sign * unit * bound * (1 - step), bound, "state"), True)
+    _judged(rms_gate([np.nan, 0.0], bound), False)

@@ -1,6 +1,6 @@
 """The logic layer against the kit: for every combinational cell of the kit's CDL, the
 function, the timing arcs and the leakage states that `logic.analyse` derives are checked
-against the shipped typ Liberty and against the invariants of issue 2:
+against the shipped typ Liberty and against the invariants of the specification:
 
 - the function's truth table equals the shipped `function`'s;
 - every shipped timing arc is found with the same timing_sense (`when`s compared as
@@ -45,7 +45,7 @@ def logic_of(cell: str):
     return analyse(read_subckt(kit().cdl, cell))
 
 
-# ---------------------------------------------------------------- Boolean helpers
+# ---------------------------------------------------------------- Boolean functions
 
 def states(names: list[str]):
     for bits in itertools.product((0, 1), repeat=len(names)):

@@ -102,7 +102,7 @@ def test_split_adds_up_to_the_leakage(cell):
 
 
 def test_inverter_gate_tunnelling_about_half_at_25C():
-    """The team's measurement: gate tunnelling is about half of inv_1's leakage at 25 C
+    """A measured figure: gate tunnelling is about half of inv_1's leakage at 25 C
     (the input-low state; with the input high the pmos leaks more and the share is lower)."""
     sub, _, points = solved("sg13g2_inv_1")
     low, high = (ranking.gate_share(sub, points[w]) for w in ("!A&Y", "A&!Y"))

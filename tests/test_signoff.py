@@ -16,11 +16,11 @@ from irva.kit import corner, read_shipped_header
 from irva.liberty import write_cell
 from irva.liberty_parse import floats, parse
 from irva.signoff import interpolation
-from irva.signoff.gates import energy_balance_gate, leakage_gate, median_gate, worst_case_gate
+from irva.signoff.gates import energy_balance_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file
 from irva.signoff.shipped import (CLASSES, Pairing, compare_libraries, drive_findings, hidden_summary,
-                                  kit_cells, leakage_pairs, medians, per_cell_medians, read_pair,
-                                  report, scalar_rows)
+                                  kit_cells, leakage_by_cell, leakage_verdicts, medians, read_pair,
+                                  report, scalar_rows, table_verdicts)
 from irva.signoff.spec import SPEC
 
 REPO = Path(__file__).resolve().parents[1]
@@ -108,17 +108,9 @@ def test_against_shipped_tables(kit, merged_liberty, extracted_liberty, which, b
     libs, errors, pairing = _against_shipped(kit, liberty, bounds, report_name, title)
     assert not pairing.sense_mismatch, pairing.sense_mismatch
     assert not pairing.index_mismatch, pairing.index_mismatch
-    med = medians(errors)
-    assert {"delay", "slew", "power"} <= set(med)
-    over = [median_gate(np.concatenate([e.errors.ravel() for e in errors if e.arc_class == k]), bounds[k], k)
-            for k in med]
-    assert all(v.passed for v in over), [v.text for v in over]
-    for (cell, k), v in per_cell_medians(errors).items():
-        assert v <= bounds[k], f"{cell} {k}: median {v * 100:.1f} %"
-    for e in errors:
-        if e.arc_class in ("delay", "slew"):
-            v = median_gate(e.errors, bounds[e.arc_class], e.label)
-            assert v.passed, v.text
+    assert {"delay", "slew", "power"} <= set(medians(errors))
+    v = table_verdicts(errors, bounds)
+    assert v.passed, v.text
 
 
 @pytest.mark.parametrize("which,bounds", [("plain", PLAIN_BOUNDS), ("extracted", EXTRACTED_BOUNDS)])
@@ -126,13 +118,13 @@ def test_leakage_against_shipped(kit, merged_liberty, extracted_liberty, which, 
     """leakage_power per state: the median over a cell's states within the bound."""
     liberty = merged_liberty if which == "plain" else extracted_liberty
     mine, ref = read_pair(liberty, kit.shipped_liberty(TT))
-    for cell in kit_cells(mine, ref):
-        shipped = ref.one("cell", cell.name)
-        pairs = leakage_pairs(cell, shipped)
-        # every state the kit ships is one of ours (the kit leaves some of a221oi's out)
-        assert len(pairs) == len([g for g in shipped.sub("leakage_power") if g.attr("when")]), cell.name
-        v = leakage_gate([a for _, a, _ in pairs], [b for _, _, b in pairs], bounds["leakage"], cell.name)
-        assert v.passed, v.text
+    pairs = leakage_by_cell(mine, ref)
+    # every state the kit ships is one of ours (the kit leaves some of a221oi's out)
+    for cell, (ours, _) in pairs.items():
+        shipped = [g for g in ref.one("cell", cell).sub("leakage_power") if g.attr("when")]
+        assert len(ours) == len(shipped), cell
+    v = leakage_verdicts(pairs, bounds["leakage"])
+    assert v.passed, v.text
 
 
 def test_every_shipped_arc_found_on_every_kit_cell(kit, merged_liberty):

@@ -19,7 +19,7 @@ from irva.liberty_parse import parse
 from irva.logic import analyse
 from irva.netlist import read_subckt
 from irva.signoff.devices import (check_capacitances, check_currents, direct_capacitances,
-                                  leakage_gate, library_leakage, off_cap_grid_points,
+                                  leakage_gate, leakage_verdict, library_leakage, off_cap_grid_points,
                                   transient_capacitances)
 from irva.solver.dc import operating_points
 from irva.solver.device import DeviceModel
@@ -62,11 +62,21 @@ def library(temp: float):
     return parse(path.read_text())
 
 
-def solver_leakage(cell: str, temp: float, table_temp: float | None = None) -> dict[str, float]:
+@lru_cache(maxsize=None)
+def tables_at_27C():
+    """Currents-only tables built at 27 C (300.15 K), a room temperature other flows take."""
+    got, _ = cell_tables(open_kit(), "mos_tt", [subckt(c) for c in CELLS], temps=(27.0,), cache=CACHE,
+                         caps=False)
+    return got
+
+
+def solver_leakage(cell: str, temp: float, table_temp: float | None = None,
+                   built=None) -> dict[str, float]:
     """The solver's leakage_power per `when`, pW; `table_temp` feeds tables of another
-    temperature (the planted fault)."""
+    temperature (`built`, the proving set's unless given): a planted fault."""
     sub = subckt(cell)
-    models = {g: DeviceModel(tables()[g], table_temp if table_temp is not None else temp)
+    built = built or tables()
+    models = {g: DeviceModel(built[g], table_temp if table_temp is not None else temp)
               for g in geometries(sub)}
     return {p.state.when: p.leakage_power / 1e-12
             for p in operating_points(sub, analyse(sub), models, VDD)}
@@ -184,15 +194,17 @@ def test_solver_leakage_against_ngspice(cell, temp):
     ours = solver_leakage(cell, temp)
     assert set(ours) == set(ngspice)
     whens = sorted(ngspice)
-    verdict = leakage_gate([ours[w] for w in whens], [ngspice[w] for w in whens], VDD,
-                           f"{cell} at {temp:g} C")
+    verdict = leakage_verdict({(cell, temp): ([ours[w] for w in whens], [ngspice[w] for w in whens])}, VDD)
     assert verdict.passed, verdict.text
 
 
+@pytest.mark.parametrize("table_temp", [25.0, 27.0])
 @pytest.mark.parametrize("cell", CELLS)
-def test_fault_25C_tables_into_373K_is_caught(cell):
+def test_fault_room_temperature_tables_into_373K_is_caught(cell, table_temp):
+    """The specification's planted fault: device tables built at 27 C (and the proving
+    set's own, at 25 C) fed into a 373 K solve push leakage out of its bound."""
     ngspice = library_leakage(library(99.85), cell)
-    ours = solver_leakage(cell, 99.85, table_temp=25.0)
+    ours = solver_leakage(cell, 99.85, table_temp, tables_at_27C() if table_temp == 27.0 else None)
     whens = sorted(ngspice)
     verdict = leakage_gate([ours[w] for w in whens], [ngspice[w] for w in whens], VDD, cell)
     assert not verdict.passed, verdict.text

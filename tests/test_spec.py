@@ -194,3 +194,19 @@ def test_device_and_solver_checks_use_the_spec():
         assert f'spec["{kind}_rel"], spec["{kind}_abs"]' in src
     assert 'spec["points"], spec["seed"]' in src
     assert within_gate([1.0], [1.0], spec["current_rel"], spec["current_abs"], "A").passed
+
+
+def test_every_condition_pairs_a_mos_corner_with_a_parasitic_corner(kit):
+    """The spec's conditions: each named as Irva names its corner, its MOS corner a section
+    of the kit's cornerMOSlv.lib paired with a parasitic corner, its shipped library in
+    the kit; and every MOS corner of the kit is paired."""
+    text = (kit.models / "cornerMOSlv.lib").read_text()
+    sections = set(re.findall(r"^\.lib\s+(mos_[a-z]{2})\s*$", text, re.M | re.I))
+    assert set(SPEC["corners"]) == set(MOS_CORNERS.values()) == sections
+    for tag, c in SPEC["conditions"].items():
+        assert corner(c["process"], c["vdd"], c["temp"]).tag == tag
+        assert MOS_CORNERS[c["process"]] in SPEC["corners"], tag
+        if "shipped" in c:
+            assert (kit.stdcell / "lib" / c["shipped"]).is_file(), c["shipped"]
+    assert set(SPEC["corner_sample"]["cells"]) <= set(c.name for c in parse(
+        (kit.stdcell / "lib" / SPEC["conditions"]["tt_1p20V_25C"]["shipped"]).read_text()).sub("cell"))

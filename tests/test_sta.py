@@ -101,8 +101,8 @@ def test_read_check_every_written_liberty(merged_liberty, extracted_liberty):
     build = merged_liberty.parent
     libs = sorted(build.glob("*.lib")) + sorted(build.glob("cells*/*.lib"))
     assert extracted_liberty in libs and len(libs) >= 6
-    for lib in libs:
-        sta.read_check([lib])
+    v = sta.read_verdict(sta.read_check_each(libs))
+    assert v.passed, v.text
 
 
 @pytest.mark.parametrize("chain", CHAINS, ids=lambda c: c.top)

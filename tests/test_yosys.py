@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from irva.errors import IrvaError
-from irva.signoff.yosys_check import library_cells, map_and_prove, prove, report
+from irva.signoff.yosys_check import designs_verdict, library_cells, map_and_prove, prove, report
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPORT = Path(__file__).resolve().parents[1] / "reports" / "yosys.txt"
@@ -40,14 +40,9 @@ def mapped(merged_liberty, tmp_path_factory) -> dict:
 
 @pytest.mark.parametrize("top", DESIGNS)
 def test_maps_and_proves(mapped, top):
-    result = mapped[top]
-    if isinstance(result, IrvaError):
-        pytest.fail(str(result))
-    assert result["proof"] == "pass"
-    assert result["cell_count"] > 0
-    assert set(result["cells"]) <= EXPECTED_CELLS
-    assert result["warnings"] == [], result["warnings"]
-    assert result["netlist"].is_file()
+    v = designs_verdict({top: mapped[top]}, EXPECTED_CELLS)
+    assert v.passed, v.text
+    assert mapped[top]["netlist"].is_file()
 
 
 def test_library_has_the_eleven_cells(merged_liberty):
@@ -111,3 +106,46 @@ def test_missing_rtl_is_an_irva_error(merged_liberty, tmp_path):
     with pytest.raises(IrvaError) as err:
         map_and_prove(merged_liberty, tmp_path / "nope.v", "nope", tmp_path)
     assert err.value.cell == "nope" and err.value.step == "yosys"
+
+
+# ---------------------------------------------------------------- every library written
+
+BUILD = Path(__file__).resolve().parents[1] / "build"
+# every library `make` writes, and the small design each is checked on
+LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib",
+             "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib"]
+
+
+def test_every_written_library_is_checked(merged_liberty):
+    assert sorted(p.name for p in BUILD.glob("*.lib")) == sorted(LIBRARIES)
+
+
+def has_inverter(liberty: Path) -> bool:
+    """A cell of one input whose output is its complement: what ABC's `map` needs."""
+    from irva.liberty_parse import parse
+    from irva.signoff.liberty_check import truth_table
+
+    for cell in parse(liberty.read_text()).sub("cell"):
+        ins = [p.name for p in cell.sub("pin") if p.attr("direction") == "input"]
+        outs = [p for p in cell.sub("pin") if p.attr("direction") == "output"]
+        if len(ins) == 1 and len(outs) == 1 and truth_table(outs[0].attr("function"), ins) == (True, False):
+            return True
+    return False
+
+
+@pytest.mark.parametrize("name", LIBRARIES)
+def test_every_library_maps_a_small_design(name, merged_liberty, tmp_path):
+    """Yosys maps cmp4 with each library written, alone, and proves it; a library without
+    an inverter (the extracted one holds a21oi_1 alone), which ABC's mapper refuses ("The
+    current library is not available"), proves a netlist of its cells by hand instead."""
+    lib = BUILD / name
+    cells = library_cells(lib)
+    if has_inverter(lib):
+        results = {"cmp4": map_and_prove(lib, CASES / "cmp4.v", "cmp4", tmp_path)}
+    else:
+        assert cells == {"sg13g2_a21oi_1"}, cells
+        results = {"a21oi_pair": prove(lib, CASES / "a21oi_pair.v", "a21oi_pair",
+                                       CASES / "a21oi_pair_cells.v", tmp_path)
+                   | {"cells": {"sg13g2_a21oi_1": 2}, "cell_count": 2}}
+    v = designs_verdict(results, cells)
+    assert v.passed, v.text

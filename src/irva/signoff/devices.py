@@ -17,6 +17,7 @@ from . import gates
 from .spec import SPEC
 
 _PRINTED = re.compile(r"^\s*i\((v[dgs])\)\s*=\s*(\S+)", re.M)
+TERMINALS = ("Id", "Ig", "Is")
 
 
 def off_grid_points(tables: DeviceTables, count: int, seed: int,
@@ -60,9 +61,28 @@ def check_currents(kit: Kit, tables: DeviceTables, temp: float, folder: Path,
     direct = direct_currents(kit, tables, temp, points, folder)
     ours = np.stack(DeviceModel(tables, temp).currents(*points.T), axis=1)
     miss = gates.misses(ours, direct, spec["current_rel"], spec["current_abs"]).reshape(ours.shape)
-    verdict = gates.within_gate(ours, direct, spec["current_rel"], spec["current_abs"], "A",
-                                f"{tables.geometry.key} currents at {temp:g} C")
-    return verdict, miss
+    return currents_verdict({(tables.geometry.key, temp): (ours, direct)}), miss
+
+
+def _each_within(pairs: dict[str, tuple], kind: str, unit: str, what: str) -> gates.Verdict:
+    """Every (ours, direct) pair within the spec's [devices] `kind`_rel or `kind`_abs."""
+    spec = SPEC["devices"]
+    return gates.each_gate({k: gates.within_gate(ours, direct, spec[f"{kind}_rel"], spec[f"{kind}_abs"],
+                                                 unit, k) for k, (ours, direct) in pairs.items()}, what)
+
+
+def currents_verdict(currents: dict[tuple[str, float], tuple[np.ndarray, np.ndarray]]) -> gates.Verdict:
+    """Interpolated against direct currents (A; columns Id, Ig, Is) per geometry and
+    temperature: every terminal's current at every point within the tolerance."""
+    return _each_within({f"{g} {name} at {temp:g} C": (np.asarray(ours)[:, k], np.asarray(direct)[:, k])
+                         for (g, temp), (ours, direct) in currents.items()
+                         for k, name in enumerate(TERMINALS)}, "current", "A", "device currents")
+
+
+def capacitances_verdict(caps: dict[tuple[str, float], tuple[np.ndarray, np.ndarray]]) -> gates.Verdict:
+    """Interpolated against direct C[j][k] (F) per geometry and temperature."""
+    return _each_within({f"{g} at {temp:g} C": pair for (g, temp), pair in caps.items()},
+                        "cap", "F", "device capacitances")
 
 
 def leakage_gate(solver_pw, ngspice_pw, vdd: float, what: str) -> gates.Verdict:
@@ -71,6 +91,14 @@ def leakage_gate(solver_pw, ngspice_pw, vdd: float, what: str) -> gates.Verdict:
     spec = SPEC["solver"]
     return gates.within_gate(solver_pw, ngspice_pw, spec["leakage_rel"],
                              spec["leakage_abs_current"] * vdd / 1e-12, "pW", what)
+
+
+def leakage_verdict(leakage: dict[tuple[str, float], tuple[list[float], list[float]]],
+                    vdd: float) -> gates.Verdict:
+    """Solver against ngspice leakage_power (pW) of every state of every cell at every
+    temperature: {(cell, temp): (solver, ngspice)}."""
+    return gates.each_gate({f"{cell} at {temp:g} C": leakage_gate(ours, theirs, vdd, f"{cell} at {temp:g} C")
+                            for (cell, temp), (ours, theirs) in leakage.items()}, "solver leakage")
 
 
 def library_leakage(lib: Group, cell: str) -> dict[str, float]:
@@ -128,9 +156,7 @@ def check_capacitances(kit: Kit, tables: DeviceTables, folder: Path,
     direct = direct_capacitances(kit, tables, points, folder)
     ours = DeviceModel(tables, TIMING_TEMP).capacitances(*points.T)
     miss = gates.misses(ours, direct, spec["cap_rel"], spec["cap_abs"]).reshape(ours.shape)
-    verdict = gates.within_gate(ours, direct, spec["cap_rel"], spec["cap_abs"], "F",
-                                f"{tables.geometry.key} capacitances")
-    return verdict, miss
+    return capacitances_verdict({(tables.geometry.key, TIMING_TEMP): (ours, direct)}), miss
 
 
 def transient_capacitances(kit: Kit, tables: DeviceTables, point, folder: Path,

@@ -108,3 +108,49 @@ def within_gate(measured, reference, rel: float, abs_tol: float, unit: str,
     figure = float(np.inf if np.isnan(miss).any() else miss.max())
     return _verdict(figure, 1.0, f"{what}: worst point {figure:.3g} x the tolerance "
                                  f"max({rel * 100:g} %, {abs_tol:g} {unit}) over {miss.size} points")
+
+
+def rms_gate(errors, bound: float, what: str = "RMS") -> Verdict:
+    """The root mean square of relative errors (ours / reference - 1) within `bound`:
+    the leakage surface per state over its check points."""
+    e = _values(errors, what)
+    figure = float(np.sqrt(np.mean(e ** 2)))
+    return _verdict(figure, bound, f"{what}: RMS error {figure * 100:.2f} % over {e.size} points, "
+                                   f"bound {bound * 100:g} %")
+
+
+def clean_gate(problems: list[str], what: str) -> Verdict:
+    """No problem at all (a Warning or Error line, a step that raised, a cell outside
+    the expected ones): the figure is the number of problems, the bound 0."""
+    lines = "; ".join(" ".join(p.split()) for p in problems)
+    return _verdict(float(len(problems)), 0.0, f"{what}: {len(problems)} problems"
+                                               + (f" ({lines})" if lines else ""))
+
+
+def _ratio(v: Verdict) -> float:
+    """An item's figure over its bound, 1 at the limit; over a zero bound, 0 or infinite."""
+    if v.bound == 0:
+        r = 0.0 if v.figure <= 0 else np.inf
+    else:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            r = np.float64(v.figure) / v.bound
+    return float(np.inf if np.isnan(r) else r)
+
+
+def _named(key: str, v: Verdict) -> str:
+    text = v.text.removesuffix(": OVER")
+    return text if text.startswith(key) else f"{key}: {text}"
+
+
+def each_gate(items: dict[str, Verdict], what: str) -> Verdict:
+    """Every item passes: a check over several cells, tables, files or designs fails on
+    one. The figure is the worst item's figure over its bound (so the bound is 1); the
+    text names the items that fail, each with its own text."""
+    if not items:
+        raise ValueError(f"{what}: nothing to judge")
+    ratios = {k: _ratio(v) for k, v in items.items()}
+    worst = max(ratios, key=ratios.get)
+    over = [_named(k, v) for k, v in items.items() if not v.passed]
+    text = (f"{what}: worst {worst}, {ratios[worst]:.4g} x its bound, over {len(items)} items"
+            + (f"; failing: {' | '.join(over)}" if over else ""))
+    return Verdict(not over, ratios[worst], 1.0, f"{text}: {'OVER' if over else 'ok'}")

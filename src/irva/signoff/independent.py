@@ -45,6 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .gates import Verdict, clean_gate, each_gate
 from .spec import SPEC
 from .. import ngspice
 from ..characterize import run_pool
@@ -332,7 +333,7 @@ def first_window(deck: EdgeDeck) -> float:
             + WINDOW["per_pf"] * 1e-9 * e.load * c.cap / 1e-12 / deck.drive)
 
 
-def _render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], float]:
+def render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], float]:
     kit = open_kit(deck.kit)
     c = deck.cond
     t0 = 20e-12
@@ -487,7 +488,7 @@ def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
     results: list[EdgeResult | None] = [None] * len(deck.edges)
     step = f"independent {deck.edges[0].related} slew={deck.edges[0].slew:g} load={deck.edges[0].load:g}"
     for run, simulated in enumerate(windows, 1):
-        text, vectors, t0 = _render_edge_deck(deck, simulated)
+        text, vectors, t0 = render_edge_deck(deck, simulated)
         ngspice.run(text, Path(deck.folder), kit, deck.cell, step)
         waves = read_waves(Path(deck.folder) / "waves.txt", vectors)
         for k in (k for k, r in enumerate(results) if r is None):
@@ -1028,6 +1029,21 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
 ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                "fall_power", "hidden rise_power", "hidden fall_power", "leakage_power",
                "cell_leakage_power", "capacitance", "timing_sense", "when")
+
+
+def verdict(findings: list[Finding], cells) -> Verdict:
+    """Every finding within its tolerance, every entry type of ENTRY_ORDER checked, and
+    every one of `cells` (and no other cell) found."""
+    items = {}
+    for entry in dict.fromkeys(ENTRY_ORDER + tuple(f.entry for f in findings)):
+        mine = {f.line(): Verdict(f.ok, f.error, f.tolerance, f"{f.line()}: {'ok' if f.ok else 'OVER'}")
+                for f in findings if f.entry == entry}
+        items[entry] = each_gate(mine, entry) if mine else clean_gate(["never checked"], entry)
+    found, cells = {f.cell for f in findings}, set(cells)
+    for cell in sorted(cells | found):
+        items[cell] = clean_gate((["no finding"] if cell not in found else [])
+                                 + (["not in the library"] if cell not in cells else []), cell)
+    return each_gate(items, "independent check")
 
 
 def worst_by_entry(findings: list[Finding]) -> dict[str, Finding]:

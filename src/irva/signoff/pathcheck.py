@@ -27,7 +27,7 @@ from ..liberty_parse import read_header
 from ..netlist import read_subckt
 from .. import ngspice
 from . import sta
-from .gates import path_gate
+from .gates import Verdict, each_gate, path_gate
 from .spec import SPEC
 
 REPO = Path(__file__).resolve().parents[3]
@@ -306,8 +306,7 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
     stages = {e: [(pin, rf, t, sim["nets"][e].get(drivers[pin]))
                   for pin, rf, t in spef_path.points[e] if pin in drivers] for e in ("rise", "fall")}
     max_error = max(abs(v) for v in error.values())
-    verdict = path_gate([spef_path.arrival[e] for e in ("rise", "fall")],
-                        [sim["delay"][e] for e in ("rise", "fall")], tolerance, chain.top)
+    verdict = chains_verdict({chain.top: (spef_path.arrival, sim["delay"])}, tolerance)
     result = {
         "library": liberty.name, "sta": spef_path.arrival, "sta_sdf": sdf_path.arrival,
         "spice": sim["delay"], "error": error, "max_error": max_error, "tolerance": tolerance,
@@ -319,6 +318,19 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
         "output_delay": chain.output_delay, "overrides": chain.overrides,
     }
     return result
+
+
+def chains_verdict(chains: dict[str, tuple[dict[str, float | None], dict[str, float]]],
+                   tolerance: float) -> Verdict:
+    """Every edge of every chain within `tolerance`: {chain: ({edge: OpenSTA ns or None},
+    {edge: ngspice ns})}."""
+    items = {}
+    for top, (arrival, delay) in chains.items():
+        if set(arrival) != set(delay):
+            raise ValueError(f"{top}: OpenSTA edges {sorted(arrival)}, ngspice edges {sorted(delay)}")
+        items[top] = path_gate([arrival[e] for e in sorted(delay)], [delay[e] for e in sorted(delay)],
+                               tolerance, top)
+    return each_gate(items, "paths")
 
 
 # ---------------------------------------------------------------- one arc

@@ -1,6 +1,7 @@
 """Leakage states ranked, and explained by the stacking effect: the device-to-gate
-procedure of the first paper (gate leakage per input state at 25 C, 348 K and 373 K),
-on the kit's cells.
+procedure of Chaudhuri and Jha, "Ultra-low-leakage and high-performance logic circuit
+design using multiparameter asymmetric FinFETs", section "FinFET logic gates" (leakage per
+input state at 300 K, 348 K and 373 K), on the kit's cells at 25 C, 348 K and 373 K.
 
 For each cell and temperature the input states are ranked by the ngspice leakage (the
 reference, what the Liberty writes); the solver's operating point of the same state

@@ -21,6 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .gates import Verdict, each_gate, leakage_gate, median_gate
 from .liberty_check import parse_expr, truth_table
 from .spec import SPEC
 from ..liberty_parse import Group, floats, parse, table_values
@@ -208,6 +209,38 @@ def per_arc_medians(errors: list[TableError]) -> dict[tuple, float]:
     return {k: float(np.median(np.abs(np.concatenate(v)))) for k, v in groups.items()}
 
 
+def table_verdicts(errors: list[TableError], bounds: dict) -> Verdict:
+    """The median |error| within its class's bound over all points of each arc class,
+    over each cell's points of each class, and over each delay and slew table alone."""
+    items = {}
+    for k in CLASSES:
+        mine = [e for e in errors if e.arc_class == k]
+        if mine:
+            items[k] = median_gate(np.concatenate([e.errors.ravel() for e in mine]), bounds[k], k)
+        for cell in dict.fromkeys(e.cell for e in mine):
+            items[f"{cell} {k}"] = median_gate(
+                np.concatenate([e.errors.ravel() for e in mine if e.cell == cell]), bounds[k], f"{cell} {k}")
+    for e in errors:
+        if e.arc_class in ("delay", "slew"):
+            items[e.label] = median_gate(e.errors, bounds[e.arc_class], e.label)
+    return each_gate(items, "shipped tables")
+
+
+def leakage_by_cell(mine: Group, ref: Group) -> dict[str, tuple[list[float], list[float]]]:
+    """Per kit cell: ours and the kit's leakage_power of every state the kit ships, pW."""
+    out = {}
+    for cell in kit_cells(mine, ref):
+        pairs = leakage_pairs(cell, ref.one("cell", cell.name))
+        out[cell.name] = ([a for _, a, _ in pairs], [b for _, _, b in pairs])
+    return out
+
+
+def leakage_verdicts(pairs: dict[str, tuple[list[float], list[float]]], bound: float) -> Verdict:
+    """Each cell's median |ours / shipped - 1| over its states within `bound`."""
+    return each_gate({cell: leakage_gate(ours, shipped, bound, cell)
+                      for cell, (ours, shipped) in pairs.items()}, "shipped leakage")
+
+
 def histogram(values: np.ndarray, width: int = 50) -> list[str]:
     counts, _ = np.histogram(values, bins=HIST_EDGES)
     top = max(counts.max(), 1)
@@ -320,7 +353,9 @@ def main(argv=None) -> int:
     if a.out:
         Path(a.out).write_text(text)
     print(text)
-    return 0 if all(v <= bounds[k] for k, v in medians(errors).items()) else 1
+    verdicts = [table_verdicts(errors, bounds), leakage_verdicts(leakage_by_cell(*libs), bounds["leakage"])]
+    print("\n".join(v.text for v in verdicts))
+    return 0 if all(v.passed for v in verdicts) else 1
 
 
 if __name__ == "__main__":

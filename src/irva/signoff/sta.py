@@ -21,6 +21,7 @@ from typing import Iterable, Sequence
 
 from ..errors import IrvaError
 from ..liberty_parse import parse
+from .gates import Verdict, clean_gate, each_gate
 
 STA_SCRIPTS = Path(__file__).resolve().parents[3] / "sta"
 STA_COMMAND = ["sta", "-no_init", "-no_splash", "-exit"]
@@ -120,6 +121,24 @@ def read_check(liberty_files: Iterable[Path | str], verilog: Path | str | None =
         lines = bad or [f"sta exited {run.returncode}"] + run.output.strip().splitlines()[-5:]
         raise IrvaError(_culprit(bad, files, top), "sta", "\n".join(lines))
     return run
+
+
+def read_check_each(liberty_files: Iterable[Path | str]) -> dict[Path, list[str]]:
+    """`read_check` on each Liberty file alone: its offending lines (none when clean)."""
+    found = {}
+    for f in map(Path, liberty_files):
+        try:
+            read_check([f])
+            found[f] = []
+        except IrvaError as e:
+            found[f] = e.message.splitlines()
+    return found
+
+
+def read_verdict(found: dict[Path, list[str]]) -> Verdict:
+    """Every file read clean (the result of `read_check_each`)."""
+    return each_gate({str(f): clean_gate(lines, Path(f).name) for f, lines in found.items()},
+                     "OpenSTA reads")
 
 
 # ---------------------------------------------------------------- dcalc

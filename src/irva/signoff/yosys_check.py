@@ -19,6 +19,7 @@ from pathlib import Path
 
 from ..errors import IrvaError
 from ..liberty_parse import parse
+from .gates import Verdict, clean_gate, each_gate
 
 SCRIPTS = Path(__file__).resolve().parents[3] / "yosys"
 TIMEOUT_S = 300
@@ -105,6 +106,22 @@ def report(results: dict[str, dict | IrvaError], liberty: Path) -> str:
     lines += ["", "library cells ABC chose in no design: "
               + (", ".join(c for c in cells if c not in chosen) or "none")]
     return "\n".join(lines) + "\n"
+
+
+def problems(result: dict | IrvaError, cells: set[str]) -> list[str]:
+    """What is wrong with one design's `map_and_prove` result: the error it raised, a
+    failed proof, no cell at all, a warning, a cell outside `cells`."""
+    if isinstance(result, IrvaError):
+        return [_no_path(result.message)]
+    return ([] if result["proof"] == "pass" else [f"proof {result['proof']}"]) \
+        + ([] if result["cell_count"] > 0 else ["no cell mapped"]) + result["warnings"] \
+        + [f"cell {c} outside the expected ones" for c in sorted(set(result["cells"]) - set(cells))]
+
+
+def designs_verdict(results: dict[str, dict | IrvaError], cells: set[str]) -> Verdict:
+    """Every design mapped onto `cells` alone, proven, with no warning."""
+    return each_gate({top: clean_gate(problems(r, cells), top) for top, r in results.items()},
+                     "Yosys designs")
 
 
 def _no_path(message: str) -> str:

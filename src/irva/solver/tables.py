@@ -354,12 +354,13 @@ def _build_job(job):
 
 
 def cell_tables(kit: Kit, section: str, subs: list[Subckt], temps: tuple[float, ...] = TEMPS,
-                cache: Path = Path("build/devices")) -> tuple[dict[Geometry, DeviceTables], int]:
-    """The tables of every geometry of `subs`, built in a pool where not cached;
-    -> (tables by geometry, how many were built now)."""
+                cache: Path = Path("build/devices"), caps: bool = True
+                ) -> tuple[dict[Geometry, DeviceTables], int]:
+    """The tables of every geometry of `subs` (without `caps`, the currents only), built
+    in a pool where not cached; -> (tables by geometry, how many were built now)."""
     from ..characterize import run_pool
 
     wanted = sorted({g for sub in subs for g in geometries(sub)}, key=lambda g: g.key)
-    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), True)
+    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), caps)
                                 for g in wanted])
     return {t.geometry: t for t, _ in got}, sum(built for _, built in got)

@@ -1,0 +1,6 @@
+* Irva test case: an inverter whose two devices share the instance name MP0.
+.SUBCKT irva_dup_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

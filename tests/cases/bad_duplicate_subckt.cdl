@@ -1,0 +1,12 @@
+* Irva test case: the same subcircuit defined twice in one file.
+.SUBCKT irva_twice_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+
+.SUBCKT irva_twice_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VDD VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VSS VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

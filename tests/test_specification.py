@@ -1,0 +1,669 @@
+"""The specification, one test per item: each asserts the real figure or entry on what
+`make` builds, or runs the command a library engineer would. An item not built or not
+met yet is expected to fail, strictly, through its row of UNMET.md (conftest.py marks
+it; nothing else may), and fails by measuring: the entry is absent, the command refuses,
+the file is missing. Every bound is the spec's (`signoff/spec.toml`)."""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from irva import ngspice
+from irva.characterize import run_pool
+from irva.kit import MOS_CORNERS, open_kit
+from irva.liberty_parse import Group, floats, parse, table_values
+from irva.netlist import read_subckt, to_spice
+from irva.signoff import independent, sta
+from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate, worst_case_gate
+from irva.signoff.liberty_check import check_file, truth_table
+from irva.signoff.shipped import (CLASSES, compare_libraries, leakage_by_cell, leakage_verdicts, read_pair,
+                                  table_verdicts)
+from irva.signoff.spec import SPEC
+
+REPO = Path(__file__).resolve().parents[1]
+BUILD = REPO / "build"
+CASES = REPO / "tests" / "cases"
+IRVA = REPO / ".venv" / "bin" / "irva"
+KIT_CELLS = ["sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_a221oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
+             "sg13g2_nand3_1", "sg13g2_nor4_1", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1"]
+OWN_CELLS = {"irva_maj3": CASES / "maj3.cdl"}
+PROVING = KIT_CELLS + list(OWN_CELLS)
+TT = "tt_1p20V_25C"
+CONDITIONS = SPEC["conditions"]
+EDGES = ("rise", "fall")
+
+
+def irva(*args) -> subprocess.CompletedProcess:
+    return subprocess.run([str(IRVA), *map(str, args)], cwd=REPO, capture_output=True, text=True)
+
+
+def said(run: subprocess.CompletedProcess) -> str:
+    """The last line the command wrote to stderr (its error), or its exit status."""
+    lines = run.stderr.strip().splitlines()
+    return lines[-1] if lines else f"exit {run.returncode}"
+
+
+def netlist(cell: str) -> Path:
+    return OWN_CELLS.get(cell, open_kit().cdl)
+
+
+def shipped_path(tag: str) -> Path:
+    """The kit's library at a condition of the spec."""
+    return open_kit().stdcell / "lib" / CONDITIONS[tag]["shipped"]
+
+
+@lru_cache(maxsize=None)
+def shipped(tag: str) -> Group:
+    return parse(shipped_path(tag).read_text())
+
+
+def cells_of(lib: Group) -> dict[str, Group]:
+    return {c.name: c for c in lib.sub("cell")}
+
+
+def index_point(table: Group, slew: float, load: float) -> tuple[int, int]:
+    """The (index_1, index_2) position nearest to (slew ns, load pF)."""
+    i1, i2 = floats(table.cattr("index_1")[0]), floats(table.cattr("index_2")[0])
+    return int(np.argmin(np.abs(np.array(i1) - slew))), int(np.argmin(np.abs(np.array(i2) - load)))
+
+
+# ================================================================ Irva's transient solver
+
+def solver_library(cell: str, out: Path) -> Path:
+    """The cell characterised by Irva's own transient solver."""
+    run = irva("characterize", netlist(cell), "--cell", cell, "--engine", "solver", "--out", out,
+               "--runs", out / "runs")
+    assert run.returncode == 0, f"irva characterize --engine solver: {said(run)}"
+    return Path(run.stdout.split()[-1])
+
+
+def solver_points(cell: str, folder: Path) -> list:
+    """Every arc, state and hidden-power event of the cell by the solver and by ngspice
+    (each point its own deck, batch mode with `.measure`) at the spec's unseen points."""
+    from irva.signoff import solver_check  # the solver's check, beside the solver
+
+    spec = SPEC["solver"]
+    return solver_check.unseen_points(cell, netlist(cell), folder, spec["points"], spec["seed"])
+
+
+@pytest.mark.parametrize("cell", PROVING)
+def test_solver_transient_at_unseen_points(cell, tmp_path):
+    """Delay and transition of every arc and state by the solver against ngspice at
+    (slew, load) points no table sampled: worst case within max(5 %, 2 ps)."""
+    spec = SPEC["solver"]
+    solver_library(cell, tmp_path)
+    points = solver_points(cell, tmp_path / "check")
+    for kind in ("delay", "transition"):
+        v = worst_case_gate([p.solver[kind] for p in points], [p.ngspice[kind] for p in points],
+                            spec["transient_rel"], spec["transient_abs"], f"{cell} {kind}")
+        assert v.passed, v.text
+
+
+@pytest.mark.parametrize("cell", PROVING)
+def test_solver_energy_at_unseen_points(cell, tmp_path):
+    """Internal energy of every arc and hidden energy of every event by the solver against
+    ngspice at unseen points: within 5 % or 0.5 fJ per transition, worst case."""
+    spec = SPEC["solver"]
+    solver_library(cell, tmp_path)
+    points = solver_points(cell, tmp_path / "check")
+    v = worst_case_gate([p.solver["energy"] for p in points], [p.ngspice["energy"] for p in points],
+                        spec["energy_rel"], spec["energy_abs"], f"{cell} energy")
+    assert v.passed, v.text
+
+
+# ================================================================ three-state cells
+
+THREE_STATE = ["sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8",
+               "sg13g2_einvn_2", "sg13g2_einvn_4", "sg13g2_einvn_8"]
+EBUFN = "sg13g2_ebufn_2"
+
+
+def test_three_state_cells_are_analysed():
+    """`irva arcs` on each of the kit's six three-state cells gives the kit's function and
+    three_state condition (as Boolean functions) and its timing groups: related pin,
+    timing_type (combinational, three_state_enable, three_state_disable) and sense."""
+    kit = open_kit()
+    for cell in THREE_STATE:
+        run = irva("arcs", kit.cdl, "--cell", cell, "--json")
+        assert run.returncode == 0, f"irva arcs {cell}: {said(run)}"
+        data = json.loads(run.stdout)
+        theirs = shipped(TT).one("cell", cell)
+        inputs = data["inputs"]
+        for pin in (p for p in theirs.sub("pin") if p.attr("direction") == "output"):
+            for attr in ("function", "three_state"):
+                assert truth_table(data[attr][pin.name], inputs) == truth_table(pin.attr(attr), inputs), cell
+            want = {(t.attr("related_pin"), t.attr("timing_type"), t.attr("timing_sense"))
+                    for t in pin.sub("timing")}
+            got = {(a["related_pin"], a["timing_type"], a["timing_sense"]) for a in data["arcs"]
+                   if a["pin"] == pin.name}
+            assert got == want, cell
+
+
+def ebufn_groups(lib: Group) -> dict[tuple[str, str], Group]:
+    """sg13g2_ebufn_2's timing groups on Z by (related_pin, timing_type)."""
+    cells = cells_of(lib)
+    assert EBUFN in cells, f"{EBUFN} is not in library {lib.name}"
+    z = cells[EBUFN].one("pin", "Z")
+    assert z.attr("three_state"), f"{EBUFN} Z has no three_state"
+    groups = {}
+    for t in z.sub("timing"):
+        assert (t.attr("related_pin"), t.attr("timing_type")) not in groups, "two groups of one arc"
+        groups[(t.attr("related_pin"), t.attr("timing_type"))] = t
+    return groups
+
+
+def test_ebufn_2_enable_and_disable_arcs_against_the_kit(merged_liberty):
+    """sg13g2_ebufn_2 in the merged library: Z three-state on the kit's condition; A->Z
+    combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense
+    and index; per timing_type the median |error| of delay and slew against the kit within
+    the shipped comparison's bounds, and of internal power per related pin."""
+    bounds = SPEC["shipped"]["plain"]
+    ours, theirs = ebufn_groups(parse(merged_liberty.read_text())), ebufn_groups(shipped(TT))
+    zo, zt = (cells_of(lib)[EBUFN].one("pin", "Z")
+              for lib in (parse(merged_liberty.read_text()), shipped(TT)))
+    assert truth_table(zo.attr("three_state"), ["A", "TE_B"]) == \
+        truth_table(zt.attr("three_state"), ["A", "TE_B"])
+    assert set(ours) == set(theirs)
+    errors: dict[tuple[str, str], list] = {}
+    for key, ref in theirs.items():
+        assert ours[key].attr("timing_sense") == ref.attr("timing_sense"), key
+        for table in ref.groups:
+            mine = ours[key].one(table.type)
+            for k in ("index_1", "index_2"):
+                assert floats(mine.cattr(k)[0]) == pytest.approx(floats(table.cattr(k)[0]), rel=1e-6), \
+                    (key, k)
+            kind = next(c for c, tables in CLASSES.items() if table.type in tables)
+            errors.setdefault((key[1], kind), []).append(
+                np.ravel(np.array(table_values(mine)) / np.array(table_values(table)) - 1))
+    for ref in zt.sub("internal_power"):
+        mine = [g for g in zo.sub("internal_power") if g.attr("related_pin") == ref.attr("related_pin")]
+        assert len(mine) == 1, ref.attr("related_pin")
+        for table in ref.groups:
+            errors.setdefault((ref.attr("related_pin"), "power"), []).append(
+                np.ravel(np.array(table_values(mine[0].one(table.type))) / np.array(table_values(table)) - 1))
+    assert {t for t, _ in errors} >= {"three_state_enable", "three_state_disable", "combinational"}
+    over = {k: float(np.median(np.abs(np.concatenate(v)))) for k, v in errors.items()}
+    over = {k: v for k, v in over.items() if v > bounds[k[1]]}
+    assert not over, "; ".join(f"{k}: {v}" for k, v in over.items())
+
+
+def swapped_three_state(text: str, swap) -> str:
+    """The library text with sg13g2_ebufn_2's TE_B->Z groups edited by `swap`."""
+    start = text.index(f"cell ({EBUFN})")
+    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)
+    edited = swap(text[start:end])
+    assert edited != text[start:end], "the planted fault changed nothing"
+    return text[:start] + edited + text[end:]
+
+
+def enable_for_disable(cell: str) -> str:
+    return (cell.replace("three_state_enable", "@@").replace("three_state_disable", "three_state_enable")
+            .replace("@@", "three_state_disable"))
+
+
+def z1_for_z0(cell: str) -> str:
+    """cell_rise and cell_fall swapped in the three_state_enable group (Z1 for Z0)."""
+    body = re.search(r"timing \(\) \{[^{}]*three_state_enable;.*?\n      \}", cell, re.S)
+    assert body, "no three_state_enable group"
+    swapped = (body.group(0).replace("cell_rise", "@@").replace("cell_fall", "cell_rise")
+               .replace("@@", "cell_fall"))
+    return cell.replace(body.group(0), swapped)
+
+
+@pytest.mark.parametrize("fault", [enable_for_disable, z1_for_z0], ids=lambda f: f.__name__)
+def test_three_state_fault_is_caught(fault, merged_liberty, tmp_path):
+    """Planted faults in sg13g2_ebufn_2's enable and disable groups: the independent check
+    catches each by value."""
+    ebufn_groups(parse(merged_liberty.read_text()))
+    bad = tmp_path / "fault.lib"
+    bad.write_text(swapped_three_state(merged_liberty.read_text(), fault))
+    checked = independent.check_library(bad, [open_kit().cdl], tmp_path / "runs", [EBUFN])
+    caught = [f for f in checked.findings if not f.ok and f.entry in ("cell_rise", "cell_fall")]
+    assert caught, "the planted fault passed the independent check"
+
+
+# ================================================================ MOS corners
+
+SHIPPED_CONDITIONS = [t for t, c in CONDITIONS.items() if "shipped" in c and t != TT]
+UNSHIPPED_CONDITIONS = [t for t, c in CONDITIONS.items() if "shipped" not in c]
+
+
+def corner_library(tag: str) -> Path:
+    """The library `make` writes at a condition: strictly clean, OpenSTA-clean, at the
+    condition's supply and temperature, holding the spec's corner sample."""
+    path = BUILD / f"irva_{tag}.lib"
+    assert path.is_file(), f"{path.name} is not written"
+    assert not check_file(path)
+    sta.read_check([path])
+    lib, c = parse(path.read_text()), CONDITIONS[tag]
+    assert (float(lib.attr("nom_voltage")), float(lib.attr("nom_temperature"))) == (c["vdd"], c["temp"])
+    assert set(cells_of(lib)) >= set(SPEC["corner_sample"]["cells"])
+    return path
+
+
+@pytest.mark.parametrize("tag", SHIPPED_CONDITIONS)
+def test_corner_library_against_shipped(tag):
+    """Each condition against the kit's library of the same process, supply and
+    temperature, as the tt library against typ: the median |error| of each arc class, of
+    each cell's, of each delay and slew table, and of each cell's leakage states within
+    the shipped comparison's bounds."""
+    bounds = SPEC["shipped"]["plain"]
+    mine, ref = read_pair(corner_library(tag), shipped_path(tag))
+    verdicts = [table_verdicts(compare_libraries(mine, ref), bounds),
+                leakage_verdicts(leakage_by_cell(mine, ref), bounds["leakage"])]
+    assert all(v.passed for v in verdicts), [v.text for v in verdicts]
+
+
+SINGLE_STAGE = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"]
+
+
+@pytest.mark.parametrize("tag", UNSHIPPED_CONDITIONS)
+def test_corner_library_without_shipped(tag):
+    """No library is shipped at the skewed corners: against Irva's tt library at the same
+    supply and temperature, sf (slow nmos, fast pmos) makes every falling output
+    transition of the single-stage cells slower and every rising one faster, fs the
+    reverse (median ratio over each table)."""
+    ours = cells_of(parse(corner_library(tag).read_text()))
+    typ = cells_of(parse((BUILD / f"irva_{TT}.lib").read_text()))
+    slower = "fall" if CONDITIONS[tag]["process"] == "sf" else "rise"
+    for cell in SINGLE_STAGE:
+        pairs = zip(ours[cell].one("pin", "Y").sub("timing"), typ[cell].one("pin", "Y").sub("timing"))
+        for mine, tt in pairs:
+            for edge in EDGES:
+                table = f"{edge}_transition"
+                ratio = float(np.median(np.array(table_values(mine.one(table)))
+                                        / table_values(tt.one(table))))
+                assert (ratio > 1) == (edge == slower), (cell, mine.attr("related_pin"), table, ratio)
+
+
+# ================================================================ leakage response surface
+
+SURFACE_SAMPLE = ["sg13g2_nand2_1", "sg13g2_a21oi_1"]
+
+
+def surface_region() -> tuple[np.ndarray, np.ndarray]:
+    """(centre, half-width) of the spec's region in (V, C): its ends are coded +-sqrt(2)."""
+    s = SPEC["surface"]
+    lo, hi = np.array([s["vdd"][0], s["temp"][0]]), np.array([s["vdd"][1], s["temp"][1]])
+    return (lo + hi) / 2, (hi - lo) / 2
+
+
+def check_points() -> list[tuple[float, float]]:
+    """The spec's count of (V, C) points drawn at its seed inside the rotatable circle
+    (coded radius below sqrt(2)), none within 0.1 (coded) of a design point."""
+    s = SPEC["surface"]
+    design = [(a, b) for a in (-1, 1) for b in (-1, 1)] + [(0, 0)] + \
+             [(r * np.sqrt(2), 0) for r in (-1, 1)] + [(0, r * np.sqrt(2)) for r in (-1, 1)]
+    rng, centre, half = np.random.default_rng(s["seed"]), *surface_region()
+    out = []
+    while len(out) < s["check_points"]:
+        x = rng.uniform(-np.sqrt(2), np.sqrt(2), 2)
+        if np.hypot(*x) < np.sqrt(2) and min(np.hypot(*(x - d)) for d in design) > 0.1:
+            out.append(tuple(centre + half * x / np.sqrt(2)))
+    return out
+
+
+def surface_at(cell: str, process: str, vdd: float, temp: float, folder: Path) -> dict[str, float]:
+    """The fitted surface's leakage_power per state (pW) at (vdd, temp), as `irva surface
+    --at --json` prints it."""
+    run = irva("surface", netlist(cell), "--cell", cell, "--corner", process, "--out", folder,
+               "--at", vdd, temp, "--json")
+    assert run.returncode == 0, f"irva surface: {said(run)}"
+    data = json.loads(run.stdout)
+    return {s["when"]: s["leakage_power"] for s in data["states"]}
+
+
+def ngspice_leakage(merged: Path, cell: str, process: str, points, folder: Path) -> list[dict[str, float]]:
+    """leakage_power per state (pW) at each (vdd, temp), by the independent check's own
+    leakage deck."""
+    lib = parse(merged.read_text())
+    cond = independent.Conditions.of(lib)
+    view = independent.CellView.of(lib.one("cell", cell))
+    sub = read_subckt(netlist(cell), cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.spice").write_text(to_spice(sub))
+    whens = [g.attr("when") for g in view.group.sub("leakage_power")]
+    states = tuple(tuple((n, independent.Expr(w).single_state()[n]) for n in view.inputs) for w in whens)
+    decks = [independent.LeakageDeck(
+        kit=open_kit().name, cond=replace(cond, vdd=v, temp=t, mos_section=MOS_CORNERS[process]), cell=cell,
+        netlist=str(folder / f"{cell}.spice"), ports=tuple(sub.pins), power=view.power, ground=view.ground,
+        outputs=tuple(view.outputs), inputs=tuple(view.inputs), states=states, folder=str(folder / f"p{k}"))
+        for k, (v, t) in enumerate(points)]
+    out = {}
+    for deck, res, _ in run_pool(independent.run_leakage_deck, decks):
+        out[deck.folder] = {w: p / 1e-12 for w, (p, _) in zip(whens, res)}
+    return [out[d.folder] for d in decks]
+
+
+def surface_verdict(cell: str, process: str, merged: Path, folder: Path):
+    """The surface fitted at `process`, applied at tt, against tt ngspice at the check
+    points: per state its RMS and its worst relative error within the spec's bounds."""
+    s, points = SPEC["surface"], check_points()
+    fitted = [surface_at(cell, process, v, t, folder / "surface") for v, t in points]
+    reference = ngspice_leakage(merged, cell, "tt", points, folder / "ngspice")
+    items = {}
+    for when in reference[0]:
+        ours, ref = [f[when] for f in fitted], [r[when] for r in reference]
+        items[f"{when} RMS"] = rms_gate(np.array(ours) / ref - 1, s["rms"], f"{when} RMS")
+        items[f"{when} worst"] = within_gate(ours, ref, s["worst"], 0.0, "pW", f"{when} worst")
+    return each_gate(items, f"{cell} surface fitted at {process}")
+
+
+@pytest.mark.parametrize("cell", SURFACE_SAMPLE)
+def test_leakage_surface_off_the_design(cell, merged_liberty, tmp_path):
+    """The per-state response surface (central composite rotatable design in supply and
+    temperature) against ngspice off the design inside the rotatable circle: per state
+    RMS within 5 % and worst within 10 %; at 1.20 V 25 C it gives `irva leakage`'s states."""
+    s = SPEC["surface"]
+    v = surface_verdict(cell, "tt", merged_liberty, tmp_path)
+    assert v.passed, v.text
+    at = surface_at(cell, "tt", 1.20, 25.0, tmp_path / "surface")
+    run = irva("leakage", netlist(cell), "--cell", cell, "--json", "--runs", tmp_path / "runs")
+    assert run.returncode == 0, said(run)
+    direct = {x["when"]: x["leakage_power"] for x in json.loads(run.stdout)["states"]}
+    assert at == pytest.approx(direct, rel=s["worst"])
+
+
+def test_fault_ff_surface_applied_as_tt_is_caught(merged_liberty, tmp_path):
+    """A planted fault: the surface fitted at mos_ff, applied as tt, fails the check."""
+    v = surface_verdict(SURFACE_SAMPLE[0], "ff", merged_liberty, tmp_path)
+    assert not v.passed, v.text
+
+
+# ================================================================ one ngspice session per arc
+
+def test_one_ngspice_session_per_arc_state(merged_liberty):
+    """Every (slew, load) point of an arc and state runs in one ngspice session: no cell's
+    characterisation starts more sessions (one ngspice.out each in the run folders `make`
+    leaves) than it writes timing and hidden-power groups, plus one for its leakage. The
+    figure it stands for, CPU-seconds per table point, is bench/cost.py's."""
+    over = {}
+    for cell in parse(merged_liberty.read_text()).sub("cell"):
+        pins = cell.sub("pin")
+        groups = sum(len(p.sub("timing")) for p in pins) + 1 + \
+            sum(len(p.sub("internal_power")) for p in pins if p.attr("direction") == "input")
+        sessions = len(list((BUILD / "runs" / f"{cell.name}__{TT}").rglob("ngspice.out")))
+        assert sessions, f"no run folders of {cell.name}"
+        if sessions > groups:
+            over[cell.name] = f"{sessions} sessions for {groups} groups"
+    assert not over, "; ".join(f"{k}: {v}" for k, v in over.items())
+
+
+# ================================================================ bad input
+
+LYING_NETLISTS = {  # case -> (file, cell, words the error must name)
+    "duplicate_instance": ("bad_duplicate_instance.cdl", "irva_dup_inv", ["MP0", "line 4", "line 5"]),
+    "negative_width": ("bad_param_w_neg.cdl", "irva_bad_inv", ["MN0", "w"]),
+    "zero_length": ("bad_param_l_zero.cdl", "irva_bad_inv", ["MN0", "l"]),
+    "zero_fingers": ("bad_param_ng_zero.cdl", "irva_bad_inv", ["MN0", "ng"]),
+    "zero_multiplier": ("bad_param_m_zero.cdl", "irva_bad_inv", ["MN0", "m"]),
+    "duplicate_subckt": ("bad_duplicate_subckt.cdl", "irva_twice_inv", ["line 2", "line 8"]),
+    "rails_shorted": ("bad_rails_shorted.cdl", "irva_short_inv", ["MN2", "VDD", "VSS"]),
+}
+
+
+def refused(run: subprocess.CompletedProcess, cell: str, steps: str) -> str:
+    """The error line of a command that must refuse: exit 2, no traceback, the cell and
+    the step named. Returns its message."""
+    assert "Traceback" not in run.stderr, f"a traceback: {said(run)}"
+    assert run.returncode == 2, f"exit {run.returncode}: {said(run)}"
+    m = re.fullmatch(rf"irva: error: {re.escape(cell)}: ({steps}): (.+)", said(run))
+    assert m, said(run)
+    return m.group(2)
+
+
+@pytest.mark.parametrize("case", sorted(LYING_NETLISTS))
+def test_netlist_that_lies_is_refused(case):
+    """A netlist that lies (tests/cases/bad_*.cdl) is refused by `irva arcs`, naming the
+    cell, the step and the offending device, parameter or lines."""
+    name, cell, words = LYING_NETLISTS[case]
+    message = refused(irva("arcs", CASES / name, "--cell", cell), cell, "netlist|logic")
+    missing = [w for w in words if not re.search(rf"\b{re.escape(w)}\b", message)]
+    assert not missing, f"{message!r} does not name {missing}"
+
+
+def test_supply_inside_the_models_range_characterises(tmp_path):
+    """A supply the kit ships no library for (1.00 V): characterised, the header's units,
+    thresholds and templates the kit's typ ones, the conditions the arguments', read
+    clean by OpenSTA."""
+    run = irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--vdd", "1.0",
+               "--out", tmp_path, "--runs", tmp_path / "runs")
+    assert run.returncode == 0, said(run)
+    path = tmp_path / "sg13g2_inv_1__tt_1p00V_25C.lib"
+    lib = parse(path.read_text())
+    assert float(lib.attr("nom_voltage")) == 1.0
+    assert not check_file(path)
+    sta.read_check([path])
+
+
+@pytest.mark.parametrize("vdd", ["5", "0", "-1"])
+def test_supply_outside_the_models_range_is_refused(vdd, tmp_path):
+    refused(irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--vdd", vdd,
+                 "--out", tmp_path, "--runs", tmp_path / "runs"), "sg13g2_inv_1", r"\w+")
+
+
+def test_out_naming_a_file_is_refused(tmp_path):
+    """`--out` naming an existing file: an error naming the cell and the output step; the
+    file is kept as it was."""
+    existing = tmp_path / "taken"
+    existing.write_text("kept\n")
+    refused(irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--scope", "leakage",
+                 "--out", existing, "--runs", tmp_path / "runs"), "sg13g2_inv_1", "output")
+    assert existing.read_text() == "kept\n"
+
+
+# ================================================================ every state a group admits
+
+def admitted_sides(view, related: str, pin: str | None, when: str | None) -> list[dict[str, int]]:
+    """Every side-input state a group stands for: those its `when` admits in which its arc
+    happens (the related pin moves `pin`), or, for hidden power (`pin` None), in which the
+    edge moves no output."""
+    out = []
+    for side in view.sides(related):
+        if when and not independent.Expr(when)(side):
+            continue
+        moves = [o for o in view.outputs if view.sensitises(related, o, side)]
+        if (pin in moves) if pin else not moves:
+            out.append(side)
+    return out
+
+
+def edge_deck(lib_path: Path, cell: str, related: str, sides, slew: float, load: float,
+              hidden: bool, folder: Path, in_edges=EDGES) -> independent.EdgeDeck:
+    """One independent deck: each side state and input edge its own copy of the cell,
+    from its DC operating point."""
+    lib = parse(lib_path.read_text())
+    view = independent.CellView.of(lib.one("cell", cell))
+    sub = read_subckt(netlist(cell), cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = folder / f"{cell}.spice"
+    spice.write_text(to_spice(sub))
+    loads = independent.delay_template_loads(lib)
+    states = "_".join(f"{k}{v}" for s in sides for k, v in s.items())
+    return independent.EdgeDeck(
+        kit=open_kit().name, cond=independent.Conditions.of(lib), cell=cell, netlist=str(spice),
+        ports=tuple(sub.pins), power=view.power, ground=view.ground, outputs=tuple(view.outputs),
+        edges=tuple(independent.Edge(related, tuple(s.items()), e, slew, load)
+                    for s in sides for e in in_edges),
+        drive=min(independent.output_drive(view, o, loads) for o in view.outputs), hidden=hidden,
+        folder=str(folder / f"{related}_{slew:g}_{load:g}_{states}"))
+
+
+ADMITTED_ARCS = [("sg13g2_mux2_1", "A0", "X"), ("sg13g2_mux2_1", "A1", "X")]
+ADMITTED_POINTS = [(0, 0), (3, 3), (6, 0)]
+
+
+@pytest.mark.parametrize("cell,related,pin", ADMITTED_ARCS, ids=lambda x: x)
+def test_timing_group_is_the_worst_of_its_states(cell, related, pin, merged_liberty, tmp_path):
+    """A timing group's delay and transition are the worst of every state it admits
+    (mux2_1 A0->X and A1->X, unconditional: the other data input decides nothing but
+    moves the numbers), each state its own independent run from DC: within 0.5 %."""
+    tol = SPEC["admitted_states"]
+    lib = parse(merged_liberty.read_text())
+    view = independent.CellView.of(lib.one("cell", cell))
+    group = next(g for g in view.pin(pin).sub("timing") if g.attr("related_pin") == related)
+    sides = admitted_sides(view, related, pin, group.attr("when"))
+    table = group.one("cell_rise")
+    i1, i2 = floats(table.cattr("index_1")[0]), floats(table.cattr("index_2")[0])
+    decks = [edge_deck(merged_liberty, cell, related, sides, i1[i], i2[j], False, tmp_path)
+             for i, j in ADMITTED_POINTS]
+    cond = independent.Conditions.of(lib)
+    items = {}
+    for deck, results, _ in run_pool(independent.run_edge_deck, decks):
+        i, j = i1.index(deck.edges[0].slew), i2.index(deck.edges[0].load)
+        for key, names in (("delay", ("cell_rise", "cell_fall")),
+                           ("transition", ("rise_transition", "fall_transition"))):
+            for out_edge, name in zip(EDGES, names):
+                worst = max(getattr(r, key)[pin] for r in results if r.moved[pin] == out_edge) / cond.time
+                what = f"{name} ({i}, {j}) against the worst of {len(sides)} states"
+                items[what] = within_gate(table_values(group.one(name))[i][j], worst, tol[key], 0.0, "ns",
+                                          what)
+    v = each_gate(items, f"{cell} {related}->{pin}")
+    assert v.passed, v.text
+
+
+@pytest.mark.parametrize("pin", ["S", "A0", "A1"])
+def test_hidden_group_is_the_worst_of_its_states(pin, merged_liberty, tmp_path):
+    """Every hidden-power group of mux2_1's pin is the worst of every state its `when`
+    admits (A0 when S: A1 low and A1 high), each state its own independent run from DC:
+    within 2 % or 0.1 fJ."""
+    tol, cell = SPEC["admitted_states"], "sg13g2_mux2_1"
+    lib = parse(merged_liberty.read_text())
+    cond = independent.Conditions.of(lib)
+    view = independent.CellView.of(lib.one("cell", cell))
+    load = independent.hidden_load(view)
+    items = {}
+    for n, g in enumerate(view.pin(pin).sub("internal_power")):
+        sides = admitted_sides(view, pin, None, g.attr("when"))
+        slews = floats(g.one("rise_power").cattr("index_1")[0])
+        decks = [edge_deck(merged_liberty, cell, pin, sides, slews[i], load, True, tmp_path / f"group{n}")
+                 for i in SPEC["independent"]["hidden_points"]]
+        for deck, results, _ in run_pool(independent.run_edge_deck, decks):
+            i = slews.index(deck.edges[0].slew)
+            for in_edge in EDGES:
+                worst = max(r.e_supply for e, r in zip(deck.edges, results)
+                            if e.in_edge == in_edge) / cond.energy
+                what = (f"{pin} when {g.attr('when') or '(any)'} {in_edge}_power slew {slews[i]:g} against "
+                        f"the worst of {len(sides)} states")
+                items[what] = within_gate(table_values(g.one(f"{in_edge}_power"))[0][i], worst,
+                                          tol["hidden_power"], tol["hidden_power_floor"], "pJ", what)
+    v = each_gate(items, f"{cell} {pin} hidden power")
+    assert v.passed, v.text
+
+
+def group_sense(view, pin: str, related: str) -> str:
+    return next(g.attr("timing_sense") for g in view.pin(pin).sub("timing")
+                if g.attr("related_pin") == related)
+
+
+def settled_energy(deck: independent.EdgeDeck) -> list[independent.EdgeResult]:
+    """Each edge of the deck over a window long enough that every output ends within the
+    spec's share of VDD of its rail (the first of the check's windows, grown by its
+    factor, within its count of retries and three more)."""
+    kit, c, settle = open_kit(deck.kit), deck.cond, SPEC["admitted_states"]["settle"]
+    growth, retries = SPEC["independent"]["window"]["growth"], SPEC["independent"]["window"]["retries"]
+    for n in range(retries + 4):
+        window = independent.first_window(deck) * growth ** n
+        text, vectors, t0 = independent.render_edge_deck(deck, window)
+        ngspice.run(text, Path(deck.folder), kit, deck.cell, "settled reference")
+        waves = independent.read_waves(Path(deck.folder) / "waves.txt", vectors).until(t0 + window)
+        ends = [waves[f"v(o{k}_{o})"][-1] for k in range(len(deck.edges)) for o in deck.outputs]
+        if all(min(v, c.vdd - v) < settle * c.vdd for v in ends):
+            return [independent.measure_edge(deck, k, waves, t0, window)[0] for k in range(len(deck.edges))]
+    raise AssertionError(f"{deck.cell}: outputs not within {settle} of VDD after {n + 1} windows")
+
+
+CHARGING_TAIL = [("sg13g2_nor4_1", "B", "Y", 1.263, 0.18), ("sg13g2_a221oi_1", "C1", "Y", 0.641, 0.3)]
+
+
+@pytest.mark.parametrize("cell,related,pin,slew,load", CHARGING_TAIL, ids=lambda x: str(x))
+def test_internal_energy_keeps_its_charging_tail(cell, related, pin, slew, load, merged_liberty, tmp_path):
+    """rise_power at a slow, heavy point (the worst of the group's states) against a deck
+    that lets every output settle to 1e-4 of VDD: within 2 %."""
+    tol = SPEC["admitted_states"]
+    lib = parse(merged_liberty.read_text())
+    cond = independent.Conditions.of(lib)
+    view = independent.CellView.of(lib.one("cell", cell))
+    group = next(g for g in view.pin(pin).sub("internal_power")
+                 if g.attr("related_pin") == related and not g.attr("when"))
+    table = group.one("rise_power")
+    i, j = index_point(table, slew, load)
+    s, c = floats(table.cattr("index_1")[0])[i], floats(table.cattr("index_2")[0])[j]
+    in_edge = "rise" if group_sense(view, pin, related) == "positive_unate" else "fall"
+    decks = [edge_deck(merged_liberty, cell, related, [side], s, c, False, tmp_path, (in_edge,))
+             for side in admitted_sides(view, related, pin, None)]
+    e_load = 0.5 * c * cond.cap * cond.vdd ** 2
+    worst = max((r.e_supply - e_load) / cond.energy
+                for results in run_pool(settled_energy, decks) for r in results if r.moved[pin] == "rise")
+    v = within_gate(table_values(table)[i][j], worst, tol["power"], 0.0, "pJ",
+                    f"{cell} {related}->{pin} rise_power at {s:g} ns, {c:g} pF against the settled "
+                    "worst state")
+    assert v.passed, v.text
+
+
+def combinational_kit_cells() -> list[str]:
+    """The kit's combinational cells with inputs (no tie cell, no three-state output)."""
+    cells = []
+    for c in shipped(TT).sub("cell"):
+        outs = [p for p in c.sub("pin") if p.attr("direction") == "output"]
+        ins = [p for p in c.sub("pin") if p.attr("direction") == "input"]
+        if ins and outs and all(p.attr("function") and not p.attr("three_state") for p in outs) \
+                and not (c.sub("ff") or c.sub("latch")):
+            cells.append(c.name)
+    return sorted(cells)
+
+
+def test_leakage_by_newton_on_every_combinational_kit_cell(tmp_path):
+    """leakage_power of every state of all 52 combinational kit cells at tt 1.20 V 25 C by
+    Newton (a transient-op fallback is an error, never a value): `irva characterize
+    --scope leakage` succeeds on each."""
+    cells = combinational_kit_cells()
+    assert len(cells) == 52
+    cdl = open_kit().cdl
+
+    def leakage(cell):
+        return cell, irva("characterize", cdl, "--cell", cell, "--scope", "leakage", "--out", tmp_path,
+                          "--runs", tmp_path / "runs")
+
+    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        for cell, run in pool.map(leakage, cells):
+            if run.returncode:
+                pool.shutdown(cancel_futures=True)
+                pytest.fail(f"{cell}: {said(run)}")
+
+
+# ================================================================ internal power as the kit counts it
+
+@pytest.fixture(scope="module")
+def power_errors(merged_liberty):
+    return compare_libraries(*read_pair(merged_liberty, shipped_path(TT)))
+
+
+def test_internal_power_median_per_cell(power_errors):
+    """Internal power of the arcs against the kit's tables: median |error| within 10 % on
+    every cell of the proving set."""
+    power = [e for e in power_errors if e.arc_class == "power"]
+    v = each_gate({cell: median_gate(np.concatenate([e.errors.ravel() for e in power if e.cell == cell]),
+                                     SPEC["internal_power"]["cell"], f"{cell} power")
+                   for cell in dict.fromkeys(e.cell for e in power)}, "internal power per cell")
+    assert v.passed, v.text
+
+
+def test_internal_power_median_per_arc(power_errors):
+    """The same within 25 % on every timing arc."""
+    arcs: dict[str, list] = {}
+    for e in (e for e in power_errors if e.arc_class == "power"):
+        arcs.setdefault(f"{e.cell} {e.related_pin}->{e.pin}" + (f" when {e.when}" if e.when else ""),
+                        []).append(e.errors.ravel())
+    v = each_gate({arc: median_gate(np.concatenate(x), SPEC["internal_power"]["arc"], arc)
+                   for arc, x in arcs.items()}, "internal power per arc")
+    assert v.passed, v.text

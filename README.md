@@ -14,8 +14,13 @@ On a fresh machine with the kit and the EDA tools installed (see *Needs*):
     make        # makes .venv if missing, writes the sample libraries into build/
     make test   # the tests, including every sign-off check
 
-`.ci/run` runs `make test` and prints `UNMET.md`, the list of figures the project
-does not meet yet. On a clean clone with 2 cores (`taskset -c 0,1`) and an empty `HOME`
+`.ci/run` runs `make test` in its phases (install, the Liberty files, the device
+tables, the tests), prints the wall time of each, and ends with `UNMET.md`: every
+figure the project does not meet yet and every item of the specification not built yet
+(the items are the tests of `tests/test_specification.py`). Each row names a test that
+measures it and is expected to fail, strictly, through that row alone; nothing is
+skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
+`make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores (`taskset -c 0,1`) and an empty `HOME`
 it took 32 minutes here (1931 s: about 18 to build the libraries, 4 the device tables,
 10 the tests); the code before the device tables got their own circuits took 39
 (2350 s), run side by side with it on two other cores.
@@ -192,12 +197,18 @@ The checks live in `src/irva/signoff/`, apart from the product; every bound and 
 value they use is in `src/irva/signoff/spec.toml`, written once (`tests/test_spec.py`
 compares what each check uses with it), and every pass/fail decision is a gate of
 `signoff/gates.py`, each with a case just past its limit on either side in
-`tests/test_gates.py`.
+`tests/test_gates.py`. A check over several items (cells, arc classes, tables, states,
+temperatures, geometries, chains, edges, files, designs, entry types, points) decides
+with `each_gate`, every item on its own: `tests/test_aggregates.py` plants one item
+just past its limit among items well inside, on each side and for each term (delay,
+slew, power, hidden, leakage, rise, fall, Id, Ig, Is, ...), and it must fail, naming
+that item; just inside, it passes.
 
 | check | test | figure |
 |---|---|---|
 | strict reading, OpenSTA reads every Liberty, SPEF, SDF clean | `test_signoff.py`, `test_sta.py` | no problem, no Warning/Error |
 | Yosys maps `tests/cases/cmp4.v`, `add4.v`, `csa4.v` (carry-save adder) with the library alone, SAT-proven equal to RTL | `test_yosys.py` | proven; ABC's choice of cells in `reports/yosys.txt` (irva_maj3 in add4 and csa4; never a221oi, buf_8, mux2) |
+| Yosys with every library `make` writes (tt, 348 K, 373 K, extracted): cmp4 mapped and proven; the extracted library (a21oi_1 alone) has no inverter, which ABC's `map` needs, so a hand-instanced netlist of it (`tests/cases/a21oi_pair_cells.v`) is proven instead | `test_every_library_maps_a_small_design` | proven |
 | vs shipped typ tables, plain netlists, 10 kit cells (median bound 25/25/40/40 %, per class and per cell) | `test_against_shipped_tables` | median delay 2.6 %, slew 2.3 %, power 18 %, hidden 14 % (mux2 S); per cell worst delay 6.7 % (buf_8), slew 4.7 % (inv_1), power 37 % (mux2), 35 % (nor4) |
 | vs shipped typ tables, extracted a21oi_1 (bound 10/10/40 %) | same | median delay 3.7 %, slew 3.6 %, power 16 % |
 | every shipped arc found, with its sense and the kit's own (drive-scaled) index | `test_every_shipped_arc_found_on_every_kit_cell`, `test_load_index_is_the_kits_on_every_proving_cell` | all; buf_8 to 2.4 pF |
@@ -210,7 +221,7 @@ compares what each check uses with it), and every pass/fail decision is a gate o
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
-| planted fault: 25 C tables in a 373 K solve | `test_fault_25C_tables_into_373K_is_caught` | caught on every cell |
+| planted fault: tables built at 27 C (currents only, the specification's) and at 25 C fed into a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught on every cell at both |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
