@@ -6,7 +6,6 @@ the file is missing. Every bound is the spec's (`signoff/spec.toml`)."""
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +17,7 @@ import numpy as np
 import pytest
 
 from irva import ngspice
-from irva.characterize import run_pool
+from irva.characterize import pool_size, run_pool
 from irva.kit import MOS_CORNERS, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
 from irva.netlist import read_subckt, to_spice
@@ -634,7 +633,7 @@ def test_leakage_by_newton_on_every_combinational_kit_cell(tmp_path):
         return cell, irva("characterize", cdl, "--cell", cell, "--scope", "leakage", "--out", tmp_path,
                           "--runs", tmp_path / "runs")
 
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(pool_size()) as pool:
         for cell, run in pool.map(leakage, cells):
             if run.returncode:
                 pool.shutdown(cancel_futures=True)

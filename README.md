@@ -20,10 +20,10 @@ figure the project does not meet yet and every item of the specification not bui
 (the items are the tests of `tests/test_specification.py`). Each row names a test that
 measures it and is expected to fail, strictly, through that row alone; nothing is
 skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
-`make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores (`taskset -c 0,1`) and an empty `HOME`
-it took 32 minutes here (1931 s: about 18 to build the libraries, 4 the device tables,
-10 the tests); the code before the device tables got their own circuits took 39
-(2350 s), run side by side with it on two other cores.
+`make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
+(`taskset -c 0,1`) and an empty `HOME` it took 36 minutes here (2182 s: install 19 s,
+the Liberty files 1069 s, the device tables 283 s, the tests 811 s, 59 of them expected
+to fail through their rows).
 
 `make` writes:
 
