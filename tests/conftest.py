@@ -52,7 +52,7 @@ def unmet_rows() -> dict[str, dict]:
     return rows
 
 
-def _row_of(nodeid: str, rows: dict) -> str | None:
+def row_of(nodeid: str, rows: dict) -> str | None:
     """The row that names a test: its own id, or its function's for every parameter."""
     if nodeid in rows:
         return nodeid
@@ -67,7 +67,7 @@ def pytest_collection_modifyitems(config, items):
     rows = unmet_rows()
     ids = {item.nodeid for item in items}
     for item in items:
-        row = _row_of(item.nodeid, rows)
+        row = row_of(item.nodeid, rows)
         if row:
             r = rows[row]
             item.add_marker(pytest.mark.xfail(strict=True, reason=f"UNMET.md: wanted {r['wanted']}, "

@@ -10,7 +10,6 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -20,13 +19,14 @@ from irva import ngspice
 from irva.characterize import pool_size, run_pool
 from irva.kit import MOS_CORNERS, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
-from irva.netlist import read_subckt, to_spice
 from irva.signoff import independent, sta
 from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file, truth_table
 from irva.signoff.shipped import (CLASSES, compare_libraries, leakage_by_cell, leakage_verdicts, read_pair,
                                   table_verdicts)
 from irva.signoff.spec import SPEC
+
+from kitcells import kind, shipped_cells
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD = REPO / "build"
@@ -58,11 +58,6 @@ def netlist(cell: str) -> Path:
 def shipped_path(tag: str) -> Path:
     """The kit's library at a condition of the spec."""
     return open_kit().stdcell / "lib" / CONDITIONS[tag]["shipped"]
-
-
-@lru_cache(maxsize=None)
-def shipped(tag: str) -> Group:
-    return parse(shipped_path(tag).read_text())
 
 
 def cells_of(lib: Group) -> dict[str, Group]:
@@ -121,8 +116,6 @@ def test_solver_energy_at_unseen_points(cell, tmp_path):
 
 # ================================================================ three-state cells
 
-THREE_STATE = ["sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8",
-               "sg13g2_einvn_2", "sg13g2_einvn_4", "sg13g2_einvn_8"]
 EBUFN = "sg13g2_ebufn_2"
 
 
@@ -130,12 +123,13 @@ def test_three_state_cells_are_analysed():
     """`irva arcs` on each of the kit's six three-state cells gives the kit's function and
     three_state condition (as Boolean functions) and its timing groups: related pin,
     timing_type (combinational, three_state_enable, three_state_disable) and sense."""
-    kit = open_kit()
-    for cell in THREE_STATE:
-        run = irva("arcs", kit.cdl, "--cell", cell, "--json")
+    cells = [c for c in sorted(shipped_cells()) if kind(c) == "tristate"]
+    assert len(cells) == 6
+    for cell in cells:
+        run = irva("arcs", open_kit().cdl, "--cell", cell, "--json")
         assert run.returncode == 0, f"irva arcs {cell}: {said(run)}"
         data = json.loads(run.stdout)
-        theirs = shipped(TT).one("cell", cell)
+        theirs = shipped_cells()[cell]
         inputs = data["inputs"]
         for pin in (p for p in theirs.sub("pin") if p.attr("direction") == "output"):
             for attr in ("function", "three_state"):
@@ -147,12 +141,17 @@ def test_three_state_cells_are_analysed():
             assert got == want, cell
 
 
-def ebufn_groups(lib: Group) -> dict[tuple[str, str], Group]:
-    """sg13g2_ebufn_2's timing groups on Z by (related_pin, timing_type)."""
+def ebufn_z(lib: Group) -> Group:
+    """sg13g2_ebufn_2's three-state output pin Z in a library."""
     cells = cells_of(lib)
     assert EBUFN in cells, f"{EBUFN} is not in library {lib.name}"
     z = cells[EBUFN].one("pin", "Z")
     assert z.attr("three_state"), f"{EBUFN} Z has no three_state"
+    return z
+
+
+def groups_by_type(z: Group) -> dict[tuple[str, str], Group]:
+    """A pin's timing groups by (related_pin, timing_type)."""
     groups = {}
     for t in z.sub("timing"):
         assert (t.attr("related_pin"), t.attr("timing_type")) not in groups, "two groups of one arc"
@@ -166,9 +165,8 @@ def test_ebufn_2_enable_and_disable_arcs_against_the_kit(merged_liberty):
     and index; per timing_type the median |error| of delay and slew against the kit within
     the shipped comparison's bounds, and of internal power per related pin."""
     bounds = SPEC["shipped"]["plain"]
-    ours, theirs = ebufn_groups(parse(merged_liberty.read_text())), ebufn_groups(shipped(TT))
-    zo, zt = (cells_of(lib)[EBUFN].one("pin", "Z")
-              for lib in (parse(merged_liberty.read_text()), shipped(TT)))
+    zo, zt = ebufn_z(parse(merged_liberty.read_text())), shipped_cells()[EBUFN].one("pin", "Z")
+    ours, theirs = groups_by_type(zo), groups_by_type(zt)
     assert truth_table(zo.attr("three_state"), ["A", "TE_B"]) == \
         truth_table(zt.attr("three_state"), ["A", "TE_B"])
     assert set(ours) == set(theirs)
@@ -190,9 +188,9 @@ def test_ebufn_2_enable_and_disable_arcs_against_the_kit(merged_liberty):
             errors.setdefault((ref.attr("related_pin"), "power"), []).append(
                 np.ravel(np.array(table_values(mine[0].one(table.type))) / np.array(table_values(table)) - 1))
     assert {t for t, _ in errors} >= {"three_state_enable", "three_state_disable", "combinational"}
-    over = {k: float(np.median(np.abs(np.concatenate(v)))) for k, v in errors.items()}
-    over = {k: v for k, v in over.items() if v > bounds[k[1]]}
-    assert not over, "; ".join(f"{k}: {v}" for k, v in over.items())
+    v = each_gate({f"{t} {k}": median_gate(np.concatenate(e), bounds[k], f"{t} {k}")
+                   for (t, k), e in errors.items()}, f"{EBUFN} against the kit")
+    assert v.passed, v.text
 
 
 def swapped_three_state(text: str, swap) -> str:
@@ -222,7 +220,7 @@ def z1_for_z0(cell: str) -> str:
 def test_three_state_fault_is_caught(fault, merged_liberty, tmp_path):
     """Planted faults in sg13g2_ebufn_2's enable and disable groups: the independent check
     catches each by value."""
-    ebufn_groups(parse(merged_liberty.read_text()))
+    ebufn_z(parse(merged_liberty.read_text()))
     bad = tmp_path / "fault.lib"
     bad.write_text(swapped_three_state(merged_liberty.read_text(), fault))
     checked = independent.check_library(bad, [open_kit().cdl], tmp_path / "runs", [EBUFN])
@@ -327,16 +325,14 @@ def ngspice_leakage(merged: Path, cell: str, process: str, points, folder: Path)
     lib = parse(merged.read_text())
     cond = independent.Conditions.of(lib)
     view = independent.CellView.of(lib.one("cell", cell))
-    sub = read_subckt(netlist(cell), cell)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{cell}.spice").write_text(to_spice(sub))
+    base = independent.deck_base(open_kit().name, cond, view, netlist(cell), folder)
     whens = [g.attr("when") for g in view.group.sub("leakage_power")]
     states = tuple(tuple((n, independent.Expr(w).single_state()[n]) for n in view.inputs) for w in whens)
-    decks = [independent.LeakageDeck(
-        kit=open_kit().name, cond=replace(cond, vdd=v, temp=t, mos_section=MOS_CORNERS[process]), cell=cell,
-        netlist=str(folder / f"{cell}.spice"), ports=tuple(sub.pins), power=view.power, ground=view.ground,
-        outputs=tuple(view.outputs), inputs=tuple(view.inputs), states=states, folder=str(folder / f"p{k}"))
-        for k, (v, t) in enumerate(points)]
+    decks = [independent.LeakageDeck(**{**base, "cond": replace(cond, vdd=v, temp=t,
+                                                                mos_section=MOS_CORNERS[process])},
+                                     inputs=tuple(view.inputs), states=states, folder=str(folder / f"p{k}"))
+             for k, (v, t) in enumerate(points)]
     out = {}
     for deck, res, _ in run_pool(independent.run_leakage_deck, decks):
         out[deck.folder] = {w: p / 1e-12 for w, (p, _) in zip(whens, res)}
@@ -482,15 +478,11 @@ def edge_deck(lib_path: Path, cell: str, related: str, sides, slew: float, load:
     from its DC operating point."""
     lib = parse(lib_path.read_text())
     view = independent.CellView.of(lib.one("cell", cell))
-    sub = read_subckt(netlist(cell), cell)
     folder.mkdir(parents=True, exist_ok=True)
-    spice = folder / f"{cell}.spice"
-    spice.write_text(to_spice(sub))
     loads = independent.delay_template_loads(lib)
     states = "_".join(f"{k}{v}" for s in sides for k, v in s.items())
     return independent.EdgeDeck(
-        kit=open_kit().name, cond=independent.Conditions.of(lib), cell=cell, netlist=str(spice),
-        ports=tuple(sub.pins), power=view.power, ground=view.ground, outputs=tuple(view.outputs),
+        **independent.deck_base(open_kit().name, independent.Conditions.of(lib), view, netlist(cell), folder),
         edges=tuple(independent.Edge(related, tuple(s.items()), e, slew, load)
                     for s in sides for e in in_edges),
         drive=min(independent.output_drive(view, o, loads) for o in view.outputs), hidden=hidden,
@@ -609,23 +601,11 @@ def test_internal_energy_keeps_its_charging_tail(cell, related, pin, slew, load,
     assert v.passed, v.text
 
 
-def combinational_kit_cells() -> list[str]:
-    """The kit's combinational cells with inputs (no tie cell, no three-state output)."""
-    cells = []
-    for c in shipped(TT).sub("cell"):
-        outs = [p for p in c.sub("pin") if p.attr("direction") == "output"]
-        ins = [p for p in c.sub("pin") if p.attr("direction") == "input"]
-        if ins and outs and all(p.attr("function") and not p.attr("three_state") for p in outs) \
-                and not (c.sub("ff") or c.sub("latch")):
-            cells.append(c.name)
-    return sorted(cells)
-
-
 def test_leakage_by_newton_on_every_combinational_kit_cell(tmp_path):
     """leakage_power of every state of all 52 combinational kit cells at tt 1.20 V 25 C by
     Newton (a transient-op fallback is an error, never a value): `irva characterize
     --scope leakage` succeeds on each."""
-    cells = combinational_kit_cells()
+    cells = [c for c in sorted(shipped_cells()) if kind(c) == "combinational"]
     assert len(cells) == 52
     cdl = open_kit().cdl
 

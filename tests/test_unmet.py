@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import UNMET, unmet_rows
+from conftest import UNMET, row_of, unmet_rows
 
 REPO = Path(__file__).resolve().parents[1]
 TESTS = REPO / "tests"
@@ -56,7 +56,7 @@ def test_every_row_names_a_test_marked_through_it(marks):
 def test_every_expected_failure_has_its_row(marks):
     rows = unmet_rows()
     marked = [i for i, m in marks.items() if any("strict" in x for x in m)]
-    without = [i for i in marked if i not in rows and i.split("[", 1)[0] not in rows]
+    without = [i for i in marked if row_of(i, rows) is None]
     assert not without, without
 
 

@@ -770,16 +770,22 @@ def output_drive(view: CellView, out: str, template_loads: list[float]) -> int:
     return max(1, round(last.pop() / template_loads[-1]))
 
 
+def deck_base(kit: str, cond: Conditions, view: CellView, netlist: Path, run_dir: Path) -> dict:
+    """What every deck of a cell shares (`CellDeck`'s fields), its netlist written as SPICE
+    into `run_dir`."""
+    sub = read_subckt(netlist, view.name)
+    spice = run_dir / f"{view.name}.spice"
+    spice.write_text(to_spice(sub))
+    return dict(kit=kit, cond=cond, cell=view.name, netlist=str(spice), ports=tuple(sub.pins),
+                power=view.power, ground=view.ground, outputs=tuple(view.outputs))
+
+
 def cell_decks(kit: str, cond: Conditions, plan: Plan, netlist: Path, run_dir: Path,
                template_loads: list[float]) -> list:
     """The ngspice runs one cell needs: one per (input pin, slew, load) holding every
     edge and state at that point, and one for the leakage of every written state."""
     view = plan.view
-    sub = read_subckt(netlist, view.name)
-    spice = run_dir / f"{view.name}.spice"
-    spice.write_text(to_spice(sub))
-    base = dict(kit=kit, cond=cond, cell=view.name, netlist=str(spice), ports=tuple(sub.pins),
-                power=view.power, ground=view.ground, outputs=tuple(view.outputs))
+    base = deck_base(kit, cond, view, netlist, run_dir)
     # hidden edges apart: their window grows with their own settling rule
     by_point: dict[tuple, list[Edge]] = {}
     for edge, kind in _edges(plan).items():
