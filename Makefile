@@ -34,7 +34,7 @@ EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: all install libraries liberty devices test samples release release-check clean
+.PHONY: all install libraries liberty devices test samples release release-check clean entries-grid
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -100,6 +100,12 @@ samples: libraries
 
 test: libraries
 	$(PY) -m pytest -q
+
+# every Liberty entry of the sample against its own ngspice runs in every state each group
+# admits, at every point of every table (the tests check spec.toml's points)
+entries-grid: $(LIBRARY)
+	$(PY) -m irva.signoff.independent $(LIBRARY) $(CDL) $(NETLIST_irva_maj3) --grid \
+	  --runs build/runs/entries_grid --out reports/entries_grid.txt
 
 # a release: refused while UNMET.md holds a row (a figure not met, an item not built)
 UNMET   ?= UNMET.md

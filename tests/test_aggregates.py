@@ -304,14 +304,14 @@ NUMERIC = ENTRY_ORDER[:ENTRY_ORDER.index("capacitance")]
 MEASURED = {"cell_rise": 0.0731, "cell_fall": 0.0512, "rise_transition": 0.094, "fall_transition": 0.061,
             "rise_power": 0.0021, "fall_power": 0.0018, "hidden rise_power": 0.0009,
             "hidden fall_power": 0.0011, "leakage_power": 123.4, "cell_leakage_power": 98.7}
-HIDDEN_SMALL = TOL["hidden_power_floor"] / 10
+HIDDEN_SMALL = independent.HIDDEN_FLOOR / 10
 CAP = {"lo": 0.0027, "hi": 0.0031, "mean": 0.0029}
 
 
 def _bound(entry: str) -> tuple[float, float]:
     """(tolerance, floor) the check gives an entry."""
     if entry.startswith("hidden "):
-        return TOL["hidden_power"], TOL["hidden_power_floor"]
+        return TOL["hidden_power"], independent.HIDDEN_FLOOR
     if entry.endswith("leakage_power"):
         return TOL["leakage"], 0.0
     return _tolerance(entry)

@@ -10,6 +10,7 @@ import pytest
 from irva import cli, ngspice
 from irva.characterize import max_step, simulate_arc
 from irva.errors import IrvaError
+from irva.signoff.spec import SPEC
 
 CELL = "sg13g2_inv_1"
 
@@ -113,9 +114,9 @@ def test_max_step_bounds():
 
 
 def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
-    """irva_maj3 with A, B high and C low at reltol 1e-6: Newton fails and ngspice falls
-    back to a transient op, whose nA of capacitor current are no leakage: an error,
-    not a value."""
+    """irva_maj3 with A, B high and C low at reltol 1e-6 and abstol 1e-18 (a branch
+    current that cannot settle that finely): Newton fails and ngspice falls back to a
+    transient op, whose nA of capacitor current are no leakage: an error, not a value."""
     from irva.characterize import characterize_leakage
     from irva.kit import corner
     from irva.logic import analyse
@@ -124,8 +125,8 @@ def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
     decks = tmp_path / "decks"
     shutil.copytree(ngspice.DECKS, decks)
     text = (decks / "leakage.sp").read_text()
-    assert "reltol=1e-5" in text
-    (decks / "leakage.sp").write_text(text.replace("reltol=1e-5", "reltol=1e-6"))
+    assert "reltol=1e-5 abstol=1e-15" in text
+    (decks / "leakage.sp").write_text(text.replace("reltol=1e-5 abstol=1e-15", "reltol=1e-6 abstol=1e-18"))
     monkeypatch.setattr(ngspice, "DECKS", decks)
     cases = Path(__file__).parent / "cases"
     sub = read_subckt(cases / "maj3.cdl", "irva_maj3")
@@ -133,3 +134,137 @@ def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
     with pytest.raises(IrvaError, match=r"^irva_maj3: leakage at .*transient op"):
         characterize_leakage(kit, corner("tt", 1.2, 25), sub, analyse(sub), tmp_path / "maj3.spice",
                              tmp_path / "runs")
+
+
+# ---------------------------------------------------------------- an edge's energy and its window
+
+def _state_setups(kit, tmp_path, cell: str, related: str):
+    """arc_setup of every full side-input state of `related`'s arcs."""
+    from irva.characterize import arc_setup, full_state_arc, output_drives
+    from irva.kit import corner, read_shipped_header
+    from irva.logic import analyse, completions
+    from irva.netlist import read_subckt, to_spice
+
+    c = corner("tt", 1.2, 25)
+    sub = read_subckt(kit.cdl, cell)
+    logic = analyse(sub)
+    spice = tmp_path / "cell.spice"
+    spice.write_text(to_spice(sub))
+    drive = output_drives(kit, sub, logic)
+    header = read_shipped_header(kit, c)
+    return [arc_setup(kit, c, header, sub, logic, spice, full_state_arc(a, side), drive[a.pin])
+            for a in logic.arcs if a.related_pin == related and a.state is not None
+            for side in completions(a.state, logic.inputs, related)]
+
+
+def _both_settles(job):
+    """One state at one point, at the settle tolerance and at a tenth of it."""
+    from dataclasses import replace
+
+    setup, slew, load, folder = job
+    tight = replace(setup, settle=setup.settle / SPEC["energy_window"]["tighten"])
+    return (setup, simulate_arc(setup, slew, load, Path(folder) / "as_written"),
+            simulate_arc(tight, slew, load, Path(folder) / "tight"))
+
+
+# the slow, heavy points where a window that ended early lost the charging tail
+TAIL_POINTS = [("sg13g2_nor4_1", "B", 1.263e-9, 0.18e-12), ("sg13g2_a221oi_1", "C1", 0.641e-9, 0.3e-12)]
+
+
+@pytest.mark.parametrize("cell,related,slew,load", TAIL_POINTS, ids=lambda x: str(x))
+def test_internal_energy_holds_when_the_window_settles_tighter(cell, related, slew, load, kit, tmp_path):
+    """Every state of the arc at a slow, heavy point: a settle tolerance ten times tighter
+    moves no edge's internal energy by more than 1 % or 0.05 fJ (spec.toml's
+    [energy_window]), nor its delay or transition by more than the check's tolerance."""
+    from irva.characterize import PJ, run_pool
+    from irva.signoff.gates import each_gate, within_gate
+
+    spec, tol = SPEC["energy_window"], SPEC["independent"]
+    jobs = [(s, slew, load, str(tmp_path / f"state{k}"))
+            for k, s in enumerate(_state_setups(kit, tmp_path, cell, related))]
+    items = {}
+    for setup, got, tight in run_pool(_both_settles, jobs):
+        for edge in ("rise", "fall"):
+            what = f"{related}->{setup.pin} {dict(setup.side)} input {edge}"
+            items[f"{what} energy"] = within_gate(got[edge].e_internal / PJ, tight[edge].e_internal / PJ,
+                                                  spec["change"], spec["change_floor"], "pJ", what)
+            items[f"{what} delay"] = within_gate(got[edge].delay, tight[edge].delay, tol["delay"], 0.0, "s")
+            items[f"{what} transition"] = within_gate(got[edge].transition, tight[edge].transition,
+                                                      tol["transition"], 0.0, "s")
+    v = each_gate(items, f"{cell} settle tolerance tenfold")
+    assert v.passed, v.text
+
+
+def _hidden_setup(kit, tmp_path, cell: str, pin: str, side: dict[str, int]):
+    from irva.characterize import PF, full_hidden_states, hidden_setup, output_drives
+    from irva.kit import corner, read_shipped_header
+    from irva.logic import analyse
+    from irva.netlist import read_subckt, to_spice
+
+    c = corner("tt", 1.2, 25)
+    sub = read_subckt(kit.cdl, cell)
+    logic = analyse(sub)
+    spice = tmp_path / "cell.spice"
+    spice.write_text(to_spice(sub))
+    header = read_shipped_header(kit, c)
+    state = next(f for h in logic.hidden if h.pin == pin
+                 for f in full_hidden_states(logic, h) if f.state == side)
+    return hidden_setup(kit, c, header, sub, logic, spice, state, header.loads[0] * PF,
+                        min(output_drives(kit, sub, logic).values())), header.passive_slews
+
+
+def _both_tolerances(job):
+    from dataclasses import replace
+    from irva.characterize import simulate_hidden
+
+    setup, slew, folder = job
+    tight = replace(setup, tighten=SPEC["energy_window"]["tighten"])
+    return (setup, slew, simulate_hidden(setup, slew, Path(folder) / "as_written"),
+            simulate_hidden(tight, slew, Path(folder) / "tight"))
+
+
+# hidden edges whose stack node floats before the edge (held by off devices only)
+FLOATING = [("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1}),
+            ("sg13g2_nor4_1", "C", {"A": 1, "B": 0, "D": 0}),
+            ("sg13g2_a221oi_1", "B1", {"A1": 1, "A2": 1, "B2": 1, "C1": 0})]
+
+
+@pytest.mark.parametrize("cell,pin,side", FLOATING, ids=lambda x: str(x))
+def test_hidden_energy_holds_when_the_solver_tolerances_are_tightened(cell, pin, side, kit, tmp_path):
+    """A node that floats before the edge starts at the DC operating point of the state
+    the cell sits in; reltol, abstol, vntol and gmin ten times tighter move neither edge's
+    hidden energy by more than 1 % or 0.05 fJ, at the fastest, a middle and the slowest
+    input slew (spec.toml's [energy_window])."""
+    from irva.characterize import NS, PJ, run_pool
+    from irva.signoff.gates import each_gate, within_gate
+
+    spec = SPEC["energy_window"]
+    setup, slews = _hidden_setup(kit, tmp_path, cell, pin, side)
+    jobs = [(setup, slews[i] * NS, str(tmp_path / f"s{i}")) for i in (0, 3, len(slews) - 1)]
+    items = {}
+    for setup, slew, got, tight in run_pool(_both_tolerances, jobs):
+        for edge in ("rise", "fall"):
+            what = f"{pin} {side} input {edge} slew {slew / NS:g} ns"
+            items[what] = within_gate(got[edge].e_supply / PJ, tight[edge].e_supply / PJ, spec["change"],
+                                      spec["change_floor"], "pJ", what)
+    v = each_gate(items, f"{cell} hidden power, tolerances tenfold")
+    assert v.passed, v.text
+
+
+def test_leakage_runs_before_any_transient(kit, tmp_path, monkeypatch):
+    """Leakage is the cheapest step and runs first: a cell whose DC operating point
+    cannot be found fails before any transient is run."""
+    import irva.characterize as ch
+    from irva.kit import corner
+
+    ran = []
+
+    def no_operating_point(*args, **kwargs):
+        raise IrvaError(CELL, "leakage at !A&Y", "no DC operating point by Newton")
+
+    monkeypatch.setattr(ch, "characterize_leakage", no_operating_point)
+    monkeypatch.setattr(ch, "characterize_arcs", lambda *a, **k: ran.append("arcs"))
+    monkeypatch.setattr(ch, "characterize_hidden", lambda *a, **k: ran.append("hidden"))
+    with pytest.raises(IrvaError, match=rf"^{CELL}: leakage at"):
+        ch.characterize_cell(kit.cdl, CELL, corner("tt", 1.2, 25), tmp_path / "runs", kit)
+    assert not ran

@@ -231,3 +231,49 @@ def test_fault_when_does_not_sensitise(merged_liberty, runs, tmp_path):
                 assert caught(check_fault(text, cell.name, runs[1], tmp_path), {"when"}, runs[0])
                 return
     pytest.fail("no timing group whose when can be moved to a state that does not sensitise")
+
+
+# ---------------------------------------------------------------- a group written from its best state
+
+def mux2_groups(library: Group, pin: str, kind: str, related: str | None = None) -> tuple[Group, list[Group]]:
+    """mux2_1's unconditional `kind` group on `pin` (of `related`), and its `when` siblings."""
+    cell = library.one("cell", "sg13g2_mux2_1")
+    groups = [g for g in cell.one("pin", pin).sub(kind)
+              if related is None or g.attr("related_pin") == related]
+    return next(g for g in groups if not g.attr("when")), [g for g in groups if g.attr("when")]
+
+
+def best_of(siblings: list[Group], table: str) -> np.ndarray:
+    return np.min([values_of(s.one(table)) for s in siblings], axis=0)
+
+
+def test_fault_mux2_timing_group_from_its_best_state(merged_liberty, runs, tmp_path):
+    """mux2_1 A0->X without `when` stands for both states of A1 (which decides nothing but
+    moves the numbers: rise_transition 70 against 95 ps at the slowest input and lightest
+    load). Its tables taken from the best state, point by point, instead of the worst:
+    the check, which simulates every state the group admits, catches it by value."""
+    text = merged_liberty.read_text()
+    group, siblings = mux2_groups(lib(merged_liberty), "X", "timing", "A0")
+    assert sorted(s.attr("when") for s in siblings) == ["(!A1 * !S)", "(A1 * !S)"]
+    for t in group.groups:
+        text = with_values(text, t, best_of(siblings, t.type))
+    assert caught(check_fault(text, "sg13g2_mux2_1", runs[1], tmp_path), {"rise_transition"}, runs[0])
+
+
+def test_fault_mux2_hidden_group_from_its_best_state(merged_liberty, runs, tmp_path):
+    """mux2_1's hidden power of A0 written as one group `when "S"` (both states of A1)
+    from its best state, A1 low (-0.4 fJ where A1 high draws +1.0 fJ): caught by value.
+    The library splits the group by A1; the fault merges the two into the best one."""
+    text = merged_liberty.read_text()
+    _, siblings = mux2_groups(lib(merged_liberty), "A0", "internal_power")
+    by_when = {s.attr("when"): s for s in siblings}
+    assert set(by_when) == {"(!A1 * S)", "(A1 * S)"}
+    low, high = by_when["(!A1 * S)"], by_when["(A1 * S)"]
+    assert values_of(high.one("rise_power")).max() > values_of(low.one("rise_power")).max()
+    assert high.line > low.line  # cut first, so that the edits of `low` shift nothing below
+    a, b = group_span(text, high)
+    text = text[:a] + text[b:]
+    for t in low.groups:
+        text = with_values(text, t, best_of(siblings, t.type))
+    text = with_attr(text, low, "when", "(!A1 * S)", "S")
+    assert caught(check_fault(text, "sg13g2_mux2_1", runs[1], tmp_path), {"hidden rise_power"}, runs[0])

@@ -203,10 +203,12 @@ def test_independent_table_gate_each_side(table, key, step):
 
 @pytest.mark.parametrize("step", STEPS)
 def test_independent_hidden_power_gate_each_side_and_floor(step):
-    """Hidden power: relative above the floor, the floor's share below it."""
-    from irva.signoff.independent import _rel
+    """Hidden power: within 2 % or 0.1 fJ (spec.toml), each just past and just inside,
+    on a value above and on one below 0.1 fJ / 2 %."""
+    from irva.signoff.independent import HIDDEN_FLOOR, _rel
 
-    rel, floor = SPEC["independent"]["hidden_power"], SPEC["independent"]["hidden_power_floor"]
+    rel, floor = SPEC["independent"]["hidden_power"], HIDDEN_FLOOR
+    assert floor * rel == pytest.approx(SPEC["independent"]["hidden_power_abs"])
     for measured, scale in ((40 * floor, None), (floor / 10, floor)):
         for sign in (+1, -1):
             for factor, passed in ((1 + step, False), (1 - step, True)):
@@ -324,9 +326,10 @@ def test_clean_gate_fails_on_one_problem():
 
 # (spec table, relative key, absolute floor key or None, unit): the within-gates of
 # tests/test_specification.py, each at the spec's bound
-WITHIN = [("admitted_states", "delay", None, "ns"), ("admitted_states", "transition", None, "ns"),
-          ("admitted_states", "power", None, "pJ"),
-          ("admitted_states", "hidden_power", "hidden_power_floor", "pJ"),
+WITHIN = [("independent", "delay", None, "ns"), ("independent", "transition", None, "ns"),
+          ("independent", "power", None, "pJ"),
+          ("independent", "power", "power_abs", "pJ"), ("independent", "hidden_power", "hidden_power_abs", "pJ"),
+          ("energy_window", "change", "change_floor", "pJ"),
           ("solver", "transient_rel", "transient_abs", "ns"), ("solver", "energy_rel", "energy_abs", "pJ"),
           ("surface", "worst", None, "pW")]
 

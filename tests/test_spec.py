@@ -83,7 +83,7 @@ def test_hidden_still_is_the_spec(merged_liberty):
     import inspect
     from irva.liberty_parse import parse
 
-    assert "still = setup.thresholds[2]" in inspect.getsource(characterize.simulate_hidden)
+    assert "still = setup.thresholds[2]" in inspect.getsource(characterize._simulate_hidden_once)
     lib = parse(merged_liberty.read_text())
     for edge in ("rise", "fall"):
         assert float(lib.attr(f"slew_lower_threshold_pct_{edge}")) / 100 == SPEC["hidden"]["still"]
@@ -174,11 +174,24 @@ def test_independent_window_is_characterize_s():
     assert w["per_pf"] * 1e-9 == pytest.approx(characterize.SETTLE_PER_PF)
     assert w["settle"] == characterize.SETTLE_TOLERANCE
     assert w["tail"] == characterize.HIDDEN_TAIL
+    assert w["hidden_node"] == characterize.HIDDEN_NODE_TOL
+    assert w["hidden_last"] * 1e-3 == pytest.approx(characterize.HIDDEN_LAST)
     assert w["growth"] == characterize.SETTLE_GROWTH
     assert w["retries"] == characterize.SETTLE_RETRIES
+    assert w["ladder"] == characterize.SETTLE_LADDER
     ramp, load, drive = 1e-9, 1e-13, 2
     assert characterize.first_window(ramp, load, drive) == pytest.approx(
         w["ramps"] * ramp + w["fixed"] * 1e-9 + w["per_pf"] * 1e-9 * load / drive / 1e-12)
+
+
+def test_states_split_where_the_check_would_tell_them_apart():
+    """characterize writes a group's states as `when` groups of their own where they
+    differ by more than the independent check's tolerances: the same figures."""
+    tol = SPEC["independent"]
+    assert characterize.SPLIT_TIMING == tol["delay"] == tol["transition"]
+    assert (characterize.SPLIT_POWER, characterize.SPLIT_POWER_ABS) == (tol["power"], tol["power_abs"])
+    assert (characterize.SPLIT_HIDDEN, characterize.SPLIT_HIDDEN_ABS) == (tol["hidden_power"],
+                                                                           tol["hidden_power_abs"])
 
 
 def test_device_and_solver_checks_use_the_spec():

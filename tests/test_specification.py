@@ -473,9 +473,9 @@ def admitted_sides(view, related: str, pin: str | None, when: str | None) -> lis
 
 
 def edge_deck(lib_path: Path, cell: str, related: str, sides, slew: float, load: float,
-              hidden: bool, folder: Path, in_edges=EDGES) -> independent.EdgeDeck:
+              hidden: bool, folder: Path) -> independent.EdgeDeck:
     """One independent deck: each side state and input edge its own copy of the cell,
-    from its DC operating point."""
+    from its DC operating point (the copy of one edge starts in the other's end state)."""
     lib = parse(lib_path.read_text())
     view = independent.CellView.of(lib.one("cell", cell))
     folder.mkdir(parents=True, exist_ok=True)
@@ -484,7 +484,7 @@ def edge_deck(lib_path: Path, cell: str, related: str, sides, slew: float, load:
     return independent.EdgeDeck(
         **independent.deck_base(open_kit().name, independent.Conditions.of(lib), view, netlist(cell), folder),
         edges=tuple(independent.Edge(related, tuple(s.items()), e, slew, load)
-                    for s in sides for e in in_edges),
+                    for s in sides for e in EDGES),
         drive=min(independent.output_drive(view, o, loads) for o in view.outputs), hidden=hidden,
         folder=str(folder / f"{related}_{slew:g}_{load:g}_{states}"))
 
@@ -498,7 +498,7 @@ def test_timing_group_is_the_worst_of_its_states(cell, related, pin, merged_libe
     """A timing group's delay and transition are the worst of every state it admits
     (mux2_1 A0->X and A1->X, unconditional: the other data input decides nothing but
     moves the numbers), each state its own independent run from DC: within 0.5 %."""
-    tol = SPEC["admitted_states"]
+    tol = SPEC["independent"]
     lib = parse(merged_liberty.read_text())
     view = independent.CellView.of(lib.one("cell", cell))
     group = next(g for g in view.pin(pin).sub("timing") if g.attr("related_pin") == related)
@@ -527,7 +527,7 @@ def test_hidden_group_is_the_worst_of_its_states(pin, merged_liberty, tmp_path):
     """Every hidden-power group of mux2_1's pin is the worst of every state its `when`
     admits (A0 when S: A1 low and A1 high), each state its own independent run from DC:
     within 2 % or 0.1 fJ."""
-    tol, cell = SPEC["admitted_states"], "sg13g2_mux2_1"
+    tol, cell = SPEC["independent"], "sg13g2_mux2_1"
     lib = parse(merged_liberty.read_text())
     cond = independent.Conditions.of(lib)
     view = independent.CellView.of(lib.one("cell", cell))
@@ -546,14 +546,9 @@ def test_hidden_group_is_the_worst_of_its_states(pin, merged_liberty, tmp_path):
                 what = (f"{pin} when {g.attr('when') or '(any)'} {in_edge}_power slew {slews[i]:g} against "
                         f"the worst of {len(sides)} states")
                 items[what] = within_gate(table_values(g.one(f"{in_edge}_power"))[0][i], worst,
-                                          tol["hidden_power"], tol["hidden_power_floor"], "pJ", what)
+                                          tol["hidden_power"], tol["hidden_power_abs"], "pJ", what)
     v = each_gate(items, f"{cell} {pin} hidden power")
     assert v.passed, v.text
-
-
-def group_sense(view, pin: str, related: str) -> str:
-    return next(g.attr("timing_sense") for g in view.pin(pin).sub("timing")
-                if g.attr("related_pin") == related)
 
 
 def settled_energy(deck: independent.EdgeDeck) -> list[independent.EdgeResult]:
@@ -580,7 +575,7 @@ CHARGING_TAIL = [("sg13g2_nor4_1", "B", "Y", 1.263, 0.18), ("sg13g2_a221oi_1", "
 def test_internal_energy_keeps_its_charging_tail(cell, related, pin, slew, load, merged_liberty, tmp_path):
     """rise_power at a slow, heavy point (the worst of the group's states) against a deck
     that lets every output settle to 1e-4 of VDD: within 2 %."""
-    tol = SPEC["admitted_states"]
+    tol = SPEC["independent"]
     lib = parse(merged_liberty.read_text())
     cond = independent.Conditions.of(lib)
     view = independent.CellView.of(lib.one("cell", cell))
@@ -589,11 +584,11 @@ def test_internal_energy_keeps_its_charging_tail(cell, related, pin, slew, load,
     table = group.one("rise_power")
     i, j = index_point(table, slew, load)
     s, c = floats(table.cattr("index_1")[0])[i], floats(table.cattr("index_2")[0])[j]
-    in_edge = "rise" if group_sense(view, pin, related) == "positive_unate" else "fall"
-    decks = [edge_deck(merged_liberty, cell, related, [side], s, c, False, tmp_path, (in_edge,))
+    decks = [edge_deck(merged_liberty, cell, related, [side], s, c, False, tmp_path)
              for side in admitted_sides(view, related, pin, None)]
     e_load = 0.5 * c * cond.cap * cond.vdd ** 2
-    worst = max((r.e_supply - e_load) / cond.energy
+    # what the window measured alone: the settled reference counts no charge after it
+    worst = max((r.e_supply - r.e_rest - e_load) / cond.energy
                 for results in run_pool(settled_energy, decks) for r in results if r.moved[pin] == "rise")
     v = within_gate(table_values(table)[i][j], worst, tol["power"], 0.0, "pJ",
                     f"{cell} {related}->{pin} rise_power at {s:g} ns, {c:g} pF against the settled "

@@ -21,7 +21,8 @@ import numpy as np
 from .errors import IrvaError
 from .kit import Corner, Header, Kit, open_kit, read_shipped_header
 from .grid import UNIT_INVERTER, drive_strength, load_index, unit_widths
-from .logic import Arc, CellLogic, HiddenState, LeakageState, analyse, simulation_state
+from .logic import (Arc, CellLogic, HiddenState, LeakageState, analyse, completions, sdf_cond_string,
+                    simulation_state, when_string)
 from .netlist import Subckt, read_subckt, to_spice
 from . import ngspice
 
@@ -31,26 +32,86 @@ ENERGY_RECORD = "energy.json"  # in a cell's run folder: every edge's energies
 PS, PF, PJ, PW = 1e-12, 1e-12, 1e-12, 1e-12
 NS = 1e-9
 
-# transition window: the output must settle (within 0.5% of the rail) inside it. The
+# transition window: the output must settle (within 0.1 % of the rail) inside it. The
 # first window is a guess from the ramp and the load per unit of drive; a run whose
 # output has not settled is run again with a window SETTLE_GROWTH times longer, at most
-# SETTLE_RETRIES times; then it is an error.
+# SETTLE_RETRIES times; then it is an error. What the load still has to take at the
+# window's end is counted (see edge_charges): with it, nor4_1 B->Y at 1.263 ns, 0.18 pF
+# moves 0.08 % (rising output) and 0.76 % (falling) from 0.1 % to 0.01 % of VDD; without
+# it, a window that ended at 0.5 % left out 0.65 fJ of 5.87 fJ.
 SETTLE_FIXED = 0.5 * NS
 SETTLE_PER_PF = 40 * NS  # about 10 time constants of a x1 two-stack per pF
-SETTLE_TOLERANCE = 0.005
+SETTLE_TOLERANCE = 0.001
 SETTLE_GROWTH = 4.0
 SETTLE_RETRIES = 3
-# hidden power: the window has settled when its last fifth moves less than this share
-# of the edge's supply charge
+# Within a run the window ends at the first step of a ladder of this ratio at which the
+# edge has settled, not at the run's end: where a stack node still creeps after the
+# output has settled (a221oi_1 C1->Y, 0.3 pF: 0.024 fJ per doubling of the window), a
+# tighter rule lengthens the window by a step, not by SETTLE_GROWTH.
+SETTLE_LADDER = 2 ** 0.5
+# Hidden power is measured from DC to DC: a stack node that the edge leaves floating
+# drains sub-threshold, about 45 mV per fourfold time, for 10-30 us (and one left
+# charged by leakage alone settles over 0.1-1 ms), so no short window holds its energy
+# (nor4_1 C falling with A high: -0.07 fJ in a 0.6 ns window, 1.25 fJ from DC to DC;
+# reports/energy_window.txt). The window ends at the first of hidden_windows() at which
+# every internal node of the copy is within HIDDEN_NODE_TOL of the DC operating point
+# of its end state and the window's last fifth draws under HIDDEN_TAIL of the edge's
+# charge beyond the DC leakage.
 HIDDEN_TAIL = 0.01
+HIDDEN_NODE_TOL = 1e-3  # V
+HIDDEN_LAST = 10e-3  # s, the longest window
+# the runs' lengths, tried in turn until every edge has settled: most hidden edges are
+# back at DC within 10 ns, a floating node's within 0.1-1 ms
+HIDDEN_RUNS = (1e-6, 1e-4, HIDDEN_LAST)
+HIDDEN_TMAX = 10e-6  # s, the largest step (and a thousandth of a run, at least 10 ns); within
+# it the step follows the truncation error
+# chgtol a tenth of the arcs' (a step of up to HIDDEN_TMAX must still see the edge):
+# reltol, abstol, vntol, gmin and chgtol ten times tighter move the energy of a21oi_1 B1,
+# nor4_1 C and a221oi_1 B1 (floating nodes) by at most 0.012 fJ (1.5 %), and chgtol 1e-19
+# alone by under 0.002 fJ; with a221oi_1 C1 and mux2_1 S they agree with a run of steps of
+# at most 1 us, chgtol 1e-19 and reltol 1e-5 within 0.017 fJ (bench/energy_window.py).
+# All five tightened together fail on mux2_1 S at 0.33 ns ("timestep too small").
+HIDDEN_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-15, "chgtol": 1e-18}
+# A group stands for every full side-input state its `when` admits, and its table is
+# the worst of them, point by point. Where they differ by more than these (a share of
+# the worst or, for energies, an amount in pJ, whichever is larger), each state is also
+# written as a `when` group of its own, so that STA can use the sharper numbers;
+# spec.toml's [independent] tolerances, the check's, are the same figures.
+SPLIT_TIMING = 0.005
+SPLIT_POWER, SPLIT_POWER_ABS = 0.02, 5e-5
+SPLIT_HIDDEN, SPLIT_HIDDEN_ABS = 0.02, 1e-4
+
+
+# The arc and hidden-power transients' tolerances; a setup's `tighten` divides each.
+# chgtol: ngspice's default 1e-14 C is eight times the charge of a 1 fF node at 1.2 V,
+# which leaves the truncation-error control blind to a cell's nodes: a slow input's
+# fast output edge (mux2_1 S->X at 2.507 ns, 1 fF) came out 3.3 % long in transition.
+# With chgtol 1e-17 and trtol 1, over 36 points of six arcs (the grid's corners and
+# middle) against runs at a twentieth of max_step: delay within 0.02 %, transition
+# within 0.31 %, internal energy within 0.31 %, at the same CPU time (chgtol 1e-18:
+# 0.25 % for 20 % more; half the step: 0.29 % for twice).
+TRANSIENT_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-15, "chgtol": 1e-17}
+
+
+def transient_options(tighten: float = 1.0, tolerances: dict[str, float] = TRANSIENT_TOLERANCES) -> str:
+    """The `.option` line's values of an arc or hidden-power transient."""
+    tols = " ".join(f"{k}={v / tighten:.3g}" for k, v in tolerances.items())
+    return f"{tols} trtol=1 method=gear"
+
+
+def hidden_windows(first: float) -> list[float]:
+    """The candidate ends of a hidden-power window (s from the input edge's start): the
+    first window of an arc, then every half decade from 10 ns up to HIDDEN_LAST."""
+    ladder = [1e-8 * 10 ** (k / 2) for k in range(round(2 * np.log10(HIDDEN_LAST / 1e-8)) + 1)]
+    return [first] + [w for w in ladder if w > first * (1 + 1e-9)]
 
 
 def max_step(ramp: float, load: float, drive: int = 1) -> float:
     """Largest transient step: 1/20 of the input ramp and 1/40 of the output edge
     (estimated from the load per unit of drive, or from a slow ramp), within
-    0.25 ps..5 ps. Against 0.1 ps runs on a21oi_1 it keeps delay within 0.1 ps,
-    transition within 0.1 % and internal energy within 0.5 %; a fixed 5 ps step was
-    10 % off in internal energy and 4 % off in the load's energy at 1.6 fF."""
+    0.25 ps..5 ps; within it the step follows the truncation error (see
+    TRANSIENT_TOLERANCES for what that keeps). A fixed 5 ps step was 10 % off in
+    internal energy and 4 % off in the load's energy at 1.6 fF."""
     edge = max(3e3 * load / drive + 10 * PS, 0.1 * ramp)  # about 3 ps per fF for an x1 output
     return min(5 * PS, max(0.25 * PS, min(ramp / 20, edge / 40)))
 
@@ -86,6 +147,8 @@ class ArcSetup:
     out_after_rise: str  # "rise" | "fall": the output edge when the input rises
     thresholds: tuple[float, float, float, float, float]  # in, out, slew lo, slew hi, derate
     drive: int = 1  # of the output pin, in x1 inverters
+    settle: float = SETTLE_TOLERANCE  # the output's distance from its rail that ends a window
+    tighten: float = 1.0  # the transient's tolerances divided by this
 
 
 @dataclass
@@ -100,12 +163,23 @@ class EdgeResult:
     q_in: float  # C moved into the related pin up to its input threshold crossing
 
 
-def edge_charges(m: dict[str, float], k: int, window: float) -> tuple[float, float]:
-    """Charge out of VDD and into VSS over edge `k`'s window, less what the settled
-    static (leakage) currents move over the same window: leakage is its own entry, and
-    an edge's energy must not grow with the window it is measured over."""
-    return (-(m[f"qvdd_{k}"] - m[f"ivdd_{k}"] * window),
-            m[f"qvss_{k}"] - m[f"ivss_{k}"] * window)
+def edge_charges(m: dict[str, float], k: int, c: int, window: float) -> tuple[float, float]:
+    """Charge out of VDD and into VSS over copy `k`'s window, less what the DC (leakage)
+    currents of its end state move over the same window: leakage is its own entry, and
+    an edge's energy must not grow with the window it is measured over. The end state of
+    one copy is the start state of the other, whose first point is its DC operating
+    point. (The currents at the window's end are no leakage: while the output is still
+    0.5 % of VDD from its rail, a 0.18 pF load draws 0.4 uA, 2.8 fJ over 12.5 ns.) `c`:
+    the window's candidate end (window_ends)."""
+    j = 3 - k
+    return (-(m[f"qvdd_{k}_{c}"] - m[f"i0vdd_{j}"] * window),
+            m[f"qvss_{k}_{c}"] - m[f"i0vss_{j}"] * window)
+
+
+def load_rest(out_edge: str, v_end: float, vdd: float, load: float) -> tuple[float, float]:
+    """The charge the load still takes after the window, by rail (VDD, VSS): a rising
+    output draws the rest of its charge from VDD, a falling one returns it into VSS."""
+    return (load * (vdd - v_end), 0.0) if out_edge == "rise" else (0.0, load * v_end)
 
 
 def settled(run, cell: str, step: str, window: float) -> dict:
@@ -128,6 +202,18 @@ def settled(run, cell: str, step: str, window: float) -> dict:
                     f"{window / SETTLE_GROWTH / NS:.4g} ns")
 
 
+def window_ends(window: float, attempt: int) -> list[float]:
+    """The candidate ends of one run's window (s from the input edge's start), shortest
+    first, the run's `window` the last: the ladder's steps above the previous run's."""
+    if attempt == 0:
+        return [window]
+    ends, w = [], window / SETTLE_GROWTH * SETTLE_LADDER
+    while w < window * (1 - 1e-9):
+        ends.append(w)
+        w *= SETTLE_LADDER
+    return ends + [window]
+
+
 def _attempt_folder(folder: Path, attempt: int) -> Path:
     return folder if attempt == 0 else folder.with_name(f"{folder.name}_w{attempt}")
 
@@ -139,7 +225,8 @@ def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dic
     th_in, th_out, lo, hi, derate = setup.thresholds
     ramp = slew * derate / (hi - lo)
     step = f"characterize {setup.related_pin}->{setup.pin} slew={slew / NS:.4g}ns load={load / PF:.4g}pF"
-    return settled(lambda w, k: _simulate_arc_once(setup, slew, load, _attempt_folder(folder, k), w),
+    return settled(lambda w, k: _simulate_arc_once(setup, slew, load, _attempt_folder(folder, k),
+                                                   window_ends(w, k)),
                    setup.cell, step, first_window(ramp, load, setup.drive))
 
 
@@ -149,13 +236,13 @@ def copy_ports(ports: tuple[str, ...], pins: dict[str, str], shared: set[str], k
 
 
 def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
-                       window: float) -> dict[str, EdgeResult]:
+                       ends: list[float]) -> dict[str, EdgeResult]:
     kit = open_kit(setup.kit)
     c = setup.corner
     th_in, th_out, lo, hi, derate = setup.thresholds
     ramp = slew * derate / (hi - lo)  # 0-100 % of a linear ramp
     t_r = 50 * PS
-    t_end = t_r + window
+    t_end = t_r + ends[-1]
     tmax = max_step(ramp, load, setup.drive)
     # ngspice 45 can fail with "timestep too small" on the very last step when the stop
     # time is a whole number of maximum steps; keep it a third of a step off
@@ -170,44 +257,58 @@ def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
             raise IrvaError(setup.cell, "characterize", f"port {p} has no connection in the arc deck")
     shared = {f"side_{n}" for n, _ in setup.side}
     out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
+    window_measures = []
+    for k in (1, 2):
+        for n, w in enumerate(ends):
+            to = f"{t_r + w:.6e}"
+            window_measures += [f"meas tran vend_{k}_{n} find v(out_{k}) at={to}",
+                                f"meas tran qvdd_{k}_{n} integ i(VDD_{k}) from={t_r:.6e} to={to}",
+                                f"meas tran qvss_{k}_{n} integ i(VSS_{k}) from={t_r:.6e} to={to}",
+                                f"meas tran eload_{k}_{n} integ pload_{k} from={t_r:.6e} to={to}"]
     deck = ngspice.render(
         "arc.sp", cell=setup.cell, related_pin=setup.related_pin, pin=setup.pin,
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
         vdd=c.vdd, load=f"{load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}",
-        t_end=f"{t_end:.6e}", t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources),
+        t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources),
         t_in_1=f"{t_r + th_in * ramp:.6e}", t_in_2=f"{t_r + (1 - th_in) * ramp:.6e}",
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
         tstep=f"{min(ramp / 20, 1 * PS):.3e}", tmax=f"{tmax:.6e}",
         out_after_rise=setup.out_after_rise, out_after_fall=out_after_fall,
         v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo,
-        v_slew_hi=c.vdd * hi)
+        v_slew_hi=c.vdd * hi, window_measures="\n".join(window_measures),
+        options=transient_options(setup.tighten))
     step = f"characterize {setup.related_pin}->{setup.pin} slew={slew / NS:.4g}ns load={load / PF:.4g}pF"
     out = ngspice.run(deck, folder, kit, setup.cell, step, check=False)
     # an output that has not settled may not even have crossed a threshold: look at
     # where it ended first, so that a short window is retried, not reported as failed
-    ends = ngspice.measures(out, ["vend_1", "vend_2"], setup.cell, step)
+    v_end = ngspice.measures(out, [f"vend_{k}_{n}" for k in (1, 2) for n in range(len(ends))],
+                             setup.cell, step)
     results, measured = {}, []
     for k, in_edge, out_edge in ((1, "rise", setup.out_after_rise), (2, "fall", out_after_fall)):
         final = c.vdd if out_edge == "rise" else 0.0
-        if abs(ends[f"vend_{k}"] - final) > SETTLE_TOLERANCE * c.vdd:
-            results[in_edge] = Unsettled(setup.cell, step, f"output did not settle after input {in_edge} "
-                                         f"(v(out)={ends[f'vend_{k}']:.4g} V at the window's end)")
+        there = [n for n in range(len(ends)) if abs(v_end[f"vend_{k}_{n}"] - final) <= setup.settle * c.vdd]
+        if there:
+            measured.append((k, in_edge, out_edge, there[0]))
         else:
-            measured.append((k, in_edge, out_edge))
-    names = [f"{m}_{k}" for k, _, _ in measured for m in
-             ("delay", "tlo", "thi", "qvdd", "qvss", "qin50", "eload", "vend", "ivdd", "ivss")]
+            results[in_edge] = Unsettled(setup.cell, step, f"output did not settle after input {in_edge} "
+                                         f"(v(out)={v_end[f'vend_{k}_{len(ends) - 1}']:.4g} V at the "
+                                         "window's end)")
+    names = [f"{m}_{k}" for k, _, _, _ in measured for m in ("delay", "tlo", "thi", "qin50")]
+    names += [f"{m}_{k}_{n}" for k, _, _, n in measured for m in ("qvdd", "qvss", "eload")]
+    names += [f"{m}_{k}" for k in (1, 2) for m in ("i0vdd", "i0vss")]
     # a measurement of an unsettled copy may fail; any other problem is an error
     ngspice.check_output(out, folder, setup.cell, step,
                          ignore=[f"_{k} " for k in (1, 2) if k not in {m[0] for m in measured}])
     m = ngspice.measures(out, names, setup.cell, step)
-    for k, in_edge, out_edge in measured:
-        q_vdd, q_vss = edge_charges(m, k, window)
-        e_supply = c.vdd * (q_vdd + q_vss) / 2
+    for k, in_edge, out_edge, n in measured:
+        q_vdd, q_vss = edge_charges(m, k, n, ends[n])
+        rest_vdd, rest_vss = load_rest(out_edge, v_end[f"vend_{k}_{n}"], c.vdd, load)
+        e_supply = c.vdd * (q_vdd + rest_vdd + q_vss + rest_vss) / 2
         e_switch = 0.5 * load * c.vdd ** 2
         transition = abs(m[f"thi_{k}"] - m[f"tlo_{k}"]) / derate
         results[in_edge] = EdgeResult(out_edge, m[f"delay_{k}"], transition, e_supply,
-                                      abs(m[f"eload_{k}"]), e_supply - e_switch, -m[f"qin50_{k}"])
+                                      abs(m[f"eload_{k}_{n}"]), e_supply - e_switch, -m[f"qin50_{k}"])
     return results
 
 
@@ -277,6 +378,9 @@ class CellCharacterization:
     leakage: list[tuple[LeakageState, float]]  # pW
     hidden: list[HiddenTables] = field(default_factory=list)
     scope: str = "full"  # or "leakage": only the leakage states were characterised
+    # what was simulated: every arc and hidden edge in every full side-input state
+    arc_runs: list[ArcTables] = field(default_factory=list)
+    hidden_runs: list[HiddenTables] = field(default_factory=list)
 
     @property
     def cell_leakage_power(self) -> float:
@@ -287,7 +391,7 @@ class CellCharacterization:
         """Every simulated edge's supply, internal and load energy (J): the record the
         energy-balance check reads."""
         out = []
-        for at in self.arcs:
+        for at in self.arc_runs:
             for edge in at.e_supply:
                 a = at.arc
                 label = f"{a.related_pin}->{a.pin} {a.when or ''} input {edge}".replace("  ", " ")
@@ -296,7 +400,7 @@ class CellCharacterization:
                     out.append({"point": f"{label} slew {self.slews[i]} load {self.loads[a.pin][j]}",
                                 "supply": supply, "internal": supply - 0.5 * load * self.corner.vdd ** 2,
                                 "load": at.e_load[edge][i, j]})
-        for ht in self.hidden:
+        for ht in self.hidden_runs:
             for edge in ht.e_supply:
                 for i, supply in enumerate(ht.e_supply[edge]):
                     out.append({"point": f"{ht.pin} hidden {ht.when} input {edge} slew {self.header.passive_slews[i]}",
@@ -355,10 +459,60 @@ def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: di
     return out
 
 
+def worst_tables(states: list, names: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """The worst (largest) value of the states' tables, point by point."""
+    return {t: np.max([s.tables[t] for s in states], axis=0) for t in names}
+
+
+def states_differ(states: list, names: tuple[str, ...], floors: dict[str, tuple[float, float]]) -> bool:
+    """Whether the states' tables differ anywhere by more than `floors[table]`: a share
+    of the worst, or an absolute amount, whichever is larger."""
+    for t in names:
+        stack = np.array([s.tables[t] for s in states])
+        hi, lo = stack.max(axis=0), stack.min(axis=0)
+        rel, amount = floors[t]
+        if np.any(hi - lo > np.maximum(rel * np.abs(hi), amount)):
+            return True
+    return False
+
+
+ARC_SPLIT = {**{t: (SPLIT_TIMING, 0.0) for t in TABLES},
+             **{t: (SPLIT_POWER, SPLIT_POWER_ABS) for t in POWER_TABLES}}
+HIDDEN_SPLIT = {t: (SPLIT_HIDDEN, SPLIT_HIDDEN_ABS) for t in POWER_TABLES}
+
+
 def default_arc_tables(arc: Arc, states: list[ArcTables]) -> ArcTables:
     """The unconditional arc: the worst (largest) value of its states, point by point."""
-    tables = {t: np.max([s.tables[t] for s in states], axis=0) for t in TABLES + POWER_TABLES}
-    return ArcTables(arc, tables)
+    return ArcTables(arc, worst_tables(states, TABLES + POWER_TABLES))
+
+
+def full_state_arc(arc: Arc, side: dict[str, int]) -> Arc:
+    """`arc` in one full side-input state, a `when` group of its own."""
+    return Arc(arc.pin, arc.related_pin, arc.timing_sense, side, when_string(side),
+               sdf_cond_string(side), covers=[side])
+
+
+def written_arcs(logic: CellLogic, runs: list[ArcTables]) -> list[ArcTables]:
+    """The timing groups to write from the runs of every full state: per arc of the
+    logic, the worst of its states, or, where they differ (ARC_SPLIT), one group per
+    state; the unconditional group of an arc the worst of all its states, added where
+    an arc of one `when`-less state was split."""
+    def mine(arc):
+        return [r for r in runs if r.arc.related_pin == arc.related_pin and r.arc.pin == arc.pin
+                and all(r.arc.state[n] == v for n, v in (arc.state or {}).items())]
+    out = []
+    for a in logic.arcs:
+        states = mine(a)
+        if a.state is None:
+            out.append(default_arc_tables(a, states))
+        elif len(states) > 1 and states_differ(states, TABLES + POWER_TABLES, ARC_SPLIT):
+            out += states
+            if not a.when:  # the arc's only state: it had no unconditional group
+                out.append(default_arc_tables(Arc(a.pin, a.related_pin, a.timing_sense, None,
+                                                  covers=[r.arc.state for r in states]), states))
+        else:
+            out.append(ArcTables(a, worst_tables(states, TABLES + POWER_TABLES)))
+    return out
 
 
 def pin_capacitances(logic: CellLogic, arcs: list[ArcTables], vdd: float,
@@ -399,6 +553,8 @@ class HiddenSetup:
     thresholds: tuple[float, float, float, float, float]
     load: float  # F, on every output
     drive: int = 1
+    tighten: float = 1.0  # the transient's tolerances divided by this
+    nodes: tuple[str, ...] = ()  # the cell's internal nodes
 
 
 @dataclass
@@ -418,35 +574,45 @@ def hidden_setup(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: C
                             "not a hidden-power state")
     return HiddenSetup(kit.name, corner, str(netlist), sub.name, tuple(sub.pins), logic.power,
                        logic.ground, hidden.pin, tuple(side.items()), tuple(hidden.outputs.items()),
-                       _thresholds(sub.name, header), load, drive)
+                       _thresholds(sub.name, header), load, drive,
+                       nodes=tuple(sorted(sub.nets() - set(sub.pins))))
 
 
 def simulate_hidden(setup: HiddenSetup, slew: float, folder: Path) -> dict[str, HiddenEdge]:
-    """One transient, input rising then falling: {"rise": ..., "fall": ...} keyed by
-    the input edge. An output is still while it stays short of the library's lower slew
-    threshold away from its rail (a glitch that never reaches it is no transition: the
-    fast input's Miller kick on a small load reaches several % of VDD). The window grows
-    until the last fifth of each edge draws under HIDDEN_TAIL of its supply charge."""
-    still = setup.thresholds[2]
+    """Input rising then falling, each edge from DC to DC (see hidden_windows):
+    {"rise": ..., "fall": ...} keyed by the input edge. An output is still while it
+    stays short of the library's lower slew threshold away from its rail (a glitch that
+    never reaches it is no transition: the fast input's Miller kick on a small load
+    reaches several % of VDD). Runs of HIDDEN_RUNS' lengths in turn, each edge from the
+    first in which it is back at DC."""
     _, _, lo, hi, derate = setup.thresholds
     ramp = slew * derate / (hi - lo)
+    ends = hidden_windows(first_window(ramp, setup.load, setup.drive))
     step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
-    return settled(lambda w, k: _simulate_hidden_once(setup, slew, _attempt_folder(folder, k), w, still),
-                   setup.cell, step, first_window(ramp, setup.load, setup.drive))
+    done = {}
+    for attempt, length in enumerate(HIDDEN_RUNS):
+        mine = [w for w in ends if w <= length * (1 + 1e-9)]
+        for edge, r in _simulate_hidden_once(setup, slew, _attempt_folder(folder, attempt), mine).items():
+            if edge not in done and not isinstance(r, Unsettled):
+                done[edge] = r
+        if len(done) == 2:
+            return done
+    raise IrvaError(setup.cell, step, f"{r.message}, after {ends[-1] * 1e3:g} ms")
 
 
-def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path, window: float,
-                          still: float) -> dict[str, HiddenEdge]:
+def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
+                          ends: list[float]) -> dict[str, "HiddenEdge | Unsettled"]:
     kit = open_kit(setup.kit)
     c = setup.corner
     _, _, lo, hi, derate = setup.thresholds
+    still = setup.thresholds[2]
     ramp = slew * derate / (hi - lo)
     t_r = 50 * PS
-    t_end = t_r + window
-    tmax = max_step(ramp, setup.load, setup.drive)
+    t_end = t_r + ends[-1]
+    tmax = min(HIDDEN_TMAX, max(ends[-1] / 1000, 10e-9))
     t_stop = t_end + 20 * PS + tmax / 3  # off a whole number of steps, as in the arc deck
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in"}
-    side_sources, loads, measures = [], [], []
+    side_sources, loads, measures, window_measures, node_measures = [], [], [], [], []
     for name, value in setup.side:
         pins[name] = f"side_{name}"
         side_sources.append(f"V{name} side_{name} 0 {c.vdd * value:g}")
@@ -457,8 +623,20 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path, window:
             loads += [f"VLOAD_{name}_{k} {o} {o}c 0", f"CLOAD_{name}_{k} {o}c 0 'cl'"]
             measures += [f"let pload_{name}_{k} = v({o})*i(VLOAD_{name}_{k})",
                          f"meas tran vmin_{name}_{k} min v({o}) from={t_r:.6e} to={t_end:.6e}",
-                         f"meas tran vmax_{name}_{k} max v({o}) from={t_r:.6e} to={t_end:.6e}",
-                         f"meas tran eload_{name}_{k} integ pload_{name}_{k} from={t_r:.6e} to={t_end:.6e}"]
+                         f"meas tran vmax_{name}_{k} max v({o}) from={t_r:.6e} to={t_end:.6e}"]
+            window_measures += [f"meas tran eload_{name}_{k}_{n} integ pload_{name}_{k} from={t_r:.6e} "
+                                f"to={t_r + w:.6e}" for n, w in enumerate(ends)]
+    for k in (1, 2):
+        node_measures += [f"meas tran v0_{k}_{x} find v(xdut_{k}.{node}) at=0"
+                          for x, node in enumerate(setup.nodes)]
+        for n, w in enumerate(ends):
+            to, tail = f"{t_r + w:.6e}", f"{t_r + 0.8 * w:.6e}"
+            window_measures += [f"meas tran qvdd_{k}_{n} integ i(VDD_{k}) from={t_r:.6e} to={to}",
+                                f"meas tran qvss_{k}_{n} integ i(VSS_{k}) from={t_r:.6e} to={to}",
+                                f"meas tran tvdd_{k}_{n} integ i(VDD_{k}) from={tail} to={to}",
+                                f"meas tran tvss_{k}_{n} integ i(VSS_{k}) from={tail} to={to}"]
+            window_measures += [f"meas tran v_{k}_{n}_{x} find v(xdut_{k}.{node}) at={to}"
+                                for x, node in enumerate(setup.nodes)]
     for p in setup.ports:
         if p not in pins:
             raise IrvaError(setup.cell, "characterize", f"port {p} has no connection in the hidden-power deck")
@@ -468,15 +646,21 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path, window:
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
         vdd=c.vdd, load=f"{setup.load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}",
-        t_end=f"{t_end:.6e}", t_stop=f"{t_stop:.6e}", t_tail=f"{t_end - window / 5:.6e}",
-        side_sources="\n".join(side_sources),
+        t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources),
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
         output_loads="\n".join(loads), output_measures="\n".join(measures),
+        node_measures="\n".join(node_measures), window_measures="\n".join(window_measures),
+        options=transient_options(setup.tighten, HIDDEN_TOLERANCES),
         tstep=f"{min(ramp / 20, 1 * PS):.3e}", tmax=f"{tmax:.6e}")
     step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
     out = ngspice.run(deck, folder, kit, setup.cell, step)
-    names = [f"{m}_{k}" for k in (1, 2) for m in ("qvdd", "qvss", "tvdd", "tvss", "ivdd", "ivss")]
-    names += [f"{m}_{o}_{k}" for o, _ in setup.outputs for k in (1, 2) for m in ("vmin", "vmax", "eload")]
+    count = range(len(ends))
+    names = [f"{m}_{k}" for k in (1, 2) for m in ("i0vdd", "i0vss")]
+    names += [f"{m}_{k}_{n}" for k in (1, 2) for n in count for m in ("qvdd", "qvss", "tvdd", "tvss")]
+    names += [f"v0_{k}_{x}" for k in (1, 2) for x in range(len(setup.nodes))]
+    names += [f"v_{k}_{n}_{x}" for k in (1, 2) for n in count for x in range(len(setup.nodes))]
+    names += [f"{m}_{o}_{k}" for o, _ in setup.outputs for k in (1, 2) for m in ("vmin", "vmax")]
+    names += [f"eload_{o}_{k}_{n}" for o, _ in setup.outputs for k in (1, 2) for n in count]
     m = ngspice.measures(out, names, setup.cell, step)
     results = {}
     for k, in_edge in ((1, "rise"), (2, "fall")):
@@ -486,16 +670,19 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path, window:
             if moved > still * c.vdd:
                 raise IrvaError(setup.cell, step, f"output {o} moved {moved:.3g} V on input {in_edge}: "
                                 "not still")
-        q_vdd, q_vss = edge_charges(m, k, window)
-        tail = (abs(m[f"tvdd_{k}"] - m[f"ivdd_{k}"] * window / 5)
-                + abs(m[f"tvss_{k}"] - m[f"ivss_{k}"] * window / 5))
-        if tail > HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)):
-            results[in_edge] = Unsettled(setup.cell, step, "supply charge still flowing at the end of "
-                                         f"input {in_edge}")
-            continue
-        e_supply = c.vdd * (q_vdd + q_vss) / 2
-        e_load = sum(m[f"eload_{o}_{k}"] for o, _ in setup.outputs)
-        results[in_edge] = HiddenEdge(e_supply, e_load)
+        for n, w in enumerate(ends):
+            q_vdd, q_vss = edge_charges(m, k, n, w)
+            tail = (abs(m[f"tvdd_{k}_{n}"] - m[f"i0vdd_{3 - k}"] * w / 5)
+                    + abs(m[f"tvss_{k}_{n}"] - m[f"i0vss_{3 - k}"] * w / 5))
+            off = max((abs(m[f"v_{k}_{n}_{x}"] - m[f"v0_{3 - k}_{x}"]) for x in range(len(setup.nodes))),
+                      default=0.0)
+            if off <= HIDDEN_NODE_TOL and tail <= HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)):
+                e_load = sum(m[f"eload_{o}_{k}_{n}"] for o, _ in setup.outputs)
+                results[in_edge] = HiddenEdge(c.vdd * (q_vdd + q_vss) / 2, e_load)
+                break
+        else:
+            results[in_edge] = Unsettled(setup.cell, step, f"input {in_edge}: not back at the end state's "
+                                         f"DC point (a node {off * 1e3:.3g} mV from it)")
     return results
 
 
@@ -522,11 +709,41 @@ def characterize_hidden(setups: list[tuple[HiddenState, HiddenSetup]], slews_ns,
 
 def default_hidden_tables(pin: str, states: list[HiddenTables]) -> HiddenTables:
     """The unconditional hidden-power group of `pin`: the worst of its states."""
-    return HiddenTables(pin, None, {t: np.max([s.tables[t] for s in states], axis=0)
-                                    for t in POWER_TABLES})
+    return HiddenTables(pin, None, worst_tables(states, POWER_TABLES))
+
+
+def full_hidden_states(logic: CellLogic, hidden: HiddenState) -> list[HiddenState]:
+    """`hidden` in each full side-input state it stands for, with the outputs' values there."""
+    return [HiddenState(hidden.pin, side, {o: logic.evaluate(o, {**side, hidden.pin: 0})
+                                           for o in logic.outputs})
+            for side in completions(hidden.state, logic.inputs, hidden.pin)]
+
+
+def written_hidden(logic: CellLogic, runs: list[HiddenTables]) -> list[HiddenTables]:
+    """Per hidden state of the logic, the worst of its full states, or one group per full
+    state where they differ (HIDDEN_SPLIT); per input pin, the unconditional group."""
+    out = []
+    for pin in logic.inputs:
+        groups = []
+        for h in (h for h in logic.hidden if h.pin == pin):
+            states = [r for r in runs
+                      if r.pin == pin and all(r.state.state[n] == v for n, v in h.state.items())]
+            if len(states) > 1 and states_differ(states, POWER_TABLES, HIDDEN_SPLIT):
+                groups += states
+            else:
+                groups.append(HiddenTables(pin, h, worst_tables(states, POWER_TABLES)))
+        if groups:
+            out += groups + [default_hidden_tables(pin, [r for r in runs if r.pin == pin])]
+    return out
 
 
 # ---------------------------------------------------------------- leakage
+
+# What leaves by VSS came in by VDD and the inputs: a leakage run's source currents sum to 0
+# within this share of the largest (9e-6 at most over the 52 combinational kit cells' states:
+# the six digits `print all` gives).
+KCL_TOLERANCE = 1e-4
+
 
 def _leakage_job(job):
     kit_name, corner, netlist, cell, ports, power, ground, state, folder = job
@@ -549,12 +766,17 @@ def _leakage_job(job):
                         "to a transient op, whose currents are not the DC leakage)")
     values = ngspice.op_values(out)
     total = 0.0
-    for src, volts in [("vdd", corner.vdd)] + [(f"v{n.lower()}", corner.vdd * v)
-                                                  for n, v in state.inputs.items()]:
+    currents = []
+    for src, volts in [("vdd", corner.vdd), ("vss", 0.0)] + [(f"v{n.lower()}", corner.vdd * v)
+                                                              for n, v in state.inputs.items()]:
         key = f"{src}#branch"
         if key not in values:
             raise IrvaError(cell, step, f"ngspice printed no current for {key}")
+        currents.append(values[key])
         total += -volts * values[key]
+    if abs(sum(currents)) > KCL_TOLERANCE * max(abs(i) for i in currents):
+        raise IrvaError(cell, step, f"the sources' currents sum to {sum(currents):.3e} A, not 0, "
+                        f"in {folder}")
     for o, v in state.outputs.items():
         got = values.get(f"out_{o}".lower())
         if got is None or abs(got - corner.vdd * v) > 0.05 * corner.vdd:
@@ -605,43 +827,30 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     run_dir.mkdir(parents=True, exist_ok=True)
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))
+    # leakage first: the cheapest step, so a cell whose DC point cannot be found fails in seconds
+    leakage = characterize_leakage(kit, corner, sub, logic, spice, run_dir)
     if scope == "leakage":
-        leakage = characterize_leakage(kit, corner, sub, logic, spice, run_dir)
         return CellCharacterization(logic, corner, header, area, header.slews, loads, drive, [], {},
                                     leakage, [], scope)
-    measured = [a for a in logic.arcs if a.state is not None]
-    setups = [(a, arc_setup(kit, corner, header, sub, logic, spice, a, drive[a.pin])) for a in measured]
-    tables = characterize_arcs(setups, header.slews, loads, run_dir)
-    by_state = {id(a): tables[k] for k, (a, _) in enumerate(setups)}
-    arcs = []
-    for a in logic.arcs:
-        if a.state is not None:
-            arcs.append(by_state[id(a)])
-        else:
-            states = [by_state[id(b)] for b in measured
-                      if b.related_pin == a.related_pin and b.pin == a.pin]
-            arcs.append(default_arc_tables(a, states))
-    hidden = characterize_cell_hidden(kit, corner, header, sub, logic, spice, drive, run_dir)
-    leakage = characterize_leakage(kit, corner, sub, logic, spice, run_dir)
-    ch = CellCharacterization(logic, corner, header, area, header.slews, loads, drive, arcs,
-                              pin_capacitances(logic, [by_state[id(a)] for a in measured], corner.vdd,
+    full = [full_state_arc(a, side) for a in logic.arcs if a.state is not None
+            for side in completions(a.state, logic.inputs, a.related_pin)]
+    setups = [(a, arc_setup(kit, corner, header, sub, logic, spice, a, drive[a.pin])) for a in full]
+    runs = list(characterize_arcs(setups, header.slews, loads, run_dir).values())
+    hidden_runs = characterize_cell_hidden(kit, corner, header, sub, logic, spice, drive, run_dir)
+    ch = CellCharacterization(logic, corner, header, area, header.slews, loads, drive,
+                              written_arcs(logic, runs),
+                              pin_capacitances(logic, runs, corner.vdd,
                                                header.pct("input_threshold_pct_rise")),
-                              leakage, hidden)
+                              leakage, written_hidden(logic, hidden_runs), scope, runs, hidden_runs)
     (run_dir / ENERGY_RECORD).write_text(json.dumps(ch.energy_points(), indent=0))
     return ch
 
 
 def characterize_cell_hidden(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,
                              spice: Path, drive: dict[str, int], run_dir: Path) -> list[HiddenTables]:
-    """Hidden power of every hidden state, then per input pin the unconditional group.
-    The outputs carry the smallest load of the grid."""
+    """Hidden power of every full side-input state of every hidden state. The outputs
+    carry the smallest load of the grid."""
     weakest = min(drive.values())
     setups = [(h, hidden_setup(kit, corner, header, sub, logic, spice, h, header.loads[0] * PF, weakest))
-              for h in logic.hidden]
-    states = characterize_hidden(setups, header.passive_slews, run_dir)
-    out = []
-    for pin in logic.inputs:
-        mine = [t for t in states if t.pin == pin]
-        if mine:
-            out += mine + [default_hidden_tables(pin, mine)]
-    return out
+              for hs in logic.hidden for h in full_hidden_states(logic, hs)]
+    return characterize_hidden(setups, header.passive_slews, run_dir)

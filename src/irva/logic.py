@@ -297,8 +297,20 @@ def find_arcs(cell: str, inputs: list[str], out: str, f: sympy.Basic) -> list[Ar
 
 
 def simulation_state(arc_state: dict[str, int], inputs: list[str], related: str) -> dict[str, int]:
-    """Full side-input assignment for a simulation: inputs outside the `when` held at 0."""
+    """One full side-input assignment of a state: inputs outside the `when` held at 0."""
     return {n: arc_state.get(n, 0) for n in inputs if n != related}
+
+
+def completions(state: dict[str, int], inputs: list[str], related: str) -> list[dict[str, int]]:
+    """Every full assignment of the inputs other than `related` that agrees with `state`:
+    the side-input states a group with `state` stands for (an input outside the support
+    decides no sensitisation, but it still moves the numbers: mux2's other data input)."""
+    free = [n for n in inputs if n != related and n not in state]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        full = {**state, **dict(zip(free, bits))}
+        out.append({n: full[n] for n in inputs if n != related})
+    return out
 
 
 def hidden_states(inputs: list[str], outputs: list[str], functions: dict) -> list[HiddenState]:

@@ -6,7 +6,8 @@
 .lib '${mos_lib}' ${mos_section}
 .include '${netlist}'
 .temp ${temp}
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-15 method=gear
+* the transient's options: characterize.transient_options
+.option ${options}
 
 .param vdd=${vdd} cl=${load} ramp=${ramp} t_r=${t_r}
 
@@ -37,25 +38,20 @@ let pload_2 = v(out_2)*i(VLOAD_2)
 meas tran delay_1 trig v(in_1) val=${v_in_th} rise=1 targ v(out_1) val=${v_out_th} ${out_after_rise}=1
 meas tran tlo_1 when v(out_1)=${v_slew_lo} ${out_after_rise}=1
 meas tran thi_1 when v(out_1)=${v_slew_hi} ${out_after_rise}=1
-meas tran qvdd_1 integ i(VDD_1) from=${t_r} to=${t_end}
-meas tran qvss_1 integ i(VSS_1) from=${t_r} to=${t_end}
 * the input's charge up to its 50 % crossing: the pin capacitance (see README)
 meas tran qin50_1 integ i(VIN_1) from=${t_r} to=${t_in_1}
-meas tran eload_1 integ pload_1 from=${t_r} to=${t_end}
-meas tran vend_1 find v(out_1) at=${t_end}
-* the static (leakage) currents once settled, to take the leakage out of the edge's charge
-meas tran ivdd_1 find i(VDD_1) at=${t_end}
-meas tran ivss_1 find i(VSS_1) at=${t_end}
+* the DC (leakage) currents of the copy's start state, the other copy's end state
+meas tran i0vdd_1 find i(VDD_1) at=0
+meas tran i0vss_1 find i(VSS_1) at=0
 * copy 2: input fall, output ${out_after_fall}
 meas tran delay_2 trig v(in_2) val=${v_in_th} fall=1 targ v(out_2) val=${v_out_th} ${out_after_fall}=1
 meas tran tlo_2 when v(out_2)=${v_slew_lo} ${out_after_fall}=1
 meas tran thi_2 when v(out_2)=${v_slew_hi} ${out_after_fall}=1
-meas tran qvdd_2 integ i(VDD_2) from=${t_r} to=${t_end}
-meas tran qvss_2 integ i(VSS_2) from=${t_r} to=${t_end}
 meas tran qin50_2 integ i(VIN_2) from=${t_r} to=${t_in_2}
-meas tran eload_2 integ pload_2 from=${t_r} to=${t_end}
-meas tran vend_2 find v(out_2) at=${t_end}
-meas tran ivdd_2 find i(VDD_2) at=${t_end}
-meas tran ivss_2 find i(VSS_2) at=${t_end}
+meas tran i0vdd_2 find i(VDD_2) at=0
+meas tran i0vss_2 find i(VSS_2) at=0
+* at each candidate end of the window (characterize.window_ends): where the output
+* is, and the charges and the load's energy up to there
+${window_measures}
 .endc
 .end

@@ -5,10 +5,8 @@
 .lib '${mos_lib}' ${mos_section}
 .include '${netlist}'
 .temp ${temp}
-* against a quarter of the step (independent.max_step) or trapezoidal integration, no
-* delay or transition moves by more than 0.01 %, no energy by more than 0.02 % or
-* 0.001 fJ, no pin charge by more than 0.15 %
-.option reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 method=gear
+* this check's numerics: independent.ARC_OPTIONS, HIDDEN_OPTIONS
+.option ${options}
 
 ${instances}
 

@@ -1,10 +1,14 @@
 * Irva hidden power: ${cell}, ${related_pin} toggles with side inputs ${state}; no output moves
 * Two copies of the cell, each from its own DC operating point: in copy 1 the input rises
 * at t_r, in copy 2 it falls at t_r. Each keeps its outputs loaded through 0 V sources.
+* The run lasts until every node of each copy is back at the DC operating point of its end
+* state (the other copy's t=0 point): a node left floating by the edge drains
+* sub-threshold for microseconds to a millisecond. The step follows the truncation error
+* (characterize.HIDDEN_TOLERANCES: chgtol far below a node's charge, trtol 1), up to ${tmax} s.
 .lib '${mos_lib}' ${mos_section}
 .include '${netlist}'
 .temp ${temp}
-.option reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-15 method=gear
+.option ${options}
 
 .param vdd=${vdd} cl=${load} ramp=${ramp} t_r=${t_r}
 
@@ -25,20 +29,16 @@ ${output_loads}
 
 .control
 run
-* each copy over [t_r, t_end]; its last fifth from t_tail
-meas tran qvdd_1 integ i(VDD_1) from=${t_r} to=${t_end}
-meas tran qvss_1 integ i(VSS_1) from=${t_r} to=${t_end}
-meas tran tvdd_1 integ i(VDD_1) from=${t_tail} to=${t_end}
-meas tran tvss_1 integ i(VSS_1) from=${t_tail} to=${t_end}
-* the static (leakage) currents once settled, to take the leakage out of the edge's charge
-meas tran ivdd_1 find i(VDD_1) at=${t_end}
-meas tran ivss_1 find i(VSS_1) at=${t_end}
-meas tran qvdd_2 integ i(VDD_2) from=${t_r} to=${t_end}
-meas tran qvss_2 integ i(VSS_2) from=${t_r} to=${t_end}
-meas tran tvdd_2 integ i(VDD_2) from=${t_tail} to=${t_end}
-meas tran tvss_2 integ i(VSS_2) from=${t_tail} to=${t_end}
-meas tran ivdd_2 find i(VDD_2) at=${t_end}
-meas tran ivss_2 find i(VSS_2) at=${t_end}
+* the DC (leakage) currents of each copy's start state, the other copy's end state, and
+* its internal nodes' DC voltages
+meas tran i0vdd_1 find i(VDD_1) at=0
+meas tran i0vss_1 find i(VSS_1) at=0
+meas tran i0vdd_2 find i(VDD_2) at=0
+meas tran i0vss_2 find i(VSS_2) at=0
+${node_measures}
 ${output_measures}
+* at each candidate end of the window (characterize.hidden_windows): each copy's charges
+* over the window and over its last fifth, where its internal nodes are, the loads' energy
+${window_measures}
 .endc
 .end

@@ -7,18 +7,24 @@ check's own (`decks/check_edge.sp`, `check_edge_dut.sp`, `check_leakage.sp`,
 writes out: nothing of `characterize` or of `decks/arc.sp` is used.
 
 - Every input edge is its own instance of the cell, with its own supplies, starting
-  from the DC operating point; side inputs come from the group's `when` (inputs it
-  does not name held at 0), or, for a group without `when`, from the Liberty
-  `function`; the load is the table's index_2 value; the input is a linear ramp
-  whose 20-80 % time (the library's slew thresholds, `slew_derate_from_library`) is
-  the index_1 value.
+  from the DC operating point. A group stands for every full side-input state its
+  `when` admits (every state, for a group without `when`) in which its arc happens
+  (for hidden power: in which the edge moves no output), as the Liberty `function`
+  says; each of them is simulated, and the group's table must hold the worst
+  (largest) of them. The load is the table's index_2 value; the input is a linear
+  ramp whose 20-80 % time (the library's slew thresholds, `slew_derate_from_library`)
+  is the index_1 value.
 - delay: input 50 % to output 50 %; transition: output 20-80 %.
 - energy (README, "Energy"): VDD*(Q_vdd + Q_vss)/2 over the edge, each charge less
-  what the rail's settled static current moves over the same time, less the load's
-  C*VDD^2/2 (none for hidden power, whose output stays still). The edge's window is
-  part of that definition, since an internal node left floating settles over
-  microseconds: spec.toml's [independent.window] sets it (grown until the outputs
-  sit at their rails, and for hidden power until the supply charge stops flowing).
+  what the rail's DC current in the edge's end state (its leakage, the first point of
+  the instance that starts there) moves over the same time, plus the charge the load
+  still takes after the window (its capacitance times the output's distance from its
+  rail), less the load's C*VDD^2/2 (none for hidden power, whose output stays still).
+  The edge's window is part of that definition, since an internal node left floating
+  settles over microseconds: spec.toml's [independent.window] sets it (grown until
+  the outputs sit at their rails; for hidden power, from DC to DC: until every
+  internal node is back at the end state's DC point and the supply charge has stopped
+  flowing).
 - leakage: power delivered by VDD and by the input sources in DC, per state;
   `cell_leakage_power` is the mean over the states.
 - pin capacitance (README): the charge the input source delivers from the start of
@@ -26,11 +32,10 @@ writes out: nothing of `characterize` or of `decks/arc.sp` is used.
   (`pin_capacitance_samples` holds the definition); each sample must lie in the
   written range, and the written mean (over all 49 points) near the samples' mean.
 - timing_sense: the output's direction for a rising input in each state.
-- `when`: a timing or internal_power state moves its output on both edges; a hidden
-  power state leaves every output still; the `when` states of a split arc are every
-  state that sensitises it.
-- the unconditional group of a split arc (timing and hidden power) holds the worst
-  (largest) of its states: checked against the independent values of the states.
+- `when`: a timing or internal_power group's `when` admits only states in which its
+  input moves its output, and the simulations agree; a hidden power group's only
+  states in which no output moves; the `when` states of a split arc are every state
+  that sensitises it.
 
 `check_library` returns one `Finding` per compared value; `report` summarises.
 """
@@ -59,6 +64,22 @@ TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 EDGES = ("rise", "fall")
 WINDOW = SPEC["independent"]["window"]
+# This check's numerics. chgtol 1e-18 and trtol 1 for the arcs: with ngspice's default
+# chgtol (1e-14 C, more than a 1 fF node holds) the truncation-error control does not see
+# a cell's nodes, and a slow input's fast output edge (mux2_1 S->X at 2.507 ns, 1 fF) came
+# out 0.5 % long in transition against runs at a twentieth of the step; with these,
+# 0.25 %. Against a quarter of the step (max_step) or trapezoidal integration, no delay or
+# transition moved by more than 0.01 %, no energy by more than 0.02 % or 0.001 fJ, no pin
+# charge by more than 0.15 %. Hidden power runs from DC to DC, up to milliseconds: runs
+# of HIDDEN_RUNS' lengths in turn, steps of up to a 2000th of the run (at least 5 ns, at
+# most 5 us), chgtol 1e-19 (a step that long must still see the edge).
+ARC_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-18 trtol=1 method=gear"
+HIDDEN_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-19 trtol=1 method=gear"
+HIDDEN_RUNS = (3e-6, 1e-3)  # s, and then spec.toml's hidden_last
+
+
+def hidden_tmax(length: float) -> float:
+    return min(5e-6, max(length / 2000, 5e-9))
 DC_LEVEL = 0.05  # in DC an output sits within this fraction of VDD of its logic level
 
 
@@ -244,28 +265,6 @@ class CellView:
     def sensitises(self, related: str, out: str, side: dict[str, int]) -> bool:
         return self.evaluate(out, {**side, related: 0}) != self.evaluate(out, {**side, related: 1})
 
-    def state_of_when(self, related: str, when: str) -> dict[str, int]:
-        """The side inputs a `when` names, the others held at 0."""
-        named = Expr(when).single_state()
-        unknown = set(named) - set(self.inputs) or ({related} & set(named))
-        if unknown:
-            raise IrvaError(self.name, "independent", f"when {when!r} names {sorted(unknown)}")
-        return {n: named.get(n, 0) for n in self.inputs if n != related}
-
-
-def cube_state(states: list[dict[str, int]], all_sides: list[dict[str, int]]) -> dict[str, int] | None:
-    """If `states` are exactly every assignment of some inputs with the others fixed
-    (one product term), the one to simulate: fixed inputs at their value, free ones at
-    0. Otherwise None: the states need `when` groups of their own."""
-    if not states:
-        return None
-    names = list(states[0])
-    fixed = {n: states[0][n] for n in names if len({s[n] for s in states}) == 1}
-    cube = [s for s in all_sides if all(s[n] == v for n, v in fixed.items())]
-    if len(cube) != len(states):
-        return None
-    return {n: fixed.get(n, 0) for n in names}
-
 
 # ---------------------------------------------------------------- the simulations
 
@@ -285,8 +284,9 @@ class EdgeResult:
     swing: dict[str, float]  # output -> largest departure from its start, V
     delay: dict[str, float]  # output -> s, outputs that moved
     transition: dict[str, float]  # output -> s
-    e_supply: float  # J
+    e_supply: float  # J, with e_rest
     q_in: float  # C, into the input pin from the edge's start to its threshold crossing
+    e_rest: float = 0.0  # J, of e_supply: the charge the loads still take after the window
 
 
 @dataclass(frozen=True)
@@ -300,6 +300,7 @@ class CellDeck:
     power: str
     ground: str
     outputs: tuple[str, ...]
+    nodes: tuple[str, ...]  # internal
 
 
 @dataclass(frozen=True)
@@ -311,13 +312,16 @@ class EdgeDeck(CellDeck):
     folder: str
 
 
-def max_step(ramp: float, load: float, drive: int, hidden: bool) -> float:
-    """Largest transient step: 1/50 of the input ramp and of a rough output edge
-    (2 ps + 2 ps per fF per unit of drive, or a tenth of the ramp if longer; no output
-    edge for hidden power), between 0.1 ps and 2 ps (see decks/check_edge.sp for what
-    a quarter of it changes)."""
-    edge = ramp if hidden else max(2e-12 + 2e-12 * load / 1e-15 / drive, 0.1 * ramp)
-    return min(2e-12, max(0.1e-12, min(ramp, edge) / 50))
+def max_step(ramp: float, load: float, drive: int) -> float:
+    """Largest transient step of an arc: 1/20 of a rough output edge (2 ps + 2 ps per fF
+    per unit of drive, or a tenth of the ramp if longer), between 0.25 ps and 2 ps;
+    below it the step follows the truncation error (ARC_OPTIONS), which resolves the
+    input ramp (its corners are breakpoints) and a fast output edge. Against 1/50 of
+    the edge and of the ramp, down to 0.1 ps: no delay moved by more than 0.01 %, no
+    transition or energy by more than 0.05 %, at a third of the
+    CPU time at the fastest input."""
+    edge = max(2e-12 + 2e-12 * load / 1e-15 / drive, 0.1 * ramp)
+    return min(2e-12, max(0.25e-12, edge / 20))
 
 
 def _ramp(deck: EdgeDeck, slew: float) -> float:
@@ -339,7 +343,7 @@ def render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], flo
     t0 = 20e-12
     slew, load = deck.edges[0].slew, deck.edges[0].load
     ramp = _ramp(deck, slew)
-    tmax = max_step(ramp, load * c.cap, deck.drive, deck.hidden)
+    tmax = hidden_tmax(window) if deck.hidden else max_step(ramp, load * c.cap, deck.drive)
     t_stop = t0 + window + 2.3 * tmax  # the window's end inside the run, off a whole step
     instances, vectors = [], []
     for k, e in enumerate(deck.edges):
@@ -365,12 +369,15 @@ def render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], flo
             cell=deck.cell, loads="\n".join(loads)))
         vectors += [f"v(in_{k})", f"i(VDD_{k})", f"i(VSS_{k})", f"i(VIN_{k})"]
         vectors += [f"v(o{k}_{o})" for o in deck.outputs]
+        if deck.hidden:
+            vectors += [f"v(x{k}.{n})" for n in deck.nodes]
     text = ngspice.render(
         "check_edge.sp", cell=deck.cell, related_pin=deck.edges[0].related,
         what=f"slew {slew:g}, load {load:g}, {len(deck.edges)} edges", waves="waves.txt",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=deck.netlist, temp=c.temp,
         instances="\n".join(instances),
         tstep=f"{min(tmax, 1e-12):.3e}", t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.6e}",
+        options=HIDDEN_OPTIONS if deck.hidden else ARC_OPTIONS,
         vectors=" ".join(vectors))
     return text, vectors, t0
 
@@ -418,11 +425,24 @@ def read_waves(path: Path, vectors: list[str]) -> Waves:
     return Waves({"time": data[:, 0], **{v.lower(): data[:, k + 1] for k, v in enumerate(vectors)}})
 
 
+def partner(deck: EdgeDeck, k: int) -> int:
+    """The instance whose start state is instance `k`'s end state: the other input edge
+    in the same side state."""
+    e = deck.edges[k]
+    for p, f in enumerate(deck.edges):
+        if f.related == e.related and f.side == e.side and f.in_edge != e.in_edge:
+            return p
+    raise IrvaError(deck.cell, "independent", f"edge {e} has no instance of the opposite edge in its "
+                    "deck, whose DC point gives its end state's leakage")
+
+
 def measure_edge(deck: EdgeDeck, k: int, waves: Waves, t0: float,
                  window: float) -> tuple[EdgeResult, bool]:
     """One instance's edge from the waveforms over `window` from `t0`; the flag says
     whether it had settled by then."""
     c, e = deck.cond, deck.edges[k]
+    p = partner(deck, k)
+    static_vdd, static_vss = -waves[f"i(vdd_{p})"][0], waves[f"i(vss_{p})"][0]
     w = waves.until(t0 + window)
     t = w["time"]
     rising_in = e.in_edge == "rise"
@@ -431,6 +451,8 @@ def measure_edge(deck: EdgeDeck, k: int, waves: Waves, t0: float,
         raise IrvaError(deck.cell, "independent", f"input of instance {k} never crossed its threshold")
     moved, swing, delay, transition = {}, {}, {}, {}
     settled = True
+    rest_vdd = rest_vss = 0.0
+    load = e.load * c.cap
     for o in deck.outputs:
         v = w[f"v(o{k}_{o})"]
         start, end = v[0], v[-1]
@@ -440,6 +462,10 @@ def measure_edge(deck: EdgeDeck, k: int, waves: Waves, t0: float,
             continue
         up = end > start
         moved[o] = "rise" if up else "fall"
+        if up:
+            rest_vdd += load * (c.vdd - end)
+        else:
+            rest_vss += load * end
         if abs(end - (c.vdd if up else 0.0)) > WINDOW["settle"] * c.vdd:
             settled = False
             continue
@@ -450,15 +476,22 @@ def measure_edge(deck: EdgeDeck, k: int, waves: Waves, t0: float,
             raise IrvaError(deck.cell, "independent", f"output {o} of instance {k} has no crossing")
         delay[o] = t50 - t_in
         transition[o] = abs(thi - tlo) / c.derate
-    q_vdd, tail_vdd = edge_charge(t, -w[f"i(vdd_{k})"], t0)
-    q_vss, tail_vss = edge_charge(t, w[f"i(vss_{k})"], t0)
+    q_vdd, tail_vdd = edge_charge(t, -w[f"i(vdd_{k})"], t0, static_vdd)
+    q_vss, tail_vss = edge_charge(t, w[f"i(vss_{k})"], t0, static_vss)
     hidden = not any(moved.values())
-    if hidden and abs(tail_vdd) + abs(tail_vss) > WINDOW["tail"] * (abs(q_vdd) + abs(q_vss)):
-        settled = False
+    if hidden:
+        # from DC to DC: every internal node back at the end state's DC point (the partner's
+        # first point), and the last fifth drawing under its share beyond the leakage
+        off = max((abs(w[f"v(x{k}.{n})"][-1] - waves[f"v(x{p}.{n})"][0]) for n in deck.nodes), default=0.0)
+        if off > WINDOW["hidden_node"] or abs(tail_vdd) + abs(tail_vss) > WINDOW["tail"] * (abs(q_vdd)
+                                                                                             + abs(q_vss)):
+            settled = False
     t_i, i_in = _from(t, w[f"i(vin_{k})"], t0)
     before = t_i <= t_in
     q_th = _integral(np.append(t_i[before], t_in), np.append(i_in[before], np.interp(t_in, t_i, i_in)))
-    return EdgeResult(moved, swing, delay, transition, c.vdd * (q_vdd + q_vss) / 2, -q_th), settled
+    e_rest = c.vdd * (rest_vdd + rest_vss) / 2
+    return (EdgeResult(moved, swing, delay, transition, c.vdd * (q_vdd + q_vss) / 2 + e_rest, -q_th, e_rest),
+            settled)
 
 
 def _from(t: np.ndarray, y: np.ndarray, t0: float) -> tuple[np.ndarray, np.ndarray]:
@@ -466,13 +499,12 @@ def _from(t: np.ndarray, y: np.ndarray, t0: float) -> tuple[np.ndarray, np.ndarr
     return t[keep], y[keep]
 
 
-def edge_charge(t: np.ndarray, i: np.ndarray, t0: float) -> tuple[float, float]:
-    """Charge a rail moves over the edge (from t0 to the end), less what its settled
-    static current (the last sample's) moves over the same time: leakage is an entry of
-    its own. Also that static-free charge over the window's last fifth, to tell
+def edge_charge(t: np.ndarray, i: np.ndarray, t0: float, static: float) -> tuple[float, float]:
+    """Charge a rail moves over the edge (from t0 to the end), less what its `static`
+    current in the end state (its DC leakage) moves over the same time: leakage is an
+    entry of its own. Also that static-free charge over the window's last fifth, to tell
     whether the edge has settled."""
     t, i = _from(t, i, t0)
-    static = i[-1]
     total = _integral(t, i - static)
     t_tail = t[-1] - (t[-1] - t[0]) / 5
     tail = _integral(*_from(t, i - static, t_tail))
@@ -481,25 +513,35 @@ def edge_charge(t: np.ndarray, i: np.ndarray, t0: float) -> tuple[float, float]:
 
 def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
     """Run one deck. Each edge is measured over the first of the windows first_window *
-    growth^n in which it has settled; while an edge has not settled in the longest
-    window simulated, the deck runs again with the next, a bounded number of times."""
+    ladder^m in which it has settled; while an edge has not settled in the longest
+    window simulated, the deck runs again, growth times longer, a bounded number of
+    times."""
     kit = open_kit(deck.kit)
-    windows = [first_window(deck) * WINDOW["growth"] ** n for n in range(WINDOW["retries"] + 1)]
+    first = first_window(deck)
+    if deck.hidden:  # from DC to DC: the first window, then every half decade
+        last = WINDOW["hidden_last"] * 1e-3
+        lengths = [*HIDDEN_RUNS, last]
+        decades = (1e-8 * 10 ** (m / 2) for m in range(round(2 * np.log10(last / 1e-8)) + 1))
+        ends = [first] + [w for w in decades if w > first * (1 + 1e-9)]
+    else:
+        lengths = [first * WINDOW["growth"] ** n for n in range(WINDOW["retries"] + 1)]
+        ends = [first * WINDOW["ladder"] ** m for m in
+                range(round(np.log(lengths[-1] / first) / np.log(WINDOW["ladder"])) + 1)]
     results: list[EdgeResult | None] = [None] * len(deck.edges)
     step = f"independent {deck.edges[0].related} slew={deck.edges[0].slew:g} load={deck.edges[0].load:g}"
-    for run, simulated in enumerate(windows, 1):
+    for run, simulated in enumerate(lengths, 1):
         text, vectors, t0 = render_edge_deck(deck, simulated)
         ngspice.run(text, Path(deck.folder), kit, deck.cell, step)
         waves = read_waves(Path(deck.folder) / "waves.txt", vectors)
         for k in (k for k, r in enumerate(results) if r is None):
-            for window in windows[:run]:
+            for window in (w for w in ends if w <= simulated * (1 + 1e-9)):
                 r, ok = measure_edge(deck, k, waves, t0, window)
                 if ok:
                     results[k] = r
                     break
         if all(results):
             return deck, results, run
-    raise IrvaError(deck.cell, step, f"an edge had not settled after {windows[-1]:.3g} s ({deck.folder})")
+    raise IrvaError(deck.cell, step, f"an edge had not settled after {lengths[-1]:.3g} s ({deck.folder})")
 
 
 @dataclass(frozen=True)
@@ -597,13 +639,19 @@ def _logical(cell: str, entry: str, where: str, written, measured, agree: bool) 
     return Finding(cell, entry, where, written, measured, 0.0 if agree else 1.0, 0.0)
 
 
+# an energy is within its share or an absolute amount: |written - independent| against
+# max(|independent|, floor) with floor = amount / share
+POWER_FLOOR = TOL["power_abs"] / TOL["power"]
+HIDDEN_FLOOR = TOL["hidden_power_abs"] / TOL["hidden_power"]
+
+
 def _tolerance(table: str) -> tuple[float, float]:
-    """(relative, absolute floor in library units) for a table kind."""
+    """(relative, floor in library units: see POWER_FLOOR) for a table kind."""
     if table.startswith("cell_"):
         return TOL["delay"], 0.0
     if table.endswith("_transition"):
         return TOL["transition"], 0.0
-    return TOL["power"], TOL["power_floor"]
+    return TOL["power"], POWER_FLOOR
 
 
 def _where(related: str, pin: str, when: str | None, extra: str = "") -> str:
@@ -621,6 +669,7 @@ class Plan:
     # (pin, related, when, states, [timing and internal_power groups with this key])
     hidden: list[tuple[str, str | None, list[dict[str, int]], Group]] = field(default_factory=list)
     findings: list[Finding] = field(default_factory=list)  # found before any simulation
+    grid: bool = False  # every point of every table, not spec.toml's points alone
 
 
 def _index(group: Group, n: int) -> list[float] | None:
@@ -628,36 +677,35 @@ def _index(group: Group, n: int) -> list[float] | None:
     return floats(idx[0]) if idx else None
 
 
-def timing_points(table: Group) -> list[tuple[int, int]]:
+def timing_points(table: Group, grid: bool = False) -> list[tuple[int, int]]:
+    """The (index_1, index_2) positions checked: spec.toml's, or with `grid` all."""
+    if grid:
+        return list(itertools.product(range(len(_index(table, 1))), range(len(_index(table, 2)))))
     return [tuple(p) for p in TOL["points"]]
 
 
-def hidden_points(table: Group) -> list[int]:
-    return list(TOL["hidden_points"])
+def hidden_points(table: Group, grid: bool = False) -> list[int]:
+    return list(range(len(_index(table, 1)))) if grid else list(TOL["hidden_points"])
 
 
-def _states_for(view: CellView, pin: str, related: str, groups_by_when: dict,
-                when: str | None, still: bool, plan: Plan, entry: str) -> list[dict[str, int]] | None:
-    """The side-input states a group stands for: its `when`'s, else its siblings' (a
-    split arc), else the single product term of the function's states."""
-    if when:
-        return [view.state_of_when(related, when)]
-    siblings = [w for w in groups_by_when if w]
-    if siblings:
-        return [view.state_of_when(related, w) for w in siblings]
-    sides = view.sides(related)
-    if still:
-        wanted = [s for s in sides if not any(view.sensitises(related, o, s) for o in view.outputs)]
-    else:
-        wanted = [s for s in sides if view.sensitises(related, pin, s)]
-        senses = {view.evaluate(pin, {**s, related: 1}) for s in wanted}
-        if len(senses) > 1:
-            wanted = []  # a non-unate pin needs one group per sense
-    st = cube_state(wanted, sides)
-    if st is None:
-        plan.findings.append(_logical(view.name, entry, _where(related, pin, None),
-                                      "one group without when", "states that need a when each", False))
-    return None if st is None else [st]
+def admitted_states(view: CellView, pin: str, related: str, when: str | None,
+                    still: bool) -> list[dict[str, int]]:
+    """Every full side-input state a group stands for: each its `when` admits (each, for
+    a group without one) in which its arc happens (`related` moves `pin`) or, for hidden
+    power (`still`), in which the edge moves no output. Its tables must hold the worst
+    of them: a group means all of them, not the one its writer simulated."""
+    expr = Expr(when) if when else None
+    stray = sorted(set(expr.names) - (set(view.inputs) - {related})) if expr else []
+    if stray:
+        raise IrvaError(view.name, "independent", f"when {when!r} of {related} names {stray}")
+    out = []
+    for side in view.sides(related):
+        if expr and not expr(side):
+            continue
+        moves = [o for o in view.outputs if view.sensitises(related, o, side)]
+        if (not moves) if still else (pin in moves):
+            out.append(side)
+    return out
 
 
 def _coverage(view: CellView, pin: str, related: str, whens: list[str], still: bool) -> Finding:
@@ -673,29 +721,25 @@ def _coverage(view: CellView, pin: str, related: str, whens: list[str], still: b
                     f"{len(whens)} when groups", f"{len(bad)} side states wrongly covered", not bad)
 
 
-def plan_cell(view: CellView) -> Plan:
-    plan = Plan(view)
+def plan_cell(view: CellView, grid: bool = False) -> Plan:
+    plan = Plan(view, grid=grid)
     for out in view.outputs:
         groups: dict[tuple[str, str | None], list[Group]] = {}
         for g in view.pin(out).sub("timing") + view.pin(out).sub("internal_power"):
             groups.setdefault((g.attr("related_pin"), g.attr("when")), []).append(g)
         for (related, when), gs in groups.items():
             siblings = {w: None for (r, w) in groups if r == related}
-            states = _states_for(view, out, related, siblings, when, False, plan, "when")
             if when is None and any(siblings):
                 plan.findings.append(_coverage(view, out, related, [w for w in siblings if w], False))
-            if states is not None:
-                plan.arcs.append((out, related, when, states, gs))
+            plan.arcs.append((out, related, when, admitted_states(view, out, related, when, False), gs))
     for p in view.inputs:
         hidden = view.pin(p).sub("internal_power")
         whens = {g.attr("when"): None for g in hidden}
         for g in hidden:
             when = g.attr("when")
-            states = _states_for(view, p, p, whens, when, True, plan, "when")
             if when is None and any(whens):
                 plan.findings.append(_coverage(view, p, p, [w for w in whens if w], True))
-            if states is not None:
-                plan.hidden.append((p, when, states, g))
+            plan.hidden.append((p, when, admitted_states(view, p, p, when, True), g))
     return plan
 
 
@@ -721,7 +765,7 @@ def _cache_key(deck):
 
 
 def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
-                  cells: list[str] | None = None, cache: dict | None = None) -> Checked:
+                  cells: list[str] | None = None, cache: dict | None = None, grid: bool = False) -> Checked:
     """Every entry of every cell (or of `cells`) of `liberty` against independent runs.
     `cache`, if given, keeps every deck's results across calls: a deck already in it is
     not run again (the planted-fault tests reuse the clean library's runs)."""
@@ -736,7 +780,7 @@ def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
         if cells and cg.name not in cells:
             continue
         view = CellView.of(cg)
-        plan = plan_cell(view)
+        plan = plan_cell(view, grid)
         plans[view.name] = plan
         decks += cell_decks(kit.name, cond, plan, find_netlist(view.name, netlists), run_dir,
                             delay_template_loads(lib))
@@ -777,7 +821,8 @@ def deck_base(kit: str, cond: Conditions, view: CellView, netlist: Path, run_dir
     spice = run_dir / f"{view.name}.spice"
     spice.write_text(to_spice(sub))
     return dict(kit=kit, cond=cond, cell=view.name, netlist=str(spice), ports=tuple(sub.pins),
-                power=view.power, ground=view.ground, outputs=tuple(view.outputs))
+                power=view.power, ground=view.ground, outputs=tuple(view.outputs),
+                nodes=tuple(sorted(sub.nets() - set(sub.pins))))
 
 
 def cell_decks(kit: str, cond: Conditions, plan: Plan, netlist: Path, run_dir: Path,
@@ -818,14 +863,14 @@ def _edges(plan: Plan) -> dict[Edge, str]:
     for pin, related, when, states, groups in plan.arcs:
         for g in groups:
             for t in g.groups:
-                for i, j in timing_points(t):
+                for i, j in timing_points(t, plan.grid):
                     s, c = _index(t, 1)[i], _index(t, 2)[j]
                     for st in states:
                         for e in EDGES:
                             out[Edge(related, tuple(st.items()), e, s, c)] = "arc"
     for pin, when, states, g in plan.hidden:
         for t in g.groups:
-            for i in hidden_points(t):
+            for i in hidden_points(t, plan.grid):
                 s = _index(t, 1)[i]
                 for st in states:
                     for e in EDGES:
@@ -860,17 +905,30 @@ def _check_arcs(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -> 
             if g.type == "timing":
                 out += _check_sense(view, pin, related, when, g, dirs)
         if when:
-            moves = all(m is not None for d in dirs.values() for _, m in d)
-            out.append(_logical(view.name, "when", _where(related, pin, when), when,
-                                "sensitises" if moves else "output still", moves))
+            f = _when_finding(view, pin, related, when, states, False)
+            moves = f.ok and all(m is not None for d in dirs.values() for _, m in d)
+            out.append(f if not f.ok else _logical(view.name, "when", _where(related, pin, when), when,
+                                                   "sensitises" if moves else "output still", moves))
             if not moves:
                 continue
         for g in groups:
             for t in g.groups:
                 if t.type not in TIMING_TABLES + POWER_TABLES:
                     continue
-                out += _check_table(view, cond, pin, related, when, states, t, edges)
+                out += _check_table(view, cond, pin, related, when, states, t, edges, plan.grid)
     return out
+
+
+def _when_finding(view: CellView, pin: str, related: str, when: str, states: list[dict[str, int]],
+                  still: bool) -> Finding:
+    """A `when` admits at least one state, and only states, in which its arc happens (or,
+    for hidden power, its edge moves no output)."""
+    admitted = [s for s in view.sides(related) if Expr(when)(s)]
+    what = "hidden power " if still else ""
+    where = _where(related, "(hidden)" if still else pin, when)
+    return _logical(view.name, "when", where, when,
+                    f"{len(states)} of {len(admitted)} admitted states are {what}states of the group",
+                    bool(states) and len(states) == len(admitted))
 
 
 def _check_sense(view, pin, related, when, g, dirs) -> list[Finding]:
@@ -884,13 +942,13 @@ def _check_sense(view, pin, related, when, g, dirs) -> list[Finding]:
     return [_logical(view.name, "timing_sense", _where(related, pin, when), written, got, written == got)]
 
 
-def _check_table(view, cond, pin, related, when, states, t: Group, edges) -> list[Finding]:
+def _check_table(view, cond, pin, related, when, states, t: Group, edges, grid: bool) -> list[Finding]:
     """A timing or internal_power table at the checked points: the value of its state,
     or the worst of its states for an unconditional group of a split arc."""
     out = []
     out_edge = "rise" if t.type in ("cell_rise", "rise_transition", "rise_power") else "fall"
     rel, floor = _tolerance(t.type)
-    for i, j in timing_points(t):
+    for i, j in timing_points(t, grid):
         s, c = _index(t, 1)[i], _index(t, 2)[j]
         values = []
         for st in states:
@@ -921,6 +979,15 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
     view, out = plan.view, []
     load = hidden_load(view) if plan.hidden else None
     for pin, when, states, g in plan.hidden:
+        if when:
+            f = _when_finding(view, pin, pin, when, states, True)
+            if not f.ok:
+                out.append(f)
+                continue
+        if not states:
+            out.append(_logical(view.name, "when", _where(pin, "(hidden)", None), "a hidden power group",
+                                "no state in which the edge moves no output", False))
+            continue
         runs = [r for e, r in edges.items() if e.related == pin and e.load == load
                 and dict(e.side) in states]
         swing = max(r.swing[o] for r in runs for o in view.outputs)
@@ -934,7 +1001,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
             if t.type not in POWER_TABLES:
                 continue
             in_edge = "rise" if t.type == "rise_power" else "fall"
-            for i in hidden_points(t):
+            for i in hidden_points(t, plan.grid):
                 s = _index(t, 1)[i]
                 measured = max(edges[Edge(pin, tuple(st.items()), in_edge, s, load)].e_supply
                                for st in states) / cond.energy
@@ -942,7 +1009,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
                 extra = f" slew {s:g}" + (f" (worst of {len(states)} states)" if len(states) > 1 else "")
                 out.append(Finding(view.name, f"hidden {t.type}", _where(pin, "(hidden)", when, extra),
                                    written, measured,
-                                   _rel(written, measured, TOL["hidden_power_floor"]), TOL["hidden_power"],
+                                   _rel(written, measured, HIDDEN_FLOOR), TOL["hidden_power"],
                                    in_edge))
     return out
 
@@ -1097,9 +1164,10 @@ def main(argv=None) -> int:
     a.add_argument("--runs", default="build/runs/independent")
     a.add_argument("--cells", nargs="*")
     a.add_argument("--out")
+    a.add_argument("--grid", action="store_true", help="every point of every table")
     args = a.parse_args(argv)
     checked = check_library(Path(args.liberty), [Path(n) for n in args.netlists], Path(args.runs),
-                            args.cells)
+                            args.cells, grid=args.grid)
     findings = checked.findings
     text = report(findings, f"Independent ngspice check of {Path(args.liberty).name}", checked.runs)
     if args.out:

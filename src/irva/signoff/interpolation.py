@@ -2,9 +2,12 @@
 
 For every measured arc (each `when` state, or the single state of an unsplit arc) of
 every cell, points (input slew, load) off the table grid are drawn with a fixed seed;
-ngspice simulates each point on the cell's netlist, OpenSTA interpolates the written
-Liberty (set_input_transition / set_load / report_dcalc), and delay and output slew
-must agree within max(5 %, 2 ps) at every point: the worst case, not the median.
+ngspice simulates each point on the cell's netlist in every full side-input state the
+arc stands for, OpenSTA interpolates the written Liberty (set_input_transition /
+set_load / report_dcalc), and delay and output slew must agree within max(5 %, 2 ps)
+at every point: the worst case, not the median. A group of several states is compared
+with the worst of them (what it holds); a state written as a `when` group of its own
+with that state alone.
 """
 from __future__ import annotations
 
@@ -19,10 +22,10 @@ import numpy as np
 from . import sta
 from .gates import misses
 from .spec import SPEC
-from ..characterize import NS, PF, arc_setup, output_drives, run_pool, simulate_arc
+from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, run_pool, simulate_arc
 from ..kit import corner as make_corner, open_kit, read_shipped_header
 from ..liberty_parse import floats, parse
-from ..logic import Arc, analyse
+from ..logic import Arc, analyse, completions
 from ..netlist import read_subckt, to_spice
 
 REL_TOL = SPEC["interpolation"]["rel"]
@@ -120,25 +123,36 @@ def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path,
         for k, arc in enumerate(a for a in logic.arcs if a.state is not None):
             if select and not select(arc):
                 continue
-            setup = arc_setup(kit, corner, header, sub, logic, spice, arc, drive[arc.pin])
+            states = [full_state_arc(arc, side) for side in completions(arc.state, logic.inputs,
+                                                                        arc.related_pin)]
             loads = _load_index(lib, cell, arc.pin)
             pts = points or off_grid_points(header.slews, loads, n, seed + k)
-            arcs[(cell, k)] = (arc, pts)
-            for p, (s, c) in enumerate(pts):
-                jobs.append(((cell, k, p), setup, s, c, str(run_dir / f"{cell}_arc{k}_p{p}")))
+            arcs[(cell, k)] = (arc, states, pts)
+            for m, full in enumerate(states):
+                setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
+                for p, (s, c) in enumerate(pts):
+                    jobs.append(((cell, k, m, p), setup, s, c, str(run_dir / f"{cell}_arc{k}_s{m}_p{p}")))
     sims = {key: res for key, res in run_pool(_job, jobs)}
     out = []
-    for (cell, k), (arc, pts) in arcs.items():
+    for (cell, k), (arc, states, pts) in arcs.items():
         stapts = [(e, s, c) for s, c in pts for e in ("rise", "fall")]
         got = sta.dcalc(liberty, cell, arc.related_pin, arc.pin, stapts, run_dir / f"sta_{cell}_{k}")
         for (e, s, c), by_when in zip(stapts, got):
-            if arc.when not in by_when:
+            p = pts.index((s, c))
+            # the group of the arc's own `when` holds the worst of its states; a state
+            # split off into a `when` group of its own, that state
+            groups = [(arc.when, list(range(len(states))))] if arc.when in by_when else []
+            groups += [(full.when, [m]) for m, full in enumerate(states)
+                       if full.when != arc.when and full.when in by_when]
+            if not groups:
                 raise KeyError(f"{cell}: OpenSTA has no arc {arc.related_pin}->{arc.pin} when {arc.when}")
-            d = by_when[arc.when]
-            r = sims[(cell, k, pts.index((s, c)))][e]
-            out.append(Point(cell, arc.related_pin, arc.pin, arc.when, e, s, c,
-                             r.delay / NS, d.delay, r.transition / NS, d.slew,
-                             r.e_supply, r.e_internal, r.e_load))
+            for when, ms in groups:
+                runs = [sims[(cell, k, m, p)][e] for m in ms]
+                worst = max(runs, key=lambda r: r.delay)
+                d = by_when[when]
+                out.append(Point(cell, arc.related_pin, arc.pin, when, e, s, c,
+                                 worst.delay / NS, d.delay, max(r.transition for r in runs) / NS, d.slew,
+                                 worst.e_supply, worst.e_internal, worst.e_load))
     return out
 
 

@@ -80,6 +80,18 @@ is lost or left half-written.
   pin, the sense). A pin with several states gets one `timing()` per state with
   `when`/`sdf_cond`, plus the unconditional arc whose tables are the worst of its
   states point by point.
+- **Every state a group stands for** (`characterize.written_arcs`, `written_hidden`): a
+  group means every full assignment of the other inputs that its `when` admits (for
+  a group without `when`, every one in which its arc or event happens), not only the
+  inputs that decide sensitisation. Each is simulated and the table is the worst
+  (largest delay, transition, energy) point by point. Where the states differ by more
+  than the independent check's tolerances (0.5 % in delay or transition, 2 % or
+  0.05 fJ in internal energy, 2 % or 0.1 fJ in hidden energy), each is also written as
+  a `when` group of its own, the unconditional group staying the worst. In the
+  proving set only mux2_1 has such inputs: A0→X and A1→X split by the other data input
+  (A0→X `rise_transition` at 2.507 ns, 1 fF: 70.0 ps with A1 low, 94.7 ps with A1
+  high, written 94.7), and the hidden power of A0 `when "S"` splits by A1 (−0.42 fJ
+  with A1 low, +1.00 fJ high).
 - **Grid and thresholds** come from the header of the kit's
   `sg13g2_stdcell_typ_1p20V_25C.lib` (units, 20/80 % slew thresholds,
   `slew_derate_from_library`, the 7×7 templates and their indices); none of its
@@ -96,13 +108,17 @@ is lost or left half-written.
   cells; `reports/drive_scale.txt` lists the other 7 (nor2_2, whose kit tables keep the ×1
   loads, and the tri-state ebufn/einvn, whose kit index is 2.015–8.06 times the
   template with another first load): findings on the kit.
-- **Windows that settle**: each edge's window starts at 1.5 × the ramp + 0.5 ns +
-  40 ns per pF of load per unit of drive; a run whose output is not within 0.5 % of
-  its rail at the window's end (or has not even crossed a threshold) is run again with
-  a window 4 times longer, at most 3 times; then it is an error. Each edge keeps the
-  shortest window it settled in (its energy is that window's). Nothing is padded:
-  nor4_1's four series pmos need a second window on 75 of its 196 arc runs, and its hidden
-  power on 21 of 196.
+- **Windows that settle**: each edge's first run lasts 1.5 × the ramp + 0.5 ns +
+  40 ns per pF of load per unit of drive; a run in which the output has not come
+  within 0.1 % of VDD of its rail (or has not even crossed a threshold) is run again 4
+  times longer, at most 3 times; then it is an error. Within a run the window ends at
+  the first step of a ladder of ratio √2 (1, then 1.41, 2, 2.83, 4, … times the first
+  run) at which the edge has settled, so that a tighter rule lengthens a window by a
+  step, not fourfold: where a stack node still creeps after the output has settled
+  (a221oi_1 C1→Y at 0.3 pF, 0.024 fJ per doubling) the energy follows the rule, not
+  the run. Ten times tighter (0.01 %), the internal energy of every state of
+  nor4_1 B→Y at 1.263 ns, 0.18 pF and a221oi_1 C1→Y at 0.641 ns, 0.3 pF moves by
+  under 1 % or 0.05 fJ (a test; `reports/energy_window.txt`).
 - **Arc transient** (`decks/arc.sp`): a linear input ramp whose 20–80 % time is the
   index slew (times the derate), side inputs held, the load through a 0 V source.
   Each input edge runs on its own copy of the cell (two copies in one deck, each with
@@ -110,12 +126,23 @@ is lost or left half-written.
   other in one copy would start from what it left behind, and a stack's floating
   node takes microseconds to settle (nor4_1 A→Y was 12.6 % faster that way, a21oi_1
   A1→Y 5 %). Delay 50 %→50 %, transition 20→80 % of the output. The step is bounded
-  by `max_step` (1/20 of the ramp, 1/40 of the output edge): against 0.1 ps runs it
-  keeps delay within 0.1 ps and energy within 0.5 %.
+  by `max_step` (1/20 of the ramp, 1/40 of the output edge) and follows the
+  truncation error below it, with `chgtol` 1e-17 C and `trtol` 1: ngspice's default
+  `chgtol` (1e-14 C, more than a 1 fF node holds) leaves the step control blind to a
+  cell's nodes, and a slow input's fast output edge (mux2_1 S→X, 2.507 ns, 1 fF) came
+  out 3.3 % long in transition. Over the corners and middle of the grid of six arcs,
+  against runs at a twentieth of the step: delay within 0.02 %, transition and
+  internal energy within 0.31 %, at the same CPU time.
 - **Energy**: over each transition the cell moves charge Q_vdd out of VDD and Q_vss
-  into VSS, less what the settled static (leakage) currents, read at the window's
-  end, move over the same window: leakage is its own entry, and an edge's energy must
-  not grow with the window it is measured over. The supply energy of the transition
+  into VSS, less what the DC (leakage) currents of the edge's end state move over the
+  same window: leakage is its own entry, and an edge's energy must not grow with the
+  window it is measured over. The end state of one copy is the other copy's start
+  state, so its DC currents are the other copy's first point. (The currents at the
+  window's end, which Irva took before, are no leakage: a 0.18 pF output still 0.5 %
+  from its rail draws 0.4 µA, and nor4_1 B→Y at 1.263 ns lost 3.6 of 5.9 fJ that
+  way.) To it is added the charge the load still takes after the window, C·(distance
+  of the output from its rail), drawn from VDD by a rising output and returned into
+  VSS by a falling one. The supply energy of the transition
   is VDD·(Q_vdd+Q_vss)/2, which over a rise-and-fall cycle is exactly what the supply
   delivers. The load's share is ½·C·VDD² on either edge; the rest is
   `rise_power`/`fall_power` (pJ). A test checks supply = internal + the load's energy
@@ -130,12 +157,26 @@ is lost or left half-written.
   worst of the states point by point. The outputs keep the grid's smallest load and
   must stay short of the lower slew threshold (20 % of VDD) from their rail (a fast
   input's Miller kick reaches several %, but is no transition); the energy is the
-  supply's, as above, all of it internal. The window grows (as for arcs) until its
-  last fifth draws under 1 % of the edge's supply charge beyond the static current.
-  Where a stack node is left floating the energy still creeps with the window
-  (nor4_1 C with A high: 0.65 fJ in the window that settles, 0.75 fJ in one 4 times
-  longer), so the window rule is part of the definition; the independent check uses
-  the same rule. xor2 has none: every edge of A or B moves X in every state.
+  supply's, as above, all of it internal, and it is measured **from DC to DC**: runs
+  of 1 µs, 100 µs and 10 ms in turn, whose step (at most a thousandth of the run, from
+  10 ns to 10 µs) follows the truncation error (`chgtol` 1e-18), each edge's window
+  ending at the first of the arc rule's first window and every half decade from 10 ns
+  at which every internal node of the copy is within 1 mV of the DC operating point of
+  its end state (the other copy's first point) and the last fifth draws under 1 % of
+  the edge's charge beyond the DC leakage. A node that the edge leaves floating (held
+  by off devices only) drains sub-threshold, about 45 mV per fourfold time, for
+  10–30 µs, or is recharged by leakage alone over 0.1–1 ms, so no short window holds
+  its energy: nor4_1 C falling with A high gives −0.07 fJ in a 0.6 ns window
+  (0.04–0.38 fJ in the windows of the slower slews) and 1.24 fJ from DC to DC, at
+  every slew; a221oi_1 C1 falling with A1 A2 high 2.50 fJ against 3.69 fJ
+  (`reports/energy_window.txt`, `bench/energy_window.py`). The node's start is the DC
+  operating point of the state the cell sits in; the tolerances of that point and of
+  the transient ten times tighter move the energy of the three such edges of the
+  proving set (a21oi_1 B1, nor4_1 C, a221oi_1 B1) by at most 0.012 fJ (a test). The
+  arcs keep their windows, and creep where a stack node drains after the output has
+  settled (nor4_1 B→Y at 1.263 ns, 0.18 pF, input rise: 2.3 % per fourfold window).
+  The independent check uses the same rules with numerics of its own. xor2 has none: every
+  edge of A or B moves X in every state.
 - **`cell_footprint`** (`footprint.py`) is derived from the function: inv, buf,
   nandN/norN/andN/orN (`b` per active-low `*_N` input), AOI/OAI by the sizes of the
   minimal SOP/POS terms (a21oi, o21ai, a221oi), xor2/xnor2, mux2/mux4, majN; else a
@@ -156,8 +197,17 @@ is lost or left half-written.
   cancels the tables' own error at loads under 23.4 fF (see `UNMET.md`).
 - **Leakage** (`decks/leakage.sp`): per input state, the power delivered by VDD and
   by the input sources (gate leakage) at the DC operating point; `cell_leakage_power`
-  is their mean. An operating point that Newton does not find (ngspice's
-  transient-op fallback) is an error.
+  is their mean. It runs first: it is the cheapest step, so a cell whose operating
+  point cannot be found fails in seconds. An operating point that Newton does not find
+  (ngspice's transient-op fallback, up to 690 times off) is an error. The convergence
+  aid is `abstol` 1e-15 A: Newton stops when every branch current changes by less than
+  reltol·|I| + abstol, and that change does not settle much under 1e-16 A, so a source
+  carrying femtoamps (an input's gates) kept it from stopping at 1e-18 (151 of the 2130
+  states of the 52 combinational kit cells at tt, ss and ff fell back; at tt and2_1/2,
+  and3_1/2, and4_1/2, nand2_2, nand2b_2). With it every state of all 52 converges, and
+  agrees within 7e-6 with a tighter solve (reltol 1e-6, inputs at VDD also loaded by
+  1 MΩ), with the old options where they converge, and with a 100 s transient at DC
+  inputs where they did not (a test runs the 52 at tt).
 - **Device tables** (`solver/tables.py`, `decks/device_tables.sp`): one ngspice session
   per device geometry (model, w, l, ng, numbers normalised; `m` only multiplies) and MOS
   corner, which `source`s one circuit per sweep (`decks/device_{iv,slope,diagonal,caps}.sp`)
@@ -209,15 +259,15 @@ that item; just inside, it passes.
 | strict reading, OpenSTA reads every Liberty, SPEF, SDF clean | `test_signoff.py`, `test_sta.py` | no problem, no Warning/Error |
 | Yosys maps `tests/cases/cmp4.v`, `add4.v`, `csa4.v` (carry-save adder) with the library alone, SAT-proven equal to RTL | `test_yosys.py` | proven; ABC's choice of cells in `reports/yosys.txt` (irva_maj3 in add4 and csa4; never a221oi, buf_8, mux2) |
 | Yosys with every library `make` writes (tt, 348 K, 373 K, extracted): cmp4 mapped and proven; the extracted library (a21oi_1 alone) has no inverter, which ABC's `map` needs, so a hand-instanced netlist of it (`tests/cases/a21oi_pair_cells.v`) is proven instead | `test_every_library_maps_a_small_design` | proven |
-| vs shipped typ tables, plain netlists, 10 kit cells (median bound 25/25/40/40 %, per class and per cell) | `test_against_shipped_tables` | median delay 2.6 %, slew 2.3 %, power 18 %, hidden 14 % (mux2 S); per cell worst delay 6.7 % (buf_8), slew 4.7 % (inv_1), power 37 % (mux2), 35 % (nor4) |
-| vs shipped typ tables, extracted a21oi_1 (bound 10/10/40 %) | same | median delay 3.7 %, slew 3.6 %, power 16 % |
+| vs shipped typ tables, plain netlists, 10 kit cells (median bound 25/25/40/40 %, per class and per cell) | `test_against_shipped_tables` | median delay 2.6 %, slew 2.3 %, power 18 %, hidden 5.6 % (mux2 S; 14 % before it was measured from DC to DC); per cell worst delay 6.7 % (buf_8), slew 4.7 % (inv_1), power 37 % (mux2), 30 % (nor4) |
+| vs shipped typ tables, extracted a21oi_1 (bound 10/10/40 %) | same | median delay 3.6 %, slew 3.6 %, power 17 % |
 | every shipped arc found, with its sense and the kit's own (drive-scaled) index | `test_every_shipped_arc_found_on_every_kit_cell`, `test_load_index_is_the_kits_on_every_proving_cell` | all; buf_8 to 2.4 pF |
 | leakage per state vs shipped (median bound 25 % per cell) | `test_leakage_against_shipped` | 87 states of 10 cells: median −3.8 %, worst −16 %; every cell's median within 5.5 % |
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
-| every Liberty entry type against a separate ngspice deck (`signoff/independent.py`) | `test_entries.py` | 2061 values, 127 ngspice runs, all within: worst delay 0.04 %, transition 0.08 %, arc power 0.3 %, hidden power 0.9 %, leakage 0.001 %, capacitance 0.1 % (bounds 2/2/5/5/2/2 %); timing_sense and `when` agree |
+| every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at three points of each table (the fastest and the slowest input at the lightest load, and the middle: spec.toml) | `test_entries.py` | 2567 values, 212 ngspice runs, all within: worst delay 0.06 %, transition 0.19 %, arc power 0.21 %, hidden power 0.12 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.014 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
 | OpenSTA interpolation vs ngspice, 20 off-grid points per arc, 56 arcs | `test_interpolation_*` | **unmet** below each table's second load, see `UNMET.md`; within tolerance above it |
 | chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 −4.4 % rise, −3.6 % fall; chain5 −3.2 % rise, −1.7 % fall |
-| energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.93 % over 7784 characterised edges (1806 hidden) |
+| energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.19 % over 8008 characterised edges (1834 hidden) |
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |

@@ -16,7 +16,7 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
 | `tests/test_specification.py::test_ebufn_2_enable_and_disable_arcs_against_the_kit` | sg13g2_ebufn_2 in the merged library: Z three-state on TE_B, A->Z combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense and index; median error per timing_type within 25 % delay and slew, 40 % power | not built: sg13g2_ebufn_2 is not in the merged library | three-state logic, the enable (precharged output) and disable (pull network) measurements and their load index (drive-scaled template plus the output pin's capacitance) are not built |
 | `tests/test_specification.py::test_three_state_fault_is_caught` | planted faults in ebufn_2 (enable and disable swapped; Z1 and Z0 swapped) caught by value by the independent check | not built: no sg13g2_ebufn_2 in the merged library | the independent check has no three-state entries yet |
-| `tests/test_specification.py::test_corner_library_against_shipped` | libraries of the corner sample (inv_1, nand2_1, a21oi_1, buf_8) at tt 1.50 V 25 C, ss 1.08 V and 1.35 V 125 C, ff 1.32 V and 1.65 V -40 C, each OpenSTA-clean and within the shipped comparison's bounds against the kit's library of the same condition | not built: `build/irva_tt_1p50V_25C.lib` (and each of the other four) is not written; `irva characterize` refuses every supply but 1.20 V ("no shipped library header for corner ...") | the kit module knows one header and one shipped library; leakage by Newton fails at ss and ff; the device tables stop at 1.4 V |
+| `tests/test_specification.py::test_corner_library_against_shipped` | libraries of the corner sample (inv_1, nand2_1, a21oi_1, buf_8) at tt 1.50 V 25 C, ss 1.08 V and 1.35 V 125 C, ff 1.32 V and 1.65 V -40 C, each OpenSTA-clean and within the shipped comparison's bounds against the kit's library of the same condition | not built: `build/irva_tt_1p50V_25C.lib` (and each of the other four) is not written; `irva characterize` refuses every supply but 1.20 V ("no shipped library header for corner ...") | the kit module knows one header and one shipped library; the device tables stop at 1.4 V (leakage by Newton converges at ss and ff since abstol 1e-15) |
 | `tests/test_specification.py::test_corner_library_without_shipped` | libraries at sf and fs 1.20 V 25 C: OpenSTA-clean; against Irva's tt library, sf slows every falling output transition of the single-stage cells and speeds every rising one, fs the reverse | not built: `build/irva_sf_1p20V_25C.lib` and `build/irva_fs_1p20V_25C.lib` are not written | as above |
 | `tests/test_specification.py::test_leakage_surface_off_the_design` | per-state leakage response surface (central composite rotatable design in supply and temperature, 1.08-1.65 V, -40-125 C) of nand2_1 and a21oi_1 against ngspice at 12 points off the design inside the rotatable circle: RMS within 5 %, worst within 10 % per state; `--at 1.20 25` gives `irva leakage`'s states | not built: `irva surface` is no command ("invalid choice: 'surface'") | the design, the fit and the command are not written; the corners first (leakage must converge at every supply and temperature of the region) |
 | `tests/test_specification.py::test_fault_ff_surface_applied_as_tt_is_caught` | planted fault: a surface fitted at mos_ff, applied as tt, fails the check | not built: `irva surface` is no command | as above |
@@ -25,10 +25,5 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 | `tests/test_specification.py::test_supply_inside_the_models_range_characterises` | `irva characterize --vdd 1.0` writes `sg13g2_inv_1__tt_1p00V_25C.lib` with the typ header's units, thresholds and templates and the argument's conditions, OpenSTA-clean | refused: "-: kit: no shipped library header for corner tt_1p00V_25C" | the header is taken only from a library the kit ships at the same supply |
 | `tests/test_specification.py::test_supply_outside_the_models_range_is_refused` | `--vdd 5`, `--vdd 0`, `--vdd -1`: an error naming the cell and the models' range, exit 2 | the error names no cell ("-") and speaks of a missing shipped header, not of the range | no range of the models is checked |
 | `tests/test_specification.py::test_out_naming_a_file_is_refused` | `--out` naming an existing file: "irva: error: sg13g2_inv_1: output: ...", exit 2, the file kept | a Python traceback (FileExistsError in write_cell) | the output folder is made without a check |
-| `tests/test_specification.py::test_timing_group_is_the_worst_of_its_states` | mux2_1 A0->X and A1->X (unconditional): every table value the worst of the two states of the other data input, each simulated from DC by an independent deck, within 0.5 % | A0->X rise_transition at 2.507 ns, 1 fF: written 70.0 ps, worst state 94.7 ps (-26 %); at 0.0186 ns, 1 fF 19.3 against 22.8 ps; cell_fall 0.408 against 0.425 ns (-4 %); A1->X alike | inputs that do not decide sensitisation are held at one value, not swept over |
-| `tests/test_specification.py::test_hidden_group_is_the_worst_of_its_states[A0]` | every hidden-power group of mux2_1 A0 the worst of the states its `when` admits, within 2 % or 0.1 fJ | `A0 when "S"` rise_power written -0.54 fJ, worst state (A1 = 1) +1.00 fJ | as above: A1 is held at one value |
-| `tests/test_specification.py::test_hidden_group_is_the_worst_of_its_states[A1]` | the same for mux2_1 A1 | `A1 when "!S"` rise_power written -0.76 fJ, worst state +0.91 fJ | as above |
-| `tests/test_specification.py::test_internal_energy_keeps_its_charging_tail` | rise_power of nor4_1 B->Y at 1.263 ns, 0.18 pF and a221oi_1 C1->Y at 0.641 ns, 0.3 pF within 2 % of decks that let every output settle to 1e-4 of VDD | nor4_1 B->Y written 2.23 fJ, settled 5.87 fJ; a221oi_1 C1->Y written 4.13 fJ, settled 5.95 fJ | the leakage taken out of an edge is the current at the window's end times the window, and a window that ends with the output within 0.5 % of its rail still carries its charging current |
-| `tests/test_specification.py::test_leakage_by_newton_on_every_combinational_kit_cell` | leakage_power by Newton on every state of the 52 combinational kit cells at tt 1.20 V 25 C | 8 of 52 cells fail ("no DC operating point by Newton", a transient-op fallback refused): and2_1, and2_2, and3_1, and3_2, and4_1, and4_2, nand2_2, nand2b_2 | the leakage deck's tolerances (reltol 1e-5, abstol 1e-18, gmin 1e-15) leave Newton without a convergence aid |
-| `tests/test_specification.py::test_internal_power_median_per_cell` | internal power of the arcs against the kit's tables: median error within 10 % on every cell | 8 of 10 kit cells over: mux2_1 36.8 %, nor4_1 34.6 %, nand3_1 27.4 %, o21ai_1 20.1 %, nand2_1 18.9 %, a221oi_1 18.9 %, a21oi_1 14.1 %, buf_8 11.9 % (xor2_1 8.1 %, inv_1 5.7 %) | the kit's convention (the split of the supply's energy between the edges, leakage over the window, the input pin's charge, the internal nodes' starting state) is not found yet |
-| `tests/test_specification.py::test_internal_power_median_per_arc` | the same within 25 % on every timing arc | 18 of 54 arcs over: o21ai_1 B1->Y 71 %, nor4_1 A->Y 63 %, B->Y 56 %, a21oi_1 B1->Y 51 %, mux2_1 S->X 47 % | as above |
+| `tests/test_specification.py::test_internal_power_median_per_cell` | internal power of the arcs against the kit's tables: median error within 10 % on every cell | 8 of 10 kit cells over: mux2_1 37.4 %, nor4_1 29.9 %, nand3_1 27.3 %, o21ai_1 20.9 %, nand2_1 18.9 %, a221oi_1 18.4 %, a21oi_1 14.4 %, buf_8 11.9 % (xor2_1 8.1 %, inv_1 5.7 %) | the kit's convention (the split of the supply's energy between the edges, leakage over the window, the input pin's charge, the internal nodes' starting state) is not found yet; the charging tail and the worst of every state, now counted, moved no cell's median by more than 4.7 points (nor4_1 34.6 to 29.9 %) |
+| `tests/test_specification.py::test_internal_power_median_per_arc` | the same within 25 % on every timing arc | 16 of 54 arcs over: o21ai_1 B1->Y 73 %, a221oi_1 C1->Y 54 %, a21oi_1 B1->Y 51 %, mux2_1 S->X 47 %, nor4_1 A->Y 41 % | as above |
