@@ -10,7 +10,7 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 
 | test id | figure wanted | figure measured | why |
 |---|---|---|---|
-| `tests/test_signoff.py::test_interpolation_within_tolerance` | OpenSTA vs ngspice at 20 off-grid points per arc, both edges, worst case within max(5 %, 2 ps) | worst 3.40 x the tolerance: inv_1 A->Y input fall, 0.410 ns, 8.5 fF: OpenSTA 119.3 ps, ngspice 143.7 ps (-17 %); 462 of 2240 plain-netlist points (56 arcs of the 11 cells) and 63 of 200 extracted-netlist points outside | every miss lies in a table's first load interval (1 fF to 23.4 fF times the drive), where the delay at slow inputs grows like a square root of the load and bilinear interpolation undershoots; above it every point of every arc is within the tolerance (`test_interpolation_above_first_load_interval` guards that). Meeting it needs a denser load index than the kit's template |
+| `tests/test_signoff.py::test_interpolation_within_tolerance` | OpenSTA vs ngspice at 20 off-grid points per arc, both edges, worst case within max(5 %, 2 ps) | worst 3.40 x the tolerance: inv_1 A->Y input fall, 0.410 ns, 8.5 fF: OpenSTA 119.3 ps, ngspice 143.7 ps (-17 %); 476 of 2400 plain-netlist points (56 arcs of the 11 cells, mux2_1's A0->X and A1->X compared per state and as the worst of both) and 63 of 200 extracted-netlist points outside | every miss lies in a table's first load interval (1 fF to 23.4 fF times the drive), where the delay at slow inputs grows like a square root of the load and bilinear interpolation undershoots; above it every point of every arc is within the tolerance (`test_interpolation_above_first_load_interval` guards that). Meeting it needs a denser load index than the kit's template |
 | `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3: delay and transition worst case within max(5 %, 2 ps); then CPU-seconds per table at least 10 times below the ngspice path's (a benchmark figure) | not built: `irva characterize --engine solver` refuses ("unrecognized arguments: --engine solver") on all 11 cells | the device tables and the DC solver exist; the transient (MNA, trapezoidal integration, Newton, charge from the capacitance tables) and its check against ngspice do not |
 | `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | not built: `irva characterize --engine solver` refuses on all 11 cells | as above |
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
@@ -20,7 +20,7 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 | `tests/test_specification.py::test_corner_library_without_shipped` | libraries at sf and fs 1.20 V 25 C: OpenSTA-clean; against Irva's tt library, sf slows every falling output transition of the single-stage cells and speeds every rising one, fs the reverse | not built: `build/irva_sf_1p20V_25C.lib` and `build/irva_fs_1p20V_25C.lib` are not written | as above |
 | `tests/test_specification.py::test_leakage_surface_off_the_design` | per-state leakage response surface (central composite rotatable design in supply and temperature, 1.08-1.65 V, -40-125 C) of nand2_1 and a21oi_1 against ngspice at 12 points off the design inside the rotatable circle: RMS within 5 %, worst within 10 % per state; `--at 1.20 25` gives `irva leakage`'s states | not built: `irva surface` is no command ("invalid choice: 'surface'") | the design, the fit and the command are not written; the corners first (leakage must converge at every supply and temperature of the region) |
 | `tests/test_specification.py::test_fault_ff_surface_applied_as_tt_is_caught` | planted fault: a surface fitted at mos_ff, applied as tt, fails the check | not built: `irva surface` is no command | as above |
-| `tests/test_specification.py::test_one_ngspice_session_per_arc_state` | one ngspice session per arc and side-input state (every (slew, load) point by `alter`), for CPU-seconds per table point at least 4 times below today's (bench/cost.py) | one session per point: 3819 sessions for the 11 cells' 228 timing, hidden-power and leakage groups (a221oi_1 1496 for 91, nor4_1 504 for 37, inv_1 51 for 2) | each (slew, load) point starts its own ngspice, 0.14 s of each in loading the models |
+| `tests/test_specification.py::test_one_ngspice_session_per_arc_state` | one ngspice session per arc and side-input state (every (slew, load) point by `alter`), for CPU-seconds per table point at least 4 times below today's (bench/cost.py) | one session per point: 5272 sessions for the 11 cells' 234 timing, hidden-power and leakage groups (a221oi_1 2134 for 91, nor4_1 860 for 37, inv_1 51 for 2; hidden power from DC to DC takes up to three runs per point) | each (slew, load) point starts its own ngspice, 0.14 s of each in loading the models |
 | `tests/test_specification.py::test_netlist_that_lies_is_refused` | `irva arcs` refuses, naming the cell, the step and the device, parameter or lines: two devices named MP0; w=-1u, l=0, ng=0, m=0; one subcircuit defined twice; an always-on device from VDD to VSS | accepted: function "!A" written for each of the seven netlists of `tests/cases/bad_*.cdl` | the netlist reader and the logic check neither names, nor values, nor always-on paths between the rails |
 | `tests/test_specification.py::test_supply_inside_the_models_range_characterises` | `irva characterize --vdd 1.0` writes `sg13g2_inv_1__tt_1p00V_25C.lib` with the typ header's units, thresholds and templates and the argument's conditions, OpenSTA-clean | refused: "-: kit: no shipped library header for corner tt_1p00V_25C" | the header is taken only from a library the kit ships at the same supply |
 | `tests/test_specification.py::test_supply_outside_the_models_range_is_refused` | `--vdd 5`, `--vdd 0`, `--vdd -1`: an error naming the cell and the models' range, exit 2 | the error names no cell ("-") and speaks of a missing shipped header, not of the range | no range of the models is checked |
