@@ -60,9 +60,11 @@ SETTLE_LADDER = 2 ** 0.5
 HIDDEN_TAIL = 0.01
 HIDDEN_NODE_TOL = 1e-3  # V
 HIDDEN_LAST = 10e-3  # s, the longest window
-# the runs' lengths, tried in turn until every edge has settled: most hidden edges are
-# back at DC within 10 ns, a floating node's within 0.1-1 ms
-HIDDEN_RUNS = (1e-6, 1e-4, HIDDEN_LAST)
+# the runs' lengths, tried in turn until every edge has settled. Nearly every hidden edge
+# of the proving set leaves a stack node floating (nand2_1 A with B low), back at DC only
+# after 0.1-10 ms: one run of HIDDEN_LAST costs half of runs of 1 us, 100 us and 10 ms in
+# turn, and moves no energy of seven such edges by more than 0.006 fJ (0.5 %)
+HIDDEN_RUNS = (HIDDEN_LAST,)
 HIDDEN_TMAX = 10e-6  # s, the largest step (and a thousandth of a run, at least 10 ns); within
 # it the step follows the truncation error
 # chgtol a tenth of the arcs' (a step of up to HIDDEN_TMAX must still see the edge):

@@ -75,7 +75,7 @@ WINDOW = SPEC["independent"]["window"]
 # most 5 us), chgtol 1e-19 (a step that long must still see the edge).
 ARC_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-18 trtol=1 method=gear"
 HIDDEN_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-19 trtol=1 method=gear"
-HIDDEN_RUNS = (3e-6, 1e-3)  # s, and then spec.toml's hidden_last
+HIDDEN_RUNS = ()  # s, runs before one of spec.toml's hidden_last (nearly every hidden edge needs it)
 
 
 def hidden_tmax(length: float) -> float:

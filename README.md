@@ -157,9 +157,9 @@ is lost or left half-written.
   worst of the states point by point. The outputs keep the grid's smallest load and
   must stay short of the lower slew threshold (20 % of VDD) from their rail (a fast
   input's Miller kick reaches several %, but is no transition); the energy is the
-  supply's, as above, all of it internal, and it is measured **from DC to DC**: runs
-  of 1 µs, 100 µs and 10 ms in turn, whose step (at most a thousandth of the run, from
-  10 ns to 10 µs) follows the truncation error (`chgtol` 1e-18), each edge's window
+  supply's, as above, all of it internal, and it is measured **from DC to DC**: one run
+  of 10 ms whose step (at most 10 µs) follows the truncation error (`chgtol` 1e-18),
+  each edge's window
   ending at the first of the arc rule's first window and every half decade from 10 ns
   at which every internal node of the copy is within 1 mV of the DC operating point of
   its end state (the other copy's first point) and the last fifth draws under 1 % of
