@@ -4,7 +4,7 @@ Both rules take out of an edge's supply charge the DC (leakage) current of its e
 the other copy's t=0 point, over the window (characterize.edge_charges).
 
 Hidden power is measured from DC to DC (characterize.simulate_hidden): one run of
-HIDDEN_LAST (10 ms) with steps of at most HIDDEN_TMAX (1 us), bounded within it by the
+HIDDEN_LAST (10 ms) with steps of at most HIDDEN_TMAX (10 us), bounded within it by the
 truncation error (HIDDEN_TOLERANCES: chgtol 1e-18, trtol 1); each edge's window ends at
 the first of hidden_windows (the arc rule's first window W, then every half decade from
 10 ns to 10 ms) at which every internal node of its copy is within HIDDEN_NODE_TOL (1 mV)
@@ -24,7 +24,7 @@ the output, both input edges:
 - tol/10: `simulate_hidden` with its tolerances (characterize.HIDDEN_TOLERANCES) tenfold
   tighter (`tighten=10`);
 - ref: `decks/hidden_dc_to_dc.sp` beside this script, the same two copies and the same
-  rule (windows, 1 mV, 1 %) with steps of at most 1 us and chgtol 1e-19, reltol 1e-5: that
+  rule (windows, 1 mV, 1 %) with steps of at most HIDDEN_TMAX and chgtol 1e-19, reltol 1e-5: that
   Irva's DC-to-DC energies are converged. Its charges over W are kept too.
 Part 2, the internal energy of the arcs at the two slow, heavy points (nor4_1 B->Y at
 1.263 ns, 0.18 pF; a221oi_1 C1->Y at 0.6408 ns, 0.3 pF), every full side-input state:
@@ -367,7 +367,7 @@ def report(hidden: list, arcs: list) -> str:
         "Irva energy window (bench/energy_window.py): how much of an edge's energy (fJ) lies past the",
         "window that ends it; tt 1.2 V 25 C. Leakage taken out: the end state's DC current (the other",
         "copy's t=0 point) times the window. Hidden power, from DC to DC: one 10 ms run, steps up to",
-        "1 us within the truncation error (chgtol 1e-18, trtol 1); the window ends at the first of",
+        "10 us within the truncation error (chgtol 1e-18, trtol 1); the window ends at the first of",
         "[W, then half decades 10 ns .. 10 ms] at which every internal node is within 1 mV of the end",
         "state's DC point and the last fifth draws under 1 % of the edge's charge beyond the leakage.",
         "W: the arcs' first window (1.5 ramp + 0.5 ns + 40 ns/pF). Arcs: the window ends at the first",

@@ -110,7 +110,8 @@ def test_window_grows_until_the_output_settles(kit, tmp_path):
 def test_max_step_bounds():
     assert max_step(31e-12, 1e-15) == pytest.approx(0.325e-12, rel=1e-6)
     assert max_step(4.18e-9, 0.3e-12) == 5e-12
-    assert max_step(1e-13, 1e-15) == 0.25e-12
+    assert max_step(1e-13, 1e-15) == pytest.approx(0.325e-12, rel=1e-6)  # a fast ramp bounds no step
+    assert max_step(1e-13, 0.0) == 0.25e-12
 
 
 def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):

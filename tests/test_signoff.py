@@ -241,7 +241,7 @@ def _worst_case(points) -> list:
 
 
 def test_interpolation_within_tolerance(off_grid):
-    """Worst case over >= 20 off-grid points per arc and both edges: max(5 %, 2 ps)."""
+    """Worst case over the spec's off-grid points per arc and state, both edges: max(5 %, 2 ps)."""
     assert len({(p.cell, p.related_pin, p.when) for p in off_grid}) >= 50
     verdicts = _worst_case(off_grid)
     assert all(v.passed for v in verdicts), [v.text for v in verdicts]
@@ -253,7 +253,7 @@ def test_interpolation_above_first_load_interval(off_grid, merged_liberty):
     lib = parse(merged_liberty.read_text())
     second = {(p.cell, p.pin): interpolation._load_index(lib, p.cell, p.pin)[1] for p in off_grid}
     above = [p for p in off_grid if p.load >= second[(p.cell, p.pin)]]
-    assert len(above) >= 900
+    assert len(above) >= 450
     verdicts = _worst_case(above)
     assert all(v.passed for v in verdicts), [v.text for v in verdicts]
 

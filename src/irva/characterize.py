@@ -109,13 +109,15 @@ def hidden_windows(first: float) -> list[float]:
 
 
 def max_step(ramp: float, load: float, drive: int = 1) -> float:
-    """Largest transient step: 1/20 of the input ramp and 1/40 of the output edge
-    (estimated from the load per unit of drive, or from a slow ramp), within
-    0.25 ps..5 ps; within it the step follows the truncation error (see
-    TRANSIENT_TOLERANCES for what that keeps). A fixed 5 ps step was 10 % off in
-    internal energy and 4 % off in the load's energy at 1.6 fF."""
+    """Largest transient step: 1/40 of the output edge (estimated from the load per unit
+    of drive, or from a slow ramp), within 0.25 ps..5 ps; within it the step follows
+    the truncation error (see TRANSIENT_TOLERANCES for what that keeps), which also
+    resolves a fast input ramp (its corners are breakpoints): against 1/20 of the ramp
+    as a further bound, the same figures over the 36 points at 12 % less CPU time
+    (a third at the fastest input and the heaviest load). A fixed 5 ps step was 10 %
+    off in internal energy and 4 % off in the load's energy at 1.6 fF."""
     edge = max(3e3 * load / drive + 10 * PS, 0.1 * ramp)  # about 3 ps per fF for an x1 output
-    return min(5 * PS, max(0.25 * PS, min(ramp / 20, edge / 40)))
+    return min(5 * PS, max(0.25 * PS, edge / 40))
 
 
 def first_window(ramp: float, load: float, drive: int) -> float:
