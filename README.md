@@ -316,9 +316,12 @@ test. On this machine (nproc 8, pool 8):
     total (11 cells)       306.1    2299.2   3819   22358      0.171     0.602    7.512
     nproc: 8, pool: 8 (IRVA_JOBS)
 
-The 11 cells take 3819 ngspice runs (0.17 per table value written; a run gives both
+The 11 cells took 3819 ngspice runs (0.17 per table value written; a run gives both
 edges of a point) and 2300 CPU-seconds, about 19 minutes on 2 cores; a221oi_1's 21
-measured arc states and 59 hidden-power states are two fifths of it.
+measured arc states and 59 hidden-power states are two fifths of it. That table was
+measured before every state a group admits was simulated, windows settled to 0.1 % and
+hidden power ran from DC to DC: the sample now starts 5272 runs (a221oi_1 2134, nor4_1
+860), and `make liberty` took 485 s on 8 cores in CI.
 
 ### Device tables
 
