@@ -21,9 +21,9 @@ figure the project does not meet yet and every item of the specification not bui
 measures it and is expected to fail, strictly, through that row alone; nothing is
 skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME` it took 36 minutes here (2182 s: install 19 s,
-the Liberty files 1069 s, the device tables 283 s, the tests 811 s, 59 of them expected
-to fail through their rows).
+(`taskset -c 0,1`) and an empty `HOME` it took 52 minutes here (3105 s: install 32 s,
+the Liberty files 1614 s, the device tables 384 s, the tests 1075 s; 989 passed, 52
+expected to fail through their rows).
 
 `make` writes:
 
