@@ -233,7 +233,7 @@ FLOATING = [("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1}),
 @pytest.mark.parametrize("cell,pin,side", FLOATING, ids=lambda x: str(x))
 def test_hidden_energy_holds_when_the_solver_tolerances_are_tightened(cell, pin, side, kit, tmp_path):
     """A node that floats before the edge starts at the DC operating point of the state
-    the cell sits in; reltol, abstol, vntol and gmin ten times tighter move neither edge's
+    the cell sits in; reltol, abstol, vntol, gmin and chgtol ten times tighter move neither edge's
     hidden energy by more than 1 % or 0.05 fJ, at the fastest, a middle and the slowest
     input slew (spec.toml's [energy_window])."""
     from irva.characterize import NS, PJ, run_pool
@@ -269,3 +269,21 @@ def test_leakage_runs_before_any_transient(kit, tmp_path, monkeypatch):
     with pytest.raises(IrvaError, match=rf"^{CELL}: leakage at"):
         ch.characterize_cell(kit.cdl, CELL, corner("tt", 1.2, 25), tmp_path / "runs", kit)
     assert not ran
+
+
+@pytest.mark.parametrize("unsettled", ["rise", "fall"])
+def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkeypatch):
+    """One edge back at DC, the other not by the run's end: an error naming the cell,
+    the step and why, never the settled edge alone."""
+    import irva.characterize as ch
+
+    setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
+    step = f"hidden power B1 slew={slews[0]:.4g}ns"
+
+    def once(setup, slew, folder, ends):
+        return {e: ch.Unsettled(setup.cell, step, f"input {e}: not back at the end state's DC point")
+                if e == unsettled else ch.HiddenEdge(1e-15, 0.0) for e in ("rise", "fall")}
+
+    monkeypatch.setattr(ch, "_simulate_hidden_once", once)
+    with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back .* after 10 ms"):
+        ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")

@@ -59,12 +59,11 @@ SETTLE_LADDER = 2 ** 0.5
 # charge beyond the DC leakage.
 HIDDEN_TAIL = 0.01
 HIDDEN_NODE_TOL = 1e-3  # V
-HIDDEN_LAST = 10e-3  # s, the longest window
-# the runs' lengths, tried in turn until every edge has settled. Nearly every hidden edge
-# of the proving set leaves a stack node floating (nand2_1 A with B low), back at DC only
-# after 0.1-10 ms: one run of HIDDEN_LAST costs half of runs of 1 us, 100 us and 10 ms in
-# turn, and moves no energy of seven such edges by more than 0.006 fJ (0.5 %)
-HIDDEN_RUNS = (HIDDEN_LAST,)
+# s, the longest window and the run's length. Nearly every hidden edge of the proving set
+# leaves a stack node floating (nand2_1 A with B low), back at DC only after 0.1-10 ms: one
+# run of HIDDEN_LAST costs half of runs of 1 us, 100 us and 10 ms in turn, and moves no
+# energy of seven such edges by more than 0.006 fJ (0.5 %)
+HIDDEN_LAST = 10e-3
 HIDDEN_TMAX = 10e-6  # s, the largest step (and a thousandth of a run, at least 10 ns); within
 # it the step follows the truncation error
 # chgtol a tenth of the arcs' (a step of up to HIDDEN_TMAX must still see the edge):
@@ -587,21 +586,17 @@ def simulate_hidden(setup: HiddenSetup, slew: float, folder: Path) -> dict[str, 
     {"rise": ..., "fall": ...} keyed by the input edge. An output is still while it
     stays short of the library's lower slew threshold away from its rail (a glitch that
     never reaches it is no transition: the fast input's Miller kick on a small load
-    reaches several % of VDD). Runs of HIDDEN_RUNS' lengths in turn, each edge from the
-    first in which it is back at DC."""
+    reaches several % of VDD). One run of HIDDEN_LAST; an edge not back at DC by its end
+    is an error."""
     _, _, lo, hi, derate = setup.thresholds
     ramp = slew * derate / (hi - lo)
     ends = hidden_windows(first_window(ramp, setup.load, setup.drive))
     step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
-    done = {}
-    for attempt, length in enumerate(HIDDEN_RUNS):
-        mine = [w for w in ends if w <= length * (1 + 1e-9)]
-        for edge, r in _simulate_hidden_once(setup, slew, _attempt_folder(folder, attempt), mine).items():
-            if edge not in done and not isinstance(r, Unsettled):
-                done[edge] = r
-        if len(done) == 2:
-            return done
-    raise IrvaError(setup.cell, step, f"{r.message}, after {ends[-1] * 1e3:g} ms")
+    results = _simulate_hidden_once(setup, slew, folder, ends)
+    for r in results.values():
+        if isinstance(r, Unsettled):
+            raise IrvaError(setup.cell, step, f"{r.message}, after {ends[-1] * 1e3:g} ms")
+    return results
 
 
 def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,

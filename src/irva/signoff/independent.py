@@ -70,16 +70,11 @@ WINDOW = SPEC["independent"]["window"]
 # out 0.5 % long in transition against runs at a twentieth of the step; with these,
 # 0.25 %. Against a quarter of the step (max_step) or trapezoidal integration, no delay or
 # transition moved by more than 0.01 %, no energy by more than 0.02 % or 0.001 fJ, no pin
-# charge by more than 0.15 %. Hidden power runs from DC to DC, up to milliseconds: runs
-# of HIDDEN_RUNS' lengths in turn, steps of up to a 2000th of the run (at least 5 ns, at
-# most 5 us), chgtol 1e-19 (a step that long must still see the edge).
+# charge by more than 0.15 %. Hidden power runs from DC to DC in one run of spec.toml's
+# hidden_last, steps of up to a 2000th of the run (at least 5 ns, at most 5 us), chgtol
+# 1e-19 (a step that long must still see the edge).
 ARC_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-18 trtol=1 method=gear"
 HIDDEN_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-19 trtol=1 method=gear"
-HIDDEN_RUNS = ()  # s, runs before one of spec.toml's hidden_last (nearly every hidden edge needs it)
-
-
-def hidden_tmax(length: float) -> float:
-    return min(5e-6, max(length / 2000, 5e-9))
 DC_LEVEL = 0.05  # in DC an output sits within this fraction of VDD of its logic level
 
 
@@ -511,16 +506,22 @@ def edge_charge(t: np.ndarray, i: np.ndarray, t0: float, static: float) -> tuple
     return total, tail
 
 
+def hidden_tmax(length: float) -> float:
+    """Largest step of a hidden-power run of `length` s."""
+    return min(5e-6, max(length / 2000, 5e-9))
+
+
 def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
     """Run one deck. Each edge is measured over the first of the windows first_window *
     ladder^m in which it has settled; while an edge has not settled in the longest
     window simulated, the deck runs again, growth times longer, a bounded number of
-    times."""
+    times. Hidden power: one run, from DC to DC, on the first window and every half
+    decade up to spec.toml's hidden_last."""
     kit = open_kit(deck.kit)
     first = first_window(deck)
-    if deck.hidden:  # from DC to DC: the first window, then every half decade
+    if deck.hidden:
         last = WINDOW["hidden_last"] * 1e-3
-        lengths = [*HIDDEN_RUNS, last]
+        lengths = [last]
         decades = (1e-8 * 10 ** (m / 2) for m in range(round(2 * np.log10(last / 1e-8)) + 1))
         ends = [first] + [w for w in decades if w > first * (1 + 1e-9)]
     else:
