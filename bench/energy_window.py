@@ -23,9 +23,9 @@ the output, both input edges:
   candidate end of the run, read off its `edge_charges` call): what a short window gives;
 - tol/10: `simulate_hidden` with its tolerances (characterize.HIDDEN_TOLERANCES) tenfold
   tighter (`tighten=10`);
-- ref: `decks/hidden_dc_to_dc.sp` beside this script, the same two copies and the same
-  rule (windows, 1 mV, 1 %) with steps of at most HIDDEN_TMAX and chgtol 1e-19, reltol 1e-5: that
-  Irva's DC-to-DC energies are converged. Its charges over W are kept too.
+- ref: `simulate_hidden` with reltol 1e-5 and chgtol 1e-19 (Irva's 1e-4 and 1e-18), the
+  other tolerances as Irva's: that Irva's DC-to-DC energies are converged. Its charges
+  over W are kept too.
 Part 2, the internal energy of the arcs at the two slow, heavy points (nor4_1 B->Y at
 1.263 ns, 0.18 pF; a221oi_1 C1->Y at 0.6408 ns, 0.3 pF), every full side-input state:
 `simulate_arc` (Irva), `_simulate_arc_once` forced to 4W and 16W (the settle test
@@ -52,14 +52,12 @@ import sys
 from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
-from string import Template
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 os.environ.setdefault("IRVA_JOBS", "2")
 
 import irva.characterize as ch  # noqa: E402
-from irva import ngspice  # noqa: E402
 from irva.errors import IrvaError  # noqa: E402
 from irva.kit import corner as make_corner, open_kit, read_shipped_header  # noqa: E402
 from irva.logic import analyse, completions  # noqa: E402
@@ -77,7 +75,8 @@ HIDDEN_LOAD = 1e-15
 ARC_POINTS = [("sg13g2_nor4_1", "B", 1.263, 0.18), ("sg13g2_a221oi_1", "C1", 0.6408, 0.3)]
 MULTIPLES = (4, 16)
 TIGHTEN = 10
-DC_DECK = Path(__file__).resolve().parent / "decks" / "hidden_dc_to_dc.sp"
+# the reference: Irva's hidden-power run with reltol and chgtol tenfold tighter
+REF_TOLERANCES = {**ch.HIDDEN_TOLERANCES, "reltol": 1e-5, "chgtol": 1e-19}
 EDGES = ((1, "rise"), (2, "fall"))
 
 
@@ -174,29 +173,25 @@ def hidden_case(kit, cell: str, pin: str, side: dict[str, int], run_dir: Path):
     return setup, header.passive_slews
 
 
-HIDDEN_FIELDS = {"irva": ("irva", "T", "W", "at_W"), "tight": ("tight", "T_tight"),
-                 "ref": ("ref", "T_ref", "ref_at_W")}
+# per kind of run, the fields it fills: field -> hidden_taken's key
+HIDDEN_FIELDS = {"irva": {"irva": "e", "T": "T", "W": "W", "at_W": "at_W"},
+                 "tight": {"tight": "e", "T_tight": "T"},
+                 "ref": {"ref": "e", "T_ref": "T", "ref_at_W": "at_W"}}
 
 
 def _hidden_job(job):
     """One kind of run of one case and slew: {edge: {field: value}}; a run that fails
     leaves its fields None and its message under "fail_<kind>"."""
     kind, key, setup, slew, folder = job
-    folder = Path(folder)
-    vdd = setup.corner.vdd
-    run = folder / {"irva": "irva", "tight": "tight", "ref": "dc_to_dc"}[kind]
+    run = Path(folder) / kind
+    variant = {"irva": setup, "tight": replace(setup, tighten=TIGHTEN),
+               "ref": replace(setup, tolerances=tuple(REF_TOLERANCES.items()))}[kind]
     try:
-        if kind == "irva":
-            got = hidden_taken(setup, slew, run, vdd)
-            return kind, key, {e: {"irva": r["e"], "T": r["T"], "W": r["W"], "at_W": r["at_W"]}
-                               for e, r in got.items()}
-        if kind == "tight":
-            got = hidden_taken(replace(setup, tighten=TIGHTEN), slew, run, vdd)
-            return kind, key, {e: {"tight": r["e"], "T_tight": r["T"]} for e, r in got.items()}
-        return kind, key, dc_to_dc(setup, slew, run)
+        got = hidden_taken(variant, slew, run, setup.corner.vdd)
     except IrvaError as err:
         why = failure(err, run)
         return kind, key, {e: {**dict.fromkeys(HIDDEN_FIELDS[kind]), f"fail_{kind}": why} for _, e in EDGES}
+    return kind, key, {e: {f: r[k] for f, k in HIDDEN_FIELDS[kind].items()} for e, r in got.items()}
 
 
 def failure(err: IrvaError, folder: Path) -> str:
@@ -208,84 +203,6 @@ def failure(err: IrvaError, folder: Path) -> str:
         if small:
             return f"ngspice: timestep too small at {float(small[1]) / ch.NS:.3g} ns, node {small[2]}"
     return str(err).replace(str(folder), "").split(": ", 2)[-1]
-
-
-def dc_to_dc(setup, slew: float, folder: Path) -> dict:
-    """Each edge's hidden energy from the DC point of its start state to that of its end
-    state (decks/hidden_dc_to_dc.sp), by Irva's rule on Irva's candidate windows, and its
-    energy over the first of them, W."""
-    kit = open_kit(setup.kit)
-    c = setup.corner
-    _, _, lo, hi, derate = setup.thresholds
-    ramp = slew * derate / (hi - lo)
-    ends = ch.hidden_windows(ch.first_window(ramp, setup.load, setup.drive))
-    t_r = 50 * ch.PS
-    t_end = t_r + ends[-1]
-    t_stop = t_end + 20 * ch.PS + ch.HIDDEN_TMAX / 3  # off a whole number of steps
-    nodes = range(len(setup.nodes))
-    pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in"}
-    side_sources, loads, out_measures, node_measures, window_measures = [], [], [], [], []
-    for name, value in setup.side:
-        pins[name] = f"side_{name}"
-        side_sources.append(f"V{name} side_{name} 0 {c.vdd * value:g}")
-    for name, _ in setup.outputs:
-        pins[name] = f"out_{name}"
-        for k, _ in EDGES:
-            o = f"out_{name}_{k}"
-            loads += [f"VLOAD_{name}_{k} {o} {o}c 0", f"CLOAD_{name}_{k} {o}c 0 'cl'"]
-            out_measures += [f"meas tran vmin_{name}_{k} min v({o}) from={t_r:.6e} to={t_end:.6e}",
-                             f"meas tran vmax_{name}_{k} max v({o}) from={t_r:.6e} to={t_end:.6e}"]
-    for k, _ in EDGES:
-        node_measures += [f"meas tran v0_{k}_{x} find v(xdut_{k}.{n}) at=0" for x, n in enumerate(setup.nodes)]
-        for j, w in enumerate(ends):
-            to, tail = f"{t_r + w:.6e}", f"{t_r + 0.8 * w:.6e}"
-            window_measures += [f"meas tran qvdd_{k}_{j} integ i(VDD_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran qvss_{k}_{j} integ i(VSS_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran tvdd_{k}_{j} integ i(VDD_{k}) from={tail} to={to}",
-                                f"meas tran tvss_{k}_{j} integ i(VSS_{k}) from={tail} to={to}"]
-            window_measures += [f"meas tran v_{k}_{j}_{x} find v(xdut_{k}.{n}) at={to}"
-                                for x, n in enumerate(setup.nodes)]
-    shared = {f"side_{n}" for n, _ in setup.side}
-    deck = Template(DC_DECK.read_text()).substitute(
-        cell=setup.cell, related_pin=setup.related_pin,
-        state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
-        mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
-        vdd=c.vdd, load=f"{setup.load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}",
-        side_sources="\n".join(side_sources),
-        ports_1=ch.copy_ports(setup.ports, pins, shared, 1), ports_2=ch.copy_ports(setup.ports, pins, shared, 2),
-        output_loads="\n".join(loads), tstep=f"{min(ramp / 20, 1 * ch.PS):.3e}", t_stop=f"{t_stop:.6e}",
-        tmax=f"{ch.HIDDEN_TMAX:.6e}", node_measures="\n".join(node_measures),
-        output_measures="\n".join(out_measures), window_measures="\n".join(window_measures))
-    step = f"hidden power DC to DC {setup.related_pin} slew={slew / ch.NS:.4g}ns"
-    out = ngspice.run(deck, folder, kit, setup.cell, step)
-    count = range(len(ends))
-    names = [f"{m}_{k}" for k, _ in EDGES for m in ("i0vdd", "i0vss")]
-    names += [f"v0_{k}_{x}" for k, _ in EDGES for x in nodes]
-    names += [f"{m}_{o}_{k}" for o, _ in setup.outputs for k, _ in EDGES for m in ("vmin", "vmax")]
-    names += [f"{m}_{k}_{j}" for k, _ in EDGES for j in count for m in ("qvdd", "qvss", "tvdd", "tvss")]
-    names += [f"v_{k}_{j}_{x}" for k, _ in EDGES for j in count for x in nodes]
-    m = ngspice.measures(out, names, setup.cell, step)
-    still = setup.thresholds[2] * c.vdd
-    result = {}
-    for k, edge in EDGES:
-        for o, value in setup.outputs:
-            moved = max(abs(m[f"vmin_{o}_{k}"] - c.vdd * value), abs(m[f"vmax_{o}_{k}"] - c.vdd * value))
-            if moved > still:
-                raise IrvaError(setup.cell, step, f"output {o} moved {moved:.3g} V on input {edge}")
-        q_w = ch.edge_charges(m, k, 0, ends[0])
-        for j, w in enumerate(ends):
-            q_vdd, q_vss = ch.edge_charges(m, k, j, w)
-            tail = (abs(m[f"tvdd_{k}_{j}"] - m[f"i0vdd_{3 - k}"] * w / 5)
-                    + abs(m[f"tvss_{k}_{j}"] - m[f"i0vss_{3 - k}"] * w / 5))
-            off = max((abs(m[f"v_{k}_{j}_{x}"] - m[f"v0_{3 - k}_{x}"]) for x in nodes), default=0.0)
-            if off <= ch.HIDDEN_NODE_TOL and tail <= ch.HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)):
-                result[edge] = {"ref": c.vdd * (q_vdd + q_vss) / 2, "T_ref": w,
-                                "ref_at_W": c.vdd * sum(q_w) / 2}
-                break
-        else:
-            raise IrvaError(setup.cell, step, f"input {edge}: the nodes did not reach the end state's "
-                            f"DC point in {ends[-1] * 1e3:g} ms")
-    return result
 
 
 # ---------------------------------------------------------------- arcs
@@ -376,7 +293,7 @@ def report(hidden: list, arcs: list) -> str:
         "",
         "Part 1: hidden energy, 1 fF on the output. Irva: simulate_hidden, T the window it ended at;",
         f"tol/10: Irva with its {tols} tenfold tighter;",
-        "ref: bench/decks/hidden_dc_to_dc.sp, Irva's rule with chgtol 1e-19, reltol 1e-5; at W:",
+        "ref: Irva's run with chgtol 1e-19, reltol 1e-5; at W:",
         "Irva's run, its charges over W alone (what a short window gives).",
         f"{'':<15}| {'input rise':^36} | {'input fall':^36}",
         f"{'slew ns   W ns':<15}| " + " | ".join(["   T us    Irva tol/10    ref   at W"] * 2),

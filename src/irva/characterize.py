@@ -558,6 +558,7 @@ class HiddenSetup:
     drive: int = 1
     tighten: float = 1.0  # the transient's tolerances divided by this
     nodes: tuple[str, ...] = ()  # the cell's internal nodes
+    tolerances: tuple[tuple[str, float], ...] = tuple(HIDDEN_TOLERANCES.items())  # the transient's
 
 
 @dataclass
@@ -649,7 +650,7 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
         output_loads="\n".join(loads), output_measures="\n".join(measures),
         node_measures="\n".join(node_measures), window_measures="\n".join(window_measures),
-        options=transient_options(setup.tighten, HIDDEN_TOLERANCES),
+        options=transient_options(setup.tighten, dict(setup.tolerances)),
         tstep=f"{min(ramp / 20, 1 * PS):.3e}", tmax=f"{tmax:.6e}")
     step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
     out = ngspice.run(deck, folder, kit, setup.cell, step)
