@@ -5,6 +5,7 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from irva import cli, ngspice
@@ -287,3 +288,79 @@ def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkey
     monkeypatch.setattr(ch, "_simulate_hidden_once", once)
     with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back .* after 10 ms"):
         ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")
+
+
+# ---------------------------------------------------------------- the product's own limits, at each side
+
+STEPS = [0.004, 0.01]  # how far past (or inside) a limit a case sits, as a share of it
+
+
+def _kirchhoff_currents(share: float, sign: int) -> list[float]:
+    """VDD's and VSS's currents whose sum is `share` of the larger, of sign `sign`."""
+    d = share * 1e-9 / (1 - share) if sign > 0 else share * 1e-9
+    return [-1e-9, 1e-9 + sign * d]
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_leakage_kirchhoff_limit_each_side(step, tmp_path):
+    from irva.characterize import KCL_TOLERANCE, check_kirchhoff
+
+    for sign in (+1, -1):
+        with pytest.raises(IrvaError, match=r"^c: leakage at s: the sources' currents sum to"):
+            check_kirchhoff(_kirchhoff_currents(KCL_TOLERANCE * (1 + step), sign), "c", "leakage at s",
+                            tmp_path)
+        check_kirchhoff(_kirchhoff_currents(KCL_TOLERANCE * (1 - step), sign), "c", "leakage at s", tmp_path)
+
+
+def _hidden_measures(node_off: float, tail: float) -> dict[str, float]:
+    """Copy 1's measures at one candidate end of a 1 us window: 1 fC out of VDD and 1 fC
+    into VSS beyond 2 pA of leakage, two internal nodes, the second `node_off` V from the
+    end state's DC point, and `tail` C beyond the leakage in VDD's last fifth."""
+    w = 1e-6
+    return {"qvdd_1_0": -1e-15 - 2e-12 * w, "qvss_1_0": 1e-15 + 2e-12 * w,
+            "i0vdd_2": -2e-12, "i0vss_2": 2e-12,
+            "tvdd_1_0": -2e-12 * w / 5 + tail, "tvss_1_0": 2e-12 * w / 5,
+            "v0_2_0": 0.3, "v_1_0_0": 0.3, "v0_2_1": 0.7, "v_1_0_1": 0.7 + node_off}
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_hidden_back_at_dc_limits_each_side(step):
+    """A node HIDDEN_NODE_TOL away, above or below its DC point, and a last fifth drawing
+    HIDDEN_TAIL of the edge's charge, either way: just past is not back at DC, just inside is."""
+    from irva.characterize import HIDDEN_NODE_TOL, HIDDEN_TAIL, back_at_dc
+
+    tail = HIDDEN_TAIL * 2e-15
+    for sign in (+1, -1):
+        assert not back_at_dc(_hidden_measures(sign * HIDDEN_NODE_TOL * (1 + step), 0.0), 1, 0, 1e-6, 2)[0]
+        assert back_at_dc(_hidden_measures(sign * HIDDEN_NODE_TOL * (1 - step), 0.0), 1, 0, 1e-6, 2)[0]
+        assert not back_at_dc(_hidden_measures(0.0, sign * tail * (1 + step)), 1, 0, 1e-6, 2)[0]
+        assert back_at_dc(_hidden_measures(0.0, sign * tail * (1 - step)), 1, 0, 1e-6, 2)[0]
+
+
+def _two_states(table: str, worst: float, other: float):
+    from types import SimpleNamespace
+
+    a, b = np.full((7, 7), worst), np.full((7, 7), worst)
+    b[6, 0] = other
+    return [SimpleNamespace(tables={table: a}), SimpleNamespace(tables={table: b})]
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("table,worst", [("cell_rise", 0.1), ("fall_transition", 0.5),
+                                         ("rise_power", 1e-2), ("rise_power", 1e-3),
+                                         ("hidden fall_power", 1e-2), ("hidden fall_power", -1e-3)])
+def test_states_split_at_the_limit_each_side(table, worst, step):
+    """Two states of a group are written as `when` groups of their own where one point
+    differs by more than the share (timing) or the larger of the share and the amount
+    (energies, above and below the amount's value); either state the worse."""
+    from irva.characterize import ARC_SPLIT, HIDDEN_SPLIT, states_differ
+
+    hidden = table.startswith("hidden ")
+    name = table.removeprefix("hidden ")
+    rel, amount = (HIDDEN_SPLIT if hidden else ARC_SPLIT)[name]
+    limit = max(rel * abs(worst), amount)
+    floors = HIDDEN_SPLIT if hidden else ARC_SPLIT
+    for past, split in ((1 + step, True), (1 - step, False)):
+        states = _two_states(name, worst, worst - limit * past)
+        for order in (states, states[::-1]):
+            assert states_differ(order, (name,), floors) is split, (table, worst, past)

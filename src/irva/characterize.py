@@ -582,6 +582,19 @@ def hidden_setup(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: C
                        nodes=tuple(sorted(sub.nets() - set(sub.pins))))
 
 
+def back_at_dc(m: dict[str, float], k: int, c: int, window: float, nodes: int) -> tuple[bool, float]:
+    """Whether copy `k`'s edge is back at DC at the window's candidate end `c`: each of its
+    `nodes` internal nodes within HIDDEN_NODE_TOL of the end state's DC point (the other
+    copy's first point), and the window's last fifth drawing under HIDDEN_TAIL of the
+    edge's charge beyond the DC leakage. Also the farthest node's distance (V)."""
+    j = 3 - k
+    q_vdd, q_vss = edge_charges(m, k, c, window)
+    tail = (abs(m[f"tvdd_{k}_{c}"] - m[f"i0vdd_{j}"] * window / 5)
+            + abs(m[f"tvss_{k}_{c}"] - m[f"i0vss_{j}"] * window / 5))
+    off = max((abs(m[f"v_{k}_{c}_{x}"] - m[f"v0_{j}_{x}"]) for x in range(nodes)), default=0.0)
+    return off <= HIDDEN_NODE_TOL and tail <= HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)), off
+
+
 def simulate_hidden(setup: HiddenSetup, slew: float, folder: Path) -> dict[str, HiddenEdge]:
     """Input rising then falling, each edge from DC to DC (see hidden_windows):
     {"rise": ..., "fall": ...} keyed by the input edge. An output is still while it
@@ -671,12 +684,9 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
                 raise IrvaError(setup.cell, step, f"output {o} moved {moved:.3g} V on input {in_edge}: "
                                 "not still")
         for n, w in enumerate(ends):
-            q_vdd, q_vss = edge_charges(m, k, n, w)
-            tail = (abs(m[f"tvdd_{k}_{n}"] - m[f"i0vdd_{3 - k}"] * w / 5)
-                    + abs(m[f"tvss_{k}_{n}"] - m[f"i0vss_{3 - k}"] * w / 5))
-            off = max((abs(m[f"v_{k}_{n}_{x}"] - m[f"v0_{3 - k}_{x}"]) for x in range(len(setup.nodes))),
-                      default=0.0)
-            if off <= HIDDEN_NODE_TOL and tail <= HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)):
+            back, off = back_at_dc(m, k, n, w, len(setup.nodes))
+            if back:
+                q_vdd, q_vss = edge_charges(m, k, n, w)
                 e_load = sum(m[f"eload_{o}_{k}_{n}"] for o, _ in setup.outputs)
                 results[in_edge] = HiddenEdge(c.vdd * (q_vdd + q_vss) / 2, e_load)
                 break
@@ -745,6 +755,13 @@ def written_hidden(logic: CellLogic, runs: list[HiddenTables]) -> list[HiddenTab
 KCL_TOLERANCE = 1e-4
 
 
+def check_kirchhoff(currents: list[float], cell: str, step: str, folder: Path) -> None:
+    """A DC point's source currents must sum to 0 within KCL_TOLERANCE of the largest."""
+    if abs(sum(currents)) > KCL_TOLERANCE * max(abs(i) for i in currents):
+        raise IrvaError(cell, step, f"the sources' currents sum to {sum(currents):.3e} A, not 0, "
+                        f"in {folder}")
+
+
 def _leakage_job(job):
     kit_name, corner, netlist, cell, ports, power, ground, state, folder = job
     kit = open_kit(kit_name)
@@ -774,9 +791,7 @@ def _leakage_job(job):
             raise IrvaError(cell, step, f"ngspice printed no current for {key}")
         currents.append(values[key])
         total += -volts * values[key]
-    if abs(sum(currents)) > KCL_TOLERANCE * max(abs(i) for i in currents):
-        raise IrvaError(cell, step, f"the sources' currents sum to {sum(currents):.3e} A, not 0, "
-                        f"in {folder}")
+    check_kirchhoff(currents, cell, step, folder)
     for o, v in state.outputs.items():
         got = values.get(f"out_{o}".lower())
         if got is None or abs(got - corner.vdd * v) > 0.05 * corner.vdd:
