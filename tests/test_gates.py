@@ -368,3 +368,56 @@ def test_rms_gate_each_side(step):
         assert v.figure == pytest.approx(bound * (1 + step))
         _judged(rms_gate(sign * unit * bound * (1 - step), bound, "state"), True)
     _judged(rms_gate([np.nan, 0.0], bound), False)
+
+
+# ---------------------------------------------------------------- the check's hidden-power window
+
+def _hidden_edge(node_off: float, tail_share: float):
+    """A synthetic hidden edge (instance 0, input rising; instance 1, its partner, falling)
+    over a 1 us window: 1 fC through VSS early in the window; through VDD a constant
+    current beyond the leakage (the partner's first point) that draws `tail_share` of the
+    edge's charge in the window's last fifth; the internal node `node_off` V from the
+    partner's first point at the end."""
+    from irva.signoff.independent import Conditions, Edge, EdgeDeck, Waves
+
+    vdd, t0, span, q = 1.2, 20e-12, 1e-6, 1e-15
+    cond = Conditions(vdd=vdd, temp=25.0, mos_section="mos_tt", th_in=0.5, th_out=0.5, slew_lo=0.2,
+                      slew_hi=0.8, derate=1.0, time=1e-9, cap=1e-12, energy=1e-12, leakage=1e-12)
+    edges = (Edge("A", (("B", 1),), "rise", 0.01, 0.001), Edge("A", (("B", 1),), "fall", 0.01, 0.001))
+    deck = EdgeDeck("kit", cond, "cell", "cell.spice", ("A", "B", "Y", "VDD", "VSS"), "VDD", "VSS", ("Y",),
+                    ("n1",), edges, 1, True, "run")
+    t = np.concatenate([[0.0], t0 + np.linspace(0.0, span, 1001)])
+    static = 3e-12
+    # the last fifth's share of |tail| / (|all| + q) with a constant current c: (c/5) / (c + q)
+    c = np.sign(tail_share) * abs(tail_share) * q / (0.2 - abs(tail_share)) / span
+    bump = np.interp(t, [0, t0, t0 + 0.1 * span, t0 + 0.2 * span, 1], [0, 0, 2 * q / (0.2 * span), 0, 0])
+    waves = Waves({"time": t, "v(in_0)": np.interp(t, [0, t0, t0 + 1e-11, 1], [0, 0, vdd, vdd]),
+                   "v(in_1)": np.interp(t, [0, t0, t0 + 1e-11, 1], [vdd, vdd, 0, 0]),
+                   "i(vdd_0)": -(static + np.where(t >= t0, c, 0.0)), "i(vdd_1)": np.full_like(t, -static),
+                   "i(vss_0)": static + bump, "i(vss_1)": np.full_like(t, static),
+                   "i(vin_0)": np.zeros_like(t), "i(vin_1)": np.zeros_like(t),
+                   "v(o0_y)": np.full_like(t, vdd), "v(o1_y)": np.full_like(t, vdd),
+                   "v(x0.n1)": np.interp(t, [0, t0, t0 + span], [0.2, 0.9, 0.5 + node_off]),
+                   "v(x1.n1)": np.full_like(t, 0.5)})
+    return deck, waves, t0, span
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_independent_hidden_window_limits_each_side(step):
+    """The check's hidden edge is back at DC only with every internal node within
+    hidden_node of the partner's first point, above or below, and the last fifth drawing
+    under tail of the edge's charge beyond the leakage, either way (spec.toml)."""
+    from irva.signoff.independent import measure_edge
+
+    window = SPEC["independent"]["window"]
+    node, tail = window["hidden_node"], window["tail"]
+    for sign in (+1, -1):
+        for off, share, settled in ((sign * node * (1 + step), 0.0, False),
+                                    (sign * node * (1 - step), 0.0, True),
+                                    (0.0, sign * tail * (1 + step), False),
+                                    (0.0, sign * tail * (1 - step), True)):
+            deck, waves, t0, span = _hidden_edge(off, share)
+            result, ok = measure_edge(deck, 0, waves, t0, span)
+            assert ok is settled, (off, share)
+            q_vdd = np.sign(share) * abs(share) * 1e-15 / (0.2 - abs(share))
+            assert result.e_supply == pytest.approx(1.2 * (q_vdd + 1e-15) / 2, rel=1e-9)
