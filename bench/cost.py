@@ -73,16 +73,17 @@ def children_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def characterize(irva: str, netlist: Path, cell: str, scratch: Path, extra: list[str]) -> dict:
+def characterize(irva: str | list[str], netlist: Path, cell: str, scratch: Path, extra: list[str],
+                 env: dict[str, str] | None = None) -> dict:
     """Run `irva characterize` on one cell; its cost and what it wrote."""
     run_dir = scratch / "runs" / f"{cell}__{CORNER.tag}"
     if run_dir.exists():  # a fresh folder, so that only this run's ngspice.out are counted
         shutil.rmtree(run_dir)
-    cmd = [irva, "characterize", str(netlist), "--cell", cell, "--corner", CORNER.process,
+    cmd = ([irva] if isinstance(irva, str) else list(irva)) + ["characterize", str(netlist), "--cell", cell, "--corner", CORNER.process,
            "--vdd", f"{CORNER.vdd:.2f}", "--temp", f"{CORNER.temp:g}",
            "--out", str(scratch / "lib"), "--runs", str(scratch / "runs"), *extra]
     cpu0, t0 = children_cpu(), time.perf_counter()
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
     wall, cpu = time.perf_counter() - t0, children_cpu() - cpu0
     result = {"cell": cell, "wall": wall, "cpu": cpu, "runs": count_runs(run_dir),
               "points": None, "error": None}

@@ -28,8 +28,8 @@ the output, both input edges:
   over W are kept too.
 Part 2, the internal energy of the arcs at the two slow, heavy points (nor4_1 B->Y at
 1.263 ns, 0.18 pF; a221oi_1 C1->Y at 0.6408 ns, 0.3 pF), every full side-input state:
-`simulate_arc` (Irva), `_simulate_arc_once` forced to 4W and 16W (the settle test
-lifted), and `simulate_arc` with the settle tolerance tenfold tighter.
+`simulate_arc` (Irva), one session (`_arc_session`) forced to 4W and 16W (the settle
+test lifted), and `simulate_arc` with the settle tolerance tenfold tighter.
 
 The window each edge ended at is read off the product's own calls: every call of
 `characterize.edge_charges` names the window it takes the leakage over, and the last
@@ -84,8 +84,8 @@ EDGES = ((1, "rise"), (2, "fall"))
 
 @contextmanager
 def windows_taken(once: str):
-    """Record, per call of `characterize.<once>`, its result and the (copy, window) of
-    every `edge_charges` call it made."""
+    """Record, per call of `characterize.<once>` (one point's edges from its run), its
+    result and the (copy, window) of every `edge_charges` call it made."""
     runs, calls = [], []
     q0, once0 = ch.edge_charges, getattr(ch, once)
 
@@ -224,18 +224,19 @@ def _arc_job(job):
     kind, key, setup, slew, load, folder = job
     folder = Path(folder)
     if kind == "irva":
-        with windows_taken("_simulate_arc_once") as runs:
+        with windows_taken("_arc_results") as runs:
             got = ch.simulate_arc(setup, slew, load, folder / "irva")
         windows = kept_windows(runs)
         out = {e: {"W": windows[e], "irva": got[e].e_internal} for e in got}
         lifted = replace(setup, settle=1.0)  # every window ends at its one given end
         for m in MULTIPLES:
             for w, edges in by_window({e: m * out[e]["W"] for e in out}).items():
-                forced = ch._simulate_arc_once(lifted, slew, load, folder / f"x{m}_{w / ch.NS:.4g}ns", [w])
+                forced = ch._arc_session(lifted, [(slew, load)], [f"x{m}"], [[w]],
+                                         folder / f"x{m}_{w / ch.NS:.4g}ns")[0]
                 for e in edges:
                     out[e][f"x{m}"] = forced[e].e_internal
         return kind, key, out
-    with windows_taken("_simulate_arc_once") as runs:
+    with windows_taken("_arc_results") as runs:
         got = ch.simulate_arc(replace(setup, settle=setup.settle / TIGHTEN), slew, load, folder / "tight")
     windows = kept_windows(runs)
     return kind, key, {e: {"W": windows[e], "tight": got[e].e_internal} for e in got}

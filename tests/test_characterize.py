@@ -2,6 +2,7 @@
 already written is lost or overwritten with partial results."""
 from __future__ import annotations
 
+import os
 import shutil
 from pathlib import Path
 
@@ -9,19 +10,19 @@ import numpy as np
 import pytest
 
 from irva import cli, ngspice
-from irva.characterize import max_step, simulate_arc
+from irva.characterize import ARC_STEP, max_step, simulate_arc, simulate_arc_table
 from irva.errors import IrvaError
 from irva.signoff.spec import SPEC
 
 CELL = "sg13g2_inv_1"
 
 
-def _decks_with(tmp_path: Path, old: str, new: str) -> Path:
+def _decks_with(tmp_path: Path, old: str, new: str, deck: str = "arc.sp") -> Path:
     decks = tmp_path / "decks"
     shutil.copytree(ngspice.DECKS, decks)
-    text = (decks / "arc.sp").read_text()
+    text = (decks / deck).read_text()
     assert old in text
-    (decks / "arc.sp").write_text(text.replace(old, new, 1))
+    (decks / deck).write_text(text.replace(old, new, 1))
     return decks
 
 
@@ -45,7 +46,7 @@ def _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks: Path, cel
 def test_unmeasured_value_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
     """A threshold the output never crosses: the measurement fails, the run raises."""
     decks = _decks_with(tmp_path, "meas tran tlo_1 when v(out_1)=${v_slew_lo}",
-                        "meas tran tlo_1 when v(out_1)=5")
+                        "meas tran tlo_1 when v(out_1)=5", "arc_point.sp")
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "tlo_1" in err
 
@@ -108,11 +109,113 @@ def test_window_grows_until_the_output_settles(kit, tmp_path):
         assert got[edge].e_internal == pytest.approx(ref[edge].e_internal, rel=0.02)
 
 
+# ---------------------------------------------------------------- one ngspice session per table
+
+# inv_1 A->Y: the heaviest point first, so that anything one point left behind would show
+# in the next
+SESSION_POINTS = [(2.0e-9, 0.3e-12), (0.0186e-9, 1e-15), (0.3e-9, 0.06e-12)]
+
+
+def test_a_table_in_one_session_equals_each_point_alone(kit, tmp_path):
+    """Three points of a table in one session give, to the last digit ngspice prints,
+    what each gives in a session of its own: each point's `alter`s and transient from
+    its own DC point leave nothing behind for the next."""
+    setup = _inv_setup(kit, tmp_path)
+    table = simulate_arc_table(setup, SESSION_POINTS, tmp_path / "table")
+    assert len(list((tmp_path / "table").glob("ngspice.out"))) == 1
+    for k, (slew, load) in enumerate(SESSION_POINTS):
+        assert simulate_arc(setup, slew, load, tmp_path / f"alone{k}") == table[k]
+
+
+def _planted_point(monkeypatch, which: int, old: str, new: str):
+    """Point `which` of every arc session with `old` of its `.control` lines replaced."""
+    import irva.characterize as ch
+
+    rendered = ch._arc_point
+
+    def point(setup, k, slew, load, ends):
+        text = rendered(setup, k, slew, load, ends)
+        assert old in text
+        return text.replace(old, new, 1) if k == which else text
+    monkeypatch.setattr(ch, "_arc_point", point)
+
+
+# a planted fault in the second point's `.control` lines, and what the error must then say
+PLANTED_POINTS = {
+    # its largest step 1e-30 s: "timestep too small"; no table, though the points around it ran
+    "failed": ("\ntran 1e-12 1e-9 0 1e-30\n* ", "ngspice run in .*[Tt]imestep too small"),
+    # ngspice leaves the session (`quit`, exit status 0): never the first point's values alone
+    "ended": ("\nquit\ntran ", "the ngspice session in .* ended before this point did"),
+}
+
+
+@pytest.mark.parametrize("fault", PLANTED_POINTS)
+def test_a_point_that_fails_fails_the_table_naming_its_step(fault, kit, tmp_path, monkeypatch):
+    """A transient that fails, or a session that ends, at the second of three points: an
+    error naming that point's slew and load and what happened, and no table."""
+    planted, said = PLANTED_POINTS[fault]
+    setup = _inv_setup(kit, tmp_path)
+    _planted_point(monkeypatch, 1, "\ntran ", planted)
+    with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: {said}"):
+        simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
+
+
+def test_a_session_that_dies_mid_table_is_an_error(kit, tmp_path, monkeypatch):
+    """ngspice killed by a signal after the first point ended (a stand-in `ngspice` on
+    PATH writes the first point's part of the log, then kills itself): an error naming the
+    point it was in and the exit status."""
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n"
+                    f"printf '{ngspice.POINT} 0 start\\ndelay_1 = 1e-11\\n{ngspice.POINT} 0 end\\n"
+                    f"{ngspice.POINT} 1 start\\n' > \"$3\"\n"
+                    "kill -9 $$\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    setup = _inv_setup(kit, tmp_path)
+    with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: "
+                       "ngspice exited -9"):
+        simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
+
+
+def test_only_the_unsettled_points_run_again(kit, tmp_path):
+    """nor4_1 A->Y, fast input: at 39 fF the first window is too short, at 1 fF it is
+    not; the second session runs the one point that did not settle."""
+    setup = _inv_setup(kit, tmp_path, "sg13g2_nor4_1")
+    simulate_arc_table(setup, [(0.0186e-9, 1e-15), (0.0186e-9, 0.039e-12)], tmp_path / "run")
+    first = (tmp_path / "run" / "ngspice.out").read_text()
+    again = (tmp_path / "run_w1" / "ngspice.out").read_text()
+    assert first.count(f"{ngspice.POINT} 1 end") == 1
+    assert again.count(f"{ngspice.POINT} 0 end") == 1 and f"{ngspice.POINT} 1 start" not in again
+    assert "load 0.039 pF" in (tmp_path / "run_w1" / "deck.sp").read_text()
+
+
 def test_max_step_bounds():
-    assert max_step(31e-12, 1e-15) == pytest.approx(0.325e-12, rel=1e-6)
-    assert max_step(4.18e-9, 0.3e-12) == 5e-12
-    assert max_step(1e-13, 1e-15) == pytest.approx(0.325e-12, rel=1e-6)  # a fast ramp bounds no step
-    assert max_step(1e-13, 0.0) == 0.25e-12
+    """1/40 of the output edge, at least 1 ps; a slow ramp's share of the edge at most
+    200 ps (5 ps steps through a 4.18 ns ramp at 1 fF), the load's unbounded (a 0.91 ns
+    edge at 0.3 pF: 22.75 ps; half that at twice the drive)."""
+    assert max_step(31e-12, 1e-15) == 1e-12
+    assert max_step(31e-12, 10e-15) == pytest.approx(1e-12, rel=1e-6)
+    assert max_step(31e-12, 20e-15) == pytest.approx(1.75e-12, rel=1e-6)
+    assert max_step(4.18e-9, 1e-15) == pytest.approx(5e-12, rel=1e-6)
+    assert max_step(4.18e-9, 0.3e-12) == pytest.approx(22.75e-12, rel=1e-6)
+    assert max_step(4.18e-9, 0.3e-12, 2) == pytest.approx(11.5e-12, rel=1e-6)
+
+
+def test_internal_energy_does_not_hang_on_the_step(kit, tmp_path):
+    """inv_1 A->Y at 0.3294 ns and 0.3 pF, where the internal energy is under 1 % of the
+    supply's: a largest step a quarter of the rule's (5.7 ps, not 22.75) moves it by under
+    0.1 %. (A sum of the supply current's samples moved it 1.5 % between steps of 5 and
+    22.75 ps; the deck's integrators take the charge as the transient integrates it.)"""
+    from dataclasses import replace
+
+    setup = _inv_setup(kit, tmp_path)
+    fine = replace(setup, step=replace(ARC_STEP, per_edge=4 * ARC_STEP.per_edge, floor=ARC_STEP.floor / 4))
+    got = simulate_arc(setup, 0.3294e-9, 0.3e-12, tmp_path / "rule")
+    ref = simulate_arc(fine, 0.3294e-9, 0.3e-12, tmp_path / "fine")
+    for edge in ("rise", "fall"):
+        assert got[edge].e_internal < 0.01 * got[edge].e_supply
+        assert got[edge].e_internal == pytest.approx(ref[edge].e_internal, rel=1e-3)
 
 
 def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
@@ -281,11 +384,11 @@ def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkey
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     step = f"hidden power B1 slew={slews[0]:.4g}ns"
 
-    def once(setup, slew, folder, ends):
-        return {e: ch.Unsettled(setup.cell, step, f"input {e}: not back at the end state's DC point")
-                if e == unsettled else ch.HiddenEdge(1e-15, 0.0) for e in ("rise", "fall")}
+    def session(setup, slews, steps, ends, folder):
+        return [{e: ch.Unsettled(setup.cell, step, f"input {e}: not back at the end state's DC point")
+                 if e == unsettled else ch.HiddenEdge(1e-15, 0.0) for e in ("rise", "fall")}]
 
-    monkeypatch.setattr(ch, "_simulate_hidden_once", once)
+    monkeypatch.setattr(ch, "_hidden_session", session)
     with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back .* after 10 ms"):
         ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")
 

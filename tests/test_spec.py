@@ -83,7 +83,7 @@ def test_hidden_still_is_the_spec(merged_liberty):
     import inspect
     from irva.liberty_parse import parse
 
-    assert "still = setup.thresholds[2]" in inspect.getsource(characterize._simulate_hidden_once)
+    assert "still = setup.thresholds[2]" in inspect.getsource(characterize._hidden_results)
     lib = parse(merged_liberty.read_text())
     for edge in ("rise", "fall"):
         assert float(lib.attr(f"slew_lower_threshold_pct_{edge}")) / 100 == SPEC["hidden"]["still"]

@@ -380,7 +380,8 @@ def test_one_ngspice_session_per_arc_state(merged_liberty):
     """Every (slew, load) point of an arc and state runs in one ngspice session: no cell's
     characterisation starts more sessions (one ngspice.out each in the run folders `make`
     leaves) than it writes timing and hidden-power groups, plus one for its leakage. The
-    figure it stands for, CPU-seconds per table point, is bench/cost.py's."""
+    figure it stands for, CPU-seconds per table point, is bench/session_cost.py's
+    (test_session_cost_against_one_run_per_point)."""
     over = {}
     for cell in parse(merged_liberty.read_text()).sub("cell"):
         pins = cell.sub("pin")
@@ -391,6 +392,29 @@ def test_one_ngspice_session_per_arc_state(merged_liberty):
         if sessions > groups:
             over[cell.name] = f"{sessions} sessions for {groups} groups"
     assert not over, "; ".join(f"{k}: {v}" for k, v in over.items())
+
+
+SESSION_COST = REPO / "reports" / "session_cost.txt"
+
+
+def test_session_cost_against_one_run_per_point():
+    """The benchmark that runs one ngspice run per table point (the old path) and one
+    session per arc and state side by side on the proving set (bench/session_cost.py,
+    its report reports/session_cost.txt): CPU-seconds per table point at least
+    [session] cpu_ratio times lower, every value of every kind within the spec's share
+    of the old path's (in the report's units, 1 is the bound), no group written by one
+    side alone, every cell of the proving set run."""
+    text = SESSION_COST.read_text()
+    for cell in PROVING:
+        assert re.search(rf"^old\s+{cell}\s", text, re.M) and re.search(rf"^new\s+{cell}\s", text, re.M), cell
+    cpu = float(re.search(r"CPU-s per table point, old / new: ([\d.]+)", text).group(1))
+    units = {m.group(1): float(m.group(2))
+             for m in re.finditer(r"^  (\w[\w ]*?)\s+[\d.]+ %\s+([\d.]+) units", text, re.M)}
+    assert set(units) >= {"delay", "transition", "internal power", "hidden power", "leakage", "capacitance"}
+    assert "written by one side alone: 0" in text
+    over = {k: u for k, u in units.items() if u > 1}
+    assert cpu >= SPEC["session"]["cpu_ratio"] and not over, \
+        f"CPU-s per point {cpu:.2f} times lower (wanted {SPEC['session']['cpu_ratio']}); over the bound: {over}"
 
 
 # ================================================================ bad input

@@ -94,10 +94,11 @@ SPLIT_HIDDEN, SPLIT_HIDDEN_ABS = 0.02, 1e-4
 TRANSIENT_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-15, "chgtol": 1e-17}
 
 
-def transient_options(tighten: float = 1.0, tolerances: dict[str, float] = TRANSIENT_TOLERANCES) -> str:
+def transient_options(tighten: float = 1.0, tolerances: dict[str, float] = TRANSIENT_TOLERANCES,
+                      method: str = "gear", trtol: float = 1.0) -> str:
     """The `.option` line's values of an arc or hidden-power transient."""
     tols = " ".join(f"{k}={v / tighten:.3g}" for k, v in tolerances.items())
-    return f"{tols} trtol=1 method=gear"
+    return f"{tols} trtol={trtol:g} method={method}"
 
 
 def hidden_windows(first: float) -> list[float]:
@@ -107,16 +108,41 @@ def hidden_windows(first: float) -> list[float]:
     return [first] + [w for w in ladder if w > first * (1 + 1e-9)]
 
 
-def max_step(ramp: float, load: float, drive: int = 1) -> float:
-    """Largest transient step: 1/40 of the output edge (estimated from the load per unit
-    of drive, or from a slow ramp), within 0.25 ps..5 ps; within it the step follows
-    the truncation error (see TRANSIENT_TOLERANCES for what that keeps), which also
-    resolves a fast input ramp (its corners are breakpoints): against 1/20 of the ramp
-    as a further bound, the same figures over the 36 points at 12 % less CPU time
-    (a third at the fastest input and the heaviest load). A fixed 5 ps step was 10 %
-    off in internal energy and 4 % off in the load's energy at 1.6 fF."""
-    edge = max(3e3 * load / drive + 10 * PS, 0.1 * ramp)  # about 3 ps per fF for an x1 output
-    return min(5 * PS, max(0.25 * PS, edge / 40))
+@dataclass(frozen=True)
+class StepRule:
+    """How an arc transient is stepped: its largest step is 1/`per_edge` of the output
+    edge, within `floor`..`ceiling` (s), the edge estimated from the load per unit of
+    drive or from the input ramp, whose share of the estimate is at most `ramp_edge` (s);
+    within it each step follows the truncation error, under the `.option` tolerances
+    (`tolerances`, `trtol`, integration `method`)."""
+    per_edge: float
+    floor: float
+    ceiling: float
+    ramp_edge: float = float("inf")
+    tolerances: tuple[tuple[str, float], ...] = tuple(TRANSIENT_TOLERANCES.items())
+    method: str = "gear"
+    trtol: float = 1.0
+
+    def options(self, tighten: float = 1.0) -> str:
+        return transient_options(tighten, dict(self.tolerances), self.method, self.trtol)
+
+
+# Measured on every arc of the proving set in every full state at the corners and middle of
+# its grid against runs of 0.1 ps steps (bench/step_control.py, reports/step_control.txt).
+ARC_STEP = StepRule(per_edge=40, floor=1 * PS, ceiling=1 * NS, ramp_edge=200 * PS)
+
+
+def max_step(ramp: float, load: float, drive: int = 1, rule: StepRule = ARC_STEP) -> float:
+    """Largest transient step: 1/40 of the output edge, estimated from the load per unit
+    of drive or from a slow ramp (a tenth of it, at most 200 ps), at least 1 ps; within it
+    the step follows the truncation error (see TRANSIENT_TOLERANCES), which also resolves
+    a fast input ramp (its corners are breakpoints). The landed rule (within 0.25..5 ps,
+    the ramp's share unbounded) stepped a 0.3 pF load's settling tail at 5 ps; without
+    the 5 ps bound the ramp's share must keep it, or a slow input's fast output edge
+    moves by 0.12 % (inv_1, 2.507 ns, 1 fF). A step of 1/20 of the edge moves transitions
+    by 0.3 %, `trtol` 7 by 1.4 %, reltol 3e-4 by 0.7 % (reports/step_control.txt)."""
+    edge = max(3e3 * load / drive + 10 * PS, min(0.1 * ramp, rule.ramp_edge))  # ~3 ps per fF at x1
+    return min(rule.ceiling, max(rule.floor, edge / rule.per_edge))
 
 
 def first_window(ramp: float, load: float, drive: int) -> float:
@@ -152,6 +178,7 @@ class ArcSetup:
     drive: int = 1  # of the output pin, in x1 inverters
     settle: float = SETTLE_TOLERANCE  # the output's distance from its rail that ends a window
     tighten: float = 1.0  # the transient's tolerances divided by this
+    step: StepRule = ARC_STEP
 
 
 @dataclass
@@ -185,24 +212,36 @@ def load_rest(out_edge: str, v_end: float, vdd: float, load: float) -> tuple[flo
     return (load * (vdd - v_end), 0.0) if out_edge == "rise" else (0.0, load * v_end)
 
 
-def settled(run, cell: str, step: str, window: float) -> dict:
-    """Each edge from the shortest window it settles in: `run(window, attempt)` returns
-    {input edge: result, or Unsettled}; the edges still unsettled are run again with a
-    window SETTLE_GROWTH times longer, SETTLE_RETRIES times at most. (Both edges run in
-    one deck, each on its own copy of the cell; an edge's energy is its window's, so an
-    edge that settled keeps the window it settled in.)"""
-    done = {}
+def settled(run, cell: str, steps: list[str], windows: list[float]) -> list[dict]:
+    """Each point's edges from the shortest window they settle in: `run(pending, windows,
+    attempt)` runs the points `pending` (indices into `steps`) with those windows and
+    returns for each {input edge: result, or Unsettled}; the points with an edge still
+    unsettled are run again with a window SETTLE_GROWTH times longer, SETTLE_RETRIES
+    times at most, and then fail their cell naming the first of them. (Both edges run in
+    one transient, each on its own copy of the cell; an edge's energy is its window's,
+    so an edge that settled keeps the window it settled in.)"""
+    done = [{} for _ in steps]
+    unsettled = {}
+    windows = list(windows)
+    pending = list(range(len(steps)))
     for attempt in range(SETTLE_RETRIES + 1):
-        got = run(window, attempt)
-        for edge, r in got.items():
-            if edge not in done and not isinstance(r, Unsettled):
-                done[edge] = r
-        if len(done) == len(got):
+        got = run(pending, [windows[p] for p in pending], attempt)
+        for p, res in zip(pending, got):
+            for edge, r in res.items():
+                if edge in done[p]:
+                    continue
+                if isinstance(r, Unsettled):
+                    unsettled[p] = r
+                else:
+                    done[p][edge] = r
+        pending = [p for p, res in zip(pending, got) if len(done[p]) < len(res)]
+        if not pending:
             return done
-        last = next(r for e, r in got.items() if e not in done)
-        window *= SETTLE_GROWTH
-    raise IrvaError(cell, step, f"{last.message}, after {SETTLE_RETRIES + 1} windows up to "
-                    f"{window / SETTLE_GROWTH / NS:.4g} ns")
+        for p in pending:
+            windows[p] *= SETTLE_GROWTH
+    p = pending[0]
+    raise IrvaError(cell, steps[p], f"{unsettled[p].message}, after {SETTLE_RETRIES + 1} windows up to "
+                    f"{windows[p] / SETTLE_GROWTH / NS:.4g} ns")
 
 
 def window_ends(window: float, attempt: int) -> list[float]:
@@ -221,16 +260,37 @@ def _attempt_folder(folder: Path, attempt: int) -> Path:
     return folder if attempt == 0 else folder.with_name(f"{folder.name}_w{attempt}")
 
 
+def arc_step(setup: ArcSetup, slew: float, load: float) -> str:
+    """The step a point of an arc's table is named by in an error."""
+    return f"characterize {setup.related_pin}->{setup.pin} slew={slew / NS:.4g}ns load={load / PF:.4g}pF"
+
+
+def input_ramp(setup, slew: float) -> float:
+    """The 0-100 % time (s) of the linear input ramp whose slew, at the library's
+    thresholds and derated, is `slew`."""
+    _, _, lo, hi, derate = setup.thresholds
+    return slew * derate / (hi - lo)
+
+
 def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dict[str, EdgeResult]:
-    """One transient, input rising then falling: {"rise": ..., "fall": ...} keyed by
-    the input edge. `slew` in s at the library thresholds, `load` in F. The window
-    grows until the output settles (see SETTLE_*)."""
-    th_in, th_out, lo, hi, derate = setup.thresholds
-    ramp = slew * derate / (hi - lo)
-    step = f"characterize {setup.related_pin}->{setup.pin} slew={slew / NS:.4g}ns load={load / PF:.4g}pF"
-    return settled(lambda w, k: _simulate_arc_once(setup, slew, load, _attempt_folder(folder, k),
-                                                   window_ends(w, k)),
-                   setup.cell, step, first_window(ramp, load, setup.drive))
+    """One point: {"rise": ..., "fall": ...} keyed by the input edge (see simulate_arc_table)."""
+    return simulate_arc_table(setup, [(slew, load)], folder)[0]
+
+
+def simulate_arc_table(setup: ArcSetup, points: list[tuple[float, float]],
+                       folder: Path) -> list[dict[str, EdgeResult]]:
+    """Every (slew, load) point of one arc in one side-input state, in one ngspice session
+    (one more per window that had to grow): per point, the input rising and falling,
+    {"rise": ..., "fall": ...} keyed by the input edge. `slew` in s at the library
+    thresholds, `load` in F. Each point's window grows until its output settles (see
+    SETTLE_*)."""
+    steps = [arc_step(setup, s, c) for s, c in points]
+    windows = [first_window(input_ramp(setup, s), c, setup.drive) for s, c in points]
+
+    def run(pending, wins, attempt):
+        return _arc_session(setup, [points[p] for p in pending], [steps[p] for p in pending],
+                            [window_ends(w, attempt) for w in wins], _attempt_folder(folder, attempt))
+    return settled(run, setup.cell, steps, windows)
 
 
 def copy_ports(ports: tuple[str, ...], pins: dict[str, str], shared: set[str], k: int) -> str:
@@ -238,18 +298,15 @@ def copy_ports(ports: tuple[str, ...], pins: dict[str, str], shared: set[str], k
     return " ".join(pins[p] if pins[p] in shared else f"{pins[p]}_{k}" for p in ports)
 
 
-def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
-                       ends: list[float]) -> dict[str, EdgeResult]:
+T_R = 50 * PS  # the input edge starts here; before it, each copy sits at its DC point
+# an arc deck's integrators of charge (decks/arc.sp): the measure read off each, its node
+INTEGRATORS = (("qvdd", "vdd"), ("qvss", "vss"), ("qin50", "in"))
+
+
+def _arc_session(setup: ArcSetup, points: list[tuple[float, float]], steps: list[str],
+                 ends: list[list[float]], folder: Path) -> list[dict[str, "EdgeResult | Unsettled"]]:
     kit = open_kit(setup.kit)
     c = setup.corner
-    th_in, th_out, lo, hi, derate = setup.thresholds
-    ramp = slew * derate / (hi - lo)  # 0-100 % of a linear ramp
-    t_r = 50 * PS
-    t_end = t_r + ends[-1]
-    tmax = max_step(ramp, load, setup.drive)
-    # ngspice 45 can fail with "timestep too small" on the very last step when the stop
-    # time is a whole number of maximum steps; keep it a third of a step off
-    t_stop = t_end + 20 * PS + tmax / 3
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in", setup.pin: "out"}
     side_sources = []
     for name, value in setup.side:
@@ -257,34 +314,64 @@ def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
         side_sources.append(f"V{name} side_{name} 0 {c.vdd * value:g}")
     for p in setup.ports:
         if p not in pins:
-            raise IrvaError(setup.cell, "characterize", f"port {p} has no connection in the arc deck")
+            raise IrvaError(setup.cell, steps[0], f"port {p} has no connection in the arc deck")
     shared = {f"side_{n}" for n, _ in setup.side}
     out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
-    window_measures = []
-    for k in (1, 2):
-        for n, w in enumerate(ends):
-            to = f"{t_r + w:.6e}"
-            window_measures += [f"meas tran vend_{k}_{n} find v(out_{k}) at={to}",
-                                f"meas tran qvdd_{k}_{n} integ i(VDD_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran qvss_{k}_{n} integ i(VSS_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran eload_{k}_{n} integ pload_{k} from={t_r:.6e} to={to}"]
     deck = ngspice.render(
         "arc.sp", cell=setup.cell, related_pin=setup.related_pin, pin=setup.pin,
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
-        vdd=c.vdd, load=f"{load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}",
-        t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources),
-        t_in_1=f"{t_r + th_in * ramp:.6e}", t_in_2=f"{t_r + (1 - th_in) * ramp:.6e}",
+        vdd=c.vdd, side_sources="\n".join(side_sources),
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
-        tstep=f"{min(ramp / 20, 1 * PS):.3e}", tmax=f"{tmax:.6e}",
         out_after_rise=setup.out_after_rise, out_after_fall=out_after_fall,
-        v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo,
-        v_slew_hi=c.vdd * hi, window_measures="\n".join(window_measures),
-        options=transient_options(setup.tighten))
-    step = f"characterize {setup.related_pin}->{setup.pin} slew={slew / NS:.4g}ns load={load / PF:.4g}pF"
-    out = ngspice.run(deck, folder, kit, setup.cell, step, check=False)
+        options=setup.step.options(setup.tighten),
+        points="\n".join(_arc_point(setup, k, slew, load, e) for k, ((slew, load), e)
+                         in enumerate(zip(points, ends))))
+    outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
+    return [_arc_results(setup, out, folder, step, load, e)
+            for out, step, (_, load), e in zip(outs, steps, points, ends)]
+
+
+def _arc_point(setup: ArcSetup, k: int, slew: float, load: float, ends: list[float]) -> str:
+    """Point `k` of an arc session's `.control` (decks/arc_point.sp)."""
+    c = setup.corner
+    th_in, th_out, lo, hi, _ = setup.thresholds
+    ramp = input_ramp(setup, slew)
+    tmax = max_step(ramp, load, setup.drive, setup.step)
+    # ngspice 45 can fail with "timestep too small" on the very last step when the stop
+    # time is a whole number of maximum steps; keep it a third of a step off
+    t_stop = T_R + ends[-1] + 20 * PS + tmax / 3
+    window_measures = []
+    for copy in (1, 2):
+        window_measures += [f"meas tran {q}_{copy}_r find v(sum_{node}_{copy}) at={T_R:.6e}"
+                            for q, node in INTEGRATORS]
+        for n, w in enumerate(ends):
+            to = f"{T_R + w:.6e}"
+            window_measures += [f"meas tran vend_{copy}_{n} find v(out_{copy}) at={to}",
+                                f"meas tran eload_{copy}_{n} integ pload_{copy} from={T_R:.6e} to={to}"]
+            window_measures += [f"meas tran {q}_{copy}_{n} find v(sum_{node}_{copy}) at={to}"
+                                for q, node in INTEGRATORS if q != "qin50"]
+    start, end = ngspice.point_lines(k)
+    return ngspice.render(
+        "arc_point.sp", point=k, slew=f"{slew / NS:.6g}", load_pf=f"{load / PF:.6g}",
+        point_start=start, point_end=end, load=f"{load:.6e}", vdd=c.vdd, t_r=f"{T_R:.6e}",
+        t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}", t_stop=f"{t_stop:.6e}",
+        tmax=f"{tmax:.6e}", out_after_rise=setup.out_after_rise,
+        out_after_fall="fall" if setup.out_after_rise == "rise" else "rise",
+        v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo, v_slew_hi=c.vdd * hi,
+        t_in_1=f"{T_R + th_in * ramp:.6e}", t_in_2=f"{T_R + (1 - th_in) * ramp:.6e}",
+        window_measures="\n".join(window_measures))
+
+
+def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float,
+                 ends: list[float]) -> dict[str, "EdgeResult | Unsettled"]:
+    """One point's edges from its part of the session's output."""
+    c = setup.corner
+    derate = setup.thresholds[4]
+    out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
     # an output that has not settled may not even have crossed a threshold: look at
     # where it ended first, so that a short window is retried, not reported as failed
+    ngspice.check_run(out, folder, setup.cell, step)
     v_end = ngspice.measures(out, [f"vend_{k}_{n}" for k in (1, 2) for n in range(len(ends))],
                              setup.cell, step)
     results, measured = {}, []
@@ -299,11 +386,16 @@ def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
                                          "window's end)")
     names = [f"{m}_{k}" for k, _, _, _ in measured for m in ("delay", "tlo", "thi", "qin50")]
     names += [f"{m}_{k}_{n}" for k, _, _, n in measured for m in ("qvdd", "qvss", "eload")]
+    names += [f"{q}_{k}_r" for k, _, _, _ in measured for q, _ in INTEGRATORS]
     names += [f"{m}_{k}" for k in (1, 2) for m in ("i0vdd", "i0vss")]
     # a measurement of an unsettled copy may fail; any other problem is an error
     ngspice.check_output(out, folder, setup.cell, step,
                          ignore=[f"_{k} " for k in (1, 2) if k not in {m[0] for m in measured}])
     m = ngspice.measures(out, names, setup.cell, step)
+    for k, _, _, n in measured:  # integrator values (pC) -> the charge moved since t_r (C)
+        for q, _ in INTEGRATORS:
+            at = f"{q}_{k}" if q == "qin50" else f"{q}_{k}_{n}"
+            m[at] = (m[at] - m[f"{q}_{k}_r"]) * 1e-12
     for k, in_edge, out_edge, n in measured:
         q_vdd, q_vss = edge_charges(m, k, n, ends[n])
         rest_vdd, rest_vss = load_rest(out_edge, v_end[f"vend_{k}_{n}"], c.vdd, load)
@@ -316,8 +408,8 @@ def _simulate_arc_once(setup: ArcSetup, slew: float, load: float, folder: Path,
 
 
 def _arc_job(job):
-    setup, i, j, slew, load, folder = job
-    return i, j, simulate_arc(setup, slew, load, Path(folder))
+    setup, a, where, points, folder = job
+    return a, where, simulate_arc_table(setup, points, Path(folder))
 
 
 def run_pool(fn, jobs: list) -> list:
@@ -440,25 +532,27 @@ def _same_thresholds(cell: str, header: Header) -> None:
 
 def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: dict[str, list[float]],
                       run_dir: Path) -> dict[int, ArcTables]:
+    """Every arc's table in one ngspice session per full side-input state (a job of the pool)."""
     jobs = []
     for a, (arc, setup) in enumerate(setups):
-        loads = loads_pf[arc.pin]
-        for (i, s), (j, c) in itertools.product(enumerate(slews_ns), enumerate(loads)):
-            jobs.append((setup, (a, i), j, s * NS, c * PF, str(run_dir / f"arc{a}_s{i}_c{j}")))
+        grid = list(itertools.product(enumerate(slews_ns), enumerate(loads_pf[arc.pin])))
+        jobs.append((setup, a, [(i, j) for (i, _), (j, _) in grid],
+                     [(s * NS, c * PF) for (_, s), (_, c) in grid], str(run_dir / f"arc{a}")))
     out = {}
     for a, (arc, _) in enumerate(setups):
         shape = (len(slews_ns), len(loads_pf[arc.pin]))
         out[a] = ArcTables(arc, {t: np.zeros(shape) for t in TABLES + POWER_TABLES},
                            *({"rise": np.zeros(shape), "fall": np.zeros(shape)} for _ in range(3)))
-    for (a, i), j, res in run_pool(_arc_job, jobs):
+    for a, where, results in run_pool(_arc_job, jobs):
         t = out[a]
-        for in_edge, r in res.items():
-            t.tables[f"cell_{r.out_edge}"][i, j] = r.delay / NS
-            t.tables[f"{r.out_edge}_transition"][i, j] = r.transition / NS
-            t.tables[f"{r.out_edge}_power"][i, j] = r.e_internal / PJ
-            t.q_in[in_edge][i, j] = r.q_in
-            t.e_supply[in_edge][i, j] = r.e_supply
-            t.e_load[in_edge][i, j] = r.e_load
+        for (i, j), res in zip(where, results):
+            for in_edge, r in res.items():
+                t.tables[f"cell_{r.out_edge}"][i, j] = r.delay / NS
+                t.tables[f"{r.out_edge}_transition"][i, j] = r.transition / NS
+                t.tables[f"{r.out_edge}_power"][i, j] = r.e_internal / PJ
+                t.q_in[in_edge][i, j] = r.q_in
+                t.e_supply[in_edge][i, j] = r.e_supply
+                t.e_load[in_edge][i, j] = r.e_load
     return out
 
 
@@ -595,37 +689,39 @@ def back_at_dc(m: dict[str, float], k: int, c: int, window: float, nodes: int) -
     return off <= HIDDEN_NODE_TOL and tail <= HIDDEN_TAIL * (abs(q_vdd) + abs(q_vss)), off
 
 
+def hidden_step(setup: HiddenSetup, slew: float) -> str:
+    """The step a point of a hidden-power table is named by in an error."""
+    return f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
+
+
 def simulate_hidden(setup: HiddenSetup, slew: float, folder: Path) -> dict[str, HiddenEdge]:
-    """Input rising then falling, each edge from DC to DC (see hidden_windows):
-    {"rise": ..., "fall": ...} keyed by the input edge. An output is still while it
-    stays short of the library's lower slew threshold away from its rail (a glitch that
-    never reaches it is no transition: the fast input's Miller kick on a small load
-    reaches several % of VDD). One run of HIDDEN_LAST; an edge not back at DC by its end
-    is an error."""
-    _, _, lo, hi, derate = setup.thresholds
-    ramp = slew * derate / (hi - lo)
-    ends = hidden_windows(first_window(ramp, setup.load, setup.drive))
-    step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
-    results = _simulate_hidden_once(setup, slew, folder, ends)
-    for r in results.values():
-        if isinstance(r, Unsettled):
-            raise IrvaError(setup.cell, step, f"{r.message}, after {ends[-1] * 1e3:g} ms")
+    """One slew: {"rise": ..., "fall": ...} keyed by the input edge (see simulate_hidden_table)."""
+    return simulate_hidden_table(setup, [slew], folder)[0]
+
+
+def simulate_hidden_table(setup: HiddenSetup, slews: list[float], folder: Path) -> list[dict[str, HiddenEdge]]:
+    """Per slew, the input rising then falling, each edge from DC to DC (see
+    hidden_windows): {"rise": ..., "fall": ...} keyed by the input edge; every slew in
+    one ngspice session. An output is still while it stays short of the library's lower
+    slew threshold away from its rail (a glitch that never reaches it is no transition:
+    the fast input's Miller kick on a small load reaches several % of VDD). One run of
+    HIDDEN_LAST per slew; an edge not back at DC by its end is an error."""
+    ends = [hidden_windows(first_window(input_ramp(setup, s), setup.load, setup.drive)) for s in slews]
+    steps = [hidden_step(setup, s) for s in slews]
+    results = _hidden_session(setup, slews, steps, ends, folder)
+    for res, step, e in zip(results, steps, ends):
+        for r in res.values():
+            if isinstance(r, Unsettled):
+                raise IrvaError(setup.cell, step, f"{r.message}, after {e[-1] * 1e3:g} ms")
     return results
 
 
-def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
-                          ends: list[float]) -> dict[str, "HiddenEdge | Unsettled"]:
+def _hidden_session(setup: HiddenSetup, slews: list[float], steps: list[str], ends: list[list[float]],
+                    folder: Path) -> list[dict[str, "HiddenEdge | Unsettled"]]:
     kit = open_kit(setup.kit)
     c = setup.corner
-    _, _, lo, hi, derate = setup.thresholds
-    still = setup.thresholds[2]
-    ramp = slew * derate / (hi - lo)
-    t_r = 50 * PS
-    t_end = t_r + ends[-1]
-    tmax = min(HIDDEN_TMAX, max(ends[-1] / 1000, 10e-9))
-    t_stop = t_end + 20 * PS + tmax / 3  # off a whole number of steps, as in the arc deck
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in"}
-    side_sources, loads, measures, window_measures, node_measures = [], [], [], [], []
+    side_sources, loads = [], []
     for name, value in setup.side:
         pins[name] = f"side_{name}"
         side_sources.append(f"V{name} side_{name} 0 {c.vdd * value:g}")
@@ -634,39 +730,63 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
         for k in (1, 2):
             o = f"out_{name}_{k}"
             loads += [f"VLOAD_{name}_{k} {o} {o}c 0", f"CLOAD_{name}_{k} {o}c 0 'cl'"]
-            measures += [f"let pload_{name}_{k} = v({o})*i(VLOAD_{name}_{k})",
-                         f"meas tran vmin_{name}_{k} min v({o}) from={t_r:.6e} to={t_end:.6e}",
-                         f"meas tran vmax_{name}_{k} max v({o}) from={t_r:.6e} to={t_end:.6e}"]
-            window_measures += [f"meas tran eload_{name}_{k}_{n} integ pload_{name}_{k} from={t_r:.6e} "
-                                f"to={t_r + w:.6e}" for n, w in enumerate(ends)]
-    for k in (1, 2):
-        node_measures += [f"meas tran v0_{k}_{x} find v(xdut_{k}.{node}) at=0"
-                          for x, node in enumerate(setup.nodes)]
-        for n, w in enumerate(ends):
-            to, tail = f"{t_r + w:.6e}", f"{t_r + 0.8 * w:.6e}"
-            window_measures += [f"meas tran qvdd_{k}_{n} integ i(VDD_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran qvss_{k}_{n} integ i(VSS_{k}) from={t_r:.6e} to={to}",
-                                f"meas tran tvdd_{k}_{n} integ i(VDD_{k}) from={tail} to={to}",
-                                f"meas tran tvss_{k}_{n} integ i(VSS_{k}) from={tail} to={to}"]
-            window_measures += [f"meas tran v_{k}_{n}_{x} find v(xdut_{k}.{node}) at={to}"
-                                for x, node in enumerate(setup.nodes)]
     for p in setup.ports:
         if p not in pins:
-            raise IrvaError(setup.cell, "characterize", f"port {p} has no connection in the hidden-power deck")
+            raise IrvaError(setup.cell, steps[0], f"port {p} has no connection in the hidden-power deck")
     shared = {f"side_{n}" for n, _ in setup.side}
     deck = ngspice.render(
         "hidden.sp", cell=setup.cell, related_pin=setup.related_pin,
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
-        vdd=c.vdd, load=f"{setup.load:.6e}", ramp=f"{ramp:.6e}", t_r=f"{t_r:.6e}",
-        t_stop=f"{t_stop:.6e}", side_sources="\n".join(side_sources),
+        vdd=c.vdd, load=f"{setup.load:.6e}", side_sources="\n".join(side_sources),
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
-        output_loads="\n".join(loads), output_measures="\n".join(measures),
-        node_measures="\n".join(node_measures), window_measures="\n".join(window_measures),
-        options=transient_options(setup.tighten, dict(setup.tolerances)),
-        tstep=f"{min(ramp / 20, 1 * PS):.3e}", tmax=f"{tmax:.6e}")
-    step = f"hidden power {setup.related_pin} slew={slew / NS:.4g}ns"
-    out = ngspice.run(deck, folder, kit, setup.cell, step)
+        output_loads="\n".join(loads), options=transient_options(setup.tighten, dict(setup.tolerances)),
+        points="\n".join(_hidden_point(setup, k, s, e) for k, (s, e) in enumerate(zip(slews, ends))))
+    outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
+    return [_hidden_results(setup, out, folder, step, e) for out, step, e in zip(outs, steps, ends)]
+
+
+def _hidden_point(setup: HiddenSetup, k: int, slew: float, ends: list[float]) -> str:
+    """Point `k` of a hidden-power session's `.control` (decks/hidden_point.sp)."""
+    c = setup.corner
+    ramp = input_ramp(setup, slew)
+    t_end = T_R + ends[-1]
+    tmax = min(HIDDEN_TMAX, max(ends[-1] / 1000, 10e-9))
+    t_stop = t_end + 20 * PS + tmax / 3  # off a whole number of steps, as in the arc deck
+    measures, window_measures, node_measures = [], [], []
+    for name, _ in setup.outputs:
+        for copy in (1, 2):
+            o = f"out_{name}_{copy}"
+            measures += [f"let pload_{name}_{copy} = v({o})*i(VLOAD_{name}_{copy})",
+                         f"meas tran vmin_{name}_{copy} min v({o}) from={T_R:.6e} to={t_end:.6e}",
+                         f"meas tran vmax_{name}_{copy} max v({o}) from={T_R:.6e} to={t_end:.6e}"]
+            window_measures += [f"meas tran eload_{name}_{copy}_{n} integ pload_{name}_{copy} from={T_R:.6e} "
+                                f"to={T_R + w:.6e}" for n, w in enumerate(ends)]
+    for copy in (1, 2):
+        node_measures += [f"meas tran v0_{copy}_{x} find v(xdut_{copy}.{node}) at=0"
+                          for x, node in enumerate(setup.nodes)]
+        for n, w in enumerate(ends):
+            to, tail = f"{T_R + w:.6e}", f"{T_R + 0.8 * w:.6e}"
+            window_measures += [f"meas tran qvdd_{copy}_{n} integ i(VDD_{copy}) from={T_R:.6e} to={to}",
+                                f"meas tran qvss_{copy}_{n} integ i(VSS_{copy}) from={T_R:.6e} to={to}",
+                                f"meas tran tvdd_{copy}_{n} integ i(VDD_{copy}) from={tail} to={to}",
+                                f"meas tran tvss_{copy}_{n} integ i(VSS_{copy}) from={tail} to={to}"]
+            window_measures += [f"meas tran v_{copy}_{n}_{x} find v(xdut_{copy}.{node}) at={to}"
+                                for x, node in enumerate(setup.nodes)]
+    start, end = ngspice.point_lines(k)
+    return ngspice.render(
+        "hidden_point.sp", point=k, slew=f"{slew / NS:.6g}", point_start=start, point_end=end,
+        vdd=c.vdd, t_r=f"{T_R:.6e}", t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}",
+        t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.6e}", output_measures="\n".join(measures),
+        node_measures="\n".join(node_measures), window_measures="\n".join(window_measures))
+
+
+def _hidden_results(setup: HiddenSetup, out: str, folder: Path, step: str,
+                    ends: list[float]) -> dict[str, "HiddenEdge | Unsettled"]:
+    """One slew's edges from its part of the session's output."""
+    c = setup.corner
+    still = setup.thresholds[2]
+    ngspice.check_output(out, folder, setup.cell, step)
     count = range(len(ends))
     names = [f"{m}_{k}" for k in (1, 2) for m in ("i0vdd", "i0vss")]
     names += [f"{m}_{k}_{n}" for k in (1, 2) for n in count for m in ("qvdd", "qvss", "tvdd", "tvss")]
@@ -697,23 +817,24 @@ def _simulate_hidden_once(setup: HiddenSetup, slew: float, folder: Path,
 
 
 def _hidden_job(job):
-    setup, key, i, slew, folder = job
-    return key, i, simulate_hidden(setup, slew, Path(folder))
+    setup, h, slews, folder = job
+    return h, simulate_hidden_table(setup, slews, Path(folder))
 
 
 def characterize_hidden(setups: list[tuple[HiddenState, HiddenSetup]], slews_ns,
                         run_dir: Path) -> list[HiddenTables]:
-    jobs = [(setup, h, i, s * NS, str(run_dir / f"hidden{h}_s{i}"))
-            for h, (_, setup) in enumerate(setups) for i, s in enumerate(slews_ns)]
+    jobs = [(setup, h, [s * NS for s in slews_ns], str(run_dir / f"hidden{h}"))
+            for h, (_, setup) in enumerate(setups)]
     n = len(slews_ns)
     out = [HiddenTables(st.pin, st, {t: np.zeros(n) for t in POWER_TABLES},
                         {"rise": np.zeros(n), "fall": np.zeros(n)}, {"rise": np.zeros(n), "fall": np.zeros(n)})
            for st, _ in setups]
-    for h, i, res in run_pool(_hidden_job, jobs):
-        for in_edge, r in res.items():
-            out[h].tables[f"{in_edge}_power"][i] = r.e_supply / PJ
-            out[h].e_supply[in_edge][i] = r.e_supply
-            out[h].e_load[in_edge][i] = r.e_load
+    for h, results in run_pool(_hidden_job, jobs):
+        for i, res in enumerate(results):
+            for in_edge, r in res.items():
+                out[h].tables[f"{in_edge}_power"][i] = r.e_supply / PJ
+                out[h].e_supply[in_edge][i] = r.e_supply
+                out[h].e_load[in_edge][i] = r.e_load
     return out
 
 
@@ -762,22 +883,37 @@ def check_kirchhoff(currents: list[float], cell: str, step: str, folder: Path) -
                         f"in {folder}")
 
 
-def _leakage_job(job):
-    kit_name, corner, netlist, cell, ports, power, ground, state, folder = job
+def _leakage_session(job) -> list[tuple[LeakageState, float]]:
+    """Every leakage state of a cell in one ngspice session (decks/leakage.sp)."""
+    kit_name, corner, netlist, cell, ports, power, ground, states, folder = job
     kit = open_kit(kit_name)
     pins = {power: "vdd", ground: "vss"}
     sources = []
-    for name, value in state.inputs.items():
+    for name, value in states[0].inputs.items():
         pins[name] = f"in_{name}"
         sources.append(f"V{name} in_{name} 0 {corner.vdd * value:g}")
     for p in ports:
         pins.setdefault(p, f"out_{p}")
-    deck = ngspice.render("leakage.sp", cell=cell, state=state.when, mos_lib=kit.mos_lib,
+    points = []
+    for k, state in enumerate(states):
+        start, end = ngspice.point_lines(k)
+        points.append(ngspice.render(
+            "leakage_point.sp", point=k, state=state.when, point_start=start, point_end=end,
+            input_values="\n".join(f"alter @v{n}[dc] = {corner.vdd * v:g}" for n, v in state.inputs.items())))
+    deck = ngspice.render("leakage.sp", cell=cell, mos_lib=kit.mos_lib,
                           mos_section=corner.mos_section, netlist=netlist, temp=corner.temp,
                           vdd=corner.vdd, input_sources="\n".join(sources),
-                          ports=" ".join(pins[p] for p in ports))
-    step = f"leakage at {state.when}"
-    out = ngspice.run(deck, Path(folder), kit, cell, step)
+                          ports=" ".join(pins[p] for p in ports), points="\n".join(points))
+    steps = [f"leakage at {state.when}" for state in states]
+    outs = ngspice.run_session(deck, Path(folder), kit, cell, steps)
+    return [(state, leakage_power(out, corner, cell, step, state, Path(folder)))
+            for out, step, state in zip(outs, steps, states)]
+
+
+def leakage_power(out: str, corner: Corner, cell: str, step: str, state: LeakageState,
+                  folder: Path) -> float:
+    """One state's leakage power (pW) from its operating point's `print all`."""
+    ngspice.check_output(out, folder, cell, step)
     if "transient op started" in out.lower():
         raise IrvaError(cell, step, f"no DC operating point by Newton in {folder} (ngspice fell back "
                         "to a transient op, whose currents are not the DC leakage)")
@@ -798,15 +934,14 @@ def _leakage_job(job):
             raise IrvaError(cell, step, f"output {o} at {got} V, expected logic {v}")
     if total <= 0:
         raise IrvaError(cell, step, f"leakage power {total:.3e} W is not positive")
-    return state, total / PW
+    return total / PW
 
 
 def characterize_leakage(kit: Kit, corner: Corner, sub: Subckt, logic: CellLogic,
                          netlist: Path, run_dir: Path) -> list[tuple[LeakageState, float]]:
-    jobs = [(kit.name, corner, str(netlist), sub.name, tuple(sub.pins), logic.power,
-             logic.ground, st, str(run_dir / f"leak{k}")) for k, st in enumerate(logic.leakage_states)]
-    got = dict((st.when, v) for st, v in run_pool(_leakage_job, jobs))
-    return [(st, got[st.when]) for st in logic.leakage_states]
+    """Every leakage state of the cell, in one ngspice session (a few ms of CPU each)."""
+    return _leakage_session((kit.name, corner, str(netlist), sub.name, tuple(sub.pins), logic.power,
+                             logic.ground, list(logic.leakage_states), str(run_dir / "leakage")))
 
 
 def unit_inverter(kit: Kit) -> dict[str, float]:

@@ -36,12 +36,8 @@ def render(template: str, **values) -> str:
         raise IrvaError(values.get("cell", "?"), "deck", f"{template}: no value for {e}") from e
 
 
-def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = True,
-        files: dict[str, str] | None = None) -> str:
-    """Run `deck` in `folder` (made fresh) with the kit's .spiceinit and `files` (what the
-    deck `source`s or includes, by name) beside it; return stdout. With `check` False a
-    reported problem (a failed measurement, say) is left for the caller to `check`; a
-    non-zero exit still raises."""
+def _prepare(folder: Path, deck: str, kit: Kit, files: dict[str, str] | None) -> None:
+    """`folder` made fresh, with the deck, the kit's .spiceinit and `files` beside it."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -49,6 +45,15 @@ def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = T
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
+
+
+def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = True,
+        files: dict[str, str] | None = None) -> str:
+    """Run `deck` in `folder` (made fresh) with the kit's .spiceinit and `files` (what the
+    deck `source`s or includes, by name) beside it; return stdout. With `check` False a
+    reported problem (a failed measurement, say) is left for the caller to `check`; a
+    non-zero exit still raises."""
+    _prepare(folder, deck, kit, files)
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.env(),
                               capture_output=True, text=True)
@@ -62,6 +67,49 @@ def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = T
     if check:
         check_output(out, folder, cell, step)
     return out
+
+
+# a session's `.control` echoes this before and after each of its points
+POINT = "irva_point"
+_POINT = re.compile(rf"^{POINT} (\d+) (start|end)\s*$", re.M)
+
+
+def point_lines(k: int) -> tuple[str, str]:
+    """The `echo` lines that open and close point `k` of a session."""
+    return f"echo {POINT} {k} start", f"echo {POINT} {k} end"
+
+
+def run_session(deck: str, folder: Path, kit: Kit, cell: str, steps: list[str]) -> list[str]:
+    """Run a deck whose `.control` runs len(steps) points in one ngspice process, each
+    between the lines of point_lines(k); return each point's output. ngspice writes all
+    of it, its errors too, in order to its log (`-o`), so that what a point reports stays
+    with that point. What the deck reports before its first point (a missing file, an
+    unknown subckt) fails the first point; a session that exits non-zero or ends before
+    every point has ended fails the point it was in: a table is never handed back in part."""
+    _prepare(folder, deck, kit, None)
+    log = folder / "ngspice.out"
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder,
+                              env=kit.env(), capture_output=True, text=True)
+    except FileNotFoundError as e:
+        raise IrvaError(cell, steps[0], "ngspice is not installed") from e
+    out = log.read_text(errors="replace") if log.is_file() else ""
+    out += proc.stdout + proc.stderr
+    marks = {(int(m.group(1)), m.group(2)): m for m in _POINT.finditer(out)}
+    started = [k for k, what in marks if what == "start"]
+    current = max(started, default=0)
+    if proc.returncode != 0:
+        raise IrvaError(cell, steps[min(current, len(steps) - 1)],
+                        f"ngspice exited {proc.returncode} in {folder}: "
+                        f"{_first_problem(out) or out.strip()[-300:]}")
+    first = marks.get((0, "start"))
+    check_output(out[:first.start()] if first else out, folder, cell, steps[0])
+    segments = []
+    for k, step in enumerate(steps):
+        if (k, "start") not in marks or (k, "end") not in marks:
+            raise IrvaError(cell, step, f"the ngspice session in {folder} ended before this point did")
+        segments.append(out[marks[(k, "start")].end():marks[(k, "end")].start()])
+    return segments
 
 
 def check_output(out: str, folder: Path, cell: str, step: str, ignore: list[str] = ()) -> None:
@@ -91,9 +139,17 @@ def _candidate_lines(out: str):
         yield out[start:] if end < 0 else out[start:end]
 
 
-def _first_problem(out: str, ignore: list[str] = ()) -> str | None:
+def check_run(out: str, folder: Path, cell: str, step: str) -> None:
+    """Raise on the first error or convergence failure reported that is not a failed
+    measurement (a caller that reads some measurements before judging the others)."""
+    problem = _first_problem(out, measures=False)
+    if problem:
+        raise IrvaError(cell, step, f"ngspice run in {folder}: {problem}")
+
+
+def _first_problem(out: str, ignore: list[str] = (), measures: bool = True) -> str | None:
     for line in _candidate_lines(out):
-        if ignore and "meas" in line.lower() and any(i in line for i in ignore):
+        if "meas" in line.lower() and (not measures or (ignore and any(i in line for i in ignore))):
             continue
         if any(p.search(line) for p in _FAILURES):
             if "warning" in line.lower() and "error" not in line.lower():

@@ -1,4 +1,5 @@
-* Irva leakage: ${cell} at ${state}
+* Irva leakage: ${cell}, one DC operating point per input state (decks/leakage_point.sp),
+* each found by Newton from scratch (`op` starts from its initial junction voltages)
 .lib '${mos_lib}' ${mos_section}
 .include '${netlist}'
 .temp ${temp}
@@ -29,9 +30,7 @@ VSS vss 0 0
 ${input_sources}
 XDUT ${ports} ${cell}
 
-* print all: node voltages and each source's current: vdd#branch, vss#branch, one per input
 .control
-op
-print all
+${points}
 .endc
 .end

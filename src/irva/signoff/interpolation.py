@@ -22,7 +22,7 @@ import numpy as np
 from . import sta
 from .gates import misses
 from .spec import SPEC
-from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, run_pool, simulate_arc
+from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, run_pool, simulate_arc_table
 from ..kit import corner as make_corner, open_kit, read_shipped_header
 from ..liberty_parse import floats, parse
 from ..logic import Arc, analyse, completions
@@ -81,8 +81,8 @@ def off_grid_points(slews: list[float], loads: list[float], n: int, seed: int) -
 
 
 def _job(job):
-    key, setup, slew, load, folder = job
-    return key, simulate_arc(setup, slew * NS, load * PF, Path(folder))
+    key, setup, points, folder = job
+    return key, simulate_arc_table(setup, [(s * NS, c * PF) for s, c in points], Path(folder))
 
 
 def _netlist(netlist: Path | dict[str, Path], cell: str) -> Path:
@@ -130,9 +130,8 @@ def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path,
             arcs[(cell, k)] = (arc, states, pts)
             for m, full in enumerate(states):
                 setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
-                for p, (s, c) in enumerate(pts):
-                    jobs.append(((cell, k, m, p), setup, s, c, str(run_dir / f"{cell}_arc{k}_s{m}_p{p}")))
-    sims = {key: res for key, res in run_pool(_job, jobs)}
+                jobs.append(((cell, k, m), setup, pts, str(run_dir / f"{cell}_arc{k}_s{m}")))
+    sims = {(*key, p): res for key, table in run_pool(_job, jobs) for p, res in enumerate(table)}
     out = []
     for (cell, k), (arc, states, pts) in arcs.items():
         stapts = [(e, s, c) for s, c in pts for e in ("rise", "fall")]

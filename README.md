@@ -119,20 +119,31 @@ is lost or left half-written.
   the run. Ten times tighter (0.01 %), the internal energy of every state of
   nor4_1 B→Y at 1.263 ns, 0.18 pF and a221oi_1 C1→Y at 0.641 ns, 0.3 pF moves by
   under 1 % or 0.05 fJ (a test; `reports/energy_window.txt`).
-- **Arc transient** (`decks/arc.sp`): a linear input ramp whose 20–80 % time is the
-  index slew (times the derate), side inputs held, the load through a 0 V source.
-  Each input edge runs on its own copy of the cell (two copies in one deck, each with
-  its own supplies and load), from the DC operating point: an edge that followed the
-  other in one copy would start from what it left behind, and a stack's floating
-  node takes microseconds to settle (nor4_1 A→Y was 12.6 % faster that way, a21oi_1
-  A1→Y 5 %). Delay 50 %→50 %, transition 20→80 % of the output. The step is bounded
-  by `max_step` (1/20 of the ramp, 1/40 of the output edge) and follows the
-  truncation error below it, with `chgtol` 1e-17 C and `trtol` 1: ngspice's default
-  `chgtol` (1e-14 C, more than a 1 fF node holds) leaves the step control blind to a
-  cell's nodes, and a slow input's fast output edge (mux2_1 S→X, 2.507 ns, 1 fF) came
-  out 3.3 % long in transition. Over the corners and middle of the grid of six arcs,
-  against runs at a twentieth of the step: delay within 0.02 %, transition and
-  internal energy within 0.31 %, at the same CPU time.
+- **Arc transient** (`decks/arc.sp`, `decks/arc_point.sp`): a linear input ramp whose
+  20–80 % time is the index slew (times the derate), side inputs held, the load through
+  a 0 V source. Each input edge runs on its own copy of the cell (two copies in one
+  deck, each with its own supplies and load), from the DC operating point: an edge that
+  followed the other in one copy would start from what it left behind, and a stack's
+  floating node takes microseconds to settle (nor4_1 A→Y was 12.6 % faster that way,
+  a21oi_1 A1→Y 5 %). Delay 50 %→50 %, transition 20→80 % of the output.
+- **One ngspice session per arc and side-input state**: the deck holds the circuit once,
+  and its `.control` runs every (slew, load) point of the table in turn, each point
+  `alter`ing the loads and the input ramps and running its own transient from its own
+  DC operating point; only the points whose window had to grow run again, in a second
+  session. A table in one session gives the digits each of its points gives in a
+  session of its own (a test). A point whose transient fails fails its cell, naming its
+  slew and load and ngspice's reason; a session that dies or ends before its last point
+  is an error, never part of a table. Hidden power runs one session per state (its
+  slews), leakage one per cell (its states, each `op` from scratch). ngspice writes its
+  log with `-o`, so that an error stays with the point that caused it.
+- **Step**: bounded by `max_step`, 1/40 of the output edge, the edge estimated from the
+  load per unit of drive (3 ps per fF) or from a slow ramp (a tenth of it, at most
+  200 ps), at least 1 ps; below the bound each step follows the truncation error, with
+  `chgtol` 1e-17 C and `trtol` 1: ngspice's default `chgtol` (1e-14 C, more than a 1 fF
+  node holds) leaves the step control blind to a cell's nodes, and a slow input's fast
+  output edge (mux2_1 S→X, 2.507 ns, 1 fF) came out 3.3 % long in transition. The rule
+  was chosen by measurement (`bench/step_control.py`, `reports/step_control.txt`):
+  STEP_FIGURES
 - **Energy**: over each transition the cell moves charge Q_vdd out of VDD and Q_vss
   into VSS, less what the DC (leakage) currents of the edge's end state move over the
   same window: leakage is its own entry, and an edge's energy must not grow with the
@@ -145,9 +156,18 @@ is lost or left half-written.
   VSS by a falling one. The supply energy of the transition
   is VDD·(Q_vdd+Q_vss)/2, which over a rise-and-fall cycle is exactly what the supply
   delivers. The load's share is ½·C·VDD² on either edge; the rest is
-  `rise_power`/`fall_power` (pJ). A test checks supply = internal + the load's energy
-  measured on the capacitor within 1 % on every characterised point (each cell's run
-  folder keeps an `energy.json` of them) and on every off-grid point.
+  `rise_power`/`fall_power` (pJ). Each charge of an arc (and the input's, for the pin
+  capacitance) is read off an integrator in the deck: a 1 pF capacitor fed by a
+  current-controlled source that copies the supply's current, which the transient
+  integrates with its own formula and steps, held at 0 V by `.ic` while the DC point is
+  found. At a heavy load the internal energy is under 1 % of the supply's, and a sum of
+  the current's samples (`meas integ`, used before) misses what the integration formula
+  puts between them: inv_1 A→Y at 0.3294 ns, 0.3 pF came out 0.34 % short at the landed
+  steps (against 0.1 ps steps) and 1.5 % at steps of 23 ps; the integrators are within
+  0.06 % at both (a test holds a quarter of the step to 0.1 %). A test checks supply =
+  internal + the load's energy measured on the capacitor (a sum of its power's samples)
+  within 1 % on every characterised point (each cell's run folder keeps an
+  `energy.json` of them) and on every off-grid point.
 - **Hidden power** (`decks/hidden.sp`, two copies from DC as above): for each input, the side-input states where
   its edge moves no output are found from the function: the minterms, over the inputs
   that decide whether any output is sensitised, where none is (mux2 S when A0 = A1,
