@@ -231,7 +231,7 @@ def _arc_job(job):
         lifted = replace(setup, settle=1.0)  # every window ends at its one given end
         for m in MULTIPLES:
             for w, edges in by_window({e: m * out[e]["W"] for e in out}).items():
-                forced = ch._arc_session(lifted, [(slew, load)], [f"x{m}"], [[w]],
+                forced = ch._arc_session(lifted, [(slew, load)], [f"x{m}"], [w],
                                          folder / f"x{m}_{w / ch.NS:.4g}ns")[0]
                 for e in edges:
                     out[e][f"x{m}"] = forced[e].e_internal

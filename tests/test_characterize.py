@@ -45,8 +45,8 @@ def _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks: Path, cel
 
 def test_unmeasured_value_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
     """A threshold the output never crosses: the measurement fails, the run raises."""
-    decks = _decks_with(tmp_path, "meas tran tlo_1 when v(out_1)=${v_slew_lo}",
-                        "meas tran tlo_1 when v(out_1)=5", "arc_point.sp")
+    decks = _decks_with(tmp_path, "meas tran tlo_1${a} when v(out_1)=${v_slew_lo}",
+                        "meas tran tlo_1${a} when v(out_1)=5", "arc_point.sp")
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "tlo_1" in err
 
@@ -94,14 +94,14 @@ def test_window_grows_until_the_output_settles(kit, tmp_path):
 
     setup = _inv_setup(kit, tmp_path, "sg13g2_nor4_1")
     got = simulate_arc(setup, 0.0186e-9, 0.039e-12, tmp_path / "run")
-    assert (tmp_path / "run_w1").is_dir()  # a second window was needed
+    assert "vend_1_0_a1" in (tmp_path / "run" / "ngspice.out").read_text()  # a second window ran
     orig = ch.SETTLE_FIXED
     try:
         ch.SETTLE_FIXED = 8e-9
         ref = simulate_arc(setup, 0.0186e-9, 0.039e-12, tmp_path / "ref")
     finally:
         ch.SETTLE_FIXED = orig
-    assert not (tmp_path / "ref_w1").exists()
+    assert "vend_1_0_a1" not in (tmp_path / "ref" / "ngspice.out").read_text()
     for edge in ("rise", "fall"):
         assert got[edge].delay == pytest.approx(ref[edge].delay, rel=2e-3)
         assert got[edge].transition == pytest.approx(ref[edge].transition, rel=2e-3)
@@ -180,14 +180,18 @@ def test_a_session_that_dies_mid_table_is_an_error(kit, tmp_path, monkeypatch):
 
 def test_only_the_unsettled_points_run_again(kit, tmp_path):
     """nor4_1 A->Y, fast input: at 39 fF the first window is too short, at 1 fF it is
-    not; the second session runs the one point that did not settle."""
+    not; within the one session, only the point that did not settle runs a second
+    window."""
+    from irva.ngspice import all_measures
+
     setup = _inv_setup(kit, tmp_path, "sg13g2_nor4_1")
     simulate_arc_table(setup, [(0.0186e-9, 1e-15), (0.0186e-9, 0.039e-12)], tmp_path / "run")
-    first = (tmp_path / "run" / "ngspice.out").read_text()
-    again = (tmp_path / "run_w1" / "ngspice.out").read_text()
-    assert first.count(f"{ngspice.POINT} 1 end") == 1
-    assert again.count(f"{ngspice.POINT} 0 end") == 1 and f"{ngspice.POINT} 1 start" not in again
-    assert "load 0.039 pF" in (tmp_path / "run_w1" / "deck.sp").read_text()
+    assert [p.parent.name for p in tmp_path.glob("run*/ngspice.out")] == ["run"]
+    log = (tmp_path / "run" / "ngspice.out").read_text()
+    light, heavy = (log.split(f"{ngspice.POINT} {k} start")[1].split(f"{ngspice.POINT} {k} end")[0]
+                    for k in (0, 1))
+    assert "vend_1_0_a0" in all_measures(light) and "vend_1_0_a1" not in all_measures(light)
+    assert "vend_1_0_a1" in all_measures(heavy) and "vend_1_0_a2" not in all_measures(heavy)
 
 
 def test_max_step_bounds():

@@ -212,38 +212,6 @@ def load_rest(out_edge: str, v_end: float, vdd: float, load: float) -> tuple[flo
     return (load * (vdd - v_end), 0.0) if out_edge == "rise" else (0.0, load * v_end)
 
 
-def settled(run, cell: str, steps: list[str], windows: list[float]) -> list[dict]:
-    """Each point's edges from the shortest window they settle in: `run(pending, windows,
-    attempt)` runs the points `pending` (indices into `steps`) with those windows and
-    returns for each {input edge: result, or Unsettled}; the points with an edge still
-    unsettled are run again with a window SETTLE_GROWTH times longer, SETTLE_RETRIES
-    times at most, and then fail their cell naming the first of them. (Both edges run in
-    one transient, each on its own copy of the cell; an edge's energy is its window's,
-    so an edge that settled keeps the window it settled in.)"""
-    done = [{} for _ in steps]
-    unsettled = {}
-    windows = list(windows)
-    pending = list(range(len(steps)))
-    for attempt in range(SETTLE_RETRIES + 1):
-        got = run(pending, [windows[p] for p in pending], attempt)
-        for p, res in zip(pending, got):
-            for edge, r in res.items():
-                if edge in done[p]:
-                    continue
-                if isinstance(r, Unsettled):
-                    unsettled[p] = r
-                else:
-                    done[p][edge] = r
-        pending = [p for p, res in zip(pending, got) if len(done[p]) < len(res)]
-        if not pending:
-            return done
-        for p in pending:
-            windows[p] *= SETTLE_GROWTH
-    p = pending[0]
-    raise IrvaError(cell, steps[p], f"{unsettled[p].message}, after {SETTLE_RETRIES + 1} windows up to "
-                    f"{windows[p] / SETTLE_GROWTH / NS:.4g} ns")
-
-
 def window_ends(window: float, attempt: int) -> list[float]:
     """The candidate ends of one run's window (s from the input edge's start), shortest
     first, the run's `window` the last: the ladder's steps above the previous run's."""
@@ -254,10 +222,6 @@ def window_ends(window: float, attempt: int) -> list[float]:
         ends.append(w)
         w *= SETTLE_LADDER
     return ends + [window]
-
-
-def _attempt_folder(folder: Path, attempt: int) -> Path:
-    return folder if attempt == 0 else folder.with_name(f"{folder.name}_w{attempt}")
 
 
 def arc_step(setup: ArcSetup, slew: float, load: float) -> str:
@@ -279,18 +243,16 @@ def simulate_arc(setup: ArcSetup, slew: float, load: float, folder: Path) -> dic
 
 def simulate_arc_table(setup: ArcSetup, points: list[tuple[float, float]],
                        folder: Path) -> list[dict[str, EdgeResult]]:
-    """Every (slew, load) point of one arc in one side-input state, in one ngspice session
-    (one more per window that had to grow): per point, the input rising and falling,
-    {"rise": ..., "fall": ...} keyed by the input edge. `slew` in s at the library
-    thresholds, `load` in F. Each point's window grows until its output settles (see
-    SETTLE_*)."""
+    """Every (slew, load) point of one arc in one side-input state, in one ngspice session:
+    per point, the input rising and falling, {"rise": ..., "fall": ...} keyed by the input
+    edge. `slew` in s at the library thresholds, `load` in F. A point whose output has not
+    settled by its window's end runs again within the session, its window SETTLE_GROWTH
+    times longer, SETTLE_RETRIES times at most; an edge keeps the first window it settles
+    in (both edges run in one transient, each on its own copy of the cell, and an edge's
+    energy is its window's)."""
     steps = [arc_step(setup, s, c) for s, c in points]
     windows = [first_window(input_ramp(setup, s), c, setup.drive) for s, c in points]
-
-    def run(pending, wins, attempt):
-        return _arc_session(setup, [points[p] for p in pending], [steps[p] for p in pending],
-                            [window_ends(w, attempt) for w in wins], _attempt_folder(folder, attempt))
-    return settled(run, setup.cell, steps, windows)
+    return _arc_session(setup, points, steps, windows, folder)
 
 
 def copy_ports(ports: tuple[str, ...], pins: dict[str, str], shared: set[str], k: int) -> str:
@@ -304,7 +266,7 @@ INTEGRATORS = (("qvdd", "vdd"), ("qvss", "vss"), ("qin50", "in"))
 
 
 def _arc_session(setup: ArcSetup, points: list[tuple[float, float]], steps: list[str],
-                 ends: list[list[float]], folder: Path) -> list[dict[str, "EdgeResult | Unsettled"]]:
+                 windows: list[float], folder: Path) -> list[dict[str, EdgeResult]]:
     kit = open_kit(setup.kit)
     c = setup.corner
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in", setup.pin: "out"}
@@ -325,80 +287,116 @@ def _arc_session(setup: ArcSetup, points: list[tuple[float, float]], steps: list
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
         out_after_rise=setup.out_after_rise, out_after_fall=out_after_fall,
         options=setup.step.options(setup.tighten),
-        points="\n".join(_arc_point(setup, k, slew, load, e) for k, ((slew, load), e)
-                         in enumerate(zip(points, ends))))
+        points="\n".join(_arc_point(setup, k, slew, load, w) for k, ((slew, load), w)
+                         in enumerate(zip(points, windows))))
     outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
-    return [_arc_results(setup, out, folder, step, load, e)
-            for out, step, (_, load), e in zip(outs, steps, points, ends)]
+    return [_arc_results(setup, out, folder, step, load, w)
+            for out, step, (_, load), w in zip(outs, steps, points, windows)]
 
 
-def _arc_point(setup: ArcSetup, k: int, slew: float, load: float, ends: list[float]) -> str:
-    """Point `k` of an arc session's `.control` (decks/arc_point.sp)."""
+def copy_finals(setup: ArcSetup) -> tuple[float, float]:
+    """Where each copy's output ends (V): copy 1's input rises, copy 2's falls."""
+    vdd = setup.corner.vdd
+    return (vdd, 0.0) if setup.out_after_rise == "rise" else (0.0, vdd)
+
+
+def _arc_point(setup: ArcSetup, k: int, slew: float, load: float, window: float) -> str:
+    """Point `k` of an arc session's `.control`: its first window (decks/arc_point.sp),
+    and each longer one, run only while an output has not settled."""
+    start, end = ngspice.point_lines(k)
+    attempts = [_arc_attempt(setup, k, a, slew, load, window * SETTLE_GROWTH ** a)
+                for a in range(SETTLE_RETRIES + 1)]
+    text = attempts[-1]
+    for attempt in reversed(attempts[:-1]):
+        text = f"{attempt}\nif unsettled\n{text}\nend"
+    return f"{start}\n{text}\ndestroy all\n{end}"
+
+
+def _arc_attempt(setup: ArcSetup, k: int, a: int, slew: float, load: float, window: float) -> str:
+    """Window `a` of point `k`: its transient and measures, each named with the suffix _a<a>."""
     c = setup.corner
     th_in, th_out, lo, hi, _ = setup.thresholds
     ramp = input_ramp(setup, slew)
     tmax = max_step(ramp, load, setup.drive, setup.step)
+    ends = window_ends(window, a)
     # ngspice 45 can fail with "timestep too small" on the very last step when the stop
     # time is a whole number of maximum steps; keep it a third of a step off
     t_stop = T_R + ends[-1] + 20 * PS + tmax / 3
-    window_measures = []
-    for copy in (1, 2):
-        window_measures += [f"meas tran {q}_{copy}_r find v(sum_{node}_{copy}) at={T_R:.6e}"
+    suffix, tol = f"_a{a}", setup.settle * c.vdd
+    window_measures, unsettled = [], []
+    for copy, final in zip((1, 2), copy_finals(setup)):
+        window_measures += [f"meas tran {q}_{copy}_r{suffix} find v(sum_{node}_{copy}) at={T_R:.6e}"
                             for q, node in INTEGRATORS]
         for n, w in enumerate(ends):
             to = f"{T_R + w:.6e}"
-            window_measures += [f"meas tran vend_{copy}_{n} find v(out_{copy}) at={to}",
-                                f"meas tran eload_{copy}_{n} integ pload_{copy} from={T_R:.6e} to={to}"]
-            window_measures += [f"meas tran {q}_{copy}_{n} find v(sum_{node}_{copy}) at={to}"
+            window_measures += [f"meas tran vend_{copy}_{n}{suffix} find v(out_{copy}) at={to}",
+                                f"meas tran eload_{copy}_{n}{suffix} integ pload_{copy} from={T_R:.6e} to={to}"]
+            window_measures += [f"meas tran {q}_{copy}_{n}{suffix} find v(sum_{node}_{copy}) at={to}"
                                 for q, node in INTEGRATORS if q != "qin50"]
-    start, end = ngspice.point_lines(k)
+        unsettled.append("(" + " and ".join(f"(abs(vend_{copy}_{n}{suffix} - {final:g}) gt {tol:.6e})"
+                                            for n in range(len(ends))) + ")")
     return ngspice.render(
-        "arc_point.sp", point=k, slew=f"{slew / NS:.6g}", load_pf=f"{load / PF:.6g}",
-        point_start=start, point_end=end, load=f"{load:.6e}", vdd=c.vdd, t_r=f"{T_R:.6e}",
+        "arc_point.sp", point=k, attempt=a, a=suffix, slew=f"{slew / NS:.6g}", load_pf=f"{load / PF:.6g}",
+        window=f"{ends[-1] / NS:.6g}", load=f"{load:.6e}", vdd=c.vdd, t_r=f"{T_R:.6e}",
         t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}", t_stop=f"{t_stop:.6e}",
         tmax=f"{tmax:.6e}", out_after_rise=setup.out_after_rise,
         out_after_fall="fall" if setup.out_after_rise == "rise" else "rise",
         v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo, v_slew_hi=c.vdd * hi,
         t_in_1=f"{T_R + th_in * ramp:.6e}", t_in_2=f"{T_R + (1 - th_in) * ramp:.6e}",
-        window_measures="\n".join(window_measures))
+        window_measures="\n".join(window_measures), settle=f"{tol:.4g}", growth=f"{SETTLE_GROWTH:g}",
+        unsettled=" or ".join(unsettled))
 
 
 def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float,
-                 ends: list[float]) -> dict[str, "EdgeResult | Unsettled"]:
-    """One point's edges from its part of the session's output."""
+                 window: float) -> dict[str, EdgeResult]:
+    """One point's edges from its part of the session's output: each copy from the first
+    window, and the first end of it, at which its output has settled."""
     c = setup.corner
     derate = setup.thresholds[4]
     out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
-    # an output that has not settled may not even have crossed a threshold: look at
-    # where it ended first, so that a short window is retried, not reported as failed
     ngspice.check_run(out, folder, setup.cell, step)
-    v_end = ngspice.measures(out, [f"vend_{k}_{n}" for k in (1, 2) for n in range(len(ends))],
-                             setup.cell, step)
-    results, measured = {}, []
+    found = ngspice.all_measures(out)
+    ran = [a for a in range(SETTLE_RETRIES + 1) if f"vend_1_0_a{a}" in found]
+    if ran != list(range(len(ran))) or not ran:
+        raise IrvaError(setup.cell, step, f"ngspice in {folder} measured no window's end")
+    kept, ignore = {}, []  # copy -> (window, end); measures of unsettled windows may fail
+    for a in ran:
+        ends = window_ends(window * SETTLE_GROWTH ** a, a)
+        for k, final in zip((1, 2), copy_finals(setup)):
+            if k in kept:
+                continue
+            there = [n for n in range(len(ends))
+                     if abs(found[f"vend_{k}_{n}_a{a}"] - final) <= setup.settle * c.vdd]
+            if there:
+                kept[k] = (a, there[0], ends)
+            else:
+                ignore.append(f"_{k}_a{a} ")
+    if len(kept) < 2:
+        k = min({1, 2} - set(kept))
+        a = ran[-1]
+        v_end = found[f"vend_{k}_{len(window_ends(window * SETTLE_GROWTH ** a, a)) - 1}_a{a}"]
+        edge = "rise" if k == 1 else "fall"
+        if len(ran) <= SETTLE_RETRIES:
+            raise IrvaError(setup.cell, step, f"ngspice ran no longer window after input {edge}, though "
+                            f"v(out)={v_end:.6g} V at the window's end is not within the settle tolerance")
+        raise IrvaError(setup.cell, step, f"output did not settle after input {edge} (v(out)={v_end:.4g} V "
+                        f"at the window's end), after {len(ran)} windows up to "
+                        f"{window * SETTLE_GROWTH ** a / NS:.4g} ns")
+    # a measurement of a window in which a copy had not settled may fail; nothing else may
+    ngspice.check_output(out, folder, setup.cell, step, ignore=ignore)
+    results = {}
     for k, in_edge, out_edge in ((1, "rise", setup.out_after_rise), (2, "fall", out_after_fall)):
-        final = c.vdd if out_edge == "rise" else 0.0
-        there = [n for n in range(len(ends)) if abs(v_end[f"vend_{k}_{n}"] - final) <= setup.settle * c.vdd]
-        if there:
-            measured.append((k, in_edge, out_edge, there[0]))
-        else:
-            results[in_edge] = Unsettled(setup.cell, step, f"output did not settle after input {in_edge} "
-                                         f"(v(out)={v_end[f'vend_{k}_{len(ends) - 1}']:.4g} V at the "
-                                         "window's end)")
-    names = [f"{m}_{k}" for k, _, _, _ in measured for m in ("delay", "tlo", "thi", "qin50")]
-    names += [f"{m}_{k}_{n}" for k, _, _, n in measured for m in ("qvdd", "qvss", "eload")]
-    names += [f"{q}_{k}_r" for k, _, _, _ in measured for q, _ in INTEGRATORS]
-    names += [f"{m}_{k}" for k in (1, 2) for m in ("i0vdd", "i0vss")]
-    # a measurement of an unsettled copy may fail; any other problem is an error
-    ngspice.check_output(out, folder, setup.cell, step,
-                         ignore=[f"_{k} " for k in (1, 2) if k not in {m[0] for m in measured}])
-    m = ngspice.measures(out, names, setup.cell, step)
-    for k, _, _, n in measured:  # integrator values (pC) -> the charge moved since t_r (C)
-        for q, _ in INTEGRATORS:
+        a, n, ends = kept[k]
+        names = [f"{q}_{k}" for q in ("delay", "tlo", "thi", "qin50")]
+        names += [f"{q}_{k}_{n}" for q in ("qvdd", "qvss", "eload", "vend")]
+        names += [f"{q}_{k}_r" for q, _ in INTEGRATORS] + [f"{q}_{j}" for j in (1, 2) for q in ("i0vdd", "i0vss")]
+        got = ngspice.measures(out, [f"{x}_a{a}" for x in names], setup.cell, step)
+        m = {x: got[f"{x}_a{a}"] for x in names}
+        for q, _ in INTEGRATORS:  # integrator values (pC) -> the charge moved since t_r (C)
             at = f"{q}_{k}" if q == "qin50" else f"{q}_{k}_{n}"
             m[at] = (m[at] - m[f"{q}_{k}_r"]) * 1e-12
-    for k, in_edge, out_edge, n in measured:
         q_vdd, q_vss = edge_charges(m, k, n, ends[n])
-        rest_vdd, rest_vss = load_rest(out_edge, v_end[f"vend_{k}_{n}"], c.vdd, load)
+        rest_vdd, rest_vss = load_rest(out_edge, m[f"vend_{k}_{n}"], c.vdd, load)
         e_supply = c.vdd * (q_vdd + rest_vdd + q_vss + rest_vss) / 2
         e_switch = 0.5 * load * c.vdd ** 2
         transition = abs(m[f"thi_{k}"] - m[f"tlo_{k}"]) / derate

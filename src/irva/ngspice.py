@@ -158,8 +158,13 @@ def _first_problem(out: str, ignore: list[str] = (), measures: bool = True) -> s
     return None
 
 
+def all_measures(out: str) -> dict[str, float]:
+    """Every `name = value` measurement printed in `out`, by lower-case name."""
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+
+
 def measures(out: str, wanted: list[str], cell: str, step: str) -> dict[str, float]:
-    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+    found = all_measures(out)
     missing = [w for w in wanted if w.lower() not in found]
     if missing:
         raise IrvaError(cell, step, f"not measured: {', '.join(missing)}")

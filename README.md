@@ -90,8 +90,8 @@ is lost or left half-written.
   a `when` group of its own, the unconditional group staying the worst. In the
   proving set only mux2_1 has such inputs: A0→X and A1→X split by the other data input
   (A0→X `rise_transition` at 2.507 ns, 1 fF: 70.0 ps with A1 low, 94.7 ps with A1
-  high, written 94.7), and the hidden power of A0 `when "S"` splits by A1 (−0.42 fJ
-  with A1 low, +1.00 fJ high).
+  high, written 94.7), and the hidden power of A0 `when "S"` splits by A1 (`rise_power`
+  −0.24 fJ with A1 low, +0.67 fJ high, from DC to DC).
 - **Grid and thresholds** come from the header of the kit's
   `sg13g2_stdcell_typ_1p20V_25C.lib` (units, 20/80 % slew thresholds,
   `slew_derate_from_library`, the 7×7 templates and their indices); none of its
@@ -143,7 +143,20 @@ is lost or left half-written.
   node holds) leaves the step control blind to a cell's nodes, and a slow input's fast
   output edge (mux2_1 S→X, 2.507 ns, 1 fF) came out 3.3 % long in transition. The rule
   was chosen by measurement (`bench/step_control.py`, `reports/step_control.txt`):
-  STEP_FIGURES
+  every arc of the proving set in every full side-input state at the corners and the
+  middle of its grid (58 arc states, 522 points, both edges) against runs whose every
+  step is at most 0.1 ps. The landed rule (1/40 of the edge within 0.25–5 ps, stepping
+  a heavy load's whole settling tail at 5 ps) was within 0.058 % in delay, 0.31 % in
+  transition (1.57 times the bound max(0.1 %, 0.1 ps): slow inputs' fast edges at
+  1 fF) and 0.039 % in internal energy; this rule is within the same 0.58 and 1.57 of
+  the bound in delay and transition and 0.069 % in energy, and within 0.21, 0.34 and
+  0.13 of the bound of the landed rule's values, at half its ngspice CPU time per
+  point at those points (0.47 s against 0.93). A step of 1/20 of the edge moved
+  transitions by 1.16 of the bound, `trtol` 7 by 3.3, `reltol` 3e-4 by 1.05, each for
+  under a fifth less time; trapezoidal integration came closer to the reference (0.29,
+  1.04, 0.07) for 13 % less, but 0.93 of the bound from the landed values. (The CPU
+  figures of that study were taken while other runs shared the machine; the side by
+  side figures are below.)
 - **Energy**: over each transition the cell moves charge Q_vdd out of VDD and Q_vss
   into VSS, less what the DC (leakage) currents of the edge's end state move over the
   same window: leakage is its own entry, and an edge's energy must not grow with the
