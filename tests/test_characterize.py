@@ -195,11 +195,11 @@ def test_only_the_unsettled_points_run_again(kit, tmp_path):
 
 
 def test_max_step_bounds():
-    """1/40 of the output edge, at least 0.25 ps; a slow ramp's share of the edge at most
+    """1/40 of the output edge, at least 1 ps; a slow ramp's share of the edge at most
     200 ps (5 ps steps through a 4.18 ns ramp at 1 fF), the load's unbounded (a 0.91 ns
     edge at 0.3 pF: 22.75 ps; half that at twice the drive)."""
-    assert max_step(31e-12, 1e-15) == pytest.approx(0.325e-12, rel=1e-6)
-    assert max_step(1e-13, 0.0) == 0.25e-12
+    assert max_step(31e-12, 1e-15) == 1e-12
+    assert max_step(31e-12, 20e-15) == pytest.approx(1.75e-12, rel=1e-6)
     assert max_step(4.18e-9, 1e-15) == pytest.approx(5e-12, rel=1e-6)
     assert max_step(4.18e-9, 0.3e-12) == pytest.approx(22.75e-12, rel=1e-6)
     assert max_step(4.18e-9, 0.3e-12, 2) == pytest.approx(11.5e-12, rel=1e-6)

@@ -129,19 +129,19 @@ class StepRule:
 
 # Measured on every arc of the proving set in every full state at the corners and middle of
 # its grid against runs of 0.1 ps steps (bench/step_control.py, reports/step_control.txt).
-ARC_STEP = StepRule(per_edge=40, floor=0.25 * PS, ceiling=1 * NS, ramp_edge=200 * PS)
+ARC_STEP = StepRule(per_edge=40, floor=1 * PS, ceiling=1 * NS, ramp_edge=200 * PS)
 
 
 def max_step(ramp: float, load: float, drive: int = 1, rule: StepRule = ARC_STEP) -> float:
     """Largest transient step: 1/40 of the output edge, estimated from the load per unit
-    of drive or from a slow ramp (a tenth of it, at most 200 ps), at least 0.25 ps; within it
+    of drive or from a slow ramp (a tenth of it, at most 200 ps), at least 1 ps; within it
     the step follows the truncation error (see TRANSIENT_TOLERANCES), which also resolves
     a fast input ramp (its corners are breakpoints). The landed rule (within 0.25..5 ps,
     the ramp's share unbounded) stepped a 0.3 pF load's settling tail at 5 ps; without
     the 5 ps bound the ramp's share must keep it, or a slow input's fast output edge
     moves by 0.12 % (inv_1, 2.507 ns, 1 fF). A step of 1/20 of the edge moves transitions
-    by 0.3 %, `trtol` 7 by 1.4 %, reltol 3e-4 by 0.7 %, a floor of 1 ps the fastest
-    edges at 1 fF by 0.3 % (reports/step_control.txt)."""
+    by 0.3 %, `trtol` 7 by 1.4 %, reltol 3e-4 by 0.7 %; a floor of 1 ps (0.25 landed)
+    moves the fastest edges at 1 fF by 0.3 %, within 0.1 ps (reports/step_control.txt)."""
     edge = max(3e3 * load / drive + 10 * PS, min(0.1 * ramp, rule.ramp_edge))  # ~3 ps per fF at x1
     return min(rule.ceiling, max(rule.floor, edge / rule.per_edge))
 

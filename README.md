@@ -139,7 +139,7 @@ is lost or left half-written.
   log with `-o`, so that an error stays with the point that caused it.
 - **Step**: bounded by `max_step`, 1/40 of the output edge, the edge estimated from the
   load per unit of drive (3 ps per fF) or from a slow ramp (a tenth of it, at most
-  200 ps), at least 0.25 ps; below the bound each step follows the truncation error, with
+  200 ps), at least 1 ps; below the bound each step follows the truncation error, with
   `chgtol` 1e-17 C and `trtol` 1: ngspice's default `chgtol` (1e-14 C, more than a 1 fF
   node holds) leaves the step control blind to a cell's nodes, and a slow input's fast
   output edge (mux2_1 S→X, 2.507 ns, 1 fF) came out 3.3 % long in transition. The rule
@@ -150,14 +150,16 @@ is lost or left half-written.
   a heavy load's whole settling tail at 5 ps) was within 0.058 % in delay, 0.31 % in
   transition (1.57 times the bound max(0.1 %, 0.1 ps): slow inputs' fast edges at
   1 fF) and 0.039 % in internal energy; this rule is within the same 0.58 and 1.57 of
-  the bound in delay and transition and 0.069 % in energy, and within 0.21, 0.32 and
+  the bound in delay and transition and 0.069 % in energy, and within 0.21, 0.34 and
   0.13 of the bound of the landed rule's values, at half its ngspice CPU time per
-  point at those points (0.51 s against 0.93). A step of 1/20 of the edge moved
+  point at those points (0.47 s against 0.93). The floor of 1 ps (0.25 landed) moves
+  the fastest edges at 1 fF by up to 0.3 %, within 0.1 ps (0.34 % from the independent
+  check's own deck, whose bound is 0.5 %): it saves about a quarter of the time over
+  the whole grid, whose light loads settle over 0.5 ns. A step of 1/20 of the edge moved
   transitions by 1.16 of the bound, `trtol` 7 by 3.3, `reltol` 3e-4 by 1.05, each
-  saving at most a third of the time; a floor of 1 ps saved 7 % and moved the fastest edges at
-  1 fF by 0.3 % (0.34 % from the independent check's own deck, whose bound is 0.5 %);
-  trapezoidal integration came closer to the reference (0.29, 1.04, 0.07) for a fifth
-  less, but 0.93 of the bound from the landed values. (The CPU
+  saving at most a third of the time; trapezoidal integration came closer to the
+  reference (0.29, 1.04, 0.07) for an eighth less, but 0.93 of the bound from the
+  landed values. (The CPU
   figures of that study were taken while other runs shared the machine; the side by
   side figures are below.)
 - **Energy**: over each transition the cell moves charge Q_vdd out of VDD and Q_vss
