@@ -60,6 +60,13 @@ def command(tree: Path) -> tuple[list[str], dict[str, str]]:
     return [sys.executable, "-m", "irva.cli"], {**os.environ, "PYTHONPATH": str(tree / "src")}
 
 
+def new_label(tree: Path) -> str:
+    """What `new` is, without naming a folder of this machine."""
+    rev = subprocess.run(["git", "-C", str(REPO), "rev-parse", "--short", "HEAD"], capture_output=True,
+                         text=True).stdout.strip()
+    return f"this tree ({rev})" if tree == REPO else f"a copy of this tree's src ({rev})"
+
+
 def walk(group: Group, path: tuple = ()):
     """(path, kind, values) of every table and number of interest under `group`."""
     here = path + ((group.type, tuple(group.args), group.attr("when"), group.attr("related_pin")),)
@@ -154,8 +161,7 @@ def main(argv: list[str] | None = None) -> int:
 
     jobs = f"{pool_size()} ({'IRVA_JOBS' if os.environ.get('IRVA_JOBS') else 'nproc'})"
     say(f"irva characterize, corner {CORNER.tag}, pool of {jobs} workers, nproc "
-        f"{len(os.sched_getaffinity(0))}; old: {args.old}, new: "
-        f"{'this tree' if args.new.resolve() == REPO else args.new}")
+        f"{len(os.sched_getaffinity(0))}; old: {args.old}, new: {new_label(args.new.resolve())}")
     rows: dict[str, list[dict]] = {"old": [], "new": []}
     libs: dict[str, dict[str, Path]] = {"old": {}, "new": {}}
     for cell, netlist, extra in cells:

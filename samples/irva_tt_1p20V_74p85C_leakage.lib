@@ -1,6 +1,6 @@
 library (irva_tt_1p20V_74p85C_leakage) {
   comment : "Irva characterisation of ihp-sg13g2 cells from their netlists, ngspice, mos_tt; leakage only: no timing, internal power or capacitance at this corner";
-  date : "2026-12-16";
+  date : "2026-12-17";
   revision : "irva";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
@@ -422,7 +422,7 @@ library (irva_tt_1p20V_74p85C_leakage) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 928.271;
+      value : 928.27;
       when : "!A&B&X";
       related_pg_pin : VDD;
     }

@@ -1,6 +1,6 @@
 library (irva_tt_1p20V_99p85C_leakage) {
   comment : "Irva characterisation of ihp-sg13g2 cells from their netlists, ngspice, mos_tt; leakage only: no timing, internal power or capacitance at this corner";
-  date : "2026-12-16";
+  date : "2026-12-17";
   revision : "irva";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
@@ -328,7 +328,7 @@ library (irva_tt_1p20V_99p85C_leakage) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 815.42;
+      value : 815.421;
       when : "A1&!A2&B1&B2&C1&!Y";
       related_pg_pin : VDD;
     }
@@ -664,7 +664,7 @@ library (irva_tt_1p20V_99p85C_leakage) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 539.63;
+      value : 539.631;
       when : "A&!B&C&!D&!Y";
       related_pg_pin : VDD;
     }

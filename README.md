@@ -328,38 +328,43 @@ is not what a fresh run writes.
 
 ## What characterisation costs
 
-`.venv/bin/python bench/cost.py SCRATCH [--cells CELL ...]` runs `irva characterize`
-on the proving set (the Makefile's `CELLS` and `OWN_CELLS`) at tt, 1.20 V, 25 C, one
-cell after the other, each with the pool of `nproc` workers (`IRVA_JOBS` overrides).
-Per cell it prints wall time, CPU-seconds (user + sys of the command and all it
-started), ngspice runs (re-runs with a longer window included), table points written
-(every value of every cell_rise … fall_power table, hidden power and unconditional
-tables included), runs per point and CPU-seconds per run. It is a benchmark, not a
-test. On this machine (nproc 8, pool 8):
+`IRVA_JOBS=2 .venv/bin/python bench/session_cost.py SCRATCH --report reports/session_cost.txt`
+runs the landed one-run-per-point path (Irva at cf3b73a, unpacked by `git archive`) and
+this tree side by side on the proving set (the Makefile's `CELLS` and `OWN_CELLS`) at
+tt, 1.20 V, 25 C, every arc, hidden power and leakage, the two taking turns cell by cell
+with the same pool. Per cell and in total it prints wall time, CPU-seconds (user + sys
+of the command and all it started), the table points written (every value of every
+cell_rise … fall_power table, hidden power and unconditional tables included) and
+CPU-seconds per point, then the largest difference between the two libraries per kind
+(in units of max(0.1 %, 0.1 ps) for delay and transition, of 0.5 % for energies,
+capacitances and leakage). A benchmark, not a test; `test_session_cost_against_one_run_per_point`
+reads its report against spec.toml's `[session]`. On this machine, 2 pinned cores and 2
+workers (while CI ran on the other 6):
 
-    cell                  wall s     CPU s   runs  points runs/point CPU-s/run CPU/wall
-    -----------------------------------------------------------------------------------
-    sg13g2_a21oi_1          18.3     130.9    303    1904      0.159     0.432    7.143
-    sg13g2_o21ai_1          16.5     122.4    302    1904      0.159     0.405    7.430
-    sg13g2_a221oi_1        125.6     976.8   1496    8540      0.175     0.653    7.777
-    sg13g2_xor2_1           17.5     130.0    200    1764      0.113     0.650    7.449
-    sg13g2_mux2_1           22.6     166.7    232    1568      0.148     0.718    7.385
-    sg13g2_nand3_1          12.3      88.8    219    1050      0.209     0.405    7.232
-    sg13g2_nor4_1           49.8     378.0    504    1624      0.310     0.750    7.584
-    sg13g2_buf_8             2.9      16.3     51     294      0.173     0.319    5.593
-    sg13g2_inv_1             2.2      12.0     51     294      0.173     0.235    5.461
-    sg13g2_nand2_1           5.4      34.7    116     644      0.180     0.299    6.484
-    irva_maj3               33.1     242.6    345    2772      0.124     0.703    7.340
-    -----------------------------------------------------------------------------------
-    total (11 cells)       306.1    2299.2   3819   22358      0.171     0.602    7.512
-    nproc: 8, pool: 8 (IRVA_JOBS)
+    side      wall s     CPU s  points  CPU-s/point
+    -----------------------------------------------
+    old       1850.7    3664.1   23562       0.1555
+    new        910.0    1725.2   23562       0.0732
+    CPU-s per table point, old / new: 2.124
+    wall time, old / new: 2.034
 
-The 11 cells took 3819 ngspice runs (0.17 per table value written; a run gives both
-edges of a point) and 2300 CPU-seconds, about 19 minutes on 2 cores; a221oi_1's 21
-measured arc states and 59 hidden-power states are two fifths of it. That table was
-measured before every state a group admits was simulated, windows settled to 0.1 % and
-hidden power ran from DC to DC: the sample now starts 5272 runs (a221oi_1 2134, nor4_1
-860), and `make liberty` took 485 s on 8 cores in CI.
+The proving set at one corner takes 910 s on 2 workers (1851 s by the old path); per
+cell the ratio runs from 1.6 (irva_maj3) to 2.9 (inv_1). The 4 times of the specification
+is not reached (`UNMET.md`): the hidden-power runs, a 10 ms transient per state and
+slew, identical to the old path's to the last digit, are about a fifth of the new
+path's CPU (a21oi_1 on one core: arcs 53 s, hidden power 14 s, leakage 0.1 s), and
+the arcs' steps follow the truncation error, which the session does not change. Every
+value is within the bounds of the old path's but 4 of the 9254 internal-power values
+(inv_1 `fall_power` at 0.174 ns and 64.8–300 fF: 0.52–0.53 %, 1.05 of the bound),
+where the old path's sum of samples was off: at 64.8 fF the old path gives 1.790 fJ,
+the new 1.799 fJ, and runs of 0.1 ps steps 1.799 fJ (summed or integrated alike). Delay within 0.23 of the bound, transition 0.45,
+hidden power 0.03, capacitance 0.03, leakage 0.001; no group written by one side
+alone.
+
+`.venv/bin/python bench/cost.py SCRATCH [--cells CELL ...]` runs this tree alone on the
+proving set with the pool of `nproc` workers (`IRVA_JOBS` overrides) and prints per
+cell the wall time, CPU-seconds, ngspice sessions (one `ngspice.out` each), table
+points and their ratios.
 
 ### Device tables
 
