@@ -160,21 +160,31 @@ def test_a_point_that_fails_fails_the_table_naming_its_step(fault, kit, tmp_path
         simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
 
 
-def test_a_session_that_dies_mid_table_is_an_error(kit, tmp_path, monkeypatch):
-    """ngspice killed by a signal after the first point ended (a stand-in `ngspice` on
-    PATH writes the first point's part of the log, then kills itself): an error naming the
-    point it was in and the exit status."""
+P = ngspice.POINT
+# what a stand-in `ngspice` writes to its log, and how it ends
+STAND_IN = {
+    # killed by a signal after the first point ended
+    "killed": (f"{P} 0 start\\ndelay_1 = 1e-11\\n{P} 0 end\\n{P} 1 start\\n", "kill -9 $$",
+               "ngspice exited -9"),
+    # every point ended, the second one's transient failed, exit status 1
+    "exit 1": (f"{P} 0 start\\n{P} 0 end\\n{P} 1 start\\ndoAnalyses: TRAN:  Timestep too small\\n"
+               f"{P} 1 end\\n{P} 2 start\\n{P} 2 end\\n", "exit 1", "ngspice exited 1 .*Timestep too small"),
+}
+
+
+@pytest.mark.parametrize("how", STAND_IN)
+def test_a_session_that_dies_is_an_error_naming_its_point(how, kit, tmp_path, monkeypatch):
+    """ngspice ends with a non-zero status (a stand-in on PATH writes a log, then ends so):
+    an error naming the point the log's first problem lies in, or the point it was in,
+    and the exit status, never the last point's name for an earlier point's failure."""
+    log, end, said = STAND_IN[how]
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\n"
-                    f"printf '{ngspice.POINT} 0 start\\ndelay_1 = 1e-11\\n{ngspice.POINT} 0 end\\n"
-                    f"{ngspice.POINT} 1 start\\n' > \"$3\"\n"
-                    "kill -9 $$\n")
+    fake.write_text(f"#!/bin/sh\nprintf '{log}' > \"$3\"\n{end}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
     setup = _inv_setup(kit, tmp_path)
-    with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: "
-                       "ngspice exited -9"):
+    with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: {said}"):
         simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
 
 

@@ -96,12 +96,13 @@ def run_session(deck: str, folder: Path, kit: Kit, cell: str, steps: list[str]) 
     out = log.read_text(errors="replace") if log.is_file() else ""
     out += proc.stdout + proc.stderr
     marks = {(int(m.group(1)), m.group(2)): m for m in _POINT.finditer(out)}
-    started = [k for k, what in marks if what == "start"]
-    current = max(started, default=0)
     if proc.returncode != 0:
+        problem = _first_problem(out)
+        at = out.find(problem) if problem else len(out)
+        # the point the first problem lies in, else the last one that started
+        current = max((k for (k, what), m in marks.items() if what == "start" and m.start() <= at), default=0)
         raise IrvaError(cell, steps[min(current, len(steps) - 1)],
-                        f"ngspice exited {proc.returncode} in {folder}: "
-                        f"{_first_problem(out) or out.strip()[-300:]}")
+                        f"ngspice exited {proc.returncode} in {folder}: {problem or out.strip()[-300:]}")
     first = marks.get((0, "start"))
     check_output(out[:first.start()] if first else out, folder, cell, steps[0])
     segments = []
