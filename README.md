@@ -304,7 +304,7 @@ that item; just inside, it passes.
 | leakage per state vs shipped (median bound 25 % per cell) | `test_leakage_against_shipped` | 87 states of 10 cells: median −3.8 %, worst −16 %; every cell's median within 5.5 % |
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
 | every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at three points of each table (the fastest and the slowest input at the lightest load, and the middle: spec.toml) | `test_entries.py` | 2567 values, 160 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.06 % (0.21 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
-| the same at every point of every table (`make entries-grid`, not in CI: 2035 ngspice runs, 21 min on 5 cores) | `reports/entries_grid.txt` | 24215 values, all within: worst delay 0.08 %, transition 0.20 %, arc power 0.38 %, hidden power 0.12 % (of max(value, 5 fJ)) |
+| the same at every point of every table (`make entries-grid`, not in CI: 1853 ngspice runs, 25 min on 4 cores) | `reports/entries_grid.txt` | 24215 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.16 % (0.38 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)) |
 | OpenSTA interpolation vs ngspice, 10 off-grid points per arc and state (20 before; CI's time), 56 arcs | `test_interpolation_*` | **unmet** below each table's second load, see `UNMET.md`; within tolerance above it |
 | chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 −4.4 % rise, −3.6 % fall; chain5 −3.2 % rise, −1.7 % fall |
 | energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.19 % over 8008 characterised edges (1834 hidden) |
