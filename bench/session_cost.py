@@ -67,15 +67,17 @@ def new_label(tree: Path) -> str:
     return f"this tree ({rev})" if tree == REPO else f"a copy of this tree's src ({rev})"
 
 
-def walk(group: Group, path: tuple = ()):
-    """(path, kind, values) of every table and number of interest under `group`."""
+def walk(group: Group, inputs: set[tuple[str, str]], path: tuple = ()):
+    """(path, kind, values) of every table and number of interest under `group`; `inputs`:
+    the (cell, pin) of every input pin, whose energy tables are hidden power."""
     here = path + ((group.type, tuple(group.args), group.attr("when"), group.attr("related_pin")),)
     if group.type in TIME_TABLES:
         yield here, TIME_TABLES[group.type], [v for row in table_values(group) for v in row]
     elif group.type in ENERGY_TABLES:
         pin = next(p for p in here if p[0] == "pin")
         timing = any(p[0] == "internal_power" for p in here)
-        kind = "hidden power" if timing and _is_input(path, pin) else "internal power"
+        cell = next(p[1][0] for p in here if p[0] == "cell")
+        kind = "hidden power" if timing and (cell, pin[1][0]) in inputs else "internal power"
         yield here, kind, [v for row in table_values(group) for v in row]
     for name in NUMBERS:
         value = group.attr(name)
@@ -83,28 +85,20 @@ def walk(group: Group, path: tuple = ()):
             yield here + ((name,),), "leakage" if name in ("value", "cell_leakage_power") else "capacitance", \
                 floats(value)
     for g in group.groups:
-        yield from walk(g, here)
+        yield from walk(g, inputs, here)
 
 
-def _is_input(path: tuple, pin: tuple) -> bool:
-    return INPUTS.get((next(p[1][0] for p in path if p[0] == "cell"), pin[1][0]), False)
-
-
-INPUTS: dict[tuple[str, str], bool] = {}
-
-
-def note_inputs(lib: Group) -> None:
-    for cell in lib.sub("cell"):
-        for pin in cell.sub("pin"):
-            INPUTS[(cell.name, pin.name)] = pin.attr("direction") == "input"
+def input_pins(lib: Group) -> set[tuple[str, str]]:
+    return {(cell.name, pin.name) for cell in lib.sub("cell") for pin in cell.sub("pin")
+            if pin.attr("direction") == "input"}
 
 
 def compare(old: Group, new: Group) -> tuple[dict[str, tuple[float, float, str]], list[str]]:
     """Per kind: the worst share, the worst in units of the bound, and where; and the
     groups one side alone wrote."""
-    note_inputs(old)
-    a = {p: (k, v) for p, k, v in walk(old)}
-    b = {p: (k, v) for p, k, v in walk(new)}
+    inputs = input_pins(old)
+    a = {p: (k, v) for p, k, v in walk(old, inputs)}
+    b = {p: (k, v) for p, k, v in walk(new, inputs)}
     alone = [f"old only: {_where(p)}" for p in a if p not in b] + [f"new only: {_where(p)}" for p in b if p not in a]
     worst: dict[str, tuple[float, float, str]] = {}
     for p in a.keys() & b.keys():

@@ -181,6 +181,10 @@ class ArcSetup:
     tighten: float = 1.0  # the transient's tolerances divided by this
     step: StepRule = ARC_STEP
 
+    @property
+    def out_after_fall(self) -> str:
+        return "fall" if self.out_after_rise == "rise" else "rise"
+
 
 @dataclass
 class EdgeResult:
@@ -279,14 +283,13 @@ def _arc_session(setup: ArcSetup, points: list[tuple[float, float]], steps: list
         if p not in pins:
             raise IrvaError(setup.cell, steps[0], f"port {p} has no connection in the arc deck")
     shared = {f"side_{n}" for n, _ in setup.side}
-    out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
     deck = ngspice.render(
         "arc.sp", cell=setup.cell, related_pin=setup.related_pin, pin=setup.pin,
         state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
         vdd=c.vdd, side_sources="\n".join(side_sources),
         ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
-        out_after_rise=setup.out_after_rise, out_after_fall=out_after_fall,
+        out_after_rise=setup.out_after_rise, out_after_fall=setup.out_after_fall,
         options=setup.step.options(setup.tighten),
         points="\n".join(_arc_point(setup, k, slew, load, w) for k, ((slew, load), w)
                          in enumerate(zip(points, windows))))
@@ -340,8 +343,7 @@ def _arc_attempt(setup: ArcSetup, k: int, a: int, slew: float, load: float, wind
         "arc_point.sp", point=k, attempt=a, a=suffix, slew=f"{slew / NS:.6g}", load_pf=f"{load / PF:.6g}",
         window=f"{ends[-1] / NS:.6g}", load=f"{load:.6e}", vdd=c.vdd, t_r=f"{T_R:.6e}",
         t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}", t_stop=f"{t_stop:.6e}",
-        tmax=f"{tmax:.6e}", out_after_rise=setup.out_after_rise,
-        out_after_fall="fall" if setup.out_after_rise == "rise" else "rise",
+        tmax=f"{tmax:.6e}", out_after_rise=setup.out_after_rise, out_after_fall=setup.out_after_fall,
         v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo, v_slew_hi=c.vdd * hi,
         t_in_1=f"{T_R + th_in * ramp:.6e}", t_in_2=f"{T_R + (1 - th_in) * ramp:.6e}",
         window_measures="\n".join(window_measures), settle=f"{tol:.4g}", growth=f"{SETTLE_GROWTH:g}",
@@ -354,28 +356,26 @@ def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float
     window, and the first end of it, at which its output has settled."""
     c = setup.corner
     derate = setup.thresholds[4]
-    out_after_fall = "fall" if setup.out_after_rise == "rise" else "rise"
-    ngspice.check_run(out, folder, setup.cell, step)
+    ngspice.check_output(out, folder, setup.cell, step, measures=False)
     found = ngspice.all_measures(out)
     ran = [a for a in range(SETTLE_RETRIES + 1) if f"vend_1_0_a{a}" in found]
     if ran != list(range(len(ran))) or not ran:
         raise IrvaError(setup.cell, step, f"ngspice in {folder} measured no window's end")
+    ends = [window_ends(window * SETTLE_GROWTH ** a, a) for a in ran]
     kept, ignore = {}, []  # copy -> (window, end); measures of unsettled windows may fail
     for a in ran:
-        ends = window_ends(window * SETTLE_GROWTH ** a, a)
         for k, final in zip((1, 2), copy_finals(setup)):
             if k in kept:
                 continue
-            there = [n for n in range(len(ends))
+            there = [n for n in range(len(ends[a]))
                      if abs(found[f"vend_{k}_{n}_a{a}"] - final) <= setup.settle * c.vdd]
             if there:
-                kept[k] = (a, there[0], ends)
+                kept[k] = (a, there[0])
             else:
                 ignore.append(f"_{k}_a{a} ")
     if len(kept) < 2:
-        k = min({1, 2} - set(kept))
-        a = ran[-1]
-        v_end = found[f"vend_{k}_{len(window_ends(window * SETTLE_GROWTH ** a, a)) - 1}_a{a}"]
+        k, a = min({1, 2} - set(kept)), ran[-1]
+        v_end = found[f"vend_{k}_{len(ends[a]) - 1}_a{a}"]
         edge = "rise" if k == 1 else "fall"
         if len(ran) <= SETTLE_RETRIES:
             raise IrvaError(setup.cell, step, f"ngspice ran no longer window after input {edge}, though "
@@ -385,18 +385,20 @@ def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float
                         f"{window * SETTLE_GROWTH ** a / NS:.4g} ns")
     # a measurement of a window in which a copy had not settled may fail; nothing else may
     ngspice.check_output(out, folder, setup.cell, step, ignore=ignore)
+    names = {}  # copy -> the names its edge reads, without the window's suffix
+    for k, (a, n) in kept.items():
+        names[k] = [f"{q}_{k}" for q in ("delay", "tlo", "thi", "qin50")]
+        names[k] += [f"{q}_{k}_{n}" for q in ("qvdd", "qvss", "eload", "vend")]
+        names[k] += [f"{q}_{k}_r" for q, _ in INTEGRATORS] + [f"{q}_{j}" for j in (1, 2) for q in ("i0vdd", "i0vss")]
+    got = ngspice.measures(out, [f"{x}_a{kept[k][0]}" for k in names for x in names[k]], setup.cell, step)
     results = {}
-    for k, in_edge, out_edge in ((1, "rise", setup.out_after_rise), (2, "fall", out_after_fall)):
-        a, n, ends = kept[k]
-        names = [f"{q}_{k}" for q in ("delay", "tlo", "thi", "qin50")]
-        names += [f"{q}_{k}_{n}" for q in ("qvdd", "qvss", "eload", "vend")]
-        names += [f"{q}_{k}_r" for q, _ in INTEGRATORS] + [f"{q}_{j}" for j in (1, 2) for q in ("i0vdd", "i0vss")]
-        got = ngspice.measures(out, [f"{x}_a{a}" for x in names], setup.cell, step)
-        m = {x: got[f"{x}_a{a}"] for x in names}
+    for k, in_edge, out_edge in ((1, "rise", setup.out_after_rise), (2, "fall", setup.out_after_fall)):
+        a, n = kept[k]
+        m = {x: got[f"{x}_a{a}"] for x in names[k]}
         for q, _ in INTEGRATORS:  # integrator values (pC) -> the charge moved since t_r (C)
             at = f"{q}_{k}" if q == "qin50" else f"{q}_{k}_{n}"
             m[at] = (m[at] - m[f"{q}_{k}_r"]) * 1e-12
-        q_vdd, q_vss = edge_charges(m, k, n, ends[n])
+        q_vdd, q_vss = edge_charges(m, k, n, ends[a][n])
         rest_vdd, rest_vss = load_rest(out_edge, m[f"vend_{k}_{n}"], c.vdd, load)
         e_supply = c.vdd * (q_vdd + rest_vdd + q_vss + rest_vss) / 2
         e_switch = 0.5 * load * c.vdd ** 2

@@ -113,11 +113,13 @@ def run_session(deck: str, folder: Path, kit: Kit, cell: str, steps: list[str]) 
     return segments
 
 
-def check_output(out: str, folder: Path, cell: str, step: str, ignore: list[str] = ()) -> None:
+def check_output(out: str, folder: Path, cell: str, step: str, ignore: list[str] = (),
+                 measures: bool = True) -> None:
     """Raise on the first error, convergence failure or failed measurement reported,
     but a failed measurement whose line holds one of `ignore` (a caller that does not
-    use those)."""
-    problem = _first_problem(out, ignore)
+    use those), or any failed measurement with `measures` False (a caller that reads
+    some measurements before judging the others)."""
+    problem = _first_problem(out, ignore, measures)
     if problem:
         raise IrvaError(cell, step, f"ngspice run in {folder}: {problem}")
 
@@ -138,14 +140,6 @@ def _candidate_lines(out: str):
         last = start
         end = out.find("\n", m.start())
         yield out[start:] if end < 0 else out[start:end]
-
-
-def check_run(out: str, folder: Path, cell: str, step: str) -> None:
-    """Raise on the first error or convergence failure reported that is not a failed
-    measurement (a caller that reads some measurements before judging the others)."""
-    problem = _first_problem(out, measures=False)
-    if problem:
-        raise IrvaError(cell, step, f"ngspice run in {folder}: {problem}")
 
 
 def _first_problem(out: str, ignore: list[str] = (), measures: bool = True) -> str | None:
