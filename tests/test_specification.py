@@ -397,6 +397,28 @@ def test_one_ngspice_session_per_arc_state(merged_liberty):
 SESSION_COST = REPO / "reports" / "session_cost.txt"
 
 
+SESSION_KINDS = ("delay", "transition", "internal power", "hidden power", "leakage", "capacitance")
+
+
+def session_cost_misses(text: str) -> list[str]:
+    """What a session-cost report (bench/session_cost.py) misses of spec.toml's [session]:
+    a cell of the proving set not run by either side, CPU-s per table point less than
+    cpu_ratio times lower, a kind not compared or past its bound (1 in the report's units),
+    a group written by one side alone."""
+    out = [f"{side} {cell} not run" for cell in PROVING for side in ("old", "new")
+           if not re.search(rf"^{side}\s+{cell}\s", text, re.M)]
+    cpu = float(re.search(r"CPU-s per table point, old / new: ([\d.]+)", text).group(1))
+    if cpu < SPEC["session"]["cpu_ratio"]:
+        out.append(f"CPU-s per point {cpu:.3f} times lower (wanted {SPEC['session']['cpu_ratio']})")
+    units = {m.group(1): float(m.group(2))
+             for m in re.finditer(r"^  (\w[\w ]*?)\s+[\d.]+ %\s+([\d.]+) units", text, re.M)}
+    out += [f"{k}: not compared" for k in SESSION_KINDS if k not in units]
+    out += [f"{k}: {u:.3f} of the bound" for k, u in units.items() if u > 1]
+    if "written by one side alone: 0" not in text:
+        out.append("a group written by one side alone")
+    return out
+
+
 def test_session_cost_against_one_run_per_point():
     """The benchmark that runs one ngspice run per table point (the old path) and one
     session per arc and state side by side on the proving set (bench/session_cost.py,
@@ -404,17 +426,41 @@ def test_session_cost_against_one_run_per_point():
     [session] cpu_ratio times lower, every value of every kind within the spec's share
     of the old path's (in the report's units, 1 is the bound), no group written by one
     side alone, every cell of the proving set run."""
-    text = SESSION_COST.read_text()
-    for cell in PROVING:
-        assert re.search(rf"^old\s+{cell}\s", text, re.M) and re.search(rf"^new\s+{cell}\s", text, re.M), cell
-    cpu = float(re.search(r"CPU-s per table point, old / new: ([\d.]+)", text).group(1))
-    units = {m.group(1): float(m.group(2))
-             for m in re.finditer(r"^  (\w[\w ]*?)\s+[\d.]+ %\s+([\d.]+) units", text, re.M)}
-    assert set(units) >= {"delay", "transition", "internal power", "hidden power", "leakage", "capacitance"}
-    assert "written by one side alone: 0" in text
-    over = {k: u for k, u in units.items() if u > 1}
-    assert cpu >= SPEC["session"]["cpu_ratio"] and not over, \
-        f"CPU-s per point {cpu:.2f} times lower (wanted {SPEC['session']['cpu_ratio']}); over the bound: {over}"
+    misses = session_cost_misses(SESSION_COST.read_text())
+    assert not misses, "; ".join(misses)
+
+
+def _session_report(ratio: float, units: dict[str, float]) -> str:
+    """A session-cost report of the proving set with the given ratio and units per kind."""
+    rows = [f"{side:4s} {cell:18s} wall 1.0 s  CPU 1.0 s  points 1  CPU-s/point 1.0"
+            for cell in PROVING for side in ("old", "new")]
+    kinds = [f"  {k:15s}   0.0100 %   {u:.3f} units  at somewhere" for k, u in units.items()]
+    return "\n".join(rows + [f"CPU-s per table point, old / new: {ratio:.3f}", ""] + kinds
+                      + ["groups or numbers written by one side alone: 0"]) + "\n"
+
+
+@pytest.mark.parametrize("step", [0.004, 0.01])
+@pytest.mark.parametrize("term", ("cpu",) + SESSION_KINDS)
+def test_session_cost_gate_just_past_each_term(term, step):
+    """Each term of the session-cost gate alone just past its limit (the ratio just under
+    cpu_ratio, or one kind just over 1 of its bound, the rest at 0.5) fails the report;
+    each just inside passes it."""
+    ratio = SPEC["session"]["cpu_ratio"]
+    inside = {k: 0.5 for k in SESSION_KINDS}
+    assert not session_cost_misses(_session_report(ratio * (1 + step), inside))
+    if term == "cpu":
+        assert session_cost_misses(_session_report(ratio * (1 - step), inside))
+        assert not session_cost_misses(_session_report(ratio, inside))
+    else:
+        assert session_cost_misses(_session_report(ratio * 2, {**inside, term: 1 + step}))
+        assert not session_cost_misses(_session_report(ratio * 2, {**inside, term: 1 - step}))
+
+
+def test_session_cost_gate_one_cell_missing():
+    """A report in which one cell of the proving set was not run by one side fails."""
+    text = _session_report(SPEC["session"]["cpu_ratio"] * 2, {k: 0.5 for k in SESSION_KINDS})
+    dropped = "\n".join(ln for ln in text.splitlines() if not ln.startswith(f"new  {PROVING[3]} "))
+    assert session_cost_misses(dropped) == [f"new {PROVING[3]} not run"]
 
 
 # ================================================================ bad input
