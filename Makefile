@@ -34,7 +34,8 @@ EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: all install libraries liberty devices test samples release release-check clean entries-grid
+.PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
+        interpolation-grid
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -106,6 +107,12 @@ test: libraries
 entries-grid: $(LIBRARY)
 	$(PY) -m irva.signoff.independent $(LIBRARY) $(CDL) $(NETLIST_irva_maj3) --grid \
 	  --runs build/runs/entries_grid --out reports/entries_grid.txt
+
+# OpenSTA on the sample library against ngspice on a dense grid of 11 arcs, the refined
+# points and the kit's interior intervals alike (the verification of refine.py's rule)
+interpolation-grid: $(LIBRARY)
+	$(PY) bench/interpolation_grid.py $(LIBRARY) build/runs/interpolation_grid \
+	  --report reports/interpolation_grid.txt
 
 # a release: refused while UNMET.md holds a row (a figure not met, an item not built)
 UNMET   ?= UNMET.md

@@ -9,7 +9,12 @@ points written (values of every cell_rise, rise_transition, ..., rise_power and
 fall_power table of the cell, the unconditional tables included), and the ratios
 runs/point and CPU-s/run. A benchmark, not a test.
 
-    .venv/bin/python bench/cost.py SCRATCH [--cells CELL ...]
+With `--index both` each cell is characterised twice in turn, `--index kit` (the kit's
+grid alone) and `--index refined` (the default), and a third line per cell gives the
+refined one's CPU over the kit one's and the ngspice points index refinement added
+(its refine.json: per arc, the points per state times the states).
+
+    .venv/bin/python bench/cost.py SCRATCH [--cells CELL ...] [--index refined|kit|both]
 
 The proving set is the Makefile's: CELLS from the kit's CDL, OWN_CELLS from
 NETLIST_<cell> with --area AREA_<cell>.
@@ -17,6 +22,7 @@ NETLIST_<cell> with --area AREA_<cell>.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -77,6 +83,9 @@ def characterize(irva: str | list[str], netlist: Path, cell: str, scratch: Path,
                  env: dict[str, str] | None = None) -> dict:
     """Run `irva characterize` on one cell; its cost and what it wrote."""
     run_dir = scratch / "runs" / f"{cell}__{CORNER.tag}"
+    if "--index" in extra:  # each index its own folders, so that both sides' records stay
+        scratch = scratch / extra[extra.index("--index") + 1]
+        run_dir = scratch / "runs" / f"{cell}__{CORNER.tag}"
     if run_dir.exists():  # a fresh folder, so that only this run's ngspice.out are counted
         shutil.rmtree(run_dir)
     cmd = ([irva] if isinstance(irva, str) else list(irva)) + ["characterize", str(netlist), "--cell", cell, "--corner", CORNER.process,
@@ -86,12 +95,20 @@ def characterize(irva: str | list[str], netlist: Path, cell: str, scratch: Path,
     proc = subprocess.run(cmd, capture_output=True, text=True, env=env)
     wall, cpu = time.perf_counter() - t0, children_cpu() - cpu0
     result = {"cell": cell, "wall": wall, "cpu": cpu, "runs": count_runs(run_dir),
-              "points": None, "error": None}
+              "points": None, "error": None, "added": added_points(run_dir)}
     if proc.returncode != 0:
         result["error"] = (proc.stderr.strip() or proc.stdout.strip())[-300:]
     else:
         result["points"] = table_points(Path(proc.stdout.strip().splitlines()[-1]), cell)
     return result
+
+
+def added_points(run_dir: Path) -> int | None:
+    """The ngspice points index refinement added (None: no refine record)."""
+    record = run_dir / "refine.json"
+    if not record.is_file():
+        return None
+    return sum(a["added_points"] * a["states"] for a in json.loads(record.read_text()))
 
 
 def count_runs(run_dir: Path) -> int:
@@ -139,7 +156,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("scratch", type=Path, help="folder for the written Liberty and the run folders")
     ap.add_argument("--cells", nargs="+", help="cells of the proving set to run (default: all)")
+    ap.add_argument("--index", choices=("refined", "kit", "both"), default="refined",
+                    help="the characterisation's index; both: kit then refined, side by side")
     args = ap.parse_args(argv)
+    sides = ["kit", "refined"] if args.index == "both" else [args.index]
     cells = proving_set(makefile_vars())
     unknown = set(args.cells or []) - {c for c, _, _ in cells}
     if unknown:
@@ -158,9 +178,25 @@ def main(argv: list[str] | None = None) -> int:
         if netlist != kit_cdl() and not (extra and area_option):
             print(f"note: skipping {cell}: no area for it (`irva characterize --area`, Makefile AREA_{cell})")
             continue
-        results.append(characterize(irva, netlist, cell, scratch, extra))
-        print("\n".join(result_lines(results[-1])), flush=True)
-    print("-" * len(HEAD), total_line(results), sep="\n")
+        mine = []
+        for side in sides:
+            mine.append(characterize(irva, netlist, cell, scratch, extra + ["--index", side]))
+            mine[-1]["side"] = side
+            if len(sides) > 1:
+                mine[-1]["cell"] = f"{cell} {side}"
+            print("\n".join(result_lines(mine[-1])), flush=True)
+        if len(mine) == 2 and not any(r["error"] for r in mine):
+            print(f"  refined/kit CPU {mine[1]['cpu'] / mine[0]['cpu']:.2f}, "
+                  f"ngspice points added {mine[1]['added']}", flush=True)
+        results += mine
+    print("-" * len(HEAD))
+    for side in sides:
+        print(total_line([r for r in results if r["side"] == side]) + (f"  ({side})" if len(sides) > 1 else ""))
+    if len(sides) == 2:
+        ok = [r for r in results if not r["error"]]
+        cpu = {side: sum(r["cpu"] for r in ok if r["side"] == side) for side in sides}
+        print(f"CPU refined / kit: {cpu['refined'] / cpu['kit']:.3f}; ngspice points added: "
+              f"{sum(r['added'] or 0 for r in ok if r['side'] == 'refined')}")
     print(f"nproc: {len(os.sched_getaffinity(0))}, pool: {jobs}")
     return 1 if any(r["error"] for r in results) else 0
 

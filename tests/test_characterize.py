@@ -480,3 +480,40 @@ def test_states_split_at_the_limit_each_side(table, worst, step):
         states = _two_states(name, worst, worst - limit * past)
         for order in (states, states[::-1]):
             assert states_differ(order, (name,), floors) is split, (table, worst, past)
+
+
+def test_index_kit_writes_the_kits_grid_alone(kit, tmp_path, cell_liberty_dir):
+    """`--index kit` writes every table on the kit's grid alone; the default (the sample
+    `make` wrote) holds every kit point and more, with the same values at the kit's
+    points (the same runs), and the same pin capacitance (over the kit's points)."""
+    from irva.liberty_parse import floats, parse, table_values
+
+    out = tmp_path / "out"
+    rc = cli.main(["characterize", str(kit.cdl), "--cell", CELL, "--index", "kit", "--out", str(out),
+                   "--runs", str(tmp_path / "runs")])
+    assert rc == 0
+    plain = parse((out / f"{CELL}__tt_1p20V_25C.lib").read_text()).one("cell", CELL)
+    refined = parse((cell_liberty_dir / f"{CELL}__tt_1p20V_25C.lib").read_text()).one("cell", CELL)
+    header = parse((out / f"{CELL}__tt_1p20V_25C.lib").read_text()).one("lu_table_template", "TIMING_DELAY_7x7ds1")
+    for name in ("cell_rise", "fall_transition", "rise_power"):
+        group = "timing" if not name.endswith("power") else "internal_power"
+        mine = plain.one("pin", "Y").sub(group)[0].one(name)
+        theirs = refined.one("pin", "Y").sub(group)[0].one(name)
+        i1, i2 = floats(mine.cattr("index_1")[0]), floats(mine.cattr("index_2")[0])
+        assert (i1, i2) == (floats(header.cattr("index_1")[0]), floats(header.cattr("index_2")[0]))
+        r1, r2 = floats(theirs.cattr("index_1")[0]), floats(theirs.cattr("index_2")[0])
+        assert len(r1) * len(r2) > len(i1) * len(i2) and set(i1) <= set(r1) and set(i2) <= set(r2)
+        at = np.ix_([r1.index(v) for v in i1], [r2.index(v) for v in i2])
+        assert np.array(table_values(theirs))[at] == pytest.approx(np.array(table_values(mine)), rel=1e-6)
+    for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert plain.one("pin", "A").attr(attr) == refined.one("pin", "A").attr(attr)
+
+
+def test_index_must_be_known(kit, tmp_path, capsys):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["characterize", str(kit.cdl), "--cell", CELL, "--index", "dense", "--out", str(tmp_path)])
+    assert e.value.code == 2 and "--index" in capsys.readouterr().err
+    from irva.characterize import characterize_cell
+    from irva.kit import corner
+    with pytest.raises(IrvaError, match=rf"^{CELL}: characterize: unknown index 'dense'"):
+        characterize_cell(kit.cdl, CELL, corner("tt", 1.2, 25), tmp_path / "runs", kit, index="dense")

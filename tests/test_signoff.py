@@ -6,18 +6,21 @@ from __future__ import annotations
 
 import json
 import re
+import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from irva.characterize import ENERGY_RECORD, characterize_cell
+from irva.characterize import ENERGY_RECORD, REFINE_RECORD, characterize_cell
+from irva.errors import IrvaError
 from irva.kit import corner, read_shipped_header
-from irva.liberty import write_cell
-from irva.liberty_parse import floats, parse
+from irva.liberty import on_kit_grid, write_cell
+from irva.liberty_parse import floats, parse, table_values
 from irva.signoff import interpolation
 from irva.signoff.gates import energy_balance_gate, worst_case_gate
-from irva.signoff.liberty_check import check_file
+from irva.signoff.liberty_check import check_file, check_text
 from irva.signoff.shipped import (CLASSES, Pairing, compare_libraries, drive_findings, hidden_summary,
                                   kit_cells, leakage_by_cell, leakage_verdicts, medians, read_pair,
                                   report, scalar_rows, table_verdicts)
@@ -84,6 +87,71 @@ def test_strict_check_catches_max_capacitance_past_the_table(merged_liberty, tmp
     assert any("max_capacitance" in p for p in check_file(bad))
 
 
+def _first_cell_rise(text: str) -> tuple[int, int, str]:
+    m = re.search(r"cell_rise \(\w+\) \{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)
+    return m.start(1), m.start(2), m.group(2)
+
+
+def test_strict_check_catches_an_index_without_a_kit_point(merged_liberty, tmp_path):
+    """A table's own index may hold more points than the template, never fewer: one
+    whose index_2 lost a drive-scaled kit load (and a column of values) is a problem;
+    so is an index_2 out of order."""
+    text = merged_liberty.read_text()
+    assert not check_text(text)
+    _, at, index_2 = _first_cell_rise(text)
+    loads = index_2.split(", ")
+    kit_load = next(c for c in loads if abs(float(c) - 0.0234) < 1e-9)
+    k = loads.index(kit_load)
+    end = text.index(");", text.index("values", at))
+    rows = re.findall(r'"([^"]*)"', text[text.index("values", at):end])
+    cut = [", ".join(v for j, v in enumerate(r.split(", ")) if j != k) for r in rows]
+    body = text[text.index("values", at):end]
+    for r, c in zip(rows, cut):
+        body = body.replace(f'"{r}"', f'"{c}"', 1)
+    bad = (text[:at] + ", ".join(c for c in loads if c != kit_load) + text[at + len(index_2):text.index("values", at)]
+           + body + text[end:])
+    problems = check_text(bad)
+    assert any("lacks a point of template" in p for p in problems), problems
+    swapped = loads[:]
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    problems = check_text(text[:at] + ", ".join(swapped) + text[at + len(index_2):])
+    assert any("does not increase" in p for p in problems), problems
+
+
+def test_on_kit_grid_cuts_every_table_to_its_template(merged_liberty, tmp_path):
+    """The view ABC maps with: every table at its template's points alone (loads scaled by
+    the drive), the values the refined table holds there; the rest of the file as it was;
+    strictly clean. A table whose index lacks a template point cannot be cut."""
+    text = merged_liberty.read_text()
+    view = on_kit_grid(text)
+    assert not check_text(view)
+    ours, cut = parse(text), parse(view)
+    assert view[:view.index("cell (")] == text[:text.index("cell (")]
+    template = floats(ours.one("lu_table_template", "TIMING_DELAY_7x7ds1").cattr("index_1")[0])
+    tables = 0
+    for cell in ours.sub("cell"):
+        for pin in cell.sub("pin"):
+            for g, h in zip(pin.groups, cut.one("cell", cell.name).one("pin", pin.name).groups):
+                for t, u in zip(g.groups, h.groups):
+                    assert (t.type, t.name) == (u.type, u.name)
+                    i1, j1 = _index(t, 1), _index(u, 1)
+                    rows = [i1.index(v) for v in j1]
+                    if t.cattr("index_2") is None:
+                        assert j1 == floats(ours.one("power_lut_template", t.name).cattr("index_1")[0])
+                        assert table_values(u)[0] == [table_values(t)[0][k] for k in rows]
+                        continue
+                    i2, j2 = _index(t, 2), _index(u, 2)
+                    assert j1 == template and len(j2) == 7 and j2[-1] == i2[-1]
+                    cols = [i2.index(v) for v in j2]
+                    assert table_values(u) == [[table_values(t)[r][c] for c in cols] for r in rows]
+                    tables += 1
+    assert tables > 400
+    _, at, index_2 = _first_cell_rise(text)
+    lacking = text[:at] + index_2.replace("0.0234", "0.0235", 1) + text[at + len(index_2):]
+    with pytest.raises(IrvaError, match="lacks a point of its template"):
+        on_kit_grid(lacking)
+
+
 # ---------------------------------------------------------------- 3: the shipped tables
 
 def _against_shipped(kit, liberty: Path, bounds: dict, name: str, title: str):
@@ -100,9 +168,9 @@ def _against_shipped(kit, liberty: Path, bounds: dict, name: str, title: str):
     ("extracted", EXTRACTED_BOUNDS, "shipped_compare_extracted.txt"),
 ])
 def test_against_shipped_tables(kit, merged_liberty, extracted_liberty, which, bounds, report_name):
-    """Every shipped arc found with the same sense and the same index; the median
-    |error| of each arc class within its bound over all points, for every cell on its
-    own, and for every delay and slew table on its own."""
+    """Every shipped arc found with the same sense and every point of its index; the
+    median |error| of each arc class within its bound over the kit's index points, for
+    every cell on its own, and for every delay and slew table on its own."""
     liberty = merged_liberty if which == "plain" else extracted_liberty
     title = (f"Irva ({which} netlists) vs the kit's sg13g2_stdcell_typ_1p20V_25C tables")
     libs, errors, pairing = _against_shipped(kit, liberty, bounds, report_name, title)
@@ -145,21 +213,29 @@ def _index(g, k: int) -> list[float]:
     return floats(g.cattr(f"index_{k}")[0])
 
 
+def _holds(index: list[float], points: list[float]) -> bool:
+    return all(any(abs(x - v) <= 1e-9 * v for x in index) for v in points)
+
+
 def test_load_index_is_the_kits_on_every_proving_cell(kit, merged_liberty):
-    """Derived from the netlist's drive, the written indices equal the kit's own on
-    every table of every kit cell; max_capacitance is the last load."""
+    """Derived from the netlist's drive, every written index holds every point of the
+    kit's own on every table of every kit cell, and more in its first load and slew
+    intervals (refine.py), its ends the kit's; max_capacitance is the last load."""
     mine, ref = read_pair(merged_liberty, kit.shipped_liberty(TT))
-    checked = 0
+    checked = refined = 0
     for cell in kit_cells(mine, ref):
         for pin in (p for p in cell.sub("pin") if p.attr("direction") == "output"):
             theirs = ref.one("cell", cell.name).one("pin", pin.name).sub("timing")[0].one("cell_rise")
             for t in pin.sub("timing") + pin.sub("internal_power"):
                 for g in t.groups:
-                    assert _index(g, 1) == _index(theirs, 1), (cell.name, g.type)
-                    assert _index(g, 2) == pytest.approx(_index(theirs, 2), rel=1e-9), (cell.name, g.type)
+                    for k in (1, 2):
+                        assert _holds(_index(g, k), _index(theirs, k)), (cell.name, g.type, k)
+                        assert _index(g, k)[0] == _index(theirs, k)[0], (cell.name, g.type, k)
+                        assert _index(g, k)[-1] == pytest.approx(_index(theirs, k)[-1], rel=1e-9)
+                    refined += len(_index(g, 2)) > len(_index(theirs, 2))
                     checked += 1
             assert float(pin.attr("max_capacitance")) == pytest.approx(_index(theirs, 2)[-1], rel=1e-9)
-    assert checked > 100
+    assert checked > 100 and refined == checked
     buf8 = mine.one("cell", "sg13g2_buf_8").one("pin", "X")
     assert float(buf8.attr("max_capacitance")) == pytest.approx(2.4)
 
@@ -222,12 +298,38 @@ def test_hidden_power_unconditional_is_the_worst(merged_liberty):
 
 @pytest.fixture(scope="session")
 def off_grid(kit, merged_liberty, extracted_liberty, extracted_netlist, proving_netlists, tmp_path_factory):
+    """The interpolation check on the refined plain and extracted libraries; the same
+    points looked up in the kit's own tables (its 7x7 grid), a finding with no bound;
+    and what refining the indices cost (reports/interpolation.txt)."""
     runs = tmp_path_factory.mktemp("interpolation")
-    plain = interpolation.check_library(merged_liberty, proving_netlists, runs / "plain")
+    sims = interpolation.simulate(merged_liberty, proving_netlists, runs / "plain")
+    plain = interpolation.compare(merged_liberty, sims)
+    kit_grid = runs / "kit_grid.lib"  # what `--index kit` writes: the same runs at the kit's points
+    kit_grid.write_text(on_kit_grid(merged_liberty.read_text()))
+    unrefined = interpolation.compare(kit_grid, sims, tag="_kit_grid")
+    kit_cells = [c for c in proving_netlists if c.startswith("sg13g2_")]
+    shipped = interpolation.compare(kit.shipped_liberty(TT), sims, cells=kit_cells, tag="_kit",
+                                    unconditional=True)
     extracted = interpolation.check_library(extracted_liberty, extracted_netlist, runs / "extracted")
-    text = (interpolation.report(plain, "OpenSTA interpolation of the plain-netlist library vs ngspice")
-            + "\n" + interpolation.report(extracted, "OpenSTA interpolation of the extracted a21oi_1 "
-                                          "library vs ngspice on the extracted netlist"))
+    records = {c: json.loads((REPO / "build" / "runs" / f"{c}__{TT.tag}" / REFINE_RECORD).read_text())
+               for c in proving_netlists}
+    records["a21oi_1 extracted"] = json.loads(
+        (REPO / "build" / "runs" / f"sg13g2_a21oi_1__{TT.tag}_extracted" / REFINE_RECORD).read_text())
+    text = "\n".join([
+        interpolation.report(plain, "OpenSTA interpolation of the plain-netlist library (refined index) "
+                                    "vs ngspice"),
+        interpolation.report(extracted, "OpenSTA interpolation of the extracted a21oi_1 library (refined "
+                                        "index) vs ngspice on the extracted netlist"),
+        interpolation.report(unrefined, "No bound: the same library on the kit's grid alone (its tables "
+                                        "at the template's points, as `irva characterize --index kit` "
+                                        "writes them), at the same points"),
+        interpolation.report(shipped, "Finding on the kit's grid, no bound: OpenSTA on the kit's own "
+                                      "sg13g2_stdcell_typ_1p20V_25C.lib at the same points, vs the same "
+                                      "ngspice runs (the kit cells of the proving set; an arc whose `when` "
+                                      "the kit has no group for, through its unconditional group against "
+                                      "the worst of the arc's states)"),
+        interpolation.refinement_report(records, "Index refinement: ngspice points of the kit's grid and "
+                                                 "the points refinement added (build/runs/*/refine.json)")])
     (REPORTS / "interpolation.txt").write_text(text)
     return plain + extracted
 
@@ -241,20 +343,10 @@ def _worst_case(points) -> list:
 
 
 def test_interpolation_within_tolerance(off_grid):
-    """Worst case over the spec's off-grid points per arc and state, both edges: max(5 %, 2 ps)."""
+    """Worst case over the spec's off-grid points per arc and state, both edges: max(5 %, 2 ps),
+    on the refined plain and extracted libraries."""
     assert len({(p.cell, p.related_pin, p.when) for p in off_grid}) >= 50
     verdicts = _worst_case(off_grid)
-    assert all(v.passed for v in verdicts), [v.text for v in verdicts]
-
-
-def test_interpolation_above_first_load_interval(off_grid, merged_liberty):
-    """The same check on the points above each table's second load (23.4 fF times the
-    drive), where bilinear interpolation of the kit's grid holds (see UNMET.md for below)."""
-    lib = parse(merged_liberty.read_text())
-    second = {(p.cell, p.pin): interpolation._load_index(lib, p.cell, p.pin)[1] for p in off_grid}
-    above = [p for p in off_grid if p.load >= second[(p.cell, p.pin)]]
-    assert len(above) >= 450
-    verdicts = _worst_case(above)
     assert all(v.passed for v in verdicts), [v.text for v in verdicts]
 
 
@@ -263,8 +355,7 @@ def test_interpolation_above_first_load_interval(off_grid, merged_liberty):
 def test_fault_doubled_length_is_caught(kit, tmp_path):
     """One transistor's length doubled in the netlist (a21oi_1 MN0, the B1 pull-down):
     the library characterised from it, timed by OpenSTA, misses ngspice on the true
-    netlist by more than the tolerance of check 4 on the B1 arcs (points above the
-    first load interval, where the true library is within it)."""
+    netlist by more than the tolerance of check 4 on the B1 arcs, and on no other."""
     cdl = kit.cdl.read_text()
     cell = re.search(r"^\.SUBCKT sg13g2_a21oi_1 .*?^\.ENDS", cdl, re.M | re.S).group(0)
     faulty = re.sub(r"^(MN0 Y B1 VSS VSS sg13_lv_nmos .*?l=)130\.00n", r"\g<1>260.00n", cell, flags=re.M)
@@ -274,15 +365,36 @@ def test_fault_doubled_length_is_caught(kit, tmp_path):
     ch = characterize_cell(netlist, "sg13g2_a21oi_1", TT, tmp_path / "runs", kit=kit)
     lib = write_cell(ch, tmp_path, kit.name)
     points = interpolation.check_library(lib, kit.cdl, tmp_path / "check", n=6)
-    loads = read_shipped_header(kit, TT).loads
     misses = {}
     for p in points:
-        if p.load >= loads[1]:
-            key = f"{p.related_pin}->{p.pin} {p.when}"
-            misses[key] = max(misses.get(key, 0.0), p.delay_miss, p.slew_miss)
+        key = f"{p.related_pin}->{p.pin} {p.when}"
+        misses[key] = max(misses.get(key, 0.0), p.delay_miss, p.slew_miss)
     caught = {k for k, v in misses.items() if v > 1.0}
     assert caught, misses
     assert all(k.startswith("B1->Y") for k in caught), misses
+
+
+def test_fault_refinement_settling_every_interval_is_caught(kit, tmp_path, monkeypatch):
+    """A deliberate test bug, in a copy of refine.py: refine() takes every interval it
+    probes for settled, whatever its candidate lines miss, so it inserts none. inv_1
+    characterised with it keeps the kit's grid alone, and the interpolation check
+    catches it."""
+    from irva import characterize, refine
+
+    source = Path(refine.__file__).read_text()
+    judged = "                if m <= 1:\n"
+    assert source.count(judged) == 1
+    bug = ("# DELIBERATE TEST BUG: refine() settles every probed interval, whatever its lines miss.\n"
+           + source.replace(judged, "                if True:  # the bug: a miss is read as a pass\n"))
+    module = types.ModuleType("irva.refine_with_bug")
+    module.__package__ = "irva"
+    monkeypatch.setitem(sys.modules, module.__name__, module)
+    exec(compile(bug, "refine_with_bug.py", "exec"), module.__dict__)
+    monkeypatch.setattr(characterize, "refine", module)
+    ch = characterize_cell(kit.cdl, "sg13g2_inv_1", TT, tmp_path / "runs", kit=kit)
+    assert [len(a.index_2) for a in ch.arcs] == [7]
+    points = interpolation.check_library(write_cell(ch, tmp_path, kit.name), kit.cdl, tmp_path / "check")
+    assert max(max(p.delay_miss, p.slew_miss) for p in points) > 1
 
 
 def test_energy_balance_on_every_sampled_point(off_grid):

@@ -12,6 +12,7 @@ import pytest
 from irva import characterize
 from irva.kit import MOS_CORNERS, corner
 from irva.liberty_parse import Group, floats, parse
+from irva import refine
 from irva.signoff import interpolation, pathcheck
 from irva.signoff.shipped import CLASSES
 from irva.signoff.spec import SPEC
@@ -41,8 +42,14 @@ def test_interpolation_uses_the_spec():
     want = SPEC["interpolation"]
     assert (interpolation.REL_TOL, interpolation.ABS_TOL, interpolation.POINTS, interpolation.SEED) == \
         (want["rel"], want["abs"], want["points"], want["seed"])
-    assert _defaults(interpolation, "n") == {"check_library": want["points"]}
-    assert _defaults(interpolation, "seed") == {"check_library": want["seed"]}
+    assert _defaults(interpolation, "n") == {"check_library": want["points"], "simulate": want["points"]}
+    assert _defaults(interpolation, "seed") == {"check_library": want["seed"], "simulate": want["seed"]}
+
+
+def test_index_refinement_uses_the_spec():
+    """Refinement refines each index to the interpolation check's own bound."""
+    want = SPEC["interpolation"]
+    assert (refine.REL, refine.ABS) == (want["rel"], want["abs"])
 
 
 def test_path_check_uses_the_spec():

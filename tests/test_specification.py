@@ -377,20 +377,29 @@ def test_fault_ff_surface_applied_as_tt_is_caught(merged_liberty, tmp_path):
 # ================================================================ one ngspice session per arc
 
 def test_one_ngspice_session_per_arc_state(merged_liberty):
-    """Every (slew, load) point of an arc and state runs in one ngspice session: no cell's
-    characterisation starts more sessions (one ngspice.out each in the run folders `make`
-    leaves) than it writes timing and hidden-power groups, plus one for its leakage. The
-    figure it stands for, CPU-seconds per table point, is bench/session_cost.py's
-    (test_session_cost_against_one_run_per_point)."""
+    """Every (slew, load) point of the kit's grid of an arc and state runs in one ngspice
+    session: no cell's characterisation starts more such sessions (one ngspice.out each in
+    the run folders `make` leaves) than it writes timing and hidden-power groups, plus one
+    for its leakage; and each round of index refinement adds at most two sessions per arc
+    state (its candidate lines, and the points where an inserted row and column cross;
+    run folders arc<n>_r<round>[x]). The figure it stands for, CPU-seconds per table point,
+    is bench/session_cost.py's (test_session_cost_against_one_run_per_point)."""
     over = {}
     for cell in parse(merged_liberty.read_text()).sub("cell"):
         pins = cell.sub("pin")
         groups = sum(len(p.sub("timing")) for p in pins) + 1 + \
             sum(len(p.sub("internal_power")) for p in pins if p.attr("direction") == "input")
-        sessions = len(list((BUILD / "runs" / f"{cell.name}__{TT}").rglob("ngspice.out")))
+        runs = BUILD / "runs" / f"{cell.name}__{TT}"
+        found = [p.parent.relative_to(runs).parts[0] for p in runs.rglob("ngspice.out")]
+        refining = [f for f in found if re.fullmatch(r"arc\d+_r\d+x?", f)]
+        sessions = len(found) - len(refining)
         assert sessions, f"no run folders of {cell.name}"
         if sessions > groups:
             over[cell.name] = f"{sessions} sessions for {groups} groups"
+        rounds = {r["arc"]: r for r in json.loads((runs / "refine.json").read_text())}
+        allowed = 2 * sum(r["rounds"] * r["states"] for r in rounds.values())
+        if len(refining) > allowed:
+            over[cell.name] = f"{len(refining)} refinement sessions, over {allowed}"
     assert not over, "; ".join(f"{k}: {v}" for k, v in over.items())
 
 
@@ -560,7 +569,7 @@ def edge_deck(lib_path: Path, cell: str, related: str, sides, slew: float, load:
 
 
 ADMITTED_ARCS = [("sg13g2_mux2_1", "A0", "X"), ("sg13g2_mux2_1", "A1", "X")]
-ADMITTED_POINTS = [(0, 0), (3, 3), (6, 0)]
+ADMITTED_POINTS = [(0, 0), (3, 3), (-1, 0)]
 
 
 @pytest.mark.parametrize("cell,related,pin", ADMITTED_ARCS, ids=lambda x: x)

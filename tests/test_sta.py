@@ -301,16 +301,18 @@ def test_fault_timing_sense_on_held_cell(merged_liberty, tmp_path):
 
 
 def test_fault_unscaled_load_index(merged_liberty, tmp_path):
-    """buf_8's tables over the template's index_2 (to 0.3 pF) instead of the one scaled
-    by its drive (to 2.4 pF): OpenSTA reads every value at an eighth of the load it was
-    measured at, and the chain5 check reports a delay far off."""
+    """buf_8's tables over its index_2 unscaled (every load an eighth: to 0.3 pF) instead
+    of scaled by its drive (to 2.4 pF): OpenSTA reads every value at an eighth of the load
+    it was measured at, and the chain5 check reports a delay far off."""
     text = merged_liberty.read_text()
-    template = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{[^}]*?(index_2\s*\([^)]*\))",
-                         text)
-    assert template, "no TIMING_DELAY_7x7ds1 template"
     a, b = cell_span(text, "sg13g2_buf_8")
-    cell, n = re.subn(r"index_2\s*\([^)]*\)", template.group(1), text[a:b])
-    assert n and cell != text[a:b], "buf_8 has no drive-scaled index_2"
+
+    def unscaled(m: re.Match) -> str:
+        loads = [float(v) for v in m.group(1).split(",")]
+        return 'index_2 ("' + ", ".join(f"{c / 8:.6g}" for c in loads) + '")'
+    cell, n = re.subn(r'index_2\s*\("([^"]*)"\)', unscaled, text[a:b])
+    assert n and cell != text[a:b], "buf_8 has no index_2"
+    assert "0.3\"" in cell and "2.4\"" not in cell
     bad = planted(tmp_path, merged_liberty, "unscaled", text[:a] + cell + text[b:])
     sta.read_check([bad])  # still a valid library
     result = check_chain(bad, tmp_path / "chain", CHAIN5)

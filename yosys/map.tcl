@@ -3,7 +3,10 @@
 #
 # Run as:  yosys -c yosys/map.tcl   (the proof step is prove.tcl, sourced at the end)
 # Inputs come from the environment:
-#   IRVA_LIB        Liberty used for mapping (abc -liberty, stat -liberty)
+#   IRVA_LIB        Liberty used for mapping (read_liberty, stat -liberty)
+#   IRVA_ABC_LIB    the same library with every table cut to its template's points,
+#                   for abc -liberty (ABC's Liberty reader asserts that a table's own
+#                   index is as long as its template's; a refined table's is longer)
 #   IRVA_PROOF_LIB  Liberty whose cell functions model the mapped cells in the
 #                   proof, read by prove.tcl (normally the same file as IRVA_LIB)
 #   IRVA_RTL        Verilog source of the design
@@ -13,6 +16,7 @@
 # Yosys exits non-zero if any cell outside the library remains or the proof fails.
 
 set lib       $::env(IRVA_LIB)
+set abc_lib   $::env(IRVA_ABC_LIB)
 set rtl       $::env(IRVA_RTL)
 set top       $::env(IRVA_TOP)
 set out       $::env(IRVA_OUT)
@@ -24,7 +28,7 @@ yosys log -header "Map $top onto $lib"
 yosys read_liberty -lib $lib
 yosys read_verilog $rtl
 yosys synth -flatten -top $top
-yosys abc -liberty $lib -script $abc_script
+yosys abc -liberty $abc_lib -script $abc_script
 yosys opt_clean -purge
 # Only library cells may remain: no internal gates, no processes, no memories.
 yosys select -assert-none t:\$*

@@ -24,11 +24,12 @@ from .grid import UNIT_INVERTER, drive_strength, load_index, unit_widths
 from .logic import (Arc, CellLogic, HiddenState, LeakageState, analyse, completions, sdf_cond_string,
                     simulation_state, when_string)
 from .netlist import Subckt, read_subckt, to_spice
-from . import ngspice
+from . import ngspice, refine
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 ENERGY_RECORD = "energy.json"  # in a cell's run folder: every edge's energies
+REFINE_RECORD = "refine.json"  # in a cell's run folder: what refining each arc's index did
 PS, PF, PJ, PW = 1e-12, 1e-12, 1e-12, 1e-12
 NS = 1e-9
 
@@ -409,8 +410,8 @@ def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float
 
 
 def _arc_job(job):
-    setup, a, where, points, folder = job
-    return a, where, simulate_arc_table(setup, points, Path(folder))
+    setup, a, points, folder = job
+    return a, points, simulate_arc_table(setup, [(s * NS, c * PF) for s, c in points], Path(folder))
 
 
 def run_pool(fn, jobs: list) -> list:
@@ -426,10 +427,21 @@ def run_pool(fn, jobs: list) -> list:
 @dataclass
 class ArcTables:
     arc: Arc
-    tables: dict[str, np.ndarray]  # cell_rise ... fall_power, rows = slews, cols = loads
+    tables: dict[str, np.ndarray]  # cell_rise ... fall_power, rows = index_1, cols = index_2
+    index_1: list[float]  # input slews (ns): the kit's, and any refine added
+    index_2: list[float]  # loads (pF): the kit's scaled by the drive, and any refine added
     q_in: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, C
     e_supply: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, J
     e_load: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, J, on the load
+
+    def grid(self, slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
+        """The rows and columns of these slews and loads (each must be an index point)."""
+        def where(index, values):
+            found = [int(np.argmin(np.abs(np.array(index) - v))) for v in values]
+            if any(abs(index[k] - v) > 1e-9 * max(abs(v), 1e-12) for k, v in zip(found, values)):
+                raise ValueError(f"{values} are not all points of the index {index}")
+            return found
+        return where(self.index_1, slews), where(self.index_2, loads)
 
 
 @dataclass
@@ -466,8 +478,8 @@ class CellCharacterization:
     corner: Corner
     header: Header
     area: float
-    slews: list[float]  # library time unit (ns)
-    loads: dict[str, list[float]]  # per output pin, library capacitance unit (pF)
+    slews: list[float]  # the kit's index_1 (ns); an arc's own index may hold more
+    loads: dict[str, list[float]]  # per output pin, the kit's index_2 scaled by the drive (pF)
     drive: dict[str, int]  # per output pin, in x1 inverters
     arcs: list[ArcTables]
     pin_caps: dict[str, PinCapacitance]
@@ -477,6 +489,8 @@ class CellCharacterization:
     # what was simulated: every arc and hidden edge in every full side-input state
     arc_runs: list[ArcTables] = field(default_factory=list)
     hidden_runs: list[HiddenTables] = field(default_factory=list)
+    index: str = "refined"  # or "kit": the kit's grid alone
+    refined: list[dict] = field(default_factory=list)  # refine_record() per arc
 
     @property
     def cell_leakage_power(self) -> float:
@@ -492,8 +506,8 @@ class CellCharacterization:
                 a = at.arc
                 label = f"{a.related_pin}->{a.pin} {a.when or ''} input {edge}".replace("  ", " ")
                 for (i, j), supply in np.ndenumerate(at.e_supply[edge]):
-                    load = self.loads[a.pin][j] * PF
-                    out.append({"point": f"{label} slew {self.slews[i]} load {self.loads[a.pin][j]}",
+                    load = at.index_2[j] * PF
+                    out.append({"point": f"{label} slew {at.index_1[i]} load {at.index_2[j]}",
                                 "supply": supply, "internal": supply - 0.5 * load * self.corner.vdd ** 2,
                                 "load": at.e_load[edge][i, j]})
         for ht in self.hidden_runs:
@@ -531,30 +545,91 @@ def _same_thresholds(cell: str, header: Header) -> None:
             raise IrvaError(cell, "characterize", f"{a}_rise differs from _fall; not supported")
 
 
+# one point of an arc state: {"rise": ..., "fall": ...} by input edge, keyed by (slew ns, load pF)
+PointResults = dict[tuple[float, float], dict[str, EdgeResult]]
+INDEXES = refine.INDEXES
+
+
+def simulate_points(setups: list[ArcSetup], asked: dict[int, list[tuple[float, float]]],
+                    run_dir: Path, tag: str = "") -> dict[int, PointResults]:
+    """The asked (slew ns, load pF) points of each arc state, one ngspice session per
+    state (a job of the pool), in run folder arc<state><tag>."""
+    jobs = [(setups[a], a, points, str(run_dir / f"arc{a}{tag}")) for a, points in asked.items() if points]
+    out: dict[int, PointResults] = {a: {} for a in asked}
+    for a, points, results in run_pool(_arc_job, jobs):
+        out[a].update(zip(points, results))
+    return out
+
+
+def point_timing(res: dict[str, EdgeResult]) -> dict[str, float]:
+    """A point's delays and transitions (ns) by table name."""
+    out = {}
+    for r in res.values():
+        out[f"cell_{r.out_edge}"] = r.delay / NS
+        out[f"{r.out_edge}_transition"] = r.transition / NS
+    return out
+
+
+def state_tables(arc: Arc, results: PointResults, slews: list[float], loads: list[float]) -> ArcTables:
+    """One state's tables over the index (slews, loads), from its simulated points."""
+    shape = (len(slews), len(loads))
+    t = ArcTables(arc, {n: np.zeros(shape) for n in TABLES + POWER_TABLES}, list(slews), list(loads),
+                  *({"rise": np.zeros(shape), "fall": np.zeros(shape)} for _ in range(3)))
+    for (i, s), (j, c) in itertools.product(enumerate(slews), enumerate(loads)):
+        for in_edge, r in results[(s, c)].items():
+            t.tables[f"cell_{r.out_edge}"][i, j] = r.delay / NS
+            t.tables[f"{r.out_edge}_transition"][i, j] = r.transition / NS
+            t.tables[f"{r.out_edge}_power"][i, j] = r.e_internal / PJ
+            t.q_in[in_edge][i, j] = r.q_in
+            t.e_supply[in_edge][i, j] = r.e_supply
+            t.e_load[in_edge][i, j] = r.e_load
+    return t
+
+
+def arc_groups(logic: CellLogic, full: list[Arc]) -> list[refine.Arc]:
+    """Per related_pin -> pin, its full states (positions in `full`) and the sets of them
+    a written table may be the worst of (see written_arcs): each state, each logic
+    arc's states, all of them."""
+    out = []
+    for rel, pin in dict.fromkeys((a.related_pin, a.pin) for a in full):
+        mine = [k for k, a in enumerate(full) if (a.related_pin, a.pin) == (rel, pin)]
+        groups = [(k,) for k in mine]
+        for a in (a for a in logic.arcs if (a.related_pin, a.pin) == (rel, pin)):
+            groups.append(tuple(k for k in mine if all(full[k].state[n] == v for n, v in (a.state or {}).items())))
+        groups.append(tuple(mine))
+        out.append(refine.Arc(f"{rel}->{pin}", mine, list(dict.fromkeys(g for g in groups if g)), [], []))
+    return out
+
+
 def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: dict[str, list[float]],
-                      run_dir: Path) -> dict[int, ArcTables]:
-    """Every arc's table in one ngspice session per full side-input state (a job of the pool)."""
-    jobs = []
-    for a, (arc, setup) in enumerate(setups):
-        grid = list(itertools.product(enumerate(slews_ns), enumerate(loads_pf[arc.pin])))
-        jobs.append((setup, a, [(i, j) for (i, _), (j, _) in grid],
-                     [(s * NS, c * PF) for (_, s), (_, c) in grid], str(run_dir / f"arc{a}")))
+                      run_dir: Path, logic: CellLogic | None = None,
+                      index: str = "refined") -> tuple[dict[int, ArcTables], list[refine.Arc]]:
+    """Every arc state's tables: the kit's grid, one ngspice session per full side-input
+    state (a job of the pool); then, with `index` "refined", the points refine.refine
+    adds to each arc's index (its rounds in sessions of their own)."""
+    if index not in INDEXES:
+        raise IrvaError(logic.cell if logic else "-", "characterize",
+                        f"unknown index {index!r} (known: {', '.join(INDEXES)})")
+    runs = [s for _, s in setups]
+    grid = {a: list(itertools.product(slews_ns, loads_pf[arc.pin])) for a, (arc, _) in enumerate(setups)}
+    results = simulate_points(runs, grid, run_dir)
+    groups = arc_groups(logic, [arc for arc, _ in setups]) if logic else []
+    for g in groups:
+        g.slews, g.loads = list(slews_ns), list(loads_pf[setups[g.states[0]][0].pin])
+        g.sims = {k: {p: point_timing(r) for p, r in results[k].items()} for k in g.states}
+    if index == "refined" and groups:
+        def simulate(asked, tag):
+            got = simulate_points(runs, asked, run_dir, tag)
+            for k, found in got.items():
+                results[k].update(found)
+            return {k: {p: point_timing(r) for p, r in found.items()} for k, found in got.items()}
+        refine.refine(setups[0][1].cell, groups, simulate)
+    index_of = {k: (g.slews, g.loads) for g in groups for k in g.states}
     out = {}
     for a, (arc, _) in enumerate(setups):
-        shape = (len(slews_ns), len(loads_pf[arc.pin]))
-        out[a] = ArcTables(arc, {t: np.zeros(shape) for t in TABLES + POWER_TABLES},
-                           *({"rise": np.zeros(shape), "fall": np.zeros(shape)} for _ in range(3)))
-    for a, where, results in run_pool(_arc_job, jobs):
-        t = out[a]
-        for (i, j), res in zip(where, results):
-            for in_edge, r in res.items():
-                t.tables[f"cell_{r.out_edge}"][i, j] = r.delay / NS
-                t.tables[f"{r.out_edge}_transition"][i, j] = r.transition / NS
-                t.tables[f"{r.out_edge}_power"][i, j] = r.e_internal / PJ
-                t.q_in[in_edge][i, j] = r.q_in
-                t.e_supply[in_edge][i, j] = r.e_supply
-                t.e_load[in_edge][i, j] = r.e_load
-    return out
+        slews, loads = index_of.get(a, (list(slews_ns), list(loads_pf[arc.pin])))
+        out[a] = state_tables(arc, results[a], slews, loads)
+    return out, groups
 
 
 def worst_tables(states: list, names: tuple[str, ...]) -> dict[str, np.ndarray]:
@@ -579,9 +654,18 @@ ARC_SPLIT = {**{t: (SPLIT_TIMING, 0.0) for t in TABLES},
 HIDDEN_SPLIT = {t: (SPLIT_HIDDEN, SPLIT_HIDDEN_ABS) for t in POWER_TABLES}
 
 
+def worst_arc_tables(arc: Arc, states: list[ArcTables]) -> ArcTables:
+    """`arc`'s group: the worst (largest) value of its states, point by point (they share
+    one index)."""
+    first = states[0]
+    if any(s.index_1 != first.index_1 or s.index_2 != first.index_2 for s in states):
+        raise ValueError(f"{arc.related_pin}->{arc.pin}: the states of a group differ in index")
+    return ArcTables(arc, worst_tables(states, TABLES + POWER_TABLES), first.index_1, first.index_2)
+
+
 def default_arc_tables(arc: Arc, states: list[ArcTables]) -> ArcTables:
     """The unconditional arc: the worst (largest) value of its states, point by point."""
-    return ArcTables(arc, worst_tables(states, TABLES + POWER_TABLES))
+    return worst_arc_tables(arc, states)
 
 
 def full_state_arc(arc: Arc, side: dict[str, int]) -> Arc:
@@ -609,23 +693,26 @@ def written_arcs(logic: CellLogic, runs: list[ArcTables]) -> list[ArcTables]:
                 out.append(default_arc_tables(Arc(a.pin, a.related_pin, a.timing_sense, None,
                                                   covers=[r.arc.state for r in states]), states))
         else:
-            out.append(ArcTables(a, worst_tables(states, TABLES + POWER_TABLES)))
+            out.append(worst_arc_tables(a, states))
     return out
 
 
-def pin_capacitances(logic: CellLogic, arcs: list[ArcTables], vdd: float,
-                     threshold: float) -> dict[str, PinCapacitance]:
+def pin_capacitances(logic: CellLogic, arcs: list[ArcTables], vdd: float, threshold: float,
+                     slews: list[float], loads: dict[str, list[float]]) -> dict[str, PinCapacitance]:
     """The charge into the pin from the start of its edge to its input-threshold
     crossing, over the voltage it moved: the capacitance a delay calculator charges to
     the 50 % point (the kit's numbers follow it; see README). Mean over every measured
-    arc state and grid point; the ranges are their min and max."""
+    arc state at the kit's grid points (`slews`, and the output's `loads`), so that the
+    points a refined index adds do not weigh it; the ranges are their min and max."""
     caps = {}
     for pin in logic.inputs:
         mine = [a for a in arcs if a.arc.related_pin == pin and a.q_in]
         if not mine:
             raise IrvaError(logic.cell, "characterize", f"no arc measured the capacitance of {pin}")
-        rise = np.concatenate([a.q_in["rise"].ravel() for a in mine]) / (threshold * vdd) / PF
-        fall = -np.concatenate([a.q_in["fall"].ravel() for a in mine]) / ((1 - threshold) * vdd) / PF
+        kit = [a.grid(slews, loads[a.arc.pin]) for a in mine]
+        rise = np.concatenate([a.q_in["rise"][np.ix_(*g)].ravel() for a, g in zip(mine, kit)])
+        fall = np.concatenate([a.q_in["fall"][np.ix_(*g)].ravel() for a, g in zip(mine, kit)])
+        rise, fall = rise / (threshold * vdd) / PF, -fall / ((1 - threshold) * vdd) / PF
         caps[pin] = PinCapacitance(pin, float(np.mean(rise)), float(np.mean(fall)),
                                    (float(rise.min()), float(rise.max())),
                                    (float(fall.min()), float(fall.max())))
@@ -961,9 +1048,13 @@ SCOPES = ("full", "leakage")
 
 def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Path,
                       kit: Kit | None = None, area: float | None = None,
-                      scope: str = "full") -> CellCharacterization:
+                      scope: str = "full", index: str = "refined") -> CellCharacterization:
     """Everything of the cell at `corner`; with `scope` "leakage", its leakage states only
-    (a library of leakage_power alone, for a temperature whose timing is not needed)."""
+    (a library of leakage_power alone, for a temperature whose timing is not needed).
+    `index` "refined" adds index points where interpolation needs them (refine.py);
+    "kit" keeps the kit's grid alone."""
+    if index not in INDEXES:
+        raise IrvaError(cell, "characterize", f"unknown index {index!r} (known: {', '.join(INDEXES)})")
     if scope not in SCOPES:
         raise IrvaError(cell, "characterize", f"unknown scope {scope!r} (known: {', '.join(SCOPES)})")
     kit = kit or open_kit()
@@ -986,15 +1077,26 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     full = [full_state_arc(a, side) for a in logic.arcs if a.state is not None
             for side in completions(a.state, logic.inputs, a.related_pin)]
     setups = [(a, arc_setup(kit, corner, header, sub, logic, spice, a, drive[a.pin])) for a in full]
-    runs = list(characterize_arcs(setups, header.slews, loads, run_dir).values())
+    tables, refined = characterize_arcs(setups, header.slews, loads, run_dir, logic, index)
+    runs = list(tables.values())
     hidden_runs = characterize_cell_hidden(kit, corner, header, sub, logic, spice, drive, run_dir)
     ch = CellCharacterization(logic, corner, header, area, header.slews, loads, drive,
                               written_arcs(logic, runs),
                               pin_capacitances(logic, runs, corner.vdd,
-                                               header.pct("input_threshold_pct_rise")),
-                              leakage, written_hidden(logic, hidden_runs), scope, runs, hidden_runs)
+                                               header.pct("input_threshold_pct_rise"), header.slews, loads),
+                              leakage, written_hidden(logic, hidden_runs), scope, runs, hidden_runs,
+                              index, [refine_record(g) for g in refined])
     (run_dir / ENERGY_RECORD).write_text(json.dumps(ch.energy_points(), indent=0))
+    (run_dir / REFINE_RECORD).write_text(json.dumps(ch.refined, indent=1))
     return ch
+
+
+def refine_record(arc: refine.Arc) -> dict:
+    """What refining one arc's index did: its index, the points it simulated beyond the
+    kit's grid per state, the rounds that probed, and the largest miss of a candidate
+    line it did not insert (in units of the bound)."""
+    return {"arc": arc.name, "states": len(arc.states), "index_1": arc.slews, "index_2": arc.loads,
+            "added_points": arc.added, "rounds": arc.rounds, "worst_settled": round(arc.worst, 4)}
 
 
 def characterize_cell_hidden(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import IrvaError
+from .refine import INDEXES
 from .solver.tables import TEMPS
 
 
@@ -55,7 +56,7 @@ def cmd_characterize(args) -> int:
     scope = "" if args.scope == "full" else f"_{args.scope}"
     run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{scope}{args.run_suffix}"
     ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit, area=args.area,
-                           scope=args.scope)
+                           scope=args.scope, index=args.index)
     path = write_cell(ch, Path(args.out), kit.name)
     print(path)
     return 0
@@ -146,6 +147,9 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--runs", default="runs", help="folder for the ngspice run folders")
     c.add_argument("--scope", choices=("full", "leakage"), default="full",
                    help="leakage: the leakage states only (no timing, power or capacitance)")
+    c.add_argument("--index", choices=INDEXES, default="refined",
+                   help="refined: index points added where bilinear interpolation misses ngspice "
+                        "(the default); kit: the kit's grid alone, for a drop-in comparison")
     c.add_argument("--run-suffix", default="", help=argparse.SUPPRESS)
     c.set_defaults(func=cmd_characterize)
 

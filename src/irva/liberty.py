@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 from datetime import date
 from pathlib import Path
 
@@ -11,7 +12,7 @@ from .characterize import POWER_TABLES, TABLES, CellCharacterization
 from .errors import IrvaError
 from .footprint import cell_footprint
 from .kit import Corner, Header
-from .liberty_parse import Group, parse
+from .liberty_parse import Group, floats, parse
 
 INDENT = "  "
 
@@ -97,9 +98,9 @@ def header_lines(header: Header, corner: Corner, name: str, kit: str,
     return out
 
 
-def _arc_group(at, group: str, attributes: list[str], tables, template: str,
-               index_1: list[float], index_2: list[float]) -> list[str]:
-    """A timing() or internal_power() group of one arc, at pin-group depth."""
+def _arc_group(at, group: str, attributes: list[str], tables, template: str) -> list[str]:
+    """A timing() or internal_power() group of one arc, at pin-group depth; its tables
+    carry the arc's own index (the kit's, and any points refine added)."""
     i3, i4 = INDENT * 3, INDENT * 4
     arc = at.arc
     out = [f"{i3}{group} () {{", f'{i4}related_pin : "{arc.related_pin}";']
@@ -109,7 +110,7 @@ def _arc_group(at, group: str, attributes: list[str], tables, template: str,
     if arc.when:
         out.append(f'{i4}when : "{arc.when}";')
     for t in tables:
-        out += _table(t, template, at.tables[t], i4, index_1, index_2)
+        out += _table(t, template, at.tables[t], i4, at.index_1, at.index_2)
     return out + [f"{i3}}}"]
 
 
@@ -164,13 +165,59 @@ def cell_lines(ch: CellCharacterization) -> list[str]:
         arcs = [a for a in ch.arcs if a.arc.pin == pin]
         for at in arcs:
             out += _arc_group(at, "timing", [f"timing_sense : {at.arc.timing_sense};",
-                                             "timing_type : combinational;"],
-                              TABLES, h.delay_template, ch.slews, ch.loads[pin])
+                                             "timing_type : combinational;"], TABLES, h.delay_template)
         for at in arcs:
-            out += _arc_group(at, "internal_power", ["related_pg_pin : VDD;"],
-                              POWER_TABLES, h.power_template, ch.slews, ch.loads[pin])
+            out += _arc_group(at, "internal_power", ["related_pg_pin : VDD;"], POWER_TABLES,
+                              h.power_template)
         out.append(f"{i2}}}")
     out.append(f"{i1}}}")
+    return out
+
+
+# A table as the writer lays it out (_table): its head, its own index, its values.
+_TABLE = re.compile(r'^(?P<ind>[ \t]*)(?P<kind>\w+) \((?P<template>\w+)\) \{\n'
+                    r'[ \t]*index_1 \("(?P<index_1>[^"]*)"\);\n'
+                    r'(?:[ \t]*index_2 \("(?P<index_2>[^"]*)"\);\n)?'
+                    r'[ \t]*values \( \\\n(?P<rows>(?:[ \t]*"[^"]*",? \\\n)+)[ \t]*\);\n'
+                    r'(?P=ind)\}\n', re.M)
+
+
+def _kit_positions(own: list[float], template: list[float], scaled: bool) -> list[int]:
+    """Where the template's points sit in a table's own index: the template's values,
+    or, for a load index (`scaled`), the template's first (near-zero) load and the rest
+    times the drive (own last over the template's last)."""
+    kit = [template[0]] + [v * own[-1] / template[-1] for v in template[1:]] if scaled else template
+    at = [int(np.argmin(np.abs(np.array(own) - v))) for v in kit]
+    if any(abs(own[k] - v) > 1e-6 * abs(v) for k, v in zip(at, kit)):
+        raise IrvaError("-", "liberty", f"index {own} lacks a point of its template {template}")
+    return at
+
+
+def on_kit_grid(text: str) -> str:
+    """The library with every table cut to its template's points (a load index as scaled
+    by the drive): for a reader that wants a table's own index as long as its
+    template's, as ABC's does (its Liberty reader asserts it). Header, templates and
+    every other line are left as they are."""
+    lib = parse(text)
+    templates = {g.name: g for t in ("lu_table_template", "power_lut_template") for g in lib.sub(t)}
+
+    def cut(m: re.Match) -> str:
+        t = templates.get(m["template"])
+        if t is None:
+            raise IrvaError("-", "liberty", f"table {m['kind']} names no template of the library: {m['template']}")
+        index_1 = [float(v) for v in m["index_1"].split(",")]
+        rows = np.array([[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m["rows"])])
+        i1 = _kit_positions(index_1, floats(t.cattr("index_1")[0]), False)
+        if m["index_2"] is None:
+            return "\n".join(_table(m["kind"], m["template"], rows[0][i1], m["ind"],
+                                     [index_1[k] for k in i1])) + "\n"
+        index_2 = [float(v) for v in m["index_2"].split(",")]
+        i2 = _kit_positions(index_2, floats(t.cattr("index_2")[0]), True)
+        return "\n".join(_table(m["kind"], m["template"], rows[np.ix_(i1, i2)], m["ind"],
+                                 [index_1[k] for k in i1], [index_2[k] for k in i2])) + "\n"
+
+    out = _TABLE.sub(cut, text)
+    parse(out)
     return out
 
 

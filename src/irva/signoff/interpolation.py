@@ -23,6 +23,7 @@ from . import sta
 from .gates import misses
 from .spec import SPEC
 from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, run_pool, simulate_arc_table
+from ..errors import IrvaError
 from ..kit import corner as make_corner, open_kit, read_shipped_header
 from ..liberty_parse import floats, parse
 from ..logic import Arc, analyse, completions
@@ -67,7 +68,8 @@ class Point:
 
 
 def off_grid_points(slews: list[float], loads: list[float], n: int, seed: int) -> list[tuple[float, float]]:
-    """`n` (slew, load) points, log-uniform inside the grid, none near a grid line."""
+    """`n` (slew, load) points, log-uniform inside the grid, none near a grid line (the
+    table's own index: the kit's points and those refinement added)."""
     rng = np.random.default_rng(seed)
     out = []
     for _ in range(1000 * n):  # a bound by count; never reached on a 7x7 grid
@@ -92,19 +94,38 @@ def _netlist(netlist: Path | dict[str, Path], cell: str) -> Path:
     return Path(netlist)
 
 
-def _load_index(lib, cell: str, pin: str) -> list[float]:
-    """The written load index of `pin`'s timing tables (the drive-scaled one)."""
-    t = lib.one("cell", cell).one("pin", pin).sub("timing")[0].one("cell_rise")
-    return floats(t.cattr("index_2")[0])
+def written_index(lib, cell: str, arc: Arc) -> tuple[list[float], list[float]]:
+    """The index_1 and index_2 of the arc's written timing tables (every group of one
+    related_pin -> pin shares them): the kit's drive-scaled grid and the points
+    refinement added."""
+    groups = [g for g in lib.one("cell", cell).one("pin", arc.pin).sub("timing")
+              if g.attr("related_pin") == arc.related_pin]
+    if not groups:
+        raise IrvaError(cell, "interpolation", f"no timing group {arc.related_pin}->{arc.pin}")
+    indexes = {(tuple(floats(t.cattr("index_1")[0])), tuple(floats(t.cattr("index_2")[0])))
+               for g in groups for t in g.groups}
+    if len(indexes) != 1:
+        raise IrvaError(cell, "interpolation", f"the tables of {arc.related_pin}->{arc.pin} differ in index")
+    index_1, index_2 = indexes.pop()
+    return list(index_1), list(index_2)
 
 
-def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: int = POINTS,
-                  seed: int = SEED, cells: list[str] | None = None,
-                  points: list[tuple[float, float]] | None = None,
-                  select: Callable[[Arc], bool] | None = None) -> list[Point]:
-    """OpenSTA on `liberty` against ngspice on `netlist`, every measured arc (or those
-    `select` keeps) of every cell (or `cells`), at `n` drawn off-grid points per arc
-    or at the given (slew ns, load pF) `points`."""
+@dataclass
+class Simulated:
+    """ngspice at the drawn points: per (cell, arc number) the arc, its full states and
+    its points; per (cell, arc number, state, point) the run's edges."""
+    arcs: dict[tuple[str, int], tuple[Arc, list[Arc], list[tuple[float, float]]]]
+    sims: dict[tuple[str, int, int, int], dict]
+    run_dir: Path
+
+
+def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: int = POINTS,
+             seed: int = SEED, cells: list[str] | None = None,
+             points: list[tuple[float, float]] | None = None,
+             select: Callable[[Arc], bool] | None = None) -> Simulated:
+    """ngspice on `netlist`, every measured arc (or those `select` keeps) of every cell
+    of `liberty` (or `cells`) in every full state, at `n` points per arc drawn off the
+    index of its written tables, or at the given (slew ns, load pF) `points`."""
     kit = open_kit()
     corner = make_corner("tt", 1.2, 25)
     header = read_shipped_header(kit, corner)
@@ -125,17 +146,29 @@ def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path,
                 continue
             states = [full_state_arc(arc, side) for side in completions(arc.state, logic.inputs,
                                                                         arc.related_pin)]
-            loads = _load_index(lib, cell, arc.pin)
-            pts = points or off_grid_points(header.slews, loads, n, seed + k)
+            slews, loads = written_index(lib, cell, arc)
+            pts = points or off_grid_points(slews, loads, n, seed + k)
             arcs[(cell, k)] = (arc, states, pts)
             for m, full in enumerate(states):
                 setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
                 jobs.append(((cell, k, m), setup, pts, str(run_dir / f"{cell}_arc{k}_s{m}")))
     sims = {(*key, p): res for key, table in run_pool(_job, jobs) for p, res in enumerate(table)}
+    return Simulated(arcs, sims, run_dir)
+
+
+def compare(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
+            tag: str = "", unconditional: bool = False) -> list[Point]:
+    """OpenSTA on `liberty` at the simulated points, against ngspice: every simulated
+    arc of every cell (or `cells`). With `unconditional`, an arc whose `when` the library
+    has no group for is compared through its unconditional group, against the worst of
+    its states (a library of other `when` groups: the kit's)."""
     out = []
-    for (cell, k), (arc, states, pts) in arcs.items():
+    for (cell, k), (arc, states, pts) in simulated.arcs.items():
+        if cells and cell not in cells:
+            continue
         stapts = [(e, s, c) for s, c in pts for e in ("rise", "fall")]
-        got = sta.dcalc(liberty, cell, arc.related_pin, arc.pin, stapts, run_dir / f"sta_{cell}_{k}")
+        got = sta.dcalc(liberty, cell, arc.related_pin, arc.pin, stapts,
+                        simulated.run_dir / f"sta{tag}_{cell}_{k}")
         for (e, s, c), by_when in zip(stapts, got):
             p = pts.index((s, c))
             # the group of the arc's own `when` holds the worst of its states; a state
@@ -143,16 +176,26 @@ def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path,
             groups = [(arc.when, list(range(len(states))))] if arc.when in by_when else []
             groups += [(full.when, [m]) for m, full in enumerate(states)
                        if full.when != arc.when and full.when in by_when]
+            if not groups and unconditional and None in by_when:
+                groups = [(None, list(range(len(states))))]
             if not groups:
                 raise KeyError(f"{cell}: OpenSTA has no arc {arc.related_pin}->{arc.pin} when {arc.when}")
             for when, ms in groups:
-                runs = [sims[(cell, k, m, p)][e] for m in ms]
+                runs = [simulated.sims[(cell, k, m, p)][e] for m in ms]
                 worst = max(runs, key=lambda r: r.delay)
                 d = by_when[when]
                 out.append(Point(cell, arc.related_pin, arc.pin, when, e, s, c,
                                  worst.delay / NS, d.delay, max(r.transition for r in runs) / NS, d.slew,
                                  worst.e_supply, worst.e_internal, worst.e_load))
     return out
+
+
+def check_library(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: int = POINTS,
+                  seed: int = SEED, cells: list[str] | None = None,
+                  points: list[tuple[float, float]] | None = None,
+                  select: Callable[[Arc], bool] | None = None) -> list[Point]:
+    """OpenSTA on `liberty` against ngspice on `netlist` (see simulate and compare)."""
+    return compare(liberty, simulate(liberty, netlist, run_dir, n, seed, cells, points, select))
 
 
 def report(points: list[Point], title: str) -> str:
@@ -179,6 +222,24 @@ def report(points: list[Point], title: str) -> str:
         sm = max(p.slew_miss for p in ps)
         lines.append(f"  {cell:16s} {rel}->{pin}{w:22s} delay {de:5.2f} % ({dm:.2f} of tol)  "
                      f"slew {se:5.2f} % ({sm:.2f} of tol)")
+    return "\n".join(lines) + "\n"
+
+
+def refinement_report(records: dict[str, list[dict]], title: str) -> str:
+    """What index refinement cost, per cell, from each cell's refine record: the kit
+    grid's points and the points refinement added (ngspice points: per arc, its points
+    per state times its states), and each arc's index."""
+    lines = [title, "", f"{'cell':16s} {'kit points':>10s} {'added':>7s} {'ratio':>6s}  arcs: index "
+             f"(slews x loads), rounds, largest miss of a line not inserted"]
+    total_kit = total_added = 0
+    for cell, arcs in records.items():
+        kit = sum(49 * a["states"] for a in arcs)
+        added = sum(a["added_points"] * a["states"] for a in arcs)
+        total_kit, total_added = total_kit + kit, total_added + added
+        shapes = ", ".join(f"{a['arc']} {len(a['index_1'])}x{len(a['index_2'])} r{a['rounds']} "
+                           f"{a['worst_settled']:.2f}" for a in arcs)
+        lines.append(f"{cell:16s} {kit:10d} {added:7d} {added / kit:6.2f}  {shapes}")
+    lines.append(f"{'total':16s} {total_kit:10d} {total_added:7d} {total_added / total_kit:6.2f}")
     return "\n".join(lines) + "\n"
 
 

@@ -317,8 +317,9 @@ def _expr(text, names, problems, where):
 
 
 def _table(g: Group, templates: dict, problems: list[str], where: str, allow_negative=False) -> None:
-    """Shape against the template; an own index (a drive-scaled load index) must have the
-    template's length and increase."""
+    """Shape against the table's own index, or else the template's. An own index must
+    increase and hold every point of the template's (index_2 as scaled by the drive,
+    its first, near-zero load kept): a refined table adds points, never drops one."""
     t = templates.get(g.name)
     if t is None:
         problems.append(f"{where}: template {g.name!r} is not defined")
@@ -332,13 +333,16 @@ def _table(g: Group, templates: dict, problems: list[str], where: str, allow_neg
                 problems.append(f"{where}: index_{k} on a template without it")
             continue
         tmpl = floats(tmpl[0])
-        if own is not None:
-            mine = floats(own[0])
-            if len(mine) != len(tmpl) or not _increasing(own[0]) or min(mine) < 0:
-                problems.append(f"{where}: index_{k} does not fit template {g.name}")
-            if k == 1 and mine != tmpl:
-                problems.append(f"{where}: index_1 differs from template {g.name}")
-        idx.append(len(tmpl))
+        if own is None:
+            idx.append(len(tmpl))
+            continue
+        mine = floats(own[0])
+        if not _increasing(own[0]) or min(mine) < 0:
+            problems.append(f"{where}: index_{k} does not increase from 0 or more")
+        kit = tmpl if k == 1 else [tmpl[0]] + [v * mine[-1] / tmpl[-1] for v in tmpl[1:]]
+        if not all(any(abs(m - v) <= 1e-6 * abs(v) for m in mine) for v in kit):
+            problems.append(f"{where}: index_{k} lacks a point of template {g.name}")
+        idx.append(len(mine))
     rows = g.cattr("values")
     if rows is None:
         problems.append(f"{where}: no values")

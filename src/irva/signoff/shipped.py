@@ -78,14 +78,30 @@ def _label(cell: str, pin: str, kind: str, g: Group) -> str:
     return f"{cell} {kind} {g.attr('related_pin') or 'hidden'}->{pin}{w}"
 
 
-def _index_differs(mine: Group, theirs: Group) -> bool:
+def kit_points(mine: Group, theirs: Group) -> tuple[np.ndarray, ...] | None:
+    """Where the kit's index points sit in ours, per axis: a refined table holds every
+    kit index point and more. None when some kit point is not one of ours."""
+    where = []
     for k in ("index_1", "index_2"):
         a, b = mine.cattr(k), theirs.cattr(k)
         if (a is None) != (b is None):
-            return True
-        if a is not None and not np.allclose(floats(a[0]), floats(b[0]), rtol=1e-6, atol=0):
-            return True
-    return False
+            return None
+        if a is None:
+            continue
+        ours, kits = np.array(floats(a[0])), np.array(floats(b[0]))
+        at = np.array([int(np.argmin(np.abs(ours - v))) for v in kits])
+        if not np.allclose(ours[at], kits, rtol=1e-6, atol=0):
+            return None
+        where.append(at)
+    return tuple(where)
+
+
+def at_kit_points(table: Group, where: tuple[np.ndarray, ...]) -> np.ndarray:
+    """Our table's values at the kit's index points."""
+    values = np.array(table_values(table))
+    if len(where) == 1:
+        return values.reshape(-1)[where[0]]
+    return values[np.ix_(*where)]
 
 
 def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) -> list[TableError]:
@@ -109,10 +125,12 @@ def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) ->
                                                   f"{g.attr('timing_sense')}, kit {ref.attr('timing_sense')}")
                 for table in g.groups:
                     theirs = ref.one(table.type)
-                    if _index_differs(table, theirs):
+                    where = kit_points(table, theirs)
+                    if where is None:
                         pairing.index_mismatch.append(f"{_label(ours.name, pin.name, kind, g)} {table.type}")
                         continue
-                    errors = np.array(table_values(table)) / np.array(table_values(theirs)) - 1.0
+                    kit_values = np.array(table_values(theirs))
+                    errors = at_kit_points(table, where).reshape(kit_values.shape) / kit_values - 1.0
                     out.append(TableError(ours.name, pin.name, g.attr("related_pin"), g.attr("when"),
                                           table.type, errors, hidden))
             pairing.only_ours += [_label(ours.name, pin.name, kind, g) for g in mine.values()]

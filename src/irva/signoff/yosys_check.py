@@ -18,7 +18,8 @@ from collections import Counter
 from pathlib import Path
 
 from ..errors import IrvaError
-from ..liberty_parse import parse
+from ..liberty import on_kit_grid
+from ..liberty_parse import LibertySyntaxError, parse
 from .gates import Verdict, clean_gate, each_gate
 
 SCRIPTS = Path(__file__).resolve().parents[3] / "yosys"
@@ -41,6 +42,20 @@ def library_areas(liberty: Path) -> dict[str, float]:
     return {c.name: float(c.attr("area", "0")) for c in lib.groups if c.type == "cell"}
 
 
+def abc_view(liberty: Path, out_dir: Path) -> Path:
+    """The library ABC maps with: every table at its template's points alone
+    (liberty.on_kit_grid), the values Irva wrote there; ABC's Liberty reader asserts
+    that a table's own index is as long as its template's, and a refined one is longer."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"abc_{Path(liberty).name}"
+    try:
+        text = on_kit_grid(Path(liberty).read_text())
+    except (IrvaError, LibertySyntaxError) as e:
+        raise IrvaError(Path(liberty).name, "yosys", f"no view of it on the kit's grid for ABC: {e}") from e
+    path.write_text(text)
+    return path
+
+
 def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path, *,
                   proof_liberty: Path | None = None) -> dict:
     """Map `top` from `rtl` onto `liberty` and prove the result equivalent.
@@ -51,8 +66,9 @@ def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path, *,
     """
     liberty, rtl, out_dir = _abs(liberty), _abs(rtl), _abs(out_dir)
     proof_liberty = _abs(proof_liberty) if proof_liberty else liberty
-    text = _run("map.tcl", top, out_dir, [liberty, proof_liberty, rtl],
-                IRVA_LIB=liberty, IRVA_PROOF_LIB=proof_liberty, IRVA_RTL=rtl,
+    abc_liberty = abc_view(liberty, out_dir)
+    text = _run("map.tcl", top, out_dir, [liberty, proof_liberty, rtl, abc_liberty],
+                IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_PROOF_LIB=proof_liberty, IRVA_RTL=rtl,
                 IRVA_TOP=top, IRVA_OUT=out_dir)
     netlist = json.loads((out_dir / "mapped.json").read_text())
     cells = Counter(c["type"] for c in netlist["modules"][top]["cells"].values())
@@ -87,7 +103,7 @@ def report(results: dict[str, dict | IrvaError], liberty: Path) -> str:
     """Text report of `map_and_prove` results (or the error it raised) per design."""
     cells = sorted(library_cells(liberty))
     lines = [f"Irva Yosys check: designs mapped onto {Path(liberty).name} alone "
-             "(abc -liberty, yosys/abc.script), proven equal to their RTL",
+             "(abc -liberty on its tables at the template points, yosys/abc.script), proven equal to their RTL",
              f"library: {len(cells)} cells: {', '.join(cells)}",
              f"proof: {PROOF_METHOD}", "",
              f"{'design':8s} {'cells':>5s} {'area':>9s}  proof"]

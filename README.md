@@ -109,6 +109,31 @@ is lost or left half-written.
   cells; `reports/drive_scale.txt` lists the other 7 (nor2_2, whose kit tables keep the ×1
   loads, and the tri-state ebufn/einvn, whose kit index is 2.015–8.06 times the
   template with another first load): findings on the kit.
+- **Index refinement** (`refine.py`): the kit's template is geometric but for its first
+  intervals, loads 1 fF → 23.4 fF (times the drive) and slews 0.0186 → 0.0966 ns.
+  Across the first the delay of a slow input grows like a square root of the load,
+  across the second a light load's transition bends, and OpenSTA's bilinear
+  interpolation of the kit's grid missed ngspice there by up to 3.4 times
+  max(5 %, 2 ps) (the kit's own tables, looked up at the same points, by 7.4:
+  `reports/interpolation.txt`). So, per arc (every state of a related pin → pin
+  shares one index), an interval whose last value is more than 4 times its first is
+  probed with candidate lines, a whole row or column of the table at the points that
+  divide it into parts no coarser than that, spaced evenly in the fourth root of the
+  value (nearer the light end, where a square root bends); where linear interpolation
+  across the interval misses any point of a line by more than max(5 %, 2 ps) in any
+  timing table that may be written (each state, and each group's worst of its
+  states), its lines are inserted (they are table points now, simulated like every
+  other), and new intervals still that coarse are probed in the next round; after 4
+  rounds an interval that still misses is an error naming the arc, table and point.
+  Every kit point stays a table point: the table carries its own `index_1` and
+  `index_2` (OpenSTA reads a 8×9 table under the kit's 7×7 template without a word), the
+  templates keep the kit's names and values, power tables follow their timing tables'
+  index, and the shipped comparison and the pin capacitance use the kit's points. On
+  the kit's x1 grid the lines are 3.839 and 10.49 fF and 0.04611 ns (a table of 8×9);
+  intervals no coarser than 4 (the kit's interior ones) are not probed, which
+  `make interpolation-grid` verifies (below). `irva characterize --index kit` writes the
+  kit's grid alone, for a drop-in comparison with the kit's tables; it meets the
+  shipped comparison's bounds but not the interpolation bound.
 - **Windows that settle**: each edge's first run lasts 1.5 × the ramp + 0.5 ns +
   40 ns per pF of load per unit of drive; a run in which the output has not come
   within 0.1 % of VDD of its rail (or has not even crossed a threshold) is run again 4
@@ -224,16 +249,18 @@ is lost or left half-written.
   names, though their function (A → X) is buf's.
 - **Pin capacitance**: the charge the input source delivers from the start of its
   edge to its 50 % crossing, over the half VDD it moved, averaged over every measured
-  arc state and grid point; the ranges are its min and max. Of the candidates measured
+  arc state and the kit's grid points; the ranges are its min and max. Of the candidates measured
   on the full grid of the proving set (`bench/pin_capacitance.py`,
   `reports/pin_capacitance.txt`), this is the one the kit's numbers follow (median
   6.2 % from the kit in the study, −5.5 % in today's shipped comparison, its rise/fall asymmetry correlated 0.97; on the extracted
   a21oi_1 within 0.1–3.2 %) and the one a delay calculator needs: it is the linear
   load that gives the driver the same 50 % delay as the real receiver (median 3.1 %,
   worst 7.5 % over chain4's stages, where the whole edge's charge, Irva's first
-  definition, is 39 % and 20–80 % is 21 % above it). On chain4's whole path the
-  20–80 % and 10–90 % windows come out closer (−0.6 %) only because their excess
-  cancels the tables' own error at loads under 23.4 fF (see `UNMET.md`).
+  definition, is 39 % and 20–80 % is 21 % above it). On chain4's whole path, timed on
+  the kit's grid alone, the 20–80 % and 10–90 % windows came out closer (−0.6 %) only
+  because their excess cancelled the tables' interpolation error at loads under 23.4 fF,
+  which index refinement removes. It is averaged over the kit's grid points alone, so
+  that the points refinement adds do not weigh it.
 - **Leakage** (`decks/leakage.sp`): per input state, the power delivered by VDD and
   by the input sources (gate leakage) at the DC operating point; `cell_leakage_power`
   is their mean. It runs first: it is the cheapest step, so a cell whose operating
@@ -296,7 +323,7 @@ that item; just inside, it passes.
 | check | test | figure |
 |---|---|---|
 | strict reading, OpenSTA reads every Liberty, SPEF, SDF clean | `test_signoff.py`, `test_sta.py` | no problem, no Warning/Error |
-| Yosys maps `tests/cases/cmp4.v`, `add4.v`, `csa4.v` (carry-save adder) with the library alone, SAT-proven equal to RTL | `test_yosys.py` | proven; ABC's choice of cells in `reports/yosys.txt` (irva_maj3 in add4 and csa4; never a221oi, buf_8, mux2) |
+| Yosys maps `tests/cases/cmp4.v`, `add4.v`, `csa4.v` (carry-save adder) with the library alone, SAT-proven equal to RTL | `test_yosys.py` | proven; ABC's choice of cells in `reports/yosys.txt` (irva_maj3 in add4 and csa4; never a221oi, buf_8, mux2). Yosys reads the refined library; ABC (`abc -liberty`) is given its tables at the template's points alone (`liberty.on_kit_grid`, Irva's values there): ABC's Liberty reader asserts that a table's own index is as long as its template's and aborts on a refined one |
 | Yosys with every library `make` writes (tt, 348 K, 373 K, extracted): cmp4 mapped and proven; the extracted library (a21oi_1 alone) has no inverter, which ABC's `map` needs, so a hand-instanced netlist of it (`tests/cases/a21oi_pair_cells.v`) is proven instead | `test_every_library_maps_a_small_design` | proven |
 | vs shipped typ tables, plain netlists, 10 kit cells (median bound 25/25/40/40 %, per class and per cell) | `test_against_shipped_tables` | median delay 2.6 %, slew 2.3 %, power 18 %, hidden 5.6 % (mux2 S; 14 % before it was measured from DC to DC); per cell worst delay 6.7 % (buf_8), slew 4.7 % (inv_1), power 37 % (mux2), 30 % (nor4) |
 | vs shipped typ tables, extracted a21oi_1 (bound 10/10/40 %) | same | median delay 3.6 %, slew 3.6 %, power 17 % |
@@ -305,8 +332,9 @@ that item; just inside, it passes.
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
 | every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at three points of each table (the fastest and the slowest input at the lightest load, and the middle: spec.toml) | `test_entries.py` | 2567 values, 160 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.06 % (0.21 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
 | the same at every point of every table (`make entries-grid`, not in CI: 1853 ngspice runs, 25 min on 4 cores) | `reports/entries_grid.txt` | 24215 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.16 % (0.38 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)) |
-| OpenSTA interpolation vs ngspice, 10 off-grid points per arc and state (20 before; CI's time), 56 arcs | `test_interpolation_*` | **unmet** below each table's second load, see `UNMET.md`; within tolerance above it |
-| chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 −4.4 % rise, −3.6 % fall; chain5 −3.2 % rise, −1.7 % fall |
+| OpenSTA interpolation of the refined library vs ngspice, 20 off-grid points per arc and state (off every index line, so never a point refinement simulated), both edges, 56 arcs; plain and extracted | `test_interpolation_within_tolerance` | worst 0.72 of max(5 %, 2 ps) over 2400 plain points (o21ai_1 A2→Y, 1.93 ns, 6.7 fF), 0.61 over 200 extracted; none outside. The same runs looked up in the same library's tables at the kit's points alone (what `--index kit` writes): worst 3.40 (inv_1 A→Y, 0.41 ns, 8.5 fF: 119.3 ps against 143.7 ps), 459 of 2400 outside. The kit's own tables at the same points, a finding: worst 7.4, 1105 of 2000 outside (`reports/interpolation.txt`) |
+| OpenSTA interpolation on a dense grid of 11 arcs (`make interpolation-grid`, not in CI) | `reports/interpolation_grid.txt` | see the report |
+| chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 +0.3 % rise, +0.3 % fall; chain5 −1.6 % rise, −1.1 % fall (on the kit's grid alone −4.4/−3.6 and −3.2/−1.7 %) |
 | energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.19 % over 8008 characterised edges (1834 hidden) |
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
@@ -314,7 +342,7 @@ that item; just inside, it passes.
 | planted fault: tables built at 27 C (currents only, the specification's) and at 25 C fed into a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught on every cell at both |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
-| planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
+| planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, refinement that settles every interval it probes (a patched copy of `refine.py`), and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
 
 Reports: `reports/shipped_compare*.txt` (histograms per arc class, per-cell medians,
 hidden power per cell, leakage and pin capacitance rows), `reports/drive_scale.txt`

@@ -10,7 +10,6 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 
 | test id | figure wanted | figure measured | why |
 |---|---|---|---|
-| `tests/test_signoff.py::test_interpolation_within_tolerance` | OpenSTA vs ngspice at 10 off-grid points per arc and state, both edges, worst case within max(5 %, 2 ps) | worst 2.99 x the tolerance: a21oi_1 B1->Y when (!A1 * A2), input rise, 1.400 ns, 5.4 fF: OpenSTA 175.0 ps, ngspice 205.8 ps (-15 %); 185 of 1200 plain-netlist points (56 arcs of the 11 cells, mux2_1's A0->X and A1->X compared per state and as the worst of both) and 22 of 100 extracted-netlist points outside | every miss lies in a table's first load interval (1 fF to 23.4 fF times the drive), where the delay at slow inputs grows like a square root of the load and bilinear interpolation undershoots; above it every point of every arc is within the tolerance (`test_interpolation_above_first_load_interval` guards that). Meeting it needs a denser load index than the kit's template |
 | `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3: delay and transition worst case within max(5 %, 2 ps); then CPU-seconds per table at least 10 times below the ngspice path's (a benchmark figure) | not built: `irva characterize --engine solver` refuses ("unrecognized arguments: --engine solver") on all 11 cells | the device tables and the DC solver exist; the transient (MNA, trapezoidal integration, Newton, charge from the capacitance tables) and its check against ngspice do not |
 | `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | not built: `irva characterize --engine solver` refuses on all 11 cells | as above |
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
