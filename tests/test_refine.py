@@ -196,13 +196,44 @@ def test_a_line_just_past_the_bound_is_inserted_just_inside_it_settles(ends, kin
         assert (("index_2", KIT_LOADS[0], KIT_LOADS[1]) in arc.settled) != inserted
 
 
-def test_the_line_that_misses_at_one_point_alone_inserts():
-    """Every point of a line counts: only the last slew's point of the line misses."""
+@pytest.mark.parametrize("where", [1, -1])
+def test_the_line_that_misses_at_one_point_alone_inserts(where):
+    """Every point of a line counts: only its first (or only its last) slew's point misses."""
     lines = set(candidate_lines(KIT_LOADS[0], KIT_LOADS[1]))
-    oracle = Oracle({0: lambda s, c: 2.0 if (c in lines and s == KIT_SLEWS[-1]) else 1.0})
+    oracle = Oracle({0: lambda s, c: 2.0 if (c in lines and s == KIT_SLEWS[where]) else 1.0})
     arc = oracle.arc(slews=KIT_SLEWS[1:])
     refine.refine("cell", [arc], oracle)
     assert set(lines) < set(arc.loads)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_one_of_an_intervals_lines_missing_inserts_them_all(which):
+    """The first load interval has two candidate lines: either one missing alone inserts both."""
+    lines = candidate_lines(KIT_LOADS[0], KIT_LOADS[1])
+    oracle = Oracle({0: lambda s, c: 2.0 if c == lines[which] else 1.0})
+    arc = oracle.arc(slews=KIT_SLEWS[1:])
+    refine.refine("cell", [arc], oracle)
+    assert set(lines) < set(arc.loads)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.7), (0.7, 0.3)])
+def test_the_worst_settled_miss_is_the_largest(order):
+    """The miss refine reports of the lines it settled is the largest of them: two
+    intervals (the first load and the first slew interval) settle at 0.3 and 0.7 of the
+    bound, in either order."""
+    load_line, slew_line = candidate_lines(KIT_LOADS[0], KIT_LOADS[1]), candidate_lines(KIT_SLEWS[0], KIT_SLEWS[1])
+
+    def f(s, c):
+        if c in load_line:
+            return _at_line(1.0, "relative", 1, order[0])
+        if s in slew_line:
+            return _at_line(1.0, "relative", 1, order[1])
+        return 1.0
+    oracle = Oracle({0: f})
+    arc = oracle.arc()
+    refine.refine("cell", [arc], oracle)
+    assert (arc.slews, arc.loads) == (KIT_SLEWS, KIT_LOADS)
+    assert arc.worst == pytest.approx(0.7, rel=1e-6)
 
 
 @pytest.mark.parametrize("bumped", [0, 1])

@@ -489,7 +489,6 @@ class CellCharacterization:
     # what was simulated: every arc and hidden edge in every full side-input state
     arc_runs: list[ArcTables] = field(default_factory=list)
     hidden_runs: list[HiddenTables] = field(default_factory=list)
-    index: str = "refined"  # or "kit": the kit's grid alone
     refined: list[dict] = field(default_factory=list)  # refine_record() per arc
 
     @property
@@ -602,34 +601,31 @@ def arc_groups(logic: CellLogic, full: list[Arc]) -> list[refine.Arc]:
 
 
 def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: dict[str, list[float]],
-                      run_dir: Path, logic: CellLogic | None = None,
+                      run_dir: Path, logic: CellLogic,
                       index: str = "refined") -> tuple[dict[int, ArcTables], list[refine.Arc]]:
     """Every arc state's tables: the kit's grid, one ngspice session per full side-input
     state (a job of the pool); then, with `index` "refined", the points refine.refine
-    adds to each arc's index (its rounds in sessions of their own)."""
+    adds to each arc's index (each of its rounds in sessions of their own)."""
     if index not in INDEXES:
-        raise IrvaError(logic.cell if logic else "-", "characterize",
-                        f"unknown index {index!r} (known: {', '.join(INDEXES)})")
+        raise IrvaError(logic.cell, "characterize", f"unknown index {index!r} (known: {', '.join(INDEXES)})")
     runs = [s for _, s in setups]
     grid = {a: list(itertools.product(slews_ns, loads_pf[arc.pin])) for a, (arc, _) in enumerate(setups)}
     results = simulate_points(runs, grid, run_dir)
-    groups = arc_groups(logic, [arc for arc, _ in setups]) if logic else []
-    for g in groups:
+    arcs = arc_groups(logic, [arc for arc, _ in setups])
+    for g in arcs:
         g.slews, g.loads = list(slews_ns), list(loads_pf[setups[g.states[0]][0].pin])
         g.sims = {k: {p: point_timing(r) for p, r in results[k].items()} for k in g.states}
-    if index == "refined" and groups:
-        def simulate(asked, tag):
-            got = simulate_points(runs, asked, run_dir, tag)
-            for k, found in got.items():
-                results[k].update(found)
-            return {k: {p: point_timing(r) for p, r in found.items()} for k, found in got.items()}
-        refine.refine(setups[0][1].cell, groups, simulate)
-    index_of = {k: (g.slews, g.loads) for g in groups for k in g.states}
-    out = {}
-    for a, (arc, _) in enumerate(setups):
-        slews, loads = index_of.get(a, (list(slews_ns), list(loads_pf[arc.pin])))
-        out[a] = state_tables(arc, results[a], slews, loads)
-    return out, groups
+
+    def simulate(asked, tag):
+        got = simulate_points(runs, asked, run_dir, tag)
+        for k, found in got.items():
+            results[k].update(found)
+        return {k: {p: point_timing(r) for p, r in found.items()} for k, found in got.items()}
+
+    if index == "refined":
+        refine.refine(logic.cell, arcs, simulate)
+    index_of = {k: (g.slews, g.loads) for g in arcs for k in g.states}
+    return {a: state_tables(arc, results[a], *index_of[a]) for a, (arc, _) in enumerate(setups)}, arcs
 
 
 def worst_tables(states: list, names: tuple[str, ...]) -> dict[str, np.ndarray]:
@@ -1085,7 +1081,7 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
                               pin_capacitances(logic, runs, corner.vdd,
                                                header.pct("input_threshold_pct_rise"), header.slews, loads),
                               leakage, written_hidden(logic, hidden_runs), scope, runs, hidden_runs,
-                              index, [refine_record(g) for g in refined])
+                              [refine_record(g) for g in refined])
     (run_dir / ENERGY_RECORD).write_text(json.dumps(ch.energy_points(), indent=0))
     (run_dir / REFINE_RECORD).write_text(json.dumps(ch.refined, indent=1))
     return ch

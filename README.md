@@ -21,10 +21,10 @@ figure the project does not meet yet and every item of the specification not bui
 measures it and is expected to fail, strictly, through that row alone; nothing is
 skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME` it took 38 minutes here (2296 s: install 34 s,
-the Liberty files 1140 s, the device tables 354 s, the tests 768 s; 1016 passed, 52
-expected to fail through their rows), while another run shared the machine's other six
-cores; one ngspice run per table point took 52 minutes (the Liberty files 1614 s).
+(`taskset -c 0,1`) and an empty `HOME` it took 31 minutes here at 8244479 (1865 s:
+install 21 s, the Liberty files 854 s, the device tables 286 s, the tests 704 s; 1057
+passed, 51 expected to fail through their rows), while benchmarks used the machine's
+other six cores.
 
 `make` writes:
 
@@ -48,6 +48,8 @@ copies live.
                                                 # writes DIR/NAME__tt_1p20V_25C.lib; the area comes
                                                 # from the kit's LEF unless given
                  [--scope leakage]              # leakage_power per state only (no transient)
+                 [--index refined|kit]          # refined (default): index points added where bilinear
+                                                # interpolation misses ngspice; kit: the kit's 7x7 grid alone
     irva merge FILE... --out LIB                # one library from per-cell files of one corner
     irva devices [NETLIST] --cell NAME... [--corner tt] [--temp 25 74.85 99.85] [--cache build/devices]
                                                 # device tables of every geometry of the cells;
@@ -126,14 +128,20 @@ is lost or left half-written.
   other), and new intervals still that coarse are probed in the next round; after 4
   rounds an interval that still misses is an error naming the arc, table and point.
   Every kit point stays a table point: the table carries its own `index_1` and
-  `index_2` (OpenSTA reads a 8×9 table under the kit's 7×7 template without a word), the
+  `index_2` (OpenSTA reads an 8×9 table under the kit's 7×7 template without a word), the
   templates keep the kit's names and values, power tables follow their timing tables'
-  index, and the shipped comparison and the pin capacitance use the kit's points. On
-  the kit's x1 grid the lines are 3.839 and 10.49 fF and 0.04611 ns (a table of 8×9);
-  intervals no coarser than 4 (the kit's interior ones) are not probed, which
-  `make interpolation-grid` verifies (below). `irva characterize --index kit` writes the
-  kit's grid alone, for a drop-in comparison with the kit's tables; it meets the
-  shipped comparison's bounds but not the interpolation bound.
+  index, and the shipped comparison and the pin capacitance use the kit's points. Each
+  cell's run folder keeps a `refine.json` (per arc: its index, the points added per
+  state, its rounds). On the kit's ×1 grid the lines are 3.839 and 10.49 fF and
+  0.04611 ns (a table of 8×9);
+  intervals no coarser than 4 (the kit's interior ones) are not probed: on a dense grid
+  of 11 arcs bilinear interpolation between the kit's interior index points is within
+  0.54 of the bound, and the refined tables within 0.81 everywhere
+  (`make interpolation-grid`, `reports/interpolation_grid.txt`). `irva characterize
+  --index kit` writes the kit's grid alone, for a drop-in comparison with the kit's
+  tables: it meets the shipped comparison's bounds (its values at the kit's points are
+  the refined library's, the same runs) but not the interpolation bound (worst 3.40 at
+  the check's points); the default, refined, meets both.
 - **Windows that settle**: each edge's first run lasts 1.5 × the ramp + 0.5 ns +
   40 ns per pF of load per unit of drive; a run in which the output has not come
   within 0.1 % of VDD of its rail (or has not even crossed a threshold) is run again 4
@@ -331,9 +339,9 @@ that item; just inside, it passes.
 | leakage per state vs shipped (median bound 25 % per cell) | `test_leakage_against_shipped` | 87 states of 10 cells: median −3.8 %, worst −16 %; every cell's median within 5.5 % |
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
 | every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at three points of each table (the fastest and the slowest input at the lightest load, and the middle: spec.toml) | `test_entries.py` | 2567 values, 160 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.06 % (0.21 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
-| the same at every point of every table (`make entries-grid`, not in CI: 1853 ngspice runs, 25 min on 4 cores) | `reports/entries_grid.txt` | 24215 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.16 % (0.38 % before the charges were integrated in the deck), hidden power 0.12 % (of max(value, 5 fJ)) |
+| the same at every point of every table, the points index refinement added included (`make entries-grid`, not in CI; run at 8244479 on 4 cores: 2483 ngspice runs) | `reports/entries_grid.txt` | 32603 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.20 %, hidden power 0.23 % (of max(value, 5 fJ)) |
 | OpenSTA interpolation of the refined library vs ngspice, 20 off-grid points per arc and state (off every index line, so never a point refinement simulated), both edges, 56 arcs; plain and extracted | `test_interpolation_within_tolerance` | worst 0.72 of max(5 %, 2 ps) over 2400 plain points (o21ai_1 A2→Y, 1.93 ns, 6.7 fF), 0.61 over 200 extracted; none outside. The same runs looked up in the same library's tables at the kit's points alone (what `--index kit` writes): worst 3.40 (inv_1 A→Y, 0.41 ns, 8.5 fF: 119.3 ps against 143.7 ps), 459 of 2400 outside. The kit's own tables at the same points, a finding: worst 7.4, 1105 of 2000 outside (`reports/interpolation.txt`) |
-| OpenSTA interpolation on a dense grid of 11 arcs (`make interpolation-grid`, not in CI) | `reports/interpolation_grid.txt` | see the report |
+| OpenSTA interpolation on a dense grid of 11 arcs (one stage and two, stacks of one to four, ×1 and ×8, a group the worst of two states): every probe point of every interval of the written index, and 6 more in each coarse kit interval, in every state, both edges (`make interpolation-grid`, not in CI; run at 8244479 with `IRVA_JOBS=4`) | `reports/interpolation_grid.txt` | refined: worst 0.81 of max(5 %, 2 ps) over 3972 (point, input edge) pairs; 0.54 in the cells between the kit's interior index points, which refinement never probes (the verification of its rule); the same tables at the kit's points alone: worst 3.72 (inv_1 A→Y, 1.83 ns, 6 fF) |
 | chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 +0.3 % rise, +0.3 % fall; chain5 −1.6 % rise, −1.1 % fall (on the kit's grid alone −4.4/−3.6 and −3.2/−1.7 %) |
 | energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.19 % over 8008 characterised edges (1834 hidden) |
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
@@ -394,6 +402,17 @@ alone.
 proving set with the pool of `nproc` workers (`IRVA_JOBS` overrides) and prints per
 cell the wall time, CPU-seconds, ngspice sessions (one `ngspice.out` each), table
 points and their ratios.
+
+**Index refinement's cost.** With `--index both` it characterises each cell twice in
+turn, on the kit's grid alone and refined, and prints the ratio and the ngspice points
+refinement added. At 8244479 on 2 pinned cores and 2 workers (`reports/refine_cost.txt`,
+while other runs used the other six cores): 1064 CPU-s and 563 s on the kit's grid,
+1499 CPU-s and 800 s refined, **1.41 times the CPU** (per cell from 1.27, nor4_1, to
+1.91, inv_1), for 1344 ngspice points added to
+the kit grid's 2842 (a line of 7 to 10 points per state for each of the three lines
+most arcs get: two loads and a slew); 31950 table values instead of 23562. The
+interpolation report (`reports/interpolation.txt`) lists the added points per cell
+and arc.
 
 ### Device tables
 
