@@ -18,9 +18,11 @@ one index, so that a group's table can be the worst of its states point by point
 1. An interval of either index is coarse when its last value is more than
    COARSE_RATIO times its first. It is probed with candidate lines: a whole row (a
    slew at every load of the index) or column (a load at every slew) at each point
-   that divides it into parts no coarser than COARSE_RATIO, the points evenly spaced
-   in the index value to the power SPACING (a fourth root puts them closer to the
-   interval's light end, where a square-root bend is sharpest).
+   that divides it into as many parts as a geometric division would need to make
+   each no coarser than COARSE_RATIO, the points evenly spaced in the index value to
+   the power SPACING (a fourth root puts them closer to the interval's light end,
+   where a square-root bend is sharpest; a part there may stay coarse, and is probed
+   in the next round).
 2. Where linear interpolation across the interval misses a candidate line's
    simulated value by more than max(REL * |value|, ABS), at any point of the line, in
    any of the four timing tables of any table that may be written (each state, and
