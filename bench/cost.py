@@ -108,7 +108,7 @@ def added_points(run_dir: Path) -> int | None:
     record = run_dir / "refine.json"
     if not record.is_file():
         return None
-    return sum(a["added_points"] * a["states"] for a in json.loads(record.read_text()))
+    return sum(a["ngspice_points_added"] for a in json.loads(record.read_text()))
 
 
 def count_runs(run_dir: Path) -> int:

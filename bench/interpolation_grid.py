@@ -30,6 +30,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 
 from irva import refine  # noqa: E402
+from irva.grid import template_points  # noqa: E402
 from irva.kit import corner, open_kit, read_shipped_header  # noqa: E402
 from irva.liberty import on_kit_grid  # noqa: E402
 from irva.liberty_parse import parse  # noqa: E402
@@ -84,8 +85,7 @@ def main(argv=None) -> int:
         logic = analyse(read_subckt(kit.cdl, cell))
         arc = next(a for a in logic.arcs if a.related_pin == related and a.when == when and a.state is not None)
         slews, loads = interpolation.written_index(lib, cell, arc)
-        drive = loads[-1] / header.loads[-1]
-        kit_loads = [header.loads[0]] + [c * drive for c in header.loads[1:]]
+        kit_loads = template_points(header.loads, loads, scaled=True)
         points = list(itertools.product(dense_axis(slews, header.slews), dense_axis(loads, kit_loads)))
         sims = interpolation.simulate(args.liberty, kit.cdl, args.scratch / cell, cells=[cell], points=points,
                                       select=lambda a: a.related_pin == related and a.when == when)

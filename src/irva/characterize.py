@@ -20,7 +20,7 @@ import numpy as np
 
 from .errors import IrvaError
 from .kit import Corner, Header, Kit, open_kit, read_shipped_header
-from .grid import UNIT_INVERTER, drive_strength, load_index, unit_widths
+from .grid import UNIT_INVERTER, drive_strength, load_index, positions, unit_widths
 from .logic import (Arc, CellLogic, HiddenState, LeakageState, analyse, completions, sdf_cond_string,
                     simulation_state, when_string)
 from .netlist import Subckt, read_subckt, to_spice
@@ -436,12 +436,7 @@ class ArcTables:
 
     def grid(self, slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
         """The rows and columns of these slews and loads (each must be an index point)."""
-        def where(index, values):
-            found = [int(np.argmin(np.abs(np.array(index) - v))) for v in values]
-            if any(abs(index[k] - v) > 1e-9 * max(abs(v), 1e-12) for k, v in zip(found, values)):
-                raise ValueError(f"{values} are not all points of the index {index}")
-            return found
-        return where(self.index_1, slews), where(self.index_2, loads)
+        return positions(self.index_1, slews), positions(self.index_2, loads)
 
 
 @dataclass
@@ -546,7 +541,6 @@ def _same_thresholds(cell: str, header: Header) -> None:
 
 # one point of an arc state: {"rise": ..., "fall": ...} by input edge, keyed by (slew ns, load pF)
 PointResults = dict[tuple[float, float], dict[str, EdgeResult]]
-INDEXES = refine.INDEXES
 
 
 def simulate_points(setups: list[ArcSetup], asked: dict[int, list[tuple[float, float]]],
@@ -594,7 +588,7 @@ def arc_groups(logic: CellLogic, full: list[Arc]) -> list[refine.Arc]:
         mine = [k for k, a in enumerate(full) if (a.related_pin, a.pin) == (rel, pin)]
         groups = [(k,) for k in mine]
         for a in (a for a in logic.arcs if (a.related_pin, a.pin) == (rel, pin)):
-            groups.append(tuple(k for k in mine if all(full[k].state[n] == v for n, v in (a.state or {}).items())))
+            groups.append(tuple(k for k in mine if stands_for(a, full[k])))
         groups.append(tuple(mine))
         out.append(refine.Arc(f"{rel}->{pin}", mine, list(dict.fromkeys(g for g in groups if g)), [], []))
     return out
@@ -606,14 +600,13 @@ def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: di
     """Every arc state's tables: the kit's grid, one ngspice session per full side-input
     state (a job of the pool); then, with `index` "refined", the points refine.refine
     adds to each arc's index (each of its rounds in sessions of their own)."""
-    if index not in INDEXES:
-        raise IrvaError(logic.cell, "characterize", f"unknown index {index!r} (known: {', '.join(INDEXES)})")
     runs = [s for _, s in setups]
     grid = {a: list(itertools.product(slews_ns, loads_pf[arc.pin])) for a, (arc, _) in enumerate(setups)}
     results = simulate_points(runs, grid, run_dir)
     arcs = arc_groups(logic, [arc for arc, _ in setups])
     for g in arcs:
         g.slews, g.loads = list(slews_ns), list(loads_pf[setups[g.states[0]][0].pin])
+        g.grid_points = len(g.slews) * len(g.loads)
         g.sims = {k: {p: point_timing(r) for p, r in results[k].items()} for k in g.states}
 
     def simulate(asked, tag):
@@ -670,6 +663,12 @@ def full_state_arc(arc: Arc, side: dict[str, int]) -> Arc:
                sdf_cond_string(side), covers=[side])
 
 
+def stands_for(arc: Arc, full: Arc) -> bool:
+    """Whether `arc`'s group stands for the full side-input state of `full` (an arc of
+    the same pins): its state agrees on every input `arc` holds (none: unconditional)."""
+    return all(full.state[n] == v for n, v in (arc.state or {}).items())
+
+
 def written_arcs(logic: CellLogic, runs: list[ArcTables]) -> list[ArcTables]:
     """The timing groups to write from the runs of every full state: per arc of the
     logic, the worst of its states, or, where they differ (ARC_SPLIT), one group per
@@ -677,7 +676,7 @@ def written_arcs(logic: CellLogic, runs: list[ArcTables]) -> list[ArcTables]:
     an arc of one `when`-less state was split."""
     def mine(arc):
         return [r for r in runs if r.arc.related_pin == arc.related_pin and r.arc.pin == arc.pin
-                and all(r.arc.state[n] == v for n, v in (arc.state or {}).items())]
+                and stands_for(arc, r.arc)]
     out = []
     for a in logic.arcs:
         states = mine(a)
@@ -1049,8 +1048,8 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     (a library of leakage_power alone, for a temperature whose timing is not needed).
     `index` "refined" adds index points where interpolation needs them (refine.py);
     "kit" keeps the kit's grid alone."""
-    if index not in INDEXES:
-        raise IrvaError(cell, "characterize", f"unknown index {index!r} (known: {', '.join(INDEXES)})")
+    if index not in refine.INDEXES:
+        raise IrvaError(cell, "characterize", f"unknown index {index!r} (known: {', '.join(refine.INDEXES)})")
     if scope not in SCOPES:
         raise IrvaError(cell, "characterize", f"unknown scope {scope!r} (known: {', '.join(SCOPES)})")
     kit = kit or open_kit()
@@ -1088,11 +1087,15 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
 
 
 def refine_record(arc: refine.Arc) -> dict:
-    """What refining one arc's index did: its index, the points it simulated beyond the
-    kit's grid per state, the rounds that probed, and the largest miss of a candidate
-    line it did not insert (in units of the bound)."""
-    return {"arc": arc.name, "states": len(arc.states), "index_1": arc.slews, "index_2": arc.loads,
-            "added_points": arc.added, "rounds": arc.rounds, "worst_settled": round(arc.worst, 4)}
+    """What refining one arc's index did: its index, the ngspice points of the kit's grid
+    and those refinement simulated beyond it (per state, and over its states), the
+    rounds that probed, and the largest miss of a candidate line it did not insert (in
+    units of the bound)."""
+    n = len(arc.states)
+    return {"arc": arc.name, "states": n, "index_1": arc.slews, "index_2": arc.loads,
+            "added_points": arc.added, "grid_points": arc.grid_points,
+            "ngspice_points_added": arc.added * n, "ngspice_points_grid": arc.grid_points * n,
+            "rounds": arc.rounds, "worst_settled": round(arc.worst, 4)}
 
 
 def characterize_cell_hidden(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,

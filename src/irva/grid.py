@@ -54,6 +54,23 @@ def drive_strength(sub: Subckt, output: str, unit: dict[str, float]) -> int:
     return max(1, int(round(ratio)))
 
 
-def load_index(template_loads: list[float], drive: int) -> list[float]:
+def load_index(template_loads: list[float], drive: float) -> list[float]:
     """The template's index_2 scaled by `drive`, its first (near-zero) load kept."""
     return [template_loads[0]] + [round(c * drive, 9) for c in template_loads[1:]]
+
+
+def template_points(template: list[float], own: list[float], scaled: bool) -> list[float]:
+    """The template's points as a table with its own index holds them: the template's
+    values, or for a load index (`scaled`) scaled by the drive the table's last load
+    shows (its last over the template's last)."""
+    return load_index(template, own[-1] / template[-1]) if scaled else list(template)
+
+
+def positions(index: list[float], points: list[float], rel: float = 1e-6) -> list[int]:
+    """Where each of `points` sits in `index` (within `rel`, the 6 digits Liberty is
+    written to); a point that is none of the index's values is a ValueError."""
+    at = [min(range(len(index)), key=lambda k: abs(index[k] - v)) for v in points]
+    missing = [v for k, v in zip(at, points) if abs(index[k] - v) > rel * abs(v)]
+    if missing:
+        raise ValueError(f"{missing} are not points of the index {index}")
+    return at

@@ -11,6 +11,7 @@ import numpy as np
 from .characterize import POWER_TABLES, TABLES, CellCharacterization
 from .errors import IrvaError
 from .footprint import cell_footprint
+from .grid import positions, template_points
 from .kit import Corner, Header
 from .liberty_parse import Group, floats, parse
 
@@ -183,14 +184,11 @@ _TABLE = re.compile(r'^(?P<ind>[ \t]*)(?P<kind>\w+) \((?P<template>\w+)\) \{\n'
 
 
 def _kit_positions(own: list[float], template: list[float], scaled: bool) -> list[int]:
-    """Where the template's points sit in a table's own index: the template's values,
-    or, for a load index (`scaled`), the template's first (near-zero) load and the rest
-    times the drive (own last over the template's last)."""
-    kit = [template[0]] + [v * own[-1] / template[-1] for v in template[1:]] if scaled else template
-    at = [int(np.argmin(np.abs(np.array(own) - v))) for v in kit]
-    if any(abs(own[k] - v) > 1e-6 * abs(v) for k, v in zip(at, kit)):
-        raise IrvaError("-", "liberty", f"index {own} lacks a point of its template {template}")
-    return at
+    """Where the template's points sit in a table's own index (grid.template_points)."""
+    try:
+        return positions(own, template_points(template, own, scaled))
+    except ValueError:
+        raise IrvaError("-", "liberty", f"index {own} lacks a point of its template {template}") from None
 
 
 def on_kit_grid(text: str) -> str:
@@ -205,13 +203,13 @@ def on_kit_grid(text: str) -> str:
         t = templates.get(m["template"])
         if t is None:
             raise IrvaError("-", "liberty", f"table {m['kind']} names no template of the library: {m['template']}")
-        index_1 = [float(v) for v in m["index_1"].split(",")]
-        rows = np.array([[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m["rows"])])
+        index_1 = floats(m["index_1"])
+        rows = np.array([floats(r) for r in re.findall(r'"([^"]*)"', m["rows"])])
         i1 = _kit_positions(index_1, floats(t.cattr("index_1")[0]), False)
         if m["index_2"] is None:
             return "\n".join(_table(m["kind"], m["template"], rows[0][i1], m["ind"],
                                      [index_1[k] for k in i1])) + "\n"
-        index_2 = [float(v) for v in m["index_2"].split(",")]
+        index_2 = floats(m["index_2"])
         i2 = _kit_positions(index_2, floats(t.cattr("index_2")[0]), True)
         return "\n".join(_table(m["kind"], m["template"], rows[np.ix_(i1, i2)], m["ind"],
                                  [index_1[k] for k in i1], [index_2[k] for k in i2])) + "\n"

@@ -125,6 +125,7 @@ class Arc:
     loads: list[float]  # index_2, pF
     sims: dict[int, dict[Point, Timing]] = field(default_factory=dict)
     settled: set[Interval] = field(default_factory=set)  # coarse intervals whose lines met the bound
+    grid_points: int = 0  # points of the kit's grid, per state (set before refining)
     added: int = 0  # points simulated beyond the kit's grid, per state
     rounds: int = 0  # rounds that probed
     worst: float = 0.0  # the largest miss at a candidate line that was not inserted

@@ -233,8 +233,8 @@ def refinement_report(records: dict[str, list[dict]], title: str) -> str:
              f"(slews x loads), rounds, largest miss of a line not inserted"]
     total_kit = total_added = 0
     for cell, arcs in records.items():
-        kit = sum(49 * a["states"] for a in arcs)
-        added = sum(a["added_points"] * a["states"] for a in arcs)
+        kit = sum(a["ngspice_points_grid"] for a in arcs)
+        added = sum(a["ngspice_points_added"] for a in arcs)
         total_kit, total_added = total_kit + kit, total_added + added
         shapes = ", ".join(f"{a['arc']} {len(a['index_1'])}x{len(a['index_2'])} r{a['rounds']} "
                            f"{a['worst_settled']:.2f}" for a in arcs)

@@ -9,6 +9,7 @@ import math
 import re
 from pathlib import Path
 
+from ..grid import positions, template_points
 from ..liberty_parse import Group, LibertySyntaxError, floats, parse
 
 # Attribute names (simple and complex) each group may hold, from the Liberty reference;
@@ -339,8 +340,9 @@ def _table(g: Group, templates: dict, problems: list[str], where: str, allow_neg
         mine = floats(own[0])
         if not _increasing(own[0]) or min(mine) < 0:
             problems.append(f"{where}: index_{k} does not increase from 0 or more")
-        kit = tmpl if k == 1 else [tmpl[0]] + [v * mine[-1] / tmpl[-1] for v in tmpl[1:]]
-        if not all(any(abs(m - v) <= 1e-6 * abs(v) for m in mine) for v in kit):
+        try:
+            positions(mine, template_points(tmpl, mine, scaled=k == 2))
+        except ValueError:
             problems.append(f"{where}: index_{k} lacks a point of template {g.name}")
         idx.append(len(mine))
     rows = g.cattr("values")

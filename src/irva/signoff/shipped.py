@@ -24,6 +24,7 @@ import numpy as np
 from .gates import Verdict, each_gate, leakage_gate, median_gate
 from .liberty_check import parse_expr, truth_table
 from .spec import SPEC
+from ..grid import positions
 from ..liberty_parse import Group, floats, parse, table_values
 
 CLASSES = {
@@ -88,11 +89,10 @@ def kit_points(mine: Group, theirs: Group) -> tuple[np.ndarray, ...] | None:
             return None
         if a is None:
             continue
-        ours, kits = np.array(floats(a[0])), np.array(floats(b[0]))
-        at = np.array([int(np.argmin(np.abs(ours - v))) for v in kits])
-        if not np.allclose(ours[at], kits, rtol=1e-6, atol=0):
+        try:
+            where.append(np.array(positions(floats(a[0]), floats(b[0]))))
+        except ValueError:
             return None
-        where.append(at)
     return tuple(where)
 
 
