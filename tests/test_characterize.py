@@ -517,3 +517,16 @@ def test_index_must_be_known(kit, tmp_path, capsys):
     from irva.kit import corner
     with pytest.raises(IrvaError, match=rf"^{CELL}: characterize: unknown index 'dense'"):
         characterize_cell(kit.cdl, CELL, corner("tt", 1.2, 25), tmp_path / "runs", kit, index="dense")
+
+
+def test_arc_tables_find_the_kits_points_or_refuse():
+    """ArcTables.grid: the rows and columns of given index points; a value that is no
+    point of the index is an error (the pin capacitance averages over the kit's points)."""
+    from irva.characterize import ArcTables
+
+    t = ArcTables(None, {}, [0.1, 0.15, 0.2], [1.0, 2.0, 3.0, 4.0])
+    assert t.grid([0.1, 0.2], [1.0, 4.0]) == ([0, 2], [0, 3])
+    with pytest.raises(ValueError, match="are not points of the index"):
+        t.grid([0.1, 0.2], [1.0, 3.5])
+    with pytest.raises(ValueError, match="are not points of the index"):
+        t.grid([0.12], [1.0])

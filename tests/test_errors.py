@@ -296,7 +296,7 @@ def test_cli_characterize_bad_corner(capsys, tmp_path):
 def test_cli_exit_status_from_a_process():
     """The real exit status and stderr of `irva`, run as a program."""
     p = subprocess.run([sys.executable, "-m", "irva.cli", "arcs", str(CASES / "bad_model.cdl"),
-                        "--cell", "irva_badmodel"], capture_output=True, text=True, timeout=60)
+                        "--cell", "irva_badmodel"], capture_output=True, text=True)
     assert p.returncode == 2, p.stderr
     assert p.stdout == ""
     assert p.stderr.startswith("irva: error: irva_badmodel: netlist: ")

@@ -1,5 +1,5 @@
 """The leakage ranking (`irva.signoff.ranking`): stack depth on cells whose answer is
-known by hand, the power split, Spearman's rank correlation, and the committed report
+known from their topology, the power split, Spearman's rank correlation, and the committed report
 against a fresh run."""
 from functools import lru_cache
 from pathlib import Path
@@ -122,13 +122,13 @@ def test_ranks_average_ties():
     assert ranking.ranks([3, 3, 3]).tolist() == [2.0, 2.0, 2.0]
 
 
-def test_spearman_with_ties_by_hand():
+def test_spearman_with_ties_worked_out():
     # ranks x: 1 2.5 2.5 4, y: 1 2 3 4; deviations -1.5 0 0 1.5 and -1.5 -.5 .5 1.5
     # rho = 4.5 / sqrt(4.5 * 5)
     assert ranking.spearman([1, 2, 2, 3], [1, 2, 3, 4]) == pytest.approx(4.5 / np.sqrt(22.5))
 
 
-def test_spearman_leakage_against_depth_by_hand():
+def test_spearman_leakage_against_depth_worked_out():
     # nand2-like: leakage 159 65 47 38 at depth 1 1 2 1: ranks 4 3 2 1 and 2 2 4 2
     # deviations 1.5 .5 -.5 -1.5 and -.5 -.5 1.5 -.5: sum of products -1, sums of squares 5 and 3
     assert ranking.spearman([159, 65, 47, 38], [1, 1, 2, 1]) == pytest.approx(-1 / np.sqrt(15))

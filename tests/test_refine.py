@@ -286,3 +286,26 @@ def test_every_arc_of_a_cell_is_refined_in_the_same_rounds():
     refine.refine("cell", [a, b], oracle)
     assert set(oracle.asked[0][1]) == {0, 1}
     assert len(a.loads) > len(b.loads) == len(KIT_LOADS)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_a_line_point_missing_or_not_a_number_is_an_error(garble):
+    """A candidate line's point that the simulation did not return, or returned as NaN,
+    cannot be judged: an error naming the arc and the point, never a settled interval."""
+    lines = candidate_lines(KIT_LOADS[0], KIT_LOADS[1])
+    oracle = Oracle({0: lambda s, c: 1.0})
+
+    def simulate(asked, tag):
+        got = oracle(asked, tag)
+        point = (KIT_SLEWS[2], lines[0])
+        if garble == "missing":
+            del got[0][point]
+        else:
+            got[0][point] = {name: float("nan") for name in refine.TIMING}
+        return got
+    arc = oracle.arc()
+    with pytest.raises(IrvaError) as e:
+        refine.refine("sg13g2_x", [arc], simulate)
+    assert (e.value.cell, e.value.step) == ("sg13g2_x", "refine A->Y")
+    assert "state 0" in e.value.message and "load 0.003839 pF" in e.value.message
+    assert ("index_2", KIT_LOADS[0], KIT_LOADS[1]) not in arc.settled

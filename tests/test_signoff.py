@@ -6,6 +6,8 @@ from __future__ import annotations
 
 import json
 import re
+import shutil
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -21,13 +23,14 @@ from irva.liberty_parse import floats, parse, table_values
 from irva.signoff import interpolation
 from irva.signoff.gates import energy_balance_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file, check_text
-from irva.signoff.shipped import (CLASSES, Pairing, compare_libraries, drive_findings, hidden_summary,
-                                  kit_cells, leakage_by_cell, leakage_verdicts, medians, read_pair,
-                                  report, scalar_rows, table_verdicts)
+from irva.signoff.shipped import (CLASSES, Pairing, at_kit_points, compare_libraries, drive_findings,
+                                  hidden_summary, kit_cells, kit_points, leakage_by_cell, leakage_verdicts,
+                                  medians, read_pair, report, scalar_rows, table_verdicts)
 from irva.signoff.spec import SPEC
 
 REPO = Path(__file__).resolve().parents[1]
 REPORTS = REPO / "reports"
+FAULTS = Path(__file__).resolve().parent / "faults"
 TT = corner("tt", 1.20, 25)
 PLAIN_BOUNDS = SPEC["shipped"]["plain"]
 EXTRACTED_BOUNDS = SPEC["shipped"]["extracted"]
@@ -150,6 +153,24 @@ def test_on_kit_grid_cuts_every_table_to_its_template(merged_liberty, tmp_path):
     lacking = text[:at] + index_2.replace("0.0234", "0.0235", 1) + text[at + len(index_2):]
     with pytest.raises(IrvaError, match="lacks a point of its template"):
         on_kit_grid(lacking)
+    unknown = text.replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (TIMING_DELAY_9x9)", 1)
+    with pytest.raises(IrvaError, match="names no template of the library: TIMING_DELAY_9x9"):
+        on_kit_grid(unknown)
+
+
+def test_shipped_comparison_at_the_kit_points():
+    """A refined table is compared at the kit's index points (its values there); one that
+    lacks a kit point, or has no index_2 where the kit's has one, is not compared."""
+    def table(i1, i2, rows):
+        body = f'index_1 ("{i1}"); ' + (f'index_2 ("{i2}"); ' if i2 else "")
+        values = ", ".join('"' + ", ".join(map(str, r)) + '"' for r in rows)
+        return parse(f"library (x) {{ cell_rise (t) {{ {body} values ({values}); }} }}").one("cell_rise")
+    kit = table("1, 2", "10, 20", [[1, 2], [3, 4]])
+    refined = table("1, 1.5, 2", "10, 15, 20", [[1, 9, 2], [9, 9, 9], [3, 9, 4]])
+    where = kit_points(refined, kit)
+    assert at_kit_points(refined, where).tolist() == [[1, 2], [3, 4]]
+    assert kit_points(table("1, 1.5, 2", "10, 15, 21", [[0] * 3] * 3), kit) is None
+    assert kit_points(table("1, 2", None, [[1, 2]]), kit) is None
 
 
 # ---------------------------------------------------------------- 3: the shipped tables
@@ -375,21 +396,23 @@ def test_fault_doubled_length_is_caught(kit, tmp_path):
 
 
 def test_fault_refinement_settling_every_interval_is_caught(kit, tmp_path, monkeypatch):
-    """A deliberate test bug, in a copy of refine.py: refine() takes every interval it
-    probes for settled, whatever its candidate lines miss, so it inserts none. inv_1
-    characterised with it keeps the kit's grid alone, and the interpolation check
-    catches it."""
+    """The deliberate test bug tests/faults/refine_settles_every_interval.patch, applied to
+    a copy of refine.py: refine() takes every interval it probes for settled, whatever its
+    candidate lines miss, so it inserts none. inv_1 characterised with it keeps the kit's
+    grid alone, and the interpolation check catches it."""
     from irva import characterize, refine
 
-    source = Path(refine.__file__).read_text()
-    judged = "                if m <= 1:\n"
-    assert source.count(judged) == 1
-    bug = ("# DELIBERATE TEST BUG: refine() settles every probed interval, whatever its lines miss.\n"
-           + source.replace(judged, "                if True:  # the bug: a miss is read as a pass\n"))
+    copy = tmp_path / "copy"
+    (copy / "src" / "irva").mkdir(parents=True)
+    shutil.copy(refine.__file__, copy / "src" / "irva" / "refine.py")
+    subprocess.run(["git", "apply", str(FAULTS / "refine_settles_every_interval.patch")], cwd=copy,
+                   check=True, capture_output=True, text=True)
     module = types.ModuleType("irva.refine_with_bug")
     module.__package__ = "irva"
     monkeypatch.setitem(sys.modules, module.__name__, module)
-    exec(compile(bug, "refine_with_bug.py", "exec"), module.__dict__)
+    source = (copy / "src" / "irva" / "refine.py").read_text()
+    assert source.startswith("# DELIBERATE TEST BUG")
+    exec(compile(source, "refine_with_bug.py", "exec"), module.__dict__)
     monkeypatch.setattr(characterize, "refine", module)
     ch = characterize_cell(kit.cdl, "sg13g2_inv_1", TT, tmp_path / "runs", kit=kit)
     assert [len(a.index_2) for a in ch.arcs] == [7]

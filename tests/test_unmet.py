@@ -1,6 +1,6 @@
 """The list of unmet figures itself: every row of UNMET.md names a test that exists and is
 expected to fail, strictly, through that row; every expected failure has its row; no test
-is skipped or marked by hand; a release is refused while the list holds a row."""
+is skipped or marked expected-to-fail outside the list; a release is refused while the list holds a row."""
 from __future__ import annotations
 
 import json

@@ -50,7 +50,8 @@ def test_library_has_the_eleven_cells(merged_liberty):
 
 
 def test_wrong_cell_function_fails_the_proof(merged_liberty, tmp_path):
-    """Map with a library whose nand2 claims to be a NOR; prove against the true one."""
+    """Map with a library whose nand2 claims to be a NOR (it maps and proves against
+    itself); the mapped netlist proved against the true library is not equivalent."""
     text = merged_liberty.read_text()
     bad, n = re.subn(r'(function\s*:\s*)"!\(A\s*\*\s*B\)"', r'\1"!(A+B)"', text)
     if n != 1:
@@ -58,9 +59,10 @@ def test_wrong_cell_function_fails_the_proof(merged_liberty, tmp_path):
     assert n == 1, "could not find the nand2 function to doctor"
     bad_lib = tmp_path / "bad.lib"
     bad_lib.write_text(bad)
+    mapped = map_and_prove(bad_lib, CASES / "cmp4.v", "cmp4", tmp_path / "out")
+    assert "sg13g2_nand2_1" in mapped["cells"]
     with pytest.raises(IrvaError) as err:
-        map_and_prove(bad_lib, CASES / "cmp4.v", "cmp4", tmp_path / "out",
-                      proof_liberty=merged_liberty)
+        prove(merged_liberty, CASES / "cmp4.v", "cmp4", mapped["netlist"], tmp_path / "proof")
     assert err.value.step == "yosys"
     assert "NOT equivalent" in err.value.message
 
@@ -137,7 +139,7 @@ def has_inverter(liberty: Path) -> bool:
 def test_every_library_maps_a_small_design(name, merged_liberty, tmp_path):
     """Yosys maps cmp4 with each library written, alone, and proves it; a library without
     an inverter (the extracted one holds a21oi_1 alone), which ABC's mapper refuses ("The
-    current library is not available"), proves a netlist of its cells by hand instead."""
+    current library is not available"), proves a netlist written of its cells instead."""
     lib = BUILD / name
     cells = library_cells(lib)
     if has_inverter(lib):

@@ -8,7 +8,7 @@
 #                   for abc -liberty (ABC's Liberty reader asserts that a table's own
 #                   index is as long as its template's; a refined table's is longer)
 #   IRVA_PROOF_LIB  Liberty whose cell functions model the mapped cells in the
-#                   proof, read by prove.tcl (normally the same file as IRVA_LIB)
+#                   proof, read by prove.tcl (the same file as IRVA_LIB)
 #   IRVA_RTL        Verilog source of the design
 #   IRVA_TOP        top module name
 #   IRVA_OUT        output directory (mapped.v and mapped.json are written here)

@@ -140,8 +140,16 @@ class Arc:
         return [(s, value) for s in self.slews]
 
     def value(self, group: tuple[int, ...], name: str, point: Point) -> float:
-        """The group's table `name` at a simulated point: the worst of its states."""
-        return max(self.sims[s][point][name] for s in group)
+        """The group's table `name` at a simulated point: the worst of its states. A
+        point not simulated, or a value that is not a number, is an error."""
+        found = []
+        for s in group:
+            v = self.sims[s].get(point, {}).get(name)
+            if v is None or not math.isfinite(v):
+                raise ValueError(f"state {s} has {'no' if v is None else 'no finite'} {name} at slew "
+                                 f"{point[0]:.4g} ns, load {point[1]:.4g} pF")
+            found.append(v)
+        return max(found)
 
     def coarse(self) -> list[tuple[Interval, list[float]]]:
         """The coarse intervals not settled yet, with their candidate lines."""
@@ -205,7 +213,10 @@ def refine(cell: str, arcs: list[Arc], simulate: Simulate, rounds: int = ROUNDS)
             a.rounds = r + 1
             new = {axis: set() for axis in AXES}
             for interval, lines in todo[id(a)]:
-                found = [line_miss(a, interval, v) for v in lines]
+                try:
+                    found = [line_miss(a, interval, v) for v in lines]
+                except ValueError as e:
+                    raise IrvaError(cell, f"refine {a.name}", str(e)) from None
                 m, where = max(found)
                 if m <= 1:
                     a.settled.add(interval)

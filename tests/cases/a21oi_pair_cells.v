@@ -1,4 +1,4 @@
-// Irva test case: a21oi_pair by hand, two sg13g2_a21oi_1 instances (a library too small
+// Irva test case: a21oi_pair written as two sg13g2_a21oi_1 instances (a library too small
 // for ABC's mapper, which needs an inverter, is proven on this netlist instead).
 module a21oi_pair (a, b, c, d, e, z);
   input a, b, c, d, e;

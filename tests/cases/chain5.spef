@@ -1,8 +1,8 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "chain5"
-*DATE "hand written"
+*DATE "Irva test case"
 *VENDOR "Irva"
-*PROGRAM "by hand"
+*PROGRAM "Irva test case"
 *VERSION "1"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /

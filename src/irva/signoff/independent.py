@@ -769,7 +769,7 @@ def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
                   cells: list[str] | None = None, cache: dict | None = None, grid: bool = False) -> Checked:
     """Every entry of every cell (or of `cells`) of `liberty` against independent runs.
     `cache`, if given, keeps every deck's results across calls: a deck already in it is
-    not run again (the planted-fault tests reuse the clean library's runs)."""
+    not run again (a check of a second library reuses the first one's runs)."""
     kit = open_kit()
     lib = parse(Path(liberty).read_text())
     cond = Conditions.of(lib)

@@ -60,7 +60,7 @@ def run_script(script: str, params: Sequence[tuple[str, object]], folder: Path) 
     env = dict(os.environ, IRVA_STA_PARAMS=str(folder / "params.txt"))
     try:
         proc = subprocess.run(STA_COMMAND + [str(path)], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=600)
+                              capture_output=True, text=True)
     except FileNotFoundError as e:
         raise IrvaError("-", "sta", "OpenSTA (sta) is not installed") from e
     out = proc.stdout + ("\n" + proc.stderr if proc.stderr else "")

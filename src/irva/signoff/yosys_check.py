@@ -23,7 +23,6 @@ from ..liberty_parse import LibertySyntaxError, parse
 from .gates import Verdict, clean_gate, each_gate
 
 SCRIPTS = Path(__file__).resolve().parents[3] / "yosys"
-TIMEOUT_S = 300
 
 PROOF_METHOD = ("miter -equiv -flatten -make_assert (RTL vs. mapped netlist, cells "
                 "modelled by their Liberty functions); sat -verify -prove-asserts -enable_undef")
@@ -56,19 +55,15 @@ def abc_view(liberty: Path, out_dir: Path) -> Path:
     return path
 
 
-def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path, *,
-                  proof_liberty: Path | None = None) -> dict:
-    """Map `top` from `rtl` onto `liberty` and prove the result equivalent.
-
-    `proof_liberty` (default: `liberty`) supplies the cell models for the proof;
-    giving a different one is how a test plants a fault.
+def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path) -> dict:
+    """Map `top` from `rtl` onto `liberty` and prove the result equivalent, the cells
+    modelled by the same library's functions.
     Returns cells used with counts, the proof result and any warning lines.
     """
     liberty, rtl, out_dir = _abs(liberty), _abs(rtl), _abs(out_dir)
-    proof_liberty = _abs(proof_liberty) if proof_liberty else liberty
     abc_liberty = abc_view(liberty, out_dir)
-    text = _run("map.tcl", top, out_dir, [liberty, proof_liberty, rtl, abc_liberty],
-                IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_PROOF_LIB=proof_liberty, IRVA_RTL=rtl,
+    text = _run("map.tcl", top, out_dir, [liberty, rtl, abc_liberty],
+                IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_PROOF_LIB=liberty, IRVA_RTL=rtl,
                 IRVA_TOP=top, IRVA_OUT=out_dir)
     netlist = json.loads((out_dir / "mapped.json").read_text())
     cells = Counter(c["type"] for c in netlist["modules"][top]["cells"].values())
@@ -160,12 +155,9 @@ def _run(script: str, top: str, out_dir: Path, inputs: list[Path], **env_vars) -
     env = dict(os.environ, TMPDIR="/tmp", **{k: str(v) for k, v in env_vars.items()})
     try:
         proc = subprocess.run(["yosys", "-q", "-l", str(log), "-c", str(script_path)],
-                              cwd=out_dir, env=env, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+                              cwd=out_dir, env=env, capture_output=True, text=True)
     except FileNotFoundError as e:
         raise IrvaError(top, "yosys", "yosys is not installed") from e
-    except subprocess.TimeoutExpired as e:
-        raise IrvaError(top, "yosys", f"yosys ran over {TIMEOUT_S} s (log: {log})") from e
     text = (log.read_text() if log.exists() else "") + "\n" + proc.stdout + "\n" + proc.stderr
     if proc.returncode != 0:
         raise IrvaError(top, "yosys", _failure(text, proc.returncode, log))

@@ -338,7 +338,7 @@ that item; just inside, it passes.
 | every shipped arc found, with its sense and the kit's own (drive-scaled) index | `test_every_shipped_arc_found_on_every_kit_cell`, `test_load_index_is_the_kits_on_every_proving_cell` | all; buf_8 to 2.4 pF |
 | leakage per state vs shipped (median bound 25 % per cell) | `test_leakage_against_shipped` | 87 states of 10 cells: median −3.8 %, worst −16 %; every cell's median within 5.5 % |
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
-| every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at three positions of each table (the fastest and the slowest input at the lightest load, and position (3, 3), which in a refined table is another point than on the kit's grid (0.174 ns and 23.4 fF on an 8×9 table of a ×1 output): spec.toml; the points refinement adds are checked by `make entries-grid`) | `test_entries.py` | 2567 values, 160 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.09 %, hidden power 0.23 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
+| every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at four positions of each table (the fastest and the slowest input at the lightest load, position (1, 1), a point index refinement added, and (3, 3), which in a refined table is another point than on the kit's grid (0.174 ns and 23.4 fF on an 8×9 table of a ×1 output): spec.toml; `make entries-grid` checks every point) | `test_entries.py` | 3005 values, 190 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.09 %, hidden power 0.23 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
 | the same at every point of every table, the points index refinement added included (`make entries-grid`, not in CI; run at 8244479 on 4 cores: 2483 ngspice runs) | `reports/entries_grid.txt` | 32603 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.20 %, hidden power 0.23 % (of max(value, 5 fJ)) |
 | OpenSTA interpolation of the refined library vs ngspice, 20 off-grid points per arc and state (off every index line, so never a point refinement simulated), both edges, 56 arcs; plain and extracted | `test_interpolation_within_tolerance` | worst 0.72 of max(5 %, 2 ps) over 2400 plain points (o21ai_1 A2→Y, 1.93 ns, 6.7 fF), 0.61 over 200 extracted; none outside. The same runs looked up in the same library's tables at the kit's points alone (what `--index kit` writes): worst 3.40 (inv_1 A→Y, 0.41 ns, 8.5 fF: 119.3 ps against 143.7 ps), 459 of 2400 outside. The kit's own tables at the same points, a finding: worst 7.4, 1105 of 2000 outside (`reports/interpolation.txt`) |
 | OpenSTA interpolation on a dense grid of 11 arcs (one stage and two, stacks of one to four, ×1 and ×8, a group the worst of two states): every probe point of every interval of the written index, and 6 more in each coarse kit interval, in every state, both edges (`make interpolation-grid`, not in CI; run at 8244479 with `IRVA_JOBS=4`) | `reports/interpolation_grid.txt` | refined: worst 0.81 of max(5 %, 2 ps) over 3972 (point, input edge) pairs; 0.54 in the cells between the kit's interior index points, which refinement never probes (the verification of its rule); the same tables at the kit's points alone: worst 3.72 (inv_1 A→Y, 1.83 ns, 6 fF) |
