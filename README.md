@@ -21,10 +21,9 @@ figure the project does not meet yet and every item of the specification not bui
 measures it and is expected to fail, strictly, through that row alone; nothing is
 skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME` it took 31 minutes here at 8244479 (1865 s:
-install 21 s, the Liberty files 854 s, the device tables 286 s, the tests 704 s; 1057
-passed, 51 expected to fail through their rows), while benchmarks used the machine's
-other six cores.
+(`taskset -c 0,1`) and an empty `HOME` it took 28 minutes here at 2b31b4c (1691 s:
+install 19 s, the Liberty files 731 s, the device tables 266 s, the tests 675 s; 1066
+passed, 51 expected to fail through their rows), the machine's other six cores idle.
 
 `make` writes:
 
