@@ -15,6 +15,16 @@ OWN_CELLS  := irva_maj3
 AREA_irva_maj3 := 18.144
 NETLIST_irva_maj3 := tests/cases/maj3.cdl
 EXTRACTED  := sg13g2_a21oi_1
+# the development set: 32 combinational kit cells besides the proving set's (`make kit`)
+DEV_CELLS  := sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_1 sg13g2_and2_2 sg13g2_and3_1 sg13g2_and3_2 \
+              sg13g2_and4_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_16 sg13g2_dlygate4sd1_1 \
+              sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 \
+              sg13g2_inv_16 sg13g2_mux2_2 sg13g2_nand2_2 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_nand3b_1 \
+              sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_nor2b_2 sg13g2_nor3_2 sg13g2_nor4_2 sg13g2_or2_1 \
+              sg13g2_or2_2 sg13g2_or3_2 sg13g2_or4_2
+# of them, what CI also builds: a four-high nmos stack whose hidden power needs the slow-node
+# rule (and4_2), and a point whose transient stops in its first try (mux2_2)
+CI_DEV_CELLS := sg13g2_and4_2 sg13g2_mux2_2
 # what a library depends on (the solver's decks and code make no library)
 SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_% src/irva/decks/check_device%,\
               $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) pyproject.toml
@@ -30,12 +40,19 @@ DEVICES    := build/devices/proving_set.txt
 CELL_LIBS  := $(foreach c,$(CELLS) $(OWN_CELLS),build/cells/$(c)__$(CORNER).lib)
 EXT_LIBS   := $(foreach c,$(EXTRACTED),build/cells_extracted/$(c)__$(CORNER).lib)
 LIBRARY    := build/irva_$(CORNER).lib
+# the kit library: the kit's cells of the proving and the development set that pass kit_report
+KIT_CELLS  := $(filter sg13g2_%,$(CELLS)) $(DEV_CELLS)
+KIT_LIBS   := $(foreach c,$(KIT_CELLS),build/cells/$(c)__$(CORNER).lib)
+KIT_LIBRARY:= build/irva_kit_$(CORNER).lib
+SHIPPED    := $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
+# CI's development-set cells, a library of their own beside the proving set's
+DEV_CI_LIBRARY := build/irva_dev_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
 .PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
-        interpolation-grid
+        interpolation-grid kit kit-cells
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -54,7 +71,7 @@ EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
 libraries: liberty devices
 
 # the Liberty files alone, and the device tables alone (CI times each on its own)
-liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS)
+liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEV_CI_LIBRARY)
 
 devices: $(DEVICES)
 
@@ -94,10 +111,13 @@ $(LIBRARY): $(CELL_LIBS)
 $(EXT_LIBRARY): $(EXT_LIBS)
 	$(IRVA) merge $^ --out $@
 
+$(DEV_CI_LIBRARY): $(foreach c,$(CI_DEV_CELLS),build/cells/$(c)__$(CORNER).lib)
+	$(IRVA) merge $^ --out $@
+
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
 	mkdir -p samples
-	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) samples/
+	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) $(DEV_CI_LIBRARY) samples/
 
 test: libraries
 	$(PY) -m pytest -q
@@ -113,6 +133,23 @@ entries-grid: $(LIBRARY)
 interpolation-grid: $(LIBRARY)
 	$(PY) bench/interpolation_grid.py $(LIBRARY) build/runs/interpolation_grid \
 	  --report reports/interpolation_grid.txt
+
+# the kit's cells at tt 1.20 V 25 C (not part of `all` or `test`): every cell of KIT_CELLS by
+# the per-cell rule, a cell that fails to characterise left out rather than ending the run;
+# then kit_report judges each (cell.json, OpenSTA, the shipped tables, the independent check),
+# writes reports/kit_tt.txt and merges the cells that pass into $(KIT_LIBRARY). Exit status
+# non-zero when a cell is left out. (The sub-make's line holds nothing else: `make -n kit`
+# runs a line that names $(MAKE).)
+kit: $(VENV)/.installed
+	@mkdir -p build
+	@set -o pipefail; $(MAKE) --no-print-directory -k kit-cells 2>&1 | tee build/kit_cells.log; \
+	  echo $$? > build/kit_cells.status
+	$(PY) -m irva.signoff.kit_report $(KIT_CELLS) --liberty-dir build/cells --runs build/runs \
+	  --corner $(CORNER) --shipped $(SHIPPED) --netlist $(CDL) --independent-runs build/runs/kit_independent \
+	  --out reports/kit_tt.txt --library $(KIT_LIBRARY) --make-log build/kit_cells.log \
+	  --own $(OWN_CELLS) && test "$$(cat build/kit_cells.status)" = 0
+
+kit-cells: $(KIT_LIBS)
 
 # a release: refused while UNMET.md holds a row (a figure not met, an item not built)
 UNMET   ?= UNMET.md

@@ -35,7 +35,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 
-from irva.characterize import pool_size  # noqa: E402
+from irva.session import pool_size  # noqa: E402
 from irva.kit import corner  # noqa: E402
 from irva.liberty_parse import parse, table_values  # noqa: E402
 

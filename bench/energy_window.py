@@ -58,6 +58,7 @@ sys.path.insert(0, str(REPO / "src"))
 os.environ.setdefault("IRVA_JOBS", "2")
 
 import irva.characterize as ch  # noqa: E402
+from irva.session import run_pool  # noqa: E402
 from irva.errors import IrvaError  # noqa: E402
 from irva.kit import corner as make_corner, open_kit, read_shipped_header  # noqa: E402
 from irva.logic import analyse, completions  # noqa: E402
@@ -144,7 +145,7 @@ def kept_windows(runs) -> dict[str, float]:
     out = {}
     for k, edge in EDGES:
         for res, calls in runs:
-            if not isinstance(res.get(edge), ch.Unsettled):
+            if not isinstance(res.get(edge), (ch.NotBack, ch.Unsettled)):
                 out[edge] = [w for kk, w in calls if kk == k][-1]
                 break
     return out
@@ -373,7 +374,7 @@ def measure(kit, out: Path) -> dict:
             for kind in ("irva", "tight", "ref"):
                 jobs.append((kind, len(hidden_keys) - 1, setup, slews[i] * ch.NS, str(out / f"hidden{h}_s{i}")))
     hidden = [{"rise": {}, "fall": {}} for _ in hidden_keys]
-    for kind, key, res in ch.run_pool(_hidden_job, jobs):
+    for kind, key, res in run_pool(_hidden_job, jobs):
         for e, v in res.items():
             hidden[key][e].update(v)
         print(f"hidden {hidden_keys[key][0]} {hidden_keys[key][1]} {hidden_keys[key][3]} ns: {kind} done",
@@ -387,7 +388,7 @@ def measure(kit, out: Path) -> dict:
                 jobs.append((kind, len(arc_keys) - 1, setup, slew * ch.NS, load * ch.PF,
                              str(out / f"arc{p}_state{s}")))
     arcs = [{"rise": {}, "fall": {}} for _ in arc_keys]
-    for kind, key, res in ch.run_pool(_arc_job, jobs):
+    for kind, key, res in run_pool(_arc_job, jobs):
         for e, v in res.items():
             arcs[key][e].update({("W_tight" if q == "W" and kind == "tight" else q): x for q, x in v.items()})
         print(f"arc {arc_keys[key][0]} {side_text(arc_keys[key][5])}: {kind} done", flush=True)

@@ -42,7 +42,8 @@ import numpy as np
 
 from irva import ngspice
 from irva.characterize import (NS, PF, PS, SETTLE_GROWTH, SETTLE_RETRIES, SETTLE_TOLERANCE, Unsettled,
-                               arc_setup, first_window, max_step, run_pool)
+                               arc_setup, first_window, max_step)
+from irva.session import run_pool
 from irva.errors import IrvaError
 from irva.grid import UNIT_INVERTER, drive_strength, load_index, unit_widths
 from irva.kit import Kit, corner as make_corner, open_kit, read_shipped_header

@@ -35,6 +35,7 @@ sys.path.insert(0, str(REPO / "src"))
 sys.path.insert(0, str(REPO / "bench"))
 
 import irva.characterize as ch  # noqa: E402
+from irva.session import run_pool  # noqa: E402
 import irva.ngspice as ngspice  # noqa: E402
 from cost import CORNER, makefile_vars, proving_set  # noqa: E402
 from irva.grid import load_index  # noqa: E402
@@ -74,12 +75,14 @@ KINDS = ("delay", "transition", "internal")
 BOUND = {"delay": (1e-3, 0.1 * PS), "transition": (1e-3, 0.1 * PS), "internal": (5e-3, 0.0)}
 
 
-def arc_setups(scratch: Path) -> list[tuple[str, ch.ArcSetup, list[float]]]:
-    """(label, setup, loads in pF) of every arc of the proving set in every full state."""
+def arc_setups(scratch: Path, cells: list[tuple[str, Path]] | None = None
+               ) -> list[tuple[str, ch.ArcSetup, list[float]]]:
+    """(label, setup, loads in pF) of every arc of `cells` ((cell, netlist); the proving
+    set by default) in every full state."""
     kit = open_kit()
     header = read_shipped_header(kit, CORNER)
     out = []
-    for cell, netlist, _ in proving_set(makefile_vars()):
+    for cell, netlist in cells or [(c, n) for c, n, _ in proving_set(makefile_vars())]:
         sub = read_subckt(netlist, cell)
         logic = analyse(sub)
         spice = scratch / f"{cell}.spice"
@@ -119,7 +122,7 @@ def run_rule(name: str, rule: ch.StepRule, setups, slews, which: str, scratch: P
     results = {"rule": repr(rule), "cpu": 0.0, "points": 0, "values": {}}
     for (label, setup, loads), (_, _, points, _) in zip(setups, jobs):
         results["values"][label] = {"points": [[p[0] / ch.NS, p[1] / ch.PF] for p in points]}
-    for label, cpu, values in ch.run_pool(_job, jobs):
+    for label, cpu, values in run_pool(_job, jobs):
         results["cpu"] += cpu
         results["points"] += len(values)
         results["values"][label]["edges"] = values

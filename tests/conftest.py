@@ -105,20 +105,28 @@ def pytest_terminal_summary(terminalreporter):
                                     + ", ".join(SKIPPED), red=True)
 
 
-@pytest.fixture(scope="session")
-def extracted_liberty() -> Path:
-    path = REPO / "build" / "irva_extracted_tt_1p20V_25C.lib"
+def built(relative: str) -> Path:
+    """A file `make` writes under build/; a test that needs it fails while it is missing."""
+    path = REPO / "build" / relative
     if not path.is_file():
         pytest.fail(f"{path} is missing: run `make` first")
     return path
+
+
+@pytest.fixture(scope="session")
+def extracted_liberty() -> Path:
+    return built("irva_extracted_tt_1p20V_25C.lib")
 
 
 @pytest.fixture(scope="session")
 def extracted_netlist() -> Path:
-    path = REPO / "build" / "extracted" / "sg13g2_a21oi_1.pex.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run `make` first")
-    return path
+    return built("extracted/sg13g2_a21oi_1.pex.spice")
+
+
+@pytest.fixture(scope="session")
+def dev_liberty() -> Path:
+    """The library of CI's development-set cells (the Makefile's CI_DEV_CELLS)."""
+    return built("irva_dev_tt_1p20V_25C.lib")
 
 
 @pytest.fixture(scope="session")

@@ -127,8 +127,9 @@ def test_a_table_in_one_session_equals_each_point_alone(kit, tmp_path):
         assert simulate_arc(setup, slew, load, tmp_path / f"alone{k}") == table[k]
 
 
-def _planted_point(monkeypatch, which: int, old: str, new: str):
-    """Point `which` of every arc session with `old` of its `.control` lines replaced."""
+def _planted_point(monkeypatch, which: int, old: str, new: str, count: int = 1):
+    """Point `which` of every arc session with `old` of its `.control` lines replaced, the
+    first `count` times (-1: everywhere, in every try of the point)."""
     import irva.characterize as ch
 
     rendered = ch._arc_point
@@ -136,26 +137,29 @@ def _planted_point(monkeypatch, which: int, old: str, new: str):
     def point(setup, k, slew, load, ends):
         text = rendered(setup, k, slew, load, ends)
         assert old in text
-        return text.replace(old, new, 1) if k == which else text
+        return text.replace(old, new, count) if k == which else text
     monkeypatch.setattr(ch, "_arc_point", point)
 
 
 # a planted fault in the second point's `.control` lines, and what the error must then say
 PLANTED_POINTS = {
-    # its largest step 1e-30 s: "timestep too small"; no table, though the points around it ran
-    "failed": ("\ntran 1e-12 1e-9 0 1e-30\n* ", "ngspice run in .*[Tt]imestep too small"),
+    # every try's largest step 1e-30 s: "timestep too small" each time; no table, though the
+    # points around it ran
+    "failed": ("\ntran 1e-12 1e-9 0 1e-30\n* ", -1,
+               r"ngspice run in .*[Tt]imestep too small.* \(try 3 of 3, trapezoidal integration\)$"),
     # ngspice leaves the session (`quit`, exit status 0): never the first point's values alone
-    "ended": ("\nquit\ntran ", "the ngspice session in .* ended before this point did"),
+    "ended": ("\nquit\ntran ", 1, "the ngspice session in .* ended before this point did"),
 }
 
 
 @pytest.mark.parametrize("fault", PLANTED_POINTS)
 def test_a_point_that_fails_fails_the_table_naming_its_step(fault, kit, tmp_path, monkeypatch):
-    """A transient that fails, or a session that ends, at the second of three points: an
-    error naming that point's slew and load and what happened, and no table."""
-    planted, said = PLANTED_POINTS[fault]
+    """A transient that fails under every try, or a session that ends, at the second of
+    three points: an error naming that point's slew and load, what happened and the last
+    try, and no table."""
+    planted, count, said = PLANTED_POINTS[fault]
     setup = _inv_setup(kit, tmp_path)
-    _planted_point(monkeypatch, 1, "\ntran ", planted)
+    _planted_point(monkeypatch, 1, "\ntran ", planted, count)
     with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: {said}"):
         simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
 
@@ -294,7 +298,8 @@ def test_internal_energy_holds_when_the_window_settles_tighter(cell, related, sl
     """Every state of the arc at a slow, heavy point: a settle tolerance ten times tighter
     moves no edge's internal energy by more than 1 % or 0.05 fJ (spec.toml's
     [energy_window]), nor its delay or transition by more than the check's tolerance."""
-    from irva.characterize import PJ, run_pool
+    from irva.characterize import PJ
+    from irva.session import run_pool
     from irva.signoff.gates import each_gate, within_gate
 
     spec, tol = SPEC["energy_window"], SPEC["independent"]
@@ -353,7 +358,8 @@ def test_hidden_energy_holds_when_the_solver_tolerances_are_tightened(cell, pin,
     the cell sits in; reltol, abstol, vntol, gmin and chgtol ten times tighter move neither edge's
     hidden energy by more than 1 % or 0.05 fJ, at the fastest, a middle and the slowest
     input slew (spec.toml's [energy_window])."""
-    from irva.characterize import NS, PJ, run_pool
+    from irva.characterize import NS, PJ
+    from irva.session import run_pool
     from irva.signoff.gates import each_gate, within_gate
 
     spec = SPEC["energy_window"]
@@ -390,20 +396,63 @@ def test_leakage_runs_before_any_transient(kit, tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("unsettled", ["rise", "fall"])
 def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkeypatch):
-    """One edge back at DC, the other not by the run's end: an error naming the cell,
-    the step and why, never the settled edge alone."""
+    """One edge back at DC, the other not by the run's end, a node 0.5 V from its DC point
+    with 10 fF: what it still moves (up to 6 fJ) is far over the hidden-power tolerance, so
+    it is an error naming the cell, the step, the node and the figures, never the settled
+    edge alone."""
     import irva.characterize as ch
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     step = f"hidden power B1 slew={slews[0]:.4g}ns"
 
     def session(setup, slews, steps, ends, folder):
-        return [{e: ch.Unsettled(setup.cell, step, f"input {e}: not back at the end state's DC point")
-                 if e == unsettled else ch.HiddenEdge(1e-15, 0.0) for e in ("rise", "fall")}]
+        return [{e: ch.NotBack(1e-15, 0.0, {"net1": 0.5}, 1) if e == unsettled else ch.HiddenEdge(1e-15, 0.0)
+                 for e in ("rise", "fall")}]
 
     monkeypatch.setattr(ch, "_hidden_session", session)
-    with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back .* after 10 ms"):
+    monkeypatch.setattr(ch, "node_capacitances", lambda setup, edge, folder: {"net1": 10e-15})
+    with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back at the end state's "
+                       r"DC point after 10 ms \(node net1 500 mV from it, 10 fF\): what it still moves, up to "
+                       r"6 fJ, is over the 0.1 fJ"):
         ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")
+
+
+def test_and4_2_slow_node_is_bounded_and_counted(kit, tmp_path):
+    """The finding: and4_2 A falling with B and D low, C high. The node between the two
+    lowest nmos (both off) drains by leakage alone and is 52.6 mV from its DC point after
+    10 ms. Its capacitance at the end state's DC point, about 1.26 fF, bounds what it still
+    moves within 0.08 fJ, inside the 0.1 fJ tolerance: the edge is written with the rest
+    (half the bound) added, and the rising edge, back at DC, takes no rest."""
+    import irva.characterize as ch
+
+    setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_and4_2", "A", {"B": 0, "C": 1, "D": 0})
+    got = ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")
+    assert got["rise"].slow is None
+    slow = got["fall"].slow
+    far = max(slow.off, key=lambda x: abs(slow.off[x]))
+    assert slow.off[far] == pytest.approx(0.0526, abs=0.002)
+    assert slow.capacitance[far] == pytest.approx(1.26e-15, rel=0.05)
+    assert slow.bound == pytest.approx(1.2 * sum(slow.capacitance[x] * abs(v) for x, v in slow.off.items()))
+    assert slow.rest == pytest.approx(slow.bound / 2)
+    assert 0.07e-15 < slow.bound <= slow.tolerance == pytest.approx(0.1e-15)
+
+
+def test_node_capacitance_of_a_known_node(kit, tmp_path):
+    """The AC probe against a capacitance known by construction: nand2_1 with a 5 fF
+    capacitor added from its stack node to ground measures 5 fF more at that node, and
+    the same at the other nodes, within 1 %."""
+    import irva.characterize as ch
+
+    setup, _ = _hidden_setup(kit, tmp_path, "sg13g2_nand2_1", "A", {"B": 0})
+    plain = ch.node_capacitances(setup, "fall", tmp_path / "plain")
+    text = (tmp_path / "cell.spice").read_text()
+    stack = next(n for n in setup.nodes)
+    at = text.lower().index(".ends")
+    (tmp_path / "added.spice").write_text(text[:at] + f"CADDED {stack} VSS 5e-15\n" + text[at:])
+    from dataclasses import replace
+    added = ch.node_capacitances(replace(setup, netlist=str(tmp_path / "added.spice")), "fall", tmp_path / "added")
+    assert added[stack] - plain[stack] == pytest.approx(5e-15, rel=0.01)
+    assert all(added[n] == pytest.approx(plain[n], rel=0.01) for n in setup.nodes if n != stack)
 
 
 # ---------------------------------------------------------------- the product's own limits, at each side
@@ -530,3 +579,54 @@ def test_arc_tables_find_the_kits_points_or_refuse():
         t.grid([0.1, 0.2], [1.0, 3.5])
     with pytest.raises(ValueError, match="are not points of the index"):
         t.grid([0.12], [1.0])
+
+
+def _slow(vdd: float, e_supply: float, bound: float, sign: int, nodes: int = 3):
+    """A NotBack edge whose nodes' rest is `bound` (J) at `vdd`: the last node carries all
+    of it (1 fF, off its DC point by bound/(vdd*1 fF) V of sign `sign`), the others are back."""
+    from irva.characterize import NotBack
+
+    off = {f"n{x}": 0.0 for x in range(nodes - 1)}
+    off[f"n{nodes - 1}"] = sign * bound / (vdd * 1e-15)
+    return NotBack(e_supply, 0.0, off, 1), {n: 1e-15 for n in off}
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("term,e_supply", [("amount", 1e-15), ("amount", -1e-15), ("share", 20e-15),
+                                           ("share", -20e-15)])
+def test_slow_node_rule_limit_each_side(term, e_supply, step, kit, tmp_path):
+    """The slow-node rule's bound just past the hidden-power tolerance is an error, just
+    inside it is counted (half the bound added), with the tolerance's amount (0.1 fJ) and
+    its share (2 % of the edge's energy with the rest) as the term that decides, an edge
+    of either sign, and the node above or below its DC point; one node of three carries it."""
+    import irva.characterize as ch
+
+    setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
+    rel, amount = ch.SLOW_REST
+    for sign in (+1, -1):
+        for side, factor in (("past", 1 + step), ("inside", 1 - step)):
+            if term == "amount":
+                limit = amount * ch.PJ
+            else:  # the share of the energy with half the bound added: solve bound = rel*|e + bound/2|
+                limit = rel * abs(e_supply) / (1 - rel / 2 * np.sign(e_supply))
+            assert limit == pytest.approx(max(rel * abs(e_supply + limit / 2), amount * ch.PJ))
+            r, caps = _slow(1.2, e_supply, limit * factor, sign)
+            if side == "past":
+                with pytest.raises(IrvaError, match=r"^sg13g2_a21oi_1: s: input fall: not back .*node n2 .* is over"):
+                    ch.slow_edge(setup, "s", "fall", r, caps, 10e-3)
+            else:
+                got = ch.slow_edge(setup, "s", "fall", r, caps, 10e-3)
+                assert got.slow.bound == pytest.approx(limit * factor)
+                assert got.e_supply == pytest.approx(e_supply + limit * factor / 2)
+
+
+@pytest.mark.parametrize("off", [{"n0": 0.1, "n1": -0.3}, {"n0": -0.3, "n1": 0.1}])
+def test_slow_node_error_names_the_farthest_node(off, kit, tmp_path):
+    """Two nodes off their DC point by unequal amounts, either way round and of either
+    sign: the error names the farther one and its distance, and the bound sums both."""
+    import irva.characterize as ch
+
+    setup, _ = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
+    far = max(off, key=lambda n: abs(off[n]))
+    with pytest.raises(IrvaError, match=rf"node {far} -300 mV from it, 10 fF\): what it still moves, up to 4.8 fJ"):
+        ch.slow_edge(setup, "s", "rise", ch.NotBack(1e-15, 0.0, off, 1), {"n0": 10e-15, "n1": 10e-15}, 10e-3)

@@ -23,9 +23,9 @@ from irva.liberty_parse import floats, parse, table_values
 from irva.signoff import interpolation
 from irva.signoff.gates import energy_balance_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file, check_text
-from irva.signoff.shipped import (CLASSES, Pairing, at_kit_points, compare_libraries, drive_findings,
-                                  hidden_summary, kit_cells, kit_points, leakage_by_cell, leakage_verdicts,
-                                  medians, read_pair, report, scalar_rows, table_verdicts)
+from irva.signoff.shipped import (CLASSES, Pairing, at_kit_points, compare_cell, compare_libraries,
+                                  drive_findings, hidden_summary, kit_cells, kit_points, leakage_by_cell,
+                                  leakage_verdicts, medians, read_pair, report, scalar_rows, table_verdicts)
 from irva.signoff.spec import SPEC
 
 REPO = Path(__file__).resolve().parents[1]
@@ -171,6 +171,86 @@ def test_shipped_comparison_at_the_kit_points():
     assert at_kit_points(refined, where).tolist() == [[1, 2], [3, 4]]
     assert kit_points(table("1, 1.5, 2", "10, 15, 21", [[0] * 3] * 3), kit) is None
     assert kit_points(table("1, 2", None, [[1, 2]]), kit) is None
+
+
+def _pairing_cell(function: str, inputs: list[str], groups: list[tuple], hidden: list[tuple] = ()):
+    """A cell of one output X: `groups` of (related_pin, when, scale) on X, each a timing
+    group (cell_rise) and an internal_power group (rise_power) whose values are `scale`
+    times 1, 2, 3, 4; `hidden` of (pin, when, scale), internal_power on an input."""
+    def table(kind, scale, two=True):
+        values = [scale * v for v in (1, 2, 3, 4)]
+        if not two:
+            return f'{kind} (t) {{ index_1 ("1, 2"); values ("{values[0]:g}, {values[1]:g}"); }}'
+        return (f'{kind} (t) {{ index_1 ("1, 2"); index_2 ("10, 20"); '
+                f'values ("{values[0]:g}, {values[1]:g}", "{values[2]:g}, {values[3]:g}"); }}')
+
+    def when(w):
+        return f'when : "{w}"; ' if w else ""
+    pins = []
+    for p in inputs:
+        power = " ".join(f"internal_power () {{ {when(w)}{table('rise_power', k, False)} }}"
+                         for q, w, k in hidden if q == p)
+        pins.append(f"pin ({p}) {{ direction : input; {power} }}")
+    arcs = " ".join(f'timing () {{ related_pin : "{r}"; {when(w)}timing_sense : positive_unate; '
+                    f'timing_type : combinational; {table("cell_rise", k)} }} '
+                    f'internal_power () {{ related_pin : "{r}"; {when(w)}{table("rise_power", k)} }}'
+                    for r, w, k in groups)
+    pins.append(f'pin (X) {{ direction : output; function : "{function}"; {arcs} }}')
+    return parse(f"library (x) {{ cell (c) {{ {' '.join(pins)} }} }}").one("cell", "c")
+
+
+def test_kit_when_group_pairs_with_our_group_of_the_same_states():
+    """a21o: A1 switches X in one side state only (A2 high, B1 low). The kit writes A1->X
+    `when "!B1"` and unconditional, Irva unconditional only: both of the kit's pair with
+    ours, each table compared, nothing of ours left unpaired; B1's three states pair
+    by their `when`s, whatever their spelling."""
+    a21o = "(A1*A2)+B1"
+    ours = _pairing_cell(a21o, ["A1", "A2", "B1"], [
+        ("A1", None, 1.0), ("B1", "(!A1 * !A2)", 1.0), ("B1", "(!A1 * A2)", 1.0), ("B1", None, 1.0)])
+    kit = _pairing_cell(a21o, ["A1", "A2", "B1"], [
+        ("A1", "!B1", 1.25), ("A1", None, 1.25), ("B1", "!A2&!A1", 0.8), ("B1", "A2&!A1", 0.8),
+        ("B1", None, 0.8)])
+    pairing = Pairing([], [], [])
+    errors = compare_cell(ours, kit, pairing)
+    a1 = [e for e in errors if e.related_pin == "A1"]
+    assert len(a1) == 4 and {e.when for e in a1} == {None}  # 2 kit groups x (cell_rise, rise_power)
+    assert all(np.allclose(e.errors, 1 / 1.25 - 1) for e in a1)
+    b1 = [e for e in errors if e.related_pin == "B1"]
+    assert {e.when for e in b1} == {"(!A1 * !A2)", "(!A1 * A2)", None}
+    assert all(np.allclose(e.errors, 1 / 0.8 - 1) for e in b1)
+    assert not pairing.only_ours and not pairing.sense_mismatch and not pairing.index_mismatch
+
+
+def test_kit_hidden_group_of_several_states_pairs_with_our_unconditional_one():
+    """nand3b_1: the kit lumps A_N's three still states into one `when`; Irva writes each
+    state and the unconditional group, which stands for the same three: it pairs."""
+    nand3b = "!(!A_N*B*C)"
+    states = ["(!B * !C)", "(!B * C)", "(B * !C)"]
+    ours = _pairing_cell(nand3b, ["A_N", "B", "C"], [("A_N", None, 1.0)],
+                         [("A_N", w, 1.0) for w in states] + [("A_N", None, 2.0)])
+    kit = _pairing_cell(nand3b, ["A_N", "B", "C"], [("A_N", None, 1.0)],
+                        [("A_N", "(B * !C) + (!B)", 2.5), ("A_N", None, 2.5)])
+    pairing = Pairing([], [], [])
+    hidden = [e for e in compare_cell(ours, kit, pairing) if e.hidden]
+    assert len(hidden) == 2 and {e.when for e in hidden} == {None}
+    assert all(np.allclose(e.errors, 2.0 / 2.5 - 1) for e in hidden)
+    assert len(pairing.only_ours) == 3  # our single states: the kit ships none of them
+
+
+@pytest.mark.parametrize("related,when", [
+    ("A1", "B1"),            # admits only states in which A1 does not switch X: none
+    ("B1", "!A1"),           # two states, none of ours stands for exactly those
+    ("A1", "!B1 & !A2"),     # admits one state, in which A1 does not switch X
+])
+def test_kit_when_group_that_pairs_with_nothing_is_named(related, when):
+    a21o = "(A1*A2)+B1"
+    ours = _pairing_cell(a21o, ["A1", "A2", "B1"], [
+        ("A1", None, 1.0), ("B1", "(!A1 * !A2)", 1.0), ("B1", "(!A1 * A2)", 1.0), ("B1", "(A1 * !A2)", 1.0),
+        ("B1", None, 1.0)])
+    kit = _pairing_cell(a21o, ["A1", "A2", "B1"], [("A1", None, 1.0), (related, when, 1.0)])
+    with pytest.raises(KeyError, match=re.escape(f'ours has no c timing {related}->X when "{when}" that the '
+                                                 "kit ships")):
+        compare_cell(ours, kit)
 
 
 # ---------------------------------------------------------------- 3: the shipped tables
@@ -455,3 +535,40 @@ def test_strict_check_of_a_leakage_only_library(tmp_path):
     head = re.sub(r"\n\s*leakage_power \(\) \{[^}]*\}", "", text[first:pins])
     bad.write_text(text[:first] + head + text[pins:])
     assert any("without leakage_power" in p for p in check_file(bad))
+
+
+def _table(index_1, index_2, values) -> "Group":
+    from irva.liberty_parse import parse
+
+    rows = ", ".join('"' + ", ".join(f"{v:g}" for v in row) + '"' for row in values)
+    text = (f'library (l) {{ cell (c) {{ pin (y) {{ timing () {{ cell_rise (t) {{\n'
+            f'index_1 ("{", ".join(f"{x:g}" for x in index_1)}");\n'
+            + (f'index_2 ("{", ".join(f"{x:g}" for x in index_2)}");\n' if index_2 else "")
+            + f'values ({rows});\n}} }} }} }} }}\n')
+    return parse(text).one("cell", "c").one("pin", "y").one("timing").one("cell_rise")
+
+
+def test_interpolated_at_kit_points_off_the_grid_and_outside():
+    """Our table (index 1, 2, 4 by 10, 20, 40; corners all differ) at the kit's points:
+    bilinear off the grid in both axes, in the last interval of each, on a point of ours,
+    and a kit point outside our index on either axis is not compared."""
+    from irva.signoff.shipped import interpolated_at_kit_points
+
+    ours = _table([1, 2, 4], [10, 20, 40], [[1, 2, 4], [3, 5, 11], [6, 9, 20]])
+    kit = _table([0.5, 1.5, 3, 4], [15, 30, 40, 50], [[1] * 4] * 4)
+    got, inside = interpolated_at_kit_points(ours, kit)
+    assert inside.tolist() == [[False] * 4, [True, True, True, False], [True, True, True, False],
+                               [True, True, True, False]]
+    # (1.5, 15): between rows 1, 2 and columns 10, 20
+    assert got[1][0] == pytest.approx(0.25 * (1 + 2 + 3 + 5))
+    # (3, 30): last interval on both axes: rows 2..4 at half, columns 20..40 at half
+    assert got[2][1] == pytest.approx(0.25 * (5 + 11 + 9 + 20))
+    # (4, 40): a corner of ours
+    assert got[3][2] == pytest.approx(20)
+    # (3, 40) and (4, 15): on one axis's grid, off the other's
+    assert got[2][2] == pytest.approx((11 + 20) / 2)
+    assert got[3][0] == pytest.approx((6 + 9) / 2)
+    one, inside1 = interpolated_at_kit_points(_table([1, 2, 4], None, [[1, 3, 9]]),
+                                              _table([0.5, 3, 4, 5], None, [[1, 1, 1, 1]]))
+    assert inside1.tolist() == [False, True, True, False]
+    assert one[1] == pytest.approx(6) and one[2] == pytest.approx(9)

@@ -90,7 +90,7 @@ def test_hidden_still_is_the_spec(merged_liberty):
     import inspect
     from irva.liberty_parse import parse
 
-    assert "still = setup.thresholds[2]" in inspect.getsource(characterize._hidden_results)
+    assert "still = setup.thresholds[2]" in inspect.getsource(characterize._hidden_edges)
     lib = parse(merged_liberty.read_text())
     for edge in ("rise", "fall"):
         assert float(lib.attr(f"slew_lower_threshold_pct_{edge}")) / 100 == SPEC["hidden"]["still"]
@@ -199,6 +199,13 @@ def test_states_split_where_the_check_would_tell_them_apart():
     assert (characterize.SPLIT_POWER, characterize.SPLIT_POWER_ABS) == (tol["power"], tol["power_abs"])
     assert (characterize.SPLIT_HIDDEN, characterize.SPLIT_HIDDEN_ABS) == (tol["hidden_power"],
                                                                            tol["hidden_power_abs"])
+
+
+def test_slow_node_rest_is_bounded_by_the_checks_hidden_tolerance():
+    """characterize counts what a node slower than its run still moves only where its
+    bound is within the independent check's hidden-power tolerance: the same figures."""
+    tol = SPEC["independent"]
+    assert characterize.SLOW_REST == (tol["hidden_power"], tol["hidden_power_abs"])
 
 
 def test_device_and_solver_checks_use_the_spec():

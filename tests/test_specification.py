@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 
 from irva import ngspice
-from irva.characterize import pool_size, run_pool
+from irva.session import pool_size, run_pool
 from irva.kit import MOS_CORNERS, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
 from irva.signoff import independent, sta

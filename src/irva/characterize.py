@@ -11,9 +11,11 @@ from __future__ import annotations
 
 import itertools
 import json
-import os
-from dataclasses import dataclass, field
-from multiprocessing import Pool
+import resource
+import shutil
+import time
+from contextlib import contextmanager
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,11 +27,13 @@ from .logic import (Arc, CellLogic, HiddenState, LeakageState, analyse, completi
                     simulation_state, when_string)
 from .netlist import Subckt, read_subckt, to_spice
 from . import ngspice, refine
+from .session import pool_size, run_pool
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 ENERGY_RECORD = "energy.json"  # in a cell's run folder: every edge's energies
 REFINE_RECORD = "refine.json"  # in a cell's run folder: what refining each arc's index did
+CELL_RECORD = "cell.json"  # in a cell's run folder: its cost, retries and slow-node cases
 PS, PF, PJ, PW = 1e-12, 1e-12, 1e-12, 1e-12
 NS = 1e-9
 
@@ -74,6 +78,15 @@ HIDDEN_TMAX = 10e-6  # s, the largest step (and a thousandth of a run, at least 
 # at most 1 us, chgtol 1e-19 and reltol 1e-5 within 0.017 fJ (bench/energy_window.py).
 # All five tightened together fail on mux2_1 S at 0.33 ns ("timestep too small").
 HIDDEN_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-15, "chgtol": 1e-18}
+# A node slower than HIDDEN_LAST (and4_2 A falling with B and D low, C high: the node between
+# the two lowest nmos, with both off, drains by sub-threshold leakage alone, 0.446 V at 3.16 ms, 0.276
+# V at 10 ms, 0.223 V at DC) is not waited for: what it still moves is bounded from its
+# distance and its capacitance (slow_node_rest) and counted, where the bound is within the
+# independent check's hidden-power tolerance (spec.toml [independent] hidden_power and
+# hidden_power_abs, pJ; a test holds them equal); else the cell fails. The capacitance is
+# the node's at the end state's DC point, from an AC run at NODE_FREQUENCY (Hz): far above
+# the leakage's corner (C/G, microseconds and more), far below an on device's (picoseconds).
+NODE_FREQUENCY = 1e8
 # A group stands for every full side-input state its `when` admits, and its table is
 # the worst of them, point by point. Where they differ by more than these (a share of
 # the worst or, for energies, an amount in pJ, whichever is larger), each state is also
@@ -82,6 +95,7 @@ HIDDEN_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-
 SPLIT_TIMING = 0.005
 SPLIT_POWER, SPLIT_POWER_ABS = 0.02, 5e-5
 SPLIT_HIDDEN, SPLIT_HIDDEN_ABS = 0.02, 1e-4
+SLOW_REST = (SPLIT_HIDDEN, SPLIT_HIDDEN_ABS)
 
 
 # The arc and hidden-power transients' tolerances; a setup's `tighten` divides each.
@@ -115,7 +129,8 @@ class StepRule:
     edge, within `floor`..`ceiling` (s), the edge estimated from the load per unit of
     drive or from the input ramp, whose share of the estimate is at most `ramp_edge` (s);
     within it each step follows the truncation error, under the `.option` tolerances
-    (`tolerances`, `trtol`, integration `method`)."""
+    (`tolerances`, `trtol`, integration `method`); its first step (`tran`'s tstep) is
+    `first_step` times a twentieth of the input ramp, at most 1 ps."""
     per_edge: float
     floor: float
     ceiling: float
@@ -123,6 +138,7 @@ class StepRule:
     tolerances: tuple[tuple[str, float], ...] = tuple(TRANSIENT_TOLERANCES.items())
     method: str = "gear"
     trtol: float = 1.0
+    first_step: float = 1.0
 
     def options(self, tighten: float = 1.0) -> str:
         return transient_options(tighten, dict(self.tolerances), self.method, self.trtol)
@@ -131,6 +147,28 @@ class StepRule:
 # Measured on every arc of the proving set in every full state at the corners and middle of
 # its grid against runs of 0.1 ps steps (bench/step_control.py, reports/step_control.txt).
 ARC_STEP = StepRule(per_edge=40, floor=1 * PS, ceiling=1 * NS, ramp_edge=200 * PS)
+
+# A point whose transient stops short of its end (ngspice: "timestep too small", as
+# mux2_2 S->X did at 0.04611 ns, 78 fF, at the input ramp's first corner) runs again in
+# its session from its DC point under each of these in turn (a change of its StepRule, or
+# of its HiddenSetup), then it is an error naming the point. Chosen by measurement
+# (bench/retry_settings.py, reports/retry_settings.txt): each candidate run as a first
+# try on every arc state of the proving set, and4_2 and mux2_2 at the corners and middle
+# of its grid (612 points) and every hidden-power state at the first and last slew (316).
+# Three times the first step never stopped and stayed within 0.19 of the independent
+# check's tolerances of the first try's values; a third of it, 0.18; a tenth stopped
+# itself on 3 points (buf_8 at 2.4 pF), a hundredth on 99. Trapezoidal integration never
+# stopped and does for the arcs (0.30), not for hidden power: over a 10 ms run of long
+# steps it rings on a floating node (o21ai_1 B1 with A1 and A2 low: 1080 times over).
+ARC_RETRIES = (("three times the first step", {"first_step": 3.0}),
+               ("trapezoidal integration", {"method": "trap"}))
+HIDDEN_RETRIES = (("three times the first step", {"first_step": 3.0}),
+                  ("a third of the first step", {"first_step": 0.3}))
+
+
+def tries(rule: StepRule) -> list[tuple[str, StepRule]]:
+    """An arc point's tries: `rule`, then each of ARC_RETRIES applied to it."""
+    return [("first", rule)] + [(name, replace(rule, **change)) for name, change in ARC_RETRIES]
 
 
 def max_step(ramp: float, load: float, drive: int = 1, rule: StepRule = ARC_STEP) -> float:
@@ -154,12 +192,6 @@ def first_window(ramp: float, load: float, drive: int) -> float:
 
 class Unsettled(IrvaError):
     """The output (or the supply charge) had not settled at the window's end."""
-
-
-def pool_size() -> int:
-    """Workers for ngspice runs: the cores this process may use (nproc)."""
-    want = os.environ.get("IRVA_JOBS")
-    return int(want) if want else len(os.sched_getaffinity(0))
 
 
 @dataclass(frozen=True)
@@ -197,6 +229,7 @@ class EdgeResult:
     e_load: float  # J, measured on the load
     e_internal: float  # J
     q_in: float  # C moved into the related pin up to its input threshold crossing
+    tries: int = 1  # the transient's tries (1: it ran the first time; see ARC_RETRIES)
 
 
 def edge_charges(m: dict[str, float], k: int, c: int, window: float) -> tuple[float, float]:
@@ -306,15 +339,19 @@ def copy_finals(setup: ArcSetup) -> tuple[float, float]:
 
 
 def _arc_point(setup: ArcSetup, k: int, slew: float, load: float, window: float) -> str:
-    """Point `k` of an arc session's `.control`: its first window (decks/arc_point.sp),
-    and each longer one, run only while an output has not settled."""
-    start, end = ngspice.point_lines(k)
-    attempts = [_arc_attempt(setup, k, a, slew, load, window * SETTLE_GROWTH ** a)
-                for a in range(SETTLE_RETRIES + 1)]
-    text = attempts[-1]
-    for attempt in reversed(attempts[:-1]):
-        text = f"{attempt}\nif unsettled\n{text}\nend"
-    return f"{start}\n{text}\ndestroy all\n{end}"
+    """Point `k` of an arc session's `.control`: per try (see ARC_RETRIES), its first window
+    (decks/arc_point.sp), and each longer one, run only while an output has not settled."""
+    texts, options = [], []
+    for _, rule in tries(setup.step):
+        s = replace(setup, step=rule)
+        attempts = [_arc_attempt(s, k, a, slew, load, window * SETTLE_GROWTH ** a)
+                    for a in range(SETTLE_RETRIES + 1)]
+        text = attempts[-1]
+        for attempt in reversed(attempts[:-1]):
+            text = f"{attempt}\nif unsettled\n{text}\nend"
+        texts.append(text)
+        options.append(rule.options(setup.tighten))
+    return ngspice.tried_point(k, texts, options)
 
 
 def _arc_attempt(setup: ArcSetup, k: int, a: int, slew: float, load: float, window: float) -> str:
@@ -343,8 +380,9 @@ def _arc_attempt(setup: ArcSetup, k: int, a: int, slew: float, load: float, wind
     return ngspice.render(
         "arc_point.sp", point=k, attempt=a, a=suffix, slew=f"{slew / NS:.6g}", load_pf=f"{load / PF:.6g}",
         window=f"{ends[-1] / NS:.6g}", load=f"{load:.6e}", vdd=c.vdd, t_r=f"{T_R:.6e}",
-        t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}", t_stop=f"{t_stop:.6e}",
-        tmax=f"{tmax:.6e}", out_after_rise=setup.out_after_rise, out_after_fall=setup.out_after_fall,
+        t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS) * setup.step.first_step:.3e}",
+        t_stop=f"{t_stop:.6e}", stop_check=ngspice.stop_check(float(f"{t_stop:.6e}")), tmax=f"{tmax:.6e}",
+        out_after_rise=setup.out_after_rise, out_after_fall=setup.out_after_fall,
         v_in_th=c.vdd * th_in, v_out_th=c.vdd * th_out, v_slew_lo=c.vdd * lo, v_slew_hi=c.vdd * hi,
         t_in_1=f"{T_R + th_in * ramp:.6e}", t_in_2=f"{T_R + (1 - th_in) * ramp:.6e}",
         window_measures="\n".join(window_measures), settle=f"{tol:.4g}", growth=f"{SETTLE_GROWTH:g}",
@@ -353,8 +391,28 @@ def _arc_attempt(setup: ArcSetup, k: int, a: int, slew: float, load: float, wind
 
 def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float,
                  window: float) -> dict[str, EdgeResult]:
-    """One point's edges from its part of the session's output: each copy from the first
-    window, and the first end of it, at which its output has settled."""
+    """One point's edges from its part of the session's output, its last try's: each copy
+    from the first window, and the first end of it, at which its output has settled."""
+    tried, out = ngspice.last_try(out)
+    with named_try([name for name, _ in tries(setup.step)], tried):
+        return _arc_edges(setup, out, folder, step, load, window, tried + 1)
+
+
+@contextmanager
+def named_try(names: list[str], tried: int):
+    """An error of a point's last try (of `names`, see ARC_RETRIES) says which try it was."""
+    try:
+        yield
+    except IrvaError as e:
+        if not tried:
+            raise
+        raise IrvaError(e.cell, e.step, f"{e.message} (try {tried + 1} of {len(names)}, "
+                        f"{names[tried]})") from None
+
+
+def _arc_edges(setup: ArcSetup, out: str, folder: Path, step: str, load: float, window: float,
+               tried: int) -> dict[str, EdgeResult]:
+    """The edges of one try's output (see _arc_results)."""
     c = setup.corner
     derate = setup.thresholds[4]
     ngspice.check_output(out, folder, setup.cell, step, measures=False)
@@ -405,23 +463,14 @@ def _arc_results(setup: ArcSetup, out: str, folder: Path, step: str, load: float
         e_switch = 0.5 * load * c.vdd ** 2
         transition = abs(m[f"thi_{k}"] - m[f"tlo_{k}"]) / derate
         results[in_edge] = EdgeResult(out_edge, m[f"delay_{k}"], transition, e_supply,
-                                      abs(m[f"eload_{k}_{n}"]), e_supply - e_switch, -m[f"qin50_{k}"])
+                                      abs(m[f"eload_{k}_{n}"]), e_supply - e_switch, -m[f"qin50_{k}"],
+                                      tried)
     return results
 
 
 def _arc_job(job):
     setup, a, points, folder = job
     return a, points, simulate_arc_table(setup, [(s * NS, c * PF) for s, c in points], Path(folder))
-
-
-def run_pool(fn, jobs: list) -> list:
-    if not jobs:
-        return []
-    n = min(pool_size(), len(jobs))
-    if n <= 1:
-        return [fn(j) for j in jobs]
-    with Pool(n) as pool:
-        return list(pool.imap_unordered(fn, jobs))
 
 
 @dataclass
@@ -433,6 +482,8 @@ class ArcTables:
     q_in: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, C
     e_supply: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, J
     e_load: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, J, on the load
+    # (slew ns, load pF, its tries) of each simulated point that took more than one try
+    retried: list[tuple[float, float, int]] = field(default_factory=list)
 
     def grid(self, slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
         """The rows and columns of these slews and loads (each must be an index point)."""
@@ -448,6 +499,10 @@ class HiddenTables:
     tables: dict[str, np.ndarray]  # rise_power, fall_power over the slews (pJ)
     e_supply: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge, J
     e_load: dict[str, np.ndarray] = field(default_factory=dict)
+    # (input edge, slew index, its tries) of each point that took more than one try
+    retried: list[tuple[str, int, int]] = field(default_factory=list)
+    # (input edge, slew index, what the slow-node rule counted) of each edge it acted on
+    slow: list[tuple[str, int, "SlowNodes"]] = field(default_factory=list)
 
     @property
     def when(self) -> str | None:
@@ -576,6 +631,9 @@ def state_tables(arc: Arc, results: PointResults, slews: list[float], loads: lis
             t.q_in[in_edge][i, j] = r.q_in
             t.e_supply[in_edge][i, j] = r.e_supply
             t.e_load[in_edge][i, j] = r.e_load
+    # every simulated point counts, a probe that refinement did not keep too
+    t.retried = [(s, c, max(r.tries for r in res.values())) for (s, c), res in results.items()
+                 if max(r.tries for r in res.values()) > 1]
     return t
 
 
@@ -736,12 +794,40 @@ class HiddenSetup:
     tighten: float = 1.0  # the transient's tolerances divided by this
     nodes: tuple[str, ...] = ()  # the cell's internal nodes
     tolerances: tuple[tuple[str, float], ...] = tuple(HIDDEN_TOLERANCES.items())  # the transient's
+    method: str = "gear"  # its integration method, and its first step's share (see HIDDEN_RETRIES)
+    first_step: float = 1.0
+
+    def options(self) -> str:
+        return transient_options(self.tighten, dict(self.tolerances), self.method)
+
+
+@dataclass
+class SlowNodes:
+    """An edge's internal nodes not back at the end state's DC point by the run's end, and
+    what the rule made of them (see slow_node_rest)."""
+    off: dict[str, float]  # V from the DC point, by node
+    capacitance: dict[str, float]  # F, by node
+    rest: float  # J, added to the edge's energy
+    bound: float  # J, what is left lies within 0..bound
+    tolerance: float  # J, the bound's limit
 
 
 @dataclass
 class HiddenEdge:
     e_supply: float  # J, all of it internal: no load is charged
     e_load: float  # J, measured on the loads (zero but for a glitch)
+    tries: int = 1  # the transient's tries (see HIDDEN_RETRIES)
+    slow: SlowNodes | None = None  # the rest counted for nodes slower than the run
+
+
+@dataclass
+class NotBack:
+    """An edge not back at DC by the run's end: its energy up to there and its internal
+    nodes' distances from the DC point (V)."""
+    e_supply: float
+    e_load: float
+    off: dict[str, float]
+    tries: int
 
 
 def hidden_setup(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,
@@ -788,20 +874,84 @@ def simulate_hidden_table(setup: HiddenSetup, slews: list[float], folder: Path) 
     one ngspice session. An output is still while it stays short of the library's lower
     slew threshold away from its rail (a glitch that never reaches it is no transition:
     the fast input's Miller kick on a small load reaches several % of VDD). One run of
-    HIDDEN_LAST per slew; an edge not back at DC by its end is an error."""
+    HIDDEN_LAST per slew; an edge not back at DC by its end takes the rest its nodes
+    still move (slow_node_rest), where that is within bounds, else it is an error."""
     ends = [hidden_windows(first_window(input_ramp(setup, s), setup.load, setup.drive)) for s in slews]
     steps = [hidden_step(setup, s) for s in slews]
     results = _hidden_session(setup, slews, steps, ends, folder)
+    capacitances: dict[str, dict[str, float]] = {}  # by input edge: the end state's nodes
+    out = []
     for res, step, e in zip(results, steps, ends):
-        for r in res.values():
-            if isinstance(r, Unsettled):
-                raise IrvaError(setup.cell, step, f"{r.message}, after {e[-1] * 1e3:g} ms")
-    return results
+        for in_edge, r in res.items():
+            if isinstance(r, NotBack):
+                if in_edge not in capacitances:
+                    capacitances[in_edge] = node_capacitances(setup, in_edge, Path(f"{folder}_nodes_{in_edge}"))
+                res[in_edge] = slow_edge(setup, step, in_edge, r, capacitances[in_edge], e[-1])
+        out.append(res)
+    return out
+
+
+def slow_node_rest(off: dict[str, float], capacitance: dict[str, float], vdd: float,
+                   e_supply: float) -> SlowNodes:
+    """What an edge's nodes still move after the run, as energy. A node x off its DC point
+    by dV_x settles by moving C_x*|dV_x| of charge: by conduction into a rail, and by
+    displacement on the plates that face it, each no more than that, so the rest of the
+    edge's supply charge (out of VDD plus into VSS) lies within 0..2*sum C_x*|dV_x|, and its
+    energy (VDD/2 of it, the convention of the arcs) within 0..`bound` = VDD*sum C_x*|dV_x|.
+    The rest counted is the middle, bound/2 (as the arcs add the load's rest); the bound
+    must be within the independent check's hidden-power tolerance (SLOW_REST: the larger
+    of a share of the edge's energy and an amount), or nothing is written."""
+    q = sum(capacitance[x] * abs(v) for x, v in off.items())
+    bound = vdd * q
+    rel, amount = SLOW_REST
+    tolerance = max(rel * abs(e_supply + bound / 2), amount * PJ)
+    return SlowNodes(dict(off), {x: capacitance[x] for x in off}, bound / 2, bound, tolerance)
+
+
+def slow_edge(setup: HiddenSetup, step: str, in_edge: str, r: NotBack, capacitance: dict[str, float],
+              run: float) -> HiddenEdge:
+    """An edge not back at DC by the run's end (`run` s): its energy with the rest its
+    nodes still move, if that is within bounds (slow_node_rest), else an error."""
+    slow = slow_node_rest(r.off, capacitance, setup.corner.vdd, r.e_supply)
+    far = max(r.off, key=lambda x: abs(r.off[x]))
+    if slow.bound > slow.tolerance:
+        raise IrvaError(setup.cell, step, f"input {in_edge}: not back at the end state's DC point after "
+                        f"{run * 1e3:g} ms (node {far} {r.off[far] * 1e3:.3g} mV from it, "
+                        f"{capacitance[far] / 1e-15:.3g} fF): what it still moves, up to "
+                        f"{slow.bound / 1e-15:.3g} fJ, is over the {slow.tolerance / 1e-15:.3g} fJ the "
+                        "hidden-power tolerance allows")
+    return HiddenEdge(r.e_supply + slow.rest, r.e_load, r.tries, slow)
 
 
 def _hidden_session(setup: HiddenSetup, slews: list[float], steps: list[str], ends: list[list[float]],
-                    folder: Path) -> list[dict[str, "HiddenEdge | Unsettled"]]:
+                    folder: Path) -> list[dict[str, "HiddenEdge | NotBack"]]:
     kit = open_kit(setup.kit)
+    c = setup.corner
+    pins, side_sources, loads = _hidden_connections(setup, steps[0])
+    shared = {f"side_{n}" for n, _ in setup.side}
+    tried = hidden_tries(setup)
+    points = [ngspice.tried_point(k, [_hidden_point(x, k, s, e, name) for name, x in tried],
+                                  [x.options() for _, x in tried])
+              for k, (s, e) in enumerate(zip(slews, ends))]
+    deck = ngspice.render(
+        "hidden.sp", cell=setup.cell, related_pin=setup.related_pin,
+        state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
+        mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
+        vdd=c.vdd, load=f"{setup.load:.6e}", side_sources="\n".join(side_sources),
+        ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
+        output_loads="\n".join(loads), options=setup.options(), points="\n".join(points))
+    outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
+    return [_hidden_results(setup, out, folder, step, e) for out, step, e in zip(outs, steps, ends)]
+
+
+def hidden_tries(setup: HiddenSetup) -> list[tuple[str, HiddenSetup]]:
+    """A hidden-power point's tries: `setup`, then each of HIDDEN_RETRIES applied to it."""
+    return [("first", setup)] + [(name, replace(setup, **change)) for name, change in HIDDEN_RETRIES]
+
+
+def _hidden_connections(setup: HiddenSetup, step: str) -> tuple[dict[str, str], list[str], list[str]]:
+    """The hidden-power deck's node of each port (its copies' by copy_ports), the side
+    inputs' sources and each copy's output loads, through 0 V sources."""
     c = setup.corner
     pins = {setup.power: "vdd", setup.ground: "vss", setup.related_pin: "in"}
     side_sources, loads = [], []
@@ -815,35 +965,25 @@ def _hidden_session(setup: HiddenSetup, slews: list[float], steps: list[str], en
             loads += [f"VLOAD_{name}_{k} {o} {o}c 0", f"CLOAD_{name}_{k} {o}c 0 'cl'"]
     for p in setup.ports:
         if p not in pins:
-            raise IrvaError(setup.cell, steps[0], f"port {p} has no connection in the hidden-power deck")
-    shared = {f"side_{n}" for n, _ in setup.side}
-    deck = ngspice.render(
-        "hidden.sp", cell=setup.cell, related_pin=setup.related_pin,
-        state=" ".join(f"{n}={v}" for n, v in setup.side) or "none",
-        mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist, temp=c.temp,
-        vdd=c.vdd, load=f"{setup.load:.6e}", side_sources="\n".join(side_sources),
-        ports_1=copy_ports(setup.ports, pins, shared, 1), ports_2=copy_ports(setup.ports, pins, shared, 2),
-        output_loads="\n".join(loads), options=transient_options(setup.tighten, dict(setup.tolerances)),
-        points="\n".join(_hidden_point(setup, k, s, e) for k, (s, e) in enumerate(zip(slews, ends))))
-    outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
-    return [_hidden_results(setup, out, folder, step, e) for out, step, e in zip(outs, steps, ends)]
+            raise IrvaError(setup.cell, step, f"port {p} has no connection in the hidden-power deck")
+    return pins, side_sources, loads
 
 
-def _hidden_point(setup: HiddenSetup, k: int, slew: float, ends: list[float]) -> str:
-    """Point `k` of a hidden-power session's `.control` (decks/hidden_point.sp)."""
+def _hidden_point(setup: HiddenSetup, k: int, slew: float, ends: list[float], name: str = "first") -> str:
+    """One try of point `k` of a hidden-power session's `.control` (decks/hidden_point.sp)."""
     c = setup.corner
     ramp = input_ramp(setup, slew)
     t_end = T_R + ends[-1]
     tmax = min(HIDDEN_TMAX, max(ends[-1] / 1000, 10e-9))
     t_stop = t_end + 20 * PS + tmax / 3  # off a whole number of steps, as in the arc deck
     measures, window_measures, node_measures = [], [], []
-    for name, _ in setup.outputs:
+    for o, _ in setup.outputs:
         for copy in (1, 2):
-            o = f"out_{name}_{copy}"
-            measures += [f"let pload_{name}_{copy} = v({o})*i(VLOAD_{name}_{copy})",
-                         f"meas tran vmin_{name}_{copy} min v({o}) from={T_R:.6e} to={t_end:.6e}",
-                         f"meas tran vmax_{name}_{copy} max v({o}) from={T_R:.6e} to={t_end:.6e}"]
-            window_measures += [f"meas tran eload_{name}_{copy}_{n} integ pload_{name}_{copy} from={T_R:.6e} "
+            v = f"out_{o}_{copy}"
+            measures += [f"let pload_{o}_{copy} = v({v})*i(VLOAD_{o}_{copy})",
+                         f"meas tran vmin_{o}_{copy} min v({v}) from={T_R:.6e} to={t_end:.6e}",
+                         f"meas tran vmax_{o}_{copy} max v({v}) from={T_R:.6e} to={t_end:.6e}"]
+            window_measures += [f"meas tran eload_{o}_{copy}_{n} integ pload_{o}_{copy} from={T_R:.6e} "
                                 f"to={T_R + w:.6e}" for n, w in enumerate(ends)]
     for copy in (1, 2):
         node_measures += [f"meas tran v0_{copy}_{x} find v(xdut_{copy}.{node}) at=0"
@@ -856,17 +996,24 @@ def _hidden_point(setup: HiddenSetup, k: int, slew: float, ends: list[float]) ->
                                 f"meas tran tvss_{copy}_{n} integ i(VSS_{copy}) from={tail} to={to}"]
             window_measures += [f"meas tran v_{copy}_{n}_{x} find v(xdut_{copy}.{node}) at={to}"
                                 for x, node in enumerate(setup.nodes)]
-    start, end = ngspice.point_lines(k)
     return ngspice.render(
-        "hidden_point.sp", point=k, slew=f"{slew / NS:.6g}", point_start=start, point_end=end,
-        vdd=c.vdd, t_r=f"{T_R:.6e}", t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS):.3e}",
-        t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.6e}", output_measures="\n".join(measures),
-        node_measures="\n".join(node_measures), window_measures="\n".join(window_measures))
+        "hidden_point.sp", point=k, try_name=name, slew=f"{slew / NS:.6g}", vdd=c.vdd, t_r=f"{T_R:.6e}",
+        t_ramp_end=f"{T_R + ramp:.6e}", tstep=f"{min(ramp / 20, 1 * PS) * setup.first_step:.3e}",
+        t_stop=f"{t_stop:.6e}", stop_check=ngspice.stop_check(float(f"{t_stop:.6e}")), tmax=f"{tmax:.6e}",
+        output_measures="\n".join(measures), node_measures="\n".join(node_measures),
+        window_measures="\n".join(window_measures))
 
 
 def _hidden_results(setup: HiddenSetup, out: str, folder: Path, step: str,
-                    ends: list[float]) -> dict[str, "HiddenEdge | Unsettled"]:
-    """One slew's edges from its part of the session's output."""
+                    ends: list[float]) -> dict[str, "HiddenEdge | NotBack"]:
+    """One slew's edges from its part of the session's output, its last try's."""
+    tried, out = ngspice.last_try(out)
+    with named_try([name for name, _ in hidden_tries(setup)], tried):
+        return _hidden_edges(setup, out, folder, step, ends, tried + 1)
+
+
+def _hidden_edges(setup: HiddenSetup, out: str, folder: Path, step: str, ends: list[float],
+                  tried: int) -> dict[str, "HiddenEdge | NotBack"]:
     c = setup.corner
     still = setup.thresholds[2]
     ngspice.check_output(out, folder, setup.cell, step)
@@ -887,16 +1034,51 @@ def _hidden_results(setup: HiddenSetup, out: str, folder: Path, step: str,
                 raise IrvaError(setup.cell, step, f"output {o} moved {moved:.3g} V on input {in_edge}: "
                                 "not still")
         for n, w in enumerate(ends):
-            back, off = back_at_dc(m, k, n, w, len(setup.nodes))
-            if back:
+            back, _ = back_at_dc(m, k, n, w, len(setup.nodes))
+            if back or n == len(ends) - 1:
                 q_vdd, q_vss = edge_charges(m, k, n, w)
                 e_load = sum(m[f"eload_{o}_{k}_{n}"] for o, _ in setup.outputs)
-                results[in_edge] = HiddenEdge(c.vdd * (q_vdd + q_vss) / 2, e_load)
+                if back:
+                    results[in_edge] = HiddenEdge(c.vdd * (q_vdd + q_vss) / 2, e_load, tried)
+                else:
+                    off = {node: m[f"v_{k}_{n}_{x}"] - m[f"v0_{3 - k}_{x}"] for x, node in enumerate(setup.nodes)}
+                    results[in_edge] = NotBack(c.vdd * (q_vdd + q_vss) / 2, e_load, off, tried)
                 break
-        else:
-            results[in_edge] = Unsettled(setup.cell, step, f"input {in_edge}: not back at the end state's "
-                                         f"DC point (a node {off * 1e3:.3g} mV from it)")
     return results
+
+
+def node_capacitances(setup: HiddenSetup, in_edge: str, folder: Path) -> dict[str, float]:
+    """Each internal node's capacitance (F) at the DC point of the state an input edge of
+    `setup` ends in (decks/node_capacitance.sp), one ngspice session."""
+    kit = open_kit(setup.kit)
+    c = setup.corner
+    step = f"hidden power {setup.related_pin} node capacitance after input {in_edge}"
+    end = {**dict(setup.side), setup.related_pin: 1 if in_edge == "rise" else 0}
+    sources = [f"V{n} in_{n} 0 {c.vdd * v:g}" for n, v in end.items()]
+    pins = {setup.power: "vdd", setup.ground: "vss", **{n: f"in_{n}" for n in end}}
+    loads = [f"CLOAD_{o} out_{o} 0 {setup.load:.6e}" for o, _ in setup.outputs]
+    pins.update({o: f"out_{o}" for o, _ in setup.outputs})
+    probes = [f"IPROBE_{x} 0 xdut.{node} dc 0 ac 0" for x, node in enumerate(setup.nodes)]
+    points = []
+    for x, node in enumerate(setup.nodes):
+        start, stop = ngspice.point_lines(x)
+        points += [start, ngspice.render("node_capacitance_point.sp", point=x, node=node,
+                                         probe=f"iprobe_{x}", freq=f"{NODE_FREQUENCY:g}"), "destroy all", stop]
+    deck = ngspice.render(
+        "node_capacitance.sp", cell=setup.cell, state=" ".join(f"{n}={v}" for n, v in end.items()),
+        freq=f"{NODE_FREQUENCY:g}", mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=setup.netlist,
+        temp=c.temp, options=setup.options(), vdd=c.vdd, input_sources="\n".join(sources),
+        ports=" ".join(pins[p] for p in setup.ports), output_loads="\n".join(loads),
+        probes="\n".join(probes), points="\n".join(points))
+    outs = ngspice.run_session(deck, folder, kit, setup.cell, [f"{step}: {n}" for n in setup.nodes])
+    got = {}
+    for x, (node, out) in enumerate(zip(setup.nodes, outs)):
+        ngspice.check_output(out, folder, setup.cell, f"{step}: {node}")
+        value = ngspice.measures(out, [f"cnode_{x}"], setup.cell, f"{step}: {node}")[f"cnode_{x}"]
+        if not value > 0:
+            raise IrvaError(setup.cell, f"{step}: {node}", f"capacitance {value:.3g} F is not positive")
+        got[node] = value
+    return got
 
 
 def _hidden_job(job):
@@ -918,6 +1100,10 @@ def characterize_hidden(setups: list[tuple[HiddenState, HiddenSetup]], slews_ns,
                 out[h].tables[f"{in_edge}_power"][i] = r.e_supply / PJ
                 out[h].e_supply[in_edge][i] = r.e_supply
                 out[h].e_load[in_edge][i] = r.e_load
+                if r.tries > 1:
+                    out[h].retried.append((in_edge, i, r.tries))
+                if r.slow is not None:
+                    out[h].slow.append((in_edge, i, r.slow))
     return out
 
 
@@ -1061,7 +1247,10 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     drive = output_drives(kit, sub, logic)
     loads = {o: load_index(header.loads, d) for o, d in drive.items()}
     run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+    if run_dir.exists():  # the folder holds this run's sessions alone (the record counts them)
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    started = cost_now()
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))
     # leakage first: the cheapest step, so a cell whose DC point cannot be found fails in seconds
@@ -1083,7 +1272,43 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
                               [refine_record(g) for g in refined])
     (run_dir / ENERGY_RECORD).write_text(json.dumps(ch.energy_points(), indent=0))
     (run_dir / REFINE_RECORD).write_text(json.dumps(ch.refined, indent=1))
+    (run_dir / CELL_RECORD).write_text(json.dumps(cell_record(ch, run_dir, started), indent=1))
     return ch
+
+
+def cost_now() -> tuple[float, float]:
+    """(CPU seconds of this process and of every process it started and reaped, user and
+    system; a monotonic clock's seconds). The pool's workers are reaped when each pool
+    ends, and each worker reaps its ngspice runs, so their CPU is in the children's."""
+    me, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + children.ru_utime + children.ru_stime, time.monotonic()
+
+
+def cell_record(ch: CellCharacterization, run_dir: Path, started: tuple[float, float]) -> dict:
+    """What characterising the cell cost and what it needed: CPU and wall seconds, the
+    workers, the ngspice sessions (run folders holding an ngspice.out), the values of its
+    written timing and power tables (hidden power's too), every point that took more than one try, every edge
+    the slow-node rule acted on, with its figures."""
+    cpu, wall = cost_now()
+    retries = [{"step": f"{a.arc.related_pin}->{a.arc.pin} {a.arc.when or ''} "
+                        f"slew={s:g}ns load={c:g}pF".replace("  ", " "),
+                "tries": n, "setting": ARC_RETRIES[n - 2][0]}
+               for a in ch.arc_runs for s, c, n in a.retried]
+    retries += [{"step": f"hidden power {h.pin} {h.when} input {e} slew={ch.header.passive_slews[i]:g}ns",
+                 "tries": n, "setting": HIDDEN_RETRIES[n - 2][0]} for h in ch.hidden_runs for e, i, n in h.retried]
+    slow = [{"step": f"hidden power {h.pin} {h.when} input {e} slew={ch.header.passive_slews[i]:g}ns",
+             "edge": e, "node": max(s.off, key=lambda x: abs(s.off[x])),
+             "off_mV": round(max(abs(v) for v in s.off.values()) * 1e3, 4),
+             "capacitance_fF": round(s.capacitance[max(s.off, key=lambda x: abs(s.off[x]))] / 1e-15, 4),
+             "rest_fJ": round(s.rest / 1e-15, 5), "bound_fJ": round(s.bound / 1e-15, 5),
+             "tolerance_fJ": round(s.tolerance / 1e-15, 5)}
+            for h in ch.hidden_runs for e, i, s in h.slow]
+    points = sum(a.tables[n].size for a in ch.arcs for n in TABLES + POWER_TABLES if n in a.tables)
+    points += sum(h.tables[n].size for h in ch.hidden for n in POWER_TABLES)
+    return {"cell": ch.logic.cell, "corner": ch.corner.tag, "cpu_seconds": round(cpu - started[0], 2),
+            "wall_seconds": round(wall - started[1], 2), "workers": pool_size(),
+            "sessions": len(list(run_dir.glob("**/ngspice.out"))), "table_points": points,
+            "retries": retries, "slow_nodes": slow}
 
 
 def refine_record(arc: refine.Arc) -> dict:

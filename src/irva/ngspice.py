@@ -7,12 +7,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 from .errors import IrvaError
 from .kit import Kit
+from . import session
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -55,8 +55,7 @@ def run(deck: str, folder: Path, kit: Kit, cell: str, step: str, check: bool = T
     non-zero exit still raises."""
     _prepare(folder, deck, kit, files)
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.env(),
-                              capture_output=True, text=True)
+        proc = session.run(["ngspice", "-b", "deck.sp"], folder, kit.env())
     except FileNotFoundError as e:
         raise IrvaError(cell, step, "ngspice is not installed") from e
     out = proc.stdout + "\n" + proc.stderr
@@ -79,6 +78,44 @@ def point_lines(k: int) -> tuple[str, str]:
     return f"echo {POINT} {k} start", f"echo {POINT} {k} end"
 
 
+# A point whose transient stops short of its end ("timestep too small") is run again
+# within its session, from its DC point, under the next try's settings: the session
+# echoes this line before each try after the first, and only the last try's output is
+# the point's. Each transient of a try is followed by stop_check(t_stop).
+TRY = "irva_try"
+_TRY = re.compile(rf"^{TRY} (\d+) (\d+)\s*$", re.M)
+_STOPPED = "irva_stopped"
+
+
+def stop_check(t_stop: float) -> str:
+    """`.control` lines after a `tran` to `t_stop` (the value its line says): note when it
+    stopped short of it (ngspice goes on with the script after a failed transient, its
+    plot cut where it stopped; with no plot at all, `time` is not there and the try
+    counts as stopped too)."""
+    return (f"if time[length(time)-1] ge {t_stop * (1 - 1e-6):.9e}\nelse\n"
+            f"  set {_STOPPED} = 1\nend")
+
+
+def tried_point(k: int, tries: list[str], options: list[str]) -> str:
+    """Point `k`'s `.control` lines: `tries[0]`, and while a try stopped short, the next
+    one, each under its own `.option` values (`options[r]`); then the first try's options
+    again for the points that follow."""
+    start, end = point_lines(k)
+    inner = ""
+    for r in reversed(range(1, len(tries))):
+        inner = (f"if ${_STOPPED} eq 1\necho {TRY} {k} {r}\ndestroy all\nset {_STOPPED} = 0\n"
+                 f"option {options[r]}\n{tries[r]}\n{inner}\noption {options[0]}\nend")
+    return f"{start}\nset {_STOPPED} = 0\n{tries[0]}\n{inner}\ndestroy all\n{end}"
+
+
+def last_try(segment: str) -> tuple[int, str]:
+    """A point's output (run_session's segment) -> (its last try, that try's output)."""
+    marks = list(_TRY.finditer(segment))
+    if not marks:
+        return 0, segment
+    return int(marks[-1].group(2)), segment[marks[-1].end():]
+
+
 def run_session(deck: str, folder: Path, kit: Kit, cell: str, steps: list[str]) -> list[str]:
     """Run a deck whose `.control` runs len(steps) points in one ngspice process, each
     between the lines of point_lines(k); return each point's output. ngspice writes all
@@ -89,8 +126,7 @@ def run_session(deck: str, folder: Path, kit: Kit, cell: str, steps: list[str]) 
     _prepare(folder, deck, kit, None)
     log = folder / "ngspice.out"
     try:
-        proc = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder,
-                              env=kit.env(), capture_output=True, text=True)
+        proc = session.run(["ngspice", "-b", "-o", log.name, "deck.sp"], folder, kit.env())
     except FileNotFoundError as e:
         raise IrvaError(cell, steps[0], "ngspice is not installed") from e
     out = log.read_text(errors="replace") if log.is_file() else ""

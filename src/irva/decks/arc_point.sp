@@ -4,6 +4,9 @@ alter cload_2 = ${load}
 alter @vin_1[pwl] = [ 0 0 ${t_r} 0 ${t_ramp_end} ${vdd} ]
 alter @vin_2[pwl] = [ 0 ${vdd} ${t_r} ${vdd} ${t_ramp_end} 0 ]
 tran ${tstep} ${t_stop} 0 ${tmax}
+* a transient that stops short of t_stop ("timestep too small") is noted: the point's
+* next try runs it again (ngspice.tried_point)
+${stop_check}
 * the load's energy is a sum of its power's samples: it is only checked against the rest
 let pload_1 = v(out_1)*i(VLOAD_1)
 let pload_2 = v(out_2)*i(VLOAD_2)

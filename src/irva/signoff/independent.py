@@ -53,7 +53,7 @@ import numpy as np
 from .gates import Verdict, clean_gate, each_gate
 from .spec import SPEC
 from .. import ngspice
-from ..characterize import run_pool
+from ..session import run_pool
 from ..errors import IrvaError
 from ..kit import MOS_CORNERS, open_kit
 from ..liberty_parse import Group, floats, parse, table_values
@@ -71,8 +71,8 @@ WINDOW = SPEC["independent"]["window"]
 # 0.25 %. Against a quarter of the step (max_step) or trapezoidal integration, no delay or
 # transition moved by more than 0.01 %, no energy by more than 0.02 % or 0.001 fJ, no pin
 # charge by more than 0.15 %. Hidden power runs from DC to DC in one run of spec.toml's
-# hidden_last, steps of up to a 2000th of the run (at least 5 ns, at most 5 us), chgtol
-# 1e-19 (a step that long must still see the edge).
+# hidden_last (longer ones for a node slower than that), steps of up to a 2000th of the
+# run (at least 5 ns), chgtol 1e-19 (a step that long must still see the edge).
 ARC_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-18 trtol=1 method=gear"
 HIDDEN_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-19 trtol=1 method=gear"
 DC_LEVEL = 0.05  # in DC an output sits within this fraction of VDD of its logic level
@@ -507,22 +507,26 @@ def edge_charge(t: np.ndarray, i: np.ndarray, t0: float, static: float) -> tuple
 
 
 def hidden_tmax(length: float) -> float:
-    """Largest step of a hidden-power run of `length` s."""
-    return min(5e-6, max(length / 2000, 5e-9))
+    """Largest step of a hidden-power run of `length` s: a 2000th of it, at least 5 ns (5 us
+    in a run of hidden_last, 10 ms; 0.5 ms in one of 1 s, where only a node that drains by
+    leakage alone still moves)."""
+    return max(length / 2000, 5e-9)
 
 
 def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
     """Run one deck. Each edge is measured over the first of the windows first_window *
     ladder^m in which it has settled; while an edge has not settled in the longest
     window simulated, the deck runs again, growth times longer, a bounded number of
-    times. Hidden power: one run, from DC to DC, on the first window and every half
-    decade up to spec.toml's hidden_last."""
+    times. Hidden power: from DC to DC, on the first window and every half decade up to
+    spec.toml's hidden_last; while an edge is not back at DC, a run hidden_growth times
+    longer, hidden_retries times at most (a node that drains by leakage alone takes up to
+    0.1 s: this check waits for it, where characterize bounds what it still moves)."""
     kit = open_kit(deck.kit)
     first = first_window(deck)
     if deck.hidden:
         last = WINDOW["hidden_last"] * 1e-3
-        lengths = [last]
-        decades = (1e-8 * 10 ** (m / 2) for m in range(round(2 * np.log10(last / 1e-8)) + 1))
+        lengths = [last * WINDOW["hidden_growth"] ** n for n in range(WINDOW["hidden_retries"] + 1)]
+        decades = (1e-8 * 10 ** (m / 2) for m in range(round(2 * np.log10(lengths[-1] / 1e-8)) + 1))
         ends = [first] + [w for w in decades if w > first * (1 + 1e-9)]
     else:
         lengths = [first * WINDOW["growth"] ** n for n in range(WINDOW["retries"] + 1)]

@@ -22,7 +22,8 @@ import numpy as np
 from . import sta
 from .gates import misses
 from .spec import SPEC
-from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, run_pool, simulate_arc_table
+from ..characterize import NS, PF, arc_setup, full_state_arc, output_drives, simulate_arc_table
+from ..session import run_pool
 from ..errors import IrvaError
 from ..kit import corner as make_corner, open_kit, read_shipped_header
 from ..liberty_parse import floats, parse

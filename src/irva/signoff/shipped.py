@@ -1,10 +1,16 @@
 """Irva's tables against the kit's shipped tables (sign-off check 3).
 
 Every timing and internal_power group the kit ships for a cell must be found in ours,
-paired by (pin, related_pin, when), `when` compared as a Boolean function, not as
-text, with the same timing_sense; groups of ours the kit does not ship (Irva splits
-some arcs into more states) are listed, not compared. Hidden power (internal_power on
-an input pin) is paired by (pin, when). Every table point gives a relative error
+with the same timing_sense: it pairs with our group of the same pin, related_pin and
+timing_type that stands for the same side-input states (those its `when` admits, all
+for a group without one, in which the arc switches the output), the one whose `when`
+is the same Boolean function first; a kit group no group of ours stands for the same
+states as is an error naming it. The kit may write an arc that one state sensitises
+both unconditional and with a `when` (a21o_2's A1->X `when "!B1"`), where Irva writes
+it unconditional only: both of the kit's pair with it. Groups of ours the kit does not
+ship (Irva splits some arcs into more states) are listed, not compared. Hidden power
+(internal_power on an input pin) pairs the same way, its states those in which the
+edge switches no output. Every table point gives a relative error
 (ours/shipped - 1); errors are grouped by arc class: delay (cell_rise, cell_fall),
 slew (rise_transition, fall_transition), internal power (rise_power, fall_power of
 arcs) and hidden power. The tables' index values are compared too: ours are derived
@@ -22,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from .gates import Verdict, each_gate, leakage_gate, median_gate
-from .liberty_check import parse_expr, truth_table
+from .liberty_check import parse_expr
 from .spec import SPEC
 from ..grid import positions
 from ..liberty_parse import Group, floats, parse, table_values
@@ -66,12 +72,65 @@ class Pairing:
     """What pairing ours with the kit's groups found, besides the table errors."""
     sense_mismatch: list[str]  # shipped arcs whose timing_sense differs from ours
     only_ours: list[str]  # groups of ours the kit does not ship
-    index_mismatch: list[str]  # tables whose index differs from the kit's
+    index_mismatch: list[str]  # tables whose index lacks a kit point: compared by interpolation
 
 
-def _key(group: Group, inputs: list[str]):
-    when = group.attr("when")
-    return (group.attr("related_pin"), truth_table(when, inputs) if when else None)
+def stands_for(cell: Group, pin: str, related: str, when: str | None, hidden: bool = False) -> frozenset:
+    """The full side-input states (assignments of the inputs other than `related`, in
+    pin order) a group of `cell` stands for: every one its `when` admits (every one,
+    for a group without `when`) in which an edge of `related` switches `pin` or, for
+    hidden power (`hidden`, `pin` the input itself), switches no output, as the cell's
+    `function`s say. A `when` may name outputs where they do not move with the edge;
+    one that holds on one side of the edge only, or names the related pin, is an error."""
+    inputs = [p.name for p in cell.sub("pin") if p.attr("direction") == "input"]
+    others = [n for n in inputs if n != related]
+    functions = {p.name: parse_expr(p.attr("function"), set(inputs))
+                 for p in cell.sub("pin") if p.attr("direction") == "output" and p.attr("function")}
+    cond = parse_expr(when, set(others) | set(functions)) if when else None
+    found = []
+    for bits in itertools.product((False, True), repeat=len(others)):
+        side = dict(zip(others, bits))
+        ends = [{**side, related: r} for r in (False, True)]
+        for env in ends:
+            env.update({o: f(env) for o, f in functions.items()})
+        switched = {o for o in functions if ends[0][o] != ends[1][o]}
+        if cond is not None:
+            holds = {cond(env) for env in ends}
+            if len(holds) != 1:
+                raise ValueError(f"{cell.name}: when {when!r} of {related}->{pin} holds on one side "
+                                 "of the edge only")
+            if not holds.pop():
+                continue
+        if (not switched) if hidden else (pin in switched):
+            found.append(bits)
+    return frozenset(found)
+
+
+def pair_groups(ours: Group, shipped: Group, pin: str, kind: str, hidden: bool
+                ) -> list[tuple[Group, Group]]:
+    """(ours, the kit's) for every `kind` group the kit ships on `pin`: the kit's group
+    pairs with the group of ours of the same related_pin and timing_type that stands for
+    the same side-input states (`stands_for`), the one with the same `when` (as a Boolean
+    function) first; several of the kit's may pair with one of ours (the kit writes
+    a21o_2's A1->X, which one state sensitises, both unconditional and `when "!B1"`).
+    Raises KeyError naming a kit group no group of ours stands for the same states as."""
+    def key(g: Group):
+        related = pin if hidden else g.attr("related_pin")
+        ttype = g.attr("timing_type") or ("combinational" if g.type == "timing" else None)  # the default
+        return (related, ttype, stands_for(ours, pin, related, g.attr("when"), hidden))
+
+    def admits(g: Group):  # the input states its `when` holds in, outputs set by the functions
+        return _leakage_minterms(ours, g.attr("when")) if g.attr("when") else None
+
+    mine = [(g, key(g), admits(g)) for g in ours.one("pin", pin).sub(kind)]
+    out = []
+    for ref in shipped.one("pin", pin).sub(kind):
+        k, table = key(ref), admits(ref)
+        same = [m for m in mine if m[1] == k]
+        if not same:
+            raise KeyError(f"{ours.name}: ours has no {_label(ours.name, pin, kind, ref)} that the kit ships")
+        out.append((next((g for g, _, t in same if t == table), same[0][0]), ref))
+    return out
 
 
 def _label(cell: str, pin: str, kind: str, g: Group) -> str:
@@ -96,6 +155,25 @@ def kit_points(mine: Group, theirs: Group) -> tuple[np.ndarray, ...] | None:
     return tuple(where)
 
 
+def interpolated_at_kit_points(table: Group, theirs: Group) -> tuple[np.ndarray, np.ndarray]:
+    """Our table linearly interpolated (bilinearly, on two axes) at the kit's index points,
+    and which of them lie inside our index on every axis (the others are not compared):
+    for a table whose index lacks a kit point (the kit's nor2_2 tables are on the x1 loads,
+    ours on its derived drive's, x2)."""
+    from scipy.interpolate import RegularGridInterpolator
+
+    axes = [k for k in ("index_1", "index_2") if table.cattr(k) is not None]
+    ours = [np.array(floats(table.cattr(k)[0])) for k in axes]
+    kit = [np.array(floats(theirs.cattr(k)[0])) for k in axes]
+    values = np.array(table_values(table)).reshape([len(a) for a in ours])
+    grid = np.array(np.meshgrid(*kit, indexing="ij"))  # axis, kit point...
+    inside = np.all([(g >= a[0]) & (g <= a[-1]) for g, a in zip(grid, ours)], axis=0)
+    at = np.moveaxis(grid, 0, -1)
+    out = np.full(inside.shape, np.nan)
+    out[inside] = RegularGridInterpolator(ours, values, method="linear")(at[inside])
+    return out, inside
+
+
 def at_kit_points(table: Group, where: tuple[np.ndarray, ...]) -> np.ndarray:
     """Our table's values at the kit's index points."""
     values = np.array(table_values(table))
@@ -105,35 +183,38 @@ def at_kit_points(table: Group, where: tuple[np.ndarray, ...]) -> np.ndarray:
 
 
 def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) -> list[TableError]:
-    """Table errors of every group the kit ships for this cell. Raises KeyError when
-    the kit ships a group ours lacks."""
+    """Table errors of every group the kit ships for this cell (`pair_groups`). Raises
+    KeyError when the kit ships a group no group of ours stands for the same states as."""
     pairing = pairing if pairing is not None else Pairing([], [], [])
     out = []
-    inputs = [p.name for p in ours.sub("pin") if p.attr("direction") == "input"]
     for pin in ours.sub("pin"):
-        ref_pin = shipped.one("pin", pin.name)
         hidden = pin.attr("direction") == "input"
         for kind in ("internal_power",) if hidden else ("timing", "internal_power"):
-            mine = {_key(g, inputs): g for g in pin.sub(kind)}
-            for ref in ref_pin.sub(kind):
-                g = mine.pop(_key(ref, inputs), None)
-                if g is None:
-                    raise KeyError(f"{ours.name}: ours has no {_label(ours.name, pin.name, kind, ref)} "
-                                   "that the kit ships")
+            paired = pair_groups(ours, shipped, pin.name, kind, hidden)
+            for g, ref in paired:
                 if kind == "timing" and g.attr("timing_sense") != ref.attr("timing_sense"):
                     pairing.sense_mismatch.append(f"{_label(ours.name, pin.name, kind, ref)}: ours "
                                                   f"{g.attr('timing_sense')}, kit {ref.attr('timing_sense')}")
                 for table in g.groups:
                     theirs = ref.one(table.type)
                     where = kit_points(table, theirs)
-                    if where is None:
-                        pairing.index_mismatch.append(f"{_label(ours.name, pin.name, kind, g)} {table.type}")
-                        continue
                     kit_values = np.array(table_values(theirs))
-                    errors = at_kit_points(table, where).reshape(kit_values.shape) / kit_values - 1.0
+                    if where is None:
+                        values, inside = interpolated_at_kit_points(table, theirs)
+                        kit_values = kit_values.reshape(inside.shape)
+                        what = f"{_label(ours.name, pin.name, kind, g)} {table.type}"
+                        if not inside.any():
+                            raise KeyError(f"{what}: no point of the kit's index lies inside ours")
+                        pairing.index_mismatch.append(f"{what}: ours interpolated at {int(inside.sum())} of the "
+                                                      f"kit's {inside.size} points (the rest lie outside ours)")
+                        errors = values[inside] / kit_values[inside] - 1.0
+                    else:
+                        errors = at_kit_points(table, where).reshape(kit_values.shape) / kit_values - 1.0
                     out.append(TableError(ours.name, pin.name, g.attr("related_pin"), g.attr("when"),
                                           table.type, errors, hidden))
-            pairing.only_ours += [_label(ours.name, pin.name, kind, g) for g in mine.values()]
+            done = {id(g) for g, _ in paired}
+            pairing.only_ours += [_label(ours.name, pin.name, kind, g) for g in pin.sub(kind)
+                                  if id(g) not in done]
     return out
 
 
@@ -227,9 +308,10 @@ def per_arc_medians(errors: list[TableError]) -> dict[tuple, float]:
     return {k: float(np.median(np.abs(np.concatenate(v)))) for k, v in groups.items()}
 
 
-def table_verdicts(errors: list[TableError], bounds: dict) -> Verdict:
+def table_items(errors: list[TableError], bounds: dict) -> dict[str, Verdict]:
     """The median |error| within its class's bound over all points of each arc class,
-    over each cell's points of each class, and over each delay and slew table alone."""
+    over each cell's points of each class, and over each delay and slew table alone:
+    one gate each, by name."""
     items = {}
     for k in CLASSES:
         mine = [e for e in errors if e.arc_class == k]
@@ -241,7 +323,12 @@ def table_verdicts(errors: list[TableError], bounds: dict) -> Verdict:
     for e in errors:
         if e.arc_class in ("delay", "slew"):
             items[e.label] = median_gate(e.errors, bounds[e.arc_class], e.label)
-    return each_gate(items, "shipped tables")
+    return items
+
+
+def table_verdicts(errors: list[TableError], bounds: dict) -> Verdict:
+    """Every gate of `table_items` passes."""
+    return each_gate(table_items(errors, bounds), "shipped tables")
 
 
 def leakage_by_cell(mine: Group, ref: Group) -> dict[str, tuple[list[float], list[float]]]:
@@ -340,7 +427,8 @@ def report(errors: list[TableError], title: str, bounds: dict[str, float],
     if pairing is not None:
         lines += ["", f"Shipped arcs whose timing_sense differs from ours: {len(pairing.sense_mismatch)}"]
         lines += [f"  {x}" for x in pairing.sense_mismatch]
-        lines += [f"Tables whose index differs from the kit's: {len(pairing.index_mismatch)}"]
+        lines += [f"Tables whose index lacks a point of the kit's, compared by interpolating ours at the kit's "
+                  f"points inside our index: {len(pairing.index_mismatch)}"]
         lines += [f"  {x}" for x in pairing.index_mismatch]
         lines += [f"Groups of ours the kit does not ship (not compared): {len(pairing.only_ours)}"]
         lines += [f"  {x}" for x in pairing.only_ours]

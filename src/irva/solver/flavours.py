@@ -69,7 +69,7 @@ def figures_at(tables: DeviceTables, temp: float) -> FlavourFigures:
 def reference_tables(kit: Kit, section: str, temps: tuple[float, ...],
                      cache: Path) -> dict[str, DeviceTables]:
     """The four reference tables, built in a pool where not cached; by model."""
-    from ..characterize import run_pool
+    from ..session import run_pool
 
     # currents only: the figures need no capacitance
     jobs = [(kit.name, section, reference_geometry(m), tuple(temps), str(cache), False)

@@ -358,7 +358,7 @@ def cell_tables(kit: Kit, section: str, subs: list[Subckt], temps: tuple[float, 
                 ) -> tuple[dict[Geometry, DeviceTables], int]:
     """The tables of every geometry of `subs` (without `caps`, the currents only), built
     in a pool where not cached; -> (tables by geometry, how many were built now)."""
-    from ..characterize import run_pool
+    from ..session import run_pool
 
     wanted = sorted({g for sub in subs for g in geometries(sub)}, key=lambda g: g.key)
     got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), caps)

@@ -1,0 +1,525 @@
+"""The kit's cells at one corner: what each cost, how it compares, and which go into the
+kit library (`make kit`, `reports/kit_tt.txt`).
+
+For every cell named, from its Liberty file (LIBERTY_DIR/<cell>__<corner>.lib) and its
+run folder (RUNS/<cell>__<corner>):
+
+- its record `cell.json`: CPU and wall seconds, workers, ngspice sessions, table points,
+  the steps run again with another setting (retries) and the floating nodes whose
+  energy was bounded rather than waited for (slow nodes). A record that is missing,
+  unreadable, lacks a field, holds a field of the wrong kind or names another cell or
+  corner fails the cell, and so does a slow node whose bound passes its tolerance (as
+  characterize would have failed it). Where its table_points differ from the values
+  the cell's Liberty holds, the report lists both;
+- OpenSTA reads the cell's Liberty clean (`sta.read_check`);
+- the shipped comparison (`shipped.py`): the median |ours / kit - 1| of each arc class
+  (delay, slew, power, hidden) over the cell's points and of each delay and slew table
+  alone, and of leakage over its states, within spec.toml's [shipped.plain] bounds;
+  every group the kit ships paired, with its sense and the kit's index points;
+- the independent check (`independent.py`) at spec.toml's [independent] points: run
+  once on a library of every cell that has a Liberty (in its own run folder), its
+  findings read per cell; each entry type the cell has must be checked and within its
+  tolerance. Should that run fail, each cell is checked on its own, and a cell whose
+  check fails fails.
+
+A cell is in the kit library only if every one of these passes; else it is left out,
+with the figure that missed. The kit library (the passing cells merged) and the report
+are written either way; the exit status is 1 when a cell is left out or OpenSTA does
+not read the kit library clean, 0 when every cell is in. A cell whose characterisation
+failed in this run (an `irva: error:` line of the make log) is left out, even where an
+earlier run's Liberty is still there.
+
+    python -m irva.signoff.kit_report CELL... --liberty-dir build/cells --runs build/runs
+        --shipped LIB --netlist CDL --independent-runs build/runs/kit_independent
+        --out reports/kit_tt.txt --library build/irva_kit_tt_1p20V_25C.lib
+        [--corner tt_1p20V_25C] [--make-log LOG] [--own CELL...]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shlex
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .gates import Verdict, clean_gate, each_gate, leakage_gate
+from .independent import check_library
+from .shipped import Pairing, compare_cell, leakage_pairs, table_items
+from .spec import SPEC
+from .sta import read_check_each
+from ..liberty import merge
+from ..liberty_parse import Group, parse, table_values
+
+REPO = Path(__file__).resolve().parents[3]
+RECORD = "cell.json"
+# the record's fields and their kinds (an int is a float too; a bool is neither)
+RECORD_FIELDS = {"cell": str, "corner": str, "cpu_seconds": float, "wall_seconds": float, "workers": int,
+                 "sessions": int, "table_points": int, "retries": list, "slow_nodes": list}
+RETRY_FIELDS = {"step": str, "tries": int, "setting": str}
+SLOW_FIELDS = {"step": str, "edge": str, "node": str, "off_mV": float, "capacitance_fF": float,
+               "rest_fJ": float, "bound_fJ": float, "tolerance_fJ": float}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+CLASSES = ("delay", "slew", "power", "hidden")
+NEEDED_CLASSES = ("delay", "slew", "power")  # every combinational kit cell ships these
+# the independent check's entry types, as its report orders them, and their short names
+ENTRIES = {"cell_rise": "c_rise", "cell_fall": "c_fall", "rise_transition": "t_rise",
+           "fall_transition": "t_fall", "rise_power": "p_rise", "fall_power": "p_fall",
+           "hidden rise_power": "h_rise", "hidden fall_power": "h_fall", "leakage_power": "leak",
+           "cell_leakage_power": "c_leak", "capacitance": "cap", "timing_sense": "sense", "when": "when"}
+LOGICAL = ("timing_sense", "when")
+
+
+# ---------------------------------------------------------------- the record
+
+def _kind_ok(value, kind) -> bool:
+    if isinstance(value, bool):
+        return False
+    if kind is float:
+        return isinstance(value, (int, float)) and bool(np.isfinite(value))
+    return isinstance(value, kind)
+
+
+def _fields(d, fields: dict, where: str) -> list[str]:
+    if not isinstance(d, dict):
+        return [f"{where} is not an object"]
+    out = [f"{where} lacks {k}" for k in fields if k not in d]
+    out += [f"{where}: {k} is {d[k]!r}, not {'a number' if t is float else t.__name__}"
+            for k, t in fields.items() if k in d and not _kind_ok(d[k], t)]
+    return out
+
+
+def read_record(path: Path, cell: str, corner: str) -> tuple[dict | None, list[str]]:
+    """A cell's record and what is wrong with it (nothing: it can be used)."""
+    path = Path(path)
+    if not path.is_file():
+        return None, [f"no {RECORD} in its run folder"]
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        return None, [f"{RECORD} unreadable: {e}"]
+    problems = _fields(record, RECORD_FIELDS, RECORD)
+    if problems:
+        return None, problems
+    if record["cell"] != cell:
+        problems.append(f"{RECORD} names cell {record['cell']}")
+    if record["corner"] != corner:
+        problems.append(f"{RECORD} names corner {record['corner']}")
+    for k in ("cpu_seconds", "wall_seconds", "sessions", "table_points"):
+        if record[k] < 0:
+            problems.append(f"{RECORD}: {k} is negative")
+    if record["workers"] < 1:
+        problems.append(f"{RECORD}: workers is {record['workers']}")
+    for n, r in enumerate(record["retries"]):
+        problems += _fields(r, RETRY_FIELDS, f"{RECORD} retries[{n}]")
+    for n, s in enumerate(record["slow_nodes"]):
+        problems += _fields(s, SLOW_FIELDS, f"{RECORD} slow_nodes[{n}]")
+        if isinstance(s, dict) and s.get("edge") not in ("rise", "fall"):
+            problems.append(f"{RECORD} slow_nodes[{n}]: edge {s.get('edge')!r} is not rise or fall")
+    return (None if problems else record), problems
+
+
+def table_points(group: Group) -> int:
+    """Values of every cell_rise ... fall_power table under a group (a cell: hidden power
+    and the unconditional groups included, as bench/cost.py counts them)."""
+    own = sum(len(row) for row in table_values(group)) if group.type in TABLES else 0
+    return own + sum(table_points(g) for g in group.groups)
+
+
+def liberty_points(cell: Group) -> dict[str, int]:
+    """A cell's table values as the Liberty holds them: of every table, and of the
+    output pins' alone (the arcs', hidden power left out)."""
+    outputs = [p for p in cell.sub("pin") if p.attr("direction") == "output"]
+    return {"every table": table_points(cell), "arcs": sum(table_points(p) for p in outputs)}
+
+
+# ---------------------------------------------------------------- one cell's checks
+
+@dataclass
+class CellCheck:
+    """What the checks found for one cell; `judge` decides."""
+    cell: str
+    record: dict | None = None
+    record_problems: list[str] = field(default_factory=list)
+    liberty_problems: list[str] = field(default_factory=list)  # missing, unreadable
+    sta: list[str] | None = None  # OpenSTA's offending lines; None: not run
+    errors: list | None = None  # shipped.TableError of the cell; None: not compared
+    shipped_problems: list[str] = field(default_factory=list)  # pairing, sense
+    shipped_notes: list[str] = field(default_factory=list)  # tables compared by interpolating ours
+    leakage: tuple[list[float], list[float]] | None = None  # ours, the kit's, per state
+    findings: list | None = None  # independent.Finding of the cell; None: not checked
+    needed_entries: tuple[str, ...] = ()  # entry types the independent check must cover
+    independent_problems: list[str] = field(default_factory=list)  # its run failed
+    points: dict[str, int] | None = None  # the Liberty's table values (`liberty_points`)
+
+
+def judge(c: CellCheck, bounds: dict) -> dict[str, Verdict]:
+    """Every gate of one cell, by name: the record, the Liberty, OpenSTA, each shipped
+    median (per class, per delay and slew table, leakage), the pairing, each entry type
+    of the independent check. A check that did not run is a gate that fails."""
+    items = {"record": clean_gate(c.record_problems, RECORD)}
+    if c.record is not None:  # characterize fails an edge whose bound passes its tolerance
+        items["slow nodes"] = clean_gate(
+            [f"{s['step']}: bound {s['bound_fJ']:g} fJ past the tolerance {s['tolerance_fJ']:g} fJ"
+             for s in c.record["slow_nodes"] if not s["bound_fJ"] <= s["tolerance_fJ"]], "slow nodes")
+    if c.liberty_problems:  # nothing else could be checked
+        items["liberty"] = clean_gate(c.liberty_problems, "Liberty")
+        return items
+    items["OpenSTA"] = clean_gate(["not run"] if c.sta is None else c.sta, "OpenSTA read")
+    items["pairing"] = clean_gate(c.shipped_problems, "shipped pairing")
+    if c.errors is None:
+        items["shipped"] = clean_gate(["not compared"], "shipped tables")
+    else:
+        found = {e.arc_class for e in c.errors}
+        missing = [k for k in NEEDED_CLASSES if k not in found]
+        if missing:
+            items["shipped classes"] = clean_gate([f"no {k} table compared" for k in missing],
+                                                  "shipped tables")
+        for name, v in table_items(c.errors, bounds).items():
+            if name not in CLASSES:  # the class over all cells: this cell's, named apart
+                items[f"shipped {name}"] = v
+    if not c.leakage or not c.leakage[0]:
+        items["leakage"] = clean_gate(["no leakage state compared"], f"{c.cell} leakage")
+    else:
+        items["leakage"] = leakage_gate(*c.leakage, bounds["leakage"], f"{c.cell} leakage")
+    items.update(independent_items(c))
+    return items
+
+
+def independent_items(c: CellCheck) -> dict[str, Verdict]:
+    """The independent check of one cell: one gate per entry type it has (each finding
+    within its tolerance), one that fails for each needed type never checked, and one
+    for a run that failed."""
+    items = {}
+    if c.independent_problems:
+        items["independent run"] = clean_gate(c.independent_problems, "independent check")
+    if c.findings is None:
+        items.setdefault("independent run", clean_gate(["not run"], "independent check"))
+        return items
+    for entry in dict.fromkeys(tuple(c.needed_entries) + tuple(f.entry for f in c.findings)):
+        mine = {f.line(): Verdict(f.ok, f.error, f.tolerance, f"{f.line()}: {'ok' if f.ok else 'OVER'}")
+                for f in c.findings if f.entry == entry}
+        items[f"independent {entry}"] = (each_gate(mine, f"independent {entry}") if mine
+                                         else clean_gate(["never checked"], f"independent {entry}"))
+    return items
+
+
+def cell_verdict(c: CellCheck, bounds: dict) -> Verdict:
+    return each_gate(judge(c, bounds), c.cell)
+
+
+def missed(items: dict[str, Verdict]) -> list[str]:
+    """The failing gates' texts: the figures that missed."""
+    return [v.text.removesuffix(": OVER") for v in items.values() if not v.passed]
+
+
+def needed_entries(cell: Group) -> tuple[str, ...]:
+    """The independent check's entry types a cell must have findings of: every table
+    kind it writes, hidden power where an input carries internal_power, leakage, pin
+    capacitance, timing_sense and `when` (every leakage state has one)."""
+    out = ["leakage_power", "cell_leakage_power", "capacitance", "timing_sense", "when"]
+    for pin in cell.sub("pin"):
+        hidden = pin.attr("direction") == "input"
+        for g in pin.sub("internal_power") + pin.sub("timing"):
+            out += [("hidden " if hidden else "") + t.type for t in g.groups if t.type in TABLES]
+    return tuple(e for e in ENTRIES if e in out)
+
+
+# ---------------------------------------------------------------- running the checks
+
+def check_cells(cells: list[str], liberty_dir: Path, runs: Path, corner: str, shipped: Path,
+                netlists: list[Path], independent_runs: Path, make_log: Path | None = None
+                ) -> tuple[list[CellCheck], dict]:
+    """Every check of every cell; also what the independent run did (its runs and an
+    error that ended it, if one did)."""
+    ref = parse(Path(shipped).read_text())
+    kit_cells = {c.name for c in ref.sub("cell")}
+    reasons = characterisation_errors(make_log, cells) if make_log else {}
+    checks, files = [], {}
+    for name in cells:
+        c = CellCheck(name)
+        checks.append(c)
+        c.record, c.record_problems = read_record(runs / f"{name}__{corner}" / RECORD, name, corner)
+        lib = liberty_dir / f"{name}__{corner}.lib"
+        if not lib.is_file() or name in reasons:  # a Liberty left by an earlier run is not this one's
+            c.liberty_problems.append((f"no Liberty {_show(lib)}" if not lib.is_file() else
+                                       f"{_show(lib)} is an earlier run's")
+                                      + (f" ({reasons[name]})" if name in reasons else ""))
+            continue
+        try:
+            group = parse(lib.read_text()).one("cell", name)
+        except Exception as e:  # unreadable, or not the cell: judged, never skipped
+            c.liberty_problems.append(f"{_show(lib)}: {str(e).strip(chr(39))}")
+            continue
+        files[name] = lib
+        c.needed_entries = needed_entries(group)
+        c.points = liberty_points(group)
+        c.sta = read_check_each([lib])[lib]
+        if name not in kit_cells:
+            c.shipped_problems.append("the kit ships no such cell")
+            continue
+        pairing = Pairing([], [], [])
+        try:
+            c.errors = compare_cell(group, ref.one("cell", name), pairing)
+            c.leakage = tuple(list(x) for x in zip(*[(a, b) for _, a, b in
+                                                     leakage_pairs(group, ref.one("cell", name))])) or None
+        except Exception as e:  # a kit group ours lacks, an unreadable `when`
+            c.errors = None
+            c.shipped_problems.append(str(e).strip("'\""))
+        c.shipped_problems += [f"timing_sense differs: {x}" for x in pairing.sense_mismatch]
+        c.shipped_notes += pairing.index_mismatch  # compared by interpolating ours at the kit's points
+    run = run_independent(files, netlists, independent_runs, corner)
+    for c in checks:
+        if c.cell in files:
+            c.findings = run["findings"].get(c.cell)
+            if c.cell in run["errors"]:
+                c.independent_problems.append(run["errors"][c.cell])
+    return checks, run
+
+
+def run_independent(files: dict[str, Path], netlists: list[Path], run_dir: Path, corner: str) -> dict:
+    """The independent check, once over a library of every cell's Liberty; should that
+    fail (a merge or a run that raised), each cell on its own, the runs done kept."""
+    out = {"findings": {}, "errors": {}, "runs": 0, "whole": None, "values": 0}
+    if not files:
+        return out
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cache: dict = {}
+    try:
+        every = merge(list(files.values()), run_dir / f"every_cell__{corner}.lib", name=f"irva_kit_{corner}")
+        checked = check_library(every, netlists, run_dir, cache=cache)
+        out["runs"] = checked.runs
+        for f in checked.findings:
+            out["findings"].setdefault(f.cell, []).append(f)
+        out["values"] = len(checked.findings)
+        return out
+    except Exception as e:
+        out["whole"] = _scrub(f"{type(e).__name__}: {e}")
+    for name, lib in files.items():
+        try:
+            checked = check_library(lib, netlists, run_dir, cells=[name], cache=cache)
+        except Exception as e:
+            out["errors"][name] = _scrub(f"{type(e).__name__}: {e}")
+            continue
+        out["runs"] += checked.runs
+        out["values"] += len(checked.findings)
+        out["findings"][name] = [f for f in checked.findings if f.cell == name]
+    return out
+
+
+_ERROR = re.compile(r"^irva: error: (\S+): (.*)$")
+
+
+def characterisation_errors(log: Path, cells: list[str]) -> dict[str, str]:
+    """The `irva: error: <cell>: ...` line of each cell whose characterisation failed,
+    from the make log of the cells' rules."""
+    found = {}
+    if not Path(log).is_file():
+        return found
+    for line in Path(log).read_text(errors="replace").splitlines():
+        m = _ERROR.match(line.strip())
+        if m and m.group(1) in cells:
+            found[m.group(1)] = _scrub(f"characterisation failed: {m.group(2)}")
+    return found
+
+
+# ---------------------------------------------------------------- the report
+
+def _scrub(text: str) -> str:
+    """A text with no path of this machine: the repository's own relative, the kit's
+    under $PDK_ROOT, any other folder left out."""
+    text = str(text).replace(str(REPO) + "/", "")
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk:
+        text = text.replace(pdk.rstrip("/") + "/", "$PDK_ROOT/")
+    return re.sub(r"(?<![\w$~.\-])/(?:[^\s/'\"()]+/)+", ".../", text)
+
+
+def _show(path: Path | str) -> str:
+    return _scrub(str(Path(path) if Path(path).is_absolute() else Path.cwd() / path))
+
+
+def _pct(x: float | None, width: int = 6, digits: int = 2) -> str:
+    return f"{x * 100:{width}.{digits}f}" if x is not None and np.isfinite(x) else f"{'-':>{width}s}"
+
+
+def shipped_medians(c: CellCheck) -> dict[str, float]:
+    """Median |ours / kit - 1| per class over the cell's points, and over its leakage states."""
+    out = {}
+    for k in CLASSES:
+        e = [x.errors.ravel() for x in c.errors or [] if x.arc_class == k]
+        if e:
+            out[k] = float(np.median(np.abs(np.concatenate(e))))
+    if c.leakage and c.leakage[0]:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            out["leakage"] = float(np.median(np.abs(np.array(c.leakage[0]) / np.array(c.leakage[1]) - 1)))
+    return out
+
+
+def worst_entries(c: CellCheck) -> dict[str, tuple[float, bool]]:
+    """The independent check's worst |written / independent - 1| per entry type, and
+    whether every value of the type is within its tolerance."""
+    out = {}
+    for f in c.findings or []:
+        err, ok = out.get(f.entry, (0.0, True))
+        out[f.entry] = (max(err, f.error), ok and f.ok)
+    return out
+
+
+def git_state() -> str:
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "no git commit found"
+    changed = [ln for ln in git("status", "--porcelain").stdout.splitlines() if ln.strip()]
+    return head.stdout.strip() + (f", tree dirty ({len(changed)} files changed or untracked)" if changed
+                                  else ", tree clean")
+
+
+def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_at: str,
+           library: str | None, own: list[str], corner: str, library_problems: list[str] = ()) -> str:
+    verdicts = {c.cell: judge(c, bounds) for c in checks}
+    passed = [c.cell for c in checks if not missed(verdicts[c.cell])]
+    width = max([len(c.cell) for c in checks] + [4])
+    lines = [f"The kit's cells at {corner}: cost, the kit's tables, OpenSTA, the independent check", "",
+             f"{len(checks)} cells, {len(passed)} in the kit library, {len(checks) - len(passed)} left out.",
+             f"medians: |ours / kit - 1| per class (%), over the kit's index points (leakage: over the "
+             f"cell's states); bounds (spec.toml [shipped.plain]): "
+             + ", ".join(f"{k} {bounds[k] * 100:g} %" for k in CLASSES + ("leakage",)) + ".",
+             "CPU s: user + sys of irva and all it started; wall s (workers); sessions: ngspice sessions; "
+             "points: values of the cell_rise .. fall_power tables (cell.json).", ""]
+    head = (f"{'cell':{width}s} {'CPU s':>8s} {'wall s (w)':>12s} {'sess':>5s} {'points':>7s} "
+            f"{'OpenSTA':>8s} "
+            + " ".join(f"{k:>7s}" for k in CLASSES + ("leakage",))
+            + f" {'retry':>5s} {'slow':>4s}  verdict")
+    lines += [head, "-" * len(head)]
+    for c in checks:
+        r, med = c.record, shipped_medians(c)
+        cost = (f"{r['cpu_seconds']:8.1f} {r['wall_seconds']:8.1f} ({r['workers']:d}) {r['sessions']:5d} "
+                f"{r['table_points']:7d}" if r else f"{'-':>8s} {'-':>12s} {'-':>5s} {'-':>7s}")
+        sta = "-" if c.sta is None else ("clean" if not c.sta else f"{len(c.sta)} bad")
+        meds = f"{sta:>8s} " + " ".join(_pct(med.get(k), 7) for k in CLASSES + ("leakage",))
+        retries = f"{len(r['retries']):5d} {len(r['slow_nodes']):4d}" if r else f"{'-':>5s} {'-':>4s}"
+        fail = missed(verdicts[c.cell])
+        verdict = "in" if not fail else f"left out ({len(fail)} miss{'es' if len(fail) > 1 else ''})"
+        lines.append(f"{c.cell:{width}s} {cost} {meds} {retries}  {verdict}")
+    lines += ["", "The independent check: worst |written / independent - 1| per entry type (%; timing_sense "
+              "and `when`: ok or BAD; -: the cell has no such entry; none: it has, and none was checked)",
+              "tolerances: " + ", ".join(f"{e} {SPEC['independent'][k] * 100:g} %" for e, k in (
+                  ("delay", "delay"), ("transition", "transition"), ("power", "power"),
+                  ("hidden", "hidden_power"), ("leakage", "leakage"), ("capacitance", "capacitance")))
+              + " (power and hidden power: or 0.05 / 0.1 fJ, see spec.toml)", ""]
+    head = f"{'cell':{width}s} " + " ".join(f"{s:>6s}" for s in ENTRIES.values()) + "  verdict"
+    lines += [head, "-" * len(head)]
+    for c in checks:
+        worst, row = worst_entries(c), []
+        ind = [v for k, v in verdicts[c.cell].items() if k.startswith("independent")]
+        for e in ENTRIES:
+            if e in worst:
+                err, ok = worst[e]
+                row.append((f"{'ok' if ok else 'BAD':>6s}" if e in LOGICAL
+                            else _pct(err, 6, 3) + ("" if ok else "!")))
+            else:
+                row.append(f"{'none' if e in c.needed_entries else '-':>6s}")
+        lines.append(f"{c.cell:{width}s} " + " ".join(f"{x:>6s}" for x in row) + "  "
+                     + ("not checked" if not ind else "ok" if all(v.passed for v in ind) else "OVER"))
+    lines += ["", "Left out, and the figures that missed:"]
+    out = [c for c in checks if c.cell not in passed]
+    for c in out:
+        lines.append(f"  {c.cell}:")
+        lines += [f"    {_scrub(m)}" for m in missed(verdicts[c.cell])]
+    if not out:
+        lines.append("  none")
+    records = [c.record for c in checks if c.record]
+    notes = [(c.cell, x) for c in checks for x in c.shipped_notes]
+    lines += ["", "Tables whose index lacks a point of the kit's (the kit's load index of nor2_2 is its x1 "
+              "cells', ours its derived drive's, x2), compared by interpolating ours linearly at the kit's "
+              "points inside our index:"]
+    lines += [f"  {x}" for _, x in notes] or ["  none"]
+    lines += ["", "Retries (steps run again with another setting), from cell.json:"]
+    retries = [(c.cell, x) for c in checks if c.record for x in c.record["retries"]]
+    lines += [f"  {cell}: {x['step']}: {x['tries']} tries, {x['setting']}"
+              for cell, x in retries] or ["  none"]
+    lines += ["", "Slow nodes (a floating node's energy bounded, not waited for), from cell.json:"]
+    slow = [(c.cell, x) for c in checks if c.record for x in c.record["slow_nodes"]]
+    lines += [f"  {cell}: {x['step']}, input {x['edge']}, node {x['node']}: {x['off_mV']:g} mV off, "
+              f"{x['capacitance_fF']:g} fF, rest {x['rest_fJ']:g} fJ, bound {x['bound_fJ']:g} fJ, "
+              f"tolerance {x['tolerance_fJ']:g} fJ" for cell, x in slow] or ["  none"]
+    differ = [(c.cell, c.record["table_points"], c.points) for c in checks
+              if c.record and c.points and c.record["table_points"] != c.points["every table"]]
+    lines += ["", "cell.json's table_points against the values of the cell's Liberty (every cell_rise .. "
+              "fall_power table; in brackets the output pins' alone, hidden power left out):"]
+    lines += [f"  {cell}: record {n}, Liberty {p['every table']} ({p['arcs']})" for cell, n, p in differ] \
+        or ["  every record agrees"]
+    lines += ["", "Totals:",
+              f"  CPU seconds over the {len(records)} cells with a record: "
+              f"{sum(r['cpu_seconds'] for r in records):.1f}",
+              f"  wall seconds, summed over them: {sum(r['wall_seconds'] for r in records):.1f}",
+              f"  ngspice sessions: {sum(r['sessions'] for r in records)}; table points: "
+              f"{sum(r['table_points'] for r in records)}",
+              f"  cells without a usable record: {len(checks) - len(records)}",
+              f"  the independent check: {run['values']} values compared, {run['runs']} ngspice runs"
+              + (f"; its run over every cell failed ({_scrub(run['whole'])}), so each cell was checked on "
+                 "its own" if run["whole"] else ""),
+              "", "Kit library: " + (f"{library}, the {len(passed)} cells marked in; OpenSTA reads it "
+                                     + (f"with problems: {'; '.join(library_problems)}" if library_problems
+                                        else "clean") if library else
+                                     "not written: " + ("; ".join(library_problems) or "no cell passed"))]
+    if own:
+        lines.append(f"  not in it: {', '.join(own)}, the project's own cell{'s' if len(own) > 1 else ''} "
+                     "(the kit ships no tables to compare with; it is in the proving-set library)")
+    lines += ["", f"Made by: {command}", f"at commit {made_at}"]
+    return "\n".join(_scrub(ln) for ln in lines) + "\n"
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--liberty-dir", type=Path, required=True)
+    p.add_argument("--runs", type=Path, required=True, help="the cells' run folders")
+    p.add_argument("--corner", default="tt_1p20V_25C")
+    p.add_argument("--shipped", type=Path, required=True, help="the kit's Liberty of the corner")
+    p.add_argument("--netlist", type=Path, action="append", required=True)
+    p.add_argument("--independent-runs", type=Path, required=True)
+    p.add_argument("--out", type=Path, required=True)
+    p.add_argument("--library", type=Path, required=True, help="the kit library of the passing cells")
+    p.add_argument("--make-log", type=Path, help="the log of the cells' make rules (their errors)")
+    p.add_argument("--own", nargs="*", default=[], help="the project's own cells, not in this library")
+    a = p.parse_args(argv)
+    bounds = SPEC["shipped"]["plain"]
+    made_at = git_state()
+    args = [x for x in (argv if argv is not None else sys.argv[1:]) if x not in a.cells]
+    command = (f"python -m irva.signoff.kit_report <the {len(a.cells)} cells above> "
+               + " ".join(shlex.quote(_show(x) if os.sep in x else x) for x in args))
+    checks, run = check_cells(a.cells, a.liberty_dir, a.runs, a.corner, a.shipped, a.netlist,
+                              a.independent_runs, a.make_log)
+    passed = [c for c in checks if cell_verdict(c, bounds).passed]
+    library, library_problems = None, []
+    if a.library.exists():
+        a.library.unlink()  # no stale library of an earlier run
+    if passed:
+        try:
+            merge([a.liberty_dir / f"{c.cell}__{a.corner}.lib" for c in passed], a.library,
+                  name=f"irva_kit_{a.corner}")
+            library = _show(a.library)
+            library_problems = read_check_each([a.library])[a.library]
+        except Exception as e:
+            library_problems = [f"not written: {e}"]
+    text = report(checks, bounds, run, command, made_at, library, a.own, a.corner, library_problems)
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(text)
+    print(text)
+    return 0 if len(passed) == len(checks) and not library_problems else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

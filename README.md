@@ -33,12 +33,31 @@ passed, 51 expected to fail through their rows), the machine's other six cores i
 | `build/irva_tt_1p20V_25C.lib` | the merged library (mos_tt, 1.20 V, 25 C), the proving set: sg13g2_a21oi_1, o21ai_1, a221oi_1, xor2_1, mux2_1, nand3_1, nor4_1, buf_8, inv_1, nand2_1, and irva_maj3 (`tests/cases/maj3.cdl`, majority of three) |
 | `build/extracted/sg13g2_a21oi_1.pex.spice` | a21oi_1 extracted from the kit's GDS by Magic (C to substrate, `cthresh 0`) after Netgen LVS against the CDL |
 | `build/irva_extracted_tt_1p20V_25C.lib` | the library characterised from that extracted netlist |
-
+| `build/irva_dev_tt_1p20V_25C.lib` | two cells of the development set, one per rule they need (the Makefile's `CI_DEV_CELLS`): and4_2, whose hidden power needs the slow-node rule, and mux2_2, one of whose points stops in its first try (see *How the numbers are made*) |
 | `build/irva_tt_1p20V_74p85C_leakage.lib`, `build/irva_tt_1p20V_99p85C_leakage.lib` | the proving set at 348 K and 373 K: `leakage_power` per state only (`irva characterize --scope leakage`); their timing is not characterised yet |
 | `build/devices/*.npz` | the device tables of every geometry of the proving set (a cache, keyed by the hash of the deck that built them and of the model files it reads) |
 
 `make samples` copies the merged libraries to `samples/`, where the committed
 copies live.
+
+`make kit` (not part of `make` or `make test`; `make -j3 kit` with `IRVA_JOBS=2` runs
+three cells at a time, each on a pool of 2) characterises the Makefile's `DEV_CELLS`
+(32 combinational kit cells) and the proving set's kit cells by the same per-cell rule;
+a cell whose characterisation fails is left out, not the end of the run. Then
+`python -m irva.signoff.kit_report` judges each of the 42: its `cell.json` (missing,
+unreadable or lacking a field: the cell fails), OpenSTA's read of its Liberty, the
+shipped comparison's medians per class against `[shipped.plain]`, and the independent
+check at spec.toml's points (run once over every cell, in `build/runs/kit_independent`).
+It writes `reports/kit_tt.txt` (per cell: cost, sessions, table points, medians against
+the kit, the independent check's worst error per entry type, retries and slow nodes,
+and the verdict with the figure that missed) and `build/irva_kit_tt_1p20V_25C.lib`, the
+cells that pass; irva_maj3, which the kit has no tables for, is not in it. The exit
+status is non-zero when a cell is left out. In the shipped comparison a kit group pairs
+with the group of ours that stands for the same side-input states (those its `when`
+admits in which the arc switches the output, or for hidden power switches none): the
+kit writes a21o_2's A1→X, which one state sensitises, both with `when "!B1"` and
+without, and nand3b_1's hidden power of A_N as one group over its three still states;
+a kit group no group of ours stands for the same states as is an error naming it.
 
 ## Command line
 
@@ -165,11 +184,47 @@ is lost or left half-written.
   DC operating point; a point whose output has not settled by its window's end runs
   again at once with a longer window, inside the session (the deck's own `if` on the
   measured ends, see *Windows that settle*). A table in one session gives the digits
-  each of its points gives in a session of its own (a test). A point whose transient fails fails its cell, naming its
-  slew and load and ngspice's reason; a session that dies or ends before its last point
-  is an error, never part of a table. Hidden power runs one session per state (its
-  slews), leakage one per cell (its states, each `op` from scratch). ngspice writes its
-  log with `-o`, so that an error stays with the point that caused it.
+  each of its points gives in a session of its own (a test). Hidden power runs one
+  session per state (its slews), leakage one per cell (its states, each `op` from
+  scratch). ngspice writes its log with `-o`, so that an error stays with the point
+  that caused it.
+- **A point whose transient stops is tried again, by count.** ngspice goes on with the
+  script after a transient that stops short ("timestep too small"); the deck notes it
+  (the plot's last time short of the stop time) and runs the point again at once, in
+  the same session and from its DC point, under the next try's settings, each with the
+  first try's tolerances: for an arc, three times the first step (`tran`'s tstep, so the
+  steps meet the input ramp's corners another way), then trapezoidal integration
+  instead of gear (`characterize.ARC_RETRIES`); for hidden power, three times, then a
+  third of the first step (`HIDDEN_RETRIES`). Only the last try's output is read. A
+  point that stops under all three fails its cell, naming its slew and load, ngspice's
+  reason and the try; a session that dies or ends before its last point is an error,
+  never part of a table. The finding: mux2_2 S→X with A0 high and A1 low, at 0.04611 ns
+  and 78 fF (a point index refinement probes), stopped at the input ramp's first corner
+  ("timestep = 3.97e-24: trouble with node vss_2#branch"); it runs in the second try,
+  within the independent check's tolerances of trapezoidal integration (a test). The
+  settings were chosen by measurement (`bench/retry_settings.py`,
+  `reports/retry_settings.txt`): each candidate run as a first try, on every arc state
+  of the proving set, and4_2 and mux2_2 at the corners and middle of their grid (612
+  points) and every hidden-power state at the first and last slew (316). Three times the
+  first step never stopped and kept every value within 0.19 of the independent check's
+  tolerance of the first try's (transition, inv_1's fastest point); a third of it 0.18;
+  a tenth stopped itself on 3 points (buf_8 at 2.4 pF), a hundredth on 99. Trapezoidal
+  integration never stopped and does for the arcs (0.30), not for hidden power: over a
+  10 ms run of long steps it rings on a floating node (o21ai_1 B1 with A1 and A2 low,
+  1080 times the tolerance). Tests hold three arcs and three hidden-power states to the
+  tolerances under each retry's settings. Each cell's `cell.json` lists the points that
+  needed a retry; of the 42 kit cells at tt, only that point of mux2_2 did
+  (`reports/kit_tt.txt`).
+- **No ngspice outlives its pool** (`session.py`): every run starts in a session of
+  its own and asks the kernel to kill it when its worker ends (`PR_SET_PDEATHSIG`); the
+  process that runs the pool adopts its workers' orphans (`PR_SET_CHILD_SUBREAPER`). At
+  the first error of any job the pool ends its workers, and before the error is raised
+  the pool's process kills and reaps every run they left. So after an error no ngspice
+  goes on drawing CPU that is not counted, or overlaps the next cell (a test: four jobs,
+  three stand-in ngspice runs that sleep, one that fails; none is left when the error
+  arrives). A Python handler of SIGTERM in the workers, killing their runs itself, hung
+  a pool once: a signal that arrives just before a worker blocks on the pool's
+  semaphore runs its handler only when the wait ends.
 - **Step**: bounded by `max_step`, 1/40 of the output edge, the edge estimated from the
   load per unit of drive (3 ps per fF) or from a slow ramp (a tenth of it, at most
   200 ps), at least 1 ps; below the bound each step follows the truncation error, with
@@ -248,6 +303,27 @@ is lost or left half-written.
   settled (nor4_1 B→Y at 1.263 ns, 0.18 pF, input rise: 2.3 % per fourfold window).
   The independent check uses the same rules with numerics of its own. xor2 has none: every
   edge of A or B moves X in every state.
+- **A node slower than the run** (`characterize.slow_node_rest`): where an edge is
+  not back at DC by the 10 ms run's end, Irva does not wait for it. A node x off its end
+  state's DC point by dV_x still moves C_x·|dV_x| of charge: by conduction into a rail
+  and by displacement on the plates that face it, so the rest of the supply's charge
+  lies within 0…2·ΣC_x·|dV_x| and its energy (half of VDD times it, the arcs'
+  convention) within 0…**bound** = VDD·ΣC_x·|dV_x|. C_x is the node's capacitance at
+  the end state's DC point, from an AC run (`decks/node_capacitance.sp`: 1 A at
+  100 MHz into the node, C = Im(1/v)/ω; a 5 fF capacitor added to a node reads 5 fF
+  more, a test). Where the bound is within the independent check's hidden-power
+  tolerance (2 % of the edge's energy or 0.1 fJ, the larger), the edge is written with
+  half the bound added; else the cell fails, naming the node, its distance, its
+  capacitance and the bound. No default, no silent cut. The case the rule is for:
+  and4_2 A falling with B and D low and C high, at every slew. The node between the two
+  lowest nmos, both off, drains by leakage alone: 0.446 V at 3.16 ms, 0.276 V at
+  10 ms, 0.223 V at DC, 52.6 mV away at the end; 1.26 fF; bound 0.080 fJ against
+  0.1 fJ, 0.040 fJ added to 0.85 fJ. The independent check does not use the rule: it
+  runs such an edge again, 10 and 100 times longer, until every node is back at DC,
+  and the written energy agrees with it (`test_dev_set.py`). Each cell's `cell.json`,
+  and `reports/kit_tt.txt` for the kit's cells, list every edge the rule acted on with
+  these figures. Of the 42 kit cells at tt, and4_2 is the only one
+  (`reports/kit_tt.txt`).
 - **`cell_footprint`** (`footprint.py`) is derived from the function: inv, buf,
   nandN/norN/andN/orN (`b` per active-low `*_N` input), AOI/OAI by the sizes of the
   minimal SOP/POS terms (a21oi, o21ai, a221oi), xor2/xnor2, mux2/mux4, majN; else a
