@@ -46,11 +46,15 @@ def test_dev_library_reads_clean_in_opensta(dev_liberty):
     sta.read_check([dev_liberty])
 
 
+# the arc classes the kit ships tables of for each cell (it ships no hidden power of and4_2)
+SHIPPED_CLASSES = {"sg13g2_and4_2": {"delay", "slew", "power"}, "sg13g2_mux2_2": {"delay", "slew", "power", "hidden"}}
+
+
 @pytest.mark.parametrize("cell", ["sg13g2_and4_2", "sg13g2_mux2_2"])
 def test_dev_cell_within_the_shipped_bounds(cell, kit, dev_liberty):
-    """The cell against the kit's typ tables: every arc class's median within
-    spec.toml's [shipped.plain] bound, every shipped arc found with its sense, and the
-    median of its leakage states within the leakage bound."""
+    """The cell against the kit's typ tables: every arc class the kit ships compared, each
+    median within spec.toml's [shipped.plain] bound, every shipped arc found with its
+    sense, and the median of its leakage states within the leakage bound."""
     from irva.kit import corner
 
     bounds = SPEC["shipped"]["plain"]
@@ -58,7 +62,7 @@ def test_dev_cell_within_the_shipped_bounds(cell, kit, dev_liberty):
     pairing = Pairing([], [], [])
     errors = [e for e in compare_libraries(mine, ref, pairing) if e.cell == cell]
     assert not [x for x in pairing.sense_mismatch if cell in x]
-    assert {e.arc_class for e in errors} >= {"delay", "slew", "power", "hidden"}
+    assert {e.arc_class for e in errors} == SHIPPED_CLASSES[cell]
     v = table_verdicts(errors, bounds)
     assert v.passed, v.text
     v = leakage_verdicts({c: p for c, p in leakage_by_cell(mine, ref).items() if c == cell}, bounds["leakage"])

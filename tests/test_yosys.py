@@ -114,12 +114,19 @@ def test_missing_rtl_is_an_irva_error(merged_liberty, tmp_path):
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
 # every library `make` writes, and the small design each is checked on
-LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib",
+LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib", "irva_dev_tt_1p20V_25C.lib",
              "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib"]
+# the library `make kit` writes (not in CI): kit_report has Yosys map cmp4 with it and prove it
+KIT_LIBRARY = "irva_kit_tt_1p20V_25C.lib"
+# a library without an inverter (ABC's mapper needs one) is proven on a netlist of its cells
+# written by hand: its cells, and the design (RTL and netlist in tests/cases)
+NO_INVERTER = {"irva_extracted_tt_1p20V_25C.lib": ({"sg13g2_a21oi_1": 2}, "a21oi_pair"),
+               "irva_dev_tt_1p20V_25C.lib": ({"sg13g2_and4_2": 1, "sg13g2_mux2_2": 1}, "and4_mux")}
 
 
 def test_every_written_library_is_checked(merged_liberty):
-    assert sorted(p.name for p in BUILD.glob("*.lib")) == sorted(LIBRARIES)
+    written = sorted(p.name for p in BUILD.glob("*.lib") if p.name != KIT_LIBRARY)
+    assert written == sorted(LIBRARIES)
 
 
 def has_inverter(liberty: Path) -> bool:
@@ -145,9 +152,9 @@ def test_every_library_maps_a_small_design(name, merged_liberty, tmp_path):
     if has_inverter(lib):
         results = {"cmp4": map_and_prove(lib, CASES / "cmp4.v", "cmp4", tmp_path)}
     else:
-        assert cells == {"sg13g2_a21oi_1"}, cells
-        results = {"a21oi_pair": prove(lib, CASES / "a21oi_pair.v", "a21oi_pair",
-                                       CASES / "a21oi_pair_cells.v", tmp_path)
-                   | {"cells": {"sg13g2_a21oi_1": 2}, "cell_count": 2}}
+        used, top = NO_INVERTER[name]
+        assert cells == set(used), cells
+        results = {top: prove(lib, CASES / f"{top}.v", top, CASES / f"{top}_cells.v", tmp_path)
+                   | {"cells": used, "cell_count": sum(used.values())}}
     v = designs_verdict(results, cells)
     assert v.passed, v.text

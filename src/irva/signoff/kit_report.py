@@ -43,6 +43,7 @@ import re
 import shlex
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,6 +54,8 @@ from .independent import check_library
 from .shipped import Pairing, compare_cell, leakage_pairs, table_items
 from .spec import SPEC
 from .sta import read_check_each
+from .yosys_check import map_and_prove
+from ..errors import IrvaError
 from ..liberty import merge
 from ..liberty_parse import Group, parse, table_values
 
@@ -372,6 +375,22 @@ def worst_entries(c: CellCheck) -> dict[str, tuple[float, bool]]:
     return out
 
 
+# the design Yosys maps with the kit library and proves against its RTL (as it does with
+# every library `make` writes, tests/test_yosys.py)
+YOSYS_DESIGN = REPO / "tests" / "cases" / "cmp4.v"
+
+
+def yosys_problems(library: Path) -> list[str]:
+    """Yosys maps YOSYS_DESIGN with `library` alone and proves the netlist equivalent to
+    its RTL: what went wrong (nothing: it did)."""
+    with tempfile.TemporaryDirectory() as folder:
+        try:
+            result = map_and_prove(Path(library), YOSYS_DESIGN, YOSYS_DESIGN.stem, Path(folder))
+        except IrvaError as e:
+            return [f"Yosys: {e}"]
+    return [] if result.get("proof") == "pass" else [f"Yosys: the proof of {YOSYS_DESIGN.stem} did not pass"]
+
+
 def git_state() -> str:
     def git(*args):
         return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
@@ -470,7 +489,8 @@ def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_
                  "its own" if run["whole"] else ""),
               "", "Kit library: " + (f"{library}, the {len(passed)} cells marked in; OpenSTA reads it "
                                      + (f"with problems: {'; '.join(library_problems)}" if library_problems
-                                        else "clean") if library else
+                                        else "clean, and Yosys maps cmp4 with it and proves the netlist "
+                                        "equivalent to its RTL") if library else
                                      "not written: " + ("; ".join(library_problems) or "no cell passed"))]
     if own:
         lines.append(f"  not in it: {', '.join(own)}, the project's own cell{'s' if len(own) > 1 else ''} "
@@ -511,7 +531,7 @@ def main(argv=None) -> int:
             merge([a.liberty_dir / f"{c.cell}__{a.corner}.lib" for c in passed], a.library,
                   name=f"irva_kit_{a.corner}")
             library = _show(a.library)
-            library_problems = read_check_each([a.library])[a.library]
+            library_problems = read_check_each([a.library])[a.library] + yosys_problems(a.library)
         except Exception as e:
             library_problems = [f"not written: {e}"]
     text = report(checks, bounds, run, command, made_at, library, a.own, a.corner, library_problems)

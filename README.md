@@ -40,24 +40,38 @@ passed, 51 expected to fail through their rows), the machine's other six cores i
 `make samples` copies the merged libraries to `samples/`, where the committed
 copies live.
 
-`make kit` (not part of `make` or `make test`; `make -j3 kit` with `IRVA_JOBS=2` runs
-three cells at a time, each on a pool of 2) characterises the Makefile's `DEV_CELLS`
-(32 combinational kit cells) and the proving set's kit cells by the same per-cell rule;
-a cell whose characterisation fails is left out, not the end of the run. Then
-`python -m irva.signoff.kit_report` judges each of the 42: its `cell.json` (missing,
-unreadable or lacking a field: the cell fails), OpenSTA's read of its Liberty, the
-shipped comparison's medians per class against `[shipped.plain]`, and the independent
-check at spec.toml's points (run once over every cell, in `build/runs/kit_independent`).
-It writes `reports/kit_tt.txt` (per cell: cost, sessions, table points, medians against
-the kit, the independent check's worst error per entry type, retries and slow nodes,
-and the verdict with the figure that missed) and `build/irva_kit_tt_1p20V_25C.lib`, the
-cells that pass; irva_maj3, which the kit has no tables for, is not in it. The exit
-status is non-zero when a cell is left out. In the shipped comparison a kit group pairs
-with the group of ours that stands for the same side-input states (those its `when`
-admits in which the arc switches the output, or for hidden power switches none): the
-kit writes a21o_2's A1→X, which one state sensitises, both with `when "!B1"` and
-without, and nand3b_1's hidden power of A_N as one group over its three still states;
-a kit group no group of ours stands for the same states as is an error naming it.
+`make kit` (not part of `make` or `make test`; `IRVA_JOBS=2 make -j4 kit` runs four
+cells at a time, each on a pool of 2) characterises the Makefile's `DEV_CELLS`, the
+development set (32 combinational kit cells nobody tuned Irva to), and the proving set's
+kit cells by the same per-cell rule; a cell whose characterisation fails is left out,
+not the end of the run. Then `python -m irva.signoff.kit_report` judges each of the 42:
+its `cell.json` (missing, unreadable or lacking a field: the cell fails), OpenSTA's read
+of its Liberty, the shipped comparison's medians per class against `[shipped.plain]`,
+and the independent check at spec.toml's points (run once over every cell, in
+`build/runs/kit_independent`). It writes `reports/kit_tt.txt` (per cell: CPU and wall
+seconds, ngspice sessions, table points, medians against the kit, the independent
+check's worst error per entry type, retries and slow-node cases, and the verdict with
+the figure that missed) and `build/irva_kit_tt_1p20V_25C.lib`, the cells that pass;
+irva_maj3, which the kit has no tables for, is not in it. The exit status is non-zero
+when a cell is left out. In the shipped comparison a kit group pairs with the group of
+ours that stands for the same side-input states (those its `when` admits in which the
+arc switches the output, or for hidden power switches none): the kit writes a21o_2's
+A1→X, which one state sensitises, both with `when "!B1"` and without, and nand3b_1's
+hidden power of A_N as one group over its three still states; a kit group no group of
+ours stands for the same states as is an error naming it. Where our index lacks the
+kit's points, ours is interpolated linearly at the kit's points inside it: the kit
+writes nor2_2 on the x1 cells' loads, Irva on its derived drive's, x2
+(`reports/drive_scale.txt`).
+
+At b0487d7 (`IRVA_JOBS=2 make -j4 kit`, `reports/kit_tt.txt`) all 42 cells
+characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
+and every entry of all 42 agrees with the independent check (6557 values, 585 ngspice
+runs; worst hidden power 1.55 %, and4_2's slow node, of 2 %). Delay medians against the
+kit run from 1.2 % (or2_1) to 8.1 % (inv_16), slew from 0.9 % to 6.7 %, leakage from
+1.7 % to 6.2 %. Two are left out, both on the internal power of their arcs (`UNMET.md`):
+nand2b_1 53.7 % and nor4_2 41.0 % against the 40 % bound. One point of mux2_2 needed a
+retry; and4_2's A falling with B and D low, C high needed the slow-node rule at all seven
+slews.
 
 ## Command line
 
@@ -488,6 +502,13 @@ the kit grid's 2842 (a line of 7 to 10 points per state for each of the three li
 most arcs get: two loads and a slew); 31950 table values instead of 23562. The
 interpolation report (`reports/interpolation.txt`) lists the added points per cell
 and arc.
+
+**The development set.** From each cell's `cell.json` (`reports/kit_tt.txt`, at b0487d7,
+`IRVA_JOBS=2 make -j4 kit` on 8 cores: four cells at a time, each on a pool of 2): the
+32 cells of the development set took **1699 CPU-seconds** and **986 s of wall time on 2
+workers**, one cell after the other (428 ngspice sessions, 34296 table values; from 5.6
+CPU-s, inv_4, to 199.5, nor4_2). With the proving set's 10 kit cells, the 42 took 3139
+CPU-seconds and 1763 s on 2 workers (a221oi_1 alone 716 CPU-s).
 
 ### Device tables
 
