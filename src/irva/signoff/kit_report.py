@@ -391,13 +391,17 @@ def yosys_problems(library: Path) -> list[str]:
     return [] if result.get("proof") == "pass" else [f"Yosys: the proof of {YOSYS_DESIGN.stem} did not pass"]
 
 
-def git_state() -> str:
+def git_state(out: Path | None = None) -> str:
+    """The commit the report is made at, and whether the tree differs from it (the report
+    `out` itself, which this run writes, aside)."""
     def git(*args):
         return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
     head = git("rev-parse", "--short", "HEAD")
     if head.returncode != 0:
         return "no git commit found"
-    changed = [ln for ln in git("status", "--porcelain").stdout.splitlines() if ln.strip()]
+    mine = Path(out).resolve().relative_to(REPO).as_posix() if out and Path(out).resolve().is_relative_to(REPO) \
+        else None
+    changed = [ln for ln in git("status", "--porcelain").stdout.splitlines() if ln.strip() and ln[3:] != mine]
     return head.stdout.strip() + (f", tree dirty ({len(changed)} files changed or untracked)" if changed
                                   else ", tree clean")
 
@@ -516,7 +520,7 @@ def main(argv=None) -> int:
     p.add_argument("--own", nargs="*", default=[], help="the project's own cells, not in this library")
     a = p.parse_args(argv)
     bounds = SPEC["shipped"]["plain"]
-    made_at = git_state()
+    made_at = git_state(a.out)
     args = [x for x in (argv if argv is not None else sys.argv[1:]) if x not in a.cells]
     command = (f"python -m irva.signoff.kit_report <the {len(a.cells)} cells above> "
                + " ".join(shlex.quote(_show(x) if os.sep in x else x) for x in args))
