@@ -63,8 +63,9 @@ kit's points, ours is interpolated linearly at the kit's points inside it: the k
 writes nor2_2 on the x1 cells' loads, Irva on its derived drive's, x2
 (`reports/drive_scale.txt`).
 
-At b0487d7 (`IRVA_JOBS=2 make -j4 kit`, `reports/kit_tt.txt`) all 42 cells
-characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
+The cells were characterised at b0487d7 by `IRVA_JOBS=2 make -j4 kit`, and
+`reports/kit_tt.txt` made by `make kit` at 9e316fc (the cells up to date, every check run
+again): all 42 cells characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
 and every entry of all 42 agrees with the independent check (6557 values, 585 ngspice
 runs; worst hidden power 1.55 %, and4_2's slow node, of 2 %). Delay medians against the
 kit run from 1.2 % (or2_1) to 8.1 % (inv_16), slew from 0.9 % to 6.7 %, leakage from
@@ -503,8 +504,9 @@ most arcs get: two loads and a slew); 31950 table values instead of 23562. The
 interpolation report (`reports/interpolation.txt`) lists the added points per cell
 and arc.
 
-**The development set.** From each cell's `cell.json` (`reports/kit_tt.txt`, at b0487d7,
-`IRVA_JOBS=2 make -j4 kit` on 8 cores: four cells at a time, each on a pool of 2): the
+**The development set.** From each cell's `cell.json` (`reports/kit_tt.txt`; the cells
+characterised at b0487d7 by `IRVA_JOBS=2 make -j4 kit` on 8 cores, four cells at a time,
+each on a pool of 2): the
 32 cells of the development set took **1699 CPU-seconds** and **986 s of wall time on 2
 workers**, one cell after the other (428 ngspice sessions, 34296 table values; from 5.6
 CPU-s, inv_4, to 199.5, nor4_2). With the proving set's 10 kit cells, the 42 took 3139
