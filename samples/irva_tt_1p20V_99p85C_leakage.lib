@@ -1,6 +1,6 @@
 library (irva_tt_1p20V_99p85C_leakage) {
   comment : "Irva characterisation of ihp-sg13g2 cells from their netlists, ngspice, mos_tt; leakage only: no timing, internal power or capacitance at this corner";
-  date : "2026-12-17";
+  date : "2026-12-18";
   revision : "irva";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
