@@ -413,7 +413,7 @@ def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkey
     monkeypatch.setattr(ch, "node_capacitances", lambda setup, edge, folder: {"net1": 10e-15})
     with pytest.raises(IrvaError, match=rf"^sg13g2_a21oi_1: {step}: input {unsettled}: not back at the end state's "
                        r"DC point after 10 ms \(node net1 500 mV from it, 10 fF\): what it still moves, up to "
-                       r"6 fJ, is over the 0.1 fJ"):
+                       r"\+-6 fJ, is over the 0.1 fJ"):
         ch.simulate_hidden(setup, slews[0] * ch.NS, tmp_path / "run")
 
 
@@ -421,8 +421,10 @@ def test_and4_2_slow_node_is_bounded_and_counted(kit, tmp_path):
     """The finding: and4_2 A falling with B and D low, C high. The node between the two
     lowest nmos (both off) drains by leakage alone and is 52.6 mV from its DC point after
     10 ms. Its capacitance at the end state's DC point, about 1.26 fF, bounds what it still
-    moves within 0.08 fJ, inside the 0.1 fJ tolerance: the edge is written with the rest
-    (half the bound) added, and the rising edge, back at DC, takes no rest."""
+    moves within +-0.08 fJ, inside the 0.1 fJ tolerance; the run's last interval (3.16 to
+    10 ms) says the rest is negative (the current into the node from the device above it
+    falls more than the one out of it rises), about -0.027 fJ, and that is added; the
+    rising edge, back at DC, takes no rest."""
     import irva.characterize as ch
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_and4_2", "A", {"B": 0, "C": 1, "D": 0})
@@ -433,7 +435,7 @@ def test_and4_2_slow_node_is_bounded_and_counted(kit, tmp_path):
     assert slow.off[far] == pytest.approx(0.0526, abs=0.002)
     assert slow.capacitance[far] == pytest.approx(1.26e-15, rel=0.05)
     assert slow.bound == pytest.approx(1.2 * sum(slow.capacitance[x] * abs(v) for x, v in slow.off.items()))
-    assert slow.rest == pytest.approx(slow.bound / 2)
+    assert slow.rest == pytest.approx(-0.027e-15, abs=0.01e-15)
     assert 0.07e-15 < slow.bound <= slow.tolerance == pytest.approx(0.1e-15)
 
 
@@ -581,14 +583,15 @@ def test_arc_tables_find_the_kits_points_or_refuse():
         t.grid([0.12], [1.0])
 
 
-def _slow(vdd: float, e_supply: float, bound: float, sign: int, nodes: int = 3):
-    """A NotBack edge whose nodes' rest is `bound` (J) at `vdd`: the last node carries all
-    of it (1 fF, off its DC point by bound/(vdd*1 fF) V of sign `sign`), the others are back."""
+def _slow(vdd: float, e_supply: float, bound: float, sign: int, nodes: int = 3, slope: float = 0.0):
+    """A NotBack edge whose nodes' bound is `bound` (J) at `vdd`: the last node carries all
+    of it (1 fF, off its DC point by bound/(vdd*1 fF) V of sign `sign`), the others are back;
+    its trend `slope` (F)."""
     from irva.characterize import NotBack
 
     off = {f"n{x}": 0.0 for x in range(nodes - 1)}
     off[f"n{nodes - 1}"] = sign * bound / (vdd * 1e-15)
-    return NotBack(e_supply, 0.0, off, 1), {n: 1e-15 for n in off}
+    return NotBack(e_supply, 0.0, off, 1, slope), {n: 1e-15 for n in off}
 
 
 @pytest.mark.parametrize("step", STEPS)
@@ -596,20 +599,17 @@ def _slow(vdd: float, e_supply: float, bound: float, sign: int, nodes: int = 3):
                                            ("share", -20e-15)])
 def test_slow_node_rule_limit_each_side(term, e_supply, step, kit, tmp_path):
     """The slow-node rule's bound just past the hidden-power tolerance is an error, just
-    inside it is counted (half the bound added), with the tolerance's amount (0.1 fJ) and
-    its share (2 % of the edge's energy with the rest) as the term that decides, an edge
-    of either sign, and the node above or below its DC point; one node of three carries it."""
+    inside it is counted, with the tolerance's amount (0.1 fJ) and its share (2 % of the
+    edge's energy) as the term that decides, an edge of either sign, and the node above or
+    below its DC point; one node of three carries it."""
     import irva.characterize as ch
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     rel, amount = ch.SLOW_REST
+    limit = amount * ch.PJ if term == "amount" else rel * abs(e_supply)
+    assert limit == max(rel * abs(e_supply), amount * ch.PJ)
     for sign in (+1, -1):
         for side, factor in (("past", 1 + step), ("inside", 1 - step)):
-            if term == "amount":
-                limit = amount * ch.PJ
-            else:  # the share of the energy with half the bound added: solve bound = rel*|e + bound/2|
-                limit = rel * abs(e_supply) / (1 - rel / 2 * np.sign(e_supply))
-            assert limit == pytest.approx(max(rel * abs(e_supply + limit / 2), amount * ch.PJ))
             r, caps = _slow(1.2, e_supply, limit * factor, sign)
             if side == "past":
                 with pytest.raises(IrvaError, match=r"^sg13g2_a21oi_1: s: input fall: not back .*node n2 .* is over"):
@@ -617,7 +617,28 @@ def test_slow_node_rule_limit_each_side(term, e_supply, step, kit, tmp_path):
             else:
                 got = ch.slow_edge(setup, "s", "fall", r, caps, 10e-3)
                 assert got.slow.bound == pytest.approx(limit * factor)
-                assert got.e_supply == pytest.approx(e_supply + limit * factor / 2)
+                assert got.e_supply == e_supply  # no trend, no rest
+
+
+@pytest.mark.parametrize("step", STEPS)
+def test_slow_node_rest_inside_its_bound_each_side(step, kit, tmp_path):
+    """The rest the run's trend gives (its slope times the node's way back, VDD/2 of it)
+    must lie within +-bound: a slope of 2*C*(1+step) puts it just past, of either sign, and
+    is an error; 2*C*(1-step) just inside is counted, with its sign (a node above its DC
+    point with a positive slope gives back energy: a negative rest)."""
+    import irva.characterize as ch
+
+    setup, _ = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
+    bound = 0.05e-15  # J, inside the 0.1 fJ tolerance
+    for sign in (+1, -1):
+        for slope_sign in (+1, -1):
+            r, caps = _slow(1.2, 1e-15, bound, sign, slope=slope_sign * 2e-15 * (1 + step))
+            with pytest.raises(IrvaError, match=r"the run's trend gives a rest of .* outside the \+-0.05 fJ"):
+                ch.slow_edge(setup, "s", "fall", r, caps, 10e-3)
+            r, caps = _slow(1.2, 1e-15, bound, sign, slope=slope_sign * 2e-15 * (1 - step))
+            got = ch.slow_edge(setup, "s", "fall", r, caps, 10e-3)
+            assert got.slow.rest == pytest.approx(-sign * slope_sign * bound * (1 - step))
+            assert got.e_supply == pytest.approx(1e-15 + got.slow.rest)
 
 
 @pytest.mark.parametrize("off", [{"n0": 0.1, "n1": -0.3}, {"n0": -0.3, "n1": 0.1}])
@@ -628,5 +649,5 @@ def test_slow_node_error_names_the_farthest_node(off, kit, tmp_path):
 
     setup, _ = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     far = max(off, key=lambda n: abs(off[n]))
-    with pytest.raises(IrvaError, match=rf"node {far} -300 mV from it, 10 fF\): what it still moves, up to 4.8 fJ"):
+    with pytest.raises(IrvaError, match=rf"node {far} -300 mV from it, 10 fF\): what it still moves, up to \+-4.8 fJ"):
         ch.slow_edge(setup, "s", "rise", ch.NotBack(1e-15, 0.0, off, 1), {"n0": 10e-15, "n1": 10e-15}, 10e-3)

@@ -83,7 +83,7 @@ def test_dev_entries_agree_with_independent_runs(checked, dev_liberty):
 def test_and4_2_record_lists_its_slow_node(dev_liberty):
     """and4_2's cell.json: the slow-node rule acted on A falling with B and D low and C high,
     at every slew of the passive template, on one node 52.6 mV from DC (1.26 fF), its bound
-    within the tolerance; no other edge."""
+    within the tolerance, its rest negative and inside the bound; no other edge."""
     rec = record("sg13g2_and4_2")
     slow = rec["slow_nodes"]
     assert {s["step"].split(" slew=")[0] for s in slow} == {"hidden power A (!B * C * !D) input fall"}
@@ -91,7 +91,7 @@ def test_and4_2_record_lists_its_slow_node(dev_liberty):
     for s in slow:
         assert s["off_mV"] == pytest.approx(52.6, abs=2)
         assert s["capacitance_fF"] == pytest.approx(1.26, rel=0.05)
-        assert s["rest_fJ"] == pytest.approx(s["bound_fJ"] / 2, rel=1e-3)
+        assert -s["bound_fJ"] <= s["rest_fJ"] < 0  # the node gives back more than it takes
         assert s["bound_fJ"] <= s["tolerance_fJ"]
     assert rec["retries"] == []
 
@@ -127,6 +127,9 @@ def test_slow_node_edge_against_a_run_to_dc(position, dev_liberty, kit, tmp_path
     measured = results[1].e_supply / independent.Conditions.of(lib).energy
     written = table_values(table)[0][position]
     assert abs(written / measured - 1) <= TOL["hidden_power"] or abs(written - measured) <= TOL["hidden_power_abs"]
+    # what the run to DC found after 10 ms lies within the rule's bound (pJ), as it claims
+    case = next(s for s in record(cell)["slow_nodes"] if s["step"].endswith(f"slew={slew:g}ns"))
+    assert abs(measured - (written - case["rest_fJ"] * 1e-3)) <= case["bound_fJ"] * 1e-3
 
 
 # development-set cells `make kit` leaves out of the kit library (reports/kit_tt.txt), each

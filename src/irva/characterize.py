@@ -79,11 +79,12 @@ HIDDEN_TMAX = 10e-6  # s, the largest step (and a thousandth of a run, at least 
 # All five tightened together fail on mux2_1 S at 0.33 ns ("timestep too small").
 HIDDEN_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "gmin": 1e-15, "chgtol": 1e-18}
 # A node slower than HIDDEN_LAST (and4_2 A falling with B and D low, C high: the node between
-# the two lowest nmos, with both off, drains by sub-threshold leakage alone, 0.446 V at 3.16 ms, 0.276
-# V at 10 ms, 0.223 V at DC) is not waited for: what it still moves is bounded from its
-# distance and its capacitance (slow_node_rest) and counted, where the bound is within the
-# independent check's hidden-power tolerance (spec.toml [independent] hidden_power and
-# hidden_power_abs, pJ; a test holds them equal); else the cell fails. The capacitance is
+# the two lowest nmos, with both off, drains by sub-threshold leakage alone, 0.446 V at 3.16
+# ms, 0.276 V at 10 ms, 0.223 V at DC) is not waited for: what it still moves is bounded from
+# its distance and its capacitance, estimated from the run's own trend and counted
+# (slow_node_rest), where the bound is within the independent check's hidden-power
+# tolerance (spec.toml [independent] hidden_power and hidden_power_abs, pJ; a test holds
+# them equal); else the cell fails. The capacitance is
 # the node's at the end state's DC point, from an AC run at NODE_FREQUENCY (Hz): far above
 # the leakage's corner (C/G, microseconds and more), far below an on device's (picoseconds).
 NODE_FREQUENCY = 1e8
@@ -807,8 +808,8 @@ class SlowNodes:
     what the rule made of them (see slow_node_rest)."""
     off: dict[str, float]  # V from the DC point, by node
     capacitance: dict[str, float]  # F, by node
-    rest: float  # J, added to the edge's energy
-    bound: float  # J, what is left lies within 0..bound
+    rest: float  # J, added to the edge's energy (of either sign)
+    bound: float  # J, what is left lies within -bound..bound
     tolerance: float  # J, the bound's limit
 
 
@@ -822,12 +823,15 @@ class HiddenEdge:
 
 @dataclass
 class NotBack:
-    """An edge not back at DC by the run's end: its energy up to there and its internal
-    nodes' distances from the DC point (V)."""
+    """An edge not back at DC by the run's end: its energy up to there, its internal
+    nodes' distances from the DC point (V), and over the run's last interval (the last
+    two ends of hidden_windows) the change of the edge's supply charge (out of VDD plus
+    into VSS, less the DC leakage) per volt its farthest node moved (F)."""
     e_supply: float
     e_load: float
     off: dict[str, float]
     tries: int
+    slope: float = 0.0
 
 
 def hidden_setup(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,
@@ -892,34 +896,41 @@ def simulate_hidden_table(setup: HiddenSetup, slews: list[float], folder: Path) 
 
 
 def slow_node_rest(off: dict[str, float], capacitance: dict[str, float], vdd: float,
-                   e_supply: float) -> SlowNodes:
+                   e_supply: float, slope: float) -> SlowNodes:
     """What an edge's nodes still move after the run, as energy. A node x off its DC point
-    by dV_x settles by moving C_x*|dV_x| of charge: by conduction into a rail, and by
-    displacement on the plates that face it, each no more than that, so the rest of the
-    edge's supply charge (out of VDD plus into VSS) lies within 0..2*sum C_x*|dV_x|, and its
-    energy (VDD/2 of it, the convention of the arcs) within 0..`bound` = VDD*sum C_x*|dV_x|.
-    The rest counted is the middle, bound/2 (as the arcs add the load's rest); the bound
-    must be within the independent check's hidden-power tolerance (SLOW_REST: the larger
-    of a share of the edge's energy and an amount), or nothing is written."""
-    q = sum(capacitance[x] * abs(v) for x, v in off.items())
-    bound = vdd * q
+    by dV_x settles by moving C_x*|dV_x| of charge between its neighbours: the current it
+    takes from the device above it falls below the DC leakage while the one it gives to
+    the device below rises (or the other way round), and the plates that face it move
+    with it. Each part is at most C_x*|dV_x|, so the rest of the edge's supply charge (out
+    of VDD plus into VSS, less the DC leakage) lies within +-2*sum C_x*|dV_x|, its energy
+    (VDD/2 of it, the arcs' convention) within +-`bound` = VDD*sum C_x*|dV_x|: its sign
+    hangs on which device's current moves more. The rest counted is the run's own trend:
+    `slope` (the supply charge per volt of the farthest node over the last interval) times
+    that node's way back to DC. It must lie inside the bound, and the bound within the
+    independent check's hidden-power tolerance (SLOW_REST: the larger of a share of the
+    edge's energy and an amount), or nothing is written (slow_edge)."""
+    bound = vdd * sum(capacitance[x] * abs(v) for x, v in off.items())
+    far = max(off, key=lambda x: abs(off[x]))
+    rest = vdd * slope * -off[far] / 2
     rel, amount = SLOW_REST
-    tolerance = max(rel * abs(e_supply + bound / 2), amount * PJ)
-    return SlowNodes(dict(off), {x: capacitance[x] for x in off}, bound / 2, bound, tolerance)
+    tolerance = max(rel * abs(e_supply + rest), amount * PJ)
+    return SlowNodes(dict(off), {x: capacitance[x] for x in off}, rest, bound, tolerance)
 
 
 def slow_edge(setup: HiddenSetup, step: str, in_edge: str, r: NotBack, capacitance: dict[str, float],
               run: float) -> HiddenEdge:
     """An edge not back at DC by the run's end (`run` s): its energy with the rest its
     nodes still move, if that is within bounds (slow_node_rest), else an error."""
-    slow = slow_node_rest(r.off, capacitance, setup.corner.vdd, r.e_supply)
+    slow = slow_node_rest(r.off, capacitance, setup.corner.vdd, r.e_supply, r.slope)
     far = max(r.off, key=lambda x: abs(r.off[x]))
+    where = (f"input {in_edge}: not back at the end state's DC point after {run * 1e3:g} ms (node {far} "
+             f"{r.off[far] * 1e3:.3g} mV from it, {capacitance[far] / 1e-15:.3g} fF)")
     if slow.bound > slow.tolerance:
-        raise IrvaError(setup.cell, step, f"input {in_edge}: not back at the end state's DC point after "
-                        f"{run * 1e3:g} ms (node {far} {r.off[far] * 1e3:.3g} mV from it, "
-                        f"{capacitance[far] / 1e-15:.3g} fF): what it still moves, up to "
-                        f"{slow.bound / 1e-15:.3g} fJ, is over the {slow.tolerance / 1e-15:.3g} fJ the "
-                        "hidden-power tolerance allows")
+        raise IrvaError(setup.cell, step, f"{where}: what it still moves, up to +-{slow.bound / 1e-15:.3g} fJ, "
+                        f"is over the {slow.tolerance / 1e-15:.3g} fJ the hidden-power tolerance allows")
+    if abs(slow.rest) > slow.bound:
+        raise IrvaError(setup.cell, step, f"{where}: the run's trend gives a rest of {slow.rest / 1e-15:.3g} fJ, "
+                        f"outside the +-{slow.bound / 1e-15:.3g} fJ its nodes can move")
     return HiddenEdge(r.e_supply + slow.rest, r.e_load, r.tries, slow)
 
 
@@ -1042,9 +1053,21 @@ def _hidden_edges(setup: HiddenSetup, out: str, folder: Path, step: str, ends: l
                     results[in_edge] = HiddenEdge(c.vdd * (q_vdd + q_vss) / 2, e_load, tried)
                 else:
                     off = {node: m[f"v_{k}_{n}_{x}"] - m[f"v0_{3 - k}_{x}"] for x, node in enumerate(setup.nodes)}
-                    results[in_edge] = NotBack(c.vdd * (q_vdd + q_vss) / 2, e_load, off, tried)
+                    results[in_edge] = NotBack(c.vdd * (q_vdd + q_vss) / 2, e_load, off, tried,
+                                               trend(m, k, n, ends, setup.nodes, off))
                 break
     return results
+
+
+def trend(m: dict[str, float], k: int, n: int, ends: list[float], nodes: tuple[str, ...],
+          off: dict[str, float]) -> float:
+    """Copy `k`'s supply charge (out of VDD plus into VSS, less the DC leakage) per volt its
+    farthest node moved, over the last interval of its run (ends n-1 to n) (F)."""
+    far = max(off, key=lambda x: abs(off[x]))
+    x = nodes.index(far)
+    charge = [sum(edge_charges(m, k, e, ends[e])) for e in (n - 1, n)]
+    moved = m[f"v_{k}_{n}_{x}"] - m[f"v_{k}_{n - 1}_{x}"]
+    return (charge[1] - charge[0]) / moved if moved else 0.0
 
 
 def node_capacitances(setup: HiddenSetup, in_edge: str, folder: Path) -> dict[str, float]:

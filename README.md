@@ -320,25 +320,32 @@ is lost or left half-written.
   edge of A or B moves X in every state.
 - **A node slower than the run** (`characterize.slow_node_rest`): where an edge is
   not back at DC by the 10 ms run's end, Irva does not wait for it. A node x off its end
-  state's DC point by dV_x still moves C_x·|dV_x| of charge: by conduction into a rail
-  and by displacement on the plates that face it, so the rest of the supply's charge
-  lies within 0…2·ΣC_x·|dV_x| and its energy (half of VDD times it, the arcs'
-  convention) within 0…**bound** = VDD·ΣC_x·|dV_x|. C_x is the node's capacitance at
-  the end state's DC point, from an AC run (`decks/node_capacitance.sp`: 1 A at
-  100 MHz into the node, C = Im(1/v)/ω; a 5 fF capacitor added to a node reads 5 fF
-  more, a test). Where the bound is within the independent check's hidden-power
-  tolerance (2 % of the edge's energy or 0.1 fJ, the larger), the edge is written with
-  half the bound added; else the cell fails, naming the node, its distance, its
-  capacitance and the bound. No default, no silent cut. The case the rule is for:
-  and4_2 A falling with B and D low and C high, at every slew. The node between the two
-  lowest nmos, both off, drains by leakage alone: 0.446 V at 3.16 ms, 0.276 V at
-  10 ms, 0.223 V at DC, 52.6 mV away at the end; 1.26 fF; bound 0.080 fJ against
-  0.1 fJ, 0.040 fJ added to 0.85 fJ. The independent check does not use the rule: it
-  runs such an edge again, 10 and 100 times longer, until every node is back at DC,
-  and the written energy agrees with it (`test_dev_set.py`). Each cell's `cell.json`,
-  and `reports/kit_tt.txt` for the kit's cells, list every edge the rule acted on with
-  these figures. Of the 42 kit cells at tt, and4_2 is the only one
-  (`reports/kit_tt.txt`).
+  state's DC point by dV_x still moves C_x·|dV_x| of charge between its neighbours: the
+  current it takes from the device above it falls below the DC leakage while the one it
+  gives to the device below rises (or the other way round), and the plates that face it
+  move with it. Each part is at most C_x·|dV_x|, so the rest of the supply's charge (out
+  of VDD plus into VSS, less the DC leakage) lies within ±2·ΣC_x·|dV_x| and its energy
+  (half of VDD times it, the arcs' convention) within ±**bound** = VDD·ΣC_x·|dV_x|; its
+  sign hangs on which device's current moves more. C_x is the node's capacitance at the
+  end state's DC point, from an AC run (`decks/node_capacitance.sp`: 1 A at 100 MHz into
+  the node, C = Im(1/v)/ω; a 5 fF capacitor added to a node reads 5 fF more, a test).
+  Where the bound is within the independent check's hidden-power tolerance (2 % of the
+  edge's energy or 0.1 fJ, the larger), the edge is written with the rest the run's own
+  trend gives (the supply charge per volt of the farthest node over the run's last
+  interval, 3.16 to 10 ms, times the node's way back to DC), which must lie inside the
+  bound; else the cell fails, naming the node, its distance, its capacitance and the
+  bound. No default, no silent cut. The case the rule is for: and4_2 A falling with B
+  and D low and C high, at every slew. The node between the two lowest nmos, both off,
+  drains by leakage alone: 0.446 V at 3.16 ms, 0.276 V at 10 ms, 0.223 V at DC, 52.6 mV
+  away at the end; 1.26 fF; bound ±0.080 fJ against 0.1 fJ. The trend gives −0.027 fJ
+  (the current from the device above falls more than the one below rises): 0.811 fJ at
+  10 ms becomes 0.784 fJ, and the independent check, which does not use the rule but runs
+  the edge again 10 and 100 times longer until every node is back at DC, measures
+  0.779 fJ (`test_dev_set.py`). A first version of the rule took the rest as positive
+  and added half the bound (+0.040 fJ): 0.851 fJ, 0.072 fJ over the run to DC, still
+  inside the check's tolerance but on the wrong side. Each cell's `cell.json`, and
+  `reports/kit_tt.txt` for the kit's cells, list every edge the rule acted on with these
+  figures. Of the 42 kit cells at tt, and4_2 is the only one (`reports/kit_tt.txt`).
 - **`cell_footprint`** (`footprint.py`) is derived from the function: inv, buf,
   nandN/norN/andN/orN (`b` per active-low `*_N` input), AOI/OAI by the sizes of the
   minimal SOP/POS terms (a21oi, o21ai, a221oi), xor2/xnor2, mux2/mux4, majN; else a
@@ -422,7 +429,7 @@ that item; just inside, it passes.
 |---|---|---|
 | strict reading, OpenSTA reads every Liberty, SPEF, SDF clean | `test_signoff.py`, `test_sta.py` | no problem, no Warning/Error |
 | Yosys maps `tests/cases/cmp4.v`, `add4.v`, `csa4.v` (carry-save adder) with the library alone, SAT-proven equal to RTL | `test_yosys.py` | proven; ABC's choice of cells in `reports/yosys.txt` (irva_maj3 in add4 and csa4; never a221oi, buf_8, mux2). Yosys reads the refined library; ABC (`abc -liberty`) is given its tables at the template's points alone (`liberty.on_kit_grid`, Irva's values there): ABC's Liberty reader asserts that a table's own index is as long as its template's and aborts on a refined one |
-| Yosys with every library `make` writes (tt, 348 K, 373 K, extracted): cmp4 mapped and proven; the extracted library (a21oi_1 alone) has no inverter, which ABC's `map` needs, so a hand-instanced netlist of it (`tests/cases/a21oi_pair_cells.v`) is proven instead | `test_every_library_maps_a_small_design` | proven |
+| Yosys with every library `make` writes (tt, 348 K, 373 K, extracted, the development set's two cells): cmp4 mapped and proven; the extracted library (a21oi_1 alone) and the development set's (and4_2, mux2_2) have no inverter, which ABC's `map` needs, so a hand-instanced netlist of each (`tests/cases/a21oi_pair_cells.v`, `and4_mux_cells.v`) is proven instead; `make kit` maps cmp4 with the kit library and proves it | `test_every_library_maps_a_small_design` | proven |
 | vs shipped typ tables, plain netlists, 10 kit cells (median bound 25/25/40/40 %, per class and per cell) | `test_against_shipped_tables` | median delay 2.6 %, slew 2.3 %, power 18 %, hidden 5.6 % (mux2 S; 14 % before it was measured from DC to DC); per cell worst delay 6.7 % (buf_8), slew 4.7 % (inv_1), power 37 % (mux2), 30 % (nor4) |
 | vs shipped typ tables, extracted a21oi_1 (bound 10/10/40 %) | same | median delay 3.6 %, slew 3.6 %, power 17 % |
 | every shipped arc found, with its sense and the kit's own (drive-scaled) index | `test_every_shipped_arc_found_on_every_kit_cell`, `test_load_index_is_the_kits_on_every_proving_cell` | all; buf_8 to 2.4 pF |
@@ -440,6 +447,11 @@ that item; just inside, it passes.
 | planted fault: tables built at 27 C (currents only, the specification's) and at 25 C fed into a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught on every cell at both |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
+| CI's development-set cells (and4_2, mux2_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms); each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/19.8 %, hidden 5.6 %; the slow-node edge 1.55 % of the 2 % hidden-power tolerance, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
+| the development set's cells left out of the kit library (nand2b_1, nor4_2), characterised on the kit's grid and judged as `make kit` judges them | `test_kit_cell_left_out_within_the_shipped_bounds` | expected to fail through `UNMET.md`: power median 53.7 % and 41.0 % against 40 % |
+| a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |
+| no ngspice outlives its pool: a stand-in ngspice that sleeps in three jobs, one that fails | `test_session.py` | none left when the error arrives |
+| the slow-node rule: its bound just past and just inside the tolerance, each term (0.1 fJ, 2 %), either sign; the node's capacitance by the AC probe against a capacitor added; the farthest node named | `test_slow_node_*`, `test_node_capacitance_of_a_known_node`, `test_and4_2_slow_node_is_bounded_and_counted` | as stated; a 5 fF capacitor reads 5 fF within 1 % |
 | planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, refinement that settles every interval it probes (a patched copy of `refine.py`), and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
 
 Reports: `reports/shipped_compare*.txt` (histograms per arc class, per-cell medians,
