@@ -63,11 +63,11 @@ kit's points, ours is interpolated linearly at the kit's points inside it: the k
 writes nor2_2 on the x1 cells' loads, Irva on its derived drive's, x2
 (`reports/drive_scale.txt`).
 
-The cells were characterised at b0487d7 by `IRVA_JOBS=2 make -j4 kit`, and
-`reports/kit_tt.txt` made by `make kit` at 9e316fc (the cells up to date, every check run
-again): all 42 cells characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
+At df9f442 (`IRVA_JOBS=2 make -j4 kit`, `reports/kit_tt.txt`) all 42 cells
+characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
 and every entry of all 42 agrees with the independent check (6557 values, 585 ngspice
-runs; worst hidden power 1.55 %, and4_2's slow node, of 2 %). Delay medians against the
+runs; worst hidden power 0.25 %, and4_2's slow node, of 2 %). Yosys maps cmp4 with the
+kit library and proves it. Delay medians against the
 kit run from 1.2 % (or2_1) to 8.1 % (inv_16), slew from 0.9 % to 6.7 %, leakage from
 1.7 % to 6.2 %. Two are left out, both on the internal power of their arcs (`UNMET.md`):
 nand2b_1 53.7 % and nor4_2 41.0 % against the 40 % bound. One point of mux2_2 needed a
@@ -338,10 +338,11 @@ is lost or left half-written.
   and D low and C high, at every slew. The node between the two lowest nmos, both off,
   drains by leakage alone: 0.446 V at 3.16 ms, 0.276 V at 10 ms, 0.223 V at DC, 52.6 mV
   away at the end; 1.26 fF; bound ±0.080 fJ against 0.1 fJ. The trend gives −0.027 fJ
-  (the current from the device above falls more than the one below rises): 0.811 fJ at
-  10 ms becomes 0.784 fJ, and the independent check, which does not use the rule but runs
-  the edge again 10 and 100 times longer until every node is back at DC, measures
-  0.779 fJ (`test_dev_set.py`). A first version of the rule took the rest as positive
+  at the fastest slew, −0.025 fJ at the others (the current from the device above falls
+  more than the one below rises): 0.811 fJ at 10 ms becomes 0.784 fJ, and the
+  independent check, which does not use the rule but runs the edge again 10 and 100
+  times longer until every node is back at DC, measures 0.779 fJ (`test_dev_set.py`;
+  0.25 % of max(value, 5 fJ) at worst over the seven slews). A first version of the rule took the rest as positive
   and added half the bound (+0.040 fJ): 0.851 fJ, 0.072 fJ over the run to DC, still
   inside the check's tolerance but on the wrong side. Each cell's `cell.json`, and
   `reports/kit_tt.txt` for the kit's cells, list every edge the rule acted on with these
@@ -447,7 +448,7 @@ that item; just inside, it passes.
 | planted fault: tables built at 27 C (currents only, the specification's) and at 25 C fed into a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught on every cell at both |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
-| CI's development-set cells (and4_2, mux2_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms); each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/19.8 %, hidden 5.6 %; the slow-node edge 1.55 % of the 2 % hidden-power tolerance, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
+| CI's development-set cells (and4_2, mux2_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms), and what that run found after 10 ms within the rule's bound; each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/19.8 %, hidden 5.6 %; the slow-node edge 0.25 % of max(value, 5 fJ), against 2 %, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
 | the development set's cells left out of the kit library (nand2b_1, nor4_2), characterised on the kit's grid and judged as `make kit` judges them | `test_kit_cell_left_out_within_the_shipped_bounds` | expected to fail through `UNMET.md`: power median 53.7 % and 41.0 % against 40 % |
 | a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |
 | no ngspice outlives its pool: a stand-in ngspice that sleeps in three jobs, one that fails | `test_session.py` | none left when the error arrives |
@@ -516,13 +517,15 @@ most arcs get: two loads and a slew); 31950 table values instead of 23562. The
 interpolation report (`reports/interpolation.txt`) lists the added points per cell
 and arc.
 
-**The development set.** From each cell's `cell.json` (`reports/kit_tt.txt`; the cells
-characterised at b0487d7 by `IRVA_JOBS=2 make -j4 kit` on 8 cores, four cells at a time,
-each on a pool of 2): the
-32 cells of the development set took **1699 CPU-seconds** and **986 s of wall time on 2
-workers**, one cell after the other (428 ngspice sessions, 34296 table values; from 5.6
-CPU-s, inv_4, to 199.5, nor4_2). With the proving set's 10 kit cells, the 42 took 3139
-CPU-seconds and 1763 s on 2 workers (a221oi_1 alone 716 CPU-s).
+**The development set.** From each cell's `cell.json` (`reports/kit_tt.txt`, at df9f442,
+`IRVA_JOBS=2 make -j4 kit` on 8 cores: four cells at a time, each on a pool of 2): the 32
+cells of the development set took **2081 CPU-seconds** and **1215 s of wall time on 2
+workers**, one cell after the other (428 ngspice sessions, 34296 table values; from 7.6
+CPU-s, inv_4, to 256, nor4_2). With the proving set's 10 kit cells, the 42 took 3647
+CPU-seconds and 2048 s on 2 workers (a221oi_1 alone 795 CPU-s). The same cells by the
+same command at b0487d7, whose code differs only in the slow-node rule's rest, took 1699
+CPU-seconds and 986 s (3139 and 1763 s for the 42): from run to run the figure moves by
+that much on this machine.
 
 ### Device tables
 
