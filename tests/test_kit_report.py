@@ -119,6 +119,8 @@ def test_main_writes_the_passing_cells_and_exits_non_zero(cell_liberty_dir, tmp_
     checks = [cell_check(n) for n in names]
     checks[1].sta = ["Warning: planted"]
     monkeypatch.setattr(kr, "check_cells", lambda *a, **k: (checks, {"values": 0, "runs": 0, "whole": None}))
+    # two cells are too few for ABC to map cmp4 with (covered by the tests of yosys_problems)
+    monkeypatch.setattr(kr, "yosys_problems", lambda library: [])
     out, lib = tmp_path / "kit.txt", tmp_path / "kit.lib"
     rc = kr.main(names + ["--liberty-dir", str(cell_liberty_dir), "--runs", str(tmp_path), "--shipped", "-",
                           "--netlist", "-", "--independent-runs", str(tmp_path), "--out", str(out),
@@ -310,3 +312,19 @@ def test_check_cells_on_a_built_cell_and_one_without_a_liberty(kit, cell_liberty
     assert set(kr.worst_entries(inv)) == set(inv.needed_entries) and run["whole"] is None
     misses = kr.missed(kr.judge(gone, BOUNDS))
     assert any("characterisation failed: netlist: cell sg13g2_gone_1 is not in the CDL" in m for m in misses)
+
+
+def test_yosys_problems_none_on_a_library_that_maps(merged_liberty):
+    """The proving set's library: Yosys maps cmp4 with it and proves it, no problem."""
+    assert kr.yosys_problems(merged_liberty) == []
+
+
+def test_yosys_problems_on_a_garbled_or_missing_library(merged_liberty, tmp_path):
+    """A library cut short cannot be read, and a missing one cannot be mapped: each is a
+    problem, named as Yosys's, never a pass. (A wrong `function` maps and proves against
+    itself: test_yosys.py's wrong-function fault proves against the true library.)"""
+    text = merged_liberty.read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[: len(text) // 2])
+    assert [p for p in kr.yosys_problems(cut) if p.startswith("Yosys: ")]
+    assert [p for p in kr.yosys_problems(tmp_path / "none.lib") if p.startswith("Yosys: ")]

@@ -386,7 +386,7 @@ def yosys_problems(library: Path) -> list[str]:
     with tempfile.TemporaryDirectory() as folder:
         try:
             result = map_and_prove(Path(library), YOSYS_DESIGN, YOSYS_DESIGN.stem, Path(folder))
-        except IrvaError as e:
+        except (IrvaError, OSError) as e:  # a library that cannot be read or found
             return [f"Yosys: {e}"]
     return [] if result.get("proof") == "pass" else [f"Yosys: the proof of {YOSYS_DESIGN.stem} did not pass"]
 
@@ -491,10 +491,11 @@ def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_
               f"  the independent check: {run['values']} values compared, {run['runs']} ngspice runs"
               + (f"; its run over every cell failed ({_scrub(run['whole'])}), so each cell was checked on "
                  "its own" if run["whole"] else ""),
-              "", "Kit library: " + (f"{library}, the {len(passed)} cells marked in; OpenSTA reads it "
-                                     + (f"with problems: {'; '.join(library_problems)}" if library_problems
-                                        else "clean, and Yosys maps cmp4 with it and proves the netlist "
-                                        "equivalent to its RTL") if library else
+              "", "Kit library: " + (f"{library}, the {len(passed)} cells marked in; "
+                                     + (f"OpenSTA's read and Yosys's map found problems: "
+                                        f"{'; '.join(library_problems)}" if library_problems
+                                        else "OpenSTA reads it clean, and Yosys maps cmp4 with it and proves "
+                                        "the netlist equivalent to its RTL") if library else
                                      "not written: " + ("; ".join(library_problems) or "no cell passed"))]
     if own:
         lines.append(f"  not in it: {', '.join(own)}, the project's own cell{'s' if len(own) > 1 else ''} "

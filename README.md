@@ -340,8 +340,8 @@ is lost or left half-written.
   away at the end; 1.26 fF; bound ±0.080 fJ against 0.1 fJ. The trend gives −0.027 fJ
   at the fastest slew, −0.025 fJ at the others (the current from the device above falls
   more than the one below rises): 0.811 fJ at 10 ms becomes 0.784 fJ, and the
-  independent check, which does not use the rule but runs the edge again 10 and 100
-  times longer until every node is back at DC, measures 0.779 fJ (`test_dev_set.py`;
+  independent check, which does not use the rule but runs the edge again 10 times
+  longer (and 100 times, if need be) until every node is back at DC, measures 0.779 fJ (`test_dev_set.py`;
   0.25 % of max(value, 5 fJ) at worst over the seven slews). A first version of the rule took the rest as positive
   and added half the bound (+0.040 fJ): 0.851 fJ, 0.072 fJ over the run to DC, still
   inside the check's tolerance but on the wrong side. Each cell's `cell.json`, and
