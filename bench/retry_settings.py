@@ -11,7 +11,8 @@ same way. Per candidate it prints: whether the candidate itself ever needed anot
 and per quantity (delay, transition, internal energy, input charge, hidden energy) the
 worst difference from the first try's settings over the points where both ran in one
 try, in units of the independent check's tolerance (spec.toml [independent]), with the
-point it is at; and what each candidate gives on the point that stopped (mux2_2 S->X,
+point it is at (a point either side took more tries on, or whose session either side
+ended in an error, is listed, not compared); and what each candidate gives on the point that stopped (mux2_2 S->X,
 A0 high, A1 low, 0.04611 ns, 78 fF).
 
     .venv/bin/python bench/retry_settings.py SCRATCH [--report reports/retry_settings.txt]
@@ -39,6 +40,7 @@ from irva.kit import open_kit, read_shipped_header  # noqa: E402
 from irva.logic import analyse, completions  # noqa: E402
 from step_control import arc_setups  # noqa: E402
 from irva.netlist import read_subckt, to_spice  # noqa: E402
+from irva.errors import IrvaError  # noqa: E402
 from irva.session import run_pool  # noqa: E402
 from irva.signoff.spec import SPEC  # noqa: E402
 
@@ -87,13 +89,20 @@ def setups(scratch: Path):
 
 
 def _arc_job(job):
+    """One arc state's points under one candidate, or the error its session ended with."""
     label, setup, points, folder = job
-    return label, points, ch.simulate_arc_table(setup, points, Path(folder))
+    try:
+        return label, points, ch.simulate_arc_table(setup, points, Path(folder))
+    except IrvaError as e:
+        return label, points, e
 
 
 def _hidden_job(job):
     label, setup, slews, folder = job
-    return label, slews, ch.simulate_hidden_table(setup, slews, Path(folder))
+    try:
+        return label, slews, ch.simulate_hidden_table(setup, slews, Path(folder))
+    except IrvaError as e:
+        return label, slews, e
 
 
 def run(name: str, change: dict, arcs, hidden, scratch: Path) -> dict:
@@ -102,10 +111,12 @@ def run(name: str, change: dict, arcs, hidden, scratch: Path) -> dict:
     folder = scratch / "runs" / name.replace(" ", "_")
     jobs = [(label, replace(s, step=replace(s.step, **change)) if change else s, points, str(folder / f"a{k}"))
             for k, (label, s, points) in enumerate(arcs)]
-    out = {label: list(zip(points, res)) for label, points, res in run_pool(_arc_job, jobs)}
+    out = {label: res if isinstance(res, IrvaError) else list(zip(points, res))
+           for label, points, res in run_pool(_arc_job, jobs)}
     jobs = [(label, replace(s, **change) if change else s, slews, str(folder / f"h{k}"))
             for k, (label, s, slews) in enumerate(hidden)]
-    out.update({label: list(zip(slews, res)) for label, slews, res in run_pool(_hidden_job, jobs)})
+    out.update({label: res if isinstance(res, IrvaError) else list(zip(slews, res))
+                for label, slews, res in run_pool(_hidden_job, jobs)})
     return out
 
 
@@ -124,10 +135,16 @@ def where(label: str, point) -> str:
 
 def compare(got: dict, ref: dict) -> tuple[dict, int, list[str]]:
     """Per quantity (worst in units, where); the points compared; the points either side
-    took more than one try on (left out of the comparison), named with the side."""
+    took more than one try on, and the sessions either side ended in an error (left out
+    of the comparison), named with the side."""
     worst = {q: (0.0, "-") for q in QUANTITIES}
     compared, retried = 0, []
     for label, points in ref.items():
+        failed = [(name, x) for name, x in (("the candidate", got[label]), ("the first try's", points))
+                  if isinstance(x, IrvaError)]
+        if failed:  # a session that ended in an error: none of its points is compared
+            retried += [f"{label}: {name} failed: {x}" for name, x in failed]
+            continue
         for (point, a), (_, b) in zip(got[label], points):
             sides = [name for name, x in (("the candidate", a), ("the first try's", b))
                      if max(r.tries for r in x.values()) > 1]
@@ -197,7 +214,7 @@ def main(argv=None) -> int:
         got = run(name, change, arcs, hidden, scratch)
         worst, compared, retried = compare(got, first)
         lines += ["", f"{name} ({change}): {compared} points compared, {len(retried)} left out (more than one "
-                  "try on either side)"]
+                  "try, or an error, on either side)"]
         lines += [f"  {q:16s} {u:9.3f}  at {at}" for q, (u, at) in worst.items()]
         lines += [f"  left out: {x}" for x in retried[:10]]
         lines += [f"  ... and {len(retried) - 10} more" for _ in [0] if len(retried) > 10]

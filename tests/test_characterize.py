@@ -651,3 +651,20 @@ def test_slow_node_error_names_the_farthest_node(off, kit, tmp_path):
     far = max(off, key=lambda n: abs(off[n]))
     with pytest.raises(IrvaError, match=rf"node {far} -300 mV from it, 10 fF\): what it still moves, up to \+-4.8 fJ"):
         ch.slow_edge(setup, "s", "rise", ch.NotBack(1e-15, 0.0, off, 1), {"n0": 10e-15, "n1": 10e-15}, 10e-3)
+
+
+
+@pytest.mark.parametrize("off", [0.0, 0.999e-3, -0.999e-3])
+def test_hidden_edge_whose_charge_still_flows_is_an_error(off, kit, tmp_path):
+    """An edge not back at DC though every node is within HIDDEN_NODE_TOL of its DC point
+    (its last fifth drew over HIDDEN_TAIL of its charge: trapezoidal integration ringing
+    over a 10 ms run did so on a21oi_1 A1): no node's distance bounds what still flows, so
+    it is an error saying so, never a rest from the trend (which divides by the node's
+    last move, here next to nothing)."""
+    import irva.characterize as ch
+
+    setup, _ = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
+    r = ch.NotBack(1e-15, 0.0, {"n0": 0.0, "n1": off}, 1, slope=1e-9)
+    with pytest.raises(IrvaError, match=r"^sg13g2_a21oi_1: s: input rise: not back at DC after 10 ms: every node "
+                       r"is within 1 mV .* still draws over 1% of the edge's charge"):
+        ch.slow_edge(setup, "s", "rise", r, {"n0": 1e-15, "n1": 1e-15}, 10e-3)

@@ -920,9 +920,15 @@ def slow_node_rest(off: dict[str, float], capacitance: dict[str, float], vdd: fl
 def slow_edge(setup: HiddenSetup, step: str, in_edge: str, r: NotBack, capacitance: dict[str, float],
               run: float) -> HiddenEdge:
     """An edge not back at DC by the run's end (`run` s): its energy with the rest its
-    nodes still move, if that is within bounds (slow_node_rest), else an error."""
-    slow = slow_node_rest(r.off, capacitance, setup.corner.vdd, r.e_supply, r.slope)
+    nodes still move, if that is within bounds (slow_node_rest), else an error; an error
+    too where every node is back but the edge's charge still flows (the run's last fifth
+    over HIDDEN_TAIL), which no node's distance bounds."""
     far = max(r.off, key=lambda x: abs(r.off[x]))
+    if abs(r.off[far]) <= HIDDEN_NODE_TOL:  # no node is slow: the edge's charge itself has not settled
+        raise IrvaError(setup.cell, step, f"input {in_edge}: not back at DC after {run * 1e3:g} ms: every node "
+                        f"is within {HIDDEN_NODE_TOL * 1e3:g} mV of the end state's DC point, but the run's last "
+                        f"fifth still draws over {HIDDEN_TAIL:.0%} of the edge's charge beyond the leakage")
+    slow = slow_node_rest(r.off, capacitance, setup.corner.vdd, r.e_supply, r.slope)
     where = (f"input {in_edge}: not back at the end state's DC point after {run * 1e3:g} ms (node {far} "
              f"{r.off[far] * 1e3:.3g} mV from it, {capacitance[far] / 1e-15:.3g} fF)")
     if slow.bound > slow.tolerance:

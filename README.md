@@ -334,7 +334,9 @@ is lost or left half-written.
   trend gives (the supply charge per volt of the farthest node over the run's last
   interval, 3.16 to 10 ms, times the node's way back to DC), which must lie inside the
   bound; else the cell fails, naming the node, its distance, its capacitance and the
-  bound. No default, no silent cut. The case the rule is for: and4_2 A falling with B
+  bound. An edge whose nodes are all back at DC but whose charge still flows (the run's
+  last fifth over 1 % of it) is an error too: no node's distance bounds it. No default,
+  no silent cut. The case the rule is for: and4_2 A falling with B
   and D low and C high, at every slew. The node between the two lowest nmos, both off,
   drains by leakage alone: 0.446 V at 3.16 ms, 0.276 V at 10 ms, 0.223 V at DC, 52.6 mV
   away at the end; 1.26 fF; bound ±0.080 fJ against 0.1 fJ. The trend gives −0.027 fJ
