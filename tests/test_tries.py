@@ -143,7 +143,8 @@ def test_each_hidden_retry_agrees_with_the_first_try_where_both_run(cell, pin, s
     """Each hidden-power retry's settings, run as a first try, against the first try's own,
     at the first and the last slew, on states that leave a node floating: every energy
     within the independent check's hidden-power tolerance (trapezoidal integration, fine
-    for the arcs, rings here: o21ai_1 B1 with A1 and A2 low came out 1080 times over)."""
+    for the arcs, rings here: in no hidden-power state had its charge settled after 10 ms,
+    reports/retry_settings.txt)."""
     from test_characterize import _hidden_setup
 
     setup, slews = _hidden_setup(kit, tmp_path, cell, pin, side)

@@ -160,7 +160,7 @@ ARC_STEP = StepRule(per_edge=40, floor=1 * PS, ceiling=1 * NS, ramp_edge=200 * P
 # check's tolerances of the first try's values; a third of it, 0.18; a tenth stopped
 # itself on 3 points (buf_8 at 2.4 pF), a hundredth on 99. Trapezoidal integration never
 # stopped and does for the arcs (0.30), not for hidden power: over a 10 ms run of long
-# steps it rings on a floating node (o21ai_1 B1 with A1 and A2 low: 1080 times over).
+# steps it rings, and no hidden-power state's charge had settled at the run's end.
 ARC_RETRIES = (("three times the first step", {"first_step": 3.0}),
                ("trapezoidal integration", {"method": "trap"}))
 HIDDEN_RETRIES = (("three times the first step", {"first_step": 3.0}),

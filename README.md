@@ -225,8 +225,10 @@ is lost or left half-written.
   tolerance of the first try's (transition, inv_1's fastest point); a third of it 0.18;
   a tenth stopped itself on 3 points (buf_8 at 2.4 pF), a hundredth on 99. Trapezoidal
   integration never stopped and does for the arcs (0.30), not for hidden power: over a
-  10 ms run of long steps it rings on a floating node (o21ai_1 B1 with A1 and A2 low,
-  1080 times the tolerance). Tests hold three arcs and three hidden-power states to the
+  10 ms run of long steps it rings, and in none of the 158 hidden-power states had the
+  edge's charge settled at the run's end (an error each; in an earlier run of the bench,
+  before the rule made that an error, such edges were written as they stood, and
+  o21ai_1 B1 with A1 and A2 low came out 1080 times the tolerance). Tests hold three arcs and three hidden-power states to the
   tolerances under each retry's settings. Each cell's `cell.json` lists the points that
   needed a retry; of the 42 kit cells at tt, only that point of mux2_2 did
   (`reports/kit_tt.txt`).
