@@ -21,9 +21,11 @@ figure the project does not meet yet and every item of the specification not bui
 measures it and is expected to fail, strictly, through that row alone; nothing is
 skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME` it took 28 minutes here at 2b31b4c (1691 s:
-install 19 s, the Liberty files 731 s, the device tables 266 s, the tests 675 s; 1066
-passed, 51 expected to fail through their rows), the machine's other six cores idle.
+(`taskset -c 0,1`) and an empty `HOME` it took 39 minutes here at aacc87b (2342 s:
+install 26 s, the Liberty files 1008 s, the device tables 314 s, the tests 994 s; 1170
+passed, 53 expected to fail through their rows), the machine's other six cores idle.
+The development-set cells CI builds (and4_2, mux2_2) and their tests are about 600 s of
+it (at 2b31b4c, without them: 1691 s).
 
 `make` writes:
 
