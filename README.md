@@ -24,8 +24,8 @@ skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to thes
 (`taskset -c 0,1`) and an empty `HOME` it took 39 minutes here at aacc87b (2342 s:
 install 26 s, the Liberty files 1008 s, the device tables 314 s, the tests 994 s; 1170
 passed, 53 expected to fail through their rows), the machine's other six cores idle.
-The development-set cells CI builds (and4_2, mux2_2) and their tests are about 600 s of
-it (at 2b31b4c, without them: 1691 s).
+At 2b31b4c, before CI built the development-set cells (and4_2, mux2_2) and ran their
+tests, it took 1691 s.
 
 `make` writes:
 
