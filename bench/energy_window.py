@@ -145,7 +145,7 @@ def kept_windows(runs) -> dict[str, float]:
     out = {}
     for k, edge in EDGES:
         for res, calls in runs:
-            if not isinstance(res.get(edge), (ch.NotBack, ch.Unsettled)):
+            if not isinstance(res.get(edge), ch.NotBack):
                 out[edge] = [w for kk, w in calls if kk == k][-1]
                 break
     return out

@@ -88,36 +88,29 @@ def setups(scratch: Path):
     return arcs, hidden
 
 
-def _arc_job(job):
-    """One arc state's points under one candidate, or the error its session ended with."""
-    label, setup, points, folder = job
+SIMULATE = {"arc": ch.simulate_arc_table, "hidden": ch.simulate_hidden_table}
+
+
+def _job(job):
+    """One arc state's points, or one hidden-power state's slews, under one candidate; or
+    the error its session ended with."""
+    kind, label, setup, points, folder = job
     try:
-        return label, points, ch.simulate_arc_table(setup, points, Path(folder))
+        return label, points, SIMULATE[kind](setup, points, Path(folder))
     except IrvaError as e:
         return label, points, e
 
 
-def _hidden_job(job):
-    label, setup, slews, folder = job
-    try:
-        return label, slews, ch.simulate_hidden_table(setup, slews, Path(folder))
-    except IrvaError as e:
-        return label, slews, e
-
-
 def run(name: str, change: dict, arcs, hidden, scratch: Path) -> dict:
     """Every point under one candidate ("first": the first try's settings alone):
-    label -> list of (point, {edge: result})."""
+    label -> list of (point, {edge: result}), or the error its session ended with."""
     folder = scratch / "runs" / name.replace(" ", "_")
-    jobs = [(label, replace(s, step=replace(s.step, **change)) if change else s, points, str(folder / f"a{k}"))
-            for k, (label, s, points) in enumerate(arcs)]
-    out = {label: res if isinstance(res, IrvaError) else list(zip(points, res))
-           for label, points, res in run_pool(_arc_job, jobs)}
-    jobs = [(label, replace(s, **change) if change else s, slews, str(folder / f"h{k}"))
-            for k, (label, s, slews) in enumerate(hidden)]
-    out.update({label: res if isinstance(res, IrvaError) else list(zip(slews, res))
-                for label, slews, res in run_pool(_hidden_job, jobs)})
-    return out
+    jobs = [("arc", label, replace(s, step=replace(s.step, **change)) if change else s, points,
+             str(folder / f"a{k}")) for k, (label, s, points) in enumerate(arcs)]
+    jobs += [("hidden", label, replace(s, **change) if change else s, slews, str(folder / f"h{k}"))
+             for k, (label, s, slews) in enumerate(hidden)]
+    return {label: res if isinstance(res, IrvaError) else list(zip(points, res))
+            for label, points, res in run_pool(_job, jobs)}
 
 
 def values(r) -> dict[str, float]:

@@ -118,8 +118,9 @@ LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib", "irva_d
              "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib"]
 # the library `make kit` writes (not in CI): kit_report has Yosys map cmp4 with it and prove it
 KIT_LIBRARY = "irva_kit_tt_1p20V_25C.lib"
-# a library without an inverter (ABC's mapper needs one) is proven on a netlist of its cells
-# written by hand: its cells, and the design (RTL and netlist in tests/cases)
+# a library without an inverter (ABC's mapper needs one) is proven on a netlist of its cells,
+# a test case of the project's (tests/cases: the design's RTL and its netlist): the cells
+# it uses, and the design
 NO_INVERTER = {"irva_extracted_tt_1p20V_25C.lib": ({"sg13g2_a21oi_1": 2}, "a21oi_pair"),
                "irva_dev_tt_1p20V_25C.lib": ({"sg13g2_and4_2": 1, "sg13g2_mux2_2": 1}, "and4_mux")}
 

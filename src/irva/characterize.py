@@ -167,9 +167,10 @@ HIDDEN_RETRIES = (("three times the first step", {"first_step": 3.0}),
                   ("a third of the first step", {"first_step": 0.3}))
 
 
-def tries(rule: StepRule) -> list[tuple[str, StepRule]]:
-    """An arc point's tries: `rule`, then each of ARC_RETRIES applied to it."""
-    return [("first", rule)] + [(name, replace(rule, **change)) for name, change in ARC_RETRIES]
+def tries(first, retries=ARC_RETRIES) -> list[tuple[str, object]]:
+    """A point's tries: `first` (an arc's StepRule, a hidden-power HiddenSetup), then each
+    of `retries` applied to it."""
+    return [("first", first)] + [(name, replace(first, **change)) for name, change in retries]
 
 
 def max_step(ramp: float, load: float, drive: int = 1, rule: StepRule = ARC_STEP) -> float:
@@ -895,6 +896,11 @@ def simulate_hidden_table(setup: HiddenSetup, slews: list[float], folder: Path) 
     return out
 
 
+def farthest(off: dict[str, float]) -> str:
+    """The node farthest from its DC point (`off`: V by node)."""
+    return max(off, key=lambda x: abs(off[x]))
+
+
 def slow_node_rest(off: dict[str, float], capacitance: dict[str, float], vdd: float,
                    e_supply: float, slope: float) -> SlowNodes:
     """What an edge's nodes still move after the run, as energy. A node x off its DC point
@@ -910,7 +916,7 @@ def slow_node_rest(off: dict[str, float], capacitance: dict[str, float], vdd: fl
     independent check's hidden-power tolerance (SLOW_REST: the larger of a share of the
     edge's energy and an amount), or nothing is written (slow_edge)."""
     bound = vdd * sum(capacitance[x] * abs(v) for x, v in off.items())
-    far = max(off, key=lambda x: abs(off[x]))
+    far = farthest(off)
     rest = vdd * slope * -off[far] / 2
     rel, amount = SLOW_REST
     tolerance = max(rel * abs(e_supply + rest), amount * PJ)
@@ -923,7 +929,7 @@ def slow_edge(setup: HiddenSetup, step: str, in_edge: str, r: NotBack, capacitan
     nodes still move, if that is within bounds (slow_node_rest), else an error; an error
     too where every node is back but the edge's charge still flows (the run's last fifth
     over HIDDEN_TAIL), which no node's distance bounds."""
-    far = max(r.off, key=lambda x: abs(r.off[x]))
+    far = farthest(r.off)
     if abs(r.off[far]) <= HIDDEN_NODE_TOL:  # no node is slow: the edge's charge itself has not settled
         raise IrvaError(setup.cell, step, f"input {in_edge}: not back at DC after {run * 1e3:g} ms: every node "
                         f"is within {HIDDEN_NODE_TOL * 1e3:g} mV of the end state's DC point, but the run's last "
@@ -946,7 +952,7 @@ def _hidden_session(setup: HiddenSetup, slews: list[float], steps: list[str], en
     c = setup.corner
     pins, side_sources, loads = _hidden_connections(setup, steps[0])
     shared = {f"side_{n}" for n, _ in setup.side}
-    tried = hidden_tries(setup)
+    tried = tries(setup, HIDDEN_RETRIES)
     points = [ngspice.tried_point(k, [_hidden_point(x, k, s, e, name) for name, x in tried],
                                   [x.options() for _, x in tried])
               for k, (s, e) in enumerate(zip(slews, ends))]
@@ -959,11 +965,6 @@ def _hidden_session(setup: HiddenSetup, slews: list[float], steps: list[str], en
         output_loads="\n".join(loads), options=setup.options(), points="\n".join(points))
     outs = ngspice.run_session(deck, folder, kit, setup.cell, steps)
     return [_hidden_results(setup, out, folder, step, e) for out, step, e in zip(outs, steps, ends)]
-
-
-def hidden_tries(setup: HiddenSetup) -> list[tuple[str, HiddenSetup]]:
-    """A hidden-power point's tries: `setup`, then each of HIDDEN_RETRIES applied to it."""
-    return [("first", setup)] + [(name, replace(setup, **change)) for name, change in HIDDEN_RETRIES]
 
 
 def _hidden_connections(setup: HiddenSetup, step: str) -> tuple[dict[str, str], list[str], list[str]]:
@@ -1025,7 +1026,7 @@ def _hidden_results(setup: HiddenSetup, out: str, folder: Path, step: str,
                     ends: list[float]) -> dict[str, "HiddenEdge | NotBack"]:
     """One slew's edges from its part of the session's output, its last try's."""
     tried, out = ngspice.last_try(out)
-    with named_try([name for name, _ in hidden_tries(setup)], tried):
+    with named_try([name for name, _ in tries(setup, HIDDEN_RETRIES)], tried):
         return _hidden_edges(setup, out, folder, step, ends, tried + 1)
 
 
@@ -1069,7 +1070,7 @@ def trend(m: dict[str, float], k: int, n: int, ends: list[float], nodes: tuple[s
           off: dict[str, float]) -> float:
     """Copy `k`'s supply charge (out of VDD plus into VSS, less the DC leakage) per volt its
     farthest node moved, over the last interval of its run (ends n-1 to n) (F)."""
-    far = max(off, key=lambda x: abs(off[x]))
+    far = farthest(off)
     x = nodes.index(far)
     charge = [sum(edge_charges(m, k, e, ends[e])) for e in (n - 1, n)]
     moved = m[f"v_{k}_{n}_{x}"] - m[f"v_{k}_{n - 1}_{x}"]
@@ -1326,9 +1327,8 @@ def cell_record(ch: CellCharacterization, run_dir: Path, started: tuple[float, f
     retries += [{"step": f"hidden power {h.pin} {h.when} input {e} slew={ch.header.passive_slews[i]:g}ns",
                  "tries": n, "setting": HIDDEN_RETRIES[n - 2][0]} for h in ch.hidden_runs for e, i, n in h.retried]
     slow = [{"step": f"hidden power {h.pin} {h.when} input {e} slew={ch.header.passive_slews[i]:g}ns",
-             "edge": e, "node": max(s.off, key=lambda x: abs(s.off[x])),
-             "off_mV": round(max(abs(v) for v in s.off.values()) * 1e3, 4),
-             "capacitance_fF": round(s.capacitance[max(s.off, key=lambda x: abs(s.off[x]))] / 1e-15, 4),
+             "edge": e, "node": farthest(s.off), "off_mV": round(abs(s.off[farthest(s.off)]) * 1e3, 4),
+             "capacitance_fF": round(s.capacitance[farthest(s.off)] / 1e-15, 4),
              "rest_fJ": round(s.rest / 1e-15, 5), "bound_fJ": round(s.bound / 1e-15, 5),
              "tolerance_fJ": round(s.tolerance / 1e-15, 5)}
             for h in ch.hidden_runs for e, i, s in h.slow]

@@ -49,13 +49,18 @@ def run(args: list[str], cwd, env: dict[str, str]) -> subprocess.CompletedProces
     try:
         out, err = proc.communicate()
     except BaseException:
-        try:
-            os.killpg(proc.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
+        kill_group(proc.pid)
         proc.wait()
         raise
     return subprocess.CompletedProcess(args, proc.returncode, out, err)
+
+
+def kill_group(pid: int) -> None:
+    """Kill the process group `pid` leads (gone already: nothing to do)."""
+    try:
+        os.killpg(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def _orphaned_runs() -> list[int]:
@@ -77,10 +82,7 @@ def reap_orphaned_runs() -> None:
     """Kill every adopted run's group (the kernel has killed the run with its worker; its
     own children, if any, are killed here) and wait for it to end."""
     for pid in _orphaned_runs():
-        try:
-            os.killpg(pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
+        kill_group(pid)
         try:
             os.waitpid(pid, 0)
         except ChildProcessError:

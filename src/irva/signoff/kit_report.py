@@ -51,7 +51,7 @@ import numpy as np
 
 from .gates import Verdict, clean_gate, each_gate, leakage_gate
 from .independent import check_library
-from .shipped import Pairing, compare_cell, leakage_pairs, table_items
+from .shipped import Pairing, compare_cell, leakage_pairs, per_cell_medians, table_items
 from .spec import SPEC
 from .sta import read_check_each
 from .yosys_check import map_and_prove
@@ -354,11 +354,7 @@ def _pct(x: float | None, width: int = 6, digits: int = 2) -> str:
 
 def shipped_medians(c: CellCheck) -> dict[str, float]:
     """Median |ours / kit - 1| per class over the cell's points, and over its leakage states."""
-    out = {}
-    for k in CLASSES:
-        e = [x.errors.ravel() for x in c.errors or [] if x.arc_class == k]
-        if e:
-            out[k] = float(np.median(np.abs(np.concatenate(e))))
+    out = {k: v for (_, k), v in per_cell_medians(c.errors or []).items()}
     if c.leakage and c.leakage[0]:
         with np.errstate(divide="ignore", invalid="ignore"):
             out["leakage"] = float(np.median(np.abs(np.array(c.leakage[0]) / np.array(c.leakage[1]) - 1)))

@@ -26,4 +26,4 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 | `tests/test_specification.py::test_out_naming_a_file_is_refused` | `--out` naming an existing file: "irva: error: sg13g2_inv_1: output: ...", exit 2, the file kept | a Python traceback (FileExistsError in write_cell) | the output folder is made without a check |
 | `tests/test_specification.py::test_internal_power_median_per_cell` | internal power of the arcs against the kit's tables: median error within 10 % on every cell | 8 of 10 kit cells over: mux2_1 37.4 %, nor4_1 29.9 %, nand3_1 27.3 %, o21ai_1 20.9 %, nand2_1 18.9 %, a221oi_1 18.4 %, a21oi_1 14.4 %, buf_8 11.9 % (xor2_1 8.1 %, inv_1 5.7 %) | the kit's convention (the split of the supply's energy between the edges, leakage over the window, the input pin's charge, the internal nodes' starting state) is not found yet; the charging tail and the worst of every state, now counted, moved no cell's median by more than 4.7 points (nor4_1 34.6 to 29.9 %) |
 | `tests/test_specification.py::test_internal_power_median_per_arc` | the same within 25 % on every timing arc | 16 of 54 arcs over: o21ai_1 B1->Y 73 %, a221oi_1 C1->Y 54 %, a21oi_1 B1->Y 51 %, mux2_1 S->X 47 %, nor4_1 A->Y 41 % | as above |
-| `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | sg13g2_nand2b_1 and sg13g2_nor4_2 (development set) against the kit's typ tables: every arc class's median within spec.toml's [shipped.plain] bound (power 40 %), so that `make kit` puts them in the kit library | power median 53.72 % (nand2b_1, 196 points) and 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j4 kit` at b0487d7) | internal power of the arcs is counted by a convention the kit's tables do not follow (the UNMET rows of `test_internal_power_median_*`): both cells are left out of the kit library until it is found |
+| `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nand2b_1 and sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves them out until then | power median 53.72 % (nand2b_1, 196 points) and 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j4 kit` at b0487d7) | internal power of the arcs is counted by a convention the kit's tables do not follow (the UNMET rows of `test_internal_power_median_*`): both cells are left out of the kit library until it is found |
