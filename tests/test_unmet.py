@@ -36,7 +36,7 @@ def marks(tmp_path_factory) -> dict[str, list[dict]]:
 def test_every_row_is_whole():
     rows = unmet_rows()
     table = [ln for ln in UNMET.read_text().splitlines() if ln.startswith("| `tests/")]
-    assert len(table) == len(rows), "a test id in two rows"
+    assert len(table) == len(rows)
     for test, row in rows.items():
         assert re.fullmatch(r"tests/test_\w+\.py::test_\w+(\[[^\]]+\])?", test), test
         assert all(row[k] for k in ("wanted", "measured", "why")), test
@@ -50,6 +50,7 @@ def test_every_row_names_a_test_marked_through_it(marks):
         for i in items:
             xfail = [m for m in marks[i] if "strict" in m]
             assert len(xfail) == 1 and xfail[0]["strict"] is True, (i, marks[i])
+            assert xfail[0]["raises"] == "AssertionError", (i, marks[i])
             assert xfail[0]["reason"].startswith(f"UNMET.md: wanted {rows[test]['wanted']}"), i
 
 
@@ -96,3 +97,46 @@ def test_release_is_refused_while_a_row_is_listed(tmp_path):
     refused = _release_check(one_row)
     assert refused.returncode != 0 and "1 row" in refused.stdout + refused.stderr, refused
     assert _release_check(empty).returncode == 0
+
+
+def _listed_run(tmp_path: Path, body: str, unmet: str | None) -> subprocess.CompletedProcess:
+    """pytest, with conftest.py's rules, on one test file `body` and UNMET.md `unmet`
+    (None: no UNMET.md at all)."""
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "conftest.py").write_text((TESTS / "conftest.py").read_text())
+    (tmp_path / "tests" / "test_listed.py").write_text(body)
+    if unmet is not None:
+        (tmp_path / "UNMET.md").write_text(unmet)
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "--rootdir", str(tmp_path), "-c", os.devnull, str(tmp_path / "tests")],
+                          cwd=tmp_path, capture_output=True, text=True)
+
+
+ROW = ("| test id | figure wanted | figure measured | why |\n|---|---|---|---|\n"
+       "| `tests/test_listed.py::test_listed` | a | b | c |\n")
+HOW = {  # how a listed test ends, and whether that is its expected failure
+    "its assertion fails": ("    assert 1 == 2\n", True),
+    "it crashes": ("    raise RuntimeError('no such tool')\n", False),
+    "it fails its set-up": ("    pytest.fail('build/x.lib is missing: run `make` first')\n", False),
+    "a file it reads is missing": ("    open('no_such_report.txt').read()\n", False),
+}
+
+
+@pytest.mark.parametrize("how", HOW)
+def test_only_the_measured_assertion_is_a_listed_failure(how, tmp_path):
+    """A test listed in UNMET.md is expected to fail by its assertion only: a crash, a
+    missing file or a failed set-up fails the run."""
+    line, expected = HOW[how]
+    run = _listed_run(tmp_path, f"import pytest\n\ndef test_listed():\n{line}", ROW)
+    assert (run.returncode == 0) is expected, run.stdout[-800:]
+    assert ("1 xfailed" in run.stdout) is expected, run.stdout[-800:]
+
+
+@pytest.mark.parametrize("unmet", [None, ROW.replace("`tests/test_listed.py::test_listed`",
+                                                     "tests/test_listed.py::test_listed"),
+                                   ROW + "| `tests/test_listed.py::test_listed` | a | b |\n"],
+                         ids=["missing", "no backticks", "three cells"])
+def test_an_unreadable_list_fails_the_run(unmet, tmp_path):
+    """UNMET.md missing, or a row that does not parse: the run fails, naming the list."""
+    run = _listed_run(tmp_path, "def test_listed():\n    assert 1 == 2\n", unmet)
+    assert run.returncode != 0 and "UNMET.md" in run.stdout + run.stderr, run.stdout[-800:]
