@@ -42,13 +42,21 @@ UNMET = REPO / "UNMET.md"
 
 def unmet_rows() -> dict[str, dict]:
     """Rows of UNMET.md's table: test id -> {wanted, measured, why}."""
+    if not UNMET.is_file():
+        raise pytest.UsageError(f"{UNMET.name} is missing: the list of unmet figures must exist, "
+                                "empty or not")
     rows = {}
-    for line in UNMET.read_text().splitlines() if UNMET.is_file() else []:
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        cells[0] = cells[0].strip("`")
-        if len(cells) != 4 or not cells[0].startswith("tests/"):
+    for n, line in enumerate(UNMET.read_text().splitlines(), 1):
+        if not line.startswith("|") or line.startswith("| test id ") or set(line) <= set("|-: "):
             continue
-        rows[cells[0]] = {"wanted": cells[1], "measured": cells[2], "why": cells[3]}
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        test = cells[0].strip("`")
+        if len(cells) != 4 or not cells[0].startswith("`tests/") or not cells[0].endswith("`"):
+            raise pytest.UsageError(f"{UNMET.name} line {n}: not a row of four cells whose first is "
+                                    f"a `tests/...` id: {line[:120]}")
+        if test in rows:
+            raise pytest.UsageError(f"{UNMET.name} line {n}: {test} has a row already")
+        rows[test] = {"wanted": cells[1], "measured": cells[2], "why": cells[3]}
     return rows
 
 
@@ -70,7 +78,10 @@ def pytest_collection_modifyitems(config, items):
         row = row_of(item.nodeid, rows)
         if row:
             r = rows[row]
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"UNMET.md: wanted {r['wanted']}, "
+            # only the measured assertion is the expected failure: a crash, a missing tool or
+            # file (pytest.fail) or a failed set-up is a failure of the run
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"UNMET.md: wanted {r['wanted']}, "
                                               f"measured {r['measured']}"))
     stale = [r for r in rows if r not in ids and not any(i.startswith(r + "[") for i in ids)]
     full_run = not config.args or config.args == [str(REPO / "tests")] or config.args == ["tests"]
@@ -79,7 +90,8 @@ def pytest_collection_modifyitems(config, items):
     marks = os.environ.get("IRVA_XFAIL_MARKS")
     if marks:  # for the test of the list itself: what every collected test is marked
         Path(marks).write_text(json.dumps({
-            item.nodeid: [{"strict": m.kwargs.get("strict"), "reason": m.kwargs.get("reason", "")}
+            item.nodeid: [{"strict": m.kwargs.get("strict"), "reason": m.kwargs.get("reason", ""),
+                           "raises": getattr(m.kwargs.get("raises"), "__name__", None)}
                           for m in item.iter_markers("xfail")]
             + [{"skip": m.name} for m in item.iter_markers() if m.name in ("skip", "skipif")]
             for item in items}))
