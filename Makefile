@@ -105,14 +105,28 @@ build/extracted/%.pex.spice: $(VENV)/.installed $(SOURCES)
 build/cells_extracted/%__$(CORNER).lib: build/extracted/%.pex.spice
 	$(IRVA) characterize $< --cell $* --out build/cells_extracted --runs build/runs --run-suffix _extracted
 
-$(LIBRARY): $(CELL_LIBS)
+# each library is written in two steps: every cell merged (build/every/), then the cells
+# whose shipped comparison misses spec.toml's [shipped.*] bounds left out (signoff/accept.py;
+# the list beside it, build/every/<library>.left_out.txt)
+build/every/irva_%.lib:
+	mkdir -p $(@D)
 	$(IRVA) merge $^ --out $@
 
-$(EXT_LIBRARY): $(EXT_LIBS)
-	$(IRVA) merge $^ --out $@
+build/every/irva_$(CORNER).lib: $(CELL_LIBS)
+build/every/irva_extracted_$(CORNER).lib: $(EXT_LIBS)
+build/every/irva_dev_$(CORNER).lib: $(foreach c,$(CI_DEV_CELLS),build/cells/$(c)__$(CORNER).lib)
 
-$(DEV_CI_LIBRARY): $(foreach c,$(CI_DEV_CELLS),build/cells/$(c)__$(CORNER).lib)
-	$(IRVA) merge $^ --out $@
+ACCEPT     := src/irva/signoff/accept.py src/irva/signoff/shipped.py src/irva/signoff/spec.toml
+accepted = $(PY) -m irva.signoff.accept $< --shipped $(SHIPPED) --bounds $(1) --out $@ --left-out $<.left_out.txt
+
+$(LIBRARY): build/every/irva_$(CORNER).lib $(ACCEPT)
+	$(call accepted,plain)
+
+$(EXT_LIBRARY): build/every/irva_extracted_$(CORNER).lib $(ACCEPT)
+	$(call accepted,extracted)
+
+$(DEV_CI_LIBRARY): build/every/irva_dev_$(CORNER).lib $(ACCEPT)
+	$(call accepted,plain)
 
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
@@ -151,15 +165,32 @@ kit: $(VENV)/.installed
 
 kit-cells: $(KIT_LIBS)
 
-# a release: refused while UNMET.md holds a row (a figure not met, an item not built)
+# a release: refused while UNMET.md holds a row (a figure not met, an item not built),
+# and refused when the list is missing or unreadable, or holds a table line that is
+# neither its header, the rule under it nor a row of four cells naming a test
+# (tests/<file>.py::<test>, with or without backticks)
 UNMET   ?= UNMET.md
 VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
 release-check:
-	@rows=$$(grep -c '^| `tests/' $(UNMET)); \
-	if [ "$$rows" -ne 0 ]; then \
-	  echo "release refused: $(UNMET) holds $$rows row$$( [ $$rows -eq 1 ] || echo s) (figures not met, items not built)"; \
-	  exit 1; fi
+	@if [ ! -f '$(UNMET)' ] || ! cat '$(UNMET)' > /dev/null; then \
+	  echo "release refused: $(UNMET) is missing or cannot be read"; exit 1; fi; \
+	awk -v list='$(UNMET)' ' \
+	  function trim(s) { gsub(/^[ \t\r]+|[ \t\r]+$$/, "", s); return s } \
+	  /^[ \t]*\|/ { \
+	    line = $$0; gsub(/\\\|/, "", line); line = trim(line); \
+	    sub(/^\|/, "", line); sub(/\|$$/, "", line); \
+	    n = split(line, cell, "|"); \
+	    for (i = 1; i <= n; i++) cell[i] = trim(cell[i]); \
+	    id = cell[1]; gsub(/`/, "", id); \
+	    rule = 1; for (i = 1; i <= n; i++) if (cell[i] !~ /^:?-+:?$$/) rule = 0; \
+	    if (n == 4 && id ~ /^tests\/[^ \t:]+\.py::[^ \t]+$$/) { rows++; next } \
+	    if (n == 4 && (rule || tolower(id) == "test id")) next; \
+	    bad++; printf "release refused: %s line %d is a table row that names no test: %s\n", list, NR, $$0 } \
+	  END { \
+	    if (rows) printf "release refused: %s holds %d row%s (figures not met, items not built)\n", \
+	      list, rows, (rows == 1 ? "" : "s"); \
+	    exit (rows || bad) ? 1 : 0 }' '$(UNMET)'
 
 release: release-check test samples
 	mkdir -p dist

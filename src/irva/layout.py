@@ -128,14 +128,25 @@ def lvs_verdict(report: str) -> tuple[bool, str]:
     return True, finals[-1]
 
 
-def _json_verdict(path: Path) -> str | None:
-    """A mismatch the JSON report shows (bad nets or elements, unequal counts), if any."""
+def _json_verdict(path: Path, cell: str) -> str | None:
+    """A mismatch the JSON report shows (bad nets or elements, unequal counts), if any.
+    The report must be there and hold Netgen's comparison of `cell`: one missing,
+    unreadable or without that comparison raises, for the check could not be made."""
+    what = f"netgen's JSON result {path.name}"
     try:
         data = json.loads(path.read_text())
-    except (OSError, ValueError):
-        return None
-    for entry in data if isinstance(data, list) else []:
-        name = entry.get("name", ["?"])[0]
+    except FileNotFoundError:
+        raise IrvaError(cell, "lvs", f"{what} is missing (in {path.parent})") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise IrvaError(cell, "lvs", f"{what} cannot be read: {e}") from None
+    except ValueError as e:
+        raise IrvaError(cell, "lvs", f"{what} is not JSON ({e}; in {path.parent})") from None
+    if not isinstance(data, list) or not all(isinstance(entry, dict) for entry in data):
+        raise IrvaError(cell, "lvs", f"{what} is not a list of comparisons (in {path.parent})")
+    if not any(isinstance(entry.get("name"), list) and cell in entry["name"] for entry in data):
+        raise IrvaError(cell, "lvs", f"{what} holds no comparison of {cell} (in {path.parent})")
+    for entry in data:
+        name = (entry.get("name") or ["?"])[0]
         if entry.get("badnets") or entry.get("badelements"):
             return f"{name}: unmatched nets or devices"
         nets = entry.get("nets")
@@ -171,7 +182,7 @@ def lvs(kit: Kit, cell: str, layout_netlist: str | Path, out_dir: str | Path,
     text = report.read_text(errors="replace")
     ok, why = lvs_verdict(text)
     if ok:
-        problem = _json_verdict(work / "lvs.json")
+        problem = _json_verdict(work / "lvs.json", cell)
         if problem:
             ok, why = False, problem
     if not ok:

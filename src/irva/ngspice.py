@@ -22,9 +22,15 @@ _FAILURES = [
     re.compile(p, re.I | re.M) for p in (
         r"^\s*error\b", r"\bfailed!?\s*$", r"timestep too small", r"singular matrix",
         r"no convergence", r"gmin stepping failed", r"source stepping failed",
-        r"could not find", r"unknown subckt", r"fatal",
+        r"could not find", r"unknown subckt", r"fatal", r"simulations?(\(s\))? aborted",
     )
 ]
+# ngspice's own warnings open their line with "Warning" ("Warning: Dynamic gmin stepping
+# failed" before the next way to the operating point is tried): such a line is no failure
+# unless it holds one of _HARD, which end an analysis whatever the line opens with. The
+# word elsewhere in a line (a node or a file named so) excuses nothing.
+_WARNING = re.compile(r"^\s*warning\b", re.I)
+_HARD = re.compile(r"error|timestep too small|aborted|fatal|doanalyses", re.I)
 
 
 def render(template: str, **values) -> str:
@@ -161,8 +167,8 @@ def check_output(out: str, folder: Path, cell: str, step: str, ignore: list[str]
 
 
 # every pattern of _FAILURES holds one of these words: only a line with one is read
-_WORDS = re.compile(r"error|fail|timestep|singular|convergence|could not find|unknown subckt|fatal",
-                    re.I)
+_WORDS = re.compile(r"error|fail|timestep|singular|convergence|could not find|unknown subckt|fatal|"
+                    r"abort", re.I)
 
 
 def _candidate_lines(out: str):
@@ -183,7 +189,7 @@ def _first_problem(out: str, ignore: list[str] = (), measures: bool = True) -> s
         if "meas" in line.lower() and (not measures or (ignore and any(i in line for i in ignore))):
             continue
         if any(p.search(line) for p in _FAILURES):
-            if "warning" in line.lower() and "error" not in line.lower():
+            if _WARNING.match(line) and not _HARD.search(line):
                 continue
             return line.strip()
     return None

@@ -31,11 +31,18 @@ writes out: nothing of `characterize` or of `decks/arc.sp` is used.
   its edge to its 50 % crossing over the half VDD it moved, on the arcs' runs
   (`pin_capacitance_samples` holds the definition); each sample must lie in the
   written range, and the written mean (over all 49 points) near the samples' mean.
-- timing_sense: the output's direction for a rising input in each state.
+- timing_sense: the output's direction against the input's in each state; a state in
+  which no run saw the output move fails, naming it.
 - `when`: a timing or internal_power group's `when` admits only states in which its
   input moves its output, and the simulations agree; a hidden power group's only
   states in which no output moves; the `when` states of a split arc are every state
   that sensitises it.
+
+What the check cannot judge fails, never passes: a pin capacitance range, a
+`cell_leakage_power` or a table of a group missing, a table of a kind the check does
+not know (a misspelt `cell_rize`, a `rise_constraint`) are failed findings naming the
+cell, the group and what is missing; a library or a `--cells` that leaves nothing to
+check is an error, and a command line that compared nothing exits 1.
 
 `check_library` returns one `Finding` per compared value; `report` summarises.
 """
@@ -62,6 +69,7 @@ from ..netlist import list_subckts, read_subckt, to_spice
 TOL = SPEC["independent"]
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+KNOWN_TABLES = {"timing": TIMING_TABLES, "internal_power": POWER_TABLES}  # by group type
 EDGES = ("rise", "fall")
 WINDOW = SPEC["independent"]["window"]
 # This check's numerics. chgtol 1e-18 and trtol 1 for the arcs: with ngspice's default
@@ -781,6 +789,13 @@ def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
     run_dir.mkdir(parents=True, exist_ok=True)
     cache = {} if cache is None else cache
     plans, decks = {}, []
+    names = [cg.name for cg in lib.sub("cell")]
+    absent = [c for c in cells or [] if c not in names]
+    if absent:
+        raise IrvaError(" ".join(absent), "independent", f"not a cell of {Path(liberty).name}: nothing "
+                        "to check")
+    if not names:
+        raise IrvaError("-", "independent", f"{Path(liberty).name} holds no cell: nothing to check")
     for cg in lib.sub("cell"):
         if cells and cg.name not in cells:
             continue
@@ -867,14 +882,14 @@ def _edges(plan: Plan) -> dict[Edge, str]:
     out = {}
     for pin, related, when, states, groups in plan.arcs:
         for g in groups:
-            for t in g.groups:
+            for t in (t for t in g.groups if t.type in KNOWN_TABLES[g.type]):
                 for i, j in timing_points(t, plan.grid):
                     s, c = _index(t, 1)[i], _index(t, 2)[j]
                     for st in states:
                         for e in EDGES:
                             out[Edge(related, tuple(st.items()), e, s, c)] = "arc"
     for pin, when, states, g in plan.hidden:
-        for t in g.groups:
+        for t in (t for t in g.groups if t.type in POWER_TABLES):
             for i in hidden_points(t, plan.grid):
                 s = _index(t, 1)[i]
                 for st in states:
@@ -907,8 +922,9 @@ def _check_arcs(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -> 
             if e.related == related and dict(e.side) in states:
                 dirs.setdefault(e.side, set()).add((e.in_edge, r.moved[pin]))
         for g in groups:
+            out += _check_kinds(view.name, _where(related, pin, when), g, KNOWN_TABLES[g.type])
             if g.type == "timing":
-                out += _check_sense(view, pin, related, when, g, dirs)
+                out += _check_sense(view, pin, related, when, g, dirs, states)
         if when:
             f = _when_finding(view, pin, related, when, states, False)
             moves = f.ok and all(m is not None for d in dirs.values() for _, m in d)
@@ -917,9 +933,7 @@ def _check_arcs(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -> 
             if not moves:
                 continue
         for g in groups:
-            for t in g.groups:
-                if t.type not in TIMING_TABLES + POWER_TABLES:
-                    continue
+            for t in (t for t in g.groups if t.type in KNOWN_TABLES[g.type]):
                 out += _check_table(view, cond, pin, related, when, states, t, edges, plan.grid)
     return out
 
@@ -936,15 +950,47 @@ def _when_finding(view: CellView, pin: str, related: str, when: str, states: lis
                     bool(states) and len(states) == len(admitted))
 
 
-def _check_sense(view, pin, related, when, g, dirs) -> list[Finding]:
-    senses = set()
-    for d in dirs.values():
-        for in_edge, moved in d:
-            if in_edge == "rise" and moved:
-                senses.add("positive_unate" if moved == "rise" else "negative_unate")
-    got = senses.pop() if len(senses) == 1 else "non_unate"
+def _state_text(state: dict[str, int]) -> str:
+    return " ".join(f"{n}={v}" for n, v in state.items()) or "its only state (no side input)"
+
+
+def _check_sense(view, pin, related, when, g, dirs, states) -> list[Finding]:
+    """The sense the runs show: in each of the group's states, the output's edge against
+    the input's (rise with rise: positive). A state in which no run saw the output move
+    is a failure naming it, not a sense."""
     written = g.attr("timing_sense")
-    return [_logical(view.name, "timing_sense", _where(related, pin, when), written, got, written == got)]
+    where = _where(related, pin, when)
+    senses, unseen = set(), []
+    for st in states:
+        seen = {"positive_unate" if moved == in_edge else "negative_unate"
+                for in_edge, moved in dirs.get(tuple(st.items()), ()) if moved}
+        if not seen:
+            unseen.append(_state_text(st))
+        senses |= seen
+    if unseen or not states:
+        what = "; ".join(unseen) if unseen else "no state of the group"
+        return [_logical(view.name, "timing_sense", where, written,
+                         f"no run saw {pin} move on an edge of {related} in {what}", False)]
+    got = senses.pop() if len(senses) == 1 else "non_unate"
+    return [_logical(view.name, "timing_sense", where, written, got, written == got)]
+
+
+def _check_kinds(cell: str, where: str, g: Group, known: tuple[str, ...]) -> list[Finding]:
+    """A group holds every table of its kind (`known`) and no other: a table this check
+    does not know (a misspelt one, a constraint) or one missing fails, naming the group
+    and the table."""
+    out = []
+    what = f"{where} {g.type}"
+    kinds = [t.type for t in g.groups]
+    for k in kinds:
+        if k not in known:
+            out.append(_logical(cell, "tables", what, k, f"not a table of a {g.type} group this check "
+                                f"knows ({', '.join(known)}): left unchecked", False))
+    for k in known:
+        if kinds.count(k) != 1:
+            out.append(_logical(cell, "tables", what, f"{k} missing" if k not in kinds else f"{k} twice",
+                                f"one {k} table", False))
+    return out
 
 
 def _check_table(view, cond, pin, related, when, states, t: Group, edges, grid: bool) -> list[Finding]:
@@ -984,6 +1030,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
     view, out = plan.view, []
     load = hidden_load(view) if plan.hidden else None
     for pin, when, states, g in plan.hidden:
+        out += _check_kinds(view.name, _where(pin, "(hidden)", when), g, POWER_TABLES)
         if when:
             f = _when_finding(view, pin, pin, when, states, True)
             if not f.ok:
@@ -1002,9 +1049,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
                                 f"outputs move {swing:.3g} V" if not still else "outputs still", still))
             if not still:
                 continue
-        for t in g.groups:
-            if t.type not in POWER_TABLES:
-                continue
+        for t in (t for t in g.groups if t.type in POWER_TABLES):
             in_edge = "rise" if t.type == "rise_power" else "fall"
             for i in hidden_points(t, plan.grid):
                 s = _index(t, 1)[i]
@@ -1046,27 +1091,56 @@ def _check_capacitance(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResul
         if not sam["rise"] or not sam["fall"]:
             out.append(_logical(view.name, "capacitance", p, "a value", "no arc run of the pin", False))
             continue
-        ranges = {e: tuple(float(x) for x in g.cattr(f"{e}_capacitance_range") or (np.nan, np.nan))
-                  for e in EDGES}
+        ranges = {}
         for e in EDGES:
-            lo, hi = ranges[e]
-            if np.isnan(lo):
+            name = f"{e}_capacitance_range"
+            lo_hi = _written_range(g, name)
+            if isinstance(lo_hi, str):
+                out.append(_logical(view.name, "capacitance", f"{p} {name}", lo_hi,
+                                    f"{min(sam[e]):.6g}..{max(sam[e]):.6g}: no range to hold them", False))
                 continue
+            lo, hi = ranges[e] = lo_hi
             worst = max(outside_range(x, lo, hi) for x in sam[e])
-            out.append(Finding(view.name, "capacitance", f"{p} {e}_capacitance_range",
+            out.append(Finding(view.name, "capacitance", f"{p} {name}",
                                f"({lo:.6g}, {hi:.6g})", f"{min(sam[e]):.6g}..{max(sam[e]):.6g}",
                                worst, tol, e))
         mean = {e: float(np.mean(v)) for e, v in sam.items()}
-        both = (np.nanmin([ranges[e][0] for e in EDGES]), np.nanmax([ranges[e][1] for e in EDGES]))
-        for name, measured, in_edge, (lo, hi) in (
-                ("capacitance", (mean["rise"] + mean["fall"]) / 2, None, both),
-                ("rise_capacitance", mean["rise"], "rise", ranges["rise"]),
-                ("fall_capacitance", mean["fall"], "fall", ranges["fall"])):
-            written = float(g.attr(name))
-            spread = hi - lo if np.isfinite(hi - lo) else 0.0
+        for name, measured, in_edge, edges_of in (
+                ("capacitance", (mean["rise"] + mean["fall"]) / 2, None, EDGES),
+                ("rise_capacitance", mean["rise"], "rise", ("rise",)),
+                ("fall_capacitance", mean["fall"], "fall", ("fall",))):
+            text = g.attr(name)
+            try:
+                written = float(text)
+            except (TypeError, ValueError):
+                out.append(_logical(view.name, "capacitance", f"{p} {name}",
+                                    "missing" if text is None else f"unreadable {text!r}", measured, False))
+                continue
+            lacking = [f"{e}_capacitance_range" for e in edges_of if e not in ranges]
+            if lacking:  # no width to judge the mean by
+                out.append(_logical(view.name, "capacitance", f"{p} {name}", written,
+                                    f"{measured:.6g}, with no {' or '.join(lacking)} to judge it by", False))
+                continue
+            lo, hi = min(ranges[e][0] for e in edges_of), max(ranges[e][1] for e in edges_of)
+            spread = hi - lo
             out.append(Finding(view.name, "capacitance", f"{p} {name} (range {spread:.3g} wide)",
                                written, measured, beyond_spread(written, measured, spread), tol, in_edge))
     return out
+
+
+def _written_range(pin: Group, name: str) -> tuple[float, float] | str:
+    """A pin's (lo, hi) capacitance range, or what is wrong with it: missing, not two
+    numbers, or lo above hi."""
+    raw = pin.cattr(name)
+    if raw is None:
+        return "missing"
+    try:
+        lo, hi = (float(x) for x in raw)
+    except ValueError:
+        return f"unreadable {raw}"
+    if not (np.isfinite(lo) and np.isfinite(hi) and lo <= hi):
+        return f"not a range ({lo:g}, {hi:g})"
+    return lo, hi
 
 
 def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]:
@@ -1094,11 +1168,16 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
     named = {tuple((n, Expr(g.attr("when")).single_state()[n]) for n in view.inputs) for g in groups}
     out.append(_logical(view.name, "when", "leakage_power states", f"{len(named)} states",
                         f"{len(every)} input states", named == every))
-    if measured and view.group.attr("cell_leakage_power") is not None:
-        written = float(view.group.attr("cell_leakage_power"))
-        m = float(np.mean(measured))
-        out.append(Finding(view.name, "cell_leakage_power", "mean of the states", written, m,
-                           _rel(written, m), tol))
+    text = view.group.attr("cell_leakage_power")
+    if text is None or not measured:
+        out.append(_logical(view.name, "cell_leakage_power", "mean of the states",
+                            "missing" if text is None else text,
+                            f"mean of {len(measured)} leakage_power states", False))
+        return out
+    written = float(text)
+    m = float(np.mean(measured))
+    out.append(Finding(view.name, "cell_leakage_power", "mean of the states", written, m,
+                       _rel(written, m), tol))
     return out
 
 
@@ -1175,10 +1254,12 @@ def main(argv=None) -> int:
                             args.cells, grid=args.grid)
     findings = checked.findings
     text = report(findings, f"Independent ngspice check of {Path(args.liberty).name}", checked.runs)
+    if not findings:
+        text += "FAILED: nothing was checked (no value compared)\n"
     if args.out:
         Path(args.out).write_text(text)
     print(text)
-    return 0 if all(f.ok for f in findings) else 1
+    return 0 if findings and all(f.ok for f in findings) else 1
 
 
 if __name__ == "__main__":

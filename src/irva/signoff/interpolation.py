@@ -7,7 +7,13 @@ arc stands for, OpenSTA interpolates the written Liberty (set_input_transition /
 set_load / report_dcalc), and delay and output slew must agree within max(5 %, 2 ps)
 at every point: the worst case, not the median. A group of several states is compared
 with the worst of them (what it holds); a state written as a `when` group of its own
-with that state alone.
+with that state alone. A unate group without `when` beside its arc's `when` groups
+(a21oi_1's B1->Y) is compared at the points of those groups, each state simulated there
+too, with the worst of them. A non_unate group (xor2's A->X without `when`: A rising moves X
+up in one state, down in the other) is compared at the points of its arc's `when`
+groups, each state simulated there too: each output edge OpenSTA times, for either
+input edge, against the worst of every state and input edge that moves the output that
+way (the group's table holds the worst of them). A check that compares nothing fails.
 """
 from __future__ import annotations
 
@@ -53,6 +59,7 @@ class Point:
     e_supply: float  # J, from the ngspice run
     e_internal: float
     e_load: float  # measured on the load
+    out_edge: str | None = None  # the output edge OpenSTA timed
 
     @staticmethod
     def _miss(sta_v: float, spice_v: float) -> float:
@@ -113,10 +120,12 @@ def written_index(lib, cell: str, arc: Arc) -> tuple[list[float], list[float]]:
 
 @dataclass
 class Simulated:
-    """ngspice at the drawn points: per (cell, arc number) the arc, its full states and
-    its points; per (cell, arc number, state, point) the run's edges."""
-    arcs: dict[tuple[str, int], tuple[Arc, list[Arc], list[tuple[float, float]]]]
-    sims: dict[tuple[str, int, int, int], dict]
+    """ngspice at the drawn points: per (cell, arc key) the arc, its full states and
+    its points; per (cell, arc key, state, point) the run's edges. An arc key is the
+    arc's number among the measured arcs, or "u<number>" for a non_unate group (its
+    number among all the cell's arcs)."""
+    arcs: dict[tuple[str, int | str], tuple[Arc, list[Arc], list[tuple[float, float]]]]
+    sims: dict[tuple[str, int | str, int, int], dict]
     run_dir: Path
 
 
@@ -131,10 +140,16 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
     corner = make_corner("tt", 1.2, 25)
     header = read_shipped_header(kit, corner)
     lib = parse(Path(liberty).read_text())
+    names = [c.name for c in lib.sub("cell")]
+    absent = [c for c in cells or [] if c not in names]
+    if absent:
+        raise IrvaError(" ".join(absent), "interpolation", f"not a cell of {Path(liberty).name}: "
+                        "nothing to check")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     jobs, arcs = [], {}
-    for cell in (c.name for c in lib.sub("cell")):
+    shared = {}  # (cell, non_unate key, state) -> (cell, arc number, state): the same runs
+    for cell in names:
         if cells and cell not in cells:
             continue
         sub = read_subckt(_netlist(netlist, cell), cell)
@@ -142,18 +157,47 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
         drive = output_drives(kit, sub, logic)
         spice = run_dir / f"{cell}.spice"
         spice.write_text(to_spice(sub))
+        measured = {}  # arc number -> (arc, full states, points), selected or not
         for k, arc in enumerate(a for a in logic.arcs if a.state is not None):
-            if select and not select(arc):
-                continue
             states = [full_state_arc(arc, side) for side in completions(arc.state, logic.inputs,
                                                                         arc.related_pin)]
             slews, loads = written_index(lib, cell, arc)
-            pts = points or off_grid_points(slews, loads, n, seed + k)
-            arcs[(cell, k)] = (arc, states, pts)
+            measured[k] = (arc, states, points or off_grid_points(slews, loads, n, seed + k))
+            if select and not select(arc):
+                continue
+            arcs[(cell, k)] = measured[k]
             for m, full in enumerate(states):
                 setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
-                jobs.append(((cell, k, m), setup, pts, str(run_dir / f"{cell}_arc{k}_s{m}")))
-    sims = {(*key, p): res for key, table in run_pool(_job, jobs) for p, res in enumerate(table)}
+                jobs.append(((cell, k, m), setup, measured[k][2], str(run_dir / f"{cell}_arc{k}_s{m}")))
+        for u, arc in enumerate(logic.arcs):
+            if arc.state is not None or (select and not select(arc)):
+                continue  # below: a group without `when` over several arcs (non_unate or not)
+            # at the points of the arc's `when` groups, every state of every one of them
+            mine = [k for k, (a, _, _) in measured.items()
+                    if (a.related_pin, a.pin) == (arc.related_pin, arc.pin)]
+            if not mine:
+                raise IrvaError(cell, "interpolation", f"the {arc.timing_sense} arc {arc.related_pin}->{arc.pin} "
+                                "has no state of its own to be simulated in")
+            pts = list(dict.fromkeys(p for k in mine for p in measured[k][2]))
+            key, states = f"u{u}", []
+            for k in mine:
+                for m_k, full in enumerate(measured[k][1]):
+                    m = len(states)
+                    states.append(full)
+                    done = measured[k][2] if (cell, k) in arcs else []
+                    shared.update({(cell, key, m, pts.index(p)): (cell, k, m_k, done.index(p)) for p in done})
+                    todo = [p for p in pts if p not in done]
+                    if todo:
+                        setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
+                        jobs.append(((cell, key, m), setup, todo, str(run_dir / f"{cell}_arc{key}_s{m}")))
+            arcs[(cell, key)] = (arc, states, pts)
+    sims = {}
+    for (cell, key, m), table in run_pool(_job, jobs):
+        todo = [p for p in arcs[(cell, key)][2]
+                if (cell, key, m, arcs[(cell, key)][2].index(p)) not in shared]
+        for p, res in zip(todo, table):
+            sims[(cell, key, m, arcs[(cell, key)][2].index(p))] = res
+    sims.update({at: sims[same] for at, same in shared.items()})
     return Simulated(arcs, sims, run_dir)
 
 
@@ -170,6 +214,12 @@ def compare(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
         stapts = [(e, s, c) for s, c in pts for e in ("rise", "fall")]
         got = sta.dcalc(liberty, cell, arc.related_pin, arc.pin, stapts,
                         simulated.run_dir / f"sta{tag}_{cell}_{k}")
+        if arc.state is None and arc.timing_sense == "non_unate":
+            out += _compare_non_unate(liberty, simulated, cell, k, stapts, got)
+            continue
+        if arc.state is None:  # a unate group without `when` over the arcs of its `when` groups
+            out += _compare_unconditional(liberty, simulated, cell, k, stapts, got)
+            continue
         for (e, s, c), by_when in zip(stapts, got):
             p = pts.index((s, c))
             # the group of the arc's own `when` holds the worst of its states; a state
@@ -187,7 +237,53 @@ def compare(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
                 d = by_when[when]
                 out.append(Point(cell, arc.related_pin, arc.pin, when, e, s, c,
                                  worst.delay / NS, d.delay, max(r.transition for r in runs) / NS, d.slew,
-                                 worst.e_supply, worst.e_internal, worst.e_load))
+                                 worst.e_supply, worst.e_internal, worst.e_load, d.out_edge))
+    if not out:
+        raise IrvaError(" ".join(cells) if cells else "-", "interpolation",
+                        f"nothing was compared: no simulated arc of {Path(liberty).name}"
+                        + (" among these cells" if cells else ""))
+    return out
+
+
+def _compare_unconditional(liberty: Path, simulated: Simulated, cell: str, k: str, stapts, got) -> list[Point]:
+    """A unate group without `when` beside its arc's `when` groups: at each point and input
+    edge, against the worst run of every state of every one of them."""
+    arc, states, pts = simulated.arcs[(cell, k)]
+    out = []
+    for (e, s, c), point in zip(stapts, got):
+        if None not in point:
+            raise IrvaError(cell, "interpolation", f"OpenSTA has no {arc.timing_sense} arc {arc.related_pin}->"
+                            f"{arc.pin} without `when` in {Path(liberty).name}")
+        p = pts.index((s, c))
+        runs = [simulated.sims[(cell, k, m, p)][e] for m in range(len(states))]
+        worst = max(runs, key=lambda r: r.delay)
+        d = point[None]
+        out.append(Point(cell, arc.related_pin, arc.pin, None, e, s, c,
+                         worst.delay / NS, d.delay, max(r.transition for r in runs) / NS, d.slew,
+                         worst.e_supply, worst.e_internal, worst.e_load, d.out_edge))
+    return out
+
+
+def _compare_non_unate(liberty: Path, simulated: Simulated, cell: str, k: str, stapts, got) -> list[Point]:
+    """A non_unate group's points: each output edge OpenSTA times against the worst of
+    the runs (every state, either input edge) that move the output that way."""
+    arc, states, pts = simulated.arcs[(cell, k)]
+    out = []
+    for (e, s, c), point in zip(stapts, got):
+        if arc.when not in point.non_unate:
+            raise IrvaError(cell, "interpolation", f"OpenSTA has no non_unate arc {arc.related_pin}->{arc.pin}"
+                            + (f" when {arc.when}" if arc.when else "") + f" in {Path(liberty).name}")
+        p = pts.index((s, c))
+        for out_edge, d in sorted(point.non_unate[arc.when].items()):
+            runs = [r for m in range(len(states)) for r in simulated.sims[(cell, k, m, p)].values()
+                    if r.out_edge == out_edge]
+            if not runs:
+                raise IrvaError(cell, "interpolation", f"no run of {arc.related_pin}->{arc.pin} moves "
+                                f"{arc.pin} {out_edge} at slew {s} ns, load {c} pF")
+            worst = max(runs, key=lambda r: r.delay)
+            out.append(Point(cell, arc.related_pin, arc.pin, arc.when, e, s, c,
+                             worst.delay / NS, d.delay, max(r.transition for r in runs) / NS, d.slew,
+                             worst.e_supply, worst.e_internal, worst.e_load, out_edge))
     return out
 
 
@@ -258,11 +354,14 @@ def main(argv=None) -> int:
     a.add_argument("--title", default="OpenSTA interpolation vs ngspice, off-grid points")
     args = a.parse_args(argv)
     points = check_library(Path(args.liberty), Path(args.netlist), Path(args.runs))
+    if not points:
+        print("FAILED: nothing was checked (no point compared)")
+        return 1
     text = report(points, args.title)
     if args.out:
         Path(args.out).write_text(text)
     print(text)
-    return 0 if all(p.delay_miss <= 1 and p.slew_miss <= 1 for p in points) else 1
+    return 0 if points and all(p.delay_miss <= 1 and p.slew_miss <= 1 for p in points) else 1
 
 
 if __name__ == "__main__":

@@ -49,9 +49,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .gates import Verdict, clean_gate, each_gate, leakage_gate
+from .accept import compared, missed, shipped_items
+from .gates import Verdict, clean_gate, each_gate
 from .independent import check_library
-from .shipped import Pairing, compare_cell, leakage_pairs, per_cell_medians, table_items
+from .shipped import per_cell_medians
 from .spec import SPEC
 from .sta import read_check_each
 from .yosys_check import map_and_prove
@@ -69,7 +70,6 @@ SLOW_FIELDS = {"step": str, "edge": str, "node": str, "off_mV": float, "capacita
                "rest_fJ": float, "bound_fJ": float, "tolerance_fJ": float}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 CLASSES = ("delay", "slew", "power", "hidden")
-NEEDED_CLASSES = ("delay", "slew", "power")  # every combinational kit cell ships these
 # the independent check's entry types, as its report orders them, and their short names
 ENTRIES = {"cell_rise": "c_rise", "cell_fall": "c_fall", "rise_transition": "t_rise",
            "fall_transition": "t_fall", "rise_power": "p_rise", "fall_power": "p_fall",
@@ -174,22 +174,7 @@ def judge(c: CellCheck, bounds: dict) -> dict[str, Verdict]:
         items["liberty"] = clean_gate(c.liberty_problems, "Liberty")
         return items
     items["OpenSTA"] = clean_gate(["not run"] if c.sta is None else c.sta, "OpenSTA read")
-    items["pairing"] = clean_gate(c.shipped_problems, "shipped pairing")
-    if c.errors is None:
-        items["shipped"] = clean_gate(["not compared"], "shipped tables")
-    else:
-        found = {e.arc_class for e in c.errors}
-        missing = [k for k in NEEDED_CLASSES if k not in found]
-        if missing:
-            items["shipped classes"] = clean_gate([f"no {k} table compared" for k in missing],
-                                                  "shipped tables")
-        for name, v in table_items(c.errors, bounds).items():
-            if name not in CLASSES:  # the class over all cells: this cell's, named apart
-                items[f"shipped {name}"] = v
-    if not c.leakage or not c.leakage[0]:
-        items["leakage"] = clean_gate(["no leakage state compared"], f"{c.cell} leakage")
-    else:
-        items["leakage"] = leakage_gate(*c.leakage, bounds["leakage"], f"{c.cell} leakage")
+    items.update(shipped_items(c.cell, c.errors, c.leakage, c.shipped_problems, bounds))
     items.update(independent_items(c))
     return items
 
@@ -214,11 +199,6 @@ def independent_items(c: CellCheck) -> dict[str, Verdict]:
 
 def cell_verdict(c: CellCheck, bounds: dict) -> Verdict:
     return each_gate(judge(c, bounds), c.cell)
-
-
-def missed(items: dict[str, Verdict]) -> list[str]:
-    """The failing gates' texts: the figures that missed."""
-    return [v.text.removesuffix(": OVER") for v in items.values() if not v.passed]
 
 
 def needed_entries(cell: Group) -> tuple[str, ...]:
@@ -266,16 +246,9 @@ def check_cells(cells: list[str], liberty_dir: Path, runs: Path, corner: str, sh
         if name not in kit_cells:
             c.shipped_problems.append("the kit ships no such cell")
             continue
-        pairing = Pairing([], [], [])
-        try:
-            c.errors = compare_cell(group, ref.one("cell", name), pairing)
-            c.leakage = tuple(list(x) for x in zip(*[(a, b) for _, a, b in
-                                                     leakage_pairs(group, ref.one("cell", name))])) or None
-        except Exception as e:  # a kit group ours lacks, an unreadable `when`
-            c.errors = None
-            c.shipped_problems.append(str(e).strip("'\""))
-        c.shipped_problems += [f"timing_sense differs: {x}" for x in pairing.sense_mismatch]
-        c.shipped_notes += pairing.index_mismatch  # compared by interpolating ours at the kit's points
+        c.errors, c.leakage, problems, notes = compared(group, ref.one("cell", name))
+        c.shipped_problems += problems
+        c.shipped_notes += notes  # compared by interpolating ours at the kit's points
     run = run_independent(files, netlists, independent_runs, corner)
     for c in checks:
         if c.cell in files:

@@ -271,6 +271,12 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
             problems.append(f"{where}: output {n} has no function")
         else:
             _expr(p.attr("function"), set(inputs), problems, f"{where}: pin {n} function")
+        # the load a tool may put on the output: without it, nothing says where the
+        # tables end (the check of the tables' last load against it could not be made)
+        if p.attr("max_capacitance") is None:
+            problems.append(f"{where}: output {n} has no max_capacitance")
+        else:
+            _number(p.attr("max_capacitance"), f"pin {n} max_capacitance", problems, where, positive=True)
         for t in p.sub("timing"):
             w = f"{where}: pin {n} timing from {t.attr('related_pin')}"
             if t.attr("related_pin") not in inputs:
@@ -300,11 +306,16 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
 
 
 def _within_max_capacitance(g: Group, pin: Group, problems: list[str], where: str) -> None:
-    """max_capacitance must be the table's last load, so nothing is extrapolated."""
+    """max_capacitance must be the table's last load, so nothing is extrapolated (a pin
+    without a max_capacitance, or with one that is no number, is reported by _check_cell)."""
     own, cap = g.cattr("index_2"), pin.attr("max_capacitance")
     if own is None or cap is None:
         return
-    if abs(floats(own[0])[-1] - float(cap)) > 1e-9 * max(1.0, float(cap)):
+    try:
+        value = float(cap)
+    except ValueError:
+        return
+    if abs(floats(own[0])[-1] - value) > 1e-9 * max(1.0, value):
         problems.append(f"{where}: max_capacitance {cap} is not the last index_2 {floats(own[0])[-1]:g}")
 
 

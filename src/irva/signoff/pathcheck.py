@@ -116,13 +116,48 @@ def read_verilog(path: Path, top: str) -> Module:
 
 
 def read_spef_caps(path: Path) -> dict[str, float]:
-    """Total capacitance per net (F) from a SPEF's *D_NET lines."""
+    """Total capacitance per net (F) from a SPEF's *D_NET lines; a SPEF with none (no
+    wire capacitance at all) or a *D_NET line whose total is no number raises."""
+    name = Path(path).name
     text = Path(path).read_text()
     unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(FF|PF)\s*$", text, re.M)
     if not unit:
-        raise IrvaError(Path(path).name, "pathcheck", "no *C_UNIT in FF or PF")
+        raise IrvaError(name, "pathcheck", "no *C_UNIT in FF or PF")
     scale = float(unit.group(1)) * (FF if unit.group(2) == "FF" else PF)
-    return {n: float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M)}
+    caps = {}
+    for line in re.findall(r"^\*D_NET\b.*$", text, re.M):
+        m = re.fullmatch(r"\*D_NET\s+(\S+)\s+([\d.eE+-]+)\s*", line)
+        try:
+            caps[m.group(1)] = float(m.group(2)) * scale
+        except (AttributeError, ValueError):
+            raise IrvaError(name, "pathcheck", f"a *D_NET line without a net and its total "
+                            f"capacitance: {line.strip()!r}") from None
+    if not caps:
+        raise IrvaError(name, "pathcheck", "no *D_NET section: the SPEF gives no net a wire capacitance")
+    return caps
+
+
+def design_nets(mod: Module) -> set[str]:
+    """The nets of a design: its ports and every net an instance connects."""
+    return set(mod.inputs) | set(mod.outputs) | {n for i in mod.instances for n in i.pins.values()}
+
+
+def chain_wire_caps(chain: Chain, every_net: bool = True) -> dict[str, float]:
+    """The chain's wire capacitance per net (F) from its SPEF, which must hold a *D_NET
+    for every net of the design (OpenSTA reads them all), or with `every_net` False for
+    every net the transistor-level deck puts a wire capacitance on (all but the input,
+    driven by an ideal ramp, and the held inputs, by ideal sources): a net left out
+    would be timed or simulated as if it had no wire at all."""
+    mod = read_verilog(chain.verilog, chain.top)
+    caps = read_spef_caps(chain.spef)
+    nets = design_nets(mod)
+    if not every_net:
+        nets -= {chain.input, *(p for p, _ in chain.ties)}
+    missing = sorted(nets - set(caps))
+    if missing:
+        raise IrvaError(chain.top, "pathcheck", f"{chain.spef.name} has no *D_NET for net"
+                        f"{'s' if len(missing) > 1 else ''} {', '.join(missing)} of {chain.verilog.name}")
+    return caps
 
 
 # ---------------------------------------------------------------- OpenSTA side
@@ -206,7 +241,7 @@ def thresholds(liberty: Path) -> Thresholds:
 def spice_chain(chain: Chain, th: Thresholds, corner: Corner, kit: Kit, folder: Path) -> dict:
     """Simulate the chain: path delay per input edge (ns) and per-net arrivals."""
     mod = read_verilog(chain.verilog, chain.top)
-    caps = read_spef_caps(chain.spef)
+    caps = chain_wire_caps(chain, every_net=False)
     ties = dict(chain.ties)
     node = {chain.input: chain.input}
     node.update({p: f"tie_{p}" for p in ties})
@@ -291,6 +326,7 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
     out_dir.mkdir(parents=True, exist_ok=True)
     corner = corner or make_corner("tt", 1.2, 25)
     kit = open_kit()
+    chain_wire_caps(chain)  # a SPEF that leaves a net out is refused before either side runs
     spef_path, sdf_path, spef_problems, sdf_problems = sta_chain(liberty, chain, out_dir)
     sim = spice_chain(chain, thresholds(liberty), corner, kit, out_dir / "ngspice")
     # no OpenSTA path for an edge (an arc disabled because it contradicts the held

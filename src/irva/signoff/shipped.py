@@ -16,6 +16,13 @@ slew (rise_transition, fall_transition), internal power (rise_power, fall_power 
 arcs) and hidden power. The tables' index values are compared too: ours are derived
 (the template's, scaled by the drive Irva finds in the netlist), the kit's are read
 only here.
+
+What cannot be compared fails, with an error naming the cell: a pin, a table or a
+leakage state the kit ships that ours lacks, a table of ours the kit's group lacks,
+tables over other axes, a table none of whose kit points lies in our index. A
+timing_sense that differs from the kit's fails the command line's verdict
+(`pairing_verdict`). A table whose index lacks some kit point is compared by
+interpolating ours at the kit's points inside our index, and listed as a note.
 """
 from __future__ import annotations
 
@@ -27,9 +34,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .gates import Verdict, each_gate, leakage_gate, median_gate
+from .gates import Verdict, clean_gate, each_gate, leakage_gate, median_gate
 from .liberty_check import parse_expr
 from .spec import SPEC
+from ..errors import IrvaError
 from ..grid import positions
 from ..liberty_parse import Group, floats, parse, table_values
 
@@ -73,6 +81,12 @@ class Pairing:
     sense_mismatch: list[str]  # shipped arcs whose timing_sense differs from ours
     only_ours: list[str]  # groups of ours the kit does not ship
     index_mismatch: list[str]  # tables whose index lacks a kit point: compared by interpolation
+
+
+def pairing_verdict(pairing: Pairing) -> Verdict:
+    """No shipped arc whose timing_sense differs from ours. Tables compared by
+    interpolation (`index_mismatch`) and groups only ours has are notes, not failures."""
+    return clean_gate(pairing.sense_mismatch, "timing_sense against the kit's")
 
 
 def stands_for(cell: Group, pin: str, related: str, when: str | None, hidden: bool = False) -> frozenset:
@@ -182,21 +196,61 @@ def at_kit_points(table: Group, where: tuple[np.ndarray, ...]) -> np.ndarray:
     return values[np.ix_(*where)]
 
 
+def _kinds(ours: Group, g: Group, ref: Group, pin: str, kind: str) -> list[str]:
+    """The table kinds of a paired group: the same in ours and in the kit's, each once;
+    anything else cannot be compared and is an error naming it."""
+    mine, theirs = [t.type for t in g.groups], [t.type for t in ref.groups]
+    what = _label(ours.name, pin, kind, ref)
+    for k in dict.fromkeys(mine + theirs):
+        if mine.count(k) != theirs.count(k) or mine.count(k) > 1:
+            raise IrvaError(ours.name, "shipped", f"{what}: {k}: ours has {mine.count(k)}, the kit "
+                            f"{theirs.count(k)}; the table cannot be compared")
+    return mine
+
+
+def _axes(ours: Group, table: Group, theirs: Group, what: str) -> None:
+    """Our table and the kit's over the same axes, each with values."""
+    for k in ("index_1", "index_2"):
+        if (table.cattr(k) is None) != (theirs.cattr(k) is None):
+            only = "the kit" if table.cattr(k) is None else "ours"
+            raise IrvaError(ours.name, "shipped", f"{what}: {k} in {only} only; tables over other axes "
+                            "cannot be compared")
+    for values, whose in ((table.cattr("values"), "ours"), (theirs.cattr("values"), "the kit")):
+        if values is None:
+            raise IrvaError(ours.name, "shipped", f"{what}: no values in {whose}")
+
+
 def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) -> list[TableError]:
     """Table errors of every group the kit ships for this cell (`pair_groups`). Raises
-    KeyError when the kit ships a group no group of ours stands for the same states as."""
+    KeyError when the kit ships a group no group of ours stands for the same states as,
+    and IrvaError for anything else of the kit's that cannot be compared (a pin, a kind
+    of group or a table ours lacks, a table ours has and the kit's group lacks, tables
+    over other axes or none of whose kit points lies in ours)."""
     pairing = pairing if pairing is not None else Pairing([], [], [])
     out = []
+    mine = {p.name for p in ours.sub("pin")}
+    for kit_pin in shipped.sub("pin"):
+        if kit_pin.name not in mine and (kit_pin.sub("timing") or kit_pin.sub("internal_power")):
+            raise IrvaError(ours.name, "shipped", f"the kit ships groups on pin {kit_pin.name}, which ours "
+                            "lacks: they cannot be compared")
     for pin in ours.sub("pin"):
         hidden = pin.attr("direction") == "input"
-        for kind in ("internal_power",) if hidden else ("timing", "internal_power"):
+        kinds = ("internal_power",) if hidden else ("timing", "internal_power")
+        kit_pin = shipped.sub("pin", pin.name)
+        others = {g.type for p in kit_pin for g in p.groups if g.type not in kinds}
+        if others & {"timing", "internal_power"}:
+            raise IrvaError(ours.name, "shipped", f"the kit ships {', '.join(sorted(others))} groups on "
+                            f"{pin.attr('direction')} pin {pin.name}, which this comparison does not read")
+        for kind in kinds:
             paired = pair_groups(ours, shipped, pin.name, kind, hidden)
             for g, ref in paired:
                 if kind == "timing" and g.attr("timing_sense") != ref.attr("timing_sense"):
                     pairing.sense_mismatch.append(f"{_label(ours.name, pin.name, kind, ref)}: ours "
                                                   f"{g.attr('timing_sense')}, kit {ref.attr('timing_sense')}")
+                _kinds(ours, g, ref, pin.name, kind)
                 for table in g.groups:
                     theirs = ref.one(table.type)
+                    _axes(ours, table, theirs, f"{_label(ours.name, pin.name, kind, g)} {table.type}")
                     where = kit_points(table, theirs)
                     kit_values = np.array(table_values(theirs))
                     if where is None:
@@ -204,7 +258,8 @@ def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) ->
                         kit_values = kit_values.reshape(inside.shape)
                         what = f"{_label(ours.name, pin.name, kind, g)} {table.type}"
                         if not inside.any():
-                            raise KeyError(f"{what}: no point of the kit's index lies inside ours")
+                            raise IrvaError(ours.name, "shipped", f"{what}: no point of the kit's index lies "
+                                            "inside ours; the table cannot be compared")
                         pairing.index_mismatch.append(f"{what}: ours interpolated at {int(inside.sum())} of the "
                                                       f"kit's {inside.size} points (the rest lie outside ours)")
                         errors = values[inside] / kit_values[inside] - 1.0
@@ -269,7 +324,8 @@ def _leakage_minterms(cell: Group, when: str) -> frozenset:
 def leakage_pairs(cell: Group, shipped: Group) -> list[tuple[str, float, float]]:
     """(when, ours, shipped) per leakage state the kit ships, states paired by the input
     states they hold in (an output literal adds nothing); a kit group that lumps several
-    states is paired with the mean of ours over them."""
+    states is paired with the mean of ours over them. A kit state that pairs with none
+    of ours is an error naming the cell and the state."""
     ours = {_leakage_minterms(cell, g.attr("when")): float(g.attr("value"))
             for g in cell.sub("leakage_power")}
     single = {next(iter(k)): v for k, v in ours.items() if len(k) == 1}
@@ -282,6 +338,12 @@ def leakage_pairs(cell: Group, shipped: Group) -> list[tuple[str, float, float]]
             out.append((g.attr("when"), ours[states], float(g.attr("value"))))
         elif states and all(s in single for s in states):
             out.append((g.attr("when"), float(np.mean([single[s] for s in states])), float(g.attr("value"))))
+        else:
+            why = ("it holds in no input state" if not states else
+                   f"ours has no leakage_power state for {len([s for s in states if s not in single])} of "
+                   f"the {len(states)} input states it holds in")
+            raise IrvaError(cell.name, "shipped leakage", f"the kit's leakage_power when \"{g.attr('when')}\" "
+                            f"pairs with no state of ours: {why}")
     return out
 
 
@@ -459,7 +521,8 @@ def main(argv=None) -> int:
     if a.out:
         Path(a.out).write_text(text)
     print(text)
-    verdicts = [table_verdicts(errors, bounds), leakage_verdicts(leakage_by_cell(*libs), bounds["leakage"])]
+    verdicts = [table_verdicts(errors, bounds), leakage_verdicts(leakage_by_cell(*libs), bounds["leakage"]),
+                pairing_verdict(pairing)]
     print("\n".join(v.text for v in verdicts))
     return 0 if all(v.passed for v in verdicts) else 1
 

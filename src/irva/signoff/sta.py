@@ -152,6 +152,16 @@ class Dcalc:
     slew: float
 
 
+class DcalcPoint(dict):
+    """One point's arcs, keyed by the timing group's `when` (None: unconditional): for a
+    unate group its one arc; `non_unate` holds each non_unate group's two arcs for the
+    point's input edge, by output edge ({"rise": Dcalc, "fall": Dcalc})."""
+
+    def __init__(self):
+        super().__init__()
+        self.non_unate: dict[str | None, dict[str, Dcalc]] = {}
+
+
 _EDGE = {"^": "rise", "v": "fall"}
 
 
@@ -235,12 +245,14 @@ def parse_report_dcalc(text: str, related_pin: str, pin: str) -> list[list[Dcalc
 
 def dcalc(liberty: Path | str, cell: str, related_pin: str, pin: str,
           points: Sequence[tuple[str, float, float]],
-          out_dir: Path | None = None) -> list[dict[str | None, Dcalc]]:
+          out_dir: Path | None = None) -> list[DcalcPoint]:
     """For each (input edge, input slew ns, load pF) point, the delay and output slew
     OpenSTA computes from `liberty` for `related_pin` -> `pin` of `cell`.
 
-    One sta run for all points. The result has one dict per point, keyed by the
-    timing group's `when` as the library spells it (None for an unconditional group).
+    One sta run for all points. The result has one dict per point (a `DcalcPoint`),
+    keyed by the timing group's `when` as the library spells it (None for an
+    unconditional group); a non_unate group, which times both output edges, is in its
+    `non_unate`, by `when` and output edge.
     The slew set on the input port is the slew OpenSTA looks the tables up with
     (`input_net_transition`); with the kit's 20-80 % thresholds and
     slew_derate_from_library 1 it is the library's index value itself."""
@@ -280,21 +292,24 @@ def dcalc(liberty: Path | str, cell: str, related_pin: str, pin: str,
         edges = parse_report_dcalc(chunk, related_pin, pin)
         if len(conds) != len(edges):
             raise IrvaError(cell, step, f"{len(conds)} timing edges but {len(edges)} report_dcalc blocks")
-        point: dict[str | None, Dcalc] = {}
+        point = DcalcPoint()
         for cond, arcs in zip(conds, edges):
             key = None if cond == "-" else spelling.get(normalise_when(cond), cond)
             mine = [a for a in arcs if a.in_edge == edge]
-            if len(mine) == 2 and {a.out_edge for a in mine} == {"rise", "fall"}:
-                continue  # a non_unate group times both output edges; its states are unate
-            if len(mine) != 1:
+            both = len(mine) == 2 and {a.out_edge for a in mine} == {"rise", "fall"}
+            if len(mine) != 1 and not both:
                 raise IrvaError(cell, step, f"{len(mine)} arcs for input {edge} when {key}")
-            a = mine[0]
-            if a.delay != a.delay or a.slew != a.slew:  # nan: not printed
-                raise IrvaError(cell, step, f"report_dcalc printed no delay or slew for input {edge} when {key}")
-            if key in point:
+            for a in mine:
+                if a.delay != a.delay or a.slew != a.slew:  # nan: not printed
+                    raise IrvaError(cell, step, f"report_dcalc printed no delay or slew for input {edge} "
+                                    f"to output {a.out_edge} when {key}")
+            if key in point or key in point.non_unate:
                 raise IrvaError(cell, step, f"two timing groups with when {key}")
-            point[key] = a
-        if not point:
+            if both:  # a non_unate group times both output edges
+                point.non_unate[key] = {a.out_edge: a for a in mine}
+            else:
+                point[key] = mine[0]
+        if not point and not point.non_unate:
             raise IrvaError(cell, step, f"OpenSTA found no arc {related_pin} -> {pin}")
         results.append(point)
     return results
