@@ -252,9 +252,9 @@ READ_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1")
 
 
 def test_read_check_each_fails_on_one_file(cell_liberty_dir, tmp_path):
-    """Three per-cell libraries, one with a table row one value short of its index:
-    OpenSTA warns on that file, and the verdict fails naming it alone; the clean three
-    pass."""
+    """Garbled input, not a planted fault: three per-cell libraries, one of them garbled
+    (a table row cut one value short of its index). OpenSTA warns on that file, and the
+    verdict fails naming it alone; the clean three pass."""
     files = []
     for cell in READ_CELLS:
         files.append(tmp_path / f"{cell}.lib")

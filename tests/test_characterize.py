@@ -14,16 +14,19 @@ from irva.characterize import ARC_STEP, max_step, simulate_arc, simulate_arc_tab
 from irva.errors import IrvaError
 from irva.signoff.spec import SPEC
 
+from faultpatch import patched_copy
+
 CELL = "sg13g2_inv_1"
 
 
-def _decks_with(tmp_path: Path, old: str, new: str, deck: str = "arc.sp") -> Path:
-    decks = tmp_path / "decks"
-    shutil.copytree(ngspice.DECKS, decks)
-    text = (decks / deck).read_text()
-    assert old in text
-    (decks / deck).write_text(text.replace(old, new, 1))
-    return decks
+def faulty_decks(name: str, tmp_path: Path) -> Path:
+    """A copy of the deck folder in which the deck the fault patch `name` changes is patched
+    (tests/faults); the test hands it to ngspice.DECKS."""
+    deck = patched_copy(name, tmp_path)
+    for other in ngspice.DECKS.iterdir():
+        if not (deck.parent / other.name).exists():
+            shutil.copy(other, deck.parent / other.name)
+    return deck.parent
 
 
 def _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks: Path, cell_liberty_dir):
@@ -44,16 +47,19 @@ def _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks: Path, cel
 
 
 def test_unmeasured_value_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
-    """A threshold the output never crosses: the measurement fails, the run raises."""
-    decks = _decks_with(tmp_path, "meas tran tlo_1${a} when v(out_1)=${v_slew_lo}",
-                        "meas tran tlo_1${a} when v(out_1)=5", "arc_point.sp")
+    """A threshold the output never crosses (the deliberate test bug
+    tests/faults/arc_point_unmeasured_threshold.patch): the measurement fails, the run
+    raises."""
+    decks = faulty_decks("arc_point_unmeasured_threshold", tmp_path)
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "tlo_1" in err
 
 
 def test_ngspice_error_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
-    """A deck ngspice cannot read: its error is reported with the run folder."""
-    decks = _decks_with(tmp_path, ".include '${netlist}'", ".include '${netlist}.missing'")
+    """A deck ngspice cannot read (the deliberate test bug
+    tests/faults/arc_includes_a_missing_netlist.patch): its error is reported with the run
+    folder."""
+    decks = faulty_decks("arc_includes_a_missing_netlist", tmp_path)
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "ngspice" in err
 
@@ -74,16 +80,16 @@ def _inv_setup(kit, tmp_path, cell=CELL, arc_index=0):
 
 
 def test_unsettled_output_raises(kit, tmp_path, monkeypatch):
-    """A window too short for the load and no retry left: the output has not settled,
-    no value is written."""
-    import irva.characterize as ch
+    """A window too short for the load and no retry left (the deliberate test bug
+    tests/faults/characterize_window_too_short.patch, in a copy of characterize.py): the
+    output has not settled, no value is written."""
+    from faultpatch import patched_module
 
+    ch = patched_module("characterize_window_too_short", tmp_path, monkeypatch)
+    assert (ch.SETTLE_FIXED, ch.SETTLE_PER_PF, ch.SETTLE_RETRIES) == (0.0, 0.0, 1)
     setup = _inv_setup(kit, tmp_path)
-    monkeypatch.setattr(ch, "SETTLE_PER_PF", 0.0)
-    monkeypatch.setattr(ch, "SETTLE_FIXED", 0.0)
-    monkeypatch.setattr(ch, "SETTLE_RETRIES", 1)
     with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y .*did not settle.*after 2 windows"):
-        simulate_arc(setup, 0.0186e-9, 0.06e-12, tmp_path / "run")
+        ch.simulate_arc(setup, 0.0186e-9, 0.06e-12, tmp_path / "run")
 
 
 def test_window_grows_until_the_output_settles(kit, tmp_path):
@@ -127,39 +133,26 @@ def test_a_table_in_one_session_equals_each_point_alone(kit, tmp_path):
         assert simulate_arc(setup, slew, load, tmp_path / f"alone{k}") == table[k]
 
 
-def _planted_point(monkeypatch, which: int, old: str, new: str, count: int = 1):
-    """Point `which` of every arc session with `old` of its `.control` lines replaced, the
-    first `count` times (-1: everywhere, in every try of the point)."""
-    import irva.characterize as ch
-
-    rendered = ch._arc_point
-
-    def point(setup, k, slew, load, ends):
-        text = rendered(setup, k, slew, load, ends)
-        assert old in text
-        return text.replace(old, new, count) if k == which else text
-    monkeypatch.setattr(ch, "_arc_point", point)
-
-
-# a planted fault in the second point's `.control` lines, and what the error must then say
+# a fault patch of the arc deck's point (tests/faults) that hits the second point alone
+# (point 1), and what the error must then say
 PLANTED_POINTS = {
     # every try's largest step 1e-30 s: "timestep too small" each time; no table, though the
     # points around it ran
-    "failed": ("\ntran 1e-12 1e-9 0 1e-30\n* ", -1,
+    "failed": ("arc_point_second_point_stops_every_try",
                r"ngspice run in .*[Tt]imestep too small.* \(try 3 of 3, trapezoidal integration\)$"),
     # ngspice leaves the session (`quit`, exit status 0): never the first point's values alone
-    "ended": ("\nquit\ntran ", 1, "the ngspice session in .* ended before this point did"),
+    "ended": ("arc_point_session_quits_at_second_point", "the ngspice session in .* ended before this point did"),
 }
 
 
 @pytest.mark.parametrize("fault", PLANTED_POINTS)
 def test_a_point_that_fails_fails_the_table_naming_its_step(fault, kit, tmp_path, monkeypatch):
     """A transient that fails under every try, or a session that ends, at the second of
-    three points: an error naming that point's slew and load, what happened and the last
-    try, and no table."""
-    planted, count, said = PLANTED_POINTS[fault]
+    three points (the deliberate test bugs of PLANTED_POINTS): an error naming that point's
+    slew and load, what happened and the last try, and no table."""
+    patch, said = PLANTED_POINTS[fault]
     setup = _inv_setup(kit, tmp_path)
-    _planted_point(monkeypatch, 1, "\ntran ", planted, count)
+    monkeypatch.setattr(ngspice, "DECKS", faulty_decks(patch, tmp_path))
     with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: {said}"):
         simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
 
@@ -178,9 +171,10 @@ STAND_IN = {
 
 @pytest.mark.parametrize("how", STAND_IN)
 def test_a_session_that_dies_is_an_error_naming_its_point(how, kit, tmp_path, monkeypatch):
-    """ngspice ends with a non-zero status (a stand-in on PATH writes a log, then ends so):
-    an error naming the point the log's first problem lies in, or the point it was in,
-    and the exit status, never the last point's name for an earlier point's failure."""
+    """ngspice ends with a non-zero status (a script on PATH stands in for ngspice: it
+    writes a log, then ends so): an error naming the point the log's first problem lies
+    in, or the point it was in, and the exit status, never the last point's name for an
+    earlier point's failure."""
     log, end, said = STAND_IN[how]
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
@@ -238,18 +232,15 @@ def test_internal_energy_does_not_hang_on_the_step(kit, tmp_path):
 def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
     """irva_maj3 with A, B high and C low at reltol 1e-6 and abstol 1e-18 (a branch
     current that cannot settle that finely): Newton fails and ngspice falls back to a
-    transient op, whose nA of capacitor current are no leakage: an error, not a value."""
+    transient op, whose nA of capacitor current are no leakage: an error, not a value. The
+    tolerances are the deliberate test bug tests/faults/leakage_tolerances_too_tight.patch,
+    in a copy of the leakage deck."""
     from irva.characterize import characterize_leakage
     from irva.kit import corner
     from irva.logic import analyse
     from irva.netlist import read_subckt, to_spice
 
-    decks = tmp_path / "decks"
-    shutil.copytree(ngspice.DECKS, decks)
-    text = (decks / "leakage.sp").read_text()
-    assert "reltol=1e-5 abstol=1e-15" in text
-    (decks / "leakage.sp").write_text(text.replace("reltol=1e-5 abstol=1e-15", "reltol=1e-6 abstol=1e-18"))
-    monkeypatch.setattr(ngspice, "DECKS", decks)
+    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("leakage_tolerances_too_tight", tmp_path))
     cases = Path(__file__).parent / "cases"
     sub = read_subckt(cases / "maj3.cdl", "irva_maj3")
     (tmp_path / "maj3.spice").write_text(to_spice(sub))
@@ -377,7 +368,9 @@ def test_hidden_energy_holds_when_the_solver_tolerances_are_tightened(cell, pin,
 
 def test_leakage_runs_before_any_transient(kit, tmp_path, monkeypatch):
     """Leakage is the cheapest step and runs first: a cell whose DC operating point
-    cannot be found fails before any transient is run."""
+    cannot be found fails before any transient is run. characterize_leakage is replaced by
+    a stand-in for a leakage run that finds no operating point; the arcs' and hidden
+    power's steps by stand-ins that note that they ran."""
     import irva.characterize as ch
     from irva.kit import corner
 
@@ -399,7 +392,8 @@ def test_hidden_edge_not_back_at_dc_is_an_error(unsettled, kit, tmp_path, monkey
     """One edge back at DC, the other not by the run's end, a node 0.5 V from its DC point
     with 10 fF: what it still moves (up to 6 fJ) is far over the hidden-power tolerance, so
     it is an error naming the cell, the step, the node and the figures, never the settled
-    edge alone."""
+    edge alone. _hidden_session stands in for the ngspice session (it hands back those two
+    edges), node_capacitances for the AC probe (10 fF)."""
     import irva.characterize as ch
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})

@@ -188,6 +188,9 @@ BROKEN = (["garbled", "not an object", "workers a bool", "cpu_seconds a string",
 
 @pytest.mark.parametrize("how", BROKEN)
 def test_a_garbled_or_incomplete_record_leaves_the_cell_out(how, tmp_path):
+    """Garbled input, not a planted fault: a cell.json garbled, cut short or lacking a
+    field (or a field of the wrong type, cell or corner) is refused, and the cell is left
+    out naming its record."""
     rec, problems = kr.read_record(_write(tmp_path, _broken("sg13g2_x_1", how)), "sg13g2_x_1", CORNER)
     assert rec is None and problems
     c = cell_check()
@@ -320,9 +323,11 @@ def test_yosys_problems_none_on_a_library_that_maps(merged_liberty):
 
 
 def test_yosys_problems_on_a_garbled_or_missing_library(merged_liberty, tmp_path):
-    """A library cut short cannot be read, and a missing one cannot be mapped: each is a
-    problem, named as Yosys's, never a pass. (A wrong `function` maps and proves against
-    itself: test_yosys.py's wrong-function fault proves against the true library.)"""
+    """Garbled input, not a planted fault: a library cut short cannot be read, and a
+    missing one cannot be mapped: each is a problem, named as Yosys's, never a pass. (A
+    wrong `function` maps and proves against itself: test_yosys.py's wrong-function
+    fault, tests/faults/liberty_nand2_function_nor.patch, proves against the true
+    library.)"""
     text = merged_liberty.read_text()
     cut = tmp_path / "cut.lib"
     cut.write_text(text[: len(text) // 2])

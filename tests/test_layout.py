@@ -13,6 +13,8 @@ from irva.kit import open_kit
 from irva.logic import analyse
 from irva.netlist import read_subckt, to_spice
 
+from faultpatch import patched_copy
+
 
 A21OI = "sg13g2_a21oi_1"
 
@@ -80,24 +82,18 @@ def test_lvs_matches(kit, tmp_path, cell):
     assert layout.lvs_verdict(report.read_text())[0]
 
 
-def _doctored_cdl(kit, tmp_path, old: str, new: str):
-    text = kit.cdl.read_text()
-    start = text.index(f".SUBCKT {A21OI} ")
-    end = text.index(".ENDS", start)
-    body = text[start:end]
-    assert old in body
-    path = tmp_path / "doctored.cdl"
-    path.write_text(text[:start] + body.replace(old, new, 1) + text[end:])
-    return path
-
-
-@pytest.mark.parametrize("old,new", [
-    ("MN0 Y B1 VSS", "MN0 Y A1 VSS"),  # wrong gate: topology differs
-    ("MP2 Y B1 net2 VDD sg13_lv_pmos m=1 w=1.12u", "MP2 Y B1 net2 VDD sg13_lv_pmos m=1 w=2.24u"),
+@pytest.mark.parametrize("patch,device,field,changed", [
+    ("a21oi_1_mn0_gate_on_a1", "MN0", "g", "A1"),  # wrong gate: topology differs
+    ("a21oi_1_mp2_width_doubled", "MP2", "w", 2.24e-6),  # a property differs
 ])
-def test_lvs_mismatch_raises(kit, tmp_path, old, new):
+def test_lvs_mismatch_raises(kit, tmp_path, patch, device, field, changed):
+    """The layout against a21oi_1's CDL with one device changed (a deliberate test bug of
+    tests/faults, in a copy of the kit's CDL): LVS fails and writes no report."""
     net = layout.extract_lvs(kit, A21OI, tmp_path)
-    cdl = _doctored_cdl(kit, tmp_path, old, new)
+    cdl = patched_copy(patch, tmp_path, source=kit.cdl)
+    devices = {p: {d.name: d for d in read_subckt(p, A21OI).devices} for p in (kit.cdl, cdl)}
+    assert {n for n, d in devices[cdl].items() if d != devices[kit.cdl][n]} == {device}
+    assert getattr(devices[cdl][device], field) == (pytest.approx(changed) if field == "w" else changed)
     with pytest.raises(IrvaError) as e:
         layout.lvs(kit, A21OI, net, tmp_path / "out", cdl=cdl)
     assert e.value.cell == A21OI and e.value.step == "lvs"
@@ -105,7 +101,8 @@ def test_lvs_mismatch_raises(kit, tmp_path, old, new):
 
 
 def test_lvs_against_another_cell_raises(kit, tmp_path):
-    """The a21oi_1 layout netlist renamed as nand2_1 does not match nand2_1's CDL."""
+    """The a21oi_1 layout netlist garbled into nand2_1's (renamed so) does not match
+    nand2_1's CDL."""
     net = layout.extract_lvs(kit, A21OI, tmp_path)
     renamed = tmp_path / "renamed.spice"
     renamed.write_text(net.read_text().replace(A21OI, "sg13g2_nand2_1"))

@@ -6,10 +6,6 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
-import subprocess
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +16,7 @@ from irva.errors import IrvaError
 from irva.kit import corner, read_shipped_header
 from irva.liberty import on_kit_grid, write_cell
 from irva.liberty_parse import floats, parse, table_values
+from irva.netlist import read_subckt
 from irva.signoff import interpolation
 from irva.signoff.gates import energy_balance_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file, check_text
@@ -28,9 +25,10 @@ from irva.signoff.shipped import (CLASSES, Pairing, at_kit_points, compare_cell,
                                   leakage_verdicts, medians, read_pair, report, scalar_rows, table_verdicts)
 from irva.signoff.spec import SPEC
 
+from faultpatch import patched_copy, patched_module
+
 REPO = Path(__file__).resolve().parents[1]
 REPORTS = REPO / "reports"
-FAULTS = Path(__file__).resolve().parent / "faults"
 TT = corner("tt", 1.20, 25)
 PLAIN_BOUNDS = SPEC["shipped"]["plain"]
 EXTRACTED_BOUNDS = SPEC["shipped"]["extracted"]
@@ -75,6 +73,8 @@ def test_header_equals_shipped(kit, merged_liberty):
 
 
 def test_strict_check_catches_unknown_attribute(merged_liberty, tmp_path):
+    """The merged library garbled (an attribute Liberty does not know added to its first
+    timing group): the strict check names it."""
     text = merged_liberty.read_text().replace("timing_type : combinational;",
                                               "timing_type : combinational;\n  timing_label : x;", 1)
     bad = tmp_path / "bad.lib"
@@ -83,6 +83,8 @@ def test_strict_check_catches_unknown_attribute(merged_liberty, tmp_path):
 
 
 def test_strict_check_catches_max_capacitance_past_the_table(merged_liberty, tmp_path):
+    """The merged library garbled (its first max_capacitance doubled, past the pin's
+    tables): the strict check names it."""
     text = re.sub(r"(max_capacitance : )([\d.]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * 2:g};",
                   merged_liberty.read_text(), count=1)
     bad = tmp_path / "bad.lib"
@@ -96,9 +98,9 @@ def _first_cell_rise(text: str) -> tuple[int, int, str]:
 
 
 def test_strict_check_catches_an_index_without_a_kit_point(merged_liberty, tmp_path):
-    """A table's own index may hold more points than the template, never fewer: one
-    whose index_2 lost a drive-scaled kit load (and a column of values) is a problem;
-    so is an index_2 out of order."""
+    """A table's own index may hold more points than the template, never fewer: the merged
+    library garbled so that a table's index_2 lost a drive-scaled kit load (and a column
+    of values) is a problem; so is one garbled so that an index_2 is out of order."""
     text = merged_liberty.read_text()
     assert not check_text(text)
     _, at, index_2 = _first_cell_rise(text)
@@ -124,7 +126,8 @@ def test_strict_check_catches_an_index_without_a_kit_point(merged_liberty, tmp_p
 def test_on_kit_grid_cuts_every_table_to_its_template(merged_liberty, tmp_path):
     """The view ABC maps with: every table at its template's points alone (loads scaled by
     the drive), the values the refined table holds there; the rest of the file as it was;
-    strictly clean. A table whose index lacks a template point cannot be cut."""
+    strictly clean. A table whose index lacks a template point, or one naming an unknown
+    template (the library garbled so), cannot be cut."""
     text = merged_liberty.read_text()
     view = on_kit_grid(text)
     assert not check_text(view)
@@ -454,15 +457,13 @@ def test_interpolation_within_tolerance(off_grid):
 # ---------------------------------------------------------------- 6: planted faults
 
 def test_fault_doubled_length_is_caught(kit, tmp_path):
-    """One transistor's length doubled in the netlist (a21oi_1 MN0, the B1 pull-down):
-    the library characterised from it, timed by OpenSTA, misses ngspice on the true
-    netlist by more than the tolerance of check 4 on the B1 arcs, and on no other."""
-    cdl = kit.cdl.read_text()
-    cell = re.search(r"^\.SUBCKT sg13g2_a21oi_1 .*?^\.ENDS", cdl, re.M | re.S).group(0)
-    faulty = re.sub(r"^(MN0 Y B1 VSS VSS sg13_lv_nmos .*?l=)130\.00n", r"\g<1>260.00n", cell, flags=re.M)
-    assert faulty != cell
-    netlist = tmp_path / "a21oi_long.cdl"
-    netlist.write_text(faulty + "\n")
+    """One transistor's length doubled in the netlist (a21oi_1 MN0, the B1 pull-down: the
+    deliberate test bug tests/faults/a21oi_1_mn0_length_doubled.patch, in a copy of the
+    kit's CDL): the library characterised from it, timed by OpenSTA, misses ngspice on the
+    true netlist by more than the tolerance of check 4 on the B1 arcs, and on no other."""
+    netlist = patched_copy("a21oi_1_mn0_length_doubled", tmp_path, source=kit.cdl)
+    length = {p: {d.name: d.l for d in read_subckt(p, "sg13g2_a21oi_1").devices} for p in (kit.cdl, netlist)}
+    assert length[netlist] == {**length[kit.cdl], "MN0": pytest.approx(2 * length[kit.cdl]["MN0"])}
     ch = characterize_cell(netlist, "sg13g2_a21oi_1", TT, tmp_path / "runs", kit=kit)
     lib = write_cell(ch, tmp_path, kit.name)
     points = interpolation.check_library(lib, kit.cdl, tmp_path / "check", n=6)
@@ -480,20 +481,10 @@ def test_fault_refinement_settling_every_interval_is_caught(kit, tmp_path, monke
     a copy of refine.py: refine() takes every interval it probes for settled, whatever its
     candidate lines miss, so it inserts none. inv_1 characterised with it keeps the kit's
     grid alone, and the interpolation check catches it."""
-    from irva import characterize, refine
+    from irva import characterize
 
-    copy = tmp_path / "copy"
-    (copy / "src" / "irva").mkdir(parents=True)
-    shutil.copy(refine.__file__, copy / "src" / "irva" / "refine.py")
-    subprocess.run(["git", "apply", str(FAULTS / "refine_settles_every_interval.patch")], cwd=copy,
-                   check=True, capture_output=True, text=True)
-    module = types.ModuleType("irva.refine_with_bug")
-    module.__package__ = "irva"
-    monkeypatch.setitem(sys.modules, module.__name__, module)
-    source = (copy / "src" / "irva" / "refine.py").read_text()
-    assert source.startswith("# DELIBERATE TEST BUG")
-    exec(compile(source, "refine_with_bug.py", "exec"), module.__dict__)
-    monkeypatch.setattr(characterize, "refine", module)
+    monkeypatch.setattr(characterize, "refine",
+                        patched_module("refine_settles_every_interval", tmp_path, monkeypatch))
     ch = characterize_cell(kit.cdl, "sg13g2_inv_1", TT, tmp_path / "runs", kit=kit)
     assert [len(a.index_2) for a in ch.arcs] == [7]
     points = interpolation.check_library(write_cell(ch, tmp_path, kit.name), kit.cdl, tmp_path / "check")
@@ -522,8 +513,8 @@ def test_energy_balance_on_every_characterised_point(merged_liberty, extracted_l
 
 
 def test_strict_check_of_a_leakage_only_library(tmp_path):
-    """A leakage-only library reads clean; one that carries a capacitance anyway, or a
-    cell without leakage_power, does not."""
+    """A leakage-only library reads clean; garbled so that it carries a capacitance
+    anyway, or a cell without leakage_power, it does not."""
     lib = REPO / "build" / "irva_tt_1p20V_99p85C_leakage.lib"
     text = lib.read_text()
     assert not check_file(lib)

@@ -202,7 +202,9 @@ def test_solver_leakage_against_ngspice(cell, temp):
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_room_temperature_tables_into_373K_is_caught(cell, table_temp):
     """The specification's planted fault: device tables built at 27 C (and the proving
-    set's own, at 25 C) fed into a 373 K solve push leakage out of its bound."""
+    set's own, at 25 C) fed into a 373 K solve push leakage out of its bound. The fault lies
+    in the arguments alone (solver_leakage hands the solver tables of another temperature);
+    no product code is changed, so it takes no patch of tests/faults."""
     ngspice = library_leakage(library(99.85), cell)
     ours = solver_leakage(cell, 99.85, table_temp, tables_at_27C() if table_temp == 27.0 else None)
     whens = sorted(ngspice)

@@ -1,11 +1,10 @@
 """OpenSTA sign-off checks: the library reads cleanly, OpenSTA's delays are sane, and
 each chain timed by OpenSTA matches ngspice within the spec's path tolerance; planted
-faults must fail."""
-import re
-import shutil
+faults (patches under tests/faults, applied to a copy of the built library) must fail."""
 from pathlib import Path
 
 import pytest
+from faultpatch import patched_copy
 
 from irva.signoff import sta
 from irva.errors import IrvaError
@@ -22,64 +21,22 @@ WHENS = ("(A1 * !A2)", "(!A1 * A2)", "(!A1 * !A2)")
 SWAP_ARC = ("sg13g2_a21oi_1", "B1", "(!A1 * !A2)")
 
 
-# ---------------------------------------------------------------- Liberty text edits
+# ---------------------------------------------------------------- planted faults: patches
 
-def _block_end(text: str, start: int) -> int:
-    depth = 0
-    for j in range(text.index("{", start), len(text)):
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                return j + 1
-    raise ValueError("unbalanced braces")
+def planted(name: str, merged: Path, tmp_path: Path) -> Path:
+    """The copy of the built library with tests/faults/<name>.patch applied; its copy
+    says what it is in a comment."""
+    bad = patched_copy(name, tmp_path, source=merged)
+    assert "/* DELIBERATE TEST BUG: " in bad.read_text().splitlines()[1]
+    return bad
 
 
-def cell_span(text: str, cell: str) -> tuple[int, int]:
-    """Where the cell() group of `cell` sits in `text`."""
-    c = re.search(rf'^\s*cell\s*\(\s*"?{cell}"?\s*\)', text, re.M)
-    assert c, cell
-    return c.start(), _block_end(text, c.start())
-
-
-def timing_span(text: str, cell: str, related_pin: str, when: str | None = None) -> tuple[int, int]:
-    """Where the timing() group of `cell` for `related_pin` (and `when`) sits in `text`."""
-    start_cell, end_cell = cell_span(text, cell)
-    timing = re.compile(r"^\s*timing\s*\(\s*\)", re.M)
-    pos = text.index("{", start_cell) + 1
-    while (m := timing.search(text, pos, end_cell)):
-        end = _block_end(text, m.start())
-        body = text[m.start():end]
-        w = re.search(r'\bwhen\s*:\s*"([^"]*)"', body)
-        if (re.search(rf'\brelated_pin\s*:\s*"?{related_pin}"?\s*;', body)
-                and (sta.normalise_when(w.group(1)) if w else None)
-                == (sta.normalise_when(when) if when else None)):
-            return m.start(), end
-        pos = end
-    raise AssertionError(f"no timing group {cell} {related_pin} when {when}")
-
-
-def edit_timing(text: str, cell: str, related_pin: str, when: str | None, fn) -> str:
-    a, b = timing_span(text, cell, related_pin, when)
-    changed = fn(text[a:b])
-    assert changed != text[a:b], "the edit changed nothing"
-    return text[:a] + changed + text[b:]
-
-
-def swap_rise_fall(body: str) -> str:
-    return body.replace("cell_rise", "@@").replace("cell_fall", "cell_rise").replace("@@", "cell_fall")
-
-
-def flip_sense(body: str) -> str:
-    return body.replace("negative_unate", "positive_unate")
-
-
-def planted(tmp_path: Path, merged: Path, name: str, text: str) -> Path:
-    assert text != merged.read_text()
-    path = tmp_path / f"{name}.lib"
-    path.write_text(text)
-    return path
+def _timing(lib_path: Path, cell: str, related_pin: str, when: str | None, pin: str = "Y"):
+    """The one timing group of `cell`'s `pin` for `related_pin` and `when` (None: without)."""
+    found = [t for t in parse(lib_path.read_text()).one("cell", cell).one("pin", pin).sub("timing")
+             if t.attr("related_pin") == related_pin and t.attr("when") == when]
+    assert len(found) == 1, (cell, related_pin, when, len(found))
+    return found[0]
 
 
 # ---------------------------------------------------------------- read checks
@@ -122,7 +79,10 @@ def test_read_check_raises_on_warning(tmp_path, merged_liberty):
 
 
 def test_read_check_raises_on_syntax_error(tmp_path, merged_liberty):
-    bad = planted(tmp_path, merged_liberty, "broken", merged_liberty.read_text().replace("{", "", 3))
+    """Garbled input, not a planted fault: a copy of the library with its first three
+    opening braces removed is refused, naming the file."""
+    bad = tmp_path / "broken.lib"
+    bad.write_text(merged_liberty.read_text().replace("{", "", 3))
     with pytest.raises(IrvaError) as e:
         sta.read_check([bad])
     assert e.value.cell == str(bad)
@@ -243,8 +203,9 @@ def test_chain_senses_follow_the_held_inputs(chain_run):
 # ---------------------------------------------------------------- planted faults
 
 def test_fault_swapped_rise_fall(merged_liberty, tmp_path):
-    """cell_rise <-> cell_fall on an arc where they differ by more than the tolerance: the arc
-    check (OpenSTA's dcalc against ngspice) reports a delay outside tolerance."""
+    """liberty_a21oi_rise_fall_swapped.patch: cell_rise <-> cell_fall on a21oi_1 B1->Y when
+    "(!A1 * !A2)", an arc where they differ by more than the tolerance: the arc check
+    (OpenSTA's dcalc against ngspice) reports a delay outside tolerance."""
     cell, rp, when = SWAP_ARC
     t = _tables(merged_liberty, cell, rp)[when]
     rise, fall = t["cell_rise"][1], t["cell_fall"][1]
@@ -254,8 +215,9 @@ def test_fault_swapped_rise_fall(merged_liberty, tmp_path):
                key=lambda ij: abs(rise[ij[0]][ij[1]] - fall[ij[0]][ij[1]]) / min(rise[ij[0]][ij[1]], fall[ij[0]][ij[1]]))
     differ = abs(rise[i][j] - fall[i][j]) / min(rise[i][j], fall[i][j])
     assert differ > TOLERANCE, "the planted fault needs an arc whose rise and fall differ"
-    bad = planted(tmp_path, merged_liberty, "swapped",
-                  edit_timing(merged_liberty.read_text(), cell, rp, when, swap_rise_fall))
+    bad = planted("liberty_a21oi_rise_fall_swapped", merged_liberty, tmp_path)
+    swapped = _tables(bad, cell, rp)[when]
+    assert swapped["cell_rise"][1] == fall and swapped["cell_fall"][1] == rise
     sta.read_check([bad])  # still a valid library
     result = check_arc(bad, cell, rp, "Y", [(slews[i], loads[j])], when, tmp_path / "arc")
     assert not result["within_tolerance"]
@@ -266,22 +228,24 @@ def test_fault_swapped_rise_fall(merged_liberty, tmp_path):
 
 
 def test_fault_capacitance_unit(merged_liberty, tmp_path):
-    """capacitive_load_unit (1,ff): every capacitance is read 1000 times too small,
-    every load 1000 times too large: the chain check reports a delay far off."""
-    text = merged_liberty.read_text()
-    changed = re.sub(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", "capacitive_load_unit (1,ff)", text,
-                     flags=re.I)
-    bad = planted(tmp_path, merged_liberty, "cap_ff", changed)
+    """liberty_capacitance_unit_ff.patch: capacitive_load_unit (1,ff): every capacitance is
+    read 1000 times too small, every load 1000 times too large: the chain check reports
+    a delay far off."""
+    assert parse(merged_liberty.read_text()).cattr("capacitive_load_unit") == ["1", "pf"]
+    bad = planted("liberty_capacitance_unit_ff", merged_liberty, tmp_path)
+    assert parse(bad.read_text()).cattr("capacitive_load_unit") == ["1", "ff"]
     result = check_chain(bad, tmp_path / "chain")
     assert not result["within_tolerance"]
     assert result["max_error"] > TOLERANCE
 
 
 def test_fault_timing_sense(merged_liberty, tmp_path):
-    """negative_unate -> positive_unate on inv_1 A->Y (u1 and u4 of the chain):
-    OpenSTA times the wrong table, the chain check reports a delay outside tolerance."""
-    bad = planted(tmp_path, merged_liberty, "sense",
-                  edit_timing(merged_liberty.read_text(), "sg13g2_inv_1", "A", None, flip_sense))
+    """liberty_inv_timing_sense_flipped.patch: negative_unate -> positive_unate on inv_1
+    A->Y (u1 and u4 of the chain): OpenSTA times the wrong table, the chain check reports
+    a delay outside tolerance."""
+    assert _timing(merged_liberty, "sg13g2_inv_1", "A", None).attr("timing_sense") == "negative_unate"
+    bad = planted("liberty_inv_timing_sense_flipped", merged_liberty, tmp_path)
+    assert _timing(bad, "sg13g2_inv_1", "A", None).attr("timing_sense") == "positive_unate"
     result = check_chain(bad, tmp_path / "chain")
     assert result["sta"]["rise"] is not None and result["sta"]["fall"] is not None
     assert not result["within_tolerance"]
@@ -289,11 +253,14 @@ def test_fault_timing_sense(merged_liberty, tmp_path):
 
 
 def test_fault_timing_sense_on_held_cell(merged_liberty, tmp_path):
-    """The same fault on a21oi B1->Y, whose side inputs the chain holds: OpenSTA
-    disables an arc that contradicts the function under the held inputs, so there is
-    no path; the check reports it (infinite error), it does not crash."""
-    bad = planted(tmp_path, merged_liberty, "sense_held",
-                  edit_timing(merged_liberty.read_text(), "sg13g2_a21oi_1", "B1", "(!A1 * !A2)", flip_sense))
+    """liberty_a21oi_held_timing_sense_flipped.patch: the same fault on a21oi_1 B1->Y when
+    "(!A1 * !A2)", whose side inputs the chain holds: OpenSTA disables an arc that
+    contradicts the function under the held inputs, so there is no path; the check
+    reports it (infinite error), it does not crash."""
+    cell, rp, when = SWAP_ARC
+    assert _timing(merged_liberty, cell, rp, when).attr("timing_sense") == "negative_unate"
+    bad = planted("liberty_a21oi_held_timing_sense_flipped", merged_liberty, tmp_path)
+    assert _timing(bad, cell, rp, when).attr("timing_sense") == "positive_unate"
     result = check_chain(bad, tmp_path / "chain")
     assert not result["within_tolerance"]
     assert None in result["sta"].values()
@@ -301,19 +268,19 @@ def test_fault_timing_sense_on_held_cell(merged_liberty, tmp_path):
 
 
 def test_fault_unscaled_load_index(merged_liberty, tmp_path):
-    """buf_8's tables over its index_2 unscaled (every load an eighth: to 0.3 pF) instead
-    of scaled by its drive (to 2.4 pF): OpenSTA reads every value at an eighth of the load
-    it was measured at, and the chain5 check reports a delay far off."""
-    text = merged_liberty.read_text()
-    a, b = cell_span(text, "sg13g2_buf_8")
+    """liberty_buf8_load_index_unscaled.patch: buf_8's tables over its index_2 unscaled
+    (every load an eighth: to 0.3 pF) instead of scaled by its drive (to 2.4 pF): OpenSTA
+    reads every value at an eighth of the load it was measured at, and the chain5 check
+    reports a delay far off."""
+    bad = planted("liberty_buf8_load_index_unscaled", merged_liberty, tmp_path)
 
-    def unscaled(m: re.Match) -> str:
-        loads = [float(v) for v in m.group(1).split(",")]
-        return 'index_2 ("' + ", ".join(f"{c / 8:.6g}" for c in loads) + '")'
-    cell, n = re.subn(r'index_2\s*\("([^"]*)"\)', unscaled, text[a:b])
-    assert n and cell != text[a:b], "buf_8 has no index_2"
-    assert "0.3\"" in cell and "2.4\"" not in cell
-    bad = planted(tmp_path, merged_liberty, "unscaled", text[:a] + cell + text[b:])
+    def loads(path: Path) -> list[list[float]]:
+        cell = parse(path.read_text()).one("cell", "sg13g2_buf_8")
+        return [_index(t, 2) for p in cell.sub("pin") for g in p.sub("timing") + p.sub("internal_power")
+                for t in g.groups if t.cattr("index_2")]
+    scaled, unscaled = loads(merged_liberty), loads(bad)
+    assert scaled and max(max(x) for x in scaled) == pytest.approx(2.4)
+    assert unscaled == [pytest.approx([c / 8 for c in x], rel=1e-5) for x in scaled]
     sta.read_check([bad])  # still a valid library
     result = check_chain(bad, tmp_path / "chain", CHAIN5)
     assert not result["within_tolerance"]

@@ -14,7 +14,7 @@ from irva.characterize import (ARC_RETRIES, HIDDEN_RETRIES, NS, PF, PJ, arc_setu
 from irva.logic import completions
 from irva.signoff.spec import SPEC
 
-from test_characterize import SESSION_POINTS, _inv_setup, _planted_point
+from test_characterize import SESSION_POINTS, _inv_setup, faulty_decks
 
 TOL = SPEC["independent"]
 
@@ -53,13 +53,14 @@ def _setups(kit, tmp_path, cell: str, related: str):
 
 
 def test_a_point_that_stops_runs_again_and_agrees(kit, tmp_path, monkeypatch):
-    """The second of three points stops in its first try (a planted largest step of
-    1e-30 s: "timestep too small"): it runs again in the same session under the first
-    retry's settings, and its values agree with an undisturbed run within the independent
-    check's tolerances; the points around it take one try."""
+    """The second of three points stops in its first try (a largest step of 1e-30 s, the
+    deliberate test bug tests/faults/arc_point_second_point_stops_first_try.patch:
+    "timestep too small"): it runs again in the same session under the first retry's
+    settings, and its values agree with an undisturbed run within the independent check's
+    tolerances; the points around it take one try."""
     setup = _inv_setup(kit, tmp_path)
     ref = simulate_arc_table(setup, SESSION_POINTS, tmp_path / "ref")
-    _planted_point(monkeypatch, 1, "\ntran ", "\ntran 1e-12 1e-9 0 1e-30\n* ", 1)
+    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("arc_point_second_point_stops_first_try", tmp_path))
     got = simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
     assert [max(r.tries for r in p.values()) for p in got] == [1, 2, 1]
     log = (tmp_path / "run" / "ngspice.out").read_text()
@@ -112,21 +113,15 @@ def test_mux2_2_point_that_stopped_is_measured(kit, tmp_path):
 
 
 def test_a_hidden_point_that_stops_runs_again_and_agrees(kit, tmp_path, monkeypatch):
-    """A hidden-power point whose first try stops (a planted largest step of 1e-30 s) runs
-    again under the first retry's settings; both edges' energies agree with an
-    undisturbed run within the independent check's tolerance."""
-    import irva.characterize as ch
-
+    """A hidden-power point whose first try stops (a largest step of 1e-30 s, the deliberate
+    test bug tests/faults/hidden_point_first_try_stops.patch) runs again under the first
+    retry's settings; both edges' energies agree with an undisturbed run within the
+    independent check's tolerance."""
     from test_characterize import _hidden_setup
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     ref = simulate_hidden_table(setup, [slews[0] * NS], tmp_path / "ref")[0]
-    rendered = ch._hidden_point
-
-    def point(s, k, slew, ends, name="first"):
-        text = rendered(s, k, slew, ends, name)
-        return text.replace("\ntran ", "\ntran 1e-12 1e-9 0 1e-30\n* ", 1) if name == "first" else text
-    monkeypatch.setattr(ch, "_hidden_point", point)
+    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("hidden_point_first_try_stops", tmp_path))
     got = simulate_hidden_table(setup, [slews[0] * NS], tmp_path / "run")[0]
     for edge in ("rise", "fall"):
         assert got[edge].tries == 2

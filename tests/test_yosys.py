@@ -1,12 +1,14 @@
 """Sign-off check 2: Yosys maps small designs with the merged library alone,
 and the mapped netlists are proven equivalent to their RTL. Which cells ABC chose
-is reported (reports/yosys.txt), not required."""
-import re
+is reported (reports/yosys.txt), not required. Planted faults are patches under
+tests/faults, applied to a copy of the built library or of a committed netlist."""
 from pathlib import Path
 
 import pytest
+from faultpatch import patched_copy
 
 from irva.errors import IrvaError
+from irva.liberty_parse import parse
 from irva.signoff.yosys_check import designs_verdict, library_cells, map_and_prove, prove, report
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,9 +19,6 @@ EXPECTED_CELLS = {
     "irva_maj3",
 }
 DESIGNS = ["cmp4", "add4", "csa4"]
-# Pins of a cell whose swap changes its function, to plant a fault in a mapped netlist.
-ASYMMETRIC_PINS = {"sg13g2_a21oi_1": ("A1", "B1"), "sg13g2_o21ai_1": ("A1", "B1"),
-                   "sg13g2_a221oi_1": ("A1", "C1"), "sg13g2_mux2_1": ("A0", "S")}
 
 
 @pytest.fixture(scope="module")
@@ -50,15 +49,14 @@ def test_library_has_the_eleven_cells(merged_liberty):
 
 
 def test_wrong_cell_function_fails_the_proof(merged_liberty, tmp_path):
-    """Map with a library whose nand2 claims to be a NOR (it maps and proves against
-    itself); the mapped netlist proved against the true library is not equivalent."""
-    text = merged_liberty.read_text()
-    bad, n = re.subn(r'(function\s*:\s*)"!\(A\s*\*\s*B\)"', r'\1"!(A+B)"', text)
-    if n != 1:
-        bad, n = re.subn(r'(function\s*:\s*)"!\(A\s*&\s*B\)"', r'\1"!(A|B)"', text)
-    assert n == 1, "could not find the nand2 function to doctor"
-    bad_lib = tmp_path / "bad.lib"
-    bad_lib.write_text(bad)
+    """liberty_nand2_function_nor.patch: a copy of the library whose nand2_1 claims to be
+    a NOR. cmp4 maps with it (and proves against it); the mapped netlist proved against
+    the true library is not equivalent."""
+    bad_lib = patched_copy("liberty_nand2_function_nor", tmp_path, source=merged_liberty)
+    assert "/* DELIBERATE TEST BUG: " in bad_lib.read_text().splitlines()[1]
+    functions = {name: parse(path.read_text()).one("cell", "sg13g2_nand2_1").one("pin", "Y").attr("function")
+                 for name, path in (("clean", merged_liberty), ("bad", bad_lib))}
+    assert functions == {"clean": "!(A*B)", "bad": "!(A+B)"}, functions
     mapped = map_and_prove(bad_lib, CASES / "cmp4.v", "cmp4", tmp_path / "out")
     assert "sg13g2_nand2_1" in mapped["cells"]
     with pytest.raises(IrvaError) as err:
@@ -67,40 +65,21 @@ def test_wrong_cell_function_fails_the_proof(merged_liberty, tmp_path):
     assert "NOT equivalent" in err.value.message
 
 
-def _instance_to_swap(mapped) -> tuple[str, dict, str, str, str]:
-    """(design, its result, cell, pin, pin): the first design mapped onto a cell of
-    ASYMMETRIC_PINS."""
-    for top in DESIGNS:
-        result = mapped[top]
-        if isinstance(result, IrvaError):
-            continue
-        for cell, pins in ASYMMETRIC_PINS.items():
-            if cell in result["cells"]:
-                return top, result, cell, *pins
-    pytest.fail(f"no design was mapped onto any of {sorted(ASYMMETRIC_PINS)}")
-
-
-def test_edited_netlist_fails_the_proof(mapped, merged_liberty, tmp_path):
-    """Take a mapped netlist, swap two inputs of one cell whose function is not
-    symmetric in them (A1 and B1 of an a21oi, ...)."""
-    top, ok, cell, p, q = _instance_to_swap(mapped)
-    text = ok["netlist"].read_text()
-    start = text.index(f"{cell} ")
-    end = text.index(");", start)
-    inst = text[start:end]
-    net_p = re.search(rf"\.{p}\(([^()]*)\)", inst).group(1)
-    net_q = re.search(rf"\.{q}\(([^()]*)\)", inst).group(1)
-    assert net_p != net_q
-    swapped = inst.replace(f".{p}({net_p})", "@P@").replace(f".{q}({net_q})", f".{q}({net_p})")
-    swapped = swapped.replace("@P@", f".{p}({net_q})")
-    bad = tmp_path / "bad.v"
-    bad.write_text(text[:start] + swapped + text[end:])
-    rtl = CASES / f"{top}.v"
-    # The untouched netlist proves on its own ...
-    assert prove(merged_liberty, rtl, top, ok["netlist"], tmp_path / "p0")["proof"] == "pass"
-    # ... and the edited one does not.
+def test_edited_netlist_fails_the_proof(merged_liberty, tmp_path):
+    """netlist_a21oi_pair_pins_swapped.patch: a copy of tests/cases/a21oi_pair_cells.v with
+    the nets on A1 and B1 of u2 (an a21oi_1, not symmetric in them) swapped. The committed
+    netlist proves against its RTL; the copy does not."""
+    good = CASES / "a21oi_pair_cells.v"
+    bad = patched_copy("netlist_a21oi_pair_pins_swapped", tmp_path)
+    assert bad.read_text().startswith("// DELIBERATE TEST BUG: ")
+    u2 = [ln.strip() for ln in bad.read_text().splitlines() if " u2 (" in ln]
+    assert u2 == ["sg13g2_a21oi_1 u2 (.A1(e), .A2(d), .B1(y), .Y(z));"], u2
+    rtl = CASES / "a21oi_pair.v"
+    # The committed netlist proves on its own ...
+    assert prove(merged_liberty, rtl, "a21oi_pair", good, tmp_path / "p0")["proof"] == "pass"
+    # ... and the edited copy does not.
     with pytest.raises(IrvaError) as err:
-        prove(merged_liberty, rtl, top, bad, tmp_path / "p1")
+        prove(merged_liberty, rtl, "a21oi_pair", bad, tmp_path / "p1")
     assert "NOT equivalent" in err.value.message
 
 
@@ -132,7 +111,6 @@ def test_every_written_library_is_checked(merged_liberty):
 
 def has_inverter(liberty: Path) -> bool:
     """A cell of one input whose output is its complement: what ABC's `map` needs."""
-    from irva.liberty_parse import parse
     from irva.signoff.liberty_check import truth_table
 
     for cell in parse(liberty.read_text()).sub("cell"):

@@ -3,12 +3,11 @@
 #
 # Run as:  yosys -c yosys/map.tcl   (the proof step is prove.tcl, sourced at the end)
 # Inputs come from the environment:
-#   IRVA_LIB        Liberty used for mapping (read_liberty, stat -liberty)
+#   IRVA_LIB        Liberty used for mapping (read_liberty, stat -liberty), and whose
+#                   cell functions model the mapped cells in prove.tcl's proof
 #   IRVA_ABC_LIB    the same library with every table cut to its template's points,
 #                   for abc -liberty (ABC's Liberty reader asserts that a table's own
 #                   index is as long as its template's; a refined table's is longer)
-#   IRVA_PROOF_LIB  Liberty whose cell functions model the mapped cells in the
-#                   proof, read by prove.tcl (the same file as IRVA_LIB)
 #   IRVA_RTL        Verilog source of the design
 #   IRVA_TOP        top module name
 #   IRVA_OUT        output directory (mapped.v and mapped.json are written here)

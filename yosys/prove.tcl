@@ -2,13 +2,14 @@
 #
 # Run as:  yosys -c yosys/prove.tcl   (or sourced at the end of map.tcl)
 # Inputs come from the environment:
-#   IRVA_PROOF_LIB  Liberty whose cell `function`s model the netlist's cells
+#   IRVA_LIB        Liberty whose cell `function`s model the netlist's cells: the
+#                   library the netlist was mapped onto, and no other
 #   IRVA_RTL        Verilog source of the design
 #   IRVA_TOP        top module name
 #   IRVA_NETLIST    mapped gate-level Verilog netlist
 # Exits non-zero (sat -verify) if any input assignment makes an output differ.
 
-set proof_lib $::env(IRVA_PROOF_LIB)
+set lib       $::env(IRVA_LIB)
 set rtl       $::env(IRVA_RTL)
 set top       $::env(IRVA_TOP)
 set netlist   $::env(IRVA_NETLIST)
@@ -24,7 +25,7 @@ yosys rename $top gold
 yosys design -stash gold
 
 # Without -lib, read_liberty turns each cell's `function` into a model.
-yosys read_liberty $proof_lib
+yosys read_liberty $lib
 yosys read_verilog $netlist
 yosys hierarchy -check -top $top
 yosys flatten
@@ -37,4 +38,4 @@ yosys design -copy-from gate -as gate gate
 yosys miter -equiv -flatten -make_assert -ignore_gold_x gold gate miter
 yosys hierarchy -top miter
 yosys sat -verify -prove-asserts -show-ports -enable_undef miter
-yosys log "IRVA_PROOF: PASS"
+yosys log "IRVA: EQUIVALENT"

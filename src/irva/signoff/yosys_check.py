@@ -28,7 +28,7 @@ PROOF_METHOD = ("miter -equiv -flatten -make_assert (RTL vs. mapped netlist, cel
                 "modelled by their Liberty functions); sat -verify -prove-asserts -enable_undef")
 
 _SAT_OK = "SAT proof finished - no model found: SUCCESS!"
-_DONE = "IRVA_PROOF: PASS"
+_DONE = "IRVA: EQUIVALENT"
 
 
 def library_cells(liberty: Path) -> set[str]:
@@ -63,7 +63,7 @@ def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path) -> dict:
     liberty, rtl, out_dir = _abs(liberty), _abs(rtl), _abs(out_dir)
     abc_liberty = abc_view(liberty, out_dir)
     text = _run("map.tcl", top, out_dir, [liberty, rtl, abc_liberty],
-                IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_PROOF_LIB=liberty, IRVA_RTL=rtl,
+                IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_RTL=rtl,
                 IRVA_TOP=top, IRVA_OUT=out_dir)
     netlist = json.loads((out_dir / "mapped.json").read_text())
     cells = Counter(c["type"] for c in netlist["modules"][top]["cells"].values())
@@ -89,7 +89,7 @@ def prove(liberty: Path, rtl: Path, top: str, netlist: Path, out_dir: Path) -> d
     """Prove an existing gate-level `netlist` of `top` equivalent to `rtl`."""
     liberty, rtl, netlist, out_dir = _abs(liberty), _abs(rtl), _abs(netlist), _abs(out_dir)
     text = _run("prove.tcl", top, out_dir, [liberty, rtl, netlist],
-                IRVA_PROOF_LIB=liberty, IRVA_RTL=rtl, IRVA_TOP=top, IRVA_NETLIST=netlist)
+                IRVA_LIB=liberty, IRVA_RTL=rtl, IRVA_TOP=top, IRVA_NETLIST=netlist)
     return {"top": top, "proof": "pass", "proof_method": PROOF_METHOD,
             "warnings": _lines(text, r"^Warning:"), "log": out_dir / "yosys.log"}
 
