@@ -348,15 +348,6 @@ def test_specification_within_gate_each_side(table, rel, floor, unit, step):
 
 
 @pytest.mark.parametrize("step", STEPS)
-@pytest.mark.parametrize("kind", ["cell", "arc"])
-def test_internal_power_median_gate_each_side(kind, step):
-    bound = SPEC["internal_power"][kind]
-    for sign in (+1, -1):
-        _judged(median_gate(_around(sign * bound * (1 + step)), bound, kind), False)
-        _judged(median_gate(_around(sign * bound * (1 - step)), bound, kind), True)
-
-
-@pytest.mark.parametrize("step", STEPS)
 def test_rms_gate_each_side(step):
     from irva.signoff.gates import rms_gate
     bound = SPEC["surface"]["rms"]

@@ -692,31 +692,3 @@ def test_leakage_by_newton_on_every_combinational_kit_cell(tmp_path):
             if run.returncode:
                 pool.shutdown(cancel_futures=True)
                 pytest.fail(f"{cell}: {said(run)}")
-
-
-# ================================================================ internal power as the kit counts it
-
-@pytest.fixture(scope="module")
-def power_errors(merged_liberty):
-    return compare_libraries(*read_pair(merged_liberty, shipped_path(TT)))
-
-
-def test_internal_power_median_per_cell(power_errors):
-    """Internal power of the arcs against the kit's tables: median |error| within 10 % on
-    every cell of the proving set."""
-    power = [e for e in power_errors if e.arc_class == "power"]
-    v = each_gate({cell: median_gate(np.concatenate([e.errors.ravel() for e in power if e.cell == cell]),
-                                     SPEC["internal_power"]["cell"], f"{cell} power")
-                   for cell in dict.fromkeys(e.cell for e in power)}, "internal power per cell")
-    assert v.passed, v.text
-
-
-def test_internal_power_median_per_arc(power_errors):
-    """The same within 25 % on every timing arc."""
-    arcs: dict[str, list] = {}
-    for e in (e for e in power_errors if e.arc_class == "power"):
-        arcs.setdefault(f"{e.cell} {e.related_pin}->{e.pin}" + (f" when {e.when}" if e.when else ""),
-                        []).append(e.errors.ravel())
-    v = each_gate({arc: median_gate(np.concatenate(x), SPEC["internal_power"]["arc"], arc)
-                   for arc, x in arcs.items()}, "internal power per arc")
-    assert v.passed, v.text

@@ -76,6 +76,7 @@ def test_a_skip_fails_the_run(tmp_path):
     (tmp_path / "tests" / "conftest.py").write_text((TESTS / "conftest.py").read_text())
     body = "import pytest\n\ndef test_quiet():\n    pytest.skip('not today')\n"
     (tmp_path / "tests" / "test_quiet.py").write_text(body)
+    (tmp_path / "UNMET.md").write_text("# Unmet figures\n")
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                           "--rootdir", str(tmp_path), "-c", os.devnull, str(tmp_path / "tests")],
                          cwd=tmp_path, capture_output=True, text=True)

@@ -19,7 +19,12 @@ tables, the tests), prints the wall time of each, and ends with `UNMET.md`: ever
 figure the project does not meet yet and every item of the specification not built yet
 (the items are the tests of `tests/test_specification.py`). Each row names a test that
 measures it and is expected to fail, strictly, through that row alone; nothing is
-skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules.
+skipped (a skip fails the run), and `tests/test_unmet.py` holds the list to these rules:
+only a listed test's assertion is its expected failure (a crash, a missing tool or file,
+a failed set-up fail the run), and a list that is missing or holds a row that does not
+parse ends the run. Accuracy gates are never rows: they fail the run when missed.
+No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
+CI's own limit.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
 (`taskset -c 0,1`) and an empty `HOME` it took 39 minutes here at aacc87b (2342 s:
 install 26 s, the Liberty files 1008 s, the device tables 314 s, the tests 994 s; 1170
@@ -32,12 +37,27 @@ tests, it took 1691 s.
 | file | what |
 |---|---|
 | `build/cells/<cell>__tt_1p20V_25C.lib` | one library per cell, from the kit's CDL (or `tests/cases/` for the project's own cells) |
+| `build/every/<library>` | every cell of a library merged, before the kit's tables judge them; beside it `<library>.left_out.txt`, the cells left out with the figures that missed |
 | `build/irva_tt_1p20V_25C.lib` | the merged library (mos_tt, 1.20 V, 25 C), the proving set: sg13g2_a21oi_1, o21ai_1, a221oi_1, xor2_1, mux2_1, nand3_1, nor4_1, buf_8, inv_1, nand2_1, and irva_maj3 (`tests/cases/maj3.cdl`, majority of three) |
 | `build/extracted/sg13g2_a21oi_1.pex.spice` | a21oi_1 extracted from the kit's GDS by Magic (C to substrate, `cthresh 0`) after Netgen LVS against the CDL |
 | `build/irva_extracted_tt_1p20V_25C.lib` | the library characterised from that extracted netlist |
 | `build/irva_dev_tt_1p20V_25C.lib` | two cells of the development set, one per rule they need (the Makefile's `CI_DEV_CELLS`): and4_2, whose hidden power needs the slow-node rule, and mux2_2, one of whose points stops in its first try (see *How the numbers are made*) |
 | `build/irva_tt_1p20V_74p85C_leakage.lib`, `build/irva_tt_1p20V_99p85C_leakage.lib` | the proving set at 348 K and 373 K: `leakage_power` per state only (`irva characterize --scope leakage`); their timing is not characterised yet |
 | `build/devices/*.npz` | the device tables of every geometry of the proving set (a cache, keyed by the hash of the deck that built them and of the model files it reads) |
+
+Each library (the merged one, the extracted one, the development set's) is written in
+two steps: every cell merged into `build/every/`, then `python -m irva.signoff.accept`
+judges each kit cell by the shipped comparison against spec.toml's `[shipped.plain]` (or
+`[shipped.extracted]`) bounds, each cell on its own: the median |ours / kit − 1| of each
+arc class over its points and of each delay and slew table alone, leakage over its
+states, every kit group paired with one of ours with the kit's `timing_sense`. A cell that
+misses any of them is left out of the library written, the rest written byte for byte,
+and `tests/test_accept.py::test_every_cell_is_in_its_library` fails for it until it is
+listed in `UNMET.md` by name with the figure that missed. A cell the kit does not ship
+(irva_maj3) has no table to compare with and is written; the list says so. The other
+accuracy gates (the worst error at unseen points, timed paths, the independent check)
+are tests over the written library and fail CI when missed. At this commit no cell is
+left out of any of the three.
 
 `make samples` copies the merged libraries to `samples/`, where the committed
 copies live.
@@ -459,7 +479,7 @@ that item; just inside, it passes.
 | a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |
 | no ngspice outlives its pool: a stand-in ngspice that sleeps in three jobs, one that fails | `test_session.py` | none left when the error arrives |
 | the slow-node rule: its bound just past and just inside the tolerance, each term (0.1 fJ, 2 %), either sign; the node's capacitance by the AC probe against a capacitor added; the farthest node named | `test_slow_node_*`, `test_node_capacitance_of_a_known_node`, `test_and4_2_slow_node_is_bounded_and_counted` | as stated; a 5 fF capacitor reads 5 fF within 1 % |
-| planted faults: rise/fall swap, unit ×1000, wrong sense, doubled length, buf_8 unscaled index, o21ai_1 missing nmos, refinement that settles every interval it probes (a patched copy of `refine.py`), and eight entry faults of `test_entries.py` | `test_fault_*`, `test_faults.py`, `test_entries.py` | all caught |
+| planted faults | `tests/faults/*.patch` | all caught (see *Planted faults*) |
 
 Reports: `reports/shipped_compare*.txt` (histograms per arc class, per-cell medians,
 hidden power per cell, leakage and pin capacitance rows), `reports/drive_scale.txt`
@@ -471,6 +491,60 @@ flavour, lv and hv, at 298, 348 and 373 K, `solver/flavours.py`) and
 temperatures, with the stack depth of its dominant leak path and its gate-tunnelling
 share; `python -m irva.signoff.ranking` writes it). The tests fail when either report
 is not what a fresh run writes.
+
+### Planted faults
+
+Each planted fault is a patch under `tests/faults/` (one unified diff, against a source
+file, a deck template, a Liberty sample, a netlist of `tests/cases/` or the kit's CDL),
+whose first line says it is a deliberate test bug and what it breaks, and whose second
+names the test that applies it and what must catch it. The test applies it with
+`git apply` (no fuzz: a patch that no longer applies fails its test) to a copy, never to
+the tree (`tests/faultpatch.py`): a Liberty patch is written against the committed
+sample and applied to a copy of the library `make` built from the same sources, a patch
+of a product module is loaded from its patched copy as a module of its own. The list is
+fixed: every CI run applies all of them, and `tests/test_fault_list.py` holds each to its
+label, to its test and to this table. A fault in a deck that must hit one point alone is
+written in ngspice's own control language (`if ${point} eq 1`), and a fault that a retry
+must absorb is one too: the check is then that the retry agrees with a run that never
+stopped. Stand-ins for a tool that fails (an `ngspice` on `PATH` that writes a log and
+dies, a leakage run that finds no operating point) are not faults; their tests say so.
+
+| patch | what it breaks | applied to | test | caught by |
+|---|---|---|---|---|
+| `tests/faults/a21oi_1_mn0_gate_on_a1.patch` | sg13g2_a21oi_1's MN0 (the B1 pull-down) has its gate on A1 in the kit's CDL, a topology its layout does not have | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen): an error for sg13g2_a21oi_1, step lvs, and no report written |
+| `tests/faults/a21oi_1_mn0_length_doubled.patch` | sg13g2_a21oi_1's MN0 (the B1 pull-down) is 260 nm long in the kit's CDL, twice its 130 nm | a copy of the kit's CDL | `test_signoff.py::test_fault_doubled_length_is_caught` | caught by the interpolation check (check 4): the library characterised from it misses ngspice on the true netlist by more than the tolerance on the B1->Y arcs, and on no other |
+| `tests/faults/a21oi_1_mp2_width_doubled.patch` | sg13g2_a21oi_1's MP2 (the B1 pull-up) is 2.24 um wide in the kit's CDL, twice the 1.12 um its layout draws | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen's property check): an error for sg13g2_a21oi_1, step lvs, and no report written |
+| `tests/faults/arc_includes_a_missing_netlist.patch` | the arc deck includes the cell's netlist from '<netlist>.missing', a file that does not exist, so ngspice cannot read the deck | a copy of src/irva/decks/arc.sp | `test_characterize.py::test_ngspice_error_raises` | caught by the session's output check: `irva characterize` exits 2 with an error naming ngspice, the library already written left as it was |
+| `tests/faults/arc_point_second_point_stops_every_try.patch` | every transient of an arc session's second point (point 1), in every window and every try, runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; the other points run as written | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_a_point_that_fails_fails_the_table_naming_its_step` | caught by simulate_arc_table: an error naming point 1's slew (0.0186 ns) and load (0.001 pF), "Timestep too small" and try 3 of 3, and no table |
+| `tests/faults/arc_point_second_point_stops_first_try.patch` | the first transient of an arc session's second point (point 1; its first try's first window) runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; every other transient runs as written | a copy of src/irva/decks/arc_point.sp | `test_tries.py::test_a_point_that_stops_runs_again_and_agrees` | the retry must absorb it: tries [1, 2, 1] per point, "irva_try 1 1" and "timestep too small" in the log, every value within the independent check's tolerances of an undisturbed run |
+| `tests/faults/arc_point_session_quits_at_second_point.patch` | ngspice quits (exit status 0) in an arc session's second point (point 1), before its first transient, so the session ends before that point and the points after it do | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_a_point_that_fails_fails_the_table_naming_its_step` | caught by ngspice.run_session: an error naming point 1's slew (0.0186 ns) and load (0.001 pF) saying the session ended before this point did, and no table |
+| `tests/faults/arc_point_unmeasured_threshold.patch` | the arc deck's tlo_1 measure waits for copy 1's output to reach 5 V, which an output at 1.2 V never does, so it fails at every point | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_unmeasured_value_raises` | caught by the measure check: `irva characterize` exits 2 with an error naming tlo_1, the library already written left as it was |
+| `tests/faults/characterize_window_too_short.patch` | an arc's first window is 1.5 times the input ramp alone (SETTLE_FIXED and SETTLE_PER_PF 0) and a point runs one longer window at most (SETTLE_RETRIES 1), too short for a 0.06 pF load to settle | a copy of src/irva/characterize.py | `test_characterize.py::test_unsettled_output_raises` | caught by the settle check: inv_1 A->Y at 0.0186 ns, 0.06 pF raises "did not settle ... after 2 windows" and writes no value |
+| `tests/faults/hidden_point_first_try_stops.patch` | the first transient of a hidden-power session (its first point's first try) runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; every other transient runs as written | a copy of src/irva/decks/hidden_point.sp | `test_tries.py::test_a_hidden_point_that_stops_runs_again_and_agrees` | the retry must absorb it: both edges take 2 tries, their energies within the independent check's hidden-power tolerance of an undisturbed run |
+| `tests/faults/leakage_tolerances_too_tight.patch` | the leakage deck solves at reltol 1e-6 and abstol 1e-18 (in place of 1e-5 and 1e-15), where Newton cannot settle irva_maj3's branch currents with A, B high and C low and ngspice falls back to a transient op | a copy of src/irva/decks/leakage.sp | `test_characterize.py::test_leakage_without_newton_convergence_raises` | caught by characterize_leakage's operating-point check: an error for irva_maj3, step leakage, naming the transient op |
+| `tests/faults/liberty_a21oi_held_timing_sense_flipped.patch` | timing_sense of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", positive_unate instead of negative_unate | a copy of the built library | `test_sta.py::test_fault_timing_sense_on_held_cell` | caught by the path check (irva.signoff.pathcheck), by check_chain: OpenSTA disables the arc under the held inputs, no path, an infinite error |
+| `tests/faults/liberty_a21oi_rise_fall_swapped.patch` | cell_rise and cell_fall of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", swapped | a copy of the built library | `test_sta.py::test_fault_swapped_rise_fall` | caught by the path check (irva.signoff.pathcheck), by check_arc: OpenSTA's delay at the grid point where rise and fall differ most off ngspice's by more than the path tolerance |
+| `tests/faults/liberty_buf8_load_index_unscaled.patch` | every index_2 of sg13g2_buf_8 unscaled by its drive (loads to 0.3 pF, an eighth of the 2.4 pF it was measured at) | a copy of the built library | `test_sta.py::test_fault_unscaled_load_index` | caught by the path check (irva.signoff.pathcheck), by check_chain on chain5: the chain's delay off ngspice's by more than the path tolerance |
+| `tests/faults/liberty_capacitance_unit_ff.patch` | capacitive_load_unit (1,ff) instead of (1, pf): every capacitance read 1000 times too small, every load index 1000 times too large | a copy of the built library | `test_sta.py::test_fault_capacitance_unit` | caught by the path check (irva.signoff.pathcheck), by check_chain: the chain's delay off ngspice's by more than the path tolerance |
+| `tests/faults/liberty_hidden_power_doubled.patch` | fall_power of sg13g2_mux2_1 input pin S, internal_power when "(A0 * A1)" (the hidden-power table of largest magnitude), doubled | a copy of the built library | `test_entries.py::test_fault_hidden_power_doubled` | caught by the independent check (irva.signoff.independent), by its hidden fall_power values off by more than their tolerance |
+| `tests/faults/liberty_inv_1_delay_doubled.patch` | every cell_rise and cell_fall value of sg13g2_inv_1 doubled (ours +100 % against the kit's delay) | a copy of the built library | `test_accept.py::test_a_cell_that_misses_is_left_out_and_the_rest_written` | caught by accept.py: inv_1's delay median |error| near 100 %, past spec.toml's 25 %, so inv_1 is left out |
+| `tests/faults/liberty_inv_timing_sense_flipped.patch` | timing_sense of sg13g2_inv_1 pin Y, timing group of related_pin A, positive_unate instead of negative_unate | a copy of the built library | `test_sta.py::test_fault_timing_sense` | caught by the path check (irva.signoff.pathcheck), by check_chain: OpenSTA times the wrong table, the chain's delay off ngspice's by more than the path tolerance |
+| `tests/faults/liberty_leakage_doubled.patch` | leakage_power of sg13g2_a21oi_1 when "!A1&!A2&!B1&Y" doubled (value 87.8395 written as 175.679) | a copy of the built library | `test_entries.py::test_fault_leakage_doubled` | caught by the independent check (irva.signoff.independent), by that state's leakage_power off by more than its tolerance |
+| `tests/faults/liberty_mux2_hidden_group_from_its_best_state.patch` | the hidden power of sg13g2_mux2_1 input pin A0 written as one internal_power group when "S" (both states of A1) from its best state, A1 low; the group when "(A1 * S)" removed | a copy of the built library | `test_entries.py::test_fault_mux2_hidden_group_from_its_best_state` | caught by the independent check (irva.signoff.independent), by its hidden rise_power values off by more than their tolerance |
+| `tests/faults/liberty_mux2_timing_group_from_its_best_state.patch` | the timing group of sg13g2_mux2_1 pin X, related_pin A0, without when (both states of A1) written from its best state, table by table, instead of its worst | a copy of the built library | `test_entries.py::test_fault_mux2_timing_group_from_its_best_state` | caught by the independent check (irva.signoff.independent), by its rise_transition values off by more than their tolerance |
+| `tests/faults/liberty_nand2_1_slew_halved.patch` | every rise_transition and fall_transition value of sg13g2_nand2_1 halved (ours -50 % against the kit's slew) | a copy of the built library | `test_accept.py::test_a_cell_that_misses_is_left_out_and_the_rest_written` | caught by accept.py: nand2_1's slew median |error| near 50 %, past spec.toml's 25 %, so nand2_1 is left out |
+| `tests/faults/liberty_nand2_function_nor.patch` | function of sg13g2_nand2_1 pin Y written as a NOR, "!(A+B)" instead of "!(A*B)" | a copy of the built library | `test_yosys.py::test_wrong_cell_function_fails_the_proof` | caught by the equivalence proof (irva.signoff.yosys_check.prove against the true library: NOT equivalent) |
+| `tests/faults/liberty_pin_capacitance_halved.patch` | capacitance of sg13g2_a21oi_1 input pin A1 halved (0.00280801 written as 0.00140401) | a copy of the built library | `test_entries.py::test_fault_pin_capacitance_halved` | caught by the independent check (irva.signoff.independent), by the pin's capacitance further from the independent mean than the width of its range |
+| `tests/faults/liberty_rise_fall_swapped.patch` | cell_rise and cell_fall of sg13g2_nor4_1 pin Y, timing group of related_pin A without when, swapped (the group where they differ most) | a copy of the built library | `test_entries.py::test_fault_rise_fall_swapped` | caught by the independent check (irva.signoff.independent), by its cell_rise and its cell_fall values off by more than their tolerance |
+| `tests/faults/liberty_table_doubled.patch` | cell_fall of sg13g2_a21oi_1 pin Y, timing group of related_pin A1 without when, doubled (every value twice the cell's delay) | a copy of the built library | `test_entries.py::test_fault_table_doubled` | caught by the independent check (irva.signoff.independent), by its cell_fall values off by more than their tolerance |
+| `tests/faults/liberty_timing_sense_flipped.patch` | timing_sense of sg13g2_a21oi_1 pin Y, timing group of related_pin A1 without when, positive_unate instead of negative_unate | a copy of the built library | `test_entries.py::test_fault_timing_sense_flipped` | caught by the independent check (irva.signoff.independent), by its timing_sense (positive_unate written, negative_unate found) |
+| `tests/faults/liberty_unconditional_holds_the_min.patch` | the timing group of sg13g2_xor2_1 pin X, related_pin A, without when (both states of B) holds the min of its when groups (!B, B), table by table, instead of the max | a copy of the built library | `test_entries.py::test_fault_unconditional_holds_the_min` | caught by the independent check (irva.signoff.independent), by its delay and transition values off by more than their tolerance |
+| `tests/faults/liberty_when_does_not_sensitise.patch` | when of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", moved to "(A1 * A2)", a state in which B1 moves no output | a copy of the built library | `test_entries.py::test_fault_when_does_not_sensitise` | caught by the independent check (irva.signoff.independent), by its when (a state that does not sensitise the arc) |
+| `tests/faults/netlist_a21oi_pair_pins_swapped.patch` | in tests/cases/a21oi_pair_cells.v, the nets on pins A1 and B1 of instance u2 (sg13g2_a21oi_1) swapped, so z = !((e & d) | y) instead of !((y & d) | e) | a copy of the netlist | `test_yosys.py::test_edited_netlist_fails_the_proof` | caught by the equivalence proof (irva.signoff.yosys_check.prove against tests/cases/a21oi_pair.v: NOT equivalent) |
+| `tests/faults/o21ai_1_without_mn0.patch` | sg13g2_o21ai_1 without MN0, its A2 leg of the pull-down, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=0, A2=1, B1=1, a state where the kit's cell pulls Y down |
+| `tests/faults/o21ai_1_without_mn1.patch` | sg13g2_o21ai_1 without MN1, the B1 device in series with the pull-down's legs, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=0, A2=1, B1=1, a state where the kit's cell pulls Y down |
+| `tests/faults/o21ai_1_without_mn2.patch` | sg13g2_o21ai_1 without MN2, its A1 leg of the pull-down, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=1, A2=0, B1=1, a state where the kit's cell pulls Y down |
+| `tests/faults/refine_settles_every_interval.patch` | refine() settles every interval it probes, whatever its candidate lines miss, so it inserts no line and a cell keeps the kit's grid alone | a copy of src/irva/refine.py | `test_signoff.py::test_fault_refinement_settling_every_interval_is_caught` | caught by the interpolation check (check 4): inv_1 keeps the kit's 7 loads and OpenSTA misses ngspice by more than max(5 %, 2 ps) |
 
 ## What characterisation costs
 

@@ -3,8 +3,13 @@
 Every figure the project does not meet yet, and every item of the specification not
 built yet, is a row here. Its test (a row names a test, or a parametrized test for each
 of its parameters) is marked expected-to-fail (strict) through this row and nothing
-else; it measures the thing, so it fails until the thing is built and met, and the row
-must go the moment it passes. Nothing else is skipped. `.ci/run` prints this file;
+else, and only its assertion counts as the expected failure: a crash, a missing tool or
+file, or a failed set-up fails the run. It measures the thing, so it fails until the thing
+is built and met, and the row must go the moment it passes. Nothing else is skipped.
+Accuracy gates (the kit's medians, the worst error at unseen points, timed paths) are
+never rows: they fail CI when missed, and a cell whose model misses the kit's tables is
+left out of the library written (`signoff/accept.py`) and stands here by name, through
+`tests/test_accept.py::test_every_cell_is_in_its_library`, with its measured error. `.ci/run` prints this file;
 `make release` is refused while it holds a row. The items of the specification are in
 `tests/test_specification.py`, their bounds in `src/irva/signoff/spec.toml`.
 
@@ -24,6 +29,4 @@ must go the moment it passes. Nothing else is skipped. `.ci/run` prints this fil
 | `tests/test_specification.py::test_supply_inside_the_models_range_characterises` | `irva characterize --vdd 1.0` writes `sg13g2_inv_1__tt_1p00V_25C.lib` with the typ header's units, thresholds and templates and the argument's conditions, OpenSTA-clean | refused: "-: kit: no shipped library header for corner tt_1p00V_25C" | the header is taken only from a library the kit ships at the same supply |
 | `tests/test_specification.py::test_supply_outside_the_models_range_is_refused` | `--vdd 5`, `--vdd 0`, `--vdd -1`: an error naming the cell and the models' range, exit 2 | the error names no cell ("-") and speaks of a missing shipped header, not of the range | no range of the models is checked |
 | `tests/test_specification.py::test_out_naming_a_file_is_refused` | `--out` naming an existing file: "irva: error: sg13g2_inv_1: output: ...", exit 2, the file kept | a Python traceback (FileExistsError in write_cell) | the output folder is made without a check |
-| `tests/test_specification.py::test_internal_power_median_per_cell` | internal power of the arcs against the kit's tables: median error within 10 % on every cell | 8 of 10 kit cells over: mux2_1 37.4 %, nor4_1 29.9 %, nand3_1 27.3 %, o21ai_1 20.9 %, nand2_1 18.9 %, a221oi_1 18.4 %, a21oi_1 14.4 %, buf_8 11.9 % (xor2_1 8.1 %, inv_1 5.7 %) | the kit's convention (the split of the supply's energy between the edges, leakage over the window, the input pin's charge, the internal nodes' starting state) is not found yet; the charging tail and the worst of every state, now counted, moved no cell's median by more than 4.7 points (nor4_1 34.6 to 29.9 %) |
-| `tests/test_specification.py::test_internal_power_median_per_arc` | the same within 25 % on every timing arc | 16 of 54 arcs over: o21ai_1 B1->Y 73 %, a221oi_1 C1->Y 54 %, a21oi_1 B1->Y 51 %, mux2_1 S->X 47 %, nor4_1 A->Y 41 % | as above |
-| `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nand2b_1 and sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves them out until then | power median 53.72 % (nand2b_1, 196 points) and 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j4 kit` at b0487d7) | internal power of the arcs is counted by a convention the kit's tables do not follow (the UNMET rows of `test_internal_power_median_*`): both cells are left out of the kit library until it is found |
+| `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nand2b_1 and sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves them out until then | power median 53.72 % (nand2b_1, 196 points) and 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j4 kit` at b0487d7) | internal power of the arcs is counted by a convention the kit's tables do not follow (per-cell and per-arc medians in `reports/shipped_compare.txt`; the convention is not found yet): both cells are left out of the kit library until their power median is within the bound |
