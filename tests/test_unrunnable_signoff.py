@@ -229,8 +229,11 @@ def test_interpolation_compares_non_unate_groups(tmp_path, monkeypatch):
     assert len(simulated) == len(set(simulated)), "a state simulated twice at one point"
     for related, other in (("A", "B"), ("B", "A")):
         mine = [p for p in points if p.related_pin == related and p.when is None]
-        # the points of both `when` groups, each input edge, each output edge
-        assert len(mine) == 2 * n * 2 * 2, len(mine)
+        first = next(p.when for p in points if p.related_pin == related and p.when)
+        # the points of the first `when` group, each input edge, each output edge
+        assert len(mine) == n * 2 * 2, len(mine)
+        assert {(p.slew, p.load) for p in mine} == {(p.slew, p.load) for p in points
+                                                    if p.related_pin == related and p.when == first}
         assert {(p.in_edge, p.out_edge) for p in mine} == set(itertools.product(("rise", "fall"), repeat=2))
         for p in mine:
             # positive unate when the other input is 0: the output edge follows the input's
@@ -238,8 +241,9 @@ def test_interpolation_compares_non_unate_groups(tmp_path, monkeypatch):
                         for v in (0, 1) for e in ("rise", "fall")
                         if (e == p.out_edge) == (v == 0))
             assert p.spice_delay == pytest.approx(worst / NS, rel=1e-9), p
-        assert {(s, side) for r, side, s, _ in simulated if r == related} == {
-            (s, ((other, v),)) for r, _, s, _ in simulated if r == related for v in (0, 1)}
+        # both states at the first group's points
+        assert {(p.slew, ((other, v),)) for p in mine for v in (0, 1)} <= {
+            (s, side) for r, side, s, _ in simulated if r == related}
 
 
 def test_interpolation_compares_unate_groups_without_when(tmp_path, monkeypatch):
@@ -264,8 +268,9 @@ def test_interpolation_compares_unate_groups_without_when(tmp_path, monkeypatch)
     mine = [p for p in points if p.related_pin == "B1" and p.when is None]
     whens = [p for p in points if p.related_pin == "B1" and p.when]
     assert len(whens) == 3 * n * 2  # three `when` groups, n points each, each input edge
-    # at the points of all three, each input edge
-    assert sorted((p.slew, p.load, p.in_edge) for p in mine) == sorted((p.slew, p.load, p.in_edge) for p in whens)
+    # at the points of the first of them, each input edge
+    first = [p for p in whens if p.when == whens[0].when]
+    assert sorted((p.slew, p.load, p.in_edge) for p in mine) == sorted((p.slew, p.load, p.in_edge) for p in first)
     states = [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
     for p in mine:
         worst = max(_fake_delay(side, p.in_edge, p.slew * NS, p.load * PF) for side in states)

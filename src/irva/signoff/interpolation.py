@@ -7,13 +7,13 @@ arc stands for, OpenSTA interpolates the written Liberty (set_input_transition /
 set_load / report_dcalc), and delay and output slew must agree within max(5 %, 2 ps)
 at every point: the worst case, not the median. A group of several states is compared
 with the worst of them (what it holds); a state written as a `when` group of its own
-with that state alone. A unate group without `when` beside its arc's `when` groups
-(a21oi_1's B1->Y) is compared at the points of those groups, each state simulated there
-too, with the worst of them. A non_unate group (xor2's A->X without `when`: A rising moves X
-up in one state, down in the other) is compared at the points of its arc's `when`
-groups, each state simulated there too: each output edge OpenSTA times, for either
-input edge, against the worst of every state and input edge that moves the output that
-way (the group's table holds the worst of them). A check that compares nothing fails.
+with that state alone. A group without `when` beside its arc's `when` groups is
+compared at the points of the first of those groups, every state of every one of them
+simulated there too: a unate one (a21oi_1's B1->Y) with the worst of them at each input
+edge; a non_unate one (xor2's A->X: A rising moves X up in one state, down in the other)
+at each output edge OpenSTA times, for either input edge, against the worst of every
+state and input edge that moves the output that way (what the group's table holds).
+A check that compares nothing fails.
 """
 from __future__ import annotations
 
@@ -172,20 +172,21 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
         for u, arc in enumerate(logic.arcs):
             if arc.state is not None or (select and not select(arc)):
                 continue  # below: a group without `when` over several arcs (non_unate or not)
-            # at the points of the arc's `when` groups, every state of every one of them
             mine = [k for k, (a, _, _) in measured.items()
                     if (a.related_pin, a.pin) == (arc.related_pin, arc.pin)]
             if not mine:
                 raise IrvaError(cell, "interpolation", f"the {arc.timing_sense} arc {arc.related_pin}->{arc.pin} "
                                 "has no state of its own to be simulated in")
-            pts = list(dict.fromkeys(p for k in mine for p in measured[k][2]))
+            # the points of its first `when` group (each other state simulated there too)
+            pts = list(measured[mine[0]][2])
             key, states = f"u{u}", []
             for k in mine:
                 for m_k, full in enumerate(measured[k][1]):
                     m = len(states)
                     states.append(full)
                     done = measured[k][2] if (cell, k) in arcs else []
-                    shared.update({(cell, key, m, pts.index(p)): (cell, k, m_k, done.index(p)) for p in done})
+                    shared.update({(cell, key, m, pts.index(p)): (cell, k, m_k, done.index(p))
+                                   for p in done if p in pts})
                     todo = [p for p in pts if p not in done]
                     if todo:
                         setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])

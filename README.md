@@ -464,7 +464,7 @@ that item; just inside, it passes.
 | pin capacitance vs shipped (information) | report | median −5.5 % (54 pin edges, −14 % to −3.5 %) |
 | every Liberty entry type against a separate ngspice deck (`signoff/independent.py`), in every state each group admits, at four positions of each table (the fastest and the slowest input at the lightest load, position (1, 1), a point index refinement added, and (3, 3), which in a refined table is another point than on the kit's grid (0.174 ns and 23.4 fF on an 8×9 table of a ×1 output): spec.toml; `make entries-grid` checks every point) | `test_entries.py` | 3005 values, 190 ngspice runs, all within: worst delay 0.07 %, transition 0.34 % (inv_1's fastest, lightest point, under the 1 ps step floor), arc power 0.09 %, hidden power 0.23 % (of max(value, 5 fJ)), leakage 0.001 %, capacitance 0.033 % (bounds 0.5/0.5/2 % or 0.05 fJ/2 % or 0.1 fJ/2/2 %); timing_sense and `when` agree; a group's table taken from its best state (mux2_1 A0->X, the hidden power of A0 when S) is caught |
 | the same at every point of every table, the points index refinement added included (`make entries-grid`, not in CI; run at 8244479 on 4 cores: 2483 ngspice runs) | `reports/entries_grid.txt` | 32603 values, all within: worst delay 0.08 %, transition 0.34 %, arc power 0.20 %, hidden power 0.23 % (of max(value, 5 fJ)) |
-| OpenSTA interpolation of the refined library vs ngspice, 20 off-grid points per arc and state (off every index line, so never a point refinement simulated), both edges, 56 arcs; plain and extracted | `test_interpolation_within_tolerance` | worst 0.72 of max(5 %, 2 ps) over 2400 plain points (o21ai_1 A2→Y, 1.93 ns, 6.7 fF), 0.61 over 200 extracted; none outside. The same runs looked up in the same library's tables at the kit's points alone (what `--index kit` writes): worst 3.40 (inv_1 A→Y, 0.41 ns, 8.5 fF: 119.3 ps against 143.7 ps), 459 of 2400 outside. The kit's own tables at the same points, a finding: worst 7.4, 1105 of 2000 outside (`reports/interpolation.txt`) |
+| OpenSTA interpolation of the refined library vs ngspice, 20 off-grid points per arc and state (off every index line, so never a point refinement simulated), both edges, 56 arcs; each group without `when` beside its arc's `when` groups (a21oi_1 B1→Y, xor2_1's non_unate A→X) at the points of the first of them, against the worst of their states (for a non_unate group, per output edge); plain and extracted | `test_interpolation_within_tolerance` | worst 0.72 of max(5 %, 2 ps) over 3040 plain points (o21ai_1 A2→Y, 1.93 ns, 6.7 fF), 0.61 over 240 extracted; none outside; the groups without `when` at worst 0.59 (a221oi_1 B2→Y slew, xor2_1 B→X). The same runs looked up in the same library's tables at the kit's points alone (what `--index kit` writes): worst 3.40 (inv_1 A→Y, 0.41 ns, 8.5 fF: 119.3 ps against 143.7 ps), 538 of 3040 outside. The kit's own tables at the same points, a finding: worst 9.4 (xor2_1 B→X without `when`), 1443 of 2520 outside (`reports/interpolation.txt`) |
 | OpenSTA interpolation on a dense grid of 11 arcs (one stage and two, stacks of one to four, ×1 and ×8, a group the worst of two states): every probe point of every interval of the written index, and 6 more in each coarse kit interval, in every state, both edges (`make interpolation-grid`, not in CI; run at 8244479 with `IRVA_JOBS=4`) | `reports/interpolation_grid.txt` | refined: worst 0.81 of max(5 %, 2 ps) over 3972 (point, input edge) pairs; 0.54 in the cells between the kit's interior index points, which refinement never probes (the verification of its rule); the same tables at the kit's points alone: worst 3.72 (inv_1 A→Y, 1.83 ns, 6 fF) |
 | chain4 (inv, nand2, a21oi) and chain5 (xor2, mux2 S, a221oi, nor4, buf_8 into 0.3 pF) with SPEF, OpenSTA vs ngspice (10 %) | `test_chain_within_tolerance` | chain4 +0.3 % rise, +0.3 % fall; chain5 −1.6 % rise, −1.1 % fall (on the kit's grid alone −4.4/−3.6 and −3.2/−1.7 %) |
 | energy balance, every characterised point (arcs and hidden power) and every off-grid point (1 %) | `test_energy_balance_*` | worst 0.19 % over 8008 characterised edges (1834 hidden) |
