@@ -44,3 +44,14 @@ def test_the_readme_lists_every_patch():
     readme = (REPO / "README.md").read_text()
     listed = set(re.findall(r"`tests/faults/([\w.-]+\.patch)`", readme))
     assert listed == {p.name for p in PATCHES}, (sorted(listed ^ {p.name for p in PATCHES}))
+
+
+@pytest.mark.parametrize("sample", sorted((REPO / "samples").glob("*.lib")), ids=lambda p: p.name)
+def test_each_sample_is_what_make_wrote(sample):
+    """A Liberty patch is written against a committed sample and applied to the library
+    `make` built: each sample is that library, line for line but for its `date`."""
+    from conftest import built
+
+    def lines(path):
+        return [ln for ln in path.read_text().splitlines() if not ln.strip().startswith("date :")]
+    assert lines(sample) == lines(built(sample.name)), f"{sample.name} differs from build/: run `make samples`"
