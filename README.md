@@ -85,8 +85,9 @@ kit's points, ours is interpolated linearly at the kit's points inside it: the k
 writes nor2_2 on the x1 cells' loads, Irva on its derived drive's, x2
 (`reports/drive_scale.txt`).
 
-At df9f442 (`IRVA_JOBS=2 make -j4 kit`, `reports/kit_tt.txt`) all 42 cells
-characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
+At a47fd6d (`IRVA_JOBS=2 make -j4 kit`, `reports/kit_tt.txt`; the shipped comparison
+and the independent check as strict as `tests/test_unrunnable_signoff.py` holds them,
+the same verdicts as at df9f442 before) all 42 cells characterised; 40 are in the kit library, OpenSTA-clean and within every shipped bound,
 and every entry of all 42 agrees with the independent check (6557 values, 585 ngspice
 runs; worst hidden power 0.25 %, and4_2's slow node, of 2 %). Yosys maps cmp4 with the
 kit library and proves it. Delay medians against the
