@@ -170,6 +170,25 @@ def test_output_pin_with_a_max_capacitance_not_a_number_is_a_problem():
     assert any("max_capacitance" in p and "not a number" in p for p in problems), problems
 
 
+def test_table_without_its_own_load_index_is_judged_on_the_templates():
+    """buf_8's first table garbled: its own index_2 gone and its rows cut to the
+    template's seven loads (0.001-0.3 pF), the shape of the template's: its last load is
+    then the template's 0.3 pF, not the pin's max_capacitance of 2.4 pF, a problem."""
+    text = (SAMPLES / "irva_tt_1p20V_25C.lib").read_text()
+    start = text.index("cell (sg13g2_buf_8)")
+    a = text.index("cell_rise (", start)
+    b = text.index("}", a)
+    table = text[a:b]
+    cut = re.sub(r"\n\s*index_2 \([^)]*\);", "", table)
+    cut = re.sub(r'"([^"]+)"', lambda m: '"' + ", ".join(m.group(1).split(", ")[:7]) + '"'
+                 if m.group(1).count(",") == 9 else m.group(0), cut)
+    rows = re.findall(r'"([^"]+)"', cut)
+    assert len(rows) == 8 and all(len(r.split(", ")) == 7 for r in rows), cut  # index_1 and 7 rows
+    problems = check_text(text[:a] + cut + text[b:], "sample")
+    assert any("sg13g2_buf_8" in p and "max_capacitance 2.4 is not the last index_2 0.3" in p
+               for p in problems), problems
+
+
 @pytest.mark.parametrize("name", ["irva_tt_1p20V_99p85C_leakage.lib", "irva_tt_1p20V_74p85C_leakage.lib"])
 def test_leakage_only_library_needs_no_max_capacitance(name):
     text = (SAMPLES / name).read_text()
