@@ -293,7 +293,7 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
                 problems.append(f"{w}: tables {sorted(kinds)}")
             for g in t.groups:
                 _table(g, templates, problems, f"{w} {g.type}")
-                _within_max_capacitance(g, p, problems, f"{w} {g.type}")
+                _within_max_capacitance(g, p, templates, problems, f"{w} {g.type}")
         for ip in p.sub("internal_power"):
             w = f"{where}: pin {n} internal_power from {ip.attr('related_pin')}"
             if ip.attr("related_pin") not in inputs:
@@ -305,10 +305,13 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
                 _table(g, templates, problems, f"{w} {g.type}", allow_negative=True)
 
 
-def _within_max_capacitance(g: Group, pin: Group, problems: list[str], where: str) -> None:
-    """max_capacitance must be the table's last load, so nothing is extrapolated (a pin
-    without a max_capacitance, or with one that is no number, is reported by _check_cell)."""
+def _within_max_capacitance(g: Group, pin: Group, templates: dict, problems: list[str], where: str) -> None:
+    """max_capacitance must be the table's last load, so nothing is extrapolated: its own
+    index_2, or else its template's (a pin without a max_capacitance, or with one that is
+    no number, is reported by _check_cell; a table of no load axis has no last load)."""
     own, cap = g.cattr("index_2"), pin.attr("max_capacitance")
+    if own is None and g.name in templates:
+        own = templates[g.name].cattr("index_2")
     if own is None or cap is None:
         return
     try:
