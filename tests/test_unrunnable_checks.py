@@ -216,6 +216,22 @@ def _without_net(tmp_path: Path, net: str) -> pathcheck.Chain:
     return dataclasses.replace(pathcheck.CHAIN4, spef=spef)
 
 
+@pytest.mark.parametrize("every_net", [True, False])
+def test_d_net_of_a_net_the_design_lacks_is_an_error(tmp_path, every_net):
+    """chain4's SPEF garbled with a *D_NET for n99, a net chain4.v does not have (a SPEF of
+    another design, or of another version of it): an error naming the net, not a wire
+    capacitance quietly unused."""
+    text = pathcheck.CHAIN4.spef.read_text()
+    start = text.index("*D_NET n3 ")
+    end = text.index("*END", start) + len("*END\n")
+    spef = tmp_path / "with_n99.spef"
+    spef.write_text(text[:end] + "\n" + text[start:end].replace("n3", "n99") + text[end:])
+    chain = dataclasses.replace(pathcheck.CHAIN4, spef=spef)
+    with pytest.raises(IrvaError) as e:
+        pathcheck.chain_wire_caps(chain, every_net=every_net)
+    assert e.value.cell == chain.top and "n99" in e.value.message, str(e.value)
+
+
 @pytest.mark.parametrize("net", ["n3", "y"])
 def test_simulated_net_without_a_d_net_is_an_error(tmp_path, net):
     """A net the transistor-level deck puts a wire on (a stage's output, the chain's
