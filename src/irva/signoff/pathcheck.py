@@ -147,10 +147,16 @@ def chain_wire_caps(chain: Chain, every_net: bool = True) -> dict[str, float]:
     for every net of the design (OpenSTA reads them all), or with `every_net` False for
     every net the transistor-level deck puts a wire capacitance on (all but the input,
     driven by an ideal ramp, and the held inputs, by ideal sources): a net left out
-    would be timed or simulated as if it had no wire at all."""
+    would be timed or simulated as if it had no wire at all. A *D_NET of a net the design
+    lacks is refused too."""
     mod = read_verilog(chain.verilog, chain.top)
     caps = read_spef_caps(chain.spef)
     nets = design_nets(mod)
+    foreign = sorted(set(caps) - nets)
+    if foreign:  # a SPEF of another design, or of another version of this one
+        raise IrvaError(chain.top, "pathcheck", f"{chain.spef.name} has a *D_NET for net"
+                        f"{'s' if len(foreign) > 1 else ''} {', '.join(foreign)}, which "
+                        f"{chain.verilog.name} does not have")
     if not every_net:
         nets -= {chain.input, *(p for p, _ in chain.ties)}
     missing = sorted(nets - set(caps))
