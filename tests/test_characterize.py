@@ -92,21 +92,18 @@ def test_unsettled_output_raises(kit, tmp_path, monkeypatch):
         ch.simulate_arc(setup, 0.0186e-9, 0.06e-12, tmp_path / "run")
 
 
-def test_window_grows_until_the_output_settles(kit, tmp_path):
+def test_window_grows_until_the_output_settles(kit, tmp_path, monkeypatch):
     """nor4_1 A->Y, fast input, 39 fF: the first window is too short for four series
     pmos (the output is at 99.4 % of VDD at its end); a longer one settles, and its
-    numbers equal a run whose first window was long enough."""
+    numbers equal a reference run whose first window was long enough (SETTLE_FIXED set
+    to 8 ns for that run: a setting of the reference, not a planted fault)."""
     import irva.characterize as ch
 
     setup = _inv_setup(kit, tmp_path, "sg13g2_nor4_1")
     got = simulate_arc(setup, 0.0186e-9, 0.039e-12, tmp_path / "run")
     assert "vend_1_0_a1" in (tmp_path / "run" / "ngspice.out").read_text()  # a second window ran
-    orig = ch.SETTLE_FIXED
-    try:
-        ch.SETTLE_FIXED = 8e-9
-        ref = simulate_arc(setup, 0.0186e-9, 0.039e-12, tmp_path / "ref")
-    finally:
-        ch.SETTLE_FIXED = orig
+    monkeypatch.setattr(ch, "SETTLE_FIXED", 8e-9)
+    ref = simulate_arc(setup, 0.0186e-9, 0.039e-12, tmp_path / "ref")
     assert "vend_1_0_a1" not in (tmp_path / "ref" / "ngspice.out").read_text()
     for edge in ("rise", "fall"):
         assert got[edge].delay == pytest.approx(ref[edge].delay, rel=2e-3)
