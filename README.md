@@ -26,11 +26,11 @@ parse ends the run. Accuracy gates are never rows: they fail the run when missed
 No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
 CI's own limit.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME` it took 39 minutes here at aacc87b (2342 s:
-install 26 s, the Liberty files 1008 s, the device tables 314 s, the tests 994 s; 1170
-passed, 53 expected to fail through their rows), the machine's other six cores idle.
-At 2b31b4c, before CI built the development-set cells (and4_2, mux2_2) and ran their
-tests, it took 1691 s.
+(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 36 minutes
+here at e7f5387 (2131 s: install 19 s, the Liberty files 909 s, the device tables 256 s,
+the tests 947 s; 1338 passed, 51 expected to fail through their rows), the machine's other
+six cores idle but for two test runs of under a minute. At aacc87b, before the checks that could not run were made to fail and
+the faults became patches, it took 2342 s (the tests 994 s).
 
 `make` writes:
 
