@@ -12,6 +12,7 @@ A source file it changes also gets a first line `# DELIBERATE TEST BUG` in its c
 from __future__ import annotations
 
 import re
+import shutil
 import subprocess
 import sys
 import types
@@ -67,6 +68,18 @@ def patched_copy(name: str, tmp_path: Path, source: Path | None = None) -> Path:
     if copy.read_bytes() == src.read_bytes():
         pytest.fail(f"fault patch {name} changed nothing in {target}")
     return copy
+
+
+def patched_folder(name: str, tmp_path: Path) -> Path:
+    """A copy of the folder of the patch's one target (the deck templates, say), the
+    target patched and every other file as it is; the test hands the folder to whoever
+    reads it (ngspice.DECKS)."""
+    target = patched_copy(name, tmp_path)
+    (path,) = targets(name)
+    for other in (REPO / path).parent.iterdir():
+        if other.is_file() and not (target.parent / other.name).exists():
+            shutil.copy(other, target.parent / other.name)
+    return target.parent
 
 
 def patched_module(name: str, tmp_path: Path, monkeypatch) -> types.ModuleType:

@@ -14,7 +14,7 @@ import pytest
 from conftest import built
 from faultpatch import patched_copy
 from irva.kit import corner
-from irva.liberty_parse import parse
+from irva.liberty_parse import group_span, parse
 from irva.signoff import accept
 from irva.signoff.spec import SPEC
 from irva.signoff.sta import read_check_each
@@ -168,15 +168,10 @@ def test_a_kit_group_ours_lacks_leaves_the_cell_out(merged_liberty, kit, tmp_pat
     """inv_1 without its timing group (garbled input): the kit's group has no partner,
     so inv_1 is left out for its pairing, not passed."""
     text = merged_liberty.read_text()
-    start = text.index("  cell (sg13g2_inv_1) {")
-    t = text.index("timing () {", start)
-    depth = 0
-    for k in range(t + len("timing () "), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            break
+    timing = parse(text).one("cell", "sg13g2_inv_1").one("pin", "Y").one("timing")
+    a, b = group_span(text, timing)
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(text[:t] + text[k + 1:])
+    garbled.write_text(text[:a] + text[b:])
     run, out, left = _accept(garbled, kit.shipped_liberty(TT), tmp_path)
     assert run.returncode == 0, run.stderr
     assert "sg13g2_inv_1" not in _cells(out)

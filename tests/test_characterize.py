@@ -14,19 +14,9 @@ from irva.characterize import ARC_STEP, max_step, simulate_arc, simulate_arc_tab
 from irva.errors import IrvaError
 from irva.signoff.spec import SPEC
 
-from faultpatch import patched_copy
+from faultpatch import patched_folder
 
 CELL = "sg13g2_inv_1"
-
-
-def faulty_decks(name: str, tmp_path: Path) -> Path:
-    """A copy of the deck folder in which the deck the fault patch `name` changes is patched
-    (tests/faults); the test hands it to ngspice.DECKS."""
-    deck = patched_copy(name, tmp_path)
-    for other in ngspice.DECKS.iterdir():
-        if not (deck.parent / other.name).exists():
-            shutil.copy(other, deck.parent / other.name)
-    return deck.parent
 
 
 def _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks: Path, cell_liberty_dir):
@@ -50,7 +40,7 @@ def test_unmeasured_value_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir
     """A threshold the output never crosses (the deliberate test bug
     tests/faults/arc_point_unmeasured_threshold.patch): the measurement fails, the run
     raises."""
-    decks = faulty_decks("arc_point_unmeasured_threshold", tmp_path)
+    decks = patched_folder("arc_point_unmeasured_threshold", tmp_path)
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "tlo_1" in err
 
@@ -59,7 +49,7 @@ def test_ngspice_error_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
     """A deck ngspice cannot read (the deliberate test bug
     tests/faults/arc_includes_a_missing_netlist.patch): its error is reported with the run
     folder."""
-    decks = faulty_decks("arc_includes_a_missing_netlist", tmp_path)
+    decks = patched_folder("arc_includes_a_missing_netlist", tmp_path)
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
     assert "ngspice" in err
 
@@ -149,7 +139,7 @@ def test_a_point_that_fails_fails_the_table_naming_its_step(fault, kit, tmp_path
     slew and load, what happened and the last try, and no table."""
     patch, said = PLANTED_POINTS[fault]
     setup = _inv_setup(kit, tmp_path)
-    monkeypatch.setattr(ngspice, "DECKS", faulty_decks(patch, tmp_path))
+    monkeypatch.setattr(ngspice, "DECKS", patched_folder(patch, tmp_path))
     with pytest.raises(IrvaError, match=rf"^{CELL}: characterize A->Y slew=0.0186ns load=0.001pF: {said}"):
         simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
 
@@ -237,7 +227,7 @@ def test_leakage_without_newton_convergence_raises(kit, tmp_path, monkeypatch):
     from irva.logic import analyse
     from irva.netlist import read_subckt, to_spice
 
-    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("leakage_tolerances_too_tight", tmp_path))
+    monkeypatch.setattr(ngspice, "DECKS", patched_folder("leakage_tolerances_too_tight", tmp_path))
     cases = Path(__file__).parent / "cases"
     sub = read_subckt(cases / "maj3.cdl", "irva_maj3")
     (tmp_path / "maj3.spice").write_text(to_spice(sub))

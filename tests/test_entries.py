@@ -11,7 +11,7 @@ import pytest
 from faultpatch import patched_copy
 
 from irva.kit import open_kit
-from irva.liberty_parse import Group, parse, table_values
+from irva.liberty_parse import Group, group_span, parse, table_values
 from irva.signoff import independent
 from irva.signoff.independent import report
 from irva.signoff.spec import SPEC
@@ -70,19 +70,6 @@ def test_every_entry_agrees_with_independent_runs(merged_liberty, runs):
 
 
 # ---------------------------------------------------------------- the library's groups
-
-def group_span(text: str, group: Group) -> tuple[int, int]:
-    """Character span of `group` in `text`, from its name to its closing brace."""
-    lines = text.splitlines(keepends=True)
-    start = sum(len(x) for x in lines[: group.line - 1])
-    open_ = text.index("{", start)
-    depth = 0
-    for k in range(open_, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return start, k + 1
-    raise ValueError(f"group at line {group.line} is not closed")
-
 
 def values_of(t: Group) -> np.ndarray:
     return np.array(table_values(t))

@@ -9,7 +9,6 @@ import pytest
 
 from irva import layout
 from irva.errors import IrvaError
-from irva.kit import open_kit
 from irva.logic import analyse
 from irva.netlist import read_subckt, to_spice
 
@@ -18,10 +17,6 @@ from faultpatch import patched_copy
 
 A21OI = "sg13g2_a21oi_1"
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
 
 
 @pytest.fixture(scope="module")

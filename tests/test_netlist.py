@@ -5,15 +5,10 @@ from pathlib import Path
 import pytest
 
 from irva.errors import IrvaError
-from irva.kit import open_kit
 from irva.netlist import list_subckts, parse_value, read_subckt, to_spice
 
 CASES = Path(__file__).parent / "cases"
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
 
 
 # ---------------------------------------------------------------- numbers

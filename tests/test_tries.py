@@ -14,7 +14,8 @@ from irva.characterize import (ARC_RETRIES, HIDDEN_RETRIES, NS, PF, PJ, arc_setu
 from irva.logic import completions
 from irva.signoff.spec import SPEC
 
-from test_characterize import SESSION_POINTS, _inv_setup, faulty_decks
+from faultpatch import patched_folder
+from test_characterize import SESSION_POINTS, _inv_setup
 
 TOL = SPEC["independent"]
 
@@ -60,7 +61,7 @@ def test_a_point_that_stops_runs_again_and_agrees(kit, tmp_path, monkeypatch):
     tolerances; the points around it take one try."""
     setup = _inv_setup(kit, tmp_path)
     ref = simulate_arc_table(setup, SESSION_POINTS, tmp_path / "ref")
-    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("arc_point_second_point_stops_first_try", tmp_path))
+    monkeypatch.setattr(ngspice, "DECKS", patched_folder("arc_point_second_point_stops_first_try", tmp_path))
     got = simulate_arc_table(setup, SESSION_POINTS, tmp_path / "run")
     assert [max(r.tries for r in p.values()) for p in got] == [1, 2, 1]
     log = (tmp_path / "run" / "ngspice.out").read_text()
@@ -121,7 +122,7 @@ def test_a_hidden_point_that_stops_runs_again_and_agrees(kit, tmp_path, monkeypa
 
     setup, slews = _hidden_setup(kit, tmp_path, "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 1})
     ref = simulate_hidden_table(setup, [slews[0] * NS], tmp_path / "ref")[0]
-    monkeypatch.setattr(ngspice, "DECKS", faulty_decks("hidden_point_first_try_stops", tmp_path))
+    monkeypatch.setattr(ngspice, "DECKS", patched_folder("hidden_point_first_try_stops", tmp_path))
     got = simulate_hidden_table(setup, [slews[0] * NS], tmp_path / "run")[0]
     for edge in ("rise", "fall"):
         assert got[edge].tries == 2

@@ -26,10 +26,6 @@ SAMPLES = REPO / "samples"
 INV = "sg13g2_inv_1"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit()
-
 
 @pytest.fixture(scope="module")
 def inv_lvs_netlist(kit, tmp_path_factory):

@@ -156,6 +156,19 @@ def parse(text: str) -> Group:
     return libs[0]
 
 
+def group_span(text: str, group: Group) -> tuple[int, int]:
+    """Character span of `group` in the `text` it was parsed from: from the start of the
+    line that opens it to its closing brace."""
+    lines = text.splitlines(keepends=True)
+    start = sum(len(x) for x in lines[: group.line - 1])
+    depth = 0
+    for k in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return start, k + 1
+    raise LibertySyntaxError(f"line {group.line}: {group.type} group not closed")
+
+
 def floats(text: str) -> list[float]:
     """A Liberty number list "0.1, 0.2" -> [0.1, 0.2]."""
     try:

@@ -31,7 +31,7 @@ from .shipped import CLASSES, Pairing, compare_cell, leakage_pairs, table_items
 from .spec import SPEC
 from ..errors import IrvaError
 from ..liberty import write_atomic
-from ..liberty_parse import Group, LibertySyntaxError, parse
+from ..liberty_parse import Group, LibertySyntaxError, group_span, parse
 
 NEEDED_CLASSES = ("delay", "slew", "power")  # every combinational kit cell ships these
 
@@ -95,23 +95,14 @@ def missed(items: dict[str, Verdict]) -> list[str]:
 
 def without_cells(text: str, library: Group, names: set[str]) -> str:
     """`text` with the `cell (name) { ... }` groups of `names` cut out, every other byte kept."""
-    lines = text.splitlines(keepends=True)
-    starts = [0]
-    for line in lines:
-        starts.append(starts[-1] + len(line))
     cuts = []
     for cell in library.sub("cell"):
         if cell.name not in names:
             continue
-        a = starts[cell.line - 1]
-        depth, b = 0, None
-        for k in range(text.index("{", a), len(text)):
-            depth += {"{": 1, "}": -1}.get(text[k], 0)
-            if depth == 0:
-                b = k + 1
-                break
-        if b is None:
-            raise IrvaError(cell.name, "accept", "its cell group is not closed")
+        try:
+            a, b = group_span(text, cell)
+        except LibertySyntaxError as e:
+            raise IrvaError(cell.name, "accept", str(e)) from None
         while b < len(text) and text[b] in " \t":
             b += 1
         if text[b:b + 1] == "\n":

@@ -148,7 +148,8 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     jobs, arcs = [], {}
-    shared = {}  # (cell, non_unate key, state) -> (cell, arc number, state): the same runs
+    # (cell, key, state, point) of a group without `when` -> the same run of a `when` group's
+    shared = {}
     for cell in names:
         if cells and cell not in cells:
             continue
@@ -168,7 +169,8 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
             arcs[(cell, k)] = measured[k]
             for m, full in enumerate(states):
                 setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
-                jobs.append(((cell, k, m), setup, measured[k][2], str(run_dir / f"{cell}_arc{k}_s{m}")))
+                every = tuple(range(len(measured[k][2])))
+                jobs.append(((cell, k, m, every), setup, measured[k][2], str(run_dir / f"{cell}_arc{k}_s{m}")))
         for u, arc in enumerate(logic.arcs):
             if arc.state is not None or (select and not select(arc)):
                 continue  # below: a group without `when` over several arcs (non_unate or not)
@@ -187,17 +189,14 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
                     done = measured[k][2] if (cell, k) in arcs else []
                     shared.update({(cell, key, m, pts.index(p)): (cell, k, m_k, done.index(p))
                                    for p in done if p in pts})
-                    todo = [p for p in pts if p not in done]
+                    todo = tuple(i for i, p in enumerate(pts) if p not in done)
                     if todo:
                         setup = arc_setup(kit, corner, header, sub, logic, spice, full, drive[arc.pin])
-                        jobs.append(((cell, key, m), setup, todo, str(run_dir / f"{cell}_arc{key}_s{m}")))
+                        jobs.append(((cell, key, m, todo), setup, [pts[i] for i in todo],
+                                     str(run_dir / f"{cell}_arc{key}_s{m}")))
             arcs[(cell, key)] = (arc, states, pts)
-    sims = {}
-    for (cell, key, m), table in run_pool(_job, jobs):
-        todo = [p for p in arcs[(cell, key)][2]
-                if (cell, key, m, arcs[(cell, key)][2].index(p)) not in shared]
-        for p, res in zip(todo, table):
-            sims[(cell, key, m, arcs[(cell, key)][2].index(p))] = res
+    sims = {(cell, key, m, p): res for (cell, key, m, ran), table in run_pool(_job, jobs)
+            for p, res in zip(ran, table)}
     sims.update({at: sims[same] for at, same in shared.items()})
     return Simulated(arcs, sims, run_dir)
 

@@ -196,16 +196,15 @@ def at_kit_points(table: Group, where: tuple[np.ndarray, ...]) -> np.ndarray:
     return values[np.ix_(*where)]
 
 
-def _kinds(ours: Group, g: Group, ref: Group, pin: str, kind: str) -> list[str]:
-    """The table kinds of a paired group: the same in ours and in the kit's, each once;
-    anything else cannot be compared and is an error naming it."""
+def _same_kinds(ours: Group, g: Group, ref: Group, pin: str, kind: str) -> None:
+    """The table kinds of a paired group are the same in ours and in the kit's, each
+    once; anything else cannot be compared and is an error naming it."""
     mine, theirs = [t.type for t in g.groups], [t.type for t in ref.groups]
     what = _label(ours.name, pin, kind, ref)
     for k in dict.fromkeys(mine + theirs):
         if mine.count(k) != theirs.count(k) or mine.count(k) > 1:
             raise IrvaError(ours.name, "shipped", f"{what}: {k}: ours has {mine.count(k)}, the kit "
                             f"{theirs.count(k)}; the table cannot be compared")
-    return mine
 
 
 def _axes(ours: Group, table: Group, theirs: Group, what: str) -> None:
@@ -247,7 +246,7 @@ def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) ->
                 if kind == "timing" and g.attr("timing_sense") != ref.attr("timing_sense"):
                     pairing.sense_mismatch.append(f"{_label(ours.name, pin.name, kind, ref)}: ours "
                                                   f"{g.attr('timing_sense')}, kit {ref.attr('timing_sense')}")
-                _kinds(ours, g, ref, pin.name, kind)
+                _same_kinds(ours, g, ref, pin.name, kind)
                 for table in g.groups:
                     theirs = ref.one(table.type)
                     _axes(ours, table, theirs, f"{_label(ours.name, pin.name, kind, g)} {table.type}")
