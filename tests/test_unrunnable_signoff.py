@@ -203,14 +203,10 @@ def _fake_delay(side: dict, in_edge: str, slew: float, load: float) -> float:
     return 1e-11 * (1 + 2 * sum(side.values()) + 0.5 * (in_edge == "fall")) * (1 + slew / NS + load / PF)
 
 
-def test_interpolation_compares_non_unate_groups(tmp_path, monkeypatch):
-    """The interpolation check of xor2_1 compares its non_unate groups (A->X, B->X, no
-    `when`) too: at the points of the arc's `when` groups, each output edge against the
-    worst of every state that moves the output that way; each state simulated once at
-    each point."""
-    simulated: list[tuple] = []
-
-    def fake_pool(fn, jobs):
+def _fake_pool(simulated: list[tuple]):
+    """A stand-in for the ngspice pool: each job's table from `_fake_delay`, each run
+    noted in `simulated` as (related pin, side state, slew, load)."""
+    def pool(fn, jobs):
         out = []
         for key, setup, points, folder in jobs:
             side = dict(setup.side)
@@ -222,8 +218,16 @@ def test_interpolation_compares_non_unate_groups(tmp_path, monkeypatch):
                               for e, o in (("rise", setup.out_after_rise), ("fall", setup.out_after_fall))})
             out.append((key, table))
         return out
+    return pool
 
-    monkeypatch.setattr(interpolation, "run_pool", fake_pool)
+
+def test_interpolation_compares_non_unate_groups(tmp_path, monkeypatch):
+    """The interpolation check of xor2_1 compares its non_unate groups (A->X, B->X, no
+    `when`) too: at the points of the arc's `when` groups, each output edge against the
+    worst of every state that moves the output that way; each state simulated once at
+    each point."""
+    simulated: list[tuple] = []
+    monkeypatch.setattr(interpolation, "run_pool", _fake_pool(simulated))
     n = 2
     points = interpolation.check_library(SAMPLE, open_kit().cdl, tmp_path, n=n, cells=["sg13g2_xor2_1"])
     assert len(simulated) == len(set(simulated)), "a state simulated twice at one point"
@@ -250,19 +254,7 @@ def test_interpolation_compares_unate_groups_without_when(tmp_path, monkeypatch)
     """a21oi_1 B1->Y is written as a `when` group per state and one without `when` (the
     worst of the three): the interpolation check compares that one too, each point and
     input edge against the worst state's run there."""
-    def fake_pool(fn, jobs):
-        out = []
-        for key, setup, points, folder in jobs:
-            side = dict(setup.side)
-            table = []
-            for s, c in points:
-                d = {e: _fake_delay(side, e, s * NS, c * PF) for e in ("rise", "fall")}
-                table.append({e: ArcEdge(o, d[e], 2 * d[e], 1e-15, 5e-16, 5e-16, 1e-16)
-                              for e, o in (("rise", setup.out_after_rise), ("fall", setup.out_after_fall))})
-            out.append((key, table))
-        return out
-
-    monkeypatch.setattr(interpolation, "run_pool", fake_pool)
+    monkeypatch.setattr(interpolation, "run_pool", _fake_pool([]))
     n = 2
     points = interpolation.check_library(SAMPLE, open_kit().cdl, tmp_path, n=n, cells=["sg13g2_a21oi_1"])
     mine = [p for p in points if p.related_pin == "B1" and p.when is None]
@@ -275,6 +267,38 @@ def test_interpolation_compares_unate_groups_without_when(tmp_path, monkeypatch)
     for p in mine:
         worst = max(_fake_delay(side, p.in_edge, p.slew * NS, p.load * PF) for side in states)
         assert p.spice_delay == pytest.approx(worst / NS, rel=1e-9), p
+
+
+def _one_point(sense: str, delays: list[float], transitions: list[float]):
+    """A group without `when` over two states, one point, the states' runs as given:
+    (Simulated, what OpenSTA reported there). The output falls on a rising input."""
+    from types import SimpleNamespace
+
+    arc = SimpleNamespace(related_pin="A", pin="Y", when=None, state=None, timing_sense=sense)
+    pt = (0.1, 0.01)
+    sims = {("c", "u0", m, 0): {"rise": ArcEdge("fall", d * NS, tr * NS, 3e-15, 1e-15, 2e-15, 0.0)}
+            for m, (d, tr) in enumerate(zip(delays, transitions))}
+    sim = interpolation.Simulated({("c", "u0"): (arc, ["s0", "s1"], [pt])}, sims, Path("."))
+    got = sta.DcalcPoint()
+    dc = sta.Dcalc("rise", "fall", 0.3, 0.2)
+    if sense == "non_unate":
+        got.non_unate[None] = {"fall": dc}
+    else:
+        got[None] = dc
+    return sim, [("rise", *pt)], [got]
+
+
+@pytest.mark.parametrize("sense", ["negative_unate", "non_unate"])
+@pytest.mark.parametrize("order", [(0.2, 0.3), (0.3, 0.2)], ids=["slow last", "slow first"])
+def test_group_without_when_holds_the_worst_state_either_order(sense, order):
+    """Two states of unequal delay and transition, in both orders: the point compares
+    OpenSTA with the slower state's delay and the larger transition, never the smaller."""
+    sim, stapts, got = _one_point(sense, list(order), [order[1], order[0]])
+    compare = (interpolation._compare_non_unate if sense == "non_unate"
+               else interpolation._compare_unconditional)
+    (p,) = compare(Path("x.lib"), sim, "c", "u0", stapts, got)
+    assert p.spice_delay == pytest.approx(0.3) and p.spice_slew == pytest.approx(0.3), p
+    assert p.sta_delay == 0.3 and p.out_edge == "fall"
 
 
 # ---------------------------------------------------------------- the shipped comparison
