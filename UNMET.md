@@ -8,9 +8,11 @@ file, or a failed set-up fails the run. It measures the thing, so it fails until
 is built and met, and the row must go the moment it passes. Nothing else is skipped.
 Accuracy gates (the kit's medians, the worst error at unseen points, timed paths) are
 never rows: they fail CI when missed, and a cell whose model misses the kit's tables is
-left out of the library written (`signoff/accept.py`) and stands here by name, through
-`tests/test_accept.py::test_every_cell_is_in_its_library`, with its measured error. `.ci/run` prints this file;
-`make release` is refused while it holds a row. The items of the specification are in
+left out of the library written and stands here by name with its measured error: for
+the libraries `make` writes (`signoff/accept.py`) through
+`tests/test_accept.py::test_every_cell_is_in_its_library`, for the kit library `make kit`
+writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds`.
+`.ci/run` prints this file; `make release` is refused while it holds a row. The items of the specification are in
 `tests/test_specification.py`, their bounds in `src/irva/signoff/spec.toml`.
 
 | test id | figure wanted | figure measured | why |
