@@ -73,3 +73,12 @@ proc irva_read_annotations {params} {
     read_sdf $sdf
   }
 }
+
+# Hold each tied port at its value (`tie <port> <0|1>`): OpenSTA then times and weighs
+# the arcs that state sensitises.
+proc irva_apply_ties {params} {
+  foreach tie [irva_all $params tie] {
+    lassign $tie port value
+    set_case_analysis $value [get_ports $port]
+  }
+}

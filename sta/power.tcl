@@ -19,10 +19,7 @@ source [file join [file dirname [info script]] params.tcl]
 set params [irva_read_params]
 irva_read_design $params
 irva_read_annotations $params
-foreach tie [irva_all $params tie] {
-  lassign $tie port value
-  set_case_analysis $value [get_ports $port]
-}
+irva_apply_ties $params
 set_input_transition [irva_one $params slew] [all_inputs]
 set_load [irva_one $params load] [get_ports [irva_one $params output]]
 create_clock -name irva_vclk -period [irva_one $params clock_period]

@@ -582,10 +582,14 @@ def _rise_fall_says(lib: Group) -> str:
 
 
 def _buf8_says(lib: Group) -> str:
-    top = max(max(floats(t.cattr("index_2")[0])) for t in tables(cell(lib, "sg13g2_buf_8"))
-              if t.cattr("index_2") is not None)
-    return (f"every index_2 of sg13g2_buf_8 unscaled by its drive (loads to {num(top / 8)} pF, an eighth of "
-            f"the {num(top)} pF it was measured at).")
+    found = {tuple(floats(t.cattr("index_2")[0])) for t in tables(cell(lib, "sg13g2_buf_8"))
+             if t.cattr("index_2") is not None}
+    assert len(found) == 1, "the tables of sg13g2_buf_8 share one index_2"
+    (loads,) = found
+    return (f"every index_2 of sg13g2_buf_8 divided by 8, its values kept: each value stands at an eighth of "
+            f"the load it was measured at, the last ({num(loads[-1])} pF to {num(loads[-1] / 8)} pF) and the "
+            f"first too ({num(loads[0])} pF to {num(loads[0] / 8)} pF, where an index unscaled by the drive "
+            f"keeps {num(loads[0])} pF).")
 
 
 MUX2_A0_STATES = ["(!A1 * S)", "(A1 * S)"]
@@ -658,8 +662,10 @@ FAULT_LIST = [
     Fault("liberty_a21oi_held_timing_sense_flipped",
           f'timing_sense of {A21OI} pin Y, timing group of related_pin B1 when "{B1_HELD}", positive_unate '
           "instead of negative_unate.",
-          f"Applied by tests/test_sta.py::test_fault_timing_sense_on_held_cell {COPY}; {PATH}, by check_chain: "
-          "OpenSTA disables the arc under the held inputs, no path, an infinite error.",
+          f"Applied by tests/test_sta.py::test_fault_timing_sense_on_held_cell {COPY}; {PATH}, by check_arc: "
+          "at the grid point where cell_rise and cell_fall differ most, OpenSTA times the output edge of the "
+          "input's own, its delay off ngspice's by more than the path tolerance at each input edge "
+          "(check_chain finds no path under the held inputs).",
           f"timing_sense of {A21OI} Y related_pin B1 when {B1_HELD} positive_unate",
           set_attribute(lambda lib: timing(lib, A21OI, "Y", "B1", B1_HELD), "timing_sense",
                         "negative_unate", "positive_unate")),
@@ -673,14 +679,17 @@ FAULT_LIST = [
     Fault("liberty_buf8_load_index_unscaled",
           _buf8_says,
           f"Applied by tests/test_sta.py::test_fault_unscaled_load_index {COPY}; {PATH}, by check_chain on "
-          "chain5: the chain's delay off ngspice's by more than the path tolerance.",
+          "chain5: the delay of its buf_8 stage (u5, into 0.312 pF, timed as into 8 times that) off ngspice's "
+          "by more than the path tolerance, each stage before it within it.",
           "index_2 of sg13g2_buf_8 unscaled (an eighth of each load)",
           unscaled_index("sg13g2_buf_8", "index_2", 8)),
     Fault("liberty_capacitance_unit_ff",
-          "capacitive_load_unit (1,ff) instead of (1, pf): every capacitance read 1000 times too small, every "
-          "load index 1000 times too large.",
-          f"Applied by tests/test_sta.py::test_fault_capacitance_unit {COPY}; {PATH}, by check_chain: the "
-          "chain's delay off ngspice's by more than the path tolerance.",
+          "capacitive_load_unit (1,ff) instead of (1, pf): OpenSTA reads every capacitance of the library "
+          "1000 times too small, each pin capacitance and each load index (0.3 pF read as 0.3 fF), so a wire's "
+          "capacitance (the SPEF's, in its own unit) and a port's load stand 1000 times farther along each index.",
+          f"Applied by tests/test_sta.py::test_fault_capacitance_unit {COPY}; {PATH}, by check_chain on "
+          "chain4: the delay of its first stage (sg13g2_inv_1, u1, into a 5 fF wire timed as into 5 pF) over "
+          "100 times ngspice's, outside the path tolerance.",
           "capacitive_load_unit ff instead of pf",
           library_complex("capacitive_load_unit", ["1", "pf"], "1,ff", ["1", "ff"])),
     Fault("liberty_hidden_power_doubled",

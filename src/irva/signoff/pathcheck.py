@@ -16,14 +16,16 @@ relative error, and `within_tolerance` says whether every edge is inside it.
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import IrvaError
+from ..numbers import finite_float
 from ..kit import Corner, Kit, corner as make_corner, open_kit
-from ..liberty_parse import read_header
+from ..liberty_parse import floats, parse, read_header
 from ..netlist import read_subckt
 from .. import ngspice
 from . import sta
@@ -185,23 +187,84 @@ def _chain_params(liberty: Path, chain: Chain) -> list[tuple[str, object]]:
     return params
 
 
-def _read_path(run: sta.StaRun, what: str, input_delay: float) -> StaPath:
-    """The arrivals OpenSTA printed, less the input delay: times from the input's edge."""
+_PATH_LINE = re.compile(r"irva-path (\S+) ([\^v]) (\S+)")
+_ARRIVAL_LINE = re.compile(r"irva-arrival (rise|fall) (\S+)")
+
+
+def _read_path(run: sta.StaRun, what: str, input_delay: float, chain: Chain) -> StaPath:
+    """The arrivals OpenSTA printed, less the input delay: times from the input's edge.
+
+    Each edge's `irva-path` lines come before its `irva-arrival` line. A line of either
+    tag that does not parse, an edge's arrival missing or given twice, a path line
+    after the last arrival, or a path that is not the chain's, point by point (`_path_gap`),
+    is an error naming `what`."""
     if run.returncode != 0 or not run.tagged("done"):
         raise IrvaError(what, "pathcheck", "\n".join(run.problems() or run.output.strip().splitlines()[-5:]))
-    arrival = {e: (None if v == "none" else float(v) / NS - input_delay) for e, v in run.tagged("arrival")}
+    arrival: dict[str, float | None] = {}
+    points: dict[str, list] = {"rise": [], "fall": []}
+    pending: list[tuple[str, str, float]] = []
+    for ln in run.output.splitlines():
+        if ln.startswith("irva-path"):
+            m = _PATH_LINE.fullmatch(ln.rstrip())
+            t = finite_float(m.group(3)) if m else None
+            if t is None:
+                raise IrvaError(what, "pathcheck", f"an irva-path line that is not <pin> <^|v> <seconds>: {ln!r}")
+            pending.append((m.group(1), m.group(2), t / NS - input_delay))
+        elif ln.startswith("irva-arrival"):
+            m = _ARRIVAL_LINE.fullmatch(ln.rstrip())
+            t = finite_float(m.group(2)) if m else None
+            if m is None or (t is None and m.group(2) != "none"):
+                raise IrvaError(what, "pathcheck", f"an irva-arrival line that is not <rise|fall> "
+                                f"<seconds|none>: {ln!r}")
+            edge = m.group(1)
+            if edge in arrival:
+                raise IrvaError(what, "pathcheck", f"OpenSTA gave two arrivals for input {edge}")
+            if t is None and pending:
+                raise IrvaError(what, "pathcheck", f"no path for input {edge}, but {len(pending)} points of one")
+            arrival[edge] = None if t is None else t / NS - input_delay
+            points[edge], pending = pending, []
+    if pending:
+        raise IrvaError(what, "pathcheck", f"{len(pending)} irva-path lines after the last irva-arrival line")
     if set(arrival) != {"rise", "fall"}:
         raise IrvaError(what, "pathcheck", f"OpenSTA gave arrivals for {sorted(arrival)}")
-    points: dict[str, list] = {"rise": [], "fall": []}
-    edge = iter(("rise", "fall"))
-    current = next(edge)
-    for ln in run.output.splitlines():
-        if ln.startswith("irva-path "):
-            _, pin, rf, t = ln.split()
-            points[current].append((pin, rf, float(t) / NS - input_delay))
-        elif ln.startswith("irva-arrival "):
-            current = next(edge, None)
+    mod = read_verilog(chain.verilog, chain.top)
+    for e in ("rise", "fall"):
+        if arrival[e] is not None:
+            gap = _path_gap(points[e], arrival[e], mod, chain)
+            if gap:
+                raise IrvaError(what, "pathcheck", f"OpenSTA's path for input {e} is not one through "
+                                f"{chain.verilog.name}: {gap}")
     return StaPath(arrival, points, run.output)
+
+
+def _path_gap(points: list[tuple[str, str, float]], arrival: float, mod: Module, chain: Chain) -> str | None:
+    """What keeps `points` from being a whole path of the design, or None: it must start
+    at the chain's input port and end at its output port, at the arrival OpenSTA gave,
+    and between them pass each cell it meets in at one of its pins and out at another,
+    each pin on the net of the point before it, the times never going back."""
+    if len(points) < 4:
+        return f"{len(points)} points"
+    pins = {f"{i.name}/{p}": (i.name, n) for i in mod.instances for p, n in i.pins.items()}
+    first, last = points[0], points[-1]
+    if first[0] != chain.input or last[0] != chain.output:
+        return f"it runs from {first[0]} to {last[0]}, not from {chain.input} to {chain.output}"
+    if not math.isclose(last[2], arrival, rel_tol=1e-9, abs_tol=1e-9):
+        return f"its last point at {last[2]:.6g} ns, its arrival {arrival:.6g} ns"
+    net = chain.input
+    for k in range(1, len(points) - 1, 2):
+        pin_in, pin_out = points[k][0], points[k + 1][0]
+        if pin_in not in pins or pin_out not in pins:
+            return f"{pin_in if pin_in not in pins else pin_out} is no pin of an instance"
+        if pins[pin_in][1] != net:
+            return f"{pin_in} is not on net {net}, where the point before it is"
+        if pins[pin_in][0] != pins[pin_out][0] or pin_in == pin_out:
+            return f"{pin_in} is followed by {pin_out}, not by another pin of its instance"
+        net = pins[pin_out][1]
+    if (len(points) - 2) % 2 or net != chain.output:
+        return f"its last cell drives {net}, not the output {chain.output}, or a point is missing"
+    if any(b[2] < a[2] for a, b in zip(points, points[1:])):
+        return "its arrivals go back in time"
+    return None
 
 
 def sta_chain(liberty: Path, chain: Chain, folder: Path) -> tuple[StaPath, StaPath, list[str], list[str]]:
@@ -211,12 +274,12 @@ def sta_chain(liberty: Path, chain: Chain, folder: Path) -> tuple[StaPath, StaPa
     run = sta.run_script("chain.tcl", _chain_params(liberty, chain)
                          + [("spef", chain.spef.resolve()), ("write_sdf", sdf.resolve())],
                          folder / "sta_spef")
-    spef_path = _read_path(run, chain.top, chain.input_delay)
+    spef_path = _read_path(run, chain.top, chain.input_delay, chain)
     if not sdf.is_file():
         raise IrvaError(chain.top, "pathcheck", "OpenSTA wrote no SDF")
     back = sta.run_script("chain.tcl", _chain_params(liberty, chain) + [("sdf", sdf.resolve())],
                           folder / "sta_sdf")
-    return spef_path, _read_path(back, f"{chain.top} (SDF)", chain.input_delay), run.problems(), back.problems()
+    return spef_path, _read_path(back, f"{chain.top} (SDF)", chain.input_delay, chain), run.problems(), back.problems()
 
 
 # ---------------------------------------------------------------- ngspice side
@@ -231,17 +294,32 @@ class Thresholds:
 
 
 def thresholds(liberty: Path) -> Thresholds:
+    """The library's delay and slew thresholds and its slew_derate_from_library, which
+    drive the transistor-level deck. Each must be written in the library's header: the
+    Liberty reference's defaults are not taken for what a library meant."""
+    name = Path(liberty).name
     a = {n: v for n, v, _ in read_header(liberty).attributes}
 
-    def pct(name):
-        rise, fall = float(a[name + "_rise"]), float(a[name + "_fall"])
+    def number(key):
+        if key not in a:
+            raise IrvaError(name, "pathcheck thresholds", f"the library has no {key}: the check "
+                            "does not guess it")
+        v = finite_float(str(a[key]).strip('"'))
+        if v is None:
+            raise IrvaError(name, "pathcheck thresholds", f"{key} is no number: {a[key]!r}")
+        return v
+
+    def pct(key):
+        rise, fall = number(key + "_rise"), number(key + "_fall")
         if rise != fall:
-            raise IrvaError(Path(liberty).name, "pathcheck", f"{name}_rise differs from _fall")
+            raise IrvaError(name, "pathcheck thresholds", f"{key}_rise differs from _fall")
         return rise / 100
 
+    derate = number("slew_derate_from_library")
+    if derate <= 0:
+        raise IrvaError(name, "pathcheck thresholds", f"slew_derate_from_library {derate:g} is not positive")
     return Thresholds(pct("input_threshold_pct"), pct("output_threshold_pct"),
-                      pct("slew_lower_threshold_pct"), pct("slew_upper_threshold_pct"),
-                      float(a.get("slew_derate_from_library", 1)))
+                      pct("slew_lower_threshold_pct"), pct("slew_upper_threshold_pct"), derate)
 
 
 def spice_chain(chain: Chain, th: Thresholds, corner: Corner, kit: Kit, folder: Path) -> dict:
@@ -326,15 +404,18 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
      "within_tolerance", "spef_problems": [lines], "sdf_problems": [lines], "passed",
      "stages": {edge: [(pin, ^|v, sta ns, spice ns)]}}; the problems are the Warning and
     Error lines of the OpenSTA run with the SPEF and of the one reading the SDF back.
-    Raises IrvaError only when a tool fails; a wrong delay is reported, not raised."""
+    Raises IrvaError when a tool fails or an input is missing or does not parse (the
+    library's thresholds, OpenSTA's path lines); a wrong delay is reported, not raised.
+    `stage_delays` gives each stage's own delay from the result."""
     liberty = Path(liberty)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     corner = corner or make_corner("tt", 1.2, 25)
     kit = open_kit()
     chain_wire_caps(chain)  # a SPEF that leaves a net out is refused before either side runs
+    th = thresholds(liberty)  # and a library that does not say how its slews are measured
     spef_path, sdf_path, spef_problems, sdf_problems = sta_chain(liberty, chain, out_dir)
-    sim = spice_chain(chain, thresholds(liberty), corner, kit, out_dir / "ngspice")
+    sim = spice_chain(chain, th, corner, kit, out_dir / "ngspice")
     # no OpenSTA path for an edge (an arc disabled because it contradicts the held
     # inputs) counts as an infinite error
     error = {e: (float("inf") if spef_path.arrival[e] is None
@@ -362,6 +443,30 @@ def check_chain(liberty: Path | str, out_dir: Path | str, chain: Chain = CHAIN4,
     return result
 
 
+def stage_delays(result: dict) -> dict[str, list[tuple[str, str, float, float, float]]]:
+    """Each stage's own delay in `check_chain`'s result, per input edge: (its output pin,
+    ^|v, OpenSTA ns, ngspice ns, OpenSTA / ngspice - 1), the stage's output arrival less
+    the one of the stage before it (the input's edge, 0, for the first). An edge without
+    an OpenSTA path or a stage without an arrival on either side is an error."""
+    out = {}
+    for e in ("rise", "fall"):
+        if result["sta"][e] is None or not result["stages"][e]:
+            raise IrvaError(result["design"], "pathcheck stages", f"no OpenSTA path for input {e}")
+        rows, before = [], (0.0, 0.0)
+        for pin, rf, t_sta, t_spice in result["stages"][e]:
+            if t_sta is None or t_spice is None:
+                raise IrvaError(result["design"], "pathcheck stages", f"{pin} has no "
+                                f"{'OpenSTA' if t_sta is None else 'ngspice'} arrival for input {e}")
+            d_sta, d_spice = t_sta - before[0], t_spice - before[1]
+            if d_spice <= 0:
+                raise IrvaError(result["design"], "pathcheck stages", f"{pin}: ngspice's stage delay "
+                                f"{d_spice:.6g} ns for input {e} is not positive")
+            rows.append((pin, rf, d_sta, d_spice, d_sta / d_spice - 1))
+            before = (t_sta, t_spice)
+        out[e] = rows
+    return out
+
+
 def chains_verdict(chains: dict[str, tuple[dict[str, float | None], dict[str, float]]],
                    tolerance: float) -> Verdict:
     """Every edge of every chain within `tolerance`: {chain: ({edge: OpenSTA ns or None},
@@ -383,22 +488,57 @@ def check_arc(liberty: Path | str, cell: str, related_pin: str, pin: str,
     """OpenSTA's delay and slew for one arc against ngspice on the kit's transistor
     netlist, at (input slew ns, load pF) points, both input edges: the interpolation
     check (`interpolation.check_library`) narrowed to one arc. `when` as the library
-    spells it, or None for a cell with one state. Returns {"rows": [{edge, slew, load,
-    sta_delay, spice_delay, delay_error, sta_slew, spice_slew, slew_error}],
-    "max_error", "within_tolerance"}."""
-    from . import interpolation
+    spells it, or None for the group without `when`. Returns {"rows": [{edge, slew, load,
+    sta_delay, spice_delay, delay_error, sta_slew, spice_slew, slew_error, sta_out_edge}],
+    "max_error", "within_tolerance"}; sta_out_edge is the output edge OpenSTA timed.
 
+    Before either tool runs, the input is checked: `when` must be one of the arc's states
+    in the cell's netlist and a group of the library's, and each point's slew and load
+    numbers inside the index of the arc's written tables (no extrapolation is checked)."""
+    from . import interpolation
+    from ..logic import analyse
+
+    step = "check_arc"
+    liberty = Path(liberty)
+    kit = open_kit()
+    arcs = [a for a in analyse(read_subckt(kit.cdl, cell)).arcs if (a.related_pin, a.pin) == (related_pin, pin)]
+    if not arcs:
+        raise IrvaError(cell, step, f"the netlist has no arc {related_pin}->{pin}")
     want = sta.normalise_when(when) if when else None
+    states = {sta.normalise_when(a.when) if a.when else None for a in arcs}
+    if want not in states:
+        raise IrvaError(cell, step, f"when {when!r} is no state of the arc {related_pin}->{pin}: its "
+                        f"states are {sorted(states, key=str)}")
+    lib = parse(liberty.read_text())
+    cells = [c for c in lib.sub("cell") if c.name == cell]
+    groups = [g for c in cells for p in c.sub("pin") if p.name == pin for g in p.sub("timing")
+              if g.attr("related_pin") == related_pin
+              and (sta.normalise_when(g.attr("when")) if g.attr("when") else None) == want]
+    if len(groups) != 1:
+        raise IrvaError(cell, step, f"{liberty.name} has {len(groups)} timing groups {related_pin}->{pin} "
+                        f"when {when!r}")
+    index = [sorted({x for t in groups[0].groups if t.cattr(f"index_{n}") for x in floats(t.cattr(f"index_{n}")[0])})
+             for n in (1, 2)]
+    if not points:
+        raise IrvaError(cell, step, "no point to check")
+    for point in points:
+        if len(point) != 2 or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                      and math.isfinite(v) for v in point):
+            raise IrvaError(cell, step, f"a point that is not (slew ns, load pF) numbers: {point!r}")
+        for v, axis, what in ((point[0], index[0], "slew"), (point[1], index[1], "load")):
+            if not axis or not axis[0] <= v <= axis[-1]:
+                raise IrvaError(cell, step, f"{what} {v:g} outside the index of {related_pin}->{pin}"
+                                + (f" ({axis[0]:g} to {axis[-1]:g})" if axis else " (none written)"))
     found = interpolation.check_library(
-        Path(liberty), open_kit().cdl, Path(out_dir), cells=[cell], points=points,
+        liberty, kit.cdl, Path(out_dir), cells=[cell], points=[tuple(p) for p in points],
         select=lambda a: (a.related_pin, a.pin) == (related_pin, pin)
         and (sta.normalise_when(a.when) if a.when else None) == want)
     if {(p.related_pin, p.when) for p in found} != {(related_pin, when)}:
-        raise IrvaError(cell, "check_arc", f"no single measurable arc {related_pin}->{pin} when {when}")
+        raise IrvaError(cell, step, f"no single measurable arc {related_pin}->{pin} when {when}")
     rows = [{"edge": p.in_edge, "slew": p.slew, "load": p.load, "sta_delay": p.sta_delay,
              "spice_delay": p.spice_delay, "delay_error": p.sta_delay / p.spice_delay - 1,
              "sta_slew": p.sta_slew, "spice_slew": p.spice_slew,
-             "slew_error": p.sta_slew / p.spice_slew - 1} for p in found]
+             "slew_error": p.sta_slew / p.spice_slew - 1, "sta_out_edge": p.out_edge} for p in found]
     max_error = max(abs(r["delay_error"]) for r in rows)
     return {"rows": rows, "max_error": max_error, "tolerance": tolerance,
             "within_tolerance": max_error <= tolerance}

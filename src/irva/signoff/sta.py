@@ -20,6 +20,7 @@ from pathlib import Path
 from typing import Iterable, Sequence
 
 from ..errors import IrvaError
+from ..numbers import finite_float
 from ..liberty_parse import parse
 from .gates import Verdict, clean_gate, each_gate
 
@@ -214,33 +215,60 @@ def _one_instance_verilog(cell: str, inputs: list[str], outputs: list[str]) -> s
 
 
 _ARC_LINE = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
-_VALUE = re.compile(r"^(Delay|Slew) = ([-+\d.eE]+)\s*$")
+_ANY_ARC_LINE = re.compile(r"^\S+ \S+ -> \S+ \S+\s*$")
+_VALUE = re.compile(r"^(Delay|Slew) = (.*?)\s*$")
 
 
-def parse_report_dcalc(text: str, related_pin: str, pin: str) -> list[list[Dcalc]]:
-    """report_dcalc output -> per timing edge (a `Library:` block), its arcs."""
+def parse_report_dcalc(text: str, related_pin: str, pin: str, cell: str = "-",
+                       step: str = "dcalc") -> list[list[Dcalc]]:
+    """report_dcalc output -> per timing edge (a `Library:` block), its arcs.
+
+    Each arc line (`B1 ^ -> Y v`) is followed by one `Delay = <number>` and one
+    `Slew = <number>` line before the next arc or block. An arc line of other pins or of
+    a transition other than ^ or v (a tri-state arc's `TE_B v -> Z Z1`), a
+    Delay or Slew line outside an arc, given twice for one arc or whose value is no
+    number, and an arc without both, are errors naming `cell` and `step`: a line
+    missing or garbled never moves one arc's number onto another."""
     edges: list[list[Dcalc]] = []
     current: Dcalc | None = None
+
+    def complete(arc: Dcalc | None) -> None:
+        if arc is not None and (arc.delay != arc.delay or arc.slew != arc.slew):  # nan: not printed
+            raise IrvaError(cell, step, f"report_dcalc printed no {'Delay' if arc.delay != arc.delay else 'Slew'} "
+                            f"for input {arc.in_edge} to output {arc.out_edge}")
+
     for line in text.splitlines():
         if line.startswith("Library:"):
+            complete(current)
             edges.append([])
             current = None
             continue
         m = _ARC_LINE.match(line)
         if m:
             if not edges:
-                raise IrvaError("-", "dcalc", f"report_dcalc arc line outside an edge: {line}")
+                raise IrvaError(cell, step, f"report_dcalc arc line outside an edge: {line}")
             if (m.group(1), m.group(3)) != (related_pin, pin):
-                raise IrvaError("-", "dcalc", f"unexpected arc in report_dcalc: {line}")
+                raise IrvaError(cell, step, f"unexpected arc in report_dcalc: {line}")
+            complete(current)
             current = Dcalc(_EDGE[m.group(2)], _EDGE[m.group(4)], float("nan"), float("nan"))
             edges[-1].append(current)
             continue
+        if _ANY_ARC_LINE.match(line):
+            raise IrvaError(cell, step, f"report_dcalc arc {line.strip()!r}: a transition other than ^ or v "
+                            "(a tri-state arc's) is not read")
         m = _VALUE.match(line)
-        if m and current is not None:
-            if m.group(1) == "Delay":
-                current.delay = float(m.group(2))
-            else:
-                current.slew = float(m.group(2))
+        if m:
+            if current is None:
+                raise IrvaError(cell, step, f"report_dcalc {m.group(1)} line outside an arc: {line.strip()!r}")
+            value = finite_float(m.group(2))
+            if value is None:
+                raise IrvaError(cell, step, f"report_dcalc {m.group(1)} that is no number: {line.strip()!r}")
+            attr = m.group(1).lower()
+            if getattr(current, attr) == getattr(current, attr):  # not nan: printed already
+                raise IrvaError(cell, step, f"two report_dcalc {m.group(1)} lines for input {current.in_edge} "
+                                f"to output {current.out_edge}: an arc line is missing")
+            setattr(current, attr, value)
+    complete(current)
     return edges
 
 
@@ -289,8 +317,10 @@ def dcalc(liberty: Path | str, cell: str, related_pin: str, pin: str,
         raise IrvaError(cell, step, f"{len(chunks)} point reports for {len(points)} points")
     results = []
     for (edge, slew, load), chunk in zip(points, chunks):
-        conds = [ln.split(None, 1)[1].strip() for ln in chunk.splitlines() if ln.startswith("irva-edge ")]
-        edges = parse_report_dcalc(chunk, related_pin, pin)
+        conds = [ln[len("irva-edge"):].strip() for ln in chunk.splitlines() if ln.startswith("irva-edge")]
+        if "" in conds:
+            raise IrvaError(cell, step, "an irva-edge line without its condition")
+        edges = parse_report_dcalc(chunk, related_pin, pin, cell, step)
         if len(conds) != len(edges):
             raise IrvaError(cell, step, f"{len(conds)} timing edges but {len(edges)} report_dcalc blocks")
         point = DcalcPoint()
