@@ -80,7 +80,7 @@ devices: $(DEVICES)
 $(DEVICES): $(VENV)/.installed $(SOURCES) $(SOLVER)
 	mkdir -p $(@D)
 	$(IRVA) devices $(CDL) $(foreach c,$(CELLS),--cell $(c)) > $@.partial
-	$(foreach c,$(OWN_CELLS),$(IRVA) devices $(NETLIST_$(c)) --cell $(c) >> $@.partial;)
+	$(foreach c,$(OWN_CELLS),$(IRVA) devices $(NETLIST_$(c)) --cell $(c) >> $@.partial &&) true
 	mv $@.partial $@
 
 define hot_rules

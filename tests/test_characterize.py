@@ -3,6 +3,7 @@ already written is lost or overwritten with partial results."""
 from __future__ import annotations
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -47,11 +48,22 @@ def test_unmeasured_value_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir
 
 def test_ngspice_error_raises(tmp_path, monkeypatch, capsys, cell_liberty_dir):
     """A deck ngspice cannot read (the deliberate test bug
-    tests/faults/arc_includes_a_missing_netlist.patch): its error is reported with the run
-    folder."""
+    tests/faults/arc_includes_a_missing_netlist.patch): the error names the cell, the step
+    (the first point of inv_1's first arc, where the session fails), the run folder and
+    the file ngspice could not read, in ngspice's own words; the library already
+    written is kept (_characterize_keeps_old_file)."""
     decks = patched_folder("arc_includes_a_missing_netlist", tmp_path)
     err = _characterize_keeps_old_file(tmp_path, monkeypatch, capsys, decks, cell_liberty_dir)
-    assert "ngspice" in err
+    run = tmp_path / "runs" / f"{CELL}__tt_1p20V_25C"
+    m = re.match(rf"irva: error: {CELL}: (characterize A->Y slew=\S+ load=\S+): "
+                 rf"ngspice exited (\d+) in (\S+): Error: Could not find include file (\S+)\s*$", err)
+    assert m, err
+    step, status, folder, missing = m.groups()
+    assert step == "characterize A->Y slew=0.0186ns load=0.001pF", err
+    assert int(status) != 0 and Path(folder) == run / "arc0", err
+    # the file the patched deck names, not there; the netlist it should have read is
+    assert Path(missing) == run / f"{CELL}.spice.missing" and not Path(missing).exists(), err
+    assert (run / f"{CELL}.spice").is_file()
 
 
 def _inv_setup(kit, tmp_path, cell=CELL, arc_index=0):

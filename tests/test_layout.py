@@ -77,13 +77,34 @@ def test_lvs_matches(kit, tmp_path, cell):
     assert layout.lvs_verdict(report.read_text())[0]
 
 
-@pytest.mark.parametrize("patch,device,field,changed", [
-    ("a21oi_1_mn0_gate_on_a1", "MN0", "g", "A1"),  # wrong gate: topology differs
-    ("a21oi_1_mp2_width_doubled", "MP2", "w", 2.24e-6),  # a property differs
+def _netgen_found(message: str) -> dict:
+    """What the error says Netgen found: {("net", net, "<class> <pin>"): (layout, CDL)}
+    for each net whose device pins differ, {("property", device, prop): (CDL, layout)}
+    for each property that differs. A message without `netgen found:` gives none."""
+    found = {}
+    for net, key, lay, ref in re.findall(
+            r"net (\S+): (\S+ \S+) (\d+) in the layout, (\d+) in the CDL", message):
+        found[("net", net, key)] = (int(lay), int(ref))
+    for dev, prop, ref, lay in re.findall(
+            r"(\S+ \S+) (\w+) (\S+) in the CDL, (\S+) in the layout \(", message):
+        found[("property", dev, prop)] = (float(ref), float(lay))
+    return found
+
+
+@pytest.mark.parametrize("patch,device,field,changed,found", [
+    # wrong gate: topology differs; Netgen finds an nmos gate on A1 in the CDL that the
+    # layout has on B1 (A1: 1 in the layout, 2 in the CDL; B1: 1 and 0)
+    ("a21oi_1_mn0_gate_on_a1", "MN0", "g", "A1",
+     {("net", "A1", "sg13_lv_nmos gate"): (1, 2), ("net", "B1", "sg13_lv_nmos gate"): (1, 0)}),
+    # a property differs: MP2 (Netgen's P2) 2.24 um wide in the CDL, 1.12 um in the layout
+    ("a21oi_1_mp2_width_doubled", "MP2", "w", 2.24e-6,
+     {("property", "sg13_lv_pmos P2", "w"): (2.24e-6, 1.12e-6)}),
 ])
-def test_lvs_mismatch_raises(kit, tmp_path, patch, device, field, changed):
+def test_lvs_mismatch_raises(kit, tmp_path, patch, device, field, changed, found):
     """The layout against a21oi_1's CDL with one device changed (a deliberate test bug of
-    tests/faults, in a copy of the kit's CDL): LVS fails and writes no report."""
+    tests/faults, in a copy of the kit's CDL): LVS fails, its error carries what Netgen
+    found (the net on the changed gate, or the width against the layout's), and it
+    writes no report."""
     net = layout.extract_lvs(kit, A21OI, tmp_path)
     cdl = patched_copy(patch, tmp_path, source=kit.cdl)
     devices = {p: {d.name: d for d in read_subckt(p, A21OI).devices} for p in (kit.cdl, cdl)}
@@ -92,6 +113,9 @@ def test_lvs_mismatch_raises(kit, tmp_path, patch, device, field, changed):
     with pytest.raises(IrvaError) as e:
         layout.lvs(kit, A21OI, net, tmp_path / "out", cdl=cdl)
     assert e.value.cell == A21OI and e.value.step == "lvs"
+    assert "layout does not match the CDL" in e.value.message, e.value.message
+    got = _netgen_found(e.value.message)
+    assert got == {k: pytest.approx(v) for k, v in found.items()}, e.value.message
     assert not (tmp_path / "out" / f"{A21OI}.lvs.report").exists()
 
 

@@ -14,19 +14,26 @@ from irva.session import run_pool
 SLEEPERS = 3
 
 # A stand-in for ngspice: it writes its pid under $IRVA_TEST_PIDS, named by its run
-# folder. In the folder `fails` it waits (a bounded count of short sleeps) until every
-# sleeper has started, then reports an error and exits 1; in any other it sleeps on.
+# folder. In any folder but `fails` it then writes one line to the fifo $IRVA_TEST_STARTED
+# and sleeps on. In `fails` it opens the fifo for reading and writing (so that a sleeper
+# that has written and closed it is no end of input), reads one line from each sleeper,
+# blocking until the last has started, then reports the stand-in's error and exits 1. No
+# clock is read: a sleeper whose run cannot start fails its job, and the pool's end
+# kills the run that waits.
 STAND_IN = f"""#!/bin/sh
 name=$(basename "$PWD")
 echo $$ > "$IRVA_TEST_PIDS/$name"
 if [ "$name" = fails ]; then
+  exec 3<>"$IRVA_TEST_STARTED"
   i=0
-  while [ $i -lt 400 ] && [ $(ls "$IRVA_TEST_PIDS" | wc -l) -lt {SLEEPERS + 1} ]; do
-    sleep 0.05; i=$((i + 1))
+  while [ $i -lt {SLEEPERS} ]; do
+    read line <&3 || exit 2
+    i=$((i + 1))
   done
-  echo "Error: a planted failure"
+  echo "Error: the stand-in's failure, after $i sleepers started"
   exit 1
 fi
+echo "$name started" > "$IRVA_TEST_STARTED"
 exec sleep 100000
 """
 
@@ -45,22 +52,26 @@ def _alive(pid: int) -> bool:
 
 
 def test_an_error_in_one_job_ends_every_run_of_the_pool(kit, tmp_path, monkeypatch):
-    """Four jobs on four workers; three ngspice runs sleep, the fourth fails once they have
-    all started. run_pool raises the failure, and by then no run of the pool is left
-    running (each is reaped, not a zombie either)."""
+    """Four jobs on four workers; three ngspice runs (stand-ins) sleep, the fourth fails
+    once each has said it started. run_pool raises the failure, and by then no run of the
+    pool is left running (each is reaped, not a zombie either)."""
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
     fake.write_text(STAND_IN)
     fake.chmod(0o755)
     pids = tmp_path / "pids"
     pids.mkdir()
+    started_fifo = tmp_path / "started"
+    os.mkfifo(started_fifo)
     monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
     monkeypatch.setenv("IRVA_TEST_PIDS", str(pids))
+    monkeypatch.setenv("IRVA_TEST_STARTED", str(started_fifo))
     monkeypatch.setenv("IRVA_JOBS", str(SLEEPERS + 1))
     jobs = [(kit, str(tmp_path / "run" / name)) for name in ["fails"] + [f"sleeps{k}" for k in range(SLEEPERS)]]
     started = []
     try:
-        with pytest.raises(IrvaError, match=r"^cell: step fails: ngspice exited 1 .*a planted failure"):
+        with pytest.raises(IrvaError, match=rf"^cell: step fails: ngspice exited 1 .*"
+                                            rf"the stand-in's failure, after {SLEEPERS} sleepers started"):
             run_pool(_run_job, jobs)
         started = {p.name: int(p.read_text()) for p in pids.iterdir()}
         assert len(started) == SLEEPERS + 1, f"not every run started, so nothing is judged: {sorted(started)}"

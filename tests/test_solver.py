@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from faultpatch import patched_module
 from irva.errors import IrvaError
 from irva.kit import corner, open_kit
 from irva.leakage import cell_leakage
@@ -23,6 +24,8 @@ from irva.signoff.devices import (check_capacitances, check_currents, direct_cap
                                   transient_capacitances)
 from irva.solver.dc import operating_points
 from irva.solver.device import DeviceModel
+from irva.signoff.gates import misses
+from irva.signoff.spec import SPEC
 from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, TEMPS, cell_tables,
                                device_tables, geometries, read_caps)
 
@@ -62,22 +65,13 @@ def library(temp: float):
     return parse(path.read_text())
 
 
-@lru_cache(maxsize=None)
-def tables_at_27C():
-    """Currents-only tables built at 27 C (300.15 K), a room temperature other flows take."""
-    got, _ = cell_tables(open_kit(), "mos_tt", [subckt(c) for c in CELLS], temps=(27.0,), cache=CACHE,
-                         caps=False)
-    return got
-
-
-def solver_leakage(cell: str, temp: float, table_temp: float | None = None,
-                   built=None) -> dict[str, float]:
-    """The solver's leakage_power per `when`, pW; `table_temp` feeds tables of another
-    temperature (`built`, the proving set's unless given): a planted fault."""
+def solver_leakage(cell: str, temp: float, built=None, model=DeviceModel) -> dict[str, float]:
+    """The solver's leakage_power per `when`, pW, on `built` tables (the proving set's
+    unless given) through `model` (DeviceModel unless given: a planted fault hands its
+    patched copy)."""
     sub = subckt(cell)
     built = built or tables()
-    models = {g: DeviceModel(built[g], table_temp if table_temp is not None else temp)
-              for g in geometries(sub)}
+    models = {g: model(built[g], temp) for g in geometries(sub)}
     return {p.state.when: p.leakage_power / 1e-12
             for p in operating_points(sub, analyse(sub), models, VDD)}
 
@@ -177,6 +171,73 @@ def test_caps_file_damaged_is_an_error(tmp_path, damage):
         read_caps(tmp_path / "caps.txt", 2, "geo")
 
 
+@pytest.mark.parametrize("damage,named", [
+    ("a value not a number", "line 8: '{v} = 0.0,garbled' is not a printed current"),
+    ("a value missing", "line 8: '{v} = 0.0,' is not a printed current"),
+    ("NaN", "line 8: '{v} = 0.0,nan' is not a printed current"),
+    ("the file missing", "no currents printed (the file is missing)"),
+])
+def test_caps_file_garbled_is_an_error(tmp_path, damage, named):
+    """Garbles its input (a stand-in for a caps file ngspice wrote garbled): one printed
+    current's value not a number, missing or NaN, or no file at all: an error naming the
+    geometry, the step and the line, never a table with a hole or a NaN in it."""
+    lines = [f"{v} = 0.0,1e-9" for v in CAP_VECTORS] * 8
+    path = tmp_path / "caps.txt"
+    path.write_text("\n".join(["Doing analysis", *lines, ""]))
+    assert read_caps(path, 2, "geo").shape == (4, 3, 2, 2, 2)  # untouched, it reads
+    garbled = {"a value not a number": "garbled", "a value missing": "", "NaN": "nan"}
+    if damage == "the file missing":
+        path.unlink()
+    else:
+        lines[6] = f"{CAP_VECTORS[6]} = 0.0,{garbled[damage]}"
+        path.write_text("\n".join(["Doing analysis", *lines, ""]))
+    with pytest.raises(IrvaError) as e:
+        read_caps(path, 2, "geo")
+    assert (e.value.cell, e.value.step) == ("geo", "device tables"), e.value
+    assert named.format(v=CAP_VECTORS[6]) in e.value.message, e.value.message
+
+
+@pytest.mark.parametrize("damage,named", [
+    ("a value not a number", "line {n}: 'i(vg) = garbled' is not a printed current"),
+    ("NaN", "line {n}: 'i(vg) = nan' is not a printed current"),
+    ("a line missing", "line {n}: i(vs) where point 1's i(vg) is due"),
+    ("out of order", "line {n}: i(vs) where point 1's i(vg) is due"),
+    ("the last line missing", "5 currents printed for 2 points"),
+])
+def test_printed_device_currents_garbled_is_an_error(tmp_path, monkeypatch, damage, named):
+    """Garbles its input: the device check's direct run (two points of inv_1's nmos at
+    25 C), its output garbled after ngspice wrote it (a stand-in for a garbled print):
+    a current's value not a number or NaN, its line missing or out of order, or the last
+    one missing: an error naming the geometry, the step and the line."""
+    from irva.signoff import devices
+
+    t = next(x for g, x in tables().items() if g.key == "sg13_lv_nmos_w740n_l130n_ng1")
+    points = devices.off_grid_points(t, 2, 7)
+    untouched = devices.direct_currents(open_kit(), t, 25.0, points, tmp_path / "clean")
+    assert untouched.shape == (2, 3) and np.all(np.isfinite(untouched))
+    real, at = devices.ngspice.run, {}
+
+    def run(*args, **kw):
+        lines = real(*args, **kw).splitlines()
+        printed = [k for k, ln in enumerate(lines) if ln.lstrip().startswith("i(")]
+        vg = printed[4]  # point 1's i(vg)
+        at["n"] = vg + 1
+        if damage in ("a value not a number", "NaN"):
+            lines[vg] = "i(vg) = " + ("garbled" if damage != "NaN" else "nan")
+        elif damage == "a line missing":
+            del lines[vg]
+        elif damage == "out of order":
+            lines[vg], lines[printed[5]] = lines[printed[5]], lines[vg]
+        else:
+            del lines[printed[-1]]
+        return "\n".join(lines) + "\n"
+    monkeypatch.setattr(devices.ngspice, "run", run)
+    with pytest.raises(IrvaError) as e:
+        devices.direct_currents(open_kit(), t, 25.0, points, tmp_path / "garbled")
+    assert (e.value.cell, e.value.step) == (t.geometry.key, "device check at 25 C"), e.value
+    assert named.format(n=at["n"]) in e.value.message, e.value.message
+
+
 def test_currents_only_tables_have_no_capacitance():
     """The flavours' reference tables hold currents only: asking them for a capacitance
     is an error, never a zero."""
@@ -198,18 +259,87 @@ def test_solver_leakage_against_ngspice(cell, temp):
     assert verdict.passed, verdict.text
 
 
-@pytest.mark.parametrize("table_temp", [25.0, 27.0])
-@pytest.mark.parametrize("cell", CELLS)
-def test_fault_room_temperature_tables_into_373K_is_caught(cell, table_temp):
-    """The specification's planted fault: device tables built at 27 C (and the proving
-    set's own, at 25 C) fed into a 373 K solve push leakage out of its bound. The fault lies
-    in the arguments alone (solver_leakage hands the solver tables of another temperature);
-    no product code is changed, so it takes no patch of tests/faults."""
-    ngspice = library_leakage(library(99.85), cell)
-    ours = solver_leakage(cell, 99.85, table_temp, tables_at_27C() if table_temp == 27.0 else None)
-    whens = sorted(ngspice)
-    verdict = leakage_gate([ours[w] for w in whens], [ngspice[w] for w in whens], VDD, cell)
-    assert not verdict.passed, verdict.text
+# The fault's figures at 373 K, per cell: ours / ngspice of its lowest state and of its
+# highest (every state lies in between: below 1, outside the bound)
+COLD_RATIOS = {
+    "solver_device_reads_25C_at_every_temperature": {
+        "sg13g2_a21oi_1": (0.057, 0.128),
+        "sg13g2_o21ai_1": (0.064, 0.205),
+        "sg13g2_a221oi_1": (0.055, 0.225),
+        "sg13g2_xor2_1": (0.065, 0.083),
+        "sg13g2_mux2_1": (0.064, 0.083),
+        "sg13g2_nand3_1": (0.056, 0.418),
+        "sg13g2_nor4_1": (0.052, 0.304),
+        "sg13g2_buf_8": (0.059, 0.065),
+        "sg13g2_inv_1": (0.056, 0.074),
+        "sg13g2_nand2_1": (0.056, 0.261),
+        "irva_maj3": (0.069, 0.101),
+    },
+    "solver_tables_swept_at_27C": {
+        "sg13g2_a21oi_1": (0.061, 0.133),
+        "sg13g2_o21ai_1": (0.068, 0.210),
+        "sg13g2_a221oi_1": (0.059, 0.229),
+        "sg13g2_xor2_1": (0.069, 0.087),
+        "sg13g2_mux2_1": (0.068, 0.088),
+        "sg13g2_nand3_1": (0.061, 0.424),
+        "sg13g2_nor4_1": (0.056, 0.309),
+        "sg13g2_buf_8": (0.063, 0.069),
+        "sg13g2_inv_1": (0.061, 0.078),
+        "sg13g2_nand2_1": (0.061, 0.266),
+        "irva_maj3": (0.073, 0.105),
+    },
+}
+# the state least off, in units of the bound (max(5 %, 5 pA x VDD)): nand3_1 with every
+# input low, the state whose leakage grows least with temperature
+COLD_LEAST_MISS = {"solver_device_reads_25C_at_every_temperature": 11.64, "solver_tables_swept_at_27C": 11.52}
+
+
+def cold_solve(patch: str, tmp_path: Path, monkeypatch) -> dict[str, dict[str, float]]:
+    """{cell: {when: leakage_power, pW}} of every cell solved at 373 K with the planted
+    fault `patch` in place: a copy of solver/device.py whose models read 25 C whatever
+    they are asked for, or a copy of solver/tables.py whose sweeps run at 27 C (the
+    tables it builds, currents only at 99.85 C, go to a cache of the test's own)."""
+    module = patched_module(patch, tmp_path, monkeypatch)
+    if patch == "solver_device_reads_25C_at_every_temperature":
+        return {c: solver_leakage(c, 99.85, model=module.DeviceModel) for c in CELLS}
+    built, count = module.cell_tables(open_kit(), "mos_tt", [subckt(c) for c in CELLS], temps=(99.85,),
+                                      cache=tmp_path / "devices", caps=False)
+    assert count == len(GEOMETRY_KEYS) and "option temp=27" in module.iv_sweep_lines(
+        next(iter(built)), (99.85,))[0]
+    ours = {g.key: g for c in CELLS for g in geometries(subckt(c))}  # the copy's Geometry is its own class
+    built = {ours[g.key]: t for g, t in built.items()}
+    return {c: solver_leakage(c, 99.85, built) for c in CELLS}
+
+
+@pytest.mark.parametrize("patch", ["solver_device_reads_25C_at_every_temperature", "solver_tables_swept_at_27C"])
+def test_fault_room_temperature_tables_into_373K_is_caught(patch, tmp_path, monkeypatch):
+    """The specification's planted fault: room-temperature device tables in a 373 K
+    solve (tests/faults/solver_device_reads_25C_at_every_temperature.patch, the proving
+    set's own tables read at 25 C; tests/faults/solver_tables_swept_at_27C.patch, tables
+    swept at 27 C and filed under 99.85 C). Cold devices leak less: every state of every
+    cell lies below ngspice's leakage at 373 K and outside the bound, by the figures
+    below."""
+    cold = cold_solve(patch, tmp_path, monkeypatch)
+    nearest = []
+    for cell in CELLS:
+        ngspice = library_leakage(library(99.85), cell)
+        whens = sorted(ngspice)
+        assert set(cold[cell]) == set(ngspice), cell
+        ours = np.array([cold[cell][w] for w in whens])
+        theirs = np.array([ngspice[w] for w in whens])
+        verdict = leakage_gate(ours, theirs, VDD, cell)
+        miss = misses(ours, theirs, SPEC["solver"]["leakage_rel"],
+                      SPEC["solver"]["leakage_abs_current"] * VDD / 1e-12)
+        ratio = ours / theirs
+        assert not verdict.passed, verdict.text
+        assert (ratio < 1).all(), (cell, dict(zip(whens, ratio)))  # the sense: too little leakage
+        assert (miss > 1).all(), (cell, dict(zip(whens, miss)))  # every state outside the bound
+        lo, hi = COLD_RATIOS[patch][cell]
+        assert (ratio.min(), ratio.max()) == (pytest.approx(lo, abs=0.0015), pytest.approx(hi, abs=0.0015)), \
+            (cell, dict(zip(whens, ratio)))
+        k = int(miss.argmin())
+        nearest.append((float(miss[k]), cell, whens[k]))
+    assert min(nearest) == (pytest.approx(COLD_LEAST_MISS[patch], abs=0.02), "sg13g2_nand3_1", "!A&!B&!C&Y")
 
 
 @pytest.mark.parametrize("engine", ["ngspice", "solver"])

@@ -128,10 +128,10 @@ def lvs_verdict(report: str) -> tuple[bool, str]:
     return True, finals[-1]
 
 
-def _json_verdict(path: Path, cell: str) -> str | None:
-    """A mismatch the JSON report shows (bad nets or elements, unequal counts), if any.
-    The report must be there and hold Netgen's comparison of `cell`: one missing,
-    unreadable or without that comparison raises, for the check could not be made."""
+def _read_json(path: Path, cell: str) -> list[dict]:
+    """Netgen's JSON result: it must be there and hold Netgen's comparison of `cell`;
+    one missing, unreadable or without that comparison raises, for the check could not
+    be made."""
     what = f"netgen's JSON result {path.name}"
     try:
         data = json.loads(path.read_text())
@@ -145,17 +145,59 @@ def _json_verdict(path: Path, cell: str) -> str | None:
         raise IrvaError(cell, "lvs", f"{what} is not a list of comparisons (in {path.parent})")
     if not any(isinstance(entry.get("name"), list) and cell in entry["name"] for entry in data):
         raise IrvaError(cell, "lvs", f"{what} holds no comparison of {cell} (in {path.parent})")
-    for entry in data:
-        name = (entry.get("name") or ["?"])[0]
-        if entry.get("badnets") or entry.get("badelements"):
-            return f"{name}: unmatched nets or devices"
-        nets = entry.get("nets")
-        if nets and len(nets) == 2 and nets[0] != nets[1]:
-            return f"{name}: {nets[0]} nets in the layout, {nets[1]} in the CDL"
-        pins = entry.get("pins")
-        if pins and len(pins) == 2 and sorted(pins[0]) != sorted(pins[1]):
-            return f"{name}: pins differ"
-    return None
+    return data
+
+
+def _fanout(side) -> dict[str, dict[str, int]]:
+    """One side of a Netgen net fragment: net -> {"<class> <pin>": count}."""
+    nets: dict[str, dict[str, int]] = {}
+    for net, pins in side:
+        counts = nets.setdefault(str(net), {})
+        for dev_class, pin, count in pins:
+            key = f"{dev_class} {pin}"
+            counts[key] = counts.get(key, 0) + int(count)
+    return nets
+
+
+def _json_findings(data: list[dict], path: Path, cell: str) -> list[str]:
+    """What Netgen's JSON result says differs, circuit 1 being the layout and circuit 2
+    the CDL: per net of a mismatched fragment, the device pins whose count differs
+    (`A1: sg13_lv_nmos gate 1 in the layout, 2 in the CDL`); per device pair, the
+    properties that differ (`sg13_lv_pmos P2 w 2.24e-6 in the CDL, 1.12e-6 in the
+    layout (sg13_lv_pmos 1003)`); unmatched devices; unequal net counts and pins. A
+    part it cannot read raises: the check could not be made."""
+    found: list[str] = []
+    try:
+        for entry in data:
+            for fragment in entry.get("badnets") or []:
+                ours, theirs = (_fanout(side) for side in fragment)
+                for net in sorted(set(ours) | set(theirs)):
+                    a, b = ours.get(net, {}), theirs.get(net, {})
+                    for key in sorted(set(a) | set(b)):
+                        if a.get(key, 0) != b.get(key, 0):
+                            found.append(f"net {net}: {key} {a.get(key, 0)} in the layout, "
+                                         f"{b.get(key, 0)} in the CDL")
+            for pair in entry.get("properties") or []:
+                (dev_l, props_l), (dev_c, props_c) = pair
+                lay, ref = dict(props_l), dict(props_c)
+                for prop in sorted(set(lay) | set(ref)):
+                    if lay.get(prop) != ref.get(prop):
+                        found.append(f"{str(dev_c).replace(':', ' ')} {prop} {ref.get(prop, 'none')} "
+                                     f"in the CDL, {lay.get(prop, 'none')} in the layout "
+                                     f"({str(dev_l).replace(':', ' ')})")
+            for element in entry.get("badelements") or []:
+                found.append(f"unmatched devices {json.dumps(element)}")
+            nets = entry.get("nets")
+            if nets and len(nets) == 2 and nets[0] != nets[1]:
+                found.append(f"{nets[0]} nets in the layout, {nets[1]} in the CDL")
+            pins = entry.get("pins")
+            if pins and len(pins) == 2 and sorted(pins[0]) != sorted(pins[1]):
+                found.append(f"pins {', '.join(map(str, pins[0]))} in the layout, "
+                             f"{', '.join(map(str, pins[1]))} in the CDL")
+    except (TypeError, ValueError, AttributeError) as e:
+        raise IrvaError(cell, "lvs", f"netgen's JSON result {path.name} holds a part that "
+                        f"cannot be read ({e}; in {path.parent})") from None
+    return found
 
 
 def lvs(kit: Kit, cell: str, layout_netlist: str | Path, out_dir: str | Path,
@@ -181,12 +223,12 @@ def lvs(kit: Kit, cell: str, layout_netlist: str | Path, out_dir: str | Path,
         raise IrvaError(cell, "lvs", f"netgen wrote no report; log in {work / 'netgen.log'}")
     text = report.read_text(errors="replace")
     ok, why = lvs_verdict(text)
-    if ok:
-        problem = _json_verdict(work / "lvs.json", cell)
-        if problem:
-            ok, why = False, problem
+    found = _json_findings(_read_json(work / "lvs.json", cell), work / "lvs.json", cell)
+    if found and ok:
+        ok, why = False, "netgen's JSON result shows differences"
     if not ok:
-        raise IrvaError(cell, "lvs", f"layout does not match the CDL: {why} "
+        what = f"; netgen found: {'; '.join(found)}" if found else ""
+        raise IrvaError(cell, "lvs", f"layout does not match the CDL: {why}{what} "
                         f"(report in {report})")
     final = out_dir / f"{cell}.lvs.report"
     os.replace(report, final)

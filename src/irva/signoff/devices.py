@@ -9,6 +9,7 @@ import numpy as np
 
 from .. import ngspice
 from ..errors import IrvaError
+from ..numbers import finite_float
 from ..kit import Kit
 from ..liberty_parse import Group
 from ..solver.device import DeviceModel
@@ -16,8 +17,10 @@ from ..solver.tables import DeviceTables
 from . import gates
 from .spec import SPEC
 
-_PRINTED = re.compile(r"^\s*i\((v[dgs])\)\s*=\s*(\S+)", re.M)
+_PRINTED = re.compile(r"^\s*i\((v[dgs])\)\s*=\s*(\S+)\s*$")
+_CURRENT_LINE = re.compile(r"^\s*i\(", re.I)  # a line that opens as a printed current does
 TERMINALS = ("Id", "Ig", "Is")
+PRINTED = ("vd", "vg", "vs")  # the order each point prints its sources' currents in
 
 
 def off_grid_points(tables: DeviceTables, count: int, seed: int,
@@ -44,12 +47,34 @@ def direct_currents(kit: Kit, tables: DeviceTables, temp: float, points: np.ndar
     deck = ngspice.render("check_device.sp", cell=g.key, model=g.model, geometry=g.spice,
                           mos_lib=kit.models / g.flavour.corner_file, mos_section=tables.section,
                           temp=f"{temp:g}", points="\n".join(lines))
-    out = ngspice.run(deck, folder, kit, g.key, f"device check at {temp:g} C")
-    found = _PRINTED.findall(out)
-    if len(found) != 3 * len(points):
-        raise IrvaError(g.key, f"device check at {temp:g} C",
-                        f"{len(found)} currents printed for {len(points)} points")
-    return -np.array([float(v) for _, v in found]).reshape(len(points), 3)
+    step = f"device check at {temp:g} C"
+    out = ngspice.run(deck, folder, kit, g.key, step)
+    return -read_currents(out, len(points), g.key, step, folder)
+
+
+def read_currents(out: str, count: int, key: str, step: str, folder: Path) -> np.ndarray:
+    """The branch currents of i(vd), i(vg), i(vs) that ngspice printed at each of `count`
+    points, [point, 3]. A line that opens as a printed current but holds no finite number
+    (a garbled line), a current missing, one too many or out of its order is an error
+    naming the geometry (`key`), the step and the line; never a current in the wrong
+    place, never a NaN."""
+    found = []
+    for number, line in enumerate(out.splitlines(), 1):
+        if not _CURRENT_LINE.match(line):
+            continue  # ngspice's own lines between the prints
+        m = _PRINTED.match(line)
+        value = finite_float(m.group(2)) if m else None
+        if value is None:
+            raise IrvaError(key, step, f"ngspice's output in {folder} line {number}: {line.strip()[:80]!r} "
+                            f"is not a printed current (i(vd), i(vg) or i(vs) = a finite number)")
+        k = len(found)
+        if m.group(1) != PRINTED[k % 3]:
+            raise IrvaError(key, step, f"ngspice's output in {folder} line {number}: i({m.group(1)}) where "
+                            f"point {k // 3}'s i({PRINTED[k % 3]}) is due (a current missing or out of order)")
+        found.append(value)
+    if len(found) != 3 * count:
+        raise IrvaError(key, step, f"{len(found)} currents printed for {count} points (in {folder})")
+    return np.array(found).reshape(count, 3)
 
 
 def check_currents(kit: Kit, tables: DeviceTables, temp: float, folder: Path,

@@ -28,6 +28,7 @@ import numpy as np
 
 from .. import ngspice
 from ..errors import IrvaError
+from ..numbers import finite_float
 from ..kit import Kit
 from ..netlist import Mosfet, Subckt
 
@@ -184,7 +185,8 @@ def cap_sweep_lines(g: Geometry) -> list[str]:
     return lines + ["remcirc"]
 
 
-_PRINTED = re.compile(r"^(i\(vc[dgs]_[dgsb]\)) = (\S+),(\S+)$", re.M)
+_PRINTED = re.compile(r"^(i\(vc[dgs]_[dgsb]\)) = (\S+),(\S+)$")
+_CURRENT_LINE = re.compile(r"^\s*i\(", re.I)  # a line that opens as a printed current does
 
 
 def capacitance_matrix(imag: np.ndarray) -> np.ndarray:
@@ -196,14 +198,27 @@ def capacitance_matrix(imag: np.ndarray) -> np.ndarray:
 
 
 def read_caps(path: Path, n: int, key: str = "-") -> np.ndarray:
-    """C[j][k] over the capacitance grid, F: [row d g s b, column d g s, vg, vd, vs]; a
-    file cut short or out of order (a session that died mid-table) is an error."""
-    found = _PRINTED.findall(path.read_text()) if path.is_file() else []
+    """C[j][k] over the capacitance grid, F: [row d g s b, column d g s, vg, vd, vs]. A
+    file missing, cut short or out of order (a session that died mid-table), or a line
+    that opens as a printed current but is not one with two finite numbers (a garbled
+    line), is an error naming the geometry, the step and the line."""
+    if not path.is_file():
+        raise IrvaError(key, "device tables", f"{path}: no currents printed (the file is missing)")
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not _CURRENT_LINE.match(line):
+            continue  # ngspice's own lines between the prints
+        m = _PRINTED.match(line.strip())
+        values = [finite_float(x) for x in m.groups()[1:]] if m else [None]
+        if None in values:
+            raise IrvaError(key, "device tables", f"{path} line {number}: {line.strip()[:80]!r} is not "
+                            f"a printed current (a name of {', '.join(CAP_VECTORS[:2])}, ... and two finite numbers)")
+        found.append((m.group(1), values[1]))
     if len(found) != n ** 3 * len(CAP_VECTORS) or any(
-            name != CAP_VECTORS[k % len(CAP_VECTORS)] for k, (name, _, _) in enumerate(found)):
+            name != CAP_VECTORS[k % len(CAP_VECTORS)] for k, (name, _) in enumerate(found)):
         raise IrvaError(key, "device tables", f"{path}: {len(found)} currents, expected "
                         f"{n ** 3} points of {len(CAP_VECTORS)}")
-    imag = np.array([float(im) for _, _, im in found]).reshape(n ** 3, len(CAP_VECTORS))
+    imag = np.array([im for _, im in found]).reshape(n ** 3, len(CAP_VECTORS))
     c = capacitance_matrix(imag)  # [point (vg, vd, vs), row, column]
     return c.transpose(1, 2, 0).reshape(len(CAP_ROWS), len(CAP_COLUMNS), n, n, n).copy()
 
