@@ -224,3 +224,58 @@ def test_own_cell_is_written_and_said_not_compared(merged_liberty, kit, tmp_path
     assert run.returncode == 0, run.stderr
     assert "irva_maj3" in _cells(out)
     assert "(the kit ships no such cell): irva_maj3" in left.read_text()
+
+
+# ---------------------------------------------------------------- a comparison that crashed
+
+def _crash_on(cell: str, error: Exception):
+    """A stand-in for shipped.compare_cell that raises `error` on `cell` (a crash, not
+    the comparison's refusal) and compares every other cell as it is."""
+    real = accept.compare_cell
+
+    def compare_cell(ours, shipped, pairing=None):
+        if ours.name == cell:
+            raise error
+        return real(ours, shipped, pairing)
+    return compare_cell
+
+
+@pytest.mark.parametrize("error", [ZeroDivisionError("float division by zero"), KeyError("cell_rise"),
+                                   ValueError("operands could not be broadcast"), TypeError("NoneType")])
+def test_a_comparison_that_crashes_is_an_error_and_keeps_the_old_library(error, merged_liberty, kit,
+                                                                         tmp_path, monkeypatch, capsys):
+    """The shipped comparison of inv_1 crashes (an exception that is not its refusal of
+    the cell, an IrvaError of shipped.py or an unreadable `when`: a KeyError, a ValueError,
+    any other):
+    exit 2 with a message naming the cell, the step and the exception; the library an
+    earlier run wrote is kept and no list is written, never inv_1 left out as a miss."""
+    monkeypatch.setattr(accept, "compare_cell", _crash_on("sg13g2_inv_1", error))
+    out, left = tmp_path / "irva_tt_1p20V_25C.lib", tmp_path / "left_out.txt"
+    out.write_text("an earlier run's library\n")
+    rc = accept.main([str(merged_liberty), "--shipped", str(kit.shipped_liberty(TT)), "--bounds", "plain",
+                      "--out", str(out), "--left-out", str(left)])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.startswith("irva: error: sg13g2_inv_1: accept: ") and type(error).__name__ in err, err
+    assert out.read_text() == "an earlier run's library\n" and not left.exists()
+
+
+def test_the_comparisons_refusal_stays_a_pairing_problem(merged_liberty, kit, monkeypatch):
+    """The refusals the comparison raises of a cell it cannot compare (an IrvaError of
+    shipped.py, pair_groups' among them) stay pairing problems of that cell, not
+    errors of the whole step."""
+    from irva.errors import IrvaError
+    from irva.signoff import shipped
+
+    lib, kit_lib = parse(merged_liberty.read_text()), parse(kit.shipped_liberty(TT).read_text())
+    ours, ref = lib.one("cell", "sg13g2_inv_1"), kit_lib.one("cell", "sg13g2_inv_1")
+    # pair_groups' own refusal: ours without the Y pin's timing group the kit ships
+    y = ours.one("pin", "Y")
+    y.groups = [g for g in y.groups if g.type != "timing"]
+    with pytest.raises(IrvaError, match="ours has no"):
+        shipped.pair_groups(ours, ref, "Y", "timing", False)
+    errors, leakage, problems, _ = accept.compared(ours, ref)
+    assert errors is None and problems and "ours has no" in problems[0], problems
+    refusal = IrvaError("sg13g2_inv_1", "shipped", "no such table")
+    monkeypatch.setattr(accept, "compare_cell", _crash_on("sg13g2_inv_1", refusal))
+    errors, leakage, problems, _ = accept.compared(ours, ref)
+    assert errors is None and problems == [str(refusal)], problems

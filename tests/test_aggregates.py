@@ -131,6 +131,36 @@ def test_shipped_one_cells_leakage(which, step):
             _at_limit(v, factor, passed, PLANTED)
 
 
+
+@pytest.mark.parametrize("which", ["plain", "extracted"])
+def test_shipped_one_state_of_zero_leakage_in_one_cell(which):
+    """One shipped state of zero leakage in one cell, every cell's median well inside:
+    the whole fails on that cell alone, naming the state."""
+    bound = SPEC["shipped"][which]["leakage"]
+    shipped = np.array([40.7, 79.5, 12.25, 150.0, 8.1])
+    pairs = {c: (shipped * (1 + (-1) ** n * 0.2 * bound), shipped.copy()) for n, c in enumerate(CELLS)}
+    assert leakage_verdicts(pairs, bound).passed
+    pairs[PLANTED][1][3] = 0.0
+    v = leakage_verdicts(pairs, bound)
+    _fails_on(v, PLANTED)
+    assert "state 3" in v.text, v.text
+
+
+def test_shipped_one_point_not_a_number_in_one_table():
+    """One point of one cell's delay table whose error is no number (its kit value
+    zero), every table's median well inside: the whole fails, naming that table and the
+    point, and no other table."""
+    bounds = SPEC["shipped"]["plain"]
+    tables = _tables(bounds)
+    planted = next(t for t in tables if t.cell == PLANTED and t.table == "cell_rise")
+    planted.errors[4, 5] = np.inf
+    v = table_verdicts(tables, bounds)
+    _judged(v, False)
+    failing = v.text.removesuffix(": OVER").split("; failing: ", 1)[1].split(" | ")
+    assert {f.split(":")[0] for f in failing} == {"delay", f"{PLANTED} delay", f"{PLANTED} A->Y cell_rise"}, failing
+    assert any(f.startswith(f"{PLANTED} A->Y cell_rise") and "point (4, 5)" in f for f in failing), failing
+
+
 # ---------------------------------------------------------------- solver leakage, device tables
 
 VDD = 1.2

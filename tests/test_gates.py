@@ -80,6 +80,42 @@ def test_leakage_gate_each_side(which, step):
     _judged(leakage_gate(shipped, np.zeros_like(shipped), bound), False)
 
 
+
+@pytest.mark.parametrize("value", [0.0, np.nan, np.inf])
+@pytest.mark.parametrize("which", ["plain", "extracted"])
+def test_leakage_gate_one_reference_of_zero_fails_naming_it(which, value):
+    """One shipped state of zero leakage (or none that is a number) among states well
+    inside: no relative error can be formed against it, so the gate fails, naming the
+    state, though the median of the others is inside; the same states with that one
+    a number pass."""
+    bound = SPEC["shipped"][which]["leakage"]
+    shipped = np.array([40.7, 79.5, 12.25, 150.0, 8.1])
+    ours = shipped * (1 + 0.5 * bound)
+    _judged(leakage_gate(ours, shipped, bound, "cell"), True)
+    ref = shipped.copy()
+    ref[2] = value
+    v = leakage_gate(ours, ref, bound, "cell")
+    _judged(v, False)
+    assert v.figure == np.inf and "state 2" in v.text, v.text
+
+
+@pytest.mark.parametrize("value", [np.inf, -np.inf, np.nan])
+def test_median_gate_one_error_not_a_number_fails_naming_it(value):
+    """One point of a table whose error is no finite number (its reference zero) among
+    points well inside fails the gate, naming the point by row and column, though the
+    median is inside; the same table without it passes."""
+    bound = SPEC["shipped"]["plain"]["delay"]
+    table = np.full((7, 7), 0.5 * bound)
+    _judged(median_gate(table, bound, "A->Y cell_rise"), True)
+    table[1, 2] = value
+    v = median_gate(table, bound, "A->Y cell_rise")
+    _judged(v, False)
+    assert v.figure == np.inf and "point (1, 2)" in v.text, v.text
+    v = median_gate(list(table.ravel()), bound, "points")
+    _judged(v, False)
+    assert "point 9 " in v.text, v.text
+
+
 # ---------------------------------------------------------------- worst case: interpolation
 
 def _tolerance(ref: float) -> float:

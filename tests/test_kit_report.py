@@ -117,7 +117,7 @@ def test_main_writes_the_passing_cells_and_exits_non_zero(cell_liberty_dir, tmp_
     the exit status says a cell is left out."""
     names = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"]
     checks = [cell_check(n) for n in names]
-    checks[1].sta = ["Warning: planted"]
+    checks[1].sta = ["Warning: a stand-in"]  # a stand-in for a warning OpenSTA printed
     monkeypatch.setattr(kr, "check_cells", lambda *a, **k: (checks, {"values": 0, "runs": 0, "whole": None}))
     # two cells are too few for ABC to map cmp4 with (covered by the tests of yosys_problems)
     monkeypatch.setattr(kr, "yosys_problems", lambda library: [])
@@ -129,7 +129,7 @@ def test_main_writes_the_passing_cells_and_exits_non_zero(cell_liberty_dir, tmp_
     assert [c.name for c in parse(lib.read_text()).sub("cell")] == ["sg13g2_inv_1", "sg13g2_a21oi_1"]
     assert parse(lib.read_text()).name == f"irva_kit_{CORNER}"
     text = out.read_text()
-    assert "OpenSTA read: 1 problems (Warning: planted)" in text
+    assert "OpenSTA read: 1 problems (Warning: a stand-in)" in text
     assert "OpenSTA reads it clean" in text
     assert str(tmp_path) not in text  # no path of the machine in a report
     checks[1].sta = []
@@ -303,7 +303,7 @@ def test_check_cells_on_a_built_cell_and_one_without_a_liberty(kit, cell_liberty
     (runs / f"{name}__{CORNER}" / "cell.json").write_text(json.dumps(rec))
     log = tmp_path / "make.log"
     log.write_text("irva: error: sg13g2_gone_1: netlist: cell sg13g2_gone_1 is not in the CDL\n"
-                   "irva: error: sg13g2_nand2_1: characterize A->Y: planted\n")
+                   "irva: error: sg13g2_nand2_1: characterize A->Y: a stand-in's failure\n")
     checks, run = kr.check_cells([name, "sg13g2_gone_1", "sg13g2_nand2_1"], cell_liberty_dir, runs,
                                  CORNER, kit.shipped_liberty(corner("tt", 1.20, 25)), [kit.cdl],
                                  tmp_path / "ind", log)
@@ -311,7 +311,7 @@ def test_check_cells_on_a_built_cell_and_one_without_a_liberty(kit, cell_liberty
     miss = kr.missed(kr.judge(stale, BOUNDS))[-1]
     assert miss.startswith("Liberty: 1 problems (") and miss.endswith(
         "sg13g2_nand2_1__tt_1p20V_25C.lib is an earlier run's (characterisation failed: characterize A->Y: "
-        "planted))"), miss
+        "a stand-in's failure))"), miss
     assert kr.cell_verdict(inv, BOUNDS).passed, kr.missed(kr.judge(inv, BOUNDS))
     assert inv.sta == [] and {e.arc_class for e in inv.errors} == {"delay", "slew", "power"}
     assert set(kr.worst_entries(inv)) == set(inv.needed_entries) and run["whole"] is None
@@ -335,3 +335,141 @@ def test_yosys_problems_on_a_garbled_or_missing_library(merged_liberty, tmp_path
     cut.write_text(text[: len(text) // 2])
     assert [p for p in kr.yosys_problems(cut) if p.startswith("Yosys: ")]
     assert [p for p in kr.yosys_problems(tmp_path / "none.lib") if p.startswith("Yosys: ")]
+
+
+# ---------------------------------------------------------------- the make log of the cells' rules
+
+# a stand-in for the kit rule: its sub-make's line as the Makefile writes it, over rules
+# that end as a characterisation can (a clean run, an `irva: error:` line, a traceback
+# and nothing else, a process killed)
+STAND_IN = """SHELL := /bin/bash
+.DELETE_ON_ERROR:
+build/cells/%__tt_1p20V_25C.lib: prerequisite
+\t@case $* in \\
+\t  *_error_1) echo "irva: error: $*: characterize A->Y: transient stopped" >&2; exit 2;; \\
+\t  *_crash_1) python3 -c 'raise ValueError("no such table")';; \\
+\t  *_killed_1) kill -9 $$$$;; \\
+\tesac
+\ttouch $@
+prerequisite:
+\t@$(PREREQUISITE)
+kit-cells: $(foreach c,$(CELLS),build/cells/$(c)__tt_1p20V_25C.lib)
+kit:
+\t@mkdir -p build/cells
+\t@set -o pipefail; $(MAKE) --no-print-directory -k kit-cells 2>&1 | tee build/kit_cells.log; \\
+\t  echo $$? > build/kit_cells.status
+"""
+
+
+def _stand_in_kit(tmp_path: Path, cells: list[str], prerequisite: str = "true") -> Path:
+    """The stand-in kit rule run over `cells`: its log (the status beside it)."""
+    import os
+    import subprocess
+
+    (tmp_path / "Makefile").write_text(STAND_IN)
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    subprocess.run(["make", "--no-print-directory", "kit", f"CELLS={' '.join(cells)}",
+                    f"PREREQUISITE={prerequisite}"], cwd=tmp_path, capture_output=True, text=True, env=env)
+    return tmp_path / "build" / "kit_cells.log"
+
+
+def test_a_failure_without_an_irva_error_line_fails_its_cell(tmp_path):
+    """A characterisation that crashed with a traceback, or was killed, prints no `irva:
+    error:` line: make's line of its failed rule fails the cell, naming why; the cell
+    that failed with an `irva: error:` line keeps that line's reason, and the clean one
+    passes."""
+    cells = ["sg13g2_ok_1", "sg13g2_error_1", "sg13g2_crash_1", "sg13g2_killed_1"]
+    log = _stand_in_kit(tmp_path, cells)
+    assert "Traceback" in log.read_text() and (tmp_path / "build" / "kit_cells.status").read_text().strip() != "0"
+    reasons = kr.characterisation_errors(log, cells, CORNER)
+    assert set(reasons) == set(cells[1:]), reasons
+    assert reasons["sg13g2_error_1"] == "characterisation failed: characterize A->Y: transient stopped"
+    assert reasons["sg13g2_crash_1"].startswith("characterisation failed: make: Error 1"), reasons
+    assert reasons["sg13g2_killed_1"].startswith("characterisation failed: make: Killed"), reasons
+
+
+def test_a_crashed_characterisation_leaves_an_earlier_liberty_out(kit, cell_liberty_dir, tmp_path):
+    """inv_1's Liberty is there (an earlier run's), but this run's characterisation of it
+    crashed with a traceback and no `irva: error:` line: the cell is left out, its
+    Liberty named as an earlier run's, with make's reason."""
+    from irva.kit import corner
+
+    name = "sg13g2_inv_1"
+    log = tmp_path / "kit_cells.log"
+    log.write_text("Traceback (most recent call last):\n  File \"x.py\", line 1, in <module>\n"
+                   "ValueError: no such table\n"
+                   f"make[1]: *** [Makefile:104: build/cells/{name}__{CORNER}.lib] Error 1\n"
+                   "make[1]: Target 'kit-cells' not remade because of errors.\n")
+    (check,), run = kr.check_cells([name], cell_liberty_dir, tmp_path / "runs", CORNER,
+                                   kit.shipped_liberty(corner("tt", 1.20, 25)), [kit.cdl], tmp_path / "ind", log)
+    assert not kr.cell_verdict(check, BOUNDS).passed
+    assert check.liberty_problems and check.liberty_problems[0].endswith(
+        f"{name}__{CORNER}.lib is an earlier run's (characterisation failed: make: Error 1 "
+        "(no irva: error: line: it crashed or was stopped))"), check.liberty_problems
+
+
+def test_a_failure_outside_the_cells_rules_fails_every_cell(tmp_path):
+    """A prerequisite of every cell's rule failed (no cell was characterised in this
+    run): every cell fails, naming make's line, though no rule of a cell failed."""
+    cells = ["sg13g2_ok_1", "sg13g2_ok_2"]
+    log = _stand_in_kit(tmp_path, cells, prerequisite="false")
+    reasons = kr.characterisation_errors(log, cells, CORNER)
+    assert set(reasons) == set(cells), reasons
+    assert all("make failed outside the cells' rules" in r and "prerequisite" in r for r in reasons.values())
+
+
+def test_a_clean_make_log_fails_no_cell(tmp_path):
+    cells = ["sg13g2_ok_1", "sg13g2_ok_2"]
+    log = _stand_in_kit(tmp_path, cells)
+    assert (tmp_path / "build" / "kit_cells.status").read_text().strip() == "0"
+    assert kr.characterisation_errors(log, cells, CORNER) == {}
+
+
+def test_make_log_missing_or_not_given_is_an_error(kit, tmp_path):
+    """Garbles its input: the make log is not there (or not named): whether each cell's
+    characterisation failed in this run cannot be told, an error naming the log, never
+    no failure."""
+    from irva.errors import IrvaError
+    from irva.kit import corner
+
+    gone = tmp_path / "kit_cells.log"
+    for log in (gone, None):
+        with pytest.raises(IrvaError) as e:
+            kr.characterisation_errors(log, ["sg13g2_inv_1"], CORNER)
+        assert (e.value.cell, e.value.step) == ("-", "kit report") and "make log" in e.value.message
+    with pytest.raises(IrvaError, match="make log"):
+        kr.check_cells(["sg13g2_inv_1"], tmp_path, tmp_path / "runs", CORNER,
+                       kit.shipped_liberty(corner("tt", 1.20, 25)), [kit.cdl], tmp_path / "ind", gone)
+
+
+def test_make_status_without_a_failed_rule_in_the_log_fails_every_cell(tmp_path):
+    """Garbles its input: the log cut to its rules' commands while the kit rule's status says
+    make failed: no cell's failure is named, so every cell fails, naming the status; a
+    status that is no number is an error."""
+    from irva.errors import IrvaError
+
+    cells = ["sg13g2_ok_1", "sg13g2_error_1"]
+    log = _stand_in_kit(tmp_path, cells)
+    log.write_text("".join(ln + "\n" for ln in log.read_text().splitlines() if ln.startswith("touch ")))
+    reasons = kr.characterisation_errors(log, cells, CORNER)
+    assert set(reasons) == set(cells) and all("make exited 2" in r for r in reasons.values()), reasons
+    log.with_suffix(".status").write_text("\n")
+    with pytest.raises(IrvaError, match="status"):
+        kr.characterisation_errors(log, cells, CORNER)
+
+
+def test_main_without_its_make_log_exits_2_and_leaves_no_kit_library(kit, cell_liberty_dir, tmp_path, capsys):
+    """Garbles its input: the command line names a make log that is not there: exit 2
+    with an error naming the log, no report judged and no kit library left from an
+    earlier run."""
+    from irva.kit import corner
+
+    lib = tmp_path / "kit.lib"
+    lib.write_text("an earlier run's kit library\n")
+    rc = kr.main(["sg13g2_inv_1", "--liberty-dir", str(cell_liberty_dir), "--runs", str(tmp_path),
+                  "--shipped", str(kit.shipped_liberty(corner("tt", 1.20, 25))), "--netlist", str(kit.cdl),
+                  "--independent-runs", str(tmp_path / "ind"), "--out", str(tmp_path / "kit.txt"),
+                  "--library", str(lib), "--make-log", str(tmp_path / "kit_cells.log")])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.startswith("irva: error: -: kit report: make log ") and "kit_cells.log" in err, err
+    assert not lib.exists() and not (tmp_path / "kit.txt").exists()

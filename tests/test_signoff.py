@@ -252,8 +252,8 @@ def test_kit_when_group_that_pairs_with_nothing_is_named(related, when):
         ("A1", None, 1.0), ("B1", "(!A1 * !A2)", 1.0), ("B1", "(!A1 * A2)", 1.0), ("B1", "(A1 * !A2)", 1.0),
         ("B1", None, 1.0)])
     kit = _pairing_cell(a21o, ["A1", "A2", "B1"], [("A1", None, 1.0), (related, when, 1.0)])
-    with pytest.raises(KeyError, match=re.escape(f'ours has no c timing {related}->X when "{when}" that the '
-                                                 "kit ships")):
+    with pytest.raises(IrvaError, match=re.escape(f'ours has no c timing {related}->X when "{when}" that the '
+                                                  "kit ships")):
         compare_cell(ours, kit)
 
 
@@ -483,19 +483,50 @@ def test_fault_doubled_length_is_caught(kit, tmp_path):
     assert all(k.startswith("B1->Y") for k in caught), misses
 
 
+def split_intervals(kit_index: list[float], refined_index: list[float]) -> list[tuple[float, float]]:
+    """The intervals of a kit index that refinement split: those holding a line it added."""
+    added = [x for x in refined_index if not any(np.isclose(x, k, rtol=1e-9) for k in kit_index)]
+    return [(a, b) for a, b in zip(kit_index, kit_index[1:]) if any(a < x < b for x in added)]
+
+
 def test_fault_refinement_settling_every_interval_is_caught(kit, tmp_path, monkeypatch):
     """The deliberate test bug tests/faults/refine_settles_every_interval.patch, applied to
     a copy of refine.py: refine() takes every interval it probes for settled, whatever its
     candidate lines miss, so it inserts none. inv_1 characterised with it keeps the kit's
-    grid alone, and the interpolation check catches it."""
+    grid alone, and the interpolation check catches it where refinement would have split
+    the grid, and nowhere else: the built inv_1's refine.json adds the slew line 0.04611 ns
+    in [0.0186, 0.0966] ns and the load lines 0.003839 and 0.01049 pF in [0.001, 0.0234] pF;
+    each check point that misses lies in one of those intervals (7 points, both edges,
+    every one at a load in [0.001, 0.0234] pF, worst 3.40 x max(5 %, 2 ps) at 0.41 ns,
+    8.48 fF), each outside them is within."""
     from irva import characterize
 
     monkeypatch.setattr(characterize, "refine",
                         patched_module("refine_settles_every_interval", tmp_path, monkeypatch))
     ch = characterize_cell(kit.cdl, "sg13g2_inv_1", TT, tmp_path / "runs", kit=kit)
     assert [len(a.index_2) for a in ch.arcs] == [7]
+    (arc,) = ch.arcs
+    (built,) = json.loads((REPO / "build" / "runs" / f"sg13g2_inv_1__{TT.tag}" / REFINE_RECORD).read_text())
+    assert built["arc"] == "A->Y"
+    split = {"slew": split_intervals(arc.index_1, built["index_1"]),
+             "load": split_intervals(arc.index_2, built["index_2"])}
+    assert split == {"slew": [(0.0186, 0.0966)], "load": [(0.001, 0.0234)]}, split
     points = interpolation.check_library(write_cell(ch, tmp_path, kit.name), kit.cdl, tmp_path / "check")
-    assert max(max(p.delay_miss, p.slew_miss) for p in points) > 1
+
+    def inside(p) -> bool:
+        return (any(a < p.slew < b for a, b in split["slew"])
+                or any(a < p.load < b for a, b in split["load"]))
+    worst = {(p.slew, p.load, p.in_edge): max(p.delay_miss, p.slew_miss) for p in points}
+    missed = {k: m for k, m in worst.items() if m > 1}
+    where = {k: round(m, 3) for k, m in worst.items()}
+    assert missed, where
+    assert all(inside(p) for p in points if worst[(p.slew, p.load, p.in_edge)] > 1), where
+    assert [p for p in points if not inside(p)], where  # points outside the intervals were checked
+    assert len({(s, c) for s, c, _ in missed}) == 7, where
+    assert all(0.001 < c < 0.0234 for _, c, _ in missed), where
+    top = max(missed, key=missed.get)
+    assert (top[0], top[1], missed[top]) == (pytest.approx(0.41035, rel=1e-3), pytest.approx(0.00848, rel=1e-3),
+                                             pytest.approx(3.40, abs=0.05)), where
 
 
 def test_energy_balance_on_every_sampled_point(off_grid):
@@ -503,6 +534,86 @@ def test_energy_balance_on_every_sampled_point(off_grid):
     v = energy_balance_gate([p.e_supply for p in off_grid], [p.e_internal for p in off_grid],
                             [p.e_load for p in off_grid], SPEC["energy"]["balance"])
     assert v.passed, v.text
+
+
+ENERGIES = ("supply", "internal", "pin", "load")  # J, every edge of an energy record
+_ARC_EDGE = re.compile(r"^(?P<label>(?P<arc>\S+->\S+)(?: .+)?) input (?P<edge>rise|fall) slew (?P<slew>\S+) load (?P<load>\S+)$")
+_HIDDEN_EDGE = re.compile(r"^(?P<pin>\S+) hidden (?P<when>.+) input (?P<edge>rise|fall) slew (?P<slew>\S+)$")
+
+
+def _number(v) -> bool:
+    """A finite real number, as JSON writes one (not a string, a bool, null or NaN)."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and np.isfinite(v)
+
+
+def _key(x) -> str:
+    return f"{float(x):.6g}"
+
+
+def read_energy_records(records: dict[Path, "Group"]) -> list[dict]:
+    """Every edge of the cells' energy records (each cell's run folder's energy.json,
+    with the cell's Liberty group), its pair named by the run folder. What cannot be read
+    fails the test, never a smaller balance: a record missing, not JSON, not a list of
+    edges, or empty; an edge that is no object, or whose point or pair is not a string, or
+    that lacks one of ENERGIES or holds one that is not a finite number, or whose point
+    names no arc or hidden edge; an arc state without both edges at every point of its
+    arc's index (the run folder's refine.json), or an arc without its states; a hidden
+    state without both edges at every slew of its group in the Liberty."""
+    problems, points = [], []
+    for record, cell in records.items():
+        where = f"{record.parent.name}/{record.name}"
+        try:
+            data = json.loads(record.read_text())
+            refined = {a["arc"]: a for a in json.loads((record.parent / REFINE_RECORD).read_text())}
+        except (OSError, ValueError, TypeError, KeyError) as e:
+            problems.append(f"{where}: cannot be read ({type(e).__name__}: {e})")
+            continue
+        if not isinstance(data, list) or not data:
+            problems.append(f"{where}: {'no list of edges' if not isinstance(data, list) else 'no edge'}")
+            continue
+        arcs: dict[str, dict[str, set]] = {}  # arc -> state label -> {(slew, load, edge)}
+        hidden: dict[tuple[str, str], set] = {}  # (pin, when) -> {(slew, edge)}
+        for k, e in enumerate(data):
+            if not isinstance(e, dict):
+                problems.append(f"{where} edge {k}: not an object: {e!r}")
+                continue
+            bad = [f for f in ("point", "pair") if not isinstance(e.get(f), str)]
+            bad += [f for f in ENERGIES if not _number(e.get(f))]
+            if bad:
+                problems.append(f"{where} edge {k} ({e.get('point')!r}): {', '.join(bad)} missing or unreadable")
+                continue
+            if m := _ARC_EDGE.match(e["point"]):
+                arcs.setdefault(m["arc"], {}).setdefault(m["label"], set()).add(
+                    (_key(m["slew"]), _key(m["load"]), m["edge"]))
+            elif m := _HIDDEN_EDGE.match(e["point"]):
+                hidden.setdefault((m["pin"], m["when"]), set()).add((_key(m["slew"]), m["edge"]))
+            else:
+                problems.append(f"{where} edge {k}: {e['point']!r} names no arc or hidden edge")
+                continue
+            points.append({**e, "pair": f"{record.parent.name} {e['pair']}"})
+        for name, arc in refined.items():
+            grid = {(_key(s), _key(c), edge) for s in arc["index_1"] for c in arc["index_2"]
+                    for edge in ("rise", "fall")}
+            states = arcs.get(name, {})
+            if len(states) != arc["states"]:
+                problems.append(f"{where}: arc {name} has {len(states)} states, {arc['states']} in {REFINE_RECORD}")
+            for label, got in states.items():
+                if got != grid:
+                    problems.append(f"{where}: {label}: {len(grid - got)} of its {len(grid)} edges missing, "
+                                    f"{len(got - grid)} off its index")
+        problems += [f"{where}: arc {a} not in {REFINE_RECORD}" for a in set(arcs) - set(refined)]
+        for (pin, when), got in hidden.items():
+            groups = [g for g in cell.one("pin", pin).sub("internal_power") if g.attr("when") == when]
+            if len(groups) != 1:
+                problems.append(f"{where}: {pin} hidden {when}: {len(groups)} groups in the Liberty")
+                continue
+            slews = floats(groups[0].one("rise_power").cattr("index_1")[0])
+            if got != {(_key(x), edge) for x in slews for edge in ("rise", "fall")}:
+                problems.append(f"{where}: {pin} hidden {when}: its edges are not both edges at each of "
+                                f"the group's {len(slews)} slews")
+    if problems:
+        pytest.fail(f"energy records that cannot be read: {len(problems)} problems: " + "; ".join(problems[:10]))
+    return points
 
 
 def balance_terms(points: list[dict]) -> dict[str, list[float]]:
@@ -521,16 +632,25 @@ def balance_terms(points: list[dict]) -> dict[str, list[float]]:
             "load": [p["load"] for p in points]}
 
 
+def energy_records(merged_liberty: Path, dev_liberty: Path, extracted_liberty: Path,
+                   runs: Path = REPO / "build" / "runs") -> dict[Path, "Group"]:
+    """The energy record of every cell of the merged and development libraries, and the
+    extracted a21oi_1's, each with its cell's Liberty group."""
+    out = {}
+    for lib, suffix in ((merged_liberty, ""), (dev_liberty, ""), (extracted_liberty, "_extracted")):
+        for cell in parse(lib.read_text()).sub("cell"):
+            if suffix and cell.name != "sg13g2_a21oi_1":
+                continue
+            out[runs / f"{cell.name}__{TT.tag}{suffix}" / ENERGY_RECORD] = cell
+    return out
+
+
 def test_energy_balance_on_every_characterised_point(merged_liberty, extracted_liberty, dev_liberty):
     """The same on every edge the characterisation ran, hidden power included (where the
     load's share is zero), read from each cell's energy record: the supply's energy is
     what OpenSTA adds up for it, the arc's table, the pin's group and the load, the input
     stages of the development set's nand2b_1, nor2b_2 and mux2_2 included."""
-    runs = REPO / "build" / "runs"
-    cells = [c.name for lib in (merged_liberty, dev_liberty) for c in parse(lib.read_text()).sub("cell")]
-    records = [runs / f"{c}__{TT.tag}" / ENERGY_RECORD for c in cells]
-    records.append(runs / f"sg13g2_a21oi_1__{TT.tag}_extracted" / ENERGY_RECORD)
-    points = [{**p, "pair": f"{r.parent.name} {p['pair']}"} for r in records for p in json.loads(r.read_text())]
+    points = read_energy_records(energy_records(merged_liberty, dev_liberty, extracted_liberty))
     assert sum("hidden" in p["point"] for p in points) >= 500
     assert sum(p["pin"] != 0 and "hidden" not in p["point"] for p in points) >= 500  # input stages
     terms = balance_terms(points)
@@ -548,6 +668,68 @@ def test_energy_balance_without_a_term_fails(drop, dev_liberty):
     terms = balance_terms(points)
     assert not energy_balance_gate(terms["supply"], terms["added"], terms["load"],
                                    SPEC["energy"]["balance"]).passed
+
+
+def _garble(how: str, record: Path) -> str:
+    """A copy of a21oi_1's energy record garbled (a stand-in for a damaged record), and
+    what the refusal must name."""
+    edges = json.loads(record.read_text())
+    if how == "record missing":
+        record.unlink()
+        return "cannot be read (FileNotFoundError"
+    if how == "cut short":
+        text = record.read_text()
+        record.write_text(text[:len(text) // 2])
+        return "cannot be read (JSONDecodeError"
+    if how == "empty":
+        record.write_text("[]\n")
+        return "no edge"
+    if how == "edge pair missing":  # both edges of one point of B1->Y (!A1 * A2)
+        pair = next(e["pair"] for e in edges if e["point"].startswith("B1->Y (!A1 * A2) input"))
+        edges = [e for e in edges if e["pair"] != pair]
+        want = "B1->Y (!A1 * A2): 2 of its 144 edges missing, 0 off its index"
+    elif how == "hidden pair missing":
+        pair = next(e["pair"] for e in edges if e["point"].startswith("A1 hidden (!A2 * B1) input"))
+        edges = [e for e in edges if e["pair"] != pair]
+        want = "A1 hidden (!A2 * B1): its edges are not both edges at each of the group's 7 slews"
+    elif how == "field missing":
+        del edges[5]["load"]
+        want = "edge 5 ("
+    elif how == "not a number":
+        edges[5]["supply"] = str(edges[5]["supply"])
+        want = "edge 5 ("
+    elif how == "null":
+        edges[5]["pin"] = None
+        want = "edge 5 ("
+    elif how == "NaN":
+        edges[5]["internal"] = float("nan")
+        want = "edge 5 ("
+    record.write_text(json.dumps(edges))
+    return want
+
+
+@pytest.mark.parametrize("how", ["record missing", "cut short", "empty", "edge pair missing", "hidden pair missing",
+                                 "field missing", "not a number", "null", "NaN"])
+def test_energy_balance_refuses_a_garbled_record(how, merged_liberty, extracted_liberty, dev_liberty, tmp_path):
+    """Garbles its input: the energy records of the balance above, copied, a21oi_1's
+    garbled in the copy (removed, cut short, emptied, an edge pair taken out of an arc's
+    grid or of a hidden group, a field removed, a field a string, null or NaN): reading
+    them fails the test, naming the record and what is wrong; the copy untouched reads."""
+    records = energy_records(merged_liberty, dev_liberty, extracted_liberty)
+    copied = {}
+    for record, cell in records.items():
+        folder = tmp_path / record.parent.name
+        folder.mkdir()
+        for name in (ENERGY_RECORD, REFINE_RECORD):
+            (folder / name).write_bytes((record.parent / name).read_bytes())
+        copied[folder / ENERGY_RECORD] = cell
+    assert len(read_energy_records(copied)) == sum(len(json.loads(r.read_text())) for r in records)
+    garbled = tmp_path / f"sg13g2_a21oi_1__{TT.tag}" / ENERGY_RECORD
+    want = _garble(how, garbled)
+    with pytest.raises(pytest.fail.Exception) as e:
+        read_energy_records(copied)
+    message = str(e.value)
+    assert f"sg13g2_a21oi_1__{TT.tag}/{ENERGY_RECORD}" in message and want in message, message
 
 
 def test_strict_check_of_a_leakage_only_library(tmp_path):

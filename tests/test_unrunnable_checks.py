@@ -304,3 +304,73 @@ def test_failure_line_is_not_excused_by_warning(tmp_path, line):
 def test_genuine_warning_is_not_an_error(tmp_path, line):
     out = f"Note: Starting dynamic gmin stepping\n{line}\nNote: Transient op finished successfully\n"
     ngspice.check_output(out, tmp_path, "cell", "step")
+
+
+# ---------------------------------------------------------------- 5: a library without any cell group
+
+def _without_cells(text: str) -> str:
+    """The library's text with every cell group cut away: its header, templates and
+    closing brace kept."""
+    return text[:re.search(r"\n\s*cell \(", text).start()] + "\n}\n"
+
+
+@pytest.mark.parametrize("name", ["irva_tt_1p20V_25C.lib", "irva_tt_1p20V_74p85C_leakage.lib"])
+def test_library_without_any_cell_is_a_problem(name):
+    """Garbles its input: a sample library with every cell group cut away (a writer that
+    wrote no cell) is no clean library but a problem naming the library, for a full
+    library and a leakage-only one alike."""
+    text = (SAMPLES / name).read_text()
+    assert not check_text(text, name)
+    cut = _without_cells(text)
+    assert "cell (" not in cut
+    problems = check_text(cut, name)
+    assert any(p.startswith(f"{name}:") and "no cell" in p for p in problems), problems
+
+
+# ---------------------------------------------------------------- 6: the devices rule with more than one own cell
+
+STAND_IN_IRVA = """#!/bin/bash
+# a stand-in for `irva devices NETLIST --cell CELL...`: fails for the cell named in FAIL_CELL
+for a in "$@"; do
+  if [ "$a" = "$FAIL_CELL" ]; then echo "irva: error: $a: devices: stand-in failure" >&2; exit 2; fi
+done
+echo "devices of $*"
+"""
+
+
+def _devices_rule(tmp_path: Path, own: list[str], fail: str) -> tuple[subprocess.CompletedProcess, Path]:
+    """The Makefile's devices rule run with a stand-in for irva (nothing of the solver
+    runs), its target and its venv in `tmp_path`, the project's own cells `own`, one
+    command of which (`fail`) fails."""
+    import os
+
+    irva = tmp_path / "irva"
+    irva.write_text(STAND_IN_IRVA)
+    irva.chmod(0o755)
+    venv = tmp_path / "venv"
+    venv.mkdir()
+    (venv / ".installed").touch()  # newer than pyproject.toml: nothing is installed
+    target = tmp_path / "devices" / "proving_set.txt"
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    env["FAIL_CELL"] = fail
+    args = ["make", "--no-print-directory", "-f", str(REPO / "Makefile"), str(target), f"DEVICES={target}",
+            f"VENV={venv}", f"IRVA={irva}", "CDL=kit.cdl", f"OWN_CELLS={' '.join(own)}"]
+    args += [f"NETLIST_{c}=tests/cases/{c}.cdl" for c in own]
+    return subprocess.run(args, cwd=REPO, env=env, capture_output=True, text=True), target
+
+
+@pytest.mark.parametrize("fail", ["own_a", "own_b", "sg13g2_inv_1"])
+def test_devices_rule_fails_on_any_command_that_fails(tmp_path, fail):
+    """Garbles its input: a stand-in irva that fails for one cell, the first or the last
+    of two own cells or one of the proving set's: the rule fails and writes no device
+    list, whichever it is (an earlier failure is not masked by a later success)."""
+    run, target = _devices_rule(tmp_path, ["own_a", "own_b"], fail)
+    assert run.returncode != 0, run.stdout + run.stderr
+    assert "stand-in failure" in run.stderr and not target.exists(), run.stdout + run.stderr
+
+
+def test_devices_rule_writes_every_cell_when_none_fails(tmp_path):
+    run, target = _devices_rule(tmp_path, ["own_a", "own_b"], "none")
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = target.read_text().splitlines()
+    assert len(lines) == 3 and lines[1].endswith("--cell own_a") and lines[2].endswith("--cell own_b"), lines

@@ -82,6 +82,24 @@ def _failed(findings, entry: str | None = None) -> list:
     return [f for f in findings if not f.ok and (entry is None or f.entry == entry)]
 
 
+
+@pytest.mark.parametrize("value", [None, "0", "much"])
+def test_independent_library_without_slew_derate_is_an_error(sample, value):
+    """Garbles its input: the sample library without slew_derate_from_library (or with
+    one that is no positive number): the input ramp of an index slew cannot be set, an
+    error naming the library and the step, never a derate of 1."""
+    lib = copy.deepcopy(sample)
+    lib.groups = [g for g in lib.groups if g.type != "cell"]  # the header is all it reads
+    _drop(lib, "slew_derate_from_library")
+    if value is not None:
+        lib.attributes.append(("slew_derate_from_library", value, 0))
+    with pytest.raises(IrvaError) as e:
+        independent.Conditions.of(lib)
+    assert (e.value.cell, e.value.step) == ("-", "independent")
+    assert lib.name in e.value.message and "slew_derate_from_library" in e.value.message, e.value.message
+    assert independent.Conditions.of(sample).derate == 1.0  # as written, it reads
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_independent_missing_capacitance_range_fails(sample, edge):
     """inv_1's pin A without its {edge}_capacitance_range: a failed capacitance finding
@@ -120,6 +138,90 @@ def test_independent_missing_cell_leakage_power_fails(sample):
     bad = _failed(findings, "cell_leakage_power")
     assert bad and bad[0].cell == "sg13g2_inv_1" and "missing" in str(bad[0].written), \
         [f.line() for f in findings]
+
+
+
+def _leakage_runs(plan: independent.Plan, cond: independent.Conditions, per_state) -> dict:
+    """A stand-in for the leakage deck's runs: every input state's power, `per_state(state)`
+    in library units, the outputs at the levels the function gives."""
+    view, out = plan.view, {}
+    for bits in itertools.product((0, 1), repeat=len(view.inputs)):
+        state = tuple(zip(view.inputs, bits))
+        volts = {o: cond.vdd * view.evaluate(o, dict(state)) for o in view.outputs}
+        out[state] = (per_state(state) * cond.leakage, volts)
+    return out
+
+
+def _inv_leakage(sample) -> tuple[Group, dict]:
+    """inv_1 and its written leakage per state (library units)."""
+    cell = _cell(sample, "sg13g2_inv_1")
+    values = {independent.Expr(g.attr("when")).single_state()["A"]: float(g.attr("value"))
+              for g in cell.sub("leakage_power")}
+    return cell, values
+
+
+@pytest.mark.parametrize("scale,ok", [(1.0, True), (1.5, False)])
+def test_independent_leakage_without_when_is_compared_with_the_mean(sample, scale, ok):
+    """Garbles its input: inv_1's leakage_power groups replaced by one without `when`
+    holding the mean of its two states (or 1.5 times it). The group stands for every
+    state: it is compared with their mean, as cell_leakage_power is, and passes or
+    fails by its value, never dropped."""
+    cell, values = _inv_leakage(sample)
+    mean = sum(values.values()) / len(values)
+    _drop(cell, "leakage_power")
+    cell.groups.append(Group("leakage_power", [], 0, attributes=[("value", f"{mean * scale:.6g}", 0)]))
+    plan, cond = _plan(sample, cell)
+    findings = independent._check_leakage(plan, cond, _leakage_runs(plan, cond, lambda st: values[st[0][1]]))
+    mine = [f for f in findings if f.entry == "leakage_power" and "without when" in f.where]
+    assert len(mine) == 1 and mine[0].cell == "sg13g2_inv_1", [f.line() for f in findings]
+    assert mine[0].measured == pytest.approx(mean, rel=1e-9) and mine[0].ok == ok, mine[0].line()
+
+
+def test_independent_leakage_without_when_beside_every_state_fails(sample):
+    """Garbles its input: a leakage_power group without `when` added beside inv_1's
+    groups for both of its states stands for no state: a failed finding naming it."""
+    cell, values = _inv_leakage(sample)
+    cell.groups.append(Group("leakage_power", [], 0, attributes=[("value", "60", 0)]))
+    plan, cond = _plan(sample, cell)
+    findings = independent._check_leakage(plan, cond, _leakage_runs(plan, cond, lambda st: values[st[0][1]]))
+    mine = [f for f in findings if f.entry == "leakage_power" and "without when" in f.where]
+    assert mine and not mine[0].ok and "stands for none" in str(mine[0].measured), [f.line() for f in findings]
+
+
+def test_independent_leakage_deck_measures_what_a_group_without_when_stands_for(sample, tmp_path):
+    """Garbles its input: nand2_1 with its state A=1 B=1 written as a group without
+    `when`: the leakage deck runs that state too, and the check compares the group."""
+    cell = _cell(sample, "sg13g2_nand2_1")
+    g = next(g for g in cell.sub("leakage_power") if g.attr("when") == "A&B&!Y")
+    g.attributes = [a for a in g.attributes if a[0] != "when"]
+    plan, cond = _plan(sample, cell)
+    decks = independent.cell_decks(open_kit().name, cond, plan, open_kit().cdl, tmp_path,
+                                   independent.delay_template_loads(sample))
+    (deck,) = [d for d in decks if isinstance(d, independent.LeakageDeck)]
+    assert (("A", 1), ("B", 1)) in deck.states and len(deck.states) == 4, deck.states
+    findings = independent._check_leakage(plan, cond, _leakage_runs(plan, cond, lambda st: 159.057))
+    mine = [f for f in findings if f.entry == "leakage_power" and "without when" in f.where]
+    assert len(mine) == 1 and mine[0].ok, [f.line() for f in findings]
+
+
+def test_independent_hidden_group_without_when_is_judged_still(sample):
+    """Garbles its input: nand2_1's hidden-power group of A (`when` "!B") without its
+    `when`, and runs in which A's edge at B=0 moves Y: the group's stillness is judged
+    as a `when` group's is, a failed finding naming the pin, not energies compared as
+    if Y had stayed still."""
+    cell = _cell(sample, "sg13g2_nand2_1")
+    (g,) = cell.one("pin", "A").sub("internal_power")
+    g.attributes = [a for a in g.attributes if a[0] != "when"]
+    plan, cond = _plan(sample, cell)
+    edges = _fake_edges(plan, cond)
+    for e, r in edges.items():
+        if e.related == "A" and dict(e.side) == {"B": 0}:
+            r.swing = {o: cond.vdd for o in r.swing}  # Y moves where the function says it stays
+    findings = independent._check_hidden(plan, cond, edges)
+    bad = [f for f in _failed(findings) if f.entry == "when" and f.where.startswith("A->(hidden)")]
+    assert bad and "outputs move" in str(bad[0].measured), [f.line() for f in findings]
+    assert not [f for f in findings if f.entry.startswith("hidden ") and f.where.startswith("A->")], \
+        "energies compared of a group that moved"
 
 
 def test_independent_no_edge_seen_is_a_failure_not_non_unate(sample):
@@ -267,6 +369,39 @@ def test_interpolation_compares_unate_groups_without_when(tmp_path, monkeypatch)
     for p in mine:
         worst = max(_fake_delay(side, p.in_edge, p.slew * NS, p.load * PF) for side in states)
         assert p.spice_delay == pytest.approx(worst / NS, rel=1e-9), p
+
+
+
+def _group_span(text: str, at: int) -> tuple[int, int]:
+    """The span of the group whose header is the last `timing () {` before `at`."""
+    start = text.rindex("timing () {", 0, at)
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+        if depth == 0:
+            return start, i
+
+
+def test_interpolation_group_matching_no_derived_arc_is_an_error(tmp_path, monkeypatch):
+    """Garbles its input: a21oi_1's first B1->Y group copied with `when` "(A1 * A2)", a
+    state in which B1 moves no output and no arc derived from the netlist holds: the
+    interpolation check cannot compare that group, an error naming the cell, the group
+    and its `when`, never a group passed over."""
+    monkeypatch.setattr(interpolation, "run_pool", _fake_pool([]))
+    text = SAMPLE.read_text()
+    cell = text.index("cell (sg13g2_a21oi_1)")
+    a, b = _group_span(text, text.index('related_pin : "B1";', cell))
+    group = text[a:b]
+    assert 'when : "(!A1 * !A2)";' in group
+    extra = (group.replace('when : "(!A1 * !A2)";', 'when : "(A1 * A2)";')
+             .replace("(A1 == 1'b0 && A2 == 1'b0)", "(A1 == 1'b1 && A2 == 1'b1)"))
+    lib = tmp_path / "extra_group.lib"
+    lib.write_text(text[:b] + "\n      " + extra + text[b:])
+    with pytest.raises(IrvaError) as e:
+        interpolation.check_library(lib, open_kit().cdl, tmp_path / "runs", n=1, cells=["sg13g2_a21oi_1"])
+    assert (e.value.cell, e.value.step) == ("sg13g2_a21oi_1", "interpolation")
+    assert "B1->Y when '(A1 * A2)'" in e.value.message, e.value.message
 
 
 def _one_point(sense: str, delays: list[float], transitions: list[float]):

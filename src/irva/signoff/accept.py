@@ -18,7 +18,8 @@ all of them.
         --out LIBRARY --left-out LIST
 
 Exit status 0 when the library is written (cells left out or not: the tests name them,
-through UNMET.md), 2 when it cannot be judged or written.
+through UNMET.md), 2 when it cannot be judged or written (a comparison that crashed, not
+one that refused a cell, included): the library an earlier run wrote is then kept.
 """
 from __future__ import annotations
 
@@ -27,6 +28,7 @@ import sys
 from pathlib import Path
 
 from .gates import Verdict, clean_gate, each_gate, leakage_gate
+from .liberty_check import ExprError
 from .shipped import CLASSES, Pairing, compare_cell, leakage_pairs, table_items
 from .spec import SPEC
 from ..errors import IrvaError
@@ -36,17 +38,28 @@ from ..liberty_parse import Group, LibertySyntaxError, group_span, parse
 NEEDED_CLASSES = ("delay", "slew", "power")  # every combinational kit cell ships these
 
 
+def refused(e: BaseException) -> bool:
+    """Whether `e` is the shipped comparison's own refusal of a cell, not a crash: an
+    IrvaError of shipped.py (a pin, a group or a table it cannot compare, a kit group no
+    group of ours stands for) or an unreadable `when` or `function` (ExprError)."""
+    return isinstance(e, (IrvaError, ExprError))
+
+
 def compared(cell: Group, kit_cell: Group) -> tuple[list | None, tuple | None, list[str], list[str]]:
     """The shipped comparison of one cell: its table errors (None: not compared), its
     leakage (ours, the kit's) per paired state, the problems of the pairing (a kit group
     none of ours stands for, a timing_sense that differs) and notes (tables compared by
-    interpolating ours at the kit's points)."""
+    interpolating ours at the kit's points). Any other exception is a crash, never a
+    pairing problem: an IrvaError naming the cell, so that nothing is judged on it."""
     pairing, problems = Pairing([], [], []), []
     try:
         errors = compare_cell(cell, kit_cell, pairing)
         leakage = tuple(list(x) for x in zip(*[(a, b) for _, a, b in leakage_pairs(cell, kit_cell)])) or None
-    except Exception as e:  # a kit group ours lacks, an unreadable `when`
-        errors, leakage = None, None
+    except Exception as e:
+        if not refused(e):
+            raise IrvaError(cell.name, "accept", f"the shipped comparison crashed ({type(e).__name__}: "
+                            f"{str(e).strip(chr(39))}): the cell cannot be judged") from e
+        errors, leakage = None, None  # a kit group ours lacks, an unreadable `when`
         problems.append(str(e).strip("'\""))
     problems += [f"timing_sense differs: {x}" for x in pairing.sense_mismatch]
     return errors, leakage, problems, list(pairing.index_mismatch)

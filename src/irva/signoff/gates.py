@@ -34,22 +34,52 @@ def _verdict(figure: float, bound: float, text: str) -> Verdict:
     return Verdict(passed, figure, bound, f"{text}: {'ok' if passed else 'OVER'}")
 
 
+def _not_finite(errors, e: np.ndarray, what: str) -> str:
+    """The points of `e` (the values of `errors`, as given: a table keeps its rows and
+    columns) that are no finite number, named; empty when there are none."""
+    bad = np.flatnonzero(~np.isfinite(e))
+    if bad.size == 0:
+        return ""
+    shape = np.shape(errors) if isinstance(errors, np.ndarray) and np.size(errors) == e.size else e.shape
+    at = [str(tuple(int(i) for i in np.unravel_index(k, shape))) if len(shape) > 1 else str(int(k))
+          for k in bad[:5]]
+    more = f" and {bad.size - 5} more" if bad.size > 5 else ""
+    return (f"{bad.size} of {e.size} {what} no finite number (a reference of zero, or a value "
+            "that is not a number): "
+            + ", ".join(f"point {a} {e[k]:g}" for a, k in zip(at, bad)) + more)
+
+
 def median_gate(errors, bound: float, what: str = "median") -> Verdict:
     """Median |relative error| (errors as ours / reference - 1) within `bound`: the
-    shipped-table comparison per arc class (delay, slew, power) and per table."""
+    shipped-table comparison per arc class (delay, slew, power) and per table. A point
+    whose error is no finite number (its reference zero or not a number) fails the gate,
+    named, whatever the median of the others."""
     e = _values(errors, what)
     figure = float(np.median(np.abs(e)))
-    return _verdict(figure, bound, f"{what}: median |error| {figure * 100:.2f} % "
-                                   f"over {e.size} points, bound {bound * 100:g} %")
+    text = f"{what}: median |error| {figure * 100:.2f} % over {e.size} points, bound {bound * 100:g} %"
+    bad = _not_finite(errors, e, "errors are")
+    if bad:
+        figure = np.inf
+        if e.size > 1:  # a single point's error is the median the text shows
+            text += f"; {bad}"
+    return _verdict(figure, bound, text)
 
 
 def leakage_gate(ours, shipped, bound: float, what: str = "leakage") -> Verdict:
-    """Median |ours / shipped - 1| over a cell's leakage states within `bound`."""
+    """Median |ours / shipped - 1| over a cell's leakage states within `bound`. A
+    shipped state of zero leakage or none that is a number fails the gate, named: no
+    relative error can be formed against it."""
     mine, ref = _values(ours, what), _values(shipped, what)
     if mine.shape != ref.shape:
         raise ValueError(f"{what}: {mine.size} values against {ref.size} shipped")
     with np.errstate(divide="ignore", invalid="ignore"):
-        return median_gate(mine / ref - 1.0, bound, what)
+        v = median_gate(mine / ref - 1.0, bound, what)
+    zero = [k for k, r in enumerate(ref) if not (np.isfinite(r) and r != 0)]
+    if not zero:
+        return v
+    named = ", ".join(f"state {k} {ref[k]:g}" for k in zero)
+    return _verdict(np.inf, bound, f"{v.text.removesuffix(': OVER')}; shipped leakage of zero or no "
+                                   f"number at {named}")
 
 
 def misses(measured, reference, rel: float, abs_tol: float) -> np.ndarray:

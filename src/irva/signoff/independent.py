@@ -26,7 +26,9 @@ writes out: nothing of `characterize` or of `decks/arc.sp` is used.
   internal node is back at the end state's DC point and the supply charge has stopped
   flowing).
 - leakage: power delivered by VDD and by the input sources in DC, per state;
-  `cell_leakage_power` is the mean over the states.
+  `cell_leakage_power` is the mean over the states, and a `leakage_power` without
+  `when` the mean over the states no `when` names (every state, where it is alone; one
+  beside a group for every state stands for none, a failed finding).
 - pin capacitance (README): the charge the input source delivers from the start of
   its edge to its 50 % crossing over the half VDD it moved, on the arcs' runs
   (`pin_capacitance_samples` holds the definition); each sample must lie in the
@@ -35,13 +37,14 @@ writes out: nothing of `characterize` or of `decks/arc.sp` is used.
   which no run saw the output move fails, naming it.
 - `when`: a timing or internal_power group's `when` admits only states in which its
   input moves its output, and the simulations agree; a hidden power group's only
-  states in which no output moves; the `when` states of a split arc are every state
-  that sensitises it.
+  states in which no output moves (with `when` or without, its runs' outputs stay
+  still); the `when` states of a split arc are every state that sensitises it.
 
 What the check cannot judge fails, never passes: a pin capacitance range, a
 `cell_leakage_power` or a table of a group missing, a table of a kind the check does
 not know (a misspelt `cell_rize`, a `rise_constraint`) are failed findings naming the
-cell, the group and what is missing; a library or a `--cells` that leaves nothing to
+cell, the group and what is missing; a library without `slew_derate_from_library`
+is an error; a library or a `--cells` that leaves nothing to
 check is an error, and a command line that compared nothing exits 1.
 
 `check_library` returns one `Finding` per compared value; `report` summarises.
@@ -214,6 +217,16 @@ class Conditions:
         m = re.fullmatch(r"\w+?_([a-z]{2})_\d+p\d+V_m?[\d.]+C", lib.name)
         if not m or m.group(1) not in MOS_CORNERS:
             raise IrvaError("-", "independent", f"library {lib.name}: no process corner in its name")
+        raw = a("slew_derate_from_library")
+        try:
+            derate = float(raw)
+        except (TypeError, ValueError):
+            derate = float("nan")
+        if not (np.isfinite(derate) and derate > 0):
+            # no default: the ramp of an index slew is that slew times the derate
+            raise IrvaError("-", "independent", f"library {lib.name}: slew_derate_from_library is "
+                            + ("missing" if raw is None else f"{raw!r}, not a positive number")
+                            + ": the input ramp of an index slew cannot be set")
         cap_value, cap_unit = lib.cattr("capacitive_load_unit")
         cap = float(cap_value) * _unit("1" + cap_unit, "f")
         volt = _unit(a("voltage_unit"), "v")
@@ -224,7 +237,7 @@ class Conditions:
             th_out=float(a("output_threshold_pct_rise")) / 100,
             slew_lo=float(a("slew_lower_threshold_pct_rise")) / 100,
             slew_hi=float(a("slew_upper_threshold_pct_rise")) / 100,
-            derate=float(a("slew_derate_from_library", "1")),
+            derate=derate,
             time=_unit(a("time_unit"), "s"), cap=cap, energy=cap * volt ** 2,
             leakage=_unit(a("leakage_power_unit"), "w"))
 
@@ -958,8 +971,12 @@ def cell_decks(kit: str, cond: Conditions, plan: Plan, netlist: Path, run_dir: P
              for n, (key, edges) in enumerate(by_point.items())]
     states = []
     for g in view.group.sub("leakage_power"):
+        if g.attr("when") is None:
+            continue
         named = Expr(g.attr("when")).single_state()
         states.append(tuple((n, named[n]) for n in view.inputs))
+    if any(g.attr("when") is None for g in view.group.sub("leakage_power")):
+        states += unnamed_leakage_states(view)  # what a group without `when` stands for
     decks.append(LeakageDeck(**base, inputs=tuple(view.inputs), states=tuple(dict.fromkeys(states)),
                              folder=str(run_dir / f"{view.name}_leakage")))
     return decks
@@ -1178,11 +1195,12 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
                 and dict(e.side) in states]
         swing = max(r.swing[o] for r in runs for o in view.outputs)
         still = swing < SPEC["hidden"]["still"] * cond.vdd
-        if when:
-            out.append(_logical(view.name, "when", _where(pin, "(hidden)", when), when,
-                                f"outputs move {swing:.3g} V" if not still else "outputs still", still))
-            if not still:
-                continue
+        # every hidden-power group, with `when` or without, holds edges that move no output
+        out.append(_logical(view.name, "when", _where(pin, "(hidden)", when),
+                            when if when else f"without when ({len(states)} still states)",
+                            f"outputs move {swing:.3g} V" if not still else "outputs still", still))
+        if not still:
+            continue
         for t in (t for t in g.groups if t.type in POWER_TABLES):
             in_edge = "rise" if t.type == "rise_power" else "fall"
             for i in hidden_points(t, plan.grid):
@@ -1298,9 +1316,45 @@ def _written_range(pin: Group, name: str) -> tuple[float, float] | str:
     return lo, hi
 
 
+def unnamed_leakage_states(view: CellView) -> list[tuple[tuple[str, int], ...]]:
+    """The input states no leakage_power group's `when` names: those a group without
+    `when` stands for (every state, where it is the only group), as OpenSTA reads it
+    (the states no `when` covers take its value, else cell_leakage_power's, as the
+    Liberty reference gives them)."""
+    named = set()
+    for g in view.group.sub("leakage_power"):
+        if g.attr("when") is not None:
+            st = Expr(g.attr("when")).single_state()
+            named.add(tuple((n, st[n]) for n in view.inputs))
+    return [st for st in (tuple(zip(view.inputs, b))
+                          for b in itertools.product((0, 1), repeat=len(view.inputs))) if st not in named]
+
+
 def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]:
     view, out, tol = plan.view, [], TOL["leakage"]
     groups = [g for g in view.group.sub("leakage_power") if g.attr("when")]
+    # a group without `when`: the mean of the states no `when` group names (all of them,
+    # where it is alone), as cell_leakage_power is the mean of all; one beside a group
+    # for every state stands for no state and cannot be compared
+    rest = unnamed_leakage_states(view)
+    for g in view.group.sub("leakage_power"):
+        if g.attr("when") is not None:
+            continue
+        where = f"without when ({len(rest)} states no when names)"
+        unmeasured = [st for st in rest if st not in leakage]
+        if not rest or unmeasured:
+            out.append(_logical(view.name, "leakage_power", where, g.attr("value"),
+                                "every state has a group of its own: it stands for none" if not rest else
+                                f"state {_state_text(dict(unmeasured[0]))} not measured", False))
+            continue
+        try:
+            written = float(g.attr("value"))
+        except (TypeError, ValueError):
+            out.append(_logical(view.name, "leakage_power", where, g.attr("value"), "not a number", False))
+            continue
+        mean = float(np.mean([leakage[st][0] for st in rest])) / cond.leakage
+        out.append(Finding(view.name, "leakage_power", where + ", their mean", written, mean,
+                           _rel(written, mean), tol))
     measured = []
     for g in groups:
         when = g.attr("when")

@@ -19,7 +19,7 @@ from __future__ import annotations
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
@@ -123,10 +123,14 @@ class Simulated:
     """ngspice at the drawn points: per (cell, arc key) the arc, its full states and
     its points; per (cell, arc key, state, point) the run's edges. An arc key is the
     arc's number among the measured arcs, or "u<number>" for a non_unate group (its
-    number among all the cell's arcs)."""
+    number among all the cell's arcs). `derived`: per (cell, related pin, pin) of every
+    cell simulated, the `when` of every arc the netlist gives (None: a group without
+    `when`) and of every full state of its measured arcs, selected or not: what a timing
+    group of the library may be compared as."""
     arcs: dict[tuple[str, int | str], tuple[Arc, list[Arc], list[tuple[float, float]]]]
     sims: dict[tuple[str, int | str, int, int], dict]
     run_dir: Path
+    derived: dict[tuple[str, str, str], set[str | None]] = field(default_factory=dict)
 
 
 def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: int = POINTS,
@@ -147,7 +151,7 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
                         "nothing to check")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    jobs, arcs = [], {}
+    jobs, arcs, derived = [], {}, {}
     # (cell, key, state, point) of a group without `when` -> the same run of a `when` group's
     shared = {}
     for cell in names:
@@ -159,9 +163,12 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
         spice = run_dir / f"{cell}.spice"
         spice.write_text(to_spice(sub))
         measured = {}  # arc number -> (arc, full states, points), selected or not
+        for arc in logic.arcs:
+            derived.setdefault((cell, arc.related_pin, arc.pin), set()).add(arc.when)
         for k, arc in enumerate(a for a in logic.arcs if a.state is not None):
             states = [full_state_arc(arc, side) for side in completions(arc.state, logic.inputs,
                                                                         arc.related_pin)]
+            derived[(cell, arc.related_pin, arc.pin)].update(full.when for full in states)
             slews, loads = written_index(lib, cell, arc)
             measured[k] = (arc, states, points or off_grid_points(slews, loads, n, seed + k))
             if select and not select(arc):
@@ -198,7 +205,34 @@ def simulate(liberty: Path, netlist: Path | dict[str, Path], run_dir: Path, n: i
     sims = {(cell, key, m, p): res for (cell, key, m, ran), table in run_pool(_job, jobs)
             for p, res in zip(ran, table)}
     sims.update({at: sims[same] for at, same in shared.items()})
-    return Simulated(arcs, sims, run_dir)
+    return Simulated(arcs, sims, run_dir, derived)
+
+
+def unmatched_groups(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
+                     unconditional: bool = False) -> list[str]:
+    """Every timing group of the library's simulated cells (or `cells`) whose related
+    pin, pin and `when` match no arc derived from the netlist (nor a full state of one):
+    a group the comparison would pass over, never compared. With `unconditional`, a
+    group without `when` is compared in place of the arcs the library has no group for."""
+    done = sorted({cell for cell, _ in simulated.arcs if not cells or cell in cells})
+    if not done:
+        return []
+    lib = parse(Path(liberty).read_text())
+    out = []
+    for name in done:
+        if not any(key[0] == name for key in simulated.derived):
+            raise IrvaError(name, "interpolation", "the arcs derived from its netlist are not known: the "
+                            f"timing groups of {Path(liberty).name} cannot be matched with them")
+        for pin in lib.one("cell", name).sub("pin"):
+            for t in pin.sub("timing"):
+                rel, when = t.attr("related_pin"), t.attr("when")
+                ok = simulated.derived.get((name, rel, pin.name), set())
+                if when not in ok and not (unconditional and when is None and ok):
+                    out.append(f"{name}: timing group {rel}->{pin.name} "
+                               + (f"when {when!r}" if when is not None else "without when")
+                               + (" (its state is no arc's derived from the netlist)" if ok else
+                                  " (the netlist gives no arc from that pin to that output)"))
+    return out
 
 
 def compare(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
@@ -206,7 +240,14 @@ def compare(liberty: Path, simulated: Simulated, cells: list[str] | None = None,
     """OpenSTA on `liberty` at the simulated points, against ngspice: every simulated
     arc of every cell (or `cells`). With `unconditional`, an arc whose `when` the library
     has no group for is compared through its unconditional group, against the worst of
-    its states (a library of other `when` groups: the kit's)."""
+    its states (a library of other `when` groups: the kit's). A timing group of a
+    compared cell that matches no arc derived from the netlist is an error naming it:
+    it could not be compared."""
+    unmatched = unmatched_groups(liberty, simulated, cells, unconditional)
+    if unmatched:
+        raise IrvaError(unmatched[0].split(":")[0], "interpolation",
+                        f"{len(unmatched)} timing group(s) of {Path(liberty).name} match no arc derived "
+                        "from the netlist and cannot be compared: " + "; ".join(unmatched))
     out = []
     for (cell, k), (arc, states, pts) in simulated.arcs.items():
         if cells and cell not in cells:

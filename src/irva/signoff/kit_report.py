@@ -26,13 +26,15 @@ A cell is in the kit library only if every one of these passes; else it is left 
 with the figure that missed. The kit library (the passing cells merged) and the report
 are written either way; the exit status is 1 when a cell is left out or OpenSTA does
 not read the kit library clean, 0 when every cell is in. A cell whose characterisation
-failed in this run (an `irva: error:` line of the make log) is left out, even where an
-earlier run's Liberty is still there.
+failed in this run (an `irva: error:` line of the make log, or make's line of its failed
+rule: a crash that printed a traceback) is left out, even where an earlier run's Liberty
+is still there; a make log not given or missing is an error (exit 2), as is any other
+check that cannot start.
 
     python -m irva.signoff.kit_report CELL... --liberty-dir build/cells --runs build/runs
         --shipped LIB --netlist CDL --independent-runs build/runs/kit_independent
         --out reports/kit_tt.txt --library build/irva_kit_tt_1p20V_25C.lib
-        [--corner tt_1p20V_25C] [--make-log LOG] [--own CELL...]
+        --make-log build/kit_cells.log [--corner tt_1p20V_25C] [--own CELL...]
 """
 from __future__ import annotations
 
@@ -228,7 +230,7 @@ def check_cells(cells: list[str], liberty_dir: Path, runs: Path, corner: str, sh
     error that ended it, if one did)."""
     ref = parse(Path(shipped).read_text())
     kit_cells = {c.name for c in ref.sub("cell")}
-    reasons = characterisation_errors(make_log, cells) if make_log else {}
+    reasons = characterisation_errors(make_log, cells, corner)
     checks, files = [], {}
     for name in cells:
         c = CellCheck(name)
@@ -252,7 +254,11 @@ def check_cells(cells: list[str], liberty_dir: Path, runs: Path, corner: str, sh
         if name not in kit_cells:
             c.shipped_problems.append("the kit ships no such cell")
             continue
-        c.errors, c.leakage, problems, notes = compared(group, ref.one("cell", name))
+        try:
+            c.errors, c.leakage, problems, notes = compared(group, ref.one("cell", name))
+        except IrvaError as e:  # the comparison crashed: the cell fails, naming it
+            c.shipped_problems.append(_scrub(e.message))
+            continue
         c.shipped_problems += problems
         c.shipped_notes += notes  # compared by interpolating ours at the kit's points
     run = run_independent(files, netlists, independent_runs, corner)
@@ -296,18 +302,84 @@ def run_independent(files: dict[str, Path], netlists: list[Path], run_dir: Path,
 
 
 _ERROR = re.compile(r"^irva: error: (\S+): (.*)$")
+# make's record of a rule that failed (`make[1]: *** [Makefile:104: build/cells/x.lib] Error 2`,
+# `... Killed`) or of a file it deleted after one, and of a run it stopped (`*** No rule ...`)
+_MAKE_FAILED = re.compile(r"^g?make(?:\[\d+\])?: \*\*\* (.*)$")
+_MAKE_TARGET = re.compile(r"^\[(?:[^\]]*?:\d+: )?([^\]]+)\] (.*)$")
+_MAKE_DELETED = re.compile(r"^Deleting file '([^']+)'")
 
 
-def characterisation_errors(log: Path, cells: list[str]) -> dict[str, str]:
-    """The `irva: error: <cell>: ...` line of each cell whose characterisation failed,
-    from the make log of the cells' rules."""
-    found = {}
-    if not Path(log).is_file():
-        return found
-    for line in Path(log).read_text(errors="replace").splitlines():
-        m = _ERROR.match(line.strip())
-        if m and m.group(1) in cells:
-            found[m.group(1)] = _scrub(f"characterisation failed: {m.group(2)}")
+def _liberty_cell(target: str, cells: list[str], corner: str | None) -> str | None | bool:
+    """The cell whose Liberty `target` is (`<cell>__<corner>.lib`); False for the Liberty
+    of a cell not in `cells`; None for a target that is no cell's Liberty."""
+    m = re.fullmatch(r"(.+?)__(.+)\.lib", Path(target).name)
+    if not m or (corner is not None and m.group(2) != corner):
+        return None
+    return m.group(1) if m.group(1) in cells else False
+
+
+def characterisation_errors(log: Path | None, cells: list[str], corner: str | None = None) -> dict[str, str]:
+    """Why each cell whose characterisation failed in this run failed, from the log of
+    the cells' make rules (`make kit` writes build/kit_cells.log): its `irva: error:
+    <cell>: ...` line, else make's `*** [<cell's Liberty>] Error N` (or `Killed`) line of
+    its rule (a crash that printed a traceback and no `irva: error:` line). A failure
+    make records outside every cell's rule (a prerequisite's, a missing rule) fails
+    every cell, and so does a non-zero exit status the kit rule wrote beside the log
+    (LOG with the suffix .status) where the log names no failed rule: which Liberty is
+    this run's cannot then be told. A log that is not given, missing or unreadable, or
+    a status that is not a number, is an error: nothing could say that a Liberty found
+    is this run's."""
+    if log is None:
+        raise IrvaError("-", "kit report", "no make log given: whether each cell's characterisation "
+                        "failed in this run cannot be told")
+    log = Path(log)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as e:
+        raise IrvaError("-", "kit report", f"make log {_show(log)} cannot be read "
+                        f"({type(e).__name__}): whether each cell's characterisation failed in this run "
+                        "cannot be told") from None
+    found: dict[str, str] = {}
+    made: dict[str, str] = {}  # make's own line of a cell's failed rule
+    general: list[str] = []  # make's failures outside every cell's rule
+    for line in text.splitlines():
+        line = line.strip()
+        m = _ERROR.match(line)
+        if m:
+            if m.group(1) in cells:
+                found.setdefault(m.group(1), _scrub(f"characterisation failed: {m.group(2)}"))
+            continue
+        m = _MAKE_FAILED.match(line)
+        if not m:
+            continue
+        what = m.group(1)
+        t = _MAKE_TARGET.match(what) or _MAKE_DELETED.match(what)
+        cell = _liberty_cell(t.group(1), cells, corner) if t else None
+        if cell is False:
+            continue  # another cell's rule, not judged here
+        if cell is None:
+            general.append(line)
+        elif t.re is _MAKE_TARGET:
+            made.setdefault(cell, f"characterisation failed: make: {t.group(2)} "
+                                  "(no irva: error: line: it crashed or was stopped)")
+        else:
+            made.setdefault(cell, f"characterisation failed: make deleted {Path(t.group(1)).name}")
+    for cell, reason in made.items():
+        found.setdefault(cell, _scrub(reason))
+    status = log.with_suffix(".status")
+    code = 0
+    if status.exists():
+        try:
+            code = int(status.read_text().strip())
+        except (OSError, ValueError):
+            raise IrvaError("-", "kit report", f"the cells' make status {_show(status)} is not a number: "
+                            "whether each cell's characterisation failed cannot be told") from None
+    if general or (code != 0 and not found):
+        why = (f"make failed outside the cells' rules: {general[0]}" if general else
+               f"make exited {code} (the kit rule's {status.name}) and its log names no failed rule")
+        for cell in cells:
+            found.setdefault(cell, _scrub(f"characterisation failed: {why}; which Liberty is this run's "
+                                          "cannot be told"))
     return found
 
 
@@ -492,7 +564,8 @@ def main(argv=None) -> int:
     p.add_argument("--independent-runs", type=Path, required=True)
     p.add_argument("--out", type=Path, required=True)
     p.add_argument("--library", type=Path, required=True, help="the kit library of the passing cells")
-    p.add_argument("--make-log", type=Path, help="the log of the cells' make rules (their errors)")
+    p.add_argument("--make-log", type=Path,
+                   help="the log of the cells' make rules (their errors); without it the check fails")
     p.add_argument("--own", nargs="*", default=[], help="the project's own cells, not in this library")
     a = p.parse_args(argv)
     bounds = SPEC["shipped"]["plain"]
@@ -500,12 +573,16 @@ def main(argv=None) -> int:
     args = [x for x in (argv if argv is not None else sys.argv[1:]) if x not in a.cells]
     command = (f"python -m irva.signoff.kit_report <the {len(a.cells)} cells above> "
                + " ".join(shlex.quote(_show(x) if os.sep in x else x) for x in args))
-    checks, run = check_cells(a.cells, a.liberty_dir, a.runs, a.corner, a.shipped, a.netlist,
-                              a.independent_runs, a.make_log)
+    if a.library.exists():
+        a.library.unlink()  # no stale library of an earlier run, whatever this one ends in
+    try:
+        checks, run = check_cells(a.cells, a.liberty_dir, a.runs, a.corner, a.shipped, a.netlist,
+                                  a.independent_runs, a.make_log)
+    except IrvaError as e:
+        print(f"irva: error: {_scrub(str(e))}", file=sys.stderr)
+        return 2
     passed = [c for c in checks if cell_verdict(c, bounds).passed]
     library, library_problems = None, []
-    if a.library.exists():
-        a.library.unlink()  # no stale library of an earlier run
     if passed:
         try:
             merge([a.liberty_dir / f"{c.cell}__{a.corner}.lib" for c in passed], a.library,

@@ -163,6 +163,9 @@ def check_text(text: str, where: str = "") -> list[str]:
     # the writer marks a library of leakage_power alone (`--scope leakage`) in its comment:
     # its pins carry no capacitance, and it must carry no timing or power table either
     leakage_only = "leakage only" in (lib.attr("comment") or "")
+    if not lib.sub("cell"):
+        # nothing to check is no clean library: a writer that wrote no cell failed
+        problems.append(f"{where}: library {lib.name} holds no cell group")
     for cell in lib.sub("cell"):
         if leakage_only:
             _check_leakage_cell(cell, problems, f"{where}: cell {cell.name}")

@@ -114,8 +114,8 @@ def stands_for(cell: Group, pin: str, related: str, when: str | None, hidden: bo
         if cond is not None:
             holds = {cond(env) for env in ends}
             if len(holds) != 1:
-                raise ValueError(f"{cell.name}: when {when!r} of {related}->{pin} holds on one side "
-                                 "of the edge only")
+                raise IrvaError(cell.name, "shipped", f"when {when!r} of {related}->{pin} holds on one "
+                                "side of the edge only")
             if not holds.pop():
                 continue
         if (not switched) if hidden else (pin in switched):
@@ -130,7 +130,8 @@ def pair_groups(ours: Group, shipped: Group, pin: str, kind: str, hidden: bool
     the same side-input states (`stands_for`), the one with the same `when` (as a Boolean
     function) first; several of the kit's may pair with one of ours (the kit writes
     a21o_2's A1->X, which one state sensitises, both unconditional and `when "!B1"`).
-    Raises KeyError naming a kit group no group of ours stands for the same states as."""
+    Raises IrvaError naming a kit group no group of ours stands for the same states as, or
+    the pin where one library lacks it."""
     def key(g: Group):
         related = pin if hidden else g.attr("related_pin")
         ttype = g.attr("timing_type") or ("combinational" if g.type == "timing" else None)  # the default
@@ -139,6 +140,9 @@ def pair_groups(ours: Group, shipped: Group, pin: str, kind: str, hidden: bool
     def admits(g: Group):  # the input states its `when` holds in, outputs set by the functions
         return _leakage_minterms(ours, g.attr("when")) if g.attr("when") else None
 
+    for lib, whose in ((ours, "ours"), (shipped, "the kit's")):
+        if len(lib.sub("pin", pin)) != 1:
+            raise IrvaError(ours.name, "shipped", f"{whose} cell has {len(lib.sub('pin', pin))} pins {pin}")
     mine = [(g, key(g), admits(g)) for g in ours.one("pin", pin).sub(kind)]
     out = []
     for ref in shipped.one("pin", pin).sub(kind):
@@ -150,7 +154,8 @@ def pair_groups(ours: Group, shipped: Group, pin: str, kind: str, hidden: bool
                 out.append((mean_group([(g, len(st)) for g, st in parts]), ref))
                 continue
         if not same:
-            raise KeyError(f"{ours.name}: ours has no {_label(ours.name, pin, kind, ref)} that the kit ships")
+            raise IrvaError(ours.name, "shipped", f"ours has no {_label(ours.name, pin, kind, ref)} that the "
+                            "kit ships")
         out.append((next((g for g, _, t in same if t == table), same[0][0]), ref))
     return out
 
@@ -250,8 +255,8 @@ def _axes(ours: Group, table: Group, theirs: Group, what: str) -> None:
 
 def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) -> list[TableError]:
     """Table errors of every group the kit ships for this cell (`pair_groups`). Raises
-    KeyError when the kit ships a group no group of ours stands for the same states as,
-    and IrvaError for anything else of the kit's that cannot be compared (a pin, a kind
+    IrvaError when the kit ships a group no group of ours stands for the same states as,
+    and for anything else of the kit's that cannot be compared (a pin, a kind
     of group or a table ours lacks, a table ours has and the kit's group lacks, tables
     over other axes or none of whose kit points lies in ours)."""
     pairing = pairing if pairing is not None else Pairing([], [], [])
