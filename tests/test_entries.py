@@ -252,9 +252,10 @@ def test_fault_mux2_timing_group_from_its_best_state(merged_liberty, runs, tmp_p
 
 def test_fault_mux2_hidden_group_from_its_best_state(merged_liberty, runs, tmp_path):
     """liberty_mux2_hidden_group_from_its_best_state.patch: mux2_1's hidden power of A0
-    written as one group `when "S"` (both states of A1) from its best state, A1 low
-    (-0.4 fJ where A1 high draws +1.0 fJ): caught by value. The library splits the group
-    by A1; the fault merges the two into the best one."""
+    written as one group `when "S"` (both states of A1) from the lesser of its two states,
+    table by table: with A1 low an edge of A0 draws -0.24 fJ rising and +0.72 fJ falling,
+    with A1 high +0.67 and -0.21 fJ, so the fault writes -0.24 and -0.21 fJ. Caught by
+    value. The library splits the group by A1; the fault merges the two."""
     cell = "sg13g2_mux2_1"
     bad, clean, faulty = planted("liberty_mux2_hidden_group_from_its_best_state", merged_liberty, tmp_path,
                                  cell)

@@ -53,7 +53,10 @@ arc class over its points and of each delay and slew table alone, leakage over i
 states, every kit group paired with one of ours with the kit's `timing_sense`. A cell that
 misses any of them is left out of the library written, the rest written byte for byte,
 and `tests/test_accept.py::test_every_cell_is_in_its_library` fails for it until it is
-listed in `UNMET.md` by name with the figure that missed. A cell the kit does not ship
+listed in `UNMET.md` by name with the figure that missed. A comparison that crashes on a
+cell (anything but the comparison's own refusal of it, or an unreadable `when`) ends
+the step with exit status 2 and an error naming the cell; the library an earlier run
+wrote is kept. A cell the kit does not ship
 (irva_maj3) has no table to compare with and is written; the list says so. The other
 accuracy gates (the worst error at unseen points, timed paths, the independent check)
 are tests over the written library and fail CI when missed. At this commit no cell is
@@ -67,7 +70,12 @@ cells at a time, each on a pool of 2) characterises the Makefile's `DEV_CELLS`, 
 development set (32 combinational kit cells nobody tuned Irva to), and the proving set's
 kit cells by the same per-cell rule; a cell whose characterisation fails is left out,
 not the end of the run. Then `python -m irva.signoff.kit_report` judges each of the 42:
-its `cell.json` (missing, unreadable or lacking a field: the cell fails), OpenSTA's read
+whether its characterisation failed in this run, read from the cells' make log
+(`build/kit_cells.log`: a cell's `irva: error:` line, else make's failure line of its
+rule) and the exit status beside it (`build/kit_cells.status`; a failure outside every
+cell's rule, or a non-zero status the log names no rule for, fails every cell, and a log
+that is missing or unreadable is an error, since nothing could then say a Liberty found
+is this run's), its `cell.json` (missing, unreadable or lacking a field: the cell fails), OpenSTA's read
 of its Liberty, the shipped comparison's medians per class against `[shipped.plain]`,
 and the independent check at spec.toml's points (run once over every cell, in
 `build/runs/kit_independent`). It writes `reports/kit_tt.txt` (per cell: CPU and wall
@@ -538,7 +546,7 @@ that item; just inside, it passes.
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
-| planted fault: tables built at 27 C (currents only, the specification's) and at 25 C fed into a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught on every cell at both |
+| planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | CI's development-set cells (and4_2, mux2_2, nand2b_1, nor2b_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; nand2b_1's A_N->Y within the power bound with its input stage on the pin and past it with the stage put back (the fault `liberty_nand2b_1_stage_energy_in_its_arcs` is caught by A_N->Y's power values, each off by the stage's energy); and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms), and what that run found after 10 ms within the rule's bound; each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/7.3 %, hidden 5.8 %; nand2b_1 1.7/1.0/11.4 %, hidden 2.6 %; nor2b_2 4.4/2.5/21.1 %, hidden 13.2 %; the slow-node edge 0.25 % of max(value, 5 fJ), against 2 %, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
@@ -580,24 +588,24 @@ dies, a leakage run that finds no operating point) are not faults; their tests s
 
 | patch | what it breaks | applied to | test | caught by |
 |---|---|---|---|---|
-| `tests/faults/a21oi_1_mn0_gate_on_a1.patch` | sg13g2_a21oi_1's MN0 (the B1 pull-down) has its gate on A1 in the kit's CDL, a topology its layout does not have | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen): an error for sg13g2_a21oi_1, step lvs, and no report written |
+| `tests/faults/a21oi_1_mn0_gate_on_a1.patch` | sg13g2_a21oi_1's MN0 (the B1 pull-down) has its gate on A1 in the kit's CDL, a topology its layout does not have | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen): an error for sg13g2_a21oi_1, step lvs, carrying what Netgen found, an nmos gate on A1 in the CDL where the layout has it on B1 (net A1: sg13_lv_nmos gate 1 in the layout, 2 in the CDL; net B1: 1 in the layout, 0 in the CDL), and no report written |
 | `tests/faults/a21oi_1_mn0_length_doubled.patch` | sg13g2_a21oi_1's MN0 (the B1 pull-down) is 260 nm long in the kit's CDL, twice its 130 nm | a copy of the kit's CDL | `test_signoff.py::test_fault_doubled_length_is_caught` | caught by the interpolation check (check 4): the library characterised from it misses ngspice on the true netlist by more than the tolerance on the B1->Y arcs, and on no other |
-| `tests/faults/a21oi_1_mp2_width_doubled.patch` | sg13g2_a21oi_1's MP2 (the B1 pull-up) is 2.24 um wide in the kit's CDL, twice the 1.12 um its layout draws | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen's property check): an error for sg13g2_a21oi_1, step lvs, and no report written |
-| `tests/faults/arc_includes_a_missing_netlist.patch` | the arc deck includes the cell's netlist from '<netlist>.missing', a file that does not exist, so ngspice cannot read the deck | a copy of src/irva/decks/arc.sp | `test_characterize.py::test_ngspice_error_raises` | caught by the session's output check: `irva characterize` exits 2 with an error naming ngspice, the library already written left as it was |
+| `tests/faults/a21oi_1_mp2_width_doubled.patch` | sg13g2_a21oi_1's MP2 (the B1 pull-up) is 2.24 um wide in the kit's CDL, twice the 1.12 um its layout draws | a copy of the kit's CDL | `test_layout.py::test_lvs_mismatch_raises` | caught by layout.lvs (Netgen's property check): an error for sg13g2_a21oi_1, step lvs, carrying what Netgen found (sg13_lv_pmos P2, the CDL's MP2, w 2.24e-6 in the CDL, 1.12e-6 in the layout), and no report written |
+| `tests/faults/arc_includes_a_missing_netlist.patch` | the arc deck includes the cell's netlist from '<netlist>.missing', a file that does not exist, so ngspice cannot read the deck | a copy of src/irva/decks/arc.sp | `test_characterize.py::test_ngspice_error_raises` | caught by the session's output check: `irva characterize` exits 2 with an error naming sg13g2_inv_1, the step (characterize A->Y slew=0.0186ns load=0.001pF), its run folder and, in ngspice's own words, the file it could not read (Could not find include file <run folder>/sg13g2_inv_1.spice.missing), the library already written left as it was |
 | `tests/faults/arc_point_second_point_stops_every_try.patch` | every transient of an arc session's second point (point 1), in every window and every try, runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; the other points run as written | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_a_point_that_fails_fails_the_table_naming_its_step` | caught by simulate_arc_table: an error naming point 1's slew (0.0186 ns) and load (0.001 pF), "Timestep too small" and try 3 of 3, and no table |
 | `tests/faults/arc_point_second_point_stops_first_try.patch` | the first transient of an arc session's second point (point 1; its first try's first window) runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; every other transient runs as written | a copy of src/irva/decks/arc_point.sp | `test_tries.py::test_a_point_that_stops_runs_again_and_agrees` | the retry must absorb it: tries [1, 2, 1] per point, "irva_try 1 1" and "timestep too small" in the log, every value within the independent check's tolerances of an undisturbed run |
 | `tests/faults/arc_point_session_quits_at_second_point.patch` | ngspice quits (exit status 0) in an arc session's second point (point 1), before its first transient, so the session ends before that point and the points after it do | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_a_point_that_fails_fails_the_table_naming_its_step` | caught by ngspice.run_session: an error naming point 1's slew (0.0186 ns) and load (0.001 pF) saying the session ended before this point did, and no table |
 | `tests/faults/arc_point_unmeasured_threshold.patch` | the arc deck's tlo_1 measure waits for copy 1's output to reach 5 V, which an output at 1.2 V never does, so it fails at every point | a copy of src/irva/decks/arc_point.sp | `test_characterize.py::test_unmeasured_value_raises` | caught by the measure check: `irva characterize` exits 2 with an error naming tlo_1, the library already written left as it was |
-| `tests/faults/buf_8_net1_cap_40ff.patch` | a 40 fF capacitor from net1 (the node between its two stages) to VSS inside sg13g2_buf_8 in the kit's SPICE netlist | a copy of the kit's SPICE netlist | `test_design_power.py::test_buf8_capacitor_in_the_netlist_is_caught` | caught by the design power check (irva.signoff.design_power) on chain5: ngspice's dynamic energy grows by about C V^2 / 2 at every toggle of net1 (4.3 pJ over the sequence), which puts OpenSTA's past the tolerance below it, so the design fails |
+| `tests/faults/buf_8_net1_cap_40ff.patch` | a 40 fF capacitor from net1 (the node between its two stages) to VSS inside sg13g2_buf_8 in the kit's SPICE netlist | a copy of the kit's SPICE netlist | `test_design_power.py::test_buf8_capacitor_in_the_netlist_is_caught` | caught by the design power check (irva.signoff.design_power) on chain5: ngspice's dynamic energy grows by about C V^2 / 2 at every toggle of net1 (2.9 pJ over the sequence), which puts OpenSTA's past the tolerance below it, so the design fails |
 | `tests/faults/characterize_window_too_short.patch` | an arc's first window is 1.5 times the input ramp alone (SETTLE_FIXED and SETTLE_PER_PF 0) and a point runs one longer window at most (SETTLE_RETRIES 1), too short for a 0.06 pF load to settle | a copy of src/irva/characterize.py | `test_characterize.py::test_unsettled_output_raises` | caught by the settle check: inv_1 A->Y at 0.0186 ns, 0.06 pF raises "did not settle ... after 2 windows" and writes no value |
 | `tests/faults/hidden_point_first_try_stops.patch` | the first transient of a hidden-power session (its first point's first try) runs to 1 ns with a largest step of 1e-30 s and stops with "timestep too small"; every other transient runs as written | a copy of src/irva/decks/hidden_point.sp | `test_tries.py::test_a_hidden_point_that_stops_runs_again_and_agrees` | the retry must absorb it: both edges take 2 tries, their energies within the independent check's hidden-power tolerance of an undisturbed run |
 | `tests/faults/leakage_tolerances_too_tight.patch` | the leakage deck solves at reltol 1e-6 and abstol 1e-18 (in place of 1e-5 and 1e-15), where Newton cannot settle irva_maj3's branch currents with A, B high and C low and ngspice falls back to a transient op | a copy of src/irva/decks/leakage.sp | `test_characterize.py::test_leakage_without_newton_convergence_raises` | caught by characterize_leakage's operating-point check: an error for irva_maj3, step leakage, naming the transient op |
-| `tests/faults/liberty_a21oi_held_timing_sense_flipped.patch` | timing_sense of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", positive_unate instead of negative_unate | a copy of the built library | `test_sta.py::test_fault_timing_sense_on_held_cell` | caught by the path check (irva.signoff.pathcheck), by check_chain: OpenSTA disables the arc under the held inputs, no path, an infinite error |
+| `tests/faults/liberty_a21oi_held_timing_sense_flipped.patch` | timing_sense of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", positive_unate instead of negative_unate | a copy of the built library | `test_sta.py::test_fault_timing_sense_on_held_cell` | caught by the path check (irva.signoff.pathcheck), by check_arc: at the grid point where cell_rise and cell_fall differ most, OpenSTA times the output edge of the input's own, its delay off ngspice's by more than the path tolerance at each input edge (check_chain finds no path under the held inputs) |
 | `tests/faults/liberty_a21oi_power_group_from_its_worst_state.patch` | the internal_power group of sg13g2_a21oi_1 pin Y, related_pin B1, without when (its three states) written as the largest of its states, table by table, instead of their mean (up to 31 % more at the points the independent check samples) | a copy of the built library | `test_entries.py::test_fault_power_group_from_its_worst_state` | caught by the independent check (irva.signoff.independent), by its rise_power or fall_power values off the mean of the group's states by more than their tolerance |
 | `tests/faults/liberty_a21oi_rise_fall_swapped.patch` | cell_rise and cell_fall of sg13g2_a21oi_1 pin Y, timing group of related_pin B1 when "(!A1 * !A2)", swapped | a copy of the built library | `test_sta.py::test_fault_swapped_rise_fall` | caught by the path check (irva.signoff.pathcheck), by check_arc: OpenSTA's delay at the grid point where rise and fall differ most off ngspice's by more than the path tolerance |
 | `tests/faults/liberty_buf8_internal_power_doubled.patch` | rise_power and fall_power of sg13g2_buf_8 pin X (its one internal_power group, related_pin A) doubled, every value | a copy of the built library | `test_design_power.py::test_buf8_internal_power_doubled_is_caught` | caught by the design power check (irva.signoff.design_power) on chain5: OpenSTA's dynamic energy grows by buf_8's internal energy, past the tolerance above ngspice's, so the design fails |
-| `tests/faults/liberty_buf8_load_index_unscaled.patch` | every index_2 of sg13g2_buf_8 unscaled by its drive (loads to 0.3 pF, an eighth of the 2.4 pF it was measured at) | a copy of the built library | `test_sta.py::test_fault_unscaled_load_index` | caught by the path check (irva.signoff.pathcheck), by check_chain on chain5: the chain's delay off ngspice's by more than the path tolerance |
-| `tests/faults/liberty_capacitance_unit_ff.patch` | capacitive_load_unit (1,ff) instead of (1, pf): every capacitance read 1000 times too small, every load index 1000 times too large | a copy of the built library | `test_sta.py::test_fault_capacitance_unit` | caught by the path check (irva.signoff.pathcheck), by check_chain: the chain's delay off ngspice's by more than the path tolerance |
+| `tests/faults/liberty_buf8_load_index_unscaled.patch` | every index_2 of sg13g2_buf_8 divided by 8, its values kept: each value stands at an eighth of the load it was measured at, the last (2.4 pF to 0.3 pF) and the first too (0.001 pF to 0.000125 pF, where an index unscaled by the drive keeps 0.001 pF) | a copy of the built library | `test_sta.py::test_fault_unscaled_load_index` | caught by the path check (irva.signoff.pathcheck), by check_chain on chain5: the delay of its buf_8 stage (u5, into 0.312 pF, timed as into 8 times that) off ngspice's by more than the path tolerance, each stage before it within it |
+| `tests/faults/liberty_capacitance_unit_ff.patch` | capacitive_load_unit (1,ff) instead of (1, pf): OpenSTA reads every capacitance of the library 1000 times too small, each pin capacitance and each load index (0.3 pF read as 0.3 fF), so a wire's capacitance (the SPEF's, in its own unit) and a port's load stand 1000 times farther along each index | a copy of the built library | `test_sta.py::test_fault_capacitance_unit` | caught by the path check (irva.signoff.pathcheck), by check_chain on chain4: the delay of its first stage (sg13g2_inv_1, u1, into a 5 fF wire timed as into 5 pF) over 100 times ngspice's, outside the path tolerance |
 | `tests/faults/liberty_hidden_power_doubled.patch` | fall_power of sg13g2_mux2_1 input pin S, internal_power when "(A0 * A1)" (the hidden-power table of largest magnitude), doubled | a copy of the built library | `test_entries.py::test_fault_hidden_power_doubled` | caught by the independent check (irva.signoff.independent), by its hidden fall_power values off by more than their tolerance |
 | `tests/faults/liberty_inv_1_delay_doubled.patch` | every cell_rise and cell_fall value of sg13g2_inv_1 doubled (ours +100 % against the kit's delay) | a copy of the built library | `test_accept.py::test_a_cell_that_misses_is_left_out_and_the_rest_written` | caught by accept.py: inv_1's delay median |error| near 100 %, past spec.toml's 25 %, so inv_1 is left out |
 | `tests/faults/liberty_inv_timing_sense_flipped.patch` | timing_sense of sg13g2_inv_1 pin Y, timing group of related_pin A, positive_unate instead of negative_unate | a copy of the built library | `test_sta.py::test_fault_timing_sense` | caught by the path check (irva.signoff.pathcheck), by check_chain: OpenSTA times the wrong table, the chain's delay off ngspice's by more than the path tolerance |
@@ -618,7 +626,9 @@ dies, a leakage run that finds no operating point) are not faults; their tests s
 | `tests/faults/o21ai_1_without_mn0.patch` | sg13g2_o21ai_1 without MN0, its A2 leg of the pull-down, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=0, A2=1, B1=1, a state where the kit's cell pulls Y down |
 | `tests/faults/o21ai_1_without_mn1.patch` | sg13g2_o21ai_1 without MN1, the B1 device in series with the pull-down's legs, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=0, A2=1, B1=1, a state where the kit's cell pulls Y down |
 | `tests/faults/o21ai_1_without_mn2.patch` | sg13g2_o21ai_1 without MN2, its A1 leg of the pull-down, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=1, A2=0, B1=1, a state where the kit's cell pulls Y down |
-| `tests/faults/refine_settles_every_interval.patch` | refine() settles every interval it probes, whatever its candidate lines miss, so it inserts no line and a cell keeps the kit's grid alone | a copy of src/irva/refine.py | `test_signoff.py::test_fault_refinement_settling_every_interval_is_caught` | caught by the interpolation check (check 4): inv_1 keeps the kit's 7 loads and OpenSTA misses ngspice by more than max(5 %, 2 ps) |
+| `tests/faults/refine_settles_every_interval.patch` | refine() settles every interval it probes, whatever its candidate lines miss, so it inserts no line and a cell keeps the kit's grid alone | a copy of src/irva/refine.py | `test_signoff.py::test_fault_refinement_settling_every_interval_is_caught` | caught by the interpolation check (check 4): inv_1 keeps the kit's 7 loads and OpenSTA misses ngspice by more than max(5 %, 2 ps) at 7 of its check points (both edges), each in an interval refinement splits on the built inv_1 (loads 0.001 to 0.0234 pF, slews 0.0186 to 0.0966 ns), worst 3.40 at 0.41 ns, 8.48 fF; none outside them |
+| `tests/faults/solver_device_reads_25C_at_every_temperature.patch` | a device model (solver.device.DeviceModel) reads its tables' first temperature, 25 C, whatever temperature it is asked for, so the solver's 373 K solve runs on the 25 C tables | a copy of src/irva/solver/device.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.052 to 0.418 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.6 x the bound |
+| `tests/faults/solver_tables_swept_at_27C.patch` | the device tables' current sweeps run at 27 C (option temp=27), whatever temperature each table is filed under, so the tables the solver reads at 373 K are room-temperature ones | a copy of src/irva/solver/tables.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.056 to 0.424 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.5 x the bound |
 
 ## What characterisation costs
 
