@@ -10,8 +10,10 @@ import pytest
 from irva import cli
 from irva.errors import IrvaError
 from irva.kit import corner, open_kit
+from irva.liberty import merge, write_atomic
 from irva.logic import analyse
 from irva.netlist import read_subckt
+from irva.paths import file_to_write, folder_to_write
 
 CASES = Path(__file__).parent / "cases"
 
@@ -143,6 +145,112 @@ def test_continuation_with_nothing_before_it(tmp_path):
         read_subckt(f, "irva_c")
 
 
+# a MOS instance parameter one step past its limit: sizes must be positive, counts
+# positive whole numbers, junction geometry not negative
+@pytest.mark.parametrize("param, what", [
+    ("w=0", "channel width must be positive"),
+    ("w=-1u", "channel width must be positive"),
+    ("l=0", "channel length must be positive"),
+    ("l=-1a", "channel length must be positive"),
+    ("ng=0", "number of gate fingers must be a positive whole number"),
+    ("ng=-1", "number of gate fingers must be a positive whole number"),
+    ("ng=1.5", "number of gate fingers must be a positive whole number"),
+    ("nf=0", "number of gate fingers must be a positive whole number"),
+    ("nf=2.5", "number of gate fingers must be a positive whole number"),
+    ("m=0", "multiplier (devices in parallel) must be a positive whole number"),
+    ("m=-1", "multiplier (devices in parallel) must be a positive whole number"),
+    ("m=1.5", "multiplier (devices in parallel) must be a positive whole number"),
+    ("ad=-1a", "drain junction area must not be negative"),
+    ("as=-0.1p", "source junction area must not be negative"),
+    ("pd=-1n", "drain junction perimeter must not be negative"),
+    ("ps=-2u", "source junction perimeter must not be negative"),
+])
+def test_mos_parameter_past_its_limit(tmp_path, param, what):
+    key = param.split("=")[0]
+    sizes = {"w": "w=1u", "l": "l=0.13u"}
+    sizes.pop(key, None)
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n"
+                f"MN0 Y A VSS VSS sg13_lv_nmos {' '.join(sizes.values())} {param}\n"
+                "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    with raises("irva_c", "netlist", f"device MN0: {param}: the {what}"):
+        read_subckt(f, "irva_c")
+
+
+@pytest.mark.parametrize("ports, words", [
+    ("Y A A VDD VSS", "line 1: port A listed twice on the .SUBCKT line"),
+    ("Y A VDD VSS y", "port y listed twice on the .SUBCKT line (Y and y are one net to SPICE)"),
+])
+def test_port_listed_twice(tmp_path, ports, words):
+    f = netlist(tmp_path, f".SUBCKT irva_c {ports}\n" + INV + ".ENDS\n")
+    with raises("irva_c", "netlist", words):
+        read_subckt(f, "irva_c")
+
+
+def test_duplicate_instance_names_both_lines():
+    with raises("irva_dup_inv", "netlist", "instance name MP0 given twice: line 4 and line 5"):
+        read_subckt(CASES / "bad_duplicate_instance.cdl", "irva_dup_inv")
+
+
+@pytest.mark.parametrize("first, second, words", [
+    ("MN5 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u", "mn5 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u",
+     ("instance name mn5 given twice: line 4 and line 5", "MN5 and mn5 are one name to SPICE")),
+    ("C0 Y VSS 1f", "C0 A VSS 1f", ("instance name C0 given twice: line 4 and line 5",)),
+    ("R1 Y Y2 10", "r1 A A2 10", ("instance name r1 given twice", "R1 and r1")),
+])
+def test_duplicate_instance_names_of_any_element(tmp_path, first, second, words):
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n" + INV + f"{first}\n{second}\n.ENDS\n")
+    with raises("irva_c", "netlist", *words):
+        read_subckt(f, "irva_c")
+
+
+def test_subckt_defined_twice_both_lines():
+    with raises("irva_twice_inv", "netlist", "subcircuit irva_twice_inv is defined more than once",
+                "line 2 and line 8"):
+        read_subckt(CASES / "bad_duplicate_subckt.cdl", "irva_twice_inv")
+
+
+def test_subckt_defined_twice_in_two_spellings(tmp_path):
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n" + INV + ".ENDS\n"
+                ".subckt IRVA_C Y A VDD VSS\n" + INV + ".ends\n")
+    for cell in ("irva_c", "IRVA_C"):
+        with raises(cell, "netlist", "defined more than once", "line 1 and line 5",
+                    "IRVA_C and irva_c are one name", "case-insensitively"):
+            read_subckt(f, cell)
+
+
+def test_subckt_defined_three_times(tmp_path):
+    f = netlist(tmp_path, (".SUBCKT irva_c Y A VDD VSS\n" + INV + ".ENDS\n") * 3)
+    with raises("irva_c", "netlist", "line 1, line 5 and line 9"):
+        read_subckt(f, "irva_c")
+
+
+def test_cell_asked_in_another_spelling(tmp_path):
+    f = netlist(tmp_path, ".SUBCKT IRVA_C Y A VDD VSS\n" + INV + ".ENDS\n")
+    with raises("irva_c", "netlist", "cell irva_c is not in bad.cdl", "it holds IRVA_C"):
+        read_subckt(f, "irva_c")
+
+
+# ---------------------------------------------------------------- netlist files
+
+def test_netlist_that_is_a_folder(tmp_path):
+    with raises("irva_c", "netlist", f"netlist file {tmp_path} is a folder, not a file"):
+        read_subckt(tmp_path, "irva_c")
+
+
+def test_netlist_under_a_file(tmp_path):
+    f = netlist(tmp_path, "* a file, not a folder\n")
+    with raises("irva_c", "netlist", f"no netlist file {f / 'inv.cdl'}", f"{f} is a file, not a folder"):
+        read_subckt(f / "inv.cdl", "irva_c")
+
+
+def test_netlist_that_cannot_be_read(tmp_path):
+    # a link to itself: no user, root included, can open it
+    loop = tmp_path / "loop.cdl"
+    loop.symlink_to(loop.name)
+    with raises("irva_c", "netlist", f"cannot read netlist file {loop}"):
+        read_subckt(loop, "irva_c")
+
+
 # ---------------------------------------------------------------- logic step
 
 def test_gate_net_neither_pin_nor_driven():
@@ -210,6 +318,50 @@ def test_feedback_is_refused_as_sequential(tmp_path):
         analyse(read_subckt(f, "irva_loop"))
 
 
+def test_rails_shorted_in_every_state():
+    sub = read_subckt(CASES / "bad_rails_shorted.cdl", "irva_short_inv")
+    with raises("irva_short_inv", "logic", "the rails VDD and VSS are shorted in every state: "
+                "VDD -MN2- VSS"):
+        analyse(sub)
+
+
+def test_rails_shorted_in_one_state(tmp_path):
+    # two nmos in series from VDD to VSS: they conduct together only at A=1, B=1
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A B VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                + INV + "MN2 VDD A n1 VSS sg13_lv_nmos w=1u l=0.13u\n"
+                "MN3 n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with raises("irva_c", "logic", "shorted at A=1, B=1: VDD -MN2- n1 -MN3- VSS"):
+        analyse(read_subckt(f, "irva_c"))
+
+
+def test_rails_shorted_through_an_always_on_pmos(tmp_path):
+    # a pmos whose gate is tied to VSS is always on: the short is wherever the nmos is
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n" + INV
+                + "MP2 n1 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                "MN2 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with raises("irva_c", "logic", "shorted at A=1: VDD -MP2- n1 -MN2- VSS"):
+        analyse(read_subckt(f, "irva_c"))
+
+
+def test_rails_shorted_through_a_gate_driven_inside_the_cell(tmp_path):
+    # MN2's gate is the inverter's output Y = !A: the path conducts at A=0, B=1
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A B VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                + INV + "MN2 VDD Y n1 VSS sg13_lv_nmos w=1u l=0.13u\n"
+                "MN3 n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with raises("irva_c", "logic", "shorted at A=0, B=1: VDD -MN2- n1 -MN3- VSS"):
+        analyse(read_subckt(f, "irva_c"))
+
+
+def test_rails_shorted_in_two_terms(tmp_path):
+    # two legs from VDD to VSS: MN2 (A) alone, and MN3 (B) in series with MN4 (C)
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A B C VDD VSS\n*.PININFO A:I B:I C:I Y:O VDD:B VSS:B\n"
+                + INV + "MN2 VDD A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                "MN3 VDD B n1 VSS sg13_lv_nmos w=1u l=0.13u\n"
+                "MN4 n1 C VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with raises("irva_c", "logic", "shorted at A=1 or B=1, C=1: "):
+        analyse(read_subckt(f, "irva_c"))
+
+
 # ---------------------------------------------------------------- kit step
 
 def test_unknown_kit():
@@ -232,6 +384,55 @@ def test_kit_not_installed(monkeypatch, tmp_path):
 def test_unknown_corner():
     with raises("-", "kit", "unknown corner 'xx'"):
         corner("xx", 1.2, 25)
+
+
+# ---------------------------------------------------------------- output step
+
+def test_folder_to_write_makes_nothing(tmp_path):
+    assert folder_to_write(tmp_path / "a" / "b", "c", "--out") == tmp_path / "a" / "b"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, words", [
+    ("taken", "--out {p} is a file, not a folder"),
+    ("taken/sub", "--out {p}: {t} is a file, not a folder"),
+])
+def test_folder_to_write_refuses_a_file_and_a_path_under_one(tmp_path, name, words):
+    (tmp_path / "taken").write_text("kept\n")
+    p, t = tmp_path / name, tmp_path / "taken"
+    with raises("c", "output", words.format(p=p, t=t)):
+        folder_to_write(p, "c", "--out")
+    assert t.read_text() == "kept\n"
+
+
+def test_file_to_write_refuses_a_folder_and_a_path_under_a_file(tmp_path):
+    (tmp_path / "taken").write_text("kept\n")
+    with raises("-", "output", f"--out {tmp_path} is a folder, not a file"):
+        file_to_write(tmp_path, "-", "--out")
+    with raises("-", "output", f"--out {tmp_path / 'taken' / 'x.lib'}: {tmp_path / 'taken'} is a file"):
+        file_to_write(tmp_path / "taken" / "x.lib", "-", "--out")
+    assert file_to_write(tmp_path / "taken", "-", "--out") == tmp_path / "taken"  # replaced later
+
+
+def test_write_that_fails_leaves_no_partial_file(tmp_path):
+    target = tmp_path / "x.lib"
+    target.mkdir()  # a folder where the file goes: the last step, the rename, fails
+    with raises("c", "output", f"cannot write {target}"):
+        write_atomic(target, "library (x) { }\n", "c")
+    assert list(tmp_path.iterdir()) == [target]
+
+
+def test_merge_input_missing(tmp_path):
+    with raises("-", "merge", f"no Liberty file {tmp_path / 'none.lib'}"):
+        merge([tmp_path / "none.lib"], tmp_path / "out.lib")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_merge_input_that_is_not_liberty(tmp_path):
+    f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n" + INV + ".ENDS\n", "cells.lib")
+    with raises("-", "merge", f"{f} is not a Liberty file: line 1"):
+        merge([f], tmp_path / "out.lib")
+    assert list(tmp_path.iterdir()) == [f]
 
 
 # ---------------------------------------------------------------- through the CLI

@@ -27,7 +27,8 @@ from irva.errors import IrvaError
 from irva.kit import corner, open_kit
 from irva.signoff.liberty_check import parse_expr
 from irva.liberty_parse import parse
-from irva.logic import analyse, channel_connected_components, net_functions, supplies
+from irva.logic import (analyse, channel_connected_components, check_rails, net_functions,
+                        pin_directions, supplies)
 from irva.netlist import list_subckts, read_subckt
 from kitcells import kind, kit, shipped_cells
 
@@ -323,6 +324,42 @@ def test_cdl_and_spice_forms_give_the_same_logic():
         assert [s.when for s in a.leakage_states] == [s.when for s in b.leakage_states]
 
 
+# ---------------------------------------------------------------- no short between the rails
+
+def _rails_quiet(netlist: Path, cell: str) -> None:
+    sub = read_subckt(netlist, cell)
+    power, ground = supplies(sub)
+    inputs, outputs = pin_directions(sub, power, ground)
+    check_rails(sub, inputs, power, ground, net_functions(sub, inputs, outputs, power, ground))
+
+
+@pytest.mark.parametrize("form", ["cdl", "spice"])
+def test_no_kit_cell_shorts_its_rails(form):
+    """In every combinational cell of the kit, in either form, no input state joins VDD
+    to VSS through conducting channels."""
+    netlist = getattr(kit(), form)
+    for cell in COMBINATIONAL:
+        _rails_quiet(netlist, cell)
+
+
+def test_inverter_rails_quiet_and_function_kept():
+    _rails_quiet(kit().cdl, "sg13g2_inv_1")
+    assert logic_of("sg13g2_inv_1").function_string("Y") == "!A"
+
+
+def test_series_devices_never_on_together_do_not_short(tmp_path):
+    """A leg from VDD to VSS gated by A and by the cell's own !A (its net Y) is never on
+    in any state: accepted, the function kept."""
+    f = tmp_path / "legs.cdl"
+    f.write_text(".SUBCKT irva_c Y A VDD VSS\n"
+                 "MN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                 "MN2 VDD A n1 VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MN3 n1 Y VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    lg = analyse(read_subckt(f, "irva_c"))
+    assert lg.function_string("Y") == "!A"
+
+
 # ---------------------------------------------------------------- kit cells without logic
 
 EXPECTED_REFUSAL = {  # kind or cell -> (step, words in the message)
@@ -411,3 +448,36 @@ def test_magic_extracted_nand2_same_logic_as_kit_nand2():
     assert lg.inputs == ["A", "B"] and lg.outputs == ["Y"]
     assert lg.function_string("Y") == kit_lg.function_string("Y")
     assert _arcs(lg) == _arcs(kit_lg)
+
+
+# ---------------------------------------------------------------- bodies at their rails
+
+@pytest.mark.parametrize("device, line, rail", [
+    ("MN0", "MN0 Y A VSS n1 sg13_lv_nmos w=1u l=0.13u", "ground rail VSS"),
+    ("MP0", "MP0 Y A VDD n1 sg13_lv_pmos w=1u l=0.13u", "power rail VDD"),
+    ("MN0", "MN0 Y A VSS A sg13_lv_nmos w=1u l=0.13u", "ground rail VSS"),
+    ("MN0", "MN0 Y A VSS VDD sg13_lv_nmos w=1u l=0.13u", "ground rail VSS"),
+])
+def test_a_body_off_its_rail_is_refused(tmp_path, device, line, rail):
+    """Every nmos body on the ground net and every pmos body on the power net: one device
+    of a cell with its body elsewhere (a signal net, the other rail) is named."""
+    lines = {"MN0": "MN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u",
+             "MN1": "MN1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u",
+             "MP0": "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u",
+             "MP1": "MP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u"}
+    lines[device] = line
+    f = tmp_path / "body.cdl"
+    f.write_text(".SUBCKT irva_c Y A VDD VSS n1\n" + "\n".join(lines.values()) + "\n.ENDS\n")
+    with pytest.raises(IrvaError) as e:
+        analyse(read_subckt(f, "irva_c"))
+    assert (e.value.step, e.value.cell) == ("logic", "irva_c")
+    assert f"device {device}: its bulk is on" in e.value.message and rail in e.value.message
+
+
+def test_every_body_on_one_rail_is_refused(tmp_path):
+    """The pmos body on the ground net, the only pmos: power and ground are one net."""
+    f = tmp_path / "body.cdl"
+    f.write_text(".SUBCKT irva_c Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MP0 Y A VDD VSS sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(IrvaError, match="irva_c: logic: the pmos and the nmos bodies are on one net, VSS"):
+        analyse(read_subckt(f, "irva_c"))

@@ -41,7 +41,7 @@ def test_parse_value(text, value):
     assert parse_value(text) == pytest.approx(value, rel=1e-12)
 
 
-@pytest.mark.parametrize("text", ["abc", "1.2.3", "", "u1", "1 2"])
+@pytest.mark.parametrize("text", ["abc", "1.2.3", "", "u1", "1 2", "1e999", "-1e400u", "1e300t"])
 def test_parse_value_rejects(text):
     with pytest.raises(IrvaError) as e:
         parse_value(text, "cellx")
@@ -104,6 +104,66 @@ def test_second_cell_in_same_file():
     assert sub.pins == ["Y", "A", "VDD", "VSS"]
     assert [t.name for t in sub.devices] == ["MN0", "MP0"]
     assert list_subckts(CASES / "maj3.cdl") == ["irva_maj3", "irva_inv"]
+
+
+# ---------------------------------------------------------------- what a netlist may say
+
+def _inverter(tmp_path, nmos_params: str) -> Path:
+    f = tmp_path / "inv.cdl"
+    f.write_text(".SUBCKT c Y A VDD VSS\n"
+                 f"MN0 Y A VSS VSS sg13_lv_nmos {nmos_params}\n"
+                 "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    return f
+
+
+@pytest.mark.parametrize("params, field, value", [
+    ("w=1e-12 l=0.13u", "w", 1e-12),  # the smallest positive sizes are the limit's own side
+    ("w=1u l=1a", "l", 1e-18),
+    ("w=1u l=0.13u m=1", "m", 1),
+    ("w=1u l=0.13u ng=1", "nf", 1),
+    ("w=1u l=0.13u ng=2.0", "nf", 2),  # a whole number written as a decimal
+    ("w=1u l=0.13u nf=1e1", "nf", 10),
+    ("w=1u l=0.13u m=3", "m", 3),
+])
+def test_sizes_and_counts_at_their_limits_are_read(tmp_path, params, field, value):
+    t = read_subckt(_inverter(tmp_path, params), "c").devices[0]
+    assert getattr(t, field) == pytest.approx(value, rel=1e-12)
+
+
+def test_junction_geometry_of_zero_is_read(tmp_path):
+    t = read_subckt(_inverter(tmp_path, "w=1u l=0.13u ad=0 as=0 pd=0 ps=0"), "c").devices[0]
+    assert t.params == {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+
+
+def test_instance_names_differing_in_more_than_case_are_read(tmp_path):
+    f = tmp_path / "names.cdl"
+    f.write_text(".SUBCKT c Y A VDD VSS\n"
+                 "MN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MN00 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                 "C0 Y VSS 1f\nR0 Y Y2 1\n.ENDS\n")
+    sub = read_subckt(f, "c")
+    assert [t.name for t in sub.devices] == ["MN0", "MN00", "MP0"]
+    assert [c.name for c in sub.capacitors] == ["C0"] and [r.name for r in sub.resistors] == ["R0"]
+
+
+def test_one_name_in_two_cells_is_read(tmp_path):
+    """An instance name is unique within its subcircuit, not within the file."""
+    f = tmp_path / "two.cdl"
+    f.write_text("".join(f".SUBCKT {c} Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                         "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n" for c in ("a", "b")))
+    assert [t.name for t in read_subckt(f, "b").devices] == ["MN0", "MP0"]
+
+
+def test_another_cell_defined_twice_does_not_stop_this_one(tmp_path):
+    """Only the cell read must be defined once: another cell's second definition is that
+    cell's error."""
+    inv = ("Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+           "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    f = tmp_path / "twice.cdl"
+    f.write_text(f".SUBCKT other {inv}.SUBCKT other {inv}.SUBCKT mine {inv}")
+    assert read_subckt(f, "mine").pins == ["Y", "A", "VDD", "VSS"]
+    assert list_subckts(f) == ["other", "other", "mine"]
 
 
 # ---------------------------------------------------------------- Magic-extracted form
@@ -213,3 +273,39 @@ def test_to_spice_keeps_x_names_geometry_and_parasitics(tmp_path):
     assert [(c.name, c.a, c.b) for c in again.capacitors] == [(c.name, c.a, c.b) for c in sub.capacitors]
     assert [c.value for c in again.capacitors] == pytest.approx([c.value for c in sub.capacitors])
     assert [(r.name, r.a, r.b) for r in again.resistors] == [("R0", "Y", "Y_probe")]
+
+
+@pytest.mark.parametrize("params, ok", [("w=1u l=0.13u ng=2 nf=2", True), ("w=1u l=0.13u ng=2 nf=3", False),
+                                        ("w=1u l=0.13u ng=3 nf=2", False)])
+def test_fingers_given_twice_must_agree(tmp_path, params, ok):
+    f = _inverter(tmp_path, params)
+    if ok:
+        assert read_subckt(f, "c").devices[0].nf == 2
+        return
+    with pytest.raises(IrvaError, match=r"c: netlist: device MN0: ng=\d and nf=\d: two different numbers"):
+        read_subckt(f, "c")
+
+
+@pytest.mark.parametrize("first, second, why", [
+    ("MN1", "XMN1", "ngspice reads the M device MN1 as XMN1"),
+    ("XMN1", "MN1", "ngspice reads the M device MN1 as XMN1"),
+    ("MN1", "mn1", "MN1 and mn1 are one name to SPICE"),
+])
+def test_names_that_are_one_instance_to_ngspice_are_refused(tmp_path, first, second, why):
+    """`to_spice` writes an M device as X<name>: an X instance of that name beside it
+    would be the same instance to ngspice."""
+    f = tmp_path / "clash.cdl"
+    f.write_text(".SUBCKT c Y A VDD VSS\n"
+                 f"{first} Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 f"{second} Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(IrvaError) as e:
+        read_subckt(f, "c")
+    assert f"instance name {second} given twice: line 2 and line 3 ({why})" in str(e.value)
+
+
+def test_an_x_instance_of_another_name_is_read(tmp_path):
+    f = tmp_path / "x.cdl"
+    f.write_text(".SUBCKT c Y A VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                 "XMN2 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nMP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n")
+    assert [t.name for t in read_subckt(f, "c").devices] == ["MN1", "XMN2", "MP0"]

@@ -17,7 +17,7 @@ import pytest
 
 from irva import ngspice
 from irva.session import pool_size, run_pool
-from irva.kit import MOS_CORNERS, open_kit
+from irva.kit import MOS_CORNERS, corner, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
 from irva.signoff import independent, sta
 from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate, worst_case_gate
@@ -526,29 +526,48 @@ def test_netlist_that_lies_is_refused(case):
     assert not missing, f"{message!r} does not name {missing}"
 
 
-def test_supply_inside_the_models_range_characterises(tmp_path):
-    """A supply the kit ships no library for (1.00 V): characterised, the header's units,
-    thresholds and templates the kit's typ ones, the conditions the arguments', read
-    clean by OpenSTA."""
-    run = irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--vdd", "1.0",
+# conditions the kit ships no library at: the argument's supply and temperature, the
+# typ header's units, thresholds and templates
+UNSHIPPED_CONDITIONS = [("1.0", "25", "tt_1p00V_25C"), ("1.08", "125", "tt_1p08V_125C"),
+                        ("1.2", "74.85", "tt_1p20V_74p85C")]
+
+
+@pytest.mark.parametrize("vdd,temp,tag", UNSHIPPED_CONDITIONS)
+def test_supply_inside_the_models_range_characterises(vdd, temp, tag, tmp_path):
+    """A condition the kit ships no library at: characterised, the header's units,
+    thresholds, derate and templates the kit's typ ones, the conditions the arguments',
+    read clean by OpenSTA."""
+    run = irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--vdd", vdd, "--temp", temp,
                "--out", tmp_path, "--runs", tmp_path / "runs")
     assert run.returncode == 0, said(run)
-    path = tmp_path / "sg13g2_inv_1__tt_1p00V_25C.lib"
+    path = tmp_path / f"sg13g2_inv_1__{tag}.lib"
     lib = parse(path.read_text())
-    assert float(lib.attr("nom_voltage")) == 1.0
+    assert (float(lib.attr("nom_voltage")), float(lib.attr("nom_temperature"))) == (float(vdd), float(temp))
+    conditions = lib.one("operating_conditions", f"irva_{tag}")
+    assert (float(conditions.attr("voltage")), float(conditions.attr("temperature"))) == (float(vdd), float(temp))
+    typ = parse(open_kit().shipped_liberty(corner("tt", 1.20, 25.0)).read_text())
+    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "slew_derate_from_library",
+                "input_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_fall"):
+        assert lib.attr(key) == typ.attr(key), key
+    templates = {g.name: (g.cattr("index_1"), g.cattr("index_2")) for g in typ.groups
+                 if g.type in ("lu_table_template", "power_lut_template")}
+    ours = {g.name: (g.cattr("index_1"), g.cattr("index_2")) for g in lib.groups
+            if g.type in ("lu_table_template", "power_lut_template")}
+    assert ours and ours == {name: templates.get(name) for name in ours}  # the typ ones it uses
     assert not check_file(path)
     sta.read_check([path])
 
 
-@pytest.mark.parametrize("vdd", ["5", "0", "-1"])
+@pytest.mark.parametrize("vdd", ["5", "1.66", "0", "-1"])
 def test_supply_outside_the_models_range_is_refused(vdd, tmp_path):
-    """An error naming the cell, its step and the models' range of supply (two voltages,
-    the argument outside them), exit 2."""
+    """An error naming the cell, its step and the models' range of supply (above its
+    first voltage, at most its second; the argument outside it), exit 2."""
     message = refused(irva("characterize", open_kit().cdl, "--cell", "sg13g2_inv_1", "--vdd", vdd,
                            "--out", tmp_path, "--runs", tmp_path / "runs"), "sg13g2_inv_1", r"\w+")
     m = re.search(r"outside the models' range of ([\d.]+) to ([\d.]+) V", message)
     assert m, message
-    assert not float(m.group(1)) <= float(vdd) <= float(m.group(2)), message
+    assert not float(m.group(1)) < float(vdd) <= float(m.group(2)), message
 
 
 def test_out_naming_a_file_is_refused(tmp_path):

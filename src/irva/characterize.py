@@ -1353,7 +1353,9 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     if scope not in SCOPES:
         raise IrvaError(cell, "characterize", f"unknown scope {scope!r} (known: {', '.join(SCOPES)})")
     kit = kit or open_kit()
+    kit.check_conditions(corner, cell)
     sub = read_subckt(netlist_path, cell)
+    kit.check_devices(sub)
     logic = analyse(sub)
     header = read_shipped_header(kit, corner)
     if area is None:

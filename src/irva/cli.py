@@ -7,15 +7,23 @@ import sys
 from pathlib import Path
 
 from .errors import IrvaError
+from .paths import file_to_write, folder_to_write
 from .refine import INDEXES
 from .solver.tables import TEMPS
 
 
 def cmd_arcs(args) -> int:
+    from .kit import open_kit
     from .logic import analyse
     from .netlist import read_subckt
 
-    logic = analyse(read_subckt(args.netlist, args.cell))
+    try:
+        kit = open_kit(args.kit)
+    except IrvaError as e:  # name the cell the command was for
+        raise IrvaError(args.cell, e.step, e.message) from None
+    sub = read_subckt(args.netlist, args.cell)
+    kit.check_devices(sub)
+    logic = analyse(sub)
     data = {
         "cell": logic.cell,
         "inputs": logic.inputs,
@@ -46,15 +54,22 @@ def cmd_arcs(args) -> int:
 def cmd_characterize(args) -> int:
     from .characterize import characterize_cell
     from .kit import corner, open_kit
-    from .liberty import write_cell
+    from .liberty import cell_file_name, write_cell
 
     try:
         kit = open_kit(args.kit)
         c = corner(args.corner, args.vdd, args.temp)
     except IrvaError as e:  # name the cell the command was for
         raise IrvaError(args.cell, e.step, e.message) from None
+    if args.area is not None and not args.area > 0:
+        raise IrvaError(args.cell, "arguments", f"--area {args.area:g}: a cell's area must be positive")
+    # every place the run writes, checked before a simulation starts
+    folder_to_write(args.out, args.cell, "--out")
+    file_to_write(Path(args.out) / cell_file_name(args.cell, c, args.scope), args.cell, "--out")
     scope = "" if args.scope == "full" else f"_{args.scope}"
-    run_dir = Path(args.runs) / f"{args.cell}__{c.tag}{scope}{args.run_suffix}"
+    run_dir = folder_to_write(args.runs, args.cell, "--runs") / \
+        f"{args.cell}__{c.tag}{scope}{args.run_suffix}"
+    folder_to_write(run_dir, args.cell, "--runs")
     ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit, area=args.area,
                            scope=args.scope, index=args.index)
     path = write_cell(ch, Path(args.out), kit.name)
@@ -77,6 +92,9 @@ def cmd_devices(args) -> int:
     if not names:
         raise IrvaError("-", "devices", "name at least one --cell")
     subs = [read_subckt(netlist, n) for n in names]
+    for sub in subs:
+        kit.check_devices(sub)
+    folder_to_write(args.cache, ",".join(names), "--cache")
     tables, built = cell_tables(kit, section, subs, tuple(args.temp), Path(args.cache))
     for g in sorted(tables, key=lambda g: g.key):
         print(g.key)
@@ -94,6 +112,10 @@ def cmd_leakage(args) -> int:
         c = corner(args.corner, args.vdd, args.temp)
     except IrvaError as e:
         raise IrvaError(args.cell, e.step, e.message) from None
+    if args.engine == "solver":
+        folder_to_write(args.cache, args.cell, "--cache")
+    else:
+        folder_to_write(args.runs, args.cell, "--runs")
     result = cell_leakage(kit, c, Path(args.netlist), args.cell, args.engine, Path(args.runs),
                           Path(args.cache))
     if args.json:
@@ -109,7 +131,7 @@ def cmd_leakage(args) -> int:
 def cmd_merge(args) -> int:
     from .liberty import merge
 
-    print(merge([Path(f) for f in args.files], Path(args.out)))
+    print(merge([Path(f) for f in args.files], file_to_write(args.out, "-", "--out")))
     return 0
 
 
@@ -130,13 +152,22 @@ def _cell_at_corner(p: argparse.ArgumentParser) -> None:
     p.add_argument("--temp", type=float, default=25.0)
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse, its refusals in Irva's form: `irva: error: -: arguments: ...`, exit 2."""
+
+    def error(self, message: str):
+        self.print_usage(sys.stderr)
+        self.exit(2, f"irva: error: -: arguments: {message}\n")
+
+
 def parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(prog="irva", description=__doc__)
+    p = _Parser(prog="irva", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
 
     a = sub.add_parser("arcs", help="function, arcs and leakage states; no simulation")
     a.add_argument("netlist")
     a.add_argument("--cell", required=True)
+    a.add_argument("--kit", default="ihp-sg13g2", help="the kit whose models' valid range the devices must lie in")
     a.add_argument("--json", action="store_true")
     a.set_defaults(func=cmd_arcs)
 

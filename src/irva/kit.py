@@ -2,6 +2,7 @@
 shipped Liberty's header (units, thresholds, templates, index grids; never its tables)."""
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -15,11 +16,28 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 # corner name -> section of cornerMOSlv.lib
 MOS_CORNERS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
-# the shipped library whose tables a corner's library is compared with
-SHIPPED_LIBRARY = {("tt", 1.20, 25.0): "sg13g2_stdcell_typ_1p20V_25C.lib"}
-# the shipped library whose header a corner's library takes (units, grids, thresholds):
-# by process and supply; the temperature is the corner's own
-HEADER_LIBRARY = {("tt", 1.20): "sg13g2_stdcell_typ_1p20V_25C.lib"}
+# the libraries the kit ships, by the condition each was characterised at (MOS corner,
+# supply V, temperature C): a library of Irva's at one of them is compared with it
+SHIPPED_LIBRARY = {
+    ("tt", 1.20, 25.0): "sg13g2_stdcell_typ_1p20V_25C.lib",
+    ("tt", 1.50, 25.0): "sg13g2_stdcell_typ_1p50V_25C.lib",
+    ("ss", 1.08, 125.0): "sg13g2_stdcell_slow_1p08V_125C.lib",
+    ("ss", 1.35, 125.0): "sg13g2_stdcell_slow_1p35V_125C.lib",
+    ("ff", 1.32, -40.0): "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    ("ff", 1.65, -40.0): "sg13g2_stdcell_fast_1p65V_m40C.lib",
+}
+# the library whose header (units, thresholds, derate, templates) a library takes where
+# the kit ships none at its condition: the kit's headers differ only in their conditions
+# (nom_*, operating_conditions), which Irva writes from the corner's own
+TYPICAL = ("tt", 1.20, 25.0)
+# the lv models' safe-operating-area limits, each a voltage across two terminals
+_SOA_LIMIT = re.compile(r"\b(V(?:GS|GD|GB|DS|DB|SB)_MAX)\s*=\s*([0-9.]+(?:[eE][+-]?\d+)?)")
+ABSOLUTE_ZERO = -273.15  # C
+# the corner file of each device flavour, whose header states the models' valid range:
+# "Valid range for model:  L = (0.13 - 10)um" and the lines after it (W per finger)
+CORNER_FILES = {"lv": "cornerMOSlv.lib", "hv": "cornerMOShv.lib"}
+_RANGE_LINE = re.compile(r"^\*\s*(?:Valid range for model:)?\s*([LW])\s*=\s*\(\s*([0-9.]+)\s*-\s*"
+                         r"([0-9.]+)\s*\)\s*um\s*(nmos|pmos)?\s*$")
 
 
 @dataclass(frozen=True)
@@ -85,9 +103,11 @@ class Kit:
         return self.root / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
 
     def shipped_liberty(self, corner: Corner) -> Path:
-        key = (corner.process, round(corner.vdd, 2), float(corner.temp))
+        """The library the kit ships at exactly this condition; an error where it ships none."""
+        key = _condition(corner)
         if key not in SHIPPED_LIBRARY:
-            raise IrvaError("-", "kit", f"no shipped library header for corner {corner.tag}")
+            raise IrvaError("-", "kit", f"the kit ships no library at {corner.tag} (it ships "
+                            + ", ".join(Corner(*k).tag for k in SHIPPED_LIBRARY) + ")")
         return self.stdcell / "lib" / SHIPPED_LIBRARY[key]
 
     def model_files(self, corner_file: str) -> list[Path]:
@@ -112,10 +132,79 @@ class Kit:
         return seen + [init] + osdi
 
     def header_liberty(self, corner: Corner) -> Path:
-        key = (corner.process, round(corner.vdd, 2))
-        if key not in HEADER_LIBRARY:
-            raise IrvaError("-", "kit", f"no shipped library header for corner {corner.tag}")
-        return self.stdcell / "lib" / HEADER_LIBRARY[key]
+        """The shipped library whose header a library at `corner` takes: the kit's own at
+        that condition, else its typical one (the conditions are the corner's, whichever)."""
+        key = _condition(corner)
+        return self.stdcell / "lib" / SHIPPED_LIBRARY[key if key in SHIPPED_LIBRARY else TYPICAL]
+
+    def soa_limit(self) -> float:
+        """The lowest safe-operating-area limit (V) the lv models state across any two
+        terminals (VGS_MAX ... VSB_MAX of the cornerMOSlv models' parameter file)."""
+        path = self.models / "sg13g2_moslv_parm.lib"
+        if not path.is_file():
+            raise IrvaError("-", "kit", f"model file {path.name} is not in the kit")
+        limits = [float(v) for _, v in _SOA_LIMIT.findall(path.read_text(errors="replace"))]
+        if not limits:
+            raise IrvaError("-", "kit", f"{path.name} states no VDS_MAX or other safe-operating-area limit")
+        return min(limits)
+
+    def supply_range(self) -> tuple[float, float, str]:
+        """The supplies the lv models are used at: above 0 V, up to the larger of their
+        safe-operating-area limit and the highest supply the kit ships a library at (the
+        kit's fast library at 1.65 V is 50 mV past the models' 1.6 V); with the reason."""
+        soa, shipped = self.soa_limit(), max(v for _, v, _ in SHIPPED_LIBRARY)
+        why = (f"the lv models' safe operating area, VDS_MAX {soa:g} V, widened to the highest supply "
+               f"the kit ships a library at, {shipped:g} V" if shipped > soa else
+               f"the lv models' safe operating area, VDS_MAX {soa:g} V")
+        return 0.0, max(soa, shipped), why
+
+    def valid_range(self, flavour: str, channel: str) -> dict[str, tuple[float, float]]:
+        """{"L": (min, max), "W": (min, max)} in metres for one device flavour (lv, hv) and
+        channel type, as the header of its corner file states them (W per finger)."""
+        if flavour not in CORNER_FILES:
+            raise IrvaError("-", "kit", f"no corner file of {flavour} devices (known: {', '.join(CORNER_FILES)})")
+        path = self.models / CORNER_FILES[flavour]
+        if not path.is_file():
+            raise IrvaError("-", "kit", f"model file {path.name} is not in the kit")
+        lines = path.read_text(errors="replace").splitlines()
+        start = next((k for k, ln in enumerate(lines) if "Valid range for model:" in ln), None)
+        found: dict[str, tuple[float, float]] = {}
+        for ln in lines[start:] if start is not None else []:
+            m = _RANGE_LINE.match(ln.strip())
+            if not m:
+                break
+            if m.group(4) in (None, channel):
+                found[m.group(1)] = (float(m.group(2)) * 1e-6, float(m.group(3)) * 1e-6)
+        if set(found) != {"L", "W"}:
+            raise IrvaError("-", "kit", f"{path.name} states no valid range of L and W for its "
+                            f"{channel} models (a header line 'Valid range for model: L = (min - max)um')")
+        return found
+
+    def check_devices(self, sub) -> None:
+        """Refuse a device whose channel length, or width per finger, lies outside the
+        valid range its model's corner file states: the models were not fitted there."""
+        for t in sub.devices:
+            flavour = t.model.split("_")[1]  # sg13_lv_nmos -> lv
+            ranges = self.valid_range(flavour, t.type)
+            for what, value, extra in (("L", t.l, f"l={t.l * 1e6:.6g}um"),
+                                       ("W", t.w / t.nf, f"w={t.w * 1e6:.6g}um over {t.nf} "
+                                                         f"finger{'s' if t.nf > 1 else ''}")):
+                lo, hi = ranges[what]
+                if not lo * (1 - 1e-9) <= value <= hi * (1 + 1e-9):
+                    raise IrvaError(sub.name, "netlist", f"device {t.name}: {extra}: its {what} "
+                                    f"{value * 1e6:.6g} um is outside the {t.model} models' valid range "
+                                    f"of {lo * 1e6:g} to {hi * 1e6:g} um ({CORNER_FILES[flavour]})")
+
+    def check_conditions(self, corner: Corner, cell: str) -> None:
+        """Refuse a supply outside `supply_range` and a temperature below absolute zero,
+        naming the cell: the models are not to be run there."""
+        lo, hi, why = self.supply_range()
+        if not (math.isfinite(corner.vdd) and lo < corner.vdd <= hi):
+            raise IrvaError(cell, "conditions", f"supply {corner.vdd:g} V is outside the models' range "
+                            f"of {lo:g} to {hi:g} V (above {lo:g} V, at most {hi:g} V: {why})")
+        if not (math.isfinite(corner.temp) and corner.temp > ABSOLUTE_ZERO):
+            raise IrvaError(cell, "conditions", f"temperature {corner.temp:g} C is not above absolute "
+                            f"zero ({ABSOLUTE_ZERO:g} C)")
 
     def spiceinit(self) -> str:
         """The kit's .spiceinit with one thread per run."""
@@ -153,6 +242,11 @@ def open_kit(name: str = DEFAULT_KIT) -> Kit:
     if not (path / "libs.tech" / "ngspice").is_dir():
         raise IrvaError("-", "kit", f"kit {name} is not installed under PDK_ROOT")
     return Kit(name, path)
+
+
+def _condition(corner: Corner) -> tuple[str, float, float]:
+    """A corner as a key of SHIPPED_LIBRARY (the supply to 10 mV, as the kit names them)."""
+    return corner.process, round(corner.vdd, 2), float(corner.temp)
 
 
 def corner(process: str, vdd: float, temp: float) -> Corner:

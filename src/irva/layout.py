@@ -17,6 +17,8 @@ from pathlib import Path
 
 from .errors import IrvaError
 from .kit import Kit, open_kit
+from .netlist import list_subckts
+from .paths import folder_to_write
 
 SCRIPTS = Path(__file__).parent / "layout"
 
@@ -238,11 +240,23 @@ def lvs(kit: Kit, cell: str, layout_netlist: str | Path, out_dir: str | Path,
 
 # ---------------------------------------------------------------- CLI entry
 
+def known_cell(kit: Kit, cell: str) -> None:
+    """Refuse a cell the kit's CDL does not define, before Magic runs."""
+    if not kit.cdl.is_file():
+        raise IrvaError(cell, "extract", f"the kit has no {kit.cdl.name}")
+    if cell not in list_subckts(kit.cdl):
+        raise IrvaError(cell, "extract", f"cell {cell} is not in {kit.cdl.name}")
+
+
 def main_extract(cell: str, out_dir: str | Path, kit_name: str | None = None) -> Path:
     """`irva extract CELL --out DIR`: LVS-check the cell's layout against the CDL, then
     write its parasitic netlist `DIR/<cell>.pex.spice` (also `<cell>.lvs.spice` and
     `<cell>.lvs.report`). Returns the parasitic netlist's path."""
-    kit = open_kit(kit_name) if kit_name else open_kit()
-    out_dir = Path(out_dir)
+    try:
+        kit = open_kit(kit_name) if kit_name else open_kit()
+    except IrvaError as e:  # name the cell the command was for
+        raise IrvaError(cell, e.step, e.message) from None
+    known_cell(kit, cell)
+    out_dir = folder_to_write(out_dir, cell, "--out")
     lvs(kit, cell, extract_lvs(kit, cell, out_dir), out_dir)
     return extract_parasitic(kit, cell, out_dir)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .characterize import characterize_leakage
 from .errors import IrvaError
+from .paths import folder_to_write
 from .kit import Corner, Kit
 from .logic import CellLogic, LeakageState, analyse
 from .netlist import Subckt, read_subckt, to_spice
@@ -48,7 +49,7 @@ def solver_leakage(kit: Kit, corner: Corner, sub: Subckt, logic: CellLogic,
 
 def ngspice_leakage(kit: Kit, corner: Corner, sub: Subckt, logic: CellLogic,
                     runs: Path) -> CellLeakage:
-    run_dir = (runs / f"{sub.name}__{corner.tag}__leakage").resolve()
+    run_dir = folder_to_write((runs / f"{sub.name}__{corner.tag}__leakage").resolve(), sub.name, "run folder")
     run_dir.mkdir(parents=True, exist_ok=True)
     spice = run_dir / f"{sub.name}.spice"
     spice.write_text(to_spice(sub))
@@ -60,7 +61,9 @@ def cell_leakage(kit: Kit, corner: Corner, netlist: Path, cell: str, engine: str
                  runs: Path = Path("build/runs"), cache: Path = Path("build/devices")) -> CellLeakage:
     if engine not in ENGINES:
         raise IrvaError(cell, "leakage", f"unknown engine {engine!r} (known: {', '.join(ENGINES)})")
+    kit.check_conditions(corner, cell)
     sub = read_subckt(netlist, cell)
+    kit.check_devices(sub)
     logic = analyse(sub)
     if engine == "solver":
         return solver_leakage(kit, corner, sub, logic, cache)

@@ -13,7 +13,8 @@ from .errors import IrvaError
 from .footprint import cell_footprint
 from .grid import positions, template_points
 from .kit import Corner, Header
-from .liberty_parse import Group, floats, parse
+from .liberty_parse import Group, LibertySyntaxError, floats, parse
+from .paths import read_input
 
 INDENT = "  "
 
@@ -227,12 +228,17 @@ def on_kit_grid(text: str) -> str:
     return out
 
 
-def write_atomic(path: Path, text: str) -> None:
+def write_atomic(path: Path, text: str, cell: str = "-") -> None:
     """Write through a temporary name: a failed step never leaves a partial file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".partial")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    except OSError as e:
+        if os.path.isfile(tmp):
+            tmp.unlink()
+        raise IrvaError(cell, "output", f"cannot write {path}: {e.strerror}") from None
 
 
 def cell_library(ch: CellCharacterization, kit: str) -> str:
@@ -245,7 +251,7 @@ def cell_library(ch: CellCharacterization, kit: str) -> str:
 
 def write_cell(ch: CellCharacterization, out_dir: Path, kit: str) -> Path:
     path = Path(out_dir) / cell_file_name(ch.logic.cell, ch.corner, ch.scope)
-    write_atomic(path, cell_library(ch, kit))
+    write_atomic(path, cell_library(ch, kit), ch.logic.cell)
     return path
 
 
@@ -257,10 +263,10 @@ def merge(files: list[Path], out: Path, name: str | None = None) -> Path:
     tells them apart."""
     if not files:
         raise IrvaError("-", "merge", "no Liberty files to merge")
-    texts = [Path(f).read_text() for f in files]
+    texts = [read_input(f, "-", "merge", "Liberty file") for f in files]
     heads, cells = [], []
     for f, text in zip(files, texts):
-        lib = parse(text)
+        lib = _library(Path(f), text)
         start = _first_cell_offset(text)
         head = text[:start]
         if heads and _normal_header(head) != _normal_header(heads[0]):
@@ -282,6 +288,14 @@ def merge(files: list[Path], out: Path, name: str | None = None) -> Path:
     parse(text)
     write_atomic(out, text)
     return out
+
+
+def _library(path: Path, text: str) -> Group:
+    """The library of a file to merge; an error naming the file where it is none."""
+    try:
+        return parse(text)
+    except LibertySyntaxError as e:
+        raise IrvaError("-", "merge", f"{path} is not a Liberty file: {e}") from None
 
 
 def _first_cell_offset(text: str) -> int:

@@ -3,7 +3,8 @@ the cell function, its timing arcs (related_pin, timing_sense, when) and leakage
 
 Static CMOS only: every driven net has a pull-up conduction function PU (paths from
 the power net) and a pull-down PD (paths to the ground net) with PU & PD never true
-(no fight) and PU | PD always true (never floating); its value is then PU.
+(no fight) and PU | PD always true (never floating); its value is then PU. No channel
+path joins the power net to the ground net in any input state (no short of the rails).
 """
 from __future__ import annotations
 
@@ -13,6 +14,7 @@ from dataclasses import dataclass, field
 import networkx as nx
 import sympy
 from sympy.logic.boolalg import And, Not, Or, false, true
+from sympy.logic.inference import satisfiable
 
 from .errors import IrvaError
 from .netlist import Subckt
@@ -88,11 +90,23 @@ class CellLogic:
 # ---------------------------------------------------------------- pins and supplies
 
 def supplies(sub: Subckt) -> tuple[str, str]:
-    """(power, ground): the pmos bulk net and the nmos bulk net, which must be ports."""
+    """(power, ground): the pmos bulk net and the nmos bulk net, which must be ports;
+    every pmos body on the power net and every nmos body on the ground net."""
     pb = {t.b for t in sub.devices if t.type == "pmos"}
     nb = {t.b for t in sub.devices if t.type == "nmos"}
     power = _one_supply(sub, pb, POWER_NAMES, "power")
     ground = _one_supply(sub, nb, GROUND_NAMES, "ground")
+    if power == ground:
+        raise IrvaError(sub.name, "logic", f"the pmos and the nmos bodies are on one net, {power}: "
+                        "no power and ground rail can be told apart")
+    for t in sub.devices:
+        rail = power if t.type == "pmos" else ground
+        if t.b != rail:
+            # the switch model holds each body at its rail: a body elsewhere shifts the
+            # device's threshold with the signal (or forward-biases its junctions)
+            raise IrvaError(sub.name, "logic", f"device {t.name}: its bulk is on {t.b}, not on the "
+                            f"{'power' if t.type == 'pmos' else 'ground'} rail {rail} as every "
+                            f"{t.type} body of a static CMOS cell is")
     return power, ground
 
 
@@ -156,22 +170,29 @@ def channel_connected_components(sub: Subckt, power: str, ground: str) -> list[s
     return [set(c) for c in nx.connected_components(g)]
 
 
-def _conduction(g: nx.MultiGraph, source: str, blocked: str, net: str) -> sympy.Basic:
-    """OR over simple channel paths source->net (not through `blocked`) of AND of gate conditions."""
+def _channel_paths(g: nx.MultiGraph, source: str, blocked: str | None,
+                   net: str) -> list[tuple[list[tuple[str, str, str]], sympy.Basic]]:
+    """Every simple channel path source->net (not through `blocked`), as its (net, net,
+    device) steps in order and the AND of its devices' gate conditions."""
     h = g.copy()
     if blocked in h:
         h.remove_node(blocked)
     if source not in h or net not in h:
-        return false
-    terms = []
+        return []
+    paths = []
     for path in nx.all_simple_edge_paths(h, source, net):
         conds = []
         for u, v, key in path:
             t = h.edges[u, v, key]["device"]
             gate = sympy.Symbol(t.g)
             conds.append(gate if t.type == "nmos" else Not(gate))
-        terms.append(And(*conds))
-    return Or(*terms)
+        paths.append((path, And(*conds)))
+    return paths
+
+
+def _conduction(g: nx.MultiGraph, source: str, blocked: str, net: str) -> sympy.Basic:
+    """OR over simple channel paths source->net (not through `blocked`) of AND of gate conditions."""
+    return Or(*[cond for _, cond in _channel_paths(g, source, blocked, net)])
 
 
 def net_functions(sub: Subckt, inputs: list[str], outputs: list[str], power: str,
@@ -221,6 +242,49 @@ def net_functions(sub: Subckt, inputs: list[str], outputs: list[str], power: str
                                 "(not static CMOS)")
         value[net] = sympy.simplify_logic(pu)
     return value
+
+
+def _path_text(path: list[tuple[str, str, str]]) -> str:
+    """"VDD -MN2- VSS": the nets of a channel path and the devices between them."""
+    return path[0][0] + "".join(f" -{key}- {v}" for _, v, key in path)
+
+
+def _states_text(cond: sympy.Basic, inputs: list[str]) -> str:
+    """The input states where `cond` holds, as few terms as its minimal DNF has:
+    "A=1, B=1" or "A=1 or B=0, C=1"."""
+    dnf = sympy.simplify_logic(cond, form="dnf", force=True)
+    terms = dnf.args if isinstance(dnf, Or) else (dnf,)
+    out = []
+    for term in terms:
+        lits = term.args if isinstance(term, And) else (term,)
+        bits = {(lit.args[0] if isinstance(lit, Not) else lit).name: int(not isinstance(lit, Not))
+                for lit in lits}
+        out.append(", ".join(f"{n}={bits[n]}" for n in inputs if n in bits))
+    return " or ".join(out)
+
+
+def check_rails(sub: Subckt, inputs: list[str], power: str, ground: str,
+                nets: dict[str, sympy.Basic]) -> None:
+    """Refuse a cell whose channels join the power and the ground net in some input
+    state: a path of conducting devices from rail to rail (its gates inputs, rails or
+    logic nets of known function). "In every state" when no input state separates them."""
+    env = {sympy.Symbol(n): f for n, f in nets.items()}
+    env.update({sympy.Symbol(power): true, sympy.Symbol(ground): false})
+    paths = [(path, cond.subs(env)) for path, cond in _channel_paths(channel_graph(sub), power,
+                                                                     None, ground)]
+    shorted = Or(*[cond for _, cond in paths])
+    state = satisfiable(shorted)
+    if not state:
+        return
+    if not satisfiable(Not(shorted)):
+        where = "in every state"
+    else:
+        where = "at " + _states_text(shorted, inputs)
+    # a full input state where it happens, and the path that conducts there
+    full = {sympy.Symbol(n): state.get(sympy.Symbol(n), False) for n in inputs}
+    path = next(p for p, cond in paths if bool(cond.subs(full)))
+    raise IrvaError(sub.name, "logic", f"the rails {power} and {ground} are shorted {where}: "
+                    f"{_path_text(path)}")
 
 
 # ---------------------------------------------------------------- Liberty strings
@@ -372,6 +436,7 @@ def analyse(sub: Subckt) -> CellLogic:
     power, ground = supplies(sub)
     inputs, outputs = pin_directions(sub, power, ground)
     nets = net_functions(sub, inputs, outputs, power, ground)
+    check_rails(sub, inputs, power, ground, nets)
     functions = {}
     for out in outputs:
         if out not in nets:

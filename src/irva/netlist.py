@@ -3,14 +3,22 @@
 Reads one `.subckt` into a `Subckt`: its ports, the `*.PININFO` directions
 when the CDL gives them, the MOS devices (type, d g s b, w l nf m and the
 junction geometry when given) and the parasitic `C` and `R` elements.
+
+A netlist that cannot be what it says is refused: a subcircuit defined twice in its
+file, a port listed twice, an instance name given twice in the subcircuit (SPICE reads
+these names case-insensitively), a channel width or length that is not positive, a
+finger count or multiplier that is not a positive whole number, negative junction
+geometry, a number too large to be read.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import IrvaError
+from .paths import read_input
 
 # Models the reader knows, and the channel type each one is.
 MOS_MODELS = {
@@ -83,11 +91,13 @@ def parse_value(text: str, cell: str = "?") -> float:
     m = _NUMBER.match(t)
     if not m:
         raise IrvaError(cell, "netlist", f"cannot read the number {text!r}")
-    value, suffix = float(m.group(1)), m.group(2).lower()
-    for name, scale in SI_SUFFIXES:
-        if suffix.startswith(name):
-            return value * scale
-    return value  # no suffix, or a bare unit such as "F" or "ohm"
+    suffix = m.group(2).lower()
+    # no suffix, or a bare unit such as "F" or "ohm": a scale of 1
+    scale = next((s for name, s in SI_SUFFIXES if suffix.startswith(name)), 1.0)
+    value = float(m.group(1)) * scale
+    if not math.isfinite(value):
+        raise IrvaError(cell, "netlist", f"the number {text!r} is too large to be read")
+    return value
 
 
 def _logical_lines(text: str, cell: str = "?") -> list[tuple[int, str]]:
@@ -127,20 +137,80 @@ def _split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:
     return pos, params
 
 
+# What each MOS instance parameter is, for the error that refuses a value of it: the
+# channel's size must be positive, a count a positive whole number, and the junction
+# geometry (ngspice's default is 0) not negative.
+SIZES = {"w": "channel width", "l": "channel length"}
+COUNTS = {"ng": "number of gate fingers", "nf": "number of gate fingers",
+          "m": "multiplier (devices in parallel)"}
+JUNCTIONS = {"ad": "drain junction area", "as": "source junction area",
+             "pd": "drain junction perimeter", "ps": "source junction perimeter"}
+
+
+def _size(cell: str, device: str, key: str, text: str) -> float:
+    value = parse_value(text, cell)
+    if not value > 0:
+        raise IrvaError(cell, "netlist", f"device {device}: {key}={text}: the {SIZES[key]} "
+                        "must be positive")
+    return value
+
+
+def _count(cell: str, device: str, key: str, text: str) -> int:
+    value = parse_value(text, cell)
+    if not (value > 0 and value == int(value)):
+        raise IrvaError(cell, "netlist", f"device {device}: {key}={text}: the {COUNTS[key]} "
+                        "must be a positive whole number")
+    return int(value)
+
+
+def _junction(cell: str, device: str, key: str, text: str) -> float:
+    value = parse_value(text, cell)
+    if value < 0:
+        raise IrvaError(cell, "netlist", f"device {device}: {key}={text}: the {JUNCTIONS[key]} "
+                        "must not be negative")
+    return value
+
+
 def _mosfet(cell: str, name: str, nodes: list[str], model: str, params: dict) -> Mosfet:
     if model.lower() not in MOS_MODELS:
         raise IrvaError(cell, "netlist", f"device {name}: unknown model {model!r} "
                         f"(known: {', '.join(sorted(MOS_MODELS))})")
-    for key in ("w", "l"):
+    for key in SIZES:
         if key not in params:
             raise IrvaError(cell, "netlist", f"device {name}: no {key}=")
     d, g, s, b = nodes
-    geom = {k: parse_value(params[k], cell) for k in ("ad", "as", "pd", "ps") if k in params}
-    nf = params.get("ng", params.get("nf", "1"))
+    size = {k: _size(cell, name, k, params[k]) for k in SIZES}
+    count = {k: _count(cell, name, k, params[k]) for k in COUNTS if k in params}
+    if count.get("ng", count.get("nf")) != count.get("nf", count.get("ng")):
+        raise IrvaError(cell, "netlist", f"device {name}: ng={params['ng']} and nf={params['nf']}: "
+                        "two different numbers of gate fingers")
+    geom = {k: _junction(cell, name, k, params[k]) for k in JUNCTIONS if k in params}
     return Mosfet(name=name, type=MOS_MODELS[model.lower()], d=d, g=g, s=s, b=b,
-                  model=model.lower(), w=parse_value(params["w"], cell),
-                  l=parse_value(params["l"], cell), nf=int(round(parse_value(nf, cell))),
-                  m=int(round(parse_value(params.get("m", "1"), cell))), params=geom)
+                  model=model.lower(), w=size["w"], l=size["l"],
+                  nf=count.get("ng", count.get("nf", 1)), m=count.get("m", 1), params=geom)
+
+
+def _spice_name(name: str) -> str:
+    """The instance name ngspice reads: `to_spice` writes an `M` device as the `X`
+    instance of the kit's model subcircuit, `X<name>`; SPICE names are case-insensitive."""
+    return ("x" + name if name[0] in "Mm" else name).lower()
+
+
+def _unique_name(cell: str, name: str, no: int, names: dict[str, tuple[str, int]]) -> None:
+    """An instance name is given once in a subcircuit, as ngspice reads it."""
+    key = _spice_name(name)
+    if key in names:
+        first, at = names[key]
+        if first == name:
+            same = ""
+        elif (first[0] in "Mm") != (name[0] in "Mm"):
+            m = first if first[0] in "Mm" else name
+            same = f" (ngspice reads the M device {m} as X{m})"
+        else:
+            same = f" ({first} and {name} are one name to SPICE)"
+        raise IrvaError(cell, "netlist", f"instance name {name} given twice: line {at} and "
+                        f"line {no}{same}")
+    names[key] = (name, no)
 
 
 def _element(cell: str, line: str, no: int, sub: dict) -> None:
@@ -163,22 +233,21 @@ def _element(cell: str, line: str, no: int, sub: dict) -> None:
         sub["resistors"].append(Resistor(name, pos[0], pos[1], parse_value(pos[2], cell)))
     else:
         raise IrvaError(cell, "netlist", f"line {no}: element {name} of a kind Irva does not read")
+    _unique_name(cell, name, no, sub["names"])
 
 
 def read_subckt(path: str | Path, cell: str) -> Subckt:
     """Read subcircuit `cell` from a CDL, SPICE or Magic-extracted netlist."""
     path = Path(path)
-    if not path.is_file():
-        raise IrvaError(cell, "netlist", f"no netlist file {path}")
-    lines = _logical_lines(path.read_text(errors="replace"), cell)
+    lines = _logical_lines(read_input(path, cell, "netlist", "netlist file"), cell)
+    start = _definition(cell, path, lines)
     sub = None
     for no, line in lines:
         head = line.split()[0].lower()
         if sub is None:
-            if head == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell:
-                pins, _ = _split_params(line.split()[2:])
-                sub = {"pins": pins, "pininfo": {}, "devices": [], "capacitors": [],
-                       "resistors": [], "start": no}
+            if no == start:
+                sub = {"pins": _ports(cell, line, no), "pininfo": {}, "devices": [], "capacitors": [],
+                       "resistors": [], "names": {}, "start": no}
             continue
         if line.upper().startswith("*.PININFO"):
             for item in line.split()[1:]:
@@ -193,9 +262,47 @@ def read_subckt(path: str | Path, cell: str) -> Subckt:
             continue  # .param and friends inside a cell carry nothing Irva needs
         else:
             _element(cell, line, no, sub)
-    if sub is None:
-        raise IrvaError(cell, "netlist", f"cell {cell} is not in {path.name}")
-    raise IrvaError(cell, "netlist", f"missing .ENDS for {cell} (opened at line {sub['start']})")
+    raise IrvaError(cell, "netlist", f"missing .ENDS for {cell} (opened at line {start})")
+
+
+def _ports(cell: str, line: str, no: int) -> list[str]:
+    """The ports of a `.subckt` line, each listed once (SPICE reads net names
+    case-insensitively)."""
+    pins, _ = _split_params(line.split()[2:])
+    seen: dict[str, str] = {}
+    for pin in pins:
+        if pin.lower() in seen:
+            first = seen[pin.lower()]
+            same = "" if first == pin else f" ({first} and {pin} are one net to SPICE)"
+            raise IrvaError(cell, "netlist", f"line {no}: port {pin} listed twice on the "
+                            f".SUBCKT line{same}")
+        seen[pin.lower()] = pin
+    return pins
+
+
+def _definitions(lines: list[tuple[int, str]]) -> list[tuple[int, str]]:
+    """(line, name) of every `.subckt` of a file."""
+    return [(no, line.split()[1]) for no, line in lines
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+
+
+def _definition(cell: str, path: Path, lines: list[tuple[int, str]]) -> int:
+    """The line of the one `.subckt` of `cell`, spelt as given. SPICE reads subcircuit
+    names case-insensitively, so `.SUBCKT X` and `.subckt x` define one subcircuit: a
+    second definition in any spelling is refused."""
+    same = [(no, name) for no, name in _definitions(lines) if name.lower() == cell.lower()]
+    spellings = sorted({name for _, name in same})
+    if cell not in spellings:
+        other = f" (it holds {', '.join(spellings)}: give the name as the file spells it)" \
+            if spellings else ""
+        raise IrvaError(cell, "netlist", f"cell {cell} is not in {path.name}{other}")
+    if len(same) > 1:
+        where = ", ".join(f"line {no}" for no, _ in same[:-1]) + f" and line {same[-1][0]}"
+        case = f" ({' and '.join(spellings)} are one name: SPICE reads subcircuit names " \
+            "case-insensitively)" if len(spellings) > 1 else ""
+        raise IrvaError(cell, "netlist", f"subcircuit {cell} is defined more than once in "
+                        f"{path.name}: {where}{case}")
+    return same[0][0]
 
 
 def _finish(cell: str, path: Path, sub: dict) -> Subckt:
@@ -209,8 +316,7 @@ def _finish(cell: str, path: Path, sub: dict) -> Subckt:
 
 
 def list_subckts(path: str | Path) -> list[str]:
-    return [line.split()[1] for _, line in _logical_lines(Path(path).read_text(errors="replace"))
-            if line.split()[0].lower() == ".subckt"]
+    return [name for _, name in _definitions(_logical_lines(Path(path).read_text(errors="replace")))]
 
 
 def to_spice(sub: Subckt) -> str:

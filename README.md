@@ -124,10 +124,43 @@ rule at all seven slews.
                                                 # leakage_power per state (pW, with its `when`) and the mean
     irva extract CELL --out DIR                 # Magic extraction + Netgen LVS of a kit cell
 
+Conditions: `--corner` names the MOS section of `cornerMOSlv.lib` (tt, ff, ss, sf, fs),
+`--vdd` the supply and `--temp` the temperature, any of them; the file name carries them
+(`--vdd 1.08 --temp 125`: `NAME__tt_1p08V_125C.lib`, `--temp 74.85`: `..._74p85C`). The
+header (units, thresholds, `slew_derate_from_library`, templates and their indices) is
+taken from the kit's library of the same MOS corner, supply and temperature where the
+kit ships one (typ 1.20 and 1.50 V at 25 C, slow 1.08 and 1.35 V at 125 C, fast 1.32
+and 1.65 V at −40 C), else from its typ 1.20 V 25 C library; `nom_voltage`,
+`nom_temperature` and `operating_conditions` are always the arguments'. The kit's six
+headers differ in those alone. A supply is refused (exit 2, the cell named, step
+`conditions`) unless it is above 0 V and at most 1.65 V: the lv models state a safe
+operating area of 1.6 V across any two terminals (`VDS_MAX` and its kin), and the kit
+ships its fast library at 1.65 V, so the range reaches that; a temperature at or below
+absolute zero is refused too. Only tt at 1.20 V 25 C is compared with a shipped
+library in CI; the other corners are not checked against theirs yet (`UNMET.md`).
+
 Bad input (a malformed netlist, a missing pin, an unknown kit, a failed or
 unmeasured ngspice run) ends with `irva: error: <cell>: <step>: <what>` and exit
 status 2; files are written through a temporary name, so nothing already written
-is lost or left half-written.
+is lost or left half-written. A netlist that cannot be what it says is refused, the
+line, device or parameter named: a subcircuit defined twice in its file, a port listed
+twice, an instance name given twice in a cell as ngspice reads it (case-insensitive; an
+`M` device is written as `X<name>`), a width or length that is not positive, a finger
+count or multiplier that is not a positive whole number (`ng` and `nf` disagreeing),
+negative junction geometry, a channel length or width per finger outside the valid
+range the header of the kit's corner file states for its model (lv: L 0.13 to 10 um,
+W 0.15 to 10 um; hv: L from 0.45 um nmos, 0.40 um pmos, W 0.30 to 10 um), a body off
+its rail (every nmos body on the ground net, every pmos body on the power net), and a
+channel path from the power to the ground net in some input state (the rails shorted,
+the states and the devices of the path named). The output places are checked before
+any simulation (`--out` naming a file, `--runs` under a file), and argparse's own
+refusals read `irva: error: -: arguments: ...`. `tests/test_cli_errors.py` walks every
+command with each wrong argument a user can give (missing, unreadable, a folder for a
+file and a file for a folder, an unknown cell, corner or kit); `tests/test_fuzz.py`
+feeds 500 mutants of 11 kit cells (seed 20613: devices dropped, lines duplicated, nets
+renamed, numbers and tokens garbled) to `irva arcs` and requires each either refused
+with one `irva: error:` line or given a function that an ngspice operating point of
+every input state confirms (`reports/fuzz_arcs.txt`).
 
 ## Needs
 

@@ -28,8 +28,4 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 | `tests/test_specification.py::test_leakage_surface_off_the_design` | per-state leakage response surface (central composite rotatable design in supply and temperature, 1.08-1.65 V, -40-125 C) of nand2_1 and a21oi_1 against ngspice at 12 points off the design inside the rotatable circle: RMS within 5 %, worst within 10 % per state; `--at 1.20 25` gives `irva leakage`'s states | not built: `irva surface` is no command ("invalid choice: 'surface'") | the design, the fit and the command are not written; the corners first (leakage must converge at every supply and temperature of the region) |
 | `tests/test_specification.py::test_fault_ff_surface_applied_as_tt_is_caught` | planted fault: a surface fitted at mos_ff, applied as tt, fails the check | not built: `irva surface` is no command | as above |
 | `tests/test_specification.py::test_session_cost_against_one_run_per_point` | a benchmark figure read from its report: CPU-seconds per table point at least 4 times below one ngspice run per point, side by side on the proving set (`reports/session_cost.txt`, written by `IRVA_JOBS=2 .venv/bin/python bench/session_cost.py SCRATCH --report reports/session_cost.txt` at 68790bf against cf3b73a, as its first line says), every value within max(0.1 %, 0.1 ps) of the old path's (energies, capacitances, leakage 0.5 %) | 2.12 times (old 0.1555, new 0.0732 CPU-s per point; 1851 s and 910 s on 2 workers); delay within 0.23 of the bound, transition 0.45, hidden power 0.03, leakage 0.001, capacitance 0.03; internal power 1.05: inv_1 fall_power at 0.174 ns, 64.8-300 fF, 4 of 9254 values 0.52-0.53 % above the old path's | the session saves ngspice's start per point and the step rule a heavy load's 5 ps tail, but the hidden-power runs (10 ms per state and slew, unchanged to the last digit) are about a fifth of the CPU and the arcs' steps follow the truncation error; the 4 internal-power values are the old path's error (a sum of samples, 0.48 % under runs of 0.1 ps steps there), which the integrators correct (0.05 % from them) |
-| `tests/test_specification.py::test_netlist_that_lies_is_refused` | `irva arcs` refuses, naming the cell, the step and the device, parameter or lines: two devices named MP0; w=-1u, l=0, ng=0, m=0; one subcircuit defined twice; an always-on device from VDD to VSS | accepted: function "!A" written for each of the seven netlists of `tests/cases/bad_*.cdl` | the netlist reader and the logic check neither names, nor values, nor always-on paths between the rails |
-| `tests/test_specification.py::test_supply_inside_the_models_range_characterises` | `irva characterize --vdd 1.0` writes `sg13g2_inv_1__tt_1p00V_25C.lib` with the typ header's units, thresholds and templates and the argument's conditions, OpenSTA-clean | refused: "-: kit: no shipped library header for corner tt_1p00V_25C" | the header is taken only from a library the kit ships at the same supply |
-| `tests/test_specification.py::test_supply_outside_the_models_range_is_refused` | `--vdd 5`, `--vdd 0`, `--vdd -1`: an error naming the cell and the models' range, exit 2 | the error names no cell ("-") and speaks of a missing shipped header, not of the range | no range of the models is checked |
-| `tests/test_specification.py::test_out_naming_a_file_is_refused` | `--out` naming an existing file: "irva: error: sg13g2_inv_1: output: ...", exit 2, the file kept | a Python traceback (FileExistsError in write_cell) | the output folder is made without a check |
 | `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves it out until then | power median 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j3 kit` at 97fd1fd) | the kit divides a cycle's internal energy between the rising and the falling edge otherwise than Irva, which gives each edge half the supply's charge: nor4_2's `rise_power` is 37 % under the kit's and its `fall_power` 67 % over it while their sum over a cycle is within 7 % (`reports/power_convention.txt` measured each candidate split against the kit's tables; none of them is the kit's); nand2b_1, left out before on the same gate (53.7 %), is in since its input stage's energy is the pin's (11.4 %) |
