@@ -27,9 +27,15 @@ DEV_CELLS  := sg13g2_a21o_2 sg13g2_a21oi_2 sg13g2_and2_1 sg13g2_and2_2 sg13g2_an
 # inverter whose energy is the pin's, not its arcs' (nand2b_1; with nor2b_2, the pair of
 # the design power check)
 CI_DEV_CELLS := sg13g2_and4_2 sg13g2_mux2_2 sg13g2_nand2b_1 sg13g2_nor2b_2
-# what a library depends on (the solver's decks and code make no library)
-SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_% src/irva/decks/check_device%,\
-              $(wildcard src/irva/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) pyproject.toml
+# CI's sample of the cells without logic arcs, one of each kind: a tie, the antenna diodes, a
+# decap, a filler and the bus holder (measure/arcless.py)
+CI_ARCLESS_CELLS := sg13g2_tiehi sg13g2_antennanp sg13g2_decap_4 sg13g2_fill_1 sg13g2_sighold
+# what a library depends on (the solver's decks and code make no library, nor do the checks'
+# and the benchmarks' own decks)
+SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_% src/irva/decks/check_% \
+              src/irva/decks/design_power% src/irva/decks/bench_%,\
+              $(wildcard src/irva/*.py src/irva/measure/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) \
+              pyproject.toml
 SOLVER     := $(wildcard src/irva/solver/*.py src/irva/decks/device_*.sp)
 
 # 348 K and 373 K: leakage_power per state only (their timing is not characterised yet)
@@ -42,14 +48,21 @@ DEVICES    := build/devices/proving_set.txt
 CELL_LIBS  := $(foreach c,$(CELLS) $(OWN_CELLS),build/cells/$(c)__$(CORNER).lib)
 EXT_LIBS   := $(foreach c,$(EXTRACTED),build/cells_extracted/$(c)__$(CORNER).lib)
 LIBRARY    := build/irva_$(CORNER).lib
-# the kit library: the kit's cells of the proving and the development set that pass kit_report
-KIT_CELLS  := $(filter sg13g2_%,$(CELLS)) $(DEV_CELLS)
+# the kit's ten cells without logic arcs: ties, the antenna diodes, decaps, fillers and the bus
+# holder (`make kit`)
+ARCLESS_CELLS := sg13g2_tiehi sg13g2_tielo sg13g2_antennanp sg13g2_decap_4 sg13g2_decap_8 \
+              sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8 sg13g2_sighold
+# the kit library: the kit's cells of the proving and the development set, and the ten without
+# logic arcs, that pass kit_report
+KIT_CELLS  := $(filter sg13g2_%,$(CELLS)) $(DEV_CELLS) $(ARCLESS_CELLS)
 KIT_LIBS   := $(foreach c,$(KIT_CELLS),build/cells/$(c)__$(CORNER).lib)
 KIT_LIBRARY:= build/irva_kit_$(CORNER).lib
 SHIPPED    := $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 EXT_LIBRARY:= build/irva_extracted_$(CORNER).lib
 # CI's development-set cells, a library of their own beside the proving set's
 DEV_CI_LIBRARY := build/irva_dev_$(CORNER).lib
+# CI's sample of the cells without logic arcs, a library of their own
+ARCLESS_CI_LIBRARY := build/irva_arcless_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
@@ -73,7 +86,7 @@ EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
 libraries: liberty devices
 
 # the Liberty files alone, and the device tables alone (CI times each on its own)
-liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEV_CI_LIBRARY)
+liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY)
 
 devices: $(DEVICES)
 
@@ -117,6 +130,7 @@ build/every/irva_%.lib:
 build/every/irva_$(CORNER).lib: $(CELL_LIBS)
 build/every/irva_extracted_$(CORNER).lib: $(EXT_LIBS)
 build/every/irva_dev_$(CORNER).lib: $(foreach c,$(CI_DEV_CELLS),build/cells/$(c)__$(CORNER).lib)
+build/every/irva_arcless_$(CORNER).lib: $(foreach c,$(CI_ARCLESS_CELLS),build/cells/$(c)__$(CORNER).lib)
 
 ACCEPT     := src/irva/signoff/accept.py src/irva/signoff/shipped.py src/irva/signoff/spec.toml
 accepted = $(PY) -m irva.signoff.accept $< --shipped $(SHIPPED) --bounds $(1) --out $@ --left-out $<.left_out.txt
@@ -130,10 +144,13 @@ $(EXT_LIBRARY): build/every/irva_extracted_$(CORNER).lib $(ACCEPT)
 $(DEV_CI_LIBRARY): build/every/irva_dev_$(CORNER).lib $(ACCEPT)
 	$(call accepted,plain)
 
+$(ARCLESS_CI_LIBRARY): build/every/irva_arcless_$(CORNER).lib $(ACCEPT)
+	$(call accepted,plain)
+
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
 	mkdir -p samples
-	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) $(DEV_CI_LIBRARY) samples/
+	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY) samples/
 
 test: libraries
 	$(PY) -m pytest -q

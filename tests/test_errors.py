@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from irva import cli
+from irva.arcless import recognise
 from irva.errors import IrvaError
 from irva.kit import corner, open_kit
 from irva.liberty import merge, write_atomic
@@ -119,7 +120,7 @@ def test_pininfo_names_a_pin_absent_from_the_port_list():
     ("R0 Y VSS\n", ("resistor R0 without a value",)),
     ("C0 Y VSS lots\n", ("cannot read the number", "lots")),
     ("Q0 Y A VSS npn\n", ("element Q0", "does not read")),
-    ("DD1 VSS A dantenna m=1 w=780n l=780n\n", ("element DD1", "does not read")),
+    ("DD1 VSS A dnwell m=1 w=780n l=780n\n", ("diode DD1", "unknown model 'dnwell'")),
 ])
 def test_bad_element_lines(tmp_path, line, words):
     f = netlist(tmp_path, ".SUBCKT irva_c Y A VDD VSS\n" + INV + line + ".ENDS\n")
@@ -134,9 +135,14 @@ def test_bad_element_line_number(tmp_path):
 
 
 def test_cell_without_transistors(tmp_path):
-    f = netlist(tmp_path, ".SUBCKT irva_empty VDD VSS\nC0 VDD VSS 1f\n.ENDS\n")
+    """A cell without devices is read (a filler is one); one with a signal pin is no
+    filler (arcless.recognise), and the logic refuses it."""
+    f = netlist(tmp_path, ".SUBCKT irva_empty Y VDD VSS\nC0 Y VSS 1f\n.ENDS\n")
+    sub = read_subckt(f, "irva_empty")
+    assert sub.devices == [] and sub.diodes == []
+    assert recognise(sub) is None
     with raises("irva_empty", "netlist", "no transistors"):
-        read_subckt(f, "irva_empty")
+        analyse(sub)
 
 
 def test_continuation_with_nothing_before_it(tmp_path):

@@ -362,10 +362,12 @@ def test_series_devices_never_on_together_do_not_short(tmp_path):
 
 # ---------------------------------------------------------------- kit cells without logic
 
+# logic.analyse refuses them all; the ten without logic arcs (ties, antenna, decaps, fillers,
+# the bus holder) are arcless.recognise's instead (tests/test_arcless.py)
 EXPECTED_REFUSAL = {  # kind or cell -> (step, words in the message)
     "sequential": ("logic", "sequential"),
     "tristate": ("logic", "floats"),
-    "sg13g2_antennanp": ("netlist", "does not read"),
+    "sg13g2_antennanp": ("netlist", "no transistors"),
     "sg13g2_sighold": ("logic", "inout pin SH"),
     "sg13g2_tiehi": ("logic", "no input pin"),
     "sg13g2_tielo": ("logic", "no input pin"),

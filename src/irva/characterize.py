@@ -30,6 +30,7 @@ import numpy as np
 from .errors import IrvaError
 from .kit import Corner, Header, Kit, open_kit, read_shipped_header
 from .grid import UNIT_INVERTER, drive_strength, load_index, positions, unit_widths
+from .arcless import recognise
 from .logic import (Arc, CellLogic, HiddenState, LeakageState, analyse, completions, sdf_cond_string,
                     simulation_state, when_string)
 from .netlist import Subckt, read_subckt, to_spice
@@ -570,6 +571,10 @@ class CellCharacterization:
     arc_runs: list[ArcTables] = field(default_factory=list)
     hidden_runs: list[HiddenTables] = field(default_factory=list)
     refined: list[dict] = field(default_factory=list)  # refine_record() per arc
+
+    @property
+    def cell(self) -> str:
+        return self.logic.cell
 
     @property
     def cell_leakage_power(self) -> float:
@@ -1341,13 +1346,25 @@ def output_drives(kit: Kit, sub: Subckt, logic: CellLogic) -> dict[str, int]:
 SCOPES = ("full", "leakage")
 
 
+def prepare_run_dir(run_dir: Path) -> Path:
+    """The cell's run folder, made empty: it holds this run's sessions alone (the record
+    counts them)."""
+    run_dir = run_dir.resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    return run_dir
+
+
 def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Path,
                       kit: Kit | None = None, area: float | None = None,
-                      scope: str = "full", index: str = "refined") -> CellCharacterization:
+                      scope: str = "full", index: str = "refined"):
     """Everything of the cell at `corner`; with `scope` "leakage", its leakage states only
     (a library of leakage_power alone, for a temperature whose timing is not needed).
     `index` "refined" adds index points where interpolation needs them (refine.py);
-    "kit" keeps the kit's grid alone."""
+    "kit" keeps the kit's grid alone. A cell without logic arcs (arcless.recognise: a
+    filler, decap, antenna, tie or bus holder) is measured by measure.arcless and comes
+    back as its ArclessCharacterization; any other as a CellCharacterization."""
     if index not in refine.INDEXES:
         raise IrvaError(cell, "characterize", f"unknown index {index!r} (known: {', '.join(refine.INDEXES)})")
     if scope not in SCOPES:
@@ -1356,16 +1373,20 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     kit.check_conditions(corner, cell)
     sub = read_subckt(netlist_path, cell)
     kit.check_devices(sub)
+    arcless = recognise(sub)
+    if arcless is not None:
+        # imported here: measure.arcless builds on this module's procedures
+        from .measure.arcless import characterize_arcless
+        header = read_shipped_header(kit, corner)
+        return characterize_arcless(kit, corner, header, sub, arcless, run_dir,
+                                    kit.cell_area(cell) if area is None else area, scope)
     logic = analyse(sub)
     header = read_shipped_header(kit, corner)
     if area is None:
         area = kit.cell_area(cell)
     drive = output_drives(kit, sub, logic)
     loads = {o: load_index(header.loads, d) for o, d in drive.items()}
-    run_dir = run_dir.resolve()
-    if run_dir.exists():  # the folder holds this run's sessions alone (the record counts them)
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = prepare_run_dir(run_dir)
     started = cost_now()
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))
@@ -1417,11 +1438,7 @@ def cell_record(ch: CellCharacterization, run_dir: Path, started: tuple[float, f
                for a in ch.arc_runs for s, c, n in a.retried]
     retries += [{"step": f"hidden power {h.pin} {h.when} input {e} slew={h.slews[i]:g}ns",
                  "tries": n, "setting": HIDDEN_RETRIES[n - 2][0]} for h in ch.hidden_runs for e, i, n in h.retried]
-    slow = [{"step": f"hidden power {h.pin} {h.when} input {e} slew={h.slews[i]:g}ns",
-             "edge": e, "node": farthest(s.off), "off_mV": round(abs(s.off[farthest(s.off)]) * 1e3, 4),
-             "capacitance_fF": round(s.capacitance[farthest(s.off)] / 1e-15, 4),
-             "rest_fJ": round(s.rest / 1e-15, 5), "bound_fJ": round(s.bound / 1e-15, 5),
-             "tolerance_fJ": round(s.tolerance / 1e-15, 5)}
+    slow = [slow_node_record(f"hidden power {h.pin} {h.when} input {e} slew={h.slews[i]:g}ns", e, s)
             for h in ch.hidden_runs for e, i, s in h.slow]
     points = sum(a.tables[n].size for a in ch.arcs for n in TABLES + POWER_TABLES if n in a.tables)
     points += sum(h.tables[n].size for h in ch.hidden for n in POWER_TABLES)
@@ -1429,6 +1446,15 @@ def cell_record(ch: CellCharacterization, run_dir: Path, started: tuple[float, f
             "wall_seconds": round(wall - started[1], 2), "workers": pool_size(),
             "sessions": len(list(run_dir.glob("**/ngspice.out"))), "table_points": points,
             "retries": retries, "slow_nodes": slow}
+
+
+def slow_node_record(step: str, edge: str, s: "SlowNodes") -> dict:
+    """One edge the slow-node rule acted on, as cell.json records it: the node farthest
+    from its DC value, how far, its capacitance, the rest the rule added and its bound."""
+    node = farthest(s.off)
+    return {"step": step, "edge": edge, "node": node, "off_mV": round(abs(s.off[node]) * 1e3, 4),
+            "capacitance_fF": round(s.capacitance[node] / 1e-15, 4), "rest_fJ": round(s.rest / 1e-15, 5),
+            "bound_fJ": round(s.bound / 1e-15, 5), "tolerance_fJ": round(s.tolerance / 1e-15, 5)}
 
 
 def refine_record(arc: refine.Arc) -> dict:

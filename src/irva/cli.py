@@ -12,7 +12,45 @@ from .refine import INDEXES
 from .solver.tables import TEMPS
 
 
+ARCLESS_NOTES = {
+    "filler": "supply pins only, no device",
+    "decap": "supply pins only, every gate on a rail",
+    "antenna": "every signal pin reaches diodes alone",
+    "tie": "no input pin; each output's constant from a DC operating point (irva characterize)",
+    "bus_hold": "an inout pin held by a loop of two inverters",
+}
+
+
+def arcless_data(a) -> dict:
+    """`irva arcs --json` of a cell without logic arcs (arcless.ArclessCell)."""
+    return {
+        "cell": a.cell, "kind": a.kind, "power": a.power, "ground": a.ground, "pins": a.pins,
+        "inputs": [p for p, d in a.pins.items() if d == "input"],
+        "outputs": [p for p, d in a.pins.items() if d == "output"],
+        "inouts": [p for p, d in a.pins.items() if d == "inout"],
+        "function": {}, "arcs": [], "hidden_power": [],
+        "leakage_states": [a.when(s) for s in a.states() if a.when(s)],
+        "diodes": {p: [{"name": n, "model": m} for n, m in ds] for p, ds in a.diodes.items()},
+        "loop": list(a.loop),
+    }
+
+
+def print_arcless(data: dict) -> None:
+    print(f"cell {data['cell']}")
+    loop = " -> ".join(data["loop"] + data["loop"][:1])
+    print(f"  kind {data['kind']}: {ARCLESS_NOTES[data['kind']]}" + (f" ({loop})" if loop else ""))
+    for pin, direction in data["pins"].items():
+        extra = ", driver_type bus_hold" if direction == "inout" else ""
+        diodes = data["diodes"].get(pin)
+        if diodes:
+            extra += ", diodes " + ", ".join(f"{d['name']} ({d['model']})" for d in diodes)
+        print(f"  pin {pin}: {direction}{extra}")
+    for s in data["leakage_states"]:
+        print(f"  leakage_power when \"{s}\"")
+
+
 def cmd_arcs(args) -> int:
+    from .arcless import recognise
     from .kit import open_kit
     from .logic import analyse
     from .netlist import read_subckt
@@ -23,6 +61,14 @@ def cmd_arcs(args) -> int:
         raise IrvaError(args.cell, e.step, e.message) from None
     sub = read_subckt(args.netlist, args.cell)
     kit.check_devices(sub)
+    arcless = recognise(sub)
+    if arcless is not None:
+        data = arcless_data(arcless)
+        if args.json:
+            print(json.dumps(data, indent=2))
+        else:
+            print_arcless(data)
+        return 0
     logic = analyse(sub)
     data = {
         "cell": logic.cell,
@@ -164,7 +210,8 @@ def parser() -> argparse.ArgumentParser:
     p = _Parser(prog="irva", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
 
-    a = sub.add_parser("arcs", help="function, arcs and leakage states; no simulation")
+    a = sub.add_parser("arcs", help="function, arcs and leakage states, or the kind of a cell without "
+                       "arcs; no simulation")
     a.add_argument("netlist")
     a.add_argument("--cell", required=True)
     a.add_argument("--kit", default="ihp-sg13g2", help="the kit whose models' valid range the devices must lie in")

@@ -158,3 +158,28 @@ def _disjoint(terms: list[sympy.Basic], inner: type) -> bool:
             return False
         seen |= syms
     return True
+
+
+# ---------------------------------------------------------------- cells without logic arcs
+
+# The footprint of each kind of cell without logic arcs (arcless.ArclessCell), the kit's
+# names: fillers share "fill", decaps "decap", bus holders "sighold" (the kit's signal
+# holder); a tie cell is named by its constant, "tiehi" or "tielo"; an antenna cell
+# "antenna" and a letter per kind of diode on its pins, n for an n+ diffusion in the
+# substrate (dantenna), p for a p+ one in the n-well (dpantenna), in that order:
+# "antennanp" for a pin with both.
+ARCLESS_FOOTPRINTS = {"filler": "fill", "decap": "decap", "bus_hold": "sighold"}
+DIODE_LETTERS = {"dantenna": "n", "dpantenna": "p"}
+
+
+def arcless_footprint(kind: str, constants: dict[str, int] | None = None,
+                      diode_models: list[str] | None = None) -> str:
+    """The footprint of a cell without logic arcs: by its kind; a tie cell's by the
+    constants of its outputs (each "hi" or "lo", in output-name order), an antenna
+    cell's by the kinds of its diodes."""
+    if kind == "tie":
+        return "tie" + "".join("hi" if constants[o] else "lo" for o in sorted(constants))
+    if kind == "antenna":
+        models = set(diode_models or [])
+        return "antenna" + "".join(letter for model, letter in DIODE_LETTERS.items() if model in models)
+    return ARCLESS_FOOTPRINTS[kind]

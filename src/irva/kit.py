@@ -16,6 +16,12 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 # corner name -> section of cornerMOSlv.lib
 MOS_CORNERS = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss", "sf": "mos_sf", "fs": "mos_fs"}
+# corner name -> section of cornerDIO.lib, whose diodes a cell with diodes (an antenna
+# cell) is simulated with. Its sections dio_tt, dio_ss and dio_ff differ only in the
+# Schottky diode's parameters; the antenna diodes (dantenna, dpantenna of diodes.lib, which
+# every section includes) are the same in each. The mixed MOS corners sf and fs have no
+# diode section: they take the typical one, as the MOS corner's mean.
+DIO_CORNERS = {"tt": "dio_tt", "ff": "dio_ff", "ss": "dio_ss", "sf": "dio_tt", "fs": "dio_tt"}
 # the libraries the kit ships, by the condition each was characterised at (MOS corner,
 # supply V, temperature C): a library of Irva's at one of them is compared with it
 SHIPPED_LIBRARY = {
@@ -56,6 +62,10 @@ class Corner:
     def mos_section(self) -> str:
         return MOS_CORNERS[self.process]
 
+    @property
+    def dio_section(self) -> str:
+        return DIO_CORNERS[self.process]
+
 
 @dataclass
 class Kit:
@@ -93,6 +103,14 @@ class Kit:
     @property
     def mos_lib(self) -> Path:
         return self.models / "cornerMOSlv.lib"
+
+    @property
+    def dio_lib(self) -> Path:
+        return self.models / "cornerDIO.lib"
+
+    def diode_lib(self, corner: Corner) -> tuple[Path, str]:
+        """The diode corner file and its section at `corner` (netlist.to_spice's `diode_lib`)."""
+        return self.dio_lib, corner.dio_section
 
     @property
     def magicrc(self) -> Path:
@@ -182,7 +200,9 @@ class Kit:
 
     def check_devices(self, sub) -> None:
         """Refuse a device whose channel length, or width per finger, lies outside the
-        valid range its model's corner file states: the models were not fitted there."""
+        valid range its model's corner file states: the models were not fitted there.
+        Diodes are not checked: diodes.lib and cornerDIO.lib state no valid range for the
+        antenna diodes."""
         for t in sub.devices:
             flavour = t.model.split("_")[1]  # sg13_lv_nmos -> lv
             ranges = self.valid_range(flavour, t.type)

@@ -10,10 +10,11 @@ import numpy as np
 
 from .characterize import POWER_TABLES, TABLES, CellCharacterization
 from .errors import IrvaError
-from .footprint import cell_footprint
+from .footprint import arcless_footprint, cell_footprint
 from .grid import positions, template_points
 from .kit import Corner, Header
 from .liberty_parse import Group, LibertySyntaxError, floats, parse
+from .measure.arcless import ArclessCharacterization
 from .paths import read_input
 
 INDENT = "  "
@@ -184,6 +185,57 @@ def cell_lines(ch: CellCharacterization) -> list[str]:
     return out
 
 
+# What a cell without logic arcs is to a tool, by kind (arcless.KINDS): a filler or a
+# decap is marked as one; every kind that drives no output by a function (filler, decap,
+# antenna, bus holder) is kept out of synthesis and left as placed (dont_use,
+# dont_touch); a tie cell is a cell a tool may use to tie a constant.
+ARCLESS_MARKS = {"filler": ["is_filler_cell : true;"], "decap": ["is_decap_cell : true;"],
+                 "antenna": [], "bus_hold": [], "tie": []}
+KEPT_OUT = ("filler", "decap", "antenna", "bus_hold")
+
+
+def arcless_cell_lines(ch: ArclessCharacterization) -> list[str]:
+    """A cell without logic arcs (measure.arcless): area, footprint, its marks, leakage
+    (a `leakage_power` per state where the held pins have states), and its pins: a tie
+    output with its constant as `function`, an antenna input or a bus holder's inout pin
+    (`driver_type : bus_hold`) with its capacitance and pin-level internal power."""
+    a = ch.arcless
+    i1, i2, i3 = (INDENT * k for k in (1, 2, 3))
+    footprint = arcless_footprint(a.kind, ch.constants, a.diode_models)
+    out = [f"{i1}cell ({a.cell}) {{", f"{i2}area : {_num(ch.area)};", f'{i2}cell_footprint : "{footprint}";',
+           f"{i2}cell_leakage_power : {_num(ch.cell_leakage_power)};"]
+    out += [i2 + m for m in ARCLESS_MARKS[a.kind]]
+    if a.kind in KEPT_OUT:
+        out += [f"{i2}dont_touch : true;", f"{i2}dont_use : true;"]
+    out += [f"{i2}pg_pin (VDD) {{", f"{i3}pg_type : primary_power;", f"{i3}voltage_name : VDD;", f"{i2}}}",
+            f"{i2}pg_pin (VSS) {{", f"{i3}pg_type : primary_ground;", f"{i3}voltage_name : VSS;", f"{i2}}}"]
+    if len(ch.leakage) > 1:
+        for state, value in ch.leakage:
+            out += [f"{i2}leakage_power () {{", f"{i3}value : {_num(value)};",
+                    f'{i3}when : "{ch.when(state)}";', f"{i3}related_pg_pin : VDD;", f"{i2}}}"]
+    for pin, direction in a.pins.items():
+        out += [f"{i2}pin ({pin}) {{", f"{i3}direction : {direction};"]
+        if direction == "output":
+            out.append(f'{i3}function : "{ch.constants[pin]}";')
+        if direction == "inout":
+            out.append(f"{i3}driver_type : bus_hold;")
+        out += [f"{i3}related_power_pin : VDD;", f"{i3}related_ground_pin : VSS;"]
+        if pin in ch.pin_caps:
+            c = ch.pin_caps[pin]
+            if direction == "input":
+                out.append(f"{i3}max_transition : {_num(max(ch.header.passive_slews))};")
+            out += [f"{i3}capacitance : {_num(c.capacitance)};",
+                    f"{i3}rise_capacitance : {_num(c.rise_capacitance)};",
+                    f"{i3}rise_capacitance_range ({_num(c.rise_range[0])}, {_num(c.rise_range[1])});",
+                    f"{i3}fall_capacitance : {_num(c.fall_capacitance)};",
+                    f"{i3}fall_capacitance_range ({_num(c.fall_range[0])}, {_num(c.fall_range[1])});"]
+        for g in (g for g in ch.pin_power if g.pin == pin):
+            out += _pin_power_group(g, ch.header.passive_template)
+        out.append(f"{i2}}}")
+    out.append(f"{i1}}}")
+    return out
+
+
 # A table as the writer lays it out (_table): its head, its own index, its values.
 _TABLE = re.compile(r'^(?P<ind>[ \t]*)(?P<kind>\w+) \((?P<template>\w+)\) \{\n'
                     r'[ \t]*index_1 \("(?P<index_1>[^"]*)"\);\n'
@@ -241,17 +293,17 @@ def write_atomic(path: Path, text: str, cell: str = "-") -> None:
         raise IrvaError(cell, "output", f"cannot write {path}: {e.strerror}") from None
 
 
-def cell_library(ch: CellCharacterization, kit: str) -> str:
+def cell_library(ch: CellCharacterization | ArclessCharacterization, kit: str) -> str:
     lines = header_lines(ch.header, ch.corner, library_name(ch.corner, ch.scope), kit, ch.scope)
-    lines += cell_lines(ch) + ["}", ""]
+    lines += (arcless_cell_lines(ch) if isinstance(ch, ArclessCharacterization) else cell_lines(ch)) + ["}", ""]
     text = "\n".join(lines)
     parse(text)  # the writer's own output must read back
     return text
 
 
-def write_cell(ch: CellCharacterization, out_dir: Path, kit: str) -> Path:
-    path = Path(out_dir) / cell_file_name(ch.logic.cell, ch.corner, ch.scope)
-    write_atomic(path, cell_library(ch, kit), ch.logic.cell)
+def write_cell(ch: CellCharacterization | ArclessCharacterization, out_dir: Path, kit: str) -> Path:
+    path = Path(out_dir) / cell_file_name(ch.cell, ch.corner, ch.scope)
+    write_atomic(path, cell_library(ch, kit), ch.cell)
     return path
 
 

@@ -433,6 +433,14 @@ def input_stages(inputs: list[str], outputs: list[str], nets: dict[str, sympy.Ba
 
 
 def analyse(sub: Subckt) -> CellLogic:
+    if not sub.devices:
+        raise IrvaError(sub.name, "netlist", "no transistors in the cell")
+    if sub.diodes:
+        # diodes are read in antenna cells (arcless.recognise), whose pins reach diodes alone
+        d = sub.diodes[0]
+        raise IrvaError(sub.name, "logic", f"diode {d.name} ({d.model}, {d.anode} to {d.cathode}) in a "
+                        "cell with transistors: Irva characterises diodes only in an antenna cell, "
+                        "whose pins reach diodes alone")
     power, ground = supplies(sub)
     inputs, outputs = pin_directions(sub, power, ground)
     nets = net_functions(sub, inputs, outputs, power, ground)

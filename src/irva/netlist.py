@@ -2,13 +2,17 @@
 
 Reads one `.subckt` into a `Subckt`: its ports, the `*.PININFO` directions
 when the CDL gives them, the MOS devices (type, d g s b, w l nf m and the
-junction geometry when given) and the parasitic `C` and `R` elements.
+junction geometry when given), the diodes (CDL's `D` lines and the SPICE form's `X`
+instances of the kit's diode subcircuits: anode, cathode, l w a p m) and the parasitic
+`C` and `R` elements. A cell may hold no device at all (a filler).
 
 A netlist that cannot be what it says is refused: a subcircuit defined twice in its
 file, a port listed twice, an instance name given twice in the subcircuit (SPICE reads
 these names case-insensitively), a channel width or length that is not positive, a
 finger count or multiplier that is not a positive whole number, negative junction
-geometry, a number too large to be read.
+geometry, a diode of a model the reader does not know, a diode's length or width that
+is not positive, or its area or perimeter other than the model computes from them, a
+number too large to be read.
 """
 from __future__ import annotations
 
@@ -27,6 +31,15 @@ MOS_MODELS = {
     "sg13_hv_nmos": "nmos",
     "sg13_hv_pmos": "pmos",
 }
+
+# The kit's diode subcircuits (diodes.lib, loaded through cornerDIO.lib) the reader knows,
+# and the net each one's body is: dantenna is an n+ diffusion in the p substrate (its
+# anode is the substrate), dpantenna a p+ diffusion in the n-well (its cathode is the well).
+DIODE_MODELS = {"dantenna": "anode", "dpantenna": "cathode"}
+# Each computes its area and perimeter from l and w (DEV_A = l*w, DEV_P = 2*(l+w)) and
+# reads no `a` or `p`: a netlist's a= and p= must be those, within this share (a CDL prints
+# four digits), or the diode simulated is not the one the netlist states.
+DIODE_GEOMETRY_TOLERANCE = 1e-3
 
 SI_SUFFIXES = [  # longest first: "meg" before "m"
     ("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
@@ -50,6 +63,22 @@ class Mosfet:
     nf: int = 1
     m: int = 1
     params: dict = field(default_factory=dict)  # ad, as, pd, ps when given
+
+
+@dataclass
+class Diode:
+    """A diode of the kit's: `model` one of DIODE_MODELS, `l` and `w` its drawn size (m),
+    `area` and `perimeter` (m^2, m) what the netlist gives for them (None when it gives
+    none; the model computes both from l and w), `m` diodes in parallel."""
+    name: str
+    anode: str
+    cathode: str
+    model: str
+    l: float
+    w: float
+    area: float | None = None
+    perimeter: float | None = None
+    m: int = 1
 
 
 @dataclass
@@ -77,11 +106,14 @@ class Subckt:
     capacitors: list[Capacitor]
     resistors: list[Resistor]
     source: str  # file it was read from
+    diodes: list[Diode] = field(default_factory=list)
 
     def nets(self) -> set[str]:
         out = set(self.pins)
         for t in self.devices:
             out |= {t.d, t.g, t.s, t.b}
+        for d in self.diodes:
+            out |= {d.anode, d.cathode}
         return out
 
 
@@ -190,10 +222,15 @@ def _mosfet(cell: str, name: str, nodes: list[str], model: str, params: dict) ->
                   nf=count.get("ng", count.get("nf", 1)), m=count.get("m", 1), params=geom)
 
 
+# elements `to_spice` writes as `X<name>`, instances of the kit's subcircuits
+AS_X = "MmDd"
+
+
 def _spice_name(name: str) -> str:
-    """The instance name ngspice reads: `to_spice` writes an `M` device as the `X`
-    instance of the kit's model subcircuit, `X<name>`; SPICE names are case-insensitive."""
-    return ("x" + name if name[0] in "Mm" else name).lower()
+    """The instance name ngspice reads: `to_spice` writes an `M` device and a `D` diode as
+    the `X` instance of the kit's model subcircuit, `X<name>`; SPICE names are
+    case-insensitive."""
+    return ("x" + name if name[0] in AS_X else name).lower()
 
 
 def _unique_name(cell: str, name: str, no: int, names: dict[str, tuple[str, int]]) -> None:
@@ -203,9 +240,10 @@ def _unique_name(cell: str, name: str, no: int, names: dict[str, tuple[str, int]
         first, at = names[key]
         if first == name:
             same = ""
-        elif (first[0] in "Mm") != (name[0] in "Mm"):
-            m = first if first[0] in "Mm" else name
-            same = f" (ngspice reads the M device {m} as X{m})"
+        elif (first[0] in AS_X) != (name[0] in AS_X):
+            m = first if first[0] in AS_X else name
+            what = "M device" if m[0] in "Mm" else "D diode"
+            same = f" (ngspice reads the {what} {m} as X{m})"
         else:
             same = f" ({first} and {name} are one name to SPICE)"
         raise IrvaError(cell, "netlist", f"instance name {name} given twice: line {at} and "
@@ -213,12 +251,51 @@ def _unique_name(cell: str, name: str, no: int, names: dict[str, tuple[str, int]
     names[key] = (name, no)
 
 
+def _diode(cell: str, name: str, nodes: list[str], model: str, params: dict) -> Diode:
+    """A diode of the kit's (DIODE_MODELS): l and w positive, m a positive whole number, a
+    and p (when given) not negative and what the model computes from l and w."""
+    if model.lower() not in DIODE_MODELS:
+        raise IrvaError(cell, "netlist", f"diode {name}: unknown model {model!r} "
+                        f"(known: {', '.join(sorted(DIODE_MODELS))})")
+    for key in ("l", "w"):
+        if key not in params:
+            raise IrvaError(cell, "netlist", f"diode {name}: no {key}=")
+    size = {k: parse_value(params[k], cell) for k in ("l", "w")}
+    for key, value in size.items():
+        if not value > 0:
+            raise IrvaError(cell, "netlist", f"diode {name}: {key}={params[key]}: the diode's "
+                            f"{'length' if key == 'l' else 'width'} must be positive")
+    m = _count(cell, name, "m", params["m"]) if "m" in params else 1
+    model_geometry = {"a": ("area", size["l"] * size["w"], "l*w"),
+                      "p": ("perimeter", 2 * (size["l"] + size["w"]), "2*(l+w)")}
+    given = {}
+    for key, (what, computed, rule) in model_geometry.items():
+        if key not in params:
+            continue
+        value = parse_value(params[key], cell)
+        if value < 0:
+            raise IrvaError(cell, "netlist", f"diode {name}: {key}={params[key]}: the diode's {what} "
+                            "must not be negative")
+        if abs(value - computed) > DIODE_GEOMETRY_TOLERANCE * computed:
+            raise IrvaError(cell, "netlist", f"diode {name}: {key}={params[key]}: the {model} model "
+                            f"computes its {what} from l and w, {rule} = {computed:.6g}, and reads no {key}=")
+        given[key] = value
+    anode, cathode = nodes
+    return Diode(name, anode, cathode, model.lower(), size["l"], size["w"], given.get("a"),
+                 given.get("p"), m)
+
+
 def _element(cell: str, line: str, no: int, sub: dict) -> None:
     tokens = line.split()
     name = tokens[0]
     kind = name[0].upper()
     pos, params = _split_params(tokens[1:])
-    if kind in "MX":
+    if kind == "D" or (kind == "X" and len(pos) == 3 and pos[2].lower() in DIODE_MODELS):
+        if len(pos) != 3:
+            raise IrvaError(cell, "netlist", f"line {no}: {name} wants 2 nodes and a model, "
+                            f"got {' '.join(pos)!r}")
+        sub["diodes"].append(_diode(cell, name, pos[:2], pos[2], params))
+    elif kind in "MX":
         if len(pos) != 5:
             raise IrvaError(cell, "netlist", f"line {no}: {name} wants 4 nodes and a model, "
                             f"got {' '.join(pos)!r}")
@@ -246,8 +323,8 @@ def read_subckt(path: str | Path, cell: str) -> Subckt:
         head = line.split()[0].lower()
         if sub is None:
             if no == start:
-                sub = {"pins": _ports(cell, line, no), "pininfo": {}, "devices": [], "capacitors": [],
-                       "resistors": [], "names": {}, "start": no}
+                sub = {"pins": _ports(cell, line, no), "pininfo": {}, "devices": [], "diodes": [],
+                       "capacitors": [], "resistors": [], "names": {}, "start": no}
             continue
         if line.upper().startswith("*.PININFO"):
             for item in line.split()[1:]:
@@ -306,29 +383,40 @@ def _definition(cell: str, path: Path, lines: list[tuple[int, str]]) -> int:
 
 
 def _finish(cell: str, path: Path, sub: dict) -> Subckt:
-    if not sub["devices"]:
-        raise IrvaError(cell, "netlist", "no transistors in the cell")
     for pin in sub["pininfo"]:
         if pin not in sub["pins"]:
             raise IrvaError(cell, "netlist", f"*.PININFO names {pin}, which is not a port")
     return Subckt(name=cell, pins=sub["pins"], pininfo=sub["pininfo"], devices=sub["devices"],
-                  capacitors=sub["capacitors"], resistors=sub["resistors"], source=str(path))
+                  capacitors=sub["capacitors"], resistors=sub["resistors"], source=str(path),
+                  diodes=sub["diodes"])
 
 
 def list_subckts(path: str | Path) -> list[str]:
     return [name for _, name in _definitions(_logical_lines(Path(path).read_text(errors="replace")))]
 
 
-def to_spice(sub: Subckt) -> str:
+def to_spice(sub: Subckt, diode_lib: tuple[str | Path, str] | None = None) -> str:
     """The cell as ngspice reads it: MOS devices as `X` instances of the kit's model
-    subcircuits (CDL's `M` lines included), with the parasitic C and R kept."""
-    lines = [f"* {sub.name} for ngspice, written by Irva from {Path(sub.source).name}",
-             f".subckt {sub.name} {' '.join(sub.pins)}"]
+    subcircuits (CDL's `M` lines included), diodes as `X` instances of the kit's diode
+    subcircuits with their l, w and m (the subcircuit computes area and perimeter from l and
+    w), with the parasitic C and R kept. A cell with diodes needs `diode_lib`, the kit's
+    diode corner file and its section: its `.lib` line comes first, so that every deck
+    that includes the cell loads the diode models."""
+    if sub.diodes and diode_lib is None:
+        raise IrvaError(sub.name, "netlist", f"diode {sub.diodes[0].name}: the cell's diodes need the "
+                        "kit's diode models (no diode corner given)")
+    lines = [f"* {sub.name} for ngspice, written by Irva from {Path(sub.source).name}"]
+    if sub.diodes:
+        lines.append(f".lib '{diode_lib[0]}' {diode_lib[1]}")
+    lines.append(f".subckt {sub.name} {' '.join(sub.pins)}")
     for t in sub.devices:
         name = t.name if t.name[0] in "Xx" else "X" + t.name
         geom = "".join(f" {k}={v:.6g}" for k, v in t.params.items())
         lines.append(f"{name} {t.d} {t.g} {t.s} {t.b} {t.model} w={t.w:.6g} l={t.l:.6g} "
                      f"ng={t.nf} m={t.m}{geom}")
+    for d in sub.diodes:
+        name = d.name if d.name[0] in "Xx" else "X" + d.name
+        lines.append(f"{name} {d.anode} {d.cathode} {d.model} l={d.l:.6g} w={d.w:.6g} m={d.m}")
     for c in sub.capacitors:
         lines.append(f"{c.name} {c.a} {c.b} {c.value:.6g}")
     for r in sub.resistors:
