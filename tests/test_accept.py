@@ -37,6 +37,7 @@ LIBRARIES = {
     "irva_tt_1p20V_25C.lib": _make_list("CELLS") + _make_list("OWN_CELLS"),
     "irva_extracted_tt_1p20V_25C.lib": _make_list("EXTRACTED"),
     "irva_dev_tt_1p20V_25C.lib": _make_list("CI_DEV_CELLS"),
+    "irva_arcless_tt_1p20V_25C.lib": _make_list("CI_ARCLESS_CELLS"),
 }
 
 

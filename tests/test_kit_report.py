@@ -267,7 +267,7 @@ def test_an_entry_the_cell_does_not_have_is_not_asked_for():
     needed = kr.needed_entries(lib.one("cell", "b"))
     assert not any(e.startswith(("hidden", "stage")) for e in needed)
     assert set(needed) == set(kr.ENTRIES) - {"hidden rise_power", "hidden fall_power", "stage rise_power",
-                                             "stage fall_power"}
+                                             "stage fall_power", "function"}
     c = cell_check()
     c.needed_entries = needed
     c.findings = [f for f in c.findings if not f.entry.startswith(("hidden", "stage"))]
@@ -473,3 +473,24 @@ def test_main_without_its_make_log_exits_2_and_leaves_no_kit_library(kit, cell_l
     err = capsys.readouterr().err
     assert rc == 2 and err.startswith("irva: error: -: kit report: make log ") and "kit_cells.log" in err, err
     assert not lib.exists() and not (tmp_path / "kit.txt").exists()
+
+
+def test_a_cell_without_arcs_is_judged_on_what_the_kit_ships():
+    """A filler: no arc class is asked of it (accept.needed_classes of the kit's cell, none),
+    its leakage against the kit's 0 exactly 0; ours 1e-30 pW misses. An antenna whose pin
+    power was not compared misses on the class the kit ships for it (hidden)."""
+    findings = [Finding("sg13g2_fill_1", e, "the cell", "x", "x", 0.0, 0.0)
+                for e in ("when", "is_filler_cell", "is_decap_cell", "dont_use", "dont_touch", "driver_type")]
+    findings.append(Finding("sg13g2_fill_1", "cell_leakage_power", "its one state", 0.0, 0.0, 0.0, 0.02))
+    needed = tuple(f.entry for f in findings)
+    fill = kr.CellCheck("sg13g2_fill_1", record=record("sg13g2_fill_1"), sta=[], errors=[],
+                        leakage=([0.0], [0.0]), findings=findings, needed_entries=needed, needed_classes=())
+    assert not kr.missed(kr.judge(fill, BOUNDS)), kr.missed(kr.judge(fill, BOUNDS))
+    fill.leakage = ([1e-30], [0.0])
+    misses = kr.missed(kr.judge(fill, BOUNDS))
+    assert len(misses) == 1 and misses[0].startswith("sg13g2_fill_1 leakage of zero"), misses
+    antenna = kr.CellCheck("sg13g2_antennanp", record=record("sg13g2_antennanp"), sta=[], errors=[],
+                           leakage=([4.4, 4.3], [4.32, 4.32]), findings=findings, needed_entries=needed,
+                           needed_classes=("hidden",))
+    misses = kr.missed(kr.judge(antenna, BOUNDS))
+    assert misses == ["shipped tables: 1 problems (no hidden table compared)"], misses

@@ -748,6 +748,36 @@ def test_strict_check_of_a_leakage_only_library(tmp_path):
     assert any("without leakage_power" in p for p in check_file(bad))
 
 
+def test_leakage_only_cell_of_one_state_needs_no_leakage_power(tmp_path):
+    """A cell with no pin a source holds (a tie, a decap, a filler) has one state: in a
+    leakage-only library its cell_leakage_power alone reads clean; the same cell with an
+    input pin and no leakage_power does not."""
+    text = (REPO / "build" / "irva_tt_1p20V_99p85C_leakage.lib").read_text()
+    first = text.index("cell (")
+    end = _group_end(text, first)
+    cell = text[first:end]
+    name = re.match(r"cell \((\S+)\)", cell).group(1)
+    area = re.search(r"\n\s*area : [^;]+;", cell).group(0)
+    total = re.search(r"\n\s*cell_leakage_power : [^;]+;", cell).group(0)
+    one_state = f"cell ({name}) {{{area}{total}\n  }}"
+    lib = tmp_path / "one_state.lib"
+    lib.write_text(text[:first] + one_state + text[end:])
+    assert not [p for p in check_file(lib) if name in p], check_file(lib)
+    held = f"cell ({name}) {{{area}{total}\n    pin (A) {{\n      direction : input;\n    }}\n  }}"
+    lib.write_text(text[:first] + held + text[end:])
+    assert any(f"cell {name}: a leakage-only library's cell without leakage_power" in p for p in check_file(lib))
+
+
+def _group_end(text: str, start: int) -> int:
+    """The offset just past the group that opens at `start` (its braces balanced)."""
+    depth = 0
+    for k in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return k + 1
+    raise AssertionError("unbalanced braces")
+
+
 def _table(index_1, index_2, values) -> "Group":
     from irva.liberty_parse import parse
 

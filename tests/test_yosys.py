@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 from faultpatch import patched_copy
 
+from conftest import built
 from irva.errors import IrvaError
 from irva.liberty_parse import parse
-from irva.signoff.yosys_check import designs_verdict, library_cells, map_and_prove, prove, report
+from irva.signoff.yosys_check import TIES, designs_verdict, library_cells, map_and_prove, prove, report
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPORT = Path(__file__).resolve().parents[1] / "reports" / "yosys.txt"
@@ -94,7 +95,8 @@ def test_missing_rtl_is_an_irva_error(merged_liberty, tmp_path):
 BUILD = Path(__file__).resolve().parents[1] / "build"
 # every library `make` writes, and the small design each is checked on
 LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib", "irva_dev_tt_1p20V_25C.lib",
-             "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib"]
+             "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib",
+             "irva_arcless_tt_1p20V_25C.lib"]
 # the library `make kit` writes (not in CI): kit_report has Yosys map cmp4 with it and prove it
 KIT_LIBRARY = "irva_kit_tt_1p20V_25C.lib"
 # a library without an inverter (ABC's mapper needs one) is proven on a netlist of its cells,
@@ -102,7 +104,10 @@ KIT_LIBRARY = "irva_kit_tt_1p20V_25C.lib"
 # it uses, and the design
 NO_INVERTER = {"irva_extracted_tt_1p20V_25C.lib": ({"sg13g2_a21oi_1": 2}, "a21oi_pair"),
                "irva_dev_tt_1p20V_25C.lib": ({"sg13g2_and4_2": 1, "sg13g2_mux2_2": 1, "sg13g2_nand2b_1": 1,
-                                              "sg13g2_nor2b_2": 1}, "dev_cells")}
+                                              "sg13g2_nor2b_2": 1}, "dev_cells"),
+               # CI's cells without logic arcs: tiehi is the one with a function (the antenna,
+               # the decap, the filler and the bus holder have no output to prove)
+               "irva_arcless_tt_1p20V_25C.lib": ({"sg13g2_tiehi": 1}, "tie_high")}
 
 
 def test_every_written_library_is_checked(merged_liberty):
@@ -122,6 +127,13 @@ def has_inverter(liberty: Path) -> bool:
     return False
 
 
+def without_function(liberty: Path) -> set[str]:
+    """The cells none of whose outputs has a function (a filler, a decap, an antenna, a
+    bus holder): nothing a netlist's proof could model."""
+    return {c.name for c in parse(liberty.read_text()).sub("cell")
+            if not any(p.attr("direction") == "output" and p.attr("function") for p in c.sub("pin"))}
+
+
 @pytest.mark.parametrize("name", LIBRARIES)
 def test_every_library_maps_a_small_design(name, merged_liberty, tmp_path):
     """Yosys maps cmp4 with each library written, alone, and proves it; a library without
@@ -133,8 +145,68 @@ def test_every_library_maps_a_small_design(name, merged_liberty, tmp_path):
         results = {"cmp4": map_and_prove(lib, CASES / "cmp4.v", "cmp4", tmp_path)}
     else:
         used, top = NO_INVERTER[name]
-        assert cells == set(used), cells
+        assert cells == set(used) | without_function(lib), cells
         results = {top: prove(lib, CASES / f"{top}.v", top, CASES / f"{top}_cells.v", tmp_path)
                    | {"cells": used, "cell_count": sum(used.values())}}
     v = designs_verdict(results, cells)
     assert v.passed, v.text
+
+
+# ---------------------------------------------------------------- tie cells
+
+@pytest.fixture(scope="module")
+def tie_library(merged_liberty, tmp_path_factory) -> Path:
+    """The proving set's library with both tie cells: tiehi as `make` built it (CI's cells
+    without logic arcs), tielo characterised here (one DC operating point: it is not in
+    CI's sample)."""
+    from irva.characterize import characterize_cell
+    from irva.kit import corner, open_kit
+    from irva.liberty import merge, write_cell
+
+    kit = open_kit()
+    folder = tmp_path_factory.mktemp("ties")
+    tielo = write_cell(characterize_cell(kit.cdl, "sg13g2_tielo", corner("tt", 1.2, 25), folder / "runs", kit),
+                       folder, kit.name)
+    tiehi = built("cells/sg13g2_tiehi__tt_1p20V_25C.lib")
+    return merge([merged_liberty, tiehi, tielo], folder / "irva_ties_tt_1p20V_25C.lib")
+
+
+def test_hilomap_drives_the_constants_from_tie_cells(tie_library, tmp_path):
+    """tests/cases/ties.v (two outputs tied to 1 and 0, two gates with a constant input)
+    mapped with the library and `hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo
+    L_LO`: each constant output is driven by a tie cell, and the netlist is proven equal
+    to the RTL, the tie cells modelled by their Liberty functions ("1", "0")."""
+    functions = {c.name: c.one("pin", pin).attr("function") for c in parse(tie_library.read_text()).sub("cell")
+                 for pin in ("L_HI", "L_LO") if c.sub("pin", pin)}
+    assert functions == {"sg13g2_tiehi": "1", "sg13g2_tielo": "0"}, functions
+    mapped = map_and_prove(tie_library, CASES / "ties.v", "ties", tmp_path, TIES)
+    v = designs_verdict({"ties": mapped}, library_cells(tie_library))
+    assert v.passed, v.text
+    assert mapped["cells"].get("sg13g2_tiehi") == 1 and mapped["cells"].get("sg13g2_tielo") == 1, mapped["cells"]
+    text = mapped["netlist"].read_text()
+    assert "1'h" not in text and "1'b" not in text, text  # no constant left undriven by a cell
+
+
+def test_a_gate_with_a_tie_on_its_input_proves(tie_library, tmp_path):
+    """tests/cases/ties_cells.v, written by hand: nand2_1's B and a21oi_1's B1 each driven
+    by a tie cell of their own, the outputs tied too; proven equal to tests/cases/ties.v."""
+    text = (CASES / "ties_cells.v").read_text()
+    assert "sg13g2_nand2_1 u1 (.A(a), .B(high)" in text and ".B1(low)" in text
+    assert prove(tie_library, CASES / "ties.v", "ties", CASES / "ties_cells.v", tmp_path)["proof"] == "pass"
+
+
+def test_a_tie_of_the_wrong_constant_fails_the_proof(tie_library, tmp_path):
+    """The library garbled (tiehi's function written "0"): the hand-written netlist is not
+    equivalent to its RTL against it."""
+    text = tie_library.read_text()
+    garbled = tmp_path / "garbled.lib"
+    at = text.index("cell (sg13g2_tiehi)")
+    garbled.write_text(text[:at] + text[at:].replace('function : "1";', 'function : "0";', 1))
+    with pytest.raises(IrvaError) as err:
+        prove(garbled, CASES / "ties.v", "ties", CASES / "ties_cells.v", tmp_path / "proof")
+    assert "NOT equivalent" in err.value.message
+
+
+def test_hilomap_onto_a_library_without_tie_cells_is_an_error(merged_liberty, tmp_path):
+    with pytest.raises(IrvaError, match="no tie cell sg13g2_tiehi, sg13g2_tielo"):
+        map_and_prove(merged_liberty, CASES / "ties.v", "ties", tmp_path, TIES)

@@ -12,6 +12,10 @@
 #   IRVA_TOP        top module name
 #   IRVA_OUT        output directory (mapped.v and mapped.json are written here)
 #   IRVA_NETLIST    set by this script to $IRVA_OUT/mapped.v for prove.tcl
+#   IRVA_TIES       optional: the tie cells and their pins, `HICELL HIPIN LOCELL LOPIN`
+#                   (sg13g2_tiehi L_HI sg13g2_tielo L_LO): `hilomap` drives every constant
+#                   of the mapped netlist from one of them, and the proof models each by its
+#                   Liberty `function` ("1", "0") like every other cell
 # Yosys exits non-zero if any cell outside the library remains or the proof fails.
 
 set lib       $::env(IRVA_LIB)
@@ -28,6 +32,10 @@ yosys read_liberty -lib $lib
 yosys read_verilog $rtl
 yosys synth -flatten -top $top
 yosys abc -liberty $abc_lib -script $abc_script
+if {[info exists ::env(IRVA_TIES)] && $::env(IRVA_TIES) ne ""} {
+    lassign $::env(IRVA_TIES) hicell hipin locell lopin
+    yosys hilomap -hicell $hicell $hipin -locell $locell $lopin
+}
 yosys opt_clean -purge
 # Only library cells may remain: no internal gates, no processes, no memories.
 yosys select -assert-none t:\$*

@@ -16,6 +16,9 @@ ${instances}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* a run that takes more time points than this stops short of its end: an error
+* (independent.reached_end), never a result
+stop after ${max_points}
 run
 wrdata ${waves} ${vectors}
 .endc

@@ -9,7 +9,11 @@ of them is left out of the library written, and the list names it with the figur
 missed; every other cell is written as it was, byte for byte.
 
 A cell the kit does not ship (the project's own) has no table to compare with: it is
-written, and the list says it was not compared. The other accuracy gates (the worst
+written, and the list says it was not compared. A cell without logic arcs is judged on
+what the kit ships for it (`needed_classes`): a tie, a decap or a filler on its
+cell_leakage_power alone (a filler's, which the kit writes 0, exactly 0), the antenna and
+the bus holder on their leakage states and their pin's hidden power; their pin
+capacitance is compared in the shipped report, with no bound (spec.toml sets none). The other accuracy gates (the worst
 error at unseen points, timed paths, the independent check) are tests over the written
 library, which fail CI when missed; `make kit` (kit_report.py) judges the kit's cells on
 all of them.
@@ -27,15 +31,30 @@ import argparse
 import sys
 from pathlib import Path
 
-from .gates import Verdict, clean_gate, each_gate, leakage_gate
+from .gates import Verdict, clean_gate, each_gate
 from .liberty_check import ExprError
-from .shipped import CLASSES, Pairing, compare_cell, leakage_pairs, table_items
+from .shipped import CLASSES, Pairing, compare_cell, leakage_items, leakage_pairs, table_items
 from .spec import SPEC
 from ..errors import IrvaError
 from ..liberty import write_atomic
 from ..liberty_parse import Group, LibertySyntaxError, group_span, parse
 
 NEEDED_CLASSES = ("delay", "slew", "power")  # every combinational kit cell ships these
+
+
+def needed_classes(kit_cell: Group) -> tuple[str, ...]:
+    """The arc classes the kit ships for a cell, each of which must be compared: delay and
+    slew where it has a timing group, power where an output has an internal_power group
+    (NEEDED_CLASSES, for every combinational cell), hidden where an input or inout pin has
+    one. A cell without logic arcs needs what it has: the antenna and the bus holder their
+    pin's hidden power, a tie, a decap or a filler none (its leakage is its figure)."""
+    out = set()
+    for pin in kit_cell.sub("pin"):
+        if pin.sub("timing"):
+            out |= {"delay", "slew"}
+        if pin.sub("internal_power"):
+            out.add("hidden" if pin.attr("direction") in ("input", "inout") else "power")
+    return tuple(k for k in CLASSES if k in out)
 
 
 def refused(e: BaseException) -> bool:
@@ -66,15 +85,18 @@ def compared(cell: Group, kit_cell: Group) -> tuple[list | None, tuple | None, l
 
 
 def shipped_items(cell: str, errors: list | None, leakage: tuple | None, problems: list[str],
-                  bounds: dict) -> dict[str, Verdict]:
+                  bounds: dict, needed: tuple[str, ...] = NEEDED_CLASSES) -> dict[str, Verdict]:
     """Every gate of the shipped comparison of one cell, by name. A comparison that did
-    not run, a class the cell lacks, or no leakage state compared is a gate that fails."""
+    not run, a class of `needed` (`needed_classes` of the kit's cell) the cell lacks, or no
+    leakage state compared is a gate that fails. Leakage: the median over the states
+    whose kit leakage is not 0, and |ours| at most spec.toml's leakage_zero where it is
+    (`shipped.leakage_items`)."""
     items = {"pairing": clean_gate(problems, "shipped pairing")}
     if errors is None:
         items["shipped"] = clean_gate(["not compared"], "shipped tables")
     else:
         found = {e.arc_class for e in errors}
-        missing = [k for k in NEEDED_CLASSES if k not in found]
+        missing = [k for k in needed if k not in found]
         if missing:
             items["shipped classes"] = clean_gate([f"no {k} table compared" for k in missing],
                                                   "shipped tables")
@@ -84,7 +106,7 @@ def shipped_items(cell: str, errors: list | None, leakage: tuple | None, problem
     if not leakage or not leakage[0]:
         items["leakage"] = clean_gate(["no leakage state compared"], f"{cell} leakage")
     else:
-        items["leakage"] = leakage_gate(*leakage, bounds["leakage"], f"{cell} leakage")
+        items.update(leakage_items(cell, *leakage, bounds))
     return items
 
 
@@ -97,7 +119,8 @@ def judge_library(library: Group, shipped: Group, bounds: dict) -> dict[str, dic
             out[cell.name] = None
             continue
         errors, leakage, problems, _ = compared(cell, kit[cell.name])
-        out[cell.name] = shipped_items(cell.name, errors, leakage, problems, bounds)
+        out[cell.name] = shipped_items(cell.name, errors, leakage, problems, bounds,
+                                       needed_classes(kit[cell.name]))
     return out
 
 

@@ -82,6 +82,20 @@ def leakage_gate(ours, shipped, bound: float, what: str = "leakage") -> Verdict:
                                    f"number at {named}")
 
 
+def zero_gate(ours, bound: float, what: str = "of zero", at: list[str] | None = None) -> Verdict:
+    """|ours| within an absolute `bound` where the reference is exactly 0 (a filler's
+    leakage: no relative error can be formed against 0): the figure is the largest |ours|,
+    in the unit of `bound`; a bound of 0 asks for exact equality. A value that is no
+    number fails. `at` names each value (its state)."""
+    mine = _values(ours, what)
+    figure = float(np.inf if np.isnan(mine).any() else np.max(np.abs(mine)))
+    kind = "exactly 0" if bound == 0 else f"|ours| at most {bound:g}"
+    names = at if at is not None and len(at) == mine.size else [str(k) for k in range(mine.size)]
+    return _verdict(figure, bound, f"{what}: reference 0, ours " + ", ".join(f"{v:g} at {n}" for n, v in
+                                                                            zip(names, mine))
+                    + f", wanted {kind}")
+
+
 def misses(measured, reference, rel: float, abs_tol: float) -> np.ndarray:
     """|measured - reference| in units of the tolerance max(rel * |reference|, abs_tol):
     a point is within it when its miss is <= 1."""

@@ -40,6 +40,40 @@ writes out: nothing of `characterize` or of `decks/arc.sp` is used.
   states in which no output moves (with `when` or without, its runs' outputs stay
   still); the `when` states of a split arc are every state that sensitises it.
 
+The cells without logic arcs (a tie, an antenna, a decap, a filler, a bus holder) are
+judged on what they carry, by decks of this check's own and the netlist's devices:
+
+- leakage per state (the antenna's A, the bus holder's SH held at either level) and
+  `cell_leakage_power`, which stands for the one state of a cell no source drives (a
+  tie, a decap, a filler); where the independent leakage is exactly 0 (a filler: no
+  device, no current) the written one must be exactly 0, since no relative error can be
+  formed against 0;
+- the pin capacitance and its ranges of a pin no arc relates to (A, SH), from the
+  charge of its pin-level power runs (the same definition as an input's, on its own
+  edges) at every slew of its table, the slews the written value is the mean over: each
+  mean and each range's ends compared by value (an input's range, a few fF wide, judges
+  its mean; the bus holder's, which its fight with the edge makes tens of times wider,
+  could not); and the pin-level internal power of A and SH as hidden power (no output
+  moves), at every slew too. A cell of diodes alone (the antenna), whose edges no
+  ngspice 45 transient steps through (the kit's dantenna charge steps by 24 aC where its
+  current jumps into ngspice's reverse region), is measured at DC, the slow edge's limit
+  of the same definitions (`JunctionDeck`): each junction's own charge (`@d[charge]` of
+  the parts of the kit's diode subcircuit) at 0, the input threshold and VDD; the
+  capacitance from the pin's charge, the power from the supplies' over the full swing,
+  rising, and its opposite falling;
+- a tie's `function` ("1" or "0"): the cell's own DC operating point with the output
+  pulled to the other rail through spec.toml's [independent] tie_load (1 MOhm), once to
+  each rail: the output is the constant it keeps within DC_LEVEL of its rail against
+  both pulls; an output no conducting channel holds follows the pull and has no constant
+  (an open output of a device that is off sits at the rail its leakage drifts it to);
+- the logical entries, from the netlist's devices and pins (`kind_findings`):
+  `is_filler_cell` exactly where the cell has no device and no pin but its supplies,
+  `is_decap_cell` exactly where it has devices and no pin but its supplies, `dont_use`
+  and `dont_touch` exactly where no output of the cell has a function (it has no output
+  pin, or none its devices hold at a value), and `driver_type : bus_hold` exactly on the
+  pins a feedback pair holds (the pin drives a stage whose output drives a stage back
+  onto the pin).
+
 What the check cannot judge fails, never passes: a pin capacitance range, a
 `cell_leakage_power` or a table of a group missing, a table of a kind the check does
 not know (a misspelt `cell_rize`, a `rise_constraint`) are failed findings naming the
@@ -75,6 +109,7 @@ POWER_TABLES = ("rise_power", "fall_power")
 KNOWN_TABLES = {"timing": TIMING_TABLES, "internal_power": POWER_TABLES}  # by group type
 EDGES = ("rise", "fall")
 WINDOW = SPEC["independent"]["window"]
+MAX_POINTS = WINDOW["max_points"]  # time points an ngspice run of this check may take
 # This check's numerics. chgtol 1e-18 and trtol 1 for the arcs: with ngspice's default
 # chgtol (1e-14 C, more than a 1 fF node holds) the truncation-error control does not see
 # a cell's nodes, and a slow input's fast output edge (mux2_1 S->X at 2.507 ns, 1 fF) came
@@ -87,6 +122,10 @@ WINDOW = SPEC["independent"]["window"]
 ARC_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-18 trtol=1 method=gear"
 HIDDEN_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 chgtol=1e-19 trtol=1 method=gear"
 DC_LEVEL = 0.05  # in DC an output sits within this fraction of VDD of its logic level
+TIE_LOAD = SPEC["independent"]["tie_load"]  # ohm: the pull a tie's output must hold its constant against
+# the diode models' section of cornerDIO.lib for a MOS corner's (the antenna diodes are the
+# same in every section; the mixed corners sf and fs have none and take the typical one)
+DIO_SECTIONS = {"mos_tt": "dio_tt", "mos_ss": "dio_ss", "mos_ff": "dio_ff", "mos_sf": "dio_tt", "mos_fs": "dio_tt"}
 
 
 # ---------------------------------------------------------------- Liberty's Boolean expressions
@@ -244,13 +283,15 @@ class Conditions:
 
 @dataclass
 class CellView:
-    """What the check needs of one written cell."""
+    """What the check needs of one written cell. `inputs` are the pins a source drives:
+    the inputs and the inout pins (a bus holder's, `inouts`)."""
     group: Group
     inputs: list[str]
     outputs: list[str]
     functions: dict[str, Expr]
     power: str
     ground: str
+    inouts: list[str] = field(default_factory=list)
 
     @property
     def name(self) -> str:
@@ -263,9 +304,10 @@ class CellView:
         if "primary_power" not in pg or "primary_ground" not in pg:
             raise IrvaError(cell.name, "independent", "no primary power and ground pg_pin")
         outputs = [p.name for p in pins if p.attr("direction") == "output"]
-        return CellView(cell, [p.name for p in pins if p.attr("direction") == "input"], outputs,
+        return CellView(cell, [p.name for p in pins if p.attr("direction") in ("input", "inout")], outputs,
                         {p.name: Expr(p.attr("function")) for p in pins if p.name in outputs},
-                        pg["primary_power"], pg["primary_ground"])
+                        pg["primary_power"], pg["primary_ground"],
+                        [p.name for p in pins if p.attr("direction") == "inout"])
 
     def pin(self, name: str) -> Group:
         return self.group.one("pin", name)
@@ -353,14 +395,22 @@ def first_window(deck: EdgeDeck) -> float:
             + WINDOW["per_pf"] * 1e-9 * e.load * c.cap / 1e-12 / deck.drive)
 
 
+def edge_run(deck: EdgeDeck, window: float) -> tuple[float, float, float]:
+    """(the input edge's start, the run's largest step, the run's end), s, of a run of
+    `window` from the edge's start."""
+    c = deck.cond
+    t0 = 20e-12
+    ramp = _ramp(deck, deck.edges[0].slew)
+    tmax = hidden_tmax(window) if deck.hidden else max_step(ramp, deck.edges[0].load * c.cap, deck.drive)
+    return t0, tmax, t0 + window + 2.3 * tmax  # the window's end inside the run, off a whole step
+
+
 def render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], float]:
     kit = open_kit(deck.kit)
     c = deck.cond
-    t0 = 20e-12
     slew, load = deck.edges[0].slew, deck.edges[0].load
     ramp = _ramp(deck, slew)
-    tmax = hidden_tmax(window) if deck.hidden else max_step(ramp, load * c.cap, deck.drive)
-    t_stop = t0 + window + 2.3 * tmax  # the window's end inside the run, off a whole step
+    t0, tmax, t_stop = edge_run(deck, window)
     instances, vectors = [], []
     for k, e in enumerate(deck.edges):
         side = dict(e.side)
@@ -381,6 +431,7 @@ def render_edge_deck(deck: EdgeDeck, window: float) -> tuple[str, list[str], flo
         mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=deck.netlist, temp=c.temp,
         instances="\n".join(instances),
         tstep=f"{min(tmax, 1e-12):.3e}", t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.6e}",
+        max_points=MAX_POINTS,
         options=HIDDEN_OPTIONS if deck.hidden else ARC_OPTIONS,
         vectors=" ".join(vectors))
     return text, vectors, t0
@@ -517,6 +568,17 @@ def measure_edge(deck: EdgeDeck, k: int, waves: Waves, t0: float,
             settled)
 
 
+def reached_end(waves: Waves, t_stop: float, cell: str, step: str, folder: str) -> None:
+    """A run must reach its end: ngspice stops one after MAX_POINTS time points (the deck's
+    `stop after`), and a run stopped short of its end is an error naming where it stopped
+    (a node the simulator cannot step past takes ever shorter steps), never a result."""
+    t = waves["time"]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise IrvaError(cell, step, f"ngspice stopped after {len(t)} time points (spec.toml [independent."
+                        f"window] max_points {MAX_POINTS}) at {t[-1]:.6g} s, short of the run's end at "
+                        f"{t_stop:.6g} s ({folder})")
+
+
 def _from(t: np.ndarray, y: np.ndarray, t0: float) -> tuple[np.ndarray, np.ndarray]:
     keep = t >= t0
     return t[keep], y[keep]
@@ -566,6 +628,7 @@ def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
         text, vectors, t0 = render_edge_deck(deck, simulated)
         ngspice.run(text, Path(deck.folder), kit, deck.cell, step)
         waves = read_waves(Path(deck.folder) / "waves.txt", vectors)
+        reached_end(waves, float(f"{edge_run(deck, simulated)[2]:.6e}"), deck.cell, step, deck.folder)
         for k in (k for k, r in enumerate(results) if r is None):
             for window in (w for w in ends if w <= simulated * (1 + 1e-9)):
                 r, ok = measure_edge(deck, k, waves, t0, window)
@@ -579,23 +642,30 @@ def run_edge_deck(deck: EdgeDeck) -> tuple[EdgeDeck, list[EdgeResult], int]:
 
 @dataclass(frozen=True)
 class LeakageDeck(CellDeck):
-    """One ngspice run: the DC operating point of one cell in each input state."""
+    """One ngspice run: the DC operating point of one cell in each input state, and for a
+    tie's outputs (`pulls`: output, rail 0 or 1) one more instance each, that output
+    pulled to the rail through TIE_LOAD (the other outputs open)."""
     inputs: tuple[str, ...]
     states: tuple[tuple[tuple[str, int], ...], ...]  # full input assignments
     folder: str
+    pulls: tuple[tuple[str, int], ...] = ()
 
 
 def run_leakage_deck(deck: LeakageDeck) -> tuple[LeakageDeck, list[tuple[float, dict[str, float]]], int]:
-    """Per state: (power drawn from VDD and the input sources in W, output voltages)."""
+    """Per state: (power drawn from VDD and the input sources in W, output voltages); then
+    per pull of `pulls` the same of its instance (power with the pull's, output voltages)."""
     kit = open_kit(deck.kit)
     c = deck.cond
     instances, vectors = [], []
-    for k, st in enumerate(deck.states):
+    pulled = [((), pull) for pull in deck.pulls]
+    for k, (st, pull) in enumerate([(st, None) for st in deck.states] + pulled):
         nodes = {deck.power: f"vdd_{k}", deck.ground: f"vss_{k}"}
         sources = []
         for n, v in st:
             nodes[n] = f"i{k}_{n}"
             sources.append(f"VI{k}_{n} i{k}_{n} 0 {c.vdd * v:g}")
+        if pull is not None:  # the output to the rail through the tie load
+            sources.append(f"RT{k} o{k}_{pull[0]} {'vdd' if pull[1] else 'vss'}_{k} {TIE_LOAD:g}")
         for o in deck.outputs:
             nodes[o] = f"o{k}_{o}"
         missing = [p for p in deck.ports if p not in nodes]
@@ -616,13 +686,100 @@ def run_leakage_deck(deck: LeakageDeck) -> tuple[LeakageDeck, list[tuple[float, 
         raise IrvaError(deck.cell, "independent leakage", f"no DC operating point in {deck.folder}")
     w = read_waves(Path(deck.folder) / "values.txt", vectors)
     out = []
-    for k, st in enumerate(deck.states):
+    for k, st in enumerate(list(deck.states) + [() for _ in deck.pulls]):
         p = -c.vdd * w[f"i(vdd_{k})"][0] - sum(c.vdd * v * w[f"i(vi{k}_{n})"][0] for n, v in st)
         out.append((float(p), {o: float(w[f"v(o{k}_{o})"][0]) for o in deck.outputs}))
     return deck, out, 1
 
 
+@dataclass(frozen=True)
+class JunctionDeck(CellDeck):
+    """One ngspice run of a cell of diodes alone (an antenna): its DC operating points, one
+    instance per level of `pin` (the other driven pins at 0 V), and at each the charge
+    every diode junction holds, the model's own state (`@d...[charge]` of the parts of the
+    kit's diode subcircuit, `diode_parts`)."""
+    pin: str
+    others: tuple[str, ...]
+    levels: tuple[float, ...]  # V
+    diodes: tuple[tuple[str, str, str, str], ...]  # (instance, anode net, cathode net, model)
+    folder: str
+
+
+def diode_parts(kit: str, model: str) -> list[tuple[str, int, int]]:
+    """The diodes of the kit's subcircuit `model` (diodes.lib): (name, the port its anode
+    is on, the port its cathode is on), ports counted from 0."""
+    text = (open_kit(kit).models / "diodes.lib").read_text(errors="replace")
+    m = re.search(rf"^\.subckt\s+{re.escape(model)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise IrvaError("-", "independent", f"no subcircuit {model} in the kit's diodes.lib")
+    ports = m.group(1).split()
+    parts = []
+    for line in m.group(2).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Dd":
+            if words[1] not in ports or words[2] not in ports:
+                raise IrvaError("-", "independent", f"{model}: diode {words[0]} on a net of its own: its charge "
+                                "cannot be told from the subcircuit's ports")
+            parts.append((words[0].lower(), ports.index(words[1]), ports.index(words[2])))
+    if not parts:
+        raise IrvaError("-", "independent", f"{model}: no diode in its subcircuit")
+    return parts
+
+
+def run_junction_deck(deck: JunctionDeck) -> tuple[JunctionDeck, list[dict[str, float]], int]:
+    """Per level: the charge (C) each node of the cell took from the state at the first
+    level: into the pin, into the power net, into the ground net."""
+    kit = open_kit(deck.kit)
+    c = deck.cond
+    instances, vectors, parts = [], [], {}
+    for k, v in enumerate(deck.levels):
+        nodes = {deck.power: f"vdd_{k}", deck.ground: f"vss_{k}", deck.pin: f"i{k}_{deck.pin}"}
+        sources = [f"VI{k}_{deck.pin} i{k}_{deck.pin} 0 {v:.9g}"]
+        for n in deck.others:
+            nodes[n] = f"i{k}_{n}"
+            sources.append(f"VI{k}_{n} i{k}_{n} 0 0")
+        missing = [p for p in deck.ports if p not in nodes]
+        if missing:
+            raise IrvaError(deck.cell, "independent", f"ports {missing} are not pins of the Liberty cell")
+        instances.append(ngspice.render(
+            "check_leakage_dut.sp", k=k, state=f"{deck.pin}={v:g} V", vdd=c.vdd, input_sources="\n".join(sources),
+            ports=" ".join(nodes[p] for p in deck.ports), cell=deck.cell))
+        for name, anode, cathode, model in deck.diodes:
+            if model not in parts:
+                parts[model] = diode_parts(deck.kit, model)
+            for part, a, b in parts[model]:
+                vectors.append(f"@d.x{k}.{name.lower()}.{part}[charge]")
+    text = ngspice.render("check_leakage.sp", cell=deck.cell, mos_lib=kit.mos_lib,
+                          mos_section=c.mos_section, netlist=deck.netlist, temp=c.temp,
+                          instances="\n".join(instances), values="values.txt", vectors=" ".join(vectors))
+    log = ngspice.run(text, Path(deck.folder), kit, deck.cell, "independent junction charge")
+    if "source stepping failed" in log.lower():
+        raise IrvaError(deck.cell, "independent junction charge", f"no DC operating point in {deck.folder}")
+    w = read_waves(Path(deck.folder) / "values.txt", vectors)
+    into = []
+    for k in range(len(deck.levels)):
+        q = {deck.pin: 0.0, deck.power: 0.0, deck.ground: 0.0}
+        for name, anode, cathode, model in deck.diodes:
+            ends = (anode, cathode)
+            for part, a, b in parts[model]:
+                charge = float(w[f"@d.x{k}.{name.lower()}.{part}[charge]"][0])
+                # a junction's charge sits on its anode, its opposite on its cathode
+                for node, sign in ((ends[a], 1.0), (ends[b], -1.0)):
+                    if node in q:
+                        q[node] += sign * charge
+        into.append(q)
+    return deck, [{n: q[n] - into[0][n] for n in q} for q in into], 1
+
+
+def junction_levels(cond: Conditions) -> tuple[float, ...]:
+    """The pin levels (V) a junction pin's charges are read at: 0, the input threshold on
+    either edge, VDD."""
+    return tuple(sorted({0.0, cond.th_in * cond.vdd, (1 - cond.th_in) * cond.vdd, cond.vdd}))
+
+
 def _run_job(job):
+    if isinstance(job, JunctionDeck):
+        return run_junction_deck(job)
     return run_edge_deck(job) if isinstance(job, EdgeDeck) else run_leakage_deck(job)
 
 
@@ -707,6 +864,7 @@ class Plan:
     stage_pins: tuple[str, ...] = ()  # inputs driving a stage of their own, with still states
     findings: list[Finding] = field(default_factory=list)  # found before any simulation
     grid: bool = False  # every point of every table, not spec.toml's points alone
+    junction_pins: tuple[str, ...] = ()  # a diode cell's pins: measured at DC (`JunctionDeck`)
 
 
 def _index(group: Group, n: int) -> list[float] | None:
@@ -833,34 +991,15 @@ def input_stage_pins(view: CellView, netlist: Path) -> list[str]:
     and whose edge moves no output in some state: their arcs leave that stage's energy
     to the pin (README, "Energy"). Read from the netlist's devices, apart from the
     product's logic."""
-    sub = read_subckt(netlist, view.name)
-    rails = {view.power, view.ground}
-    parent = {}
-
-    def root(n):
-        while parent.setdefault(n, n) != n:
-            n = parent[n]
-        return n
-
-    for t in sub.devices:
-        ends = [n for n in (t.d, t.s) if n not in rails]
-        for n in ends:
-            root(n)
-        if len(ends) == 2:
-            parent[root(ends[0])] = root(ends[1])
-    stages: dict[str, set[str]] = {}
-    for t in sub.devices:
-        net = next((n for n in (t.d, t.s) if n not in rails), None)
-        if net is not None:
-            stages.setdefault(root(net), set()).add(t.g)
-    nets = {}
-    for n in parent:
-        nets.setdefault(root(n), set()).add(n)
+    stages = stages_of(read_subckt(netlist, view.name), {view.power, view.ground})
     out = []
     for pin in view.inputs:
-        own = any(gates == {pin} and not (nets[r] & set(view.outputs)) for r, gates in stages.items())
+        own = any(gates == {pin} and not (nets & set(view.outputs)) for nets, gates in stages)
         still = any(not any(view.sensitises(pin, o, s) for o in view.outputs) for s in view.sides(pin))
-        if own and still:
+        # and in some state its edge moves an output, whose arcs leave the stage to the pin (a
+        # bus holder's pin drives its forward inverter, and the cell has no output to move)
+        moves = any(view.sensitises(pin, o, s) for o in view.outputs for s in view.sides(pin))
+        if own and still and moves:
             out.append(pin)
     return out
 
@@ -905,6 +1044,7 @@ def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
                         "to check")
     if not names:
         raise IrvaError("-", "independent", f"{Path(liberty).name} holds no cell: nothing to check")
+    subs = {}
     for cg in lib.sub("cell"):
         if cells and cg.name not in cells:
             continue
@@ -912,27 +1052,35 @@ def check_library(liberty: Path, netlists: list[Path], run_dir: Path,
         netlist = find_netlist(view.name, netlists)
         plan = plan_cell(view, grid, input_stage_pins(view, netlist))
         plans[view.name] = plan
+        subs[view.name] = read_subckt(netlist, view.name)
+        if subs[view.name].diodes and not subs[view.name].devices:
+            plan.junction_pins = tuple(view.inputs)
         decks += cell_decks(kit.name, cond, plan, netlist, run_dir, delay_template_loads(lib))
     todo = [d for d in decks if _cache_key(d) not in cache]
     runs = 0
     for deck, res, n in run_pool(_run_job, todo):
         cache[_cache_key(deck)] = res
         runs += n
-    results: dict[str, dict] = {c: {"edges": {}, "leakage": {}} for c in plans}
+    results: dict[str, dict] = {c: {"edges": {}, "leakage": {}, "pulls": {}, "junctions": {}} for c in plans}
     for deck in decks:
         res = cache[_cache_key(deck)]
-        if isinstance(deck, EdgeDeck):
+        if isinstance(deck, JunctionDeck):
+            results[deck.cell]["junctions"][deck.pin] = dict(zip(deck.levels, res))
+        elif isinstance(deck, EdgeDeck):
             results[deck.cell]["edges"].update(zip(deck.edges, res))
         else:
             results[deck.cell]["leakage"].update(zip(deck.states, res))
+            results[deck.cell]["pulls"].update(zip(deck.pulls, res[len(deck.states):]))
     findings = []
     for name, plan in plans.items():
         findings += plan.findings
         findings += _check_arcs(plan, cond, results[name]["edges"])
-        findings += _check_hidden(plan, cond, results[name]["edges"])
+        findings += _check_hidden(plan, cond, results[name]["edges"], results[name]["junctions"])
         findings += _check_stages(plan, cond, results[name]["edges"])
-        findings += _check_capacitance(plan, cond, results[name]["edges"])
+        findings += _check_capacitance(plan, cond, results[name]["edges"], results[name]["junctions"])
         findings += _check_leakage(plan, cond, results[name]["leakage"])
+        findings += _check_ties(plan, cond, results[name]["pulls"])
+        findings += kind_findings(plan.view, subs[name], cond, results[name]["pulls"])
     return Checked(findings, runs)
 
 
@@ -949,7 +1097,10 @@ def deck_base(kit: str, cond: Conditions, view: CellView, netlist: Path, run_dir
     into `run_dir`."""
     sub = read_subckt(netlist, view.name)
     spice = run_dir / f"{view.name}.spice"
-    spice.write_text(to_spice(sub))
+    # a cell with diodes (an antenna) loads the kit's diode models, in their section for the
+    # library's MOS corner
+    diodes = (open_kit(kit).models / "cornerDIO.lib", DIO_SECTIONS[cond.mos_section]) if sub.diodes else None
+    spice.write_text(to_spice(sub, diodes))
     return dict(kit=kit, cond=cond, cell=view.name, netlist=str(spice), ports=tuple(sub.pins),
                 power=view.power, ground=view.ground, outputs=tuple(view.outputs),
                 nodes=tuple(sorted(sub.nets() - set(sub.pins))))
@@ -964,8 +1115,12 @@ def cell_decks(kit: str, cond: Conditions, plan: Plan, netlist: Path, run_dir: P
     # hidden edges apart: their window grows with their own settling rule
     by_point: dict[tuple, list[Edge]] = {}
     for edge, kind in _edges(plan).items():
+        if edge.related in plan.junction_pins:
+            continue  # a diode's edge cannot be stepped through: its charges at DC instead
         by_point.setdefault((edge.related, edge.slew, edge.load, kind), []).append(edge)
-    drive = min(output_drive(view, o, template_loads) for o in view.outputs)
+    # no output with tables (an antenna, a bus holder): no load to scale, drive 1
+    drive = min((output_drive(view, o, template_loads) for o in view.outputs if view.pin(o).sub("timing")),
+                default=1)
     decks = [EdgeDeck(**base, edges=tuple(edges), drive=drive, hidden=key[3] == "hidden",
                       folder=str(run_dir / f"{view.name}_e{n}"))
              for n, (key, edges) in enumerate(by_point.items())]
@@ -975,11 +1130,25 @@ def cell_decks(kit: str, cond: Conditions, plan: Plan, netlist: Path, run_dir: P
             continue
         named = Expr(g.attr("when")).single_state()
         states.append(tuple((n, named[n]) for n in view.inputs))
-    if any(g.attr("when") is None for g in view.group.sub("leakage_power")):
-        states += unnamed_leakage_states(view)  # what a group without `when` stands for
+    if any(g.attr("when") is None for g in view.group.sub("leakage_power")) or not view.inputs:
+        # what a group without `when` stands for; a cell no source drives has one state,
+        # which its cell_leakage_power stands for
+        states += unnamed_leakage_states(view)
+    sub = read_subckt(netlist, view.name)
+    diodes = tuple(((d.name if d.name[0] in "Xx" else "X" + d.name), d.anode, d.cathode, d.model)
+                   for d in sub.diodes)
+    decks += [JunctionDeck(**base, pin=p, others=tuple(q for q in view.inputs if q != p),
+                           levels=junction_levels(cond), diodes=diodes,
+                           folder=str(run_dir / f"{view.name}_junction_{p}")) for p in plan.junction_pins]
     decks.append(LeakageDeck(**base, inputs=tuple(view.inputs), states=tuple(dict.fromkeys(states)),
-                             folder=str(run_dir / f"{view.name}_leakage")))
+                             folder=str(run_dir / f"{view.name}_leakage"),
+                             pulls=tuple((o, rail) for o in constant_outputs(view) for rail in (0, 1))))
     return decks
+
+
+def constant_outputs(view: CellView) -> list[str]:
+    """The outputs whose written function names no pin (a tie's "1" or "0")."""
+    return [o for o in view.outputs if not view.functions[o].names]
 
 
 def delay_template_loads(lib: Group) -> list[float]:
@@ -1014,13 +1183,21 @@ def _edges(plan: Plan) -> dict[Edge, str]:
                         still_edges(related, still_states(plan.view, related), s)
     for pin, when, states, g in plan.hidden:
         for t in (t for t in g.groups if t.type in POWER_TABLES):
-            for i in hidden_points(t, plan.grid):
+            for i in hidden_points(t, plan.grid or pin in arcless_pins(plan)):
                 still_edges(pin, states, _index(t, 1)[i])
     for pin, when, states, g in plan.stages:
         for t in (t for t in g.groups if t.type in POWER_TABLES):
             for i in hidden_points(t, plan.grid):
                 still_edges(pin, still_states(plan.view, pin), _index(t, 1)[i])
     return out
+
+
+def arcless_pins(plan: Plan) -> list[str]:
+    """The pins a source drives that no arc relates to (an antenna's input, a bus holder's
+    pin): their capacitance is the mean over their pin-level power table's slews, each of
+    which this check runs (not spec.toml's hidden_points alone), and is compared by value."""
+    related = {r for _, r, _, _, _ in plan.arcs}
+    return [p for p in plan.view.inputs if p not in related and any(q == p for q, _, _, _ in plan.hidden)]
 
 
 def still_states(view: CellView, pin: str) -> list[dict[str, int]]:
@@ -1030,7 +1207,10 @@ def still_states(view: CellView, pin: str) -> list[dict[str, int]]:
 
 def hidden_load(view: CellView) -> float:
     """The load on every output while an input's hidden edge runs: the smallest load
-    of the cell's timing tables (the output is still, so the load hardly matters)."""
+    of the cell's timing tables (the output is still, so the load hardly matters); 0 on a
+    cell without outputs (an antenna, a bus holder), which has no load to put."""
+    if not view.outputs:
+        return 0.0
     loads = [min(_index(t, 2)) for o in view.outputs for g in view.pin(o).sub("timing")
              for t in g.groups if _index(t, 2)]
     if not loads:
@@ -1177,11 +1357,15 @@ def _check_table(view, cond, pin, related, when, states, t: Group, edges, grid: 
     return out
 
 
-def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -> list[Finding]:
+def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult],
+                  junctions: dict | None = None) -> list[Finding]:
     view, out = plan.view, []
     load = hidden_load(view) if plan.hidden else None
     for pin, when, states, g in plan.hidden:
         out += _check_kinds(view.name, _where(pin, "(hidden)", when), g, POWER_TABLES)
+        if pin in plan.junction_pins:
+            out += _junction_power(plan, cond, pin, when, g, (junctions or {}).get(pin))
+            continue
         if when:
             f = _when_finding(view, pin, pin, when, states, True)
             if not f.ok:
@@ -1193,7 +1377,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
             continue
         runs = [r for e, r in edges.items() if e.related == pin and e.load == load
                 and dict(e.side) in states]
-        swing = max(r.swing[o] for r in runs for o in view.outputs)
+        swing = max((r.swing[o] for r in runs for o in view.outputs), default=0.0)
         still = swing < SPEC["hidden"]["still"] * cond.vdd
         # every hidden-power group, with `when` or without, holds edges that move no output
         out.append(_logical(view.name, "when", _where(pin, "(hidden)", when),
@@ -1203,7 +1387,7 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
             continue
         for t in (t for t in g.groups if t.type in POWER_TABLES):
             in_edge = "rise" if t.type == "rise_power" else "fall"
-            for i in hidden_points(t, plan.grid):
+            for i in hidden_points(t, plan.grid or pin in arcless_pins(plan)):
                 s = _index(t, 1)[i]
                 measured = float(np.mean([edges[Edge(pin, tuple(st.items()), in_edge, s, load)].e_supply
                                           for st in states])) / cond.energy
@@ -1213,6 +1397,31 @@ def _check_hidden(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -
                                    written, measured,
                                    _rel(written, measured, HIDDEN_FLOOR), TOL["hidden_power"],
                                    in_edge))
+    return out
+
+
+def _junction_power(plan: Plan, cond: Conditions, pin: str, when: str | None, g: Group,
+                    charges: dict | None) -> list[Finding]:
+    """A diode pin's power (no edge of it can be run): the supplies' energy of its swing
+    at DC, VDD * (Q_vdd + Q_vss) / 2 from 0 V to VDD, Q_vdd the charge out of the power
+    net, Q_vss into the ground net, on its rising edge, and its opposite on its falling
+    edge (the charge returns); the same at every slew of the group's tables."""
+    view = plan.view
+    if charges is None:
+        return [_logical(view.name, "hidden rise_power", _where(pin, "(hidden)", when), "a table",
+                         "no junction charges measured", False)]
+    q = charges[cond.vdd]
+    rise = cond.vdd * (q[view.power] - q[view.ground]) / 2 / cond.energy
+    out = []
+    for t in (t for t in g.groups if t.type in POWER_TABLES):
+        in_edge = "rise" if t.type == "rise_power" else "fall"
+        measured = rise if in_edge == "rise" else -rise
+        for i in range(len(_index(t, 1))):
+            written = _table_at(t, i)
+            out.append(Finding(view.name, f"hidden {t.type}", _where(pin, "(hidden)", when,
+                                                                     f" slew {_index(t, 1)[i]:g} (at DC)"),
+                               written, measured, _rel(written, measured, HIDDEN_FLOOR), TOL["hidden_power"],
+                               in_edge))
     return out
 
 
@@ -1245,6 +1454,10 @@ def pin_capacitance_samples(plan: Plan, cond: Conditions, edges: dict[Edge, Edge
     power runs left out)."""
     arc_states = {tuple(st.items()) for _, related, _, states, _ in plan.arcs if related == pin
                   for st in states}
+    if not arc_states:
+        # a pin no arc relates to (an antenna's input, a bus holder's pin): the runs of its
+        # pin-level power groups, the same charge on its own edges
+        arc_states = {tuple(st.items()) for p, _, states, _ in plan.hidden if p == pin for st in states}
     samples = {"rise": [], "fall": []}
     for e, r in edges.items():
         if e.related == pin and e.side in arc_states:
@@ -1253,16 +1466,28 @@ def pin_capacitance_samples(plan: Plan, cond: Conditions, edges: dict[Edge, Edge
     return samples
 
 
-def _check_capacitance(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult]) -> list[Finding]:
+def _check_capacitance(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResult],
+                       junctions: dict | None = None) -> list[Finding]:
     """Each independent sample must lie in the written range (of its input edge), and
     each written mean, over every grid point, may differ from the mean of the samples,
     over the checked points only, by no more than the width of the range both lie in."""
     view, out, tol = plan.view, [], TOL["capacitance"]
     for p in view.inputs:
         g = view.pin(p)
+        if p in plan.junction_pins:
+            charges = (junctions or {}).get(p)
+            if charges is None:
+                out.append(_logical(view.name, "capacitance", p, "a value", "no junction charges measured", False))
+                continue
+            sam = junction_capacitance(cond, charges, p)
+            out += _arcless_capacitance(view, p, sam, "at DC")
+            continue
         sam = pin_capacitance_samples(plan, cond, edges, p)
         if not sam["rise"] or not sam["fall"]:
             out.append(_logical(view.name, "capacitance", p, "a value", "no arc run of the pin", False))
+            continue
+        if p in arcless_pins(plan):
+            out += _arcless_capacitance(view, p, sam)
             continue
         ranges = {}
         for e in EDGES:
@@ -1301,6 +1526,52 @@ def _check_capacitance(plan: Plan, cond: Conditions, edges: dict[Edge, EdgeResul
     return out
 
 
+def junction_capacitance(cond: Conditions, charges: dict, pin: str) -> dict[str, list[float]]:
+    """A diode pin's capacitance (library units) from its charges at DC, the slow edge's
+    limit of the definition: rising, the charge into it from 0 V to the input threshold
+    over that voltage; falling, from VDD down to it over the voltage moved."""
+    lo, hi = cond.th_in * cond.vdd, (1 - cond.th_in) * cond.vdd
+    rise = charges[lo][pin] / lo / cond.cap
+    fall = (charges[cond.vdd][pin] - charges[hi][pin]) / (cond.vdd - hi) / cond.cap
+    return {"rise": [rise], "fall": [fall]}
+
+
+def _arcless_capacitance(view: CellView, p: str, sam: dict[str, list[float]],
+                         how: str | None = None) -> list[Finding]:
+    """A pin no arc relates to, sampled at every slew of its pin-level power table (the
+    slews its capacitance is the mean over): rise_capacitance and fall_capacitance against
+    the mean of their samples, capacitance against the mean of the two, each range's min
+    and max against the smallest and the largest sample, each within spec.toml's
+    capacitance tolerance."""
+    g, out, tol = view.pin(p), [], TOL["capacitance"]
+    mean = {e: float(np.mean(v)) for e, v in sam.items()}
+    for name, measured, in_edge in (("capacitance", (mean["rise"] + mean["fall"]) / 2, None),
+                                    ("rise_capacitance", mean["rise"], "rise"),
+                                    ("fall_capacitance", mean["fall"], "fall")):
+        text = g.attr(name)
+        n = len(sam[in_edge or "rise"])
+        where = f"{p} {name} ({how or f'mean of {n} slews'})"
+        try:
+            written = float(text)
+        except (TypeError, ValueError):
+            out.append(_logical(view.name, "capacitance", where, "missing" if text is None else
+                                f"unreadable {text!r}", measured, False))
+            continue
+        out.append(Finding(view.name, "capacitance", where, written, measured, _rel(written, measured), tol,
+                           in_edge))
+    for e in EDGES:
+        name = f"{e}_capacitance_range"
+        lo_hi = _written_range(g, name)
+        if isinstance(lo_hi, str):
+            out.append(_logical(view.name, "capacitance", f"{p} {name}", lo_hi,
+                                f"{min(sam[e]):.6g}..{max(sam[e]):.6g}: no range to hold them", False))
+            continue
+        for end, written, measured in (("min", lo_hi[0], min(sam[e])), ("max", lo_hi[1], max(sam[e]))):
+            out.append(Finding(view.name, "capacitance", f"{p} {name} {end}", written, measured,
+                               _rel(written, measured), tol, e))
+    return out
+
+
 def _written_range(pin: Group, name: str) -> tuple[float, float] | str:
     """A pin's (lo, hi) capacitance range, or what is wrong with it: missing, not two
     numbers, or lo above hi."""
@@ -1333,6 +1604,9 @@ def unnamed_leakage_states(view: CellView) -> list[tuple[tuple[str, int], ...]]:
 def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]:
     view, out, tol = plan.view, [], TOL["leakage"]
     groups = [g for g in view.group.sub("leakage_power") if g.attr("when")]
+    # a cell no source drives (a tie, a decap, a filler) has one state: cell_leakage_power
+    # stands for it, and no leakage_power group need name it
+    one = not view.inputs and not view.group.sub("leakage_power") and () in leakage
     # a group without `when`: the mean of the states no `when` group names (all of them,
     # where it is alone), as cell_leakage_power is the mean of all; one beside a group
     # for every state stands for no state and cannot be compared
@@ -1354,7 +1628,7 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
             continue
         mean = float(np.mean([leakage[st][0] for st in rest])) / cond.leakage
         out.append(Finding(view.name, "leakage_power", where + ", their mean", written, mean,
-                           _rel(written, mean), tol))
+                           leakage_error(written, mean), tol))
     measured = []
     for g in groups:
         when = g.attr("when")
@@ -1371,11 +1645,15 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
         measured.append(value)
         written = float(g.attr("value"))
         out.append(Finding(view.name, "leakage_power", f'when "{when}"', written, value,
-                           _rel(written, value), tol))
+                           leakage_error(written, value), tol))
     every = {tuple(s.items()) for s in (dict(zip(view.inputs, b)) for b in
                                          itertools.product((0, 1), repeat=len(view.inputs)))}
     named = {tuple((n, Expr(g.attr("when")).single_state()[n]) for n in view.inputs) for g in groups}
-    out.append(_logical(view.name, "when", "leakage_power states", f"{len(named)} states",
+    if one:
+        measured.append(leakage[()][0] / cond.leakage)
+        named = {()}  # cell_leakage_power's
+    out.append(_logical(view.name, "when", "leakage_power states",
+                        "cell_leakage_power, the one state" if one else f"{len(named)} states",
                         f"{len(every)} input states", named == every))
     text = view.group.attr("cell_leakage_power")
     if text is None or not measured:
@@ -1385,8 +1663,126 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
         return out
     written = float(text)
     m = float(np.mean(measured))
-    out.append(Finding(view.name, "cell_leakage_power", "mean of the states", written, m,
-                       _rel(written, m), tol))
+    out.append(Finding(view.name, "cell_leakage_power", "its one state" if one else "mean of the states",
+                       written, m, leakage_error(written, m), tol))
+    return out
+
+
+def leakage_error(written: float, measured: float) -> float:
+    """|written / independent - 1|; against an independent leakage of exactly 0 (a cell
+    without devices, a filler) no relative error can be formed: 0 where the written one is
+    exactly 0 too, else infinite (exact equality)."""
+    if measured == 0:
+        return 0.0 if written == 0 else float("inf")
+    return _rel(written, measured)
+
+
+# ---------------------------------------------------------------- ties and the cell's kind
+
+def tie_constant(pulled_down: float, pulled_up: float, vdd: float) -> int | None:
+    """The constant an output holds from its DC points pulled to ground and to VDD through
+    TIE_LOAD: 1 where it stays within DC_LEVEL of VDD against both, 0 within DC_LEVEL of
+    ground against both, else None (it follows the pull: no channel holds it)."""
+    high = [v >= (1 - DC_LEVEL) * vdd for v in (pulled_down, pulled_up)]
+    low = [v <= DC_LEVEL * vdd for v in (pulled_down, pulled_up)]
+    return 1 if all(high) else 0 if all(low) else None
+
+
+def _check_ties(plan: Plan, cond: Conditions, pulls: dict) -> list[Finding]:
+    """Each constant output's written function against the constant the cell holds it at
+    (`tie_constant`), from this check's own DC points."""
+    view, out = plan.view, []
+    for o in constant_outputs(view):
+        written = view.functions[o].text
+        if (o, 0) not in pulls or (o, 1) not in pulls:
+            out.append(_logical(view.name, "function", o, written, "not measured", False))
+            continue
+        down, up = pulls[(o, 0)][1][o], pulls[(o, 1)][1][o]
+        found = tie_constant(down, up, cond.vdd)
+        measured = (str(found) if found is not None else "no constant: it follows the pull") + \
+            f" ({down:.6g} V pulled to ground, {up:.6g} V to VDD through {TIE_LOAD:g} ohm)"
+        out.append(_logical(view.name, "function", o, written, measured,
+                            found is not None and int(view.functions[o]({})) == found))
+    return out
+
+
+def stages_of(sub, rails: set[str]) -> list[tuple[set[str], set[str]]]:
+    """The channel-connected stages of a netlist's transistors: (the nets their channels
+    join, rails left out; the nets on their gates)."""
+    parent = {}
+
+    def root(n):
+        while parent.setdefault(n, n) != n:
+            n = parent[n]
+        return n
+
+    for t in sub.devices:
+        ends = [n for n in (t.d, t.s) if n not in rails]
+        for n in ends:
+            root(n)
+        if len(ends) == 2:
+            parent[root(ends[0])] = root(ends[1])
+    stages: dict[str, tuple[set[str], set[str]]] = {}
+    for n in list(parent):
+        stages.setdefault(root(n), (set(), set()))[0].add(n)
+    for t in sub.devices:
+        net = next((n for n in (t.d, t.s) if n not in rails), None)
+        if net is not None:
+            stages[root(net)][1].add(t.g)
+    return list(stages.values())
+
+
+def held_by_feedback(sub, pin: str, rails: set[str]) -> bool:
+    """Whether a feedback pair holds `pin`: it drives a stage (is one of its gates) whose
+    channels join a net that drives a stage (one of its gates) whose channels join the pin."""
+    stages = stages_of(sub, rails)
+    inner = {n for nets, gates in stages if pin in gates for n in nets if n != pin}
+    return any(pin in nets and gates & inner for nets, gates in stages)
+
+
+def netlist_outputs(sub, rails: set[str]) -> list[str]:
+    """The netlist's output pins: those its *.PININFO calls O; without one, the signal pins
+    on a transistor channel and on no gate."""
+    signal = [p for p in sub.pins if p not in rails]
+    if sub.pininfo:
+        return [p for p in signal if sub.pininfo.get(p) == "O"]
+    return [p for p in signal if any(p in (t.d, t.s) for t in sub.devices)
+            and not any(p == t.g for t in sub.devices)]
+
+
+def kind_findings(view: CellView, sub, cond: Conditions, pulls: dict) -> list[Finding]:
+    """The cell's kind as written against its netlist: is_filler_cell where it has no
+    device (transistor or diode) and no pin but its supplies, is_decap_cell where it has
+    devices and no pin but its supplies, dont_use and dont_touch where no output has a
+    function (no output pin, or none that its devices hold at a value: a tie's by
+    `tie_constant`), driver_type bus_hold on exactly the pins a feedback pair holds."""
+    rails = {view.power, view.ground}
+    attr = view.group.attr
+    signal = [p for p in sub.pins if p not in rails]
+    devices = len(sub.devices) + len(sub.diodes)
+    what = f"{devices} devices, signal pins {', '.join(signal) or 'none'}"
+    out = [_logical(view.name, "is_filler_cell", "the cell", attr("is_filler_cell") or "absent", what,
+                    (attr("is_filler_cell") == "true") == (not devices and not signal)),
+           _logical(view.name, "is_decap_cell", "the cell", attr("is_decap_cell") or "absent", what,
+                    (attr("is_decap_cell") == "true") == (bool(devices) and not signal))]
+    outputs = netlist_outputs(sub, rails)
+    held = {}
+    for o in outputs:  # a constant output has a function where the cell holds it
+        if o in view.outputs and o in constant_outputs(view) and (o, 0) in pulls and (o, 1) in pulls:
+            held[o] = tie_constant(pulls[(o, 0)][1][o], pulls[(o, 1)][1][o], cond.vdd) is not None
+        else:
+            held[o] = True
+    none = not any(held.values())
+    found = ("no output" if not outputs else "no output held at a value" if none else
+             f"outputs {', '.join(o for o in outputs if held[o])} with a function")
+    for a in ("dont_use", "dont_touch"):
+        out.append(_logical(view.name, a, "the cell", attr(a) or "absent", found, (attr(a) == "true") == none))
+    written = sorted(p.name for p in view.group.sub("pin") if p.attr("driver_type") == "bus_hold")
+    kinds = sorted({p.attr("driver_type") for p in view.group.sub("pin")} - {None, "bus_hold"})
+    found = sorted(p for p in signal if held_by_feedback(sub, p, rails))
+    out.append(_logical(view.name, "driver_type", "bus_hold pins",
+                        ", ".join(written) or "none" + (f" (and driver_type {', '.join(kinds)})" if kinds else ""),
+                        ", ".join(found) or "none held by a feedback pair", written == found and not kinds))
     return out
 
 
@@ -1395,13 +1791,18 @@ def _check_leakage(plan: Plan, cond: Conditions, leakage: dict) -> list[Finding]
 ENTRY_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                "fall_power", "hidden rise_power", "hidden fall_power", "leakage_power",
                "cell_leakage_power", "capacitance", "timing_sense", "when")
+# the logical entries of a cell's kind (every cell has them) and a tie's constant
+KIND_ENTRIES = ("is_filler_cell", "is_decap_cell", "dont_use", "dont_touch", "driver_type")
+REPORT_ORDER = ENTRY_ORDER + ("function",) + KIND_ENTRIES
 
 
-def verdict(findings: list[Finding], cells) -> Verdict:
-    """Every finding within its tolerance, every entry type of ENTRY_ORDER checked, and
-    every one of `cells` (and no other cell) found."""
+def verdict(findings: list[Finding], cells, needed=None) -> Verdict:
+    """Every finding within its tolerance, every entry type of `needed` (ENTRY_ORDER, where
+    not given: a library of combinational cells) checked, and every one of `cells` (and no
+    other cell) found."""
     items = {}
-    for entry in dict.fromkeys(ENTRY_ORDER + tuple(f.entry for f in findings)):
+    needed = ENTRY_ORDER if needed is None else tuple(needed)
+    for entry in dict.fromkeys(needed + tuple(f.entry for f in findings)):
         mine = {f.line(): Verdict(f.ok, f.error, f.tolerance, f"{f.line()}: {'ok' if f.ok else 'OVER'}")
                 for f in findings if f.entry == entry}
         items[entry] = each_gate(mine, entry) if mine else clean_gate(["never checked"], entry)
@@ -1429,12 +1830,12 @@ def report(findings: list[Finding], title: str, runs: int | None = None) -> str:
     lines = [title, "",
              f"{len(findings)} values compared, {len(bad)} outside their tolerance"
              + (f"; {runs} ngspice runs" if runs is not None else ""),
-             "error: |written / independent - 1| (capacitance means: beyond the written range's "
-             "width); input rise / input fall: the worst over values measured on a rising / a "
-             "falling input edge", "",
+             "error: |written / independent - 1| (the capacitance means of an input with arcs: beyond "
+             "the written range's width); input rise / input fall: the worst over values measured on a "
+             "rising / a falling input edge", "",
              f"{'entry':20s} {'n':>5s} {'tolerance':>10s} {'worst error':>12s} "
              f"{'input rise':>11s} {'input fall':>11s}  worst at"]
-    for entry in sorted(worst, key=lambda e: ENTRY_ORDER.index(e) if e in ENTRY_ORDER else 99):
+    for entry in sorted(worst, key=lambda e: REPORT_ORDER.index(e) if e in REPORT_ORDER else 99):
         f = worst[entry]
         mine = [x for x in findings if x.entry == entry]
         by_edge = []

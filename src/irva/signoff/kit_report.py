@@ -15,12 +15,17 @@ run folder (RUNS/<cell>__<corner>):
 - the shipped comparison (`shipped.py`): the median |ours / kit - 1| of each arc class
   (delay, slew, power, hidden) over the cell's points and of each delay and slew table
   alone, and of leakage over its states, within spec.toml's [shipped.plain] bounds;
-  every group the kit ships paired, with its sense and the kit's index points;
+  every group the kit ships paired, with its sense and the kit's index points; each
+  class the kit ships for the cell compared (accept.needed_classes: a cell without logic
+  arcs is judged on its leakage, and the antenna and the bus holder on their pin's hidden
+  power too); its pin capacitance against the kit's, reported (no bound);
 - the independent check (`independent.py`) at spec.toml's [independent] points: run
   once on a library of every cell that has a Liberty (in its own run folder), its
   findings read per cell; each entry type the cell has must be checked and within its
-  tolerance. Should that run fail, each cell is checked on its own, and a cell whose
-  check fails fails.
+  tolerance (a cell's kind, and a tie's function, among them). Should that run fail,
+  each cell is checked on its own, and a cell whose check fails fails;
+- Yosys maps cmp4 with the kit library and proves it, and where the library holds both
+  tie cells, tests/cases/ties.v with `hilomap` onto them.
 
 A cell is in the kit library only if every one of these passes; else it is left out,
 with the figure that missed. The kit library (the passing cells merged) and the report
@@ -51,13 +56,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .accept import compared, missed, shipped_items
+from .accept import NEEDED_CLASSES, compared, missed, needed_classes, shipped_items
 from .gates import Verdict, clean_gate, each_gate
 from .independent import check_library
-from .shipped import per_cell_medians, stands_for
+from .shipped import capacitance_rows, per_cell_medians, stands_for
 from .spec import SPEC
 from .sta import read_check_each
-from .yosys_check import map_and_prove
+from .yosys_check import TIES, library_cells, map_and_prove
 from ..errors import IrvaError
 from ..liberty import merge
 from ..liberty_parse import Group, parse, table_values
@@ -77,8 +82,11 @@ ENTRIES = {"cell_rise": "c_rise", "cell_fall": "c_fall", "rise_transition": "t_r
            "fall_transition": "t_fall", "rise_power": "p_rise", "fall_power": "p_fall",
            "hidden rise_power": "h_rise", "hidden fall_power": "h_fall", "stage rise_power": "s_rise",
            "stage fall_power": "s_fall", "leakage_power": "leak",
-           "cell_leakage_power": "c_leak", "capacitance": "cap", "timing_sense": "sense", "when": "when"}
-LOGICAL = ("timing_sense", "when")
+           "cell_leakage_power": "c_leak", "capacitance": "cap", "timing_sense": "sense", "when": "when",
+           "function": "func", "is_filler_cell": "fill", "is_decap_cell": "decap", "dont_use": "d_use",
+           "dont_touch": "d_tch", "driver_type": "driver"}
+LOGICAL = ("timing_sense", "when", "function", "is_filler_cell", "is_decap_cell", "dont_use", "dont_touch",
+           "driver_type")
 
 
 # ---------------------------------------------------------------- the record
@@ -160,6 +168,8 @@ class CellCheck:
     leakage: tuple[list[float], list[float]] | None = None  # ours, the kit's, per state
     findings: list | None = None  # independent.Finding of the cell; None: not checked
     needed_entries: tuple[str, ...] = ()  # entry types the independent check must cover
+    needed_classes: tuple[str, ...] = NEEDED_CLASSES  # arc classes the kit ships for it (accept.needed_classes)
+    capacitance: list | None = None  # (label, ours, the kit's) per pin capacitance value: information
     independent_problems: list[str] = field(default_factory=list)  # its run failed
     points: dict[str, int] | None = None  # the Liberty's table values (`liberty_points`)
 
@@ -177,7 +187,7 @@ def judge(c: CellCheck, bounds: dict) -> dict[str, Verdict]:
         items["liberty"] = clean_gate(c.liberty_problems, "Liberty")
         return items
     items["OpenSTA"] = clean_gate(["not run"] if c.sta is None else c.sta, "OpenSTA read")
-    items.update(shipped_items(c.cell, c.errors, c.leakage, c.shipped_problems, bounds))
+    items.update(shipped_items(c.cell, c.errors, c.leakage, c.shipped_problems, bounds, c.needed_classes))
     items.update(independent_items(c))
     return items
 
@@ -206,15 +216,30 @@ def cell_verdict(c: CellCheck, bounds: dict) -> Verdict:
 
 def needed_entries(cell: Group) -> tuple[str, ...]:
     """The independent check's entry types a cell must have findings of: every table
-    kind it writes, hidden power where an input carries a group of states in which its
-    edge moves no output, an input stage's where it carries one of states in which its
-    edge moves one, leakage, pin capacitance, timing_sense and `when` (every leakage
-    state has one)."""
-    out = ["leakage_power", "cell_leakage_power", "capacitance", "timing_sense", "when"]
+    kind it writes, hidden power where an input (or inout) pin carries a group of states in
+    which its edge moves no output, an input stage's where it carries one of states in which
+    its edge moves one, leakage_power where a source drives some pin (or the cell writes a
+    group), cell_leakage_power, pin capacitance where a source drives some pin,
+    timing_sense where it has a timing group, `when` (the leakage states have one), a
+    constant output's function, and the cell's kind (is_filler_cell, is_decap_cell,
+    dont_use, dont_touch, driver_type), which every cell has."""
+    pins = cell.sub("pin")
+    driven = [p for p in pins if p.attr("direction") in ("input", "inout")]
+    out = ["cell_leakage_power", "when", "is_filler_cell", "is_decap_cell", "dont_use", "dont_touch",
+           "driver_type"]
+    if driven or cell.sub("leakage_power"):
+        out.append("leakage_power")
+    if driven:
+        out.append("capacitance")
+    if any(p.sub("timing") for p in pins):
+        out.append("timing_sense")
+    if any(p.attr("direction") == "output" and p.attr("function") is not None
+           and not re.search(r"[A-Za-z_]", p.attr("function")) for p in pins):
+        out.append("function")
     for pin in cell.sub("pin"):
         for g in pin.sub("internal_power") + pin.sub("timing"):
             kind = ""
-            if pin.attr("direction") == "input":
+            if pin.attr("direction") in ("input", "inout"):
                 still = stands_for(cell, pin.name, pin.name, g.attr("when"), hidden=True)
                 kind = "hidden " if still else "stage "
             out += [kind + t.type for t in g.groups if t.type in TABLES]
@@ -254,6 +279,8 @@ def check_cells(cells: list[str], liberty_dir: Path, runs: Path, corner: str, sh
         if name not in kit_cells:
             c.shipped_problems.append("the kit ships no such cell")
             continue
+        c.needed_classes = needed_classes(ref.one("cell", name))
+        c.capacitance = capacitance_rows(group, ref.one("cell", name))
         try:
             c.errors, c.leakage, problems, notes = compared(group, ref.one("cell", name))
         except IrvaError as e:  # the comparison crashed: the cell fails, naming it
@@ -407,8 +434,13 @@ def shipped_medians(c: CellCheck) -> dict[str, float]:
     """Median |ours / kit - 1| per class over the cell's points, and over its leakage states."""
     out = {k: v for (_, k), v in per_cell_medians(c.errors or []).items()}
     if c.leakage and c.leakage[0]:
-        with np.errstate(divide="ignore", invalid="ignore"):
-            out["leakage"] = float(np.median(np.abs(np.array(c.leakage[0]) / np.array(c.leakage[1]) - 1)))
+        ours, kit = np.array(c.leakage[0]), np.array(c.leakage[1])
+        if (kit != 0).any():  # the states the kit's leakage is not 0 in (a filler's is 0)
+            out["leakage"] = float(np.median(np.abs(ours[kit != 0] / kit[kit != 0] - 1)))
+        else:  # against 0: exact, or not at all
+            out["leakage"] = 0.0 if (ours == 0).all() else float("inf")
+    if c.capacitance:
+        out["cap"] = float(np.median([abs(a / b - 1) for _, a, b in c.capacitance]))
     return out
 
 
@@ -423,19 +455,33 @@ def worst_entries(c: CellCheck) -> dict[str, tuple[float, bool]]:
 
 
 # the design Yosys maps with the kit library and proves against its RTL (as it does with
-# every library `make` writes, tests/test_yosys.py)
+# every library `make` writes, tests/test_yosys.py), and where the library holds both tie
+# cells, the design of constants whose tie cells `hilomap` places
 YOSYS_DESIGN = REPO / "tests" / "cases" / "cmp4.v"
+TIES_DESIGN = REPO / "tests" / "cases" / "ties.v"
 
 
 def yosys_problems(library: Path) -> list[str]:
     """Yosys maps YOSYS_DESIGN with `library` alone and proves the netlist equivalent to
-    its RTL: what went wrong (nothing: it did)."""
-    with tempfile.TemporaryDirectory() as folder:
-        try:
-            result = map_and_prove(Path(library), YOSYS_DESIGN, YOSYS_DESIGN.stem, Path(folder))
-        except (IrvaError, OSError) as e:  # a library that cannot be read or found
-            return [f"Yosys: {e}"]
-    return [] if result.get("proof") == "pass" else [f"Yosys: the proof of {YOSYS_DESIGN.stem} did not pass"]
+    its RTL, and, where the library holds both tie cells (yosys_check.TIES), TIES_DESIGN
+    with `hilomap` onto them: what went wrong (nothing: it did)."""
+    designs = [(YOSYS_DESIGN, None)]
+    try:
+        if set(TIES[::2]) <= library_cells(Path(library)):
+            designs.append((TIES_DESIGN, TIES))
+    except Exception:  # unreadable: map_and_prove names it below
+        pass
+    problems = []
+    for design, ties in designs:
+        with tempfile.TemporaryDirectory() as folder:
+            try:
+                result = map_and_prove(Path(library), design, design.stem, Path(folder), ties)
+            except (IrvaError, OSError) as e:  # a library that cannot be read or found
+                problems.append(f"Yosys: {e}")
+                continue
+        if result.get("proof") != "pass":
+            problems.append(f"Yosys: the proof of {design.stem} did not pass")
+    return problems
 
 
 def git_state(out: Path | None = None) -> str:
@@ -461,13 +507,15 @@ def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_
     lines = [f"The kit's cells at {corner}: cost, the kit's tables, OpenSTA, the independent check", "",
              f"{len(checks)} cells, {len(passed)} in the kit library, {len(checks) - len(passed)} left out.",
              f"medians: |ours / kit - 1| per class (%), over the kit's index points (leakage: over the "
-             f"cell's states); bounds (spec.toml [shipped.plain]): "
-             + ", ".join(f"{k} {bounds[k] * 100:g} %" for k in CLASSES + ("leakage",)) + ".",
+             f"cell's states; a filler's against the kit's 0: 0.00 where ours is exactly 0); bounds (spec.toml "
+             "[shipped.plain]): " + ", ".join(f"{k} {bounds[k] * 100:g} %" for k in CLASSES + ("leakage",))
+             + "; cap: the pin capacitance's (capacitance, rise, fall, the ranges' ends), information, "
+             "no bound.",
              "CPU s: user + sys of irva and all it started; wall s (workers); sessions: ngspice sessions; "
              "points: values of the cell_rise .. fall_power tables (cell.json).", ""]
     head = (f"{'cell':{width}s} {'CPU s':>8s} {'wall s (w)':>12s} {'sess':>5s} {'points':>7s} "
             f"{'OpenSTA':>8s} "
-            + " ".join(f"{k:>7s}" for k in CLASSES + ("leakage",))
+            + " ".join(f"{k:>7s}" for k in CLASSES + ("leakage", "cap"))
             + f" {'retry':>5s} {'slow':>4s}  verdict")
     lines += [head, "-" * len(head)]
     for c in checks:
@@ -475,13 +523,14 @@ def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_
         cost = (f"{r['cpu_seconds']:8.1f} {r['wall_seconds']:8.1f} ({r['workers']:d}) {r['sessions']:5d} "
                 f"{r['table_points']:7d}" if r else f"{'-':>8s} {'-':>12s} {'-':>5s} {'-':>7s}")
         sta = "-" if c.sta is None else ("clean" if not c.sta else f"{len(c.sta)} bad")
-        meds = f"{sta:>8s} " + " ".join(_pct(med.get(k), 7) for k in CLASSES + ("leakage",))
+        meds = f"{sta:>8s} " + " ".join(_pct(med.get(k), 7) for k in CLASSES + ("leakage", "cap"))
         retries = f"{len(r['retries']):5d} {len(r['slow_nodes']):4d}" if r else f"{'-':>5s} {'-':>4s}"
         fail = missed(verdicts[c.cell])
         verdict = "in" if not fail else f"left out ({len(fail)} miss{'es' if len(fail) > 1 else ''})"
         lines.append(f"{c.cell:{width}s} {cost} {meds} {retries}  {verdict}")
-    lines += ["", "The independent check: worst |written / independent - 1| per entry type (%; timing_sense "
-              "and `when`: ok or BAD; -: the cell has no such entry; none: it has, and none was checked)",
+    lines += ["", "The independent check: worst |written / independent - 1| per entry type (%; the logical "
+              "ones, timing_sense, `when`, a tie's function and the cell's kind: ok or BAD; -: the cell has no "
+              "such entry; none: it has, and none was checked)",
               "tolerances: " + ", ".join(f"{e} {SPEC['independent'][k] * 100:g} %" for e, k in (
                   ("delay", "delay"), ("transition", "transition"), ("power", "power"),
                   ("hidden", "hidden_power"), ("leakage", "leakage"), ("capacitance", "capacitance")))
@@ -541,8 +590,9 @@ def report(checks: list[CellCheck], bounds: dict, run: dict, command: str, made_
               "", "Kit library: " + (f"{library}, the {len(passed)} cells marked in; "
                                      + (f"OpenSTA's read and Yosys's map found problems: "
                                         f"{'; '.join(library_problems)}" if library_problems
-                                        else "OpenSTA reads it clean, and Yosys maps cmp4 with it and proves "
-                                        "the netlist equivalent to its RTL") if library else
+                                        else "OpenSTA reads it clean, and Yosys maps cmp4 (and, with its tie "
+                                        "cells, ties by hilomap) with it and proves each netlist equivalent to "
+                                        "its RTL") if library else
                                      "not written: " + ("; ".join(library_problems) or "no cell passed"))]
     if own:
         lines.append(f"  not in it: {', '.join(own)}, the project's own cell{'s' if len(own) > 1 else ''} "

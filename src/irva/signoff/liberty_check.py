@@ -1,7 +1,17 @@
 """Strict Liberty checks that OpenSTA does not make (it accepts unknown attributes
 silently): attribute names per group from the Liberty reference, table shapes and
 index values against their templates, finite numbers, and `function` / `when`
-expressions over the cell's own pins."""
+expressions over the cell's own pins.
+
+The cells without logic arcs are held to their kind: a filler (`is_filler_cell`) and a
+decap (`is_decap_cell`) have no pin but their supplies, and are not both; an output whose
+`function` is a constant (a tie: "1" or "0") has no timing or power group, one whose
+function names an input has a timing group; an `inout` pin is a bus holder's
+(`driver_type : bus_hold`, the only driver_type Irva writes) and carries no function, an
+input's capacitance and its pin-level power groups; a cell none of whose outputs has a
+function (a filler, a decap, an antenna diode, a bus holder) is `dont_use` and `dont_touch`,
+since a tool must neither map logic onto it nor remove it as logic that drives nothing.
+Boolean attributes read `true` or `false`."""
 from __future__ import annotations
 
 import itertools
@@ -33,13 +43,14 @@ ALLOWED = {
     "char_config": {"internal_power_calculation"},
     "lu_table_template": {"variable_1", "variable_2", "variable_3", "index_1", "index_2", "index_3"},
     "power_lut_template": {"variable_1", "variable_2", "index_1", "index_2"},
-    "cell": {"area", "cell_footprint", "cell_leakage_power", "dont_use", "dont_touch"},
+    "cell": {"area", "cell_footprint", "cell_leakage_power", "dont_use", "dont_touch", "is_filler_cell",
+             "is_decap_cell"},
     "pg_pin": {"pg_type", "voltage_name"},
     "leakage_power": {"value", "when", "related_pg_pin"},
     "pin": {
         "direction", "function", "capacitance", "rise_capacitance", "fall_capacitance",
         "rise_capacitance_range", "fall_capacitance_range", "max_transition", "max_capacitance",
-        "min_capacitance", "related_power_pin", "related_ground_pin",
+        "min_capacitance", "related_power_pin", "related_ground_pin", "driver_type",
     },
     "timing": {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
     "internal_power": {"related_pin", "related_pg_pin", "when"},
@@ -59,6 +70,9 @@ CHILDREN = {
 }
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 TIMING_TYPES = {"combinational"}
+DIRECTIONS = ("input", "output", "inout")
+BOOLEANS = ("dont_use", "dont_touch", "is_filler_cell", "is_decap_cell")  # cell attributes: true or false
+DRIVER_TYPES = {"bus_hold"}  # on an inout pin held by a feedback pair; Irva writes no other
 
 
 class ExprError(ValueError):
@@ -178,7 +192,10 @@ def _check_leakage_cell(cell: Group, problems: list[str], where: str) -> None:
     pins = {p.name: p for p in cell.sub("pin")}
     _number(cell.attr("area"), "area", problems, where, positive=True)
     _number(cell.attr("cell_leakage_power"), "cell_leakage_power", problems, where)
-    if not cell.sub("leakage_power"):
+    # a state per level of the pins a source holds (inputs, a bus holder's inout pin); a
+    # cell with none (a tie, a decap, a filler) has one state, its cell_leakage_power
+    held = [n for n, p in pins.items() if p.attr("direction") in ("input", "inout")]
+    if held and not cell.sub("leakage_power"):
         problems.append(f"{where}: a leakage-only library's cell without leakage_power")
     for lk in cell.sub("leakage_power"):
         _number(lk.attr("value"), "leakage_power value", problems, where)
@@ -236,28 +253,31 @@ def _number(text, what, problems, where, positive=False) -> float | None:
 def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -> None:
     pins = {p.name: p for p in cell.sub("pin")}
     inputs = [n for n, p in pins.items() if p.attr("direction") == "input"]
+    inouts = [n for n, p in pins.items() if p.attr("direction") == "inout"]
+    driven = inputs + inouts  # the pins a source outside the cell drives
     for n, p in pins.items():
-        if p.attr("direction") not in ("input", "output"):
+        if p.attr("direction") not in DIRECTIONS:
             problems.append(f"{where}: pin {n}: direction {p.attr('direction')!r}")
     _number(cell.attr("area"), "area", problems, where, positive=True)
     _number(cell.attr("cell_leakage_power"), "cell_leakage_power", problems, where)
+    _kind(cell, pins, problems, where)
     pg = {g.name for g in cell.sub("pg_pin")}
     for lk in cell.sub("leakage_power"):
         _number(lk.attr("value"), "leakage_power value", problems, where)
         _expr(lk.attr("when"), set(pins), problems, f"{where}: leakage_power")
-    for n in inputs:
+    for n in driven:
         p = pins[n]
         for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
             _number(p.attr(a), f"pin {n} {a}", problems, where, positive=True)
         if p.sub("timing"):
-            problems.append(f"{where}: input {n} has a timing group")
+            problems.append(f"{where}: {p.attr('direction')} {n} has a timing group")
         for ip in p.sub("internal_power"):  # hidden power: no related_pin, 1-D tables
             w = f"{where}: pin {n} hidden internal_power when {ip.attr('when')}"
             if ip.attr("related_pin") is not None:
-                problems.append(f"{w}: related_pin on an input's internal_power")
+                problems.append(f"{w}: related_pin on an {p.attr('direction')}'s internal_power")
             if ip.attr("related_pg_pin") is not None and ip.attr("related_pg_pin") not in pg:
                 problems.append(f"{w}: related_pg_pin is not a pg_pin")
-            _expr(ip.attr("when"), set(inputs) - {n}, problems, w)
+            _expr(ip.attr("when"), set(driven) - {n}, problems, w)
             if {g.type for g in ip.groups} != {"rise_power", "fall_power"}:
                 problems.append(f"{w}: tables {sorted(g.type for g in ip.groups)}")
             for g in ip.groups:
@@ -265,17 +285,33 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
                 if tmpl is not None and tmpl.attr("variable_2") is not None:
                     problems.append(f"{w} {g.type}: template {g.name} is not 1-D")
                 _table(g, templates, problems, f"{w} {g.type}", allow_negative=True)
-        _disjoint_pin_groups(n, p.sub("internal_power"), [x for x in inputs if x != n], problems, where)
+        _disjoint_pin_groups(n, p.sub("internal_power"), [x for x in driven if x != n], problems, where)
     for n, p in pins.items():
         for a in ("related_power_pin", "related_ground_pin"):
             if p.attr(a) is not None and p.attr(a) not in pg:
                 problems.append(f"{where}: pin {n}: {a} {p.attr(a)} is not a pg_pin")
+        _driver_type(n, p, problems, where)
+        if p.attr("direction") == "inout" and p.attr("function") is not None:
+            problems.append(f"{where}: inout {n} has a function {p.attr('function')!r}: a bus holder's pin is "
+                            "driven from outside, the cell only holds it")
         if p.attr("direction") != "output":
             continue
         if p.attr("function") is None:
             problems.append(f"{where}: output {n} has no function")
+            constant = False
         else:
             _expr(p.attr("function"), set(inputs), problems, f"{where}: pin {n} function")
+            constant = _constant(p.attr("function"))
+        if constant:  # a tie: nothing switches it, so it has no table and no load to end one at
+            extra = sorted({g.type for g in p.groups})
+            if extra:
+                problems.append(f"{where}: output {n} of the constant function {p.attr('function')!r} has "
+                                f"{' and '.join(extra)} groups: no edge of any pin moves it")
+            if p.attr("max_capacitance") is not None:
+                _number(p.attr("max_capacitance"), f"pin {n} max_capacitance", problems, where, positive=True)
+            continue
+        if p.attr("function") is not None and not p.sub("timing"):
+            problems.append(f"{where}: output {n} of function {p.attr('function')!r} has no timing group")
         # the load a tool may put on the output: without it, nothing says where the
         # tables end (the check of the tables' last load against it could not be made)
         if p.attr("max_capacitance") is None:
@@ -308,6 +344,49 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
             _expr(ip.attr("when"), set(inputs), problems, w)
             for g in ip.groups:
                 _table(g, templates, problems, f"{w} {g.type}", allow_negative=True)
+
+
+def _constant(function: str) -> bool:
+    """Whether a `function` names no pin: a constant ("1", "0", "!0" ...)."""
+    return not re.search(r"[A-Za-z_]", function)
+
+
+def _kind(cell: Group, pins: dict[str, Group], problems: list[str], where: str) -> None:
+    """The cell attributes of the cells without logic arcs: booleans read true or false; a
+    filler or a decap has no pin but its supplies (pg_pin), and is not both; a cell none
+    of whose outputs has a function is dont_use and dont_touch."""
+    flags = {}
+    for a in BOOLEANS:
+        v = cell.attr(a)
+        if v is not None and v not in ("true", "false"):
+            problems.append(f"{where}: {a} is {v!r}, not true or false")
+        flags[a] = v == "true"
+    for a, what in (("is_filler_cell", "a filler"), ("is_decap_cell", "a decap")):
+        if flags[a] and pins:
+            problems.append(f"{where}: {a} on a cell with pins {', '.join(pins)}: {what} has no pin but its "
+                            "supplies")
+    if flags["is_filler_cell"] and flags["is_decap_cell"]:
+        problems.append(f"{where}: is_filler_cell and is_decap_cell both true: a filler holds no device, a "
+                        "decap does")
+    if not any(p.attr("direction") == "output" and p.attr("function") is not None for p in pins.values()):
+        for a in ("dont_use", "dont_touch"):
+            if not flags[a]:
+                problems.append(f"{where}: no output has a function, and {a} is not true: a tool would "
+                                + ("map logic onto a cell that has none" if a == "dont_use" else
+                                   "remove it as logic that drives nothing"))
+
+
+def _driver_type(name: str, pin: Group, problems: list[str], where: str) -> None:
+    """driver_type bus_hold on an inout pin, and an inout pin only with it: Irva writes an
+    inout pin for a bus holder alone, and no other driver_type."""
+    kind, direction = pin.attr("driver_type"), pin.attr("direction")
+    if kind is not None and kind not in DRIVER_TYPES:
+        problems.append(f"{where}: pin {name}: driver_type {kind!r} (Irva writes bus_hold alone)")
+    elif kind is not None and direction != "inout":
+        problems.append(f"{where}: {direction} {name} has driver_type {kind}: a bus holder's pin is inout")
+    if direction == "inout" and kind is None:
+        problems.append(f"{where}: inout {name} has no driver_type bus_hold: Irva writes an inout pin for a "
+                        "bus holder alone")
 
 
 def _disjoint_pin_groups(pin: str, groups: list[Group], others: list[str], problems: list[str],

@@ -26,6 +26,16 @@ tables over other axes, a table none of whose kit points lies in our index. A
 timing_sense that differs from the kit's fails the command line's verdict
 (`pairing_verdict`). A table whose index lacks some kit point is compared by
 interpolating ours at the kit's points inside our index, and listed as a note.
+
+The cells without logic arcs: a pin-level internal_power group of an input or an inout
+pin (the antenna's A, the bus holder's SH) is hidden power, as every pin-level group is:
+no edge of the pin moves an output (those cells have none). A cell of one input state
+(no pin a source drives: a tie, a decap, a filler), for which the kit writes no
+leakage_power group, is compared by its cell_leakage_power. Where the kit's leakage is
+0 (the fillers) no relative error can be formed: ours must be within spec.toml's
+absolute `leakage_zero` of it, 0, so exactly 0 (a cell without devices draws nothing).
+Pin capacitance (capacitance, rise and fall, and their ranges) is compared and reported
+(`scalar_rows`), not gated: spec.toml has no capacitance bound against the kit.
 """
 from __future__ import annotations
 
@@ -37,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gates import Verdict, clean_gate, each_gate, leakage_gate, median_gate
+from .gates import Verdict, clean_gate, each_gate, leakage_gate, median_gate, zero_gate
 from .liberty_check import parse_expr
 from .spec import SPEC
 from ..errors import IrvaError
@@ -99,7 +109,7 @@ def stands_for(cell: Group, pin: str, related: str, when: str | None, hidden: bo
     hidden power (`hidden`, `pin` the input itself), switches no output, as the cell's
     `function`s say. A `when` may name outputs where they do not move with the edge;
     one that holds on one side of the edge only, or names the related pin, is an error."""
-    inputs = [p.name for p in cell.sub("pin") if p.attr("direction") == "input"]
+    inputs = driven(cell)
     others = [n for n in inputs if n != related]
     functions = {p.name: parse_expr(p.attr("function"), set(inputs))
                  for p in cell.sub("pin") if p.attr("direction") == "output" and p.attr("function")}
@@ -121,6 +131,12 @@ def stands_for(cell: Group, pin: str, related: str, when: str | None, hidden: bo
         if (not switched) if hidden else (pin in switched):
             found.append(bits)
     return frozenset(found)
+
+
+def driven(cell: Group) -> list[str]:
+    """The pins a source outside the cell drives: its inputs and inout pins (a bus
+    holder's), in pin order."""
+    return [p.name for p in cell.sub("pin") if p.attr("direction") in ("input", "inout")]
 
 
 def pair_groups(ours: Group, shipped: Group, pin: str, kind: str, hidden: bool
@@ -267,7 +283,7 @@ def compare_cell(ours: Group, shipped: Group, pairing: Pairing | None = None) ->
             raise IrvaError(ours.name, "shipped", f"the kit ships groups on pin {kit_pin.name}, which ours "
                             "lacks: they cannot be compared")
     for pin in ours.sub("pin"):
-        hidden = pin.attr("direction") == "input"
+        hidden = pin.attr("direction") in ("input", "inout")  # pin-level groups: hidden power
         kinds = ("internal_power",) if hidden else ("timing", "internal_power")
         kit_pin = shipped.sub("pin", pin.name)
         others = {g.type for p in kit_pin for g in p.groups if g.type not in kinds}
@@ -323,25 +339,47 @@ def compare_libraries(mine: Group, ref: Group, pairing: Pairing | None = None) -
     return errors
 
 
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+
+
+def capacitance_rows(cell: Group, kit_cell: Group) -> list[tuple[str, float, float]]:
+    """Pin capacitance, ours against the kit's, of every pin a source drives (input or
+    inout) where both write it: capacitance, rise and fall, and each range's ends (pF).
+    Information: spec.toml has no bound for it."""
+    rows = []
+    for pin in (p for p in cell.sub("pin") if p.attr("direction") in ("input", "inout")):
+        theirs = kit_cell.sub("pin", pin.name)
+        if len(theirs) != 1:
+            continue
+        for a in CAPACITANCES:
+            if pin.attr(a) is not None and theirs[0].attr(a) is not None:
+                rows.append((f"{cell.name} {pin.name} {a}", float(pin.attr(a)), float(theirs[0].attr(a))))
+        for a in RANGES:
+            mine, kit = pin.cattr(a), theirs[0].cattr(a)
+            if mine is not None and kit is not None and len(mine) == len(kit) == 2:
+                rows += [(f"{cell.name} {pin.name} {a} {end}", float(x), float(y))
+                         for end, x, y in zip(("min", "max"), mine, kit)]
+    return rows
+
+
 def scalar_rows(mine: Group, ref: Group) -> list[tuple[str, float, float]]:
-    """Leakage and input capacitance, ours against shipped: (label, ours, shipped)."""
+    """Leakage and pin capacitance, ours against shipped: (label, ours, shipped)."""
     rows = []
     for cell in kit_cells(mine, ref):
         rc = ref.one("cell", cell.name)
         rows.append((f"{cell.name} cell_leakage_power", float(cell.attr("cell_leakage_power")),
                      float(rc.attr("cell_leakage_power"))))
         rows += [(f"{cell.name} leakage_power when {w}", a, b)
-                 for w, a, b in leakage_pairs(cell, rc)]
-        for pin in (p for p in cell.sub("pin") if p.attr("direction") == "input"):
-            for a in ("rise_capacitance", "fall_capacitance"):
-                rows.append((f"{cell.name} {pin.name} {a}", float(pin.attr(a)),
-                             float(rc.one("pin", pin.name).attr(a))))
+                 for w, a, b in leakage_pairs(cell, rc) if w != "cell_leakage_power"]
+        rows += capacitance_rows(cell, rc)
     return rows
 
 
 def _leakage_minterms(cell: Group, when: str) -> frozenset:
-    """The input states (outputs set by the cell's functions) where `when` holds."""
-    inputs = [p.name for p in cell.sub("pin") if p.attr("direction") == "input"]
+    """The input states (outputs set by the cell's functions) where `when` holds; the
+    inputs are the pins a source drives (`driven`: an inout pin too)."""
+    inputs = driven(cell)
     outputs = {p.name: parse_expr(p.attr("function"), set(inputs))
                for p in cell.sub("pin") if p.attr("direction") == "output"}
     cond = parse_expr(when, set(inputs) | set(outputs))
@@ -358,7 +396,12 @@ def leakage_pairs(cell: Group, shipped: Group) -> list[tuple[str, float, float]]
     """(when, ours, shipped) per leakage state the kit ships, states paired by the input
     states they hold in (an output literal adds nothing); a kit group that lumps several
     states is paired with the mean of ours over them. A kit state that pairs with none
-    of ours is an error naming the cell and the state."""
+    of ours is an error naming the cell and the state. A cell of one input state (no
+    pin a source drives: a tie, a decap, a filler) for which the kit writes no
+    leakage_power with `when` pairs its cell_leakage_power ("cell_leakage_power", ours,
+    the kit's): the mean of its one state is that state."""
+    if not driven(cell) and not any(g.attr("when") for g in shipped.sub("leakage_power")):
+        return [("cell_leakage_power", _leakage_value(cell), _leakage_value(shipped))]
     ours = {_leakage_minterms(cell, g.attr("when")): float(g.attr("value"))
             for g in cell.sub("leakage_power")}
     single = {next(iter(k)): v for k, v in ours.items() if len(k) == 1}
@@ -378,6 +421,33 @@ def leakage_pairs(cell: Group, shipped: Group) -> list[tuple[str, float, float]]
             raise IrvaError(cell.name, "shipped leakage", f"the kit's leakage_power when \"{g.attr('when')}\" "
                             f"pairs with no state of ours: {why}")
     return out
+
+
+def _leakage_value(cell: Group) -> float:
+    """A cell's cell_leakage_power; missing or no number is the comparison's refusal."""
+    try:
+        return float(cell.attr("cell_leakage_power"))
+    except (TypeError, ValueError):
+        raise IrvaError(cell.name, "shipped leakage", f"cell_leakage_power is "
+                        f"{cell.attr('cell_leakage_power')!r}, not a number") from None
+
+
+def leakage_items(cell: str, ours: list[float], kit: list[float], bounds: dict,
+                  what: str | None = None) -> dict[str, Verdict]:
+    """The leakage gates of one cell, by name: the median |ours / kit - 1| over the
+    states whose kit leakage is not 0 ("leakage", bound `bounds["leakage"]`, its text
+    opening with `what`, "<cell> leakage" where not given), and where the kit's is 0 (a
+    filler), |ours| within `bounds["leakage_zero"]` ("leakage of zero")."""
+    zero = [k for k, v in enumerate(kit) if v == 0]
+    rest = [k for k in range(len(kit)) if k not in zero]
+    items = {}
+    if rest:
+        items["leakage"] = leakage_gate([ours[k] for k in rest], [kit[k] for k in rest], bounds["leakage"],
+                                        what or f"{cell} leakage")
+    if zero:
+        items["leakage of zero"] = zero_gate([ours[k] for k in zero], bounds["leakage_zero"],
+                                             f"{cell} leakage of zero", [f"state {k}" for k in zero])
+    return items
 
 
 def per_cell_medians(errors: list[TableError]) -> dict[tuple[str, str], float]:
@@ -435,10 +505,15 @@ def leakage_by_cell(mine: Group, ref: Group) -> dict[str, tuple[list[float], lis
     return out
 
 
-def leakage_verdicts(pairs: dict[str, tuple[list[float], list[float]]], bound: float) -> Verdict:
-    """Each cell's median |ours / shipped - 1| over its states within `bound`."""
-    return each_gate({cell: leakage_gate(ours, shipped, bound, cell)
-                      for cell, (ours, shipped) in pairs.items()}, "shipped leakage")
+def leakage_verdicts(pairs: dict[str, tuple[list[float], list[float]]], bound: float,
+                     zero: float = SPEC["shipped"]["plain"]["leakage_zero"]) -> Verdict:
+    """Each cell's median |ours / shipped - 1| over its states within `bound`; where the
+    kit's leakage is 0, |ours| within `zero` (`leakage_items`)."""
+    items = {}
+    for cell, (ours, shipped) in pairs.items():
+        mine = leakage_items(cell, ours, shipped, {"leakage": bound, "leakage_zero": zero}, cell)
+        items[cell] = mine["leakage"] if list(mine) == ["leakage"] else each_gate(mine, cell)
+    return each_gate(items, "shipped leakage")
 
 
 def histogram(values: np.ndarray, width: int = 50) -> list[str]:
@@ -482,7 +557,10 @@ def hidden_summary(mine: Group) -> list[str]:
     energy on the edges that move an output), or why it has none."""
     lines = []
     for cell in mine.sub("cell"):
-        inputs = [p for p in cell.sub("pin") if p.attr("direction") == "input"]
+        inputs = [p for p in cell.sub("pin") if p.attr("direction") in ("input", "inout")]
+        if not inputs:
+            lines.append(f"  {cell.name:16s} none: no pin a source drives")
+            continue
         if not any(p.sub("internal_power") for p in inputs):
             names = ", ".join(p.name for p in inputs)
             lines.append(f"  {cell.name:16s} none: every edge of {names} moves an output in every "
@@ -532,9 +610,11 @@ def report(errors: list[TableError], title: str, bounds: dict[str, float],
         lines += ["", "Hidden power per cell:"] + list(hidden)
     if scalars:
         lines += ["", f"Leakage (pW; bound {bounds.get('leakage', float('nan')) * 100:.0f} % median over a "
-                  "cell's states) and input capacitance (pF, information):"]
+                  "cell's states; against a kit leakage of 0, ours exactly 0) and pin capacitance (pF, "
+                  "information: spec.toml has no bound for it):"]
         for label, mine, theirs in scalars:
-            lines.append(f"  {label:48s} {mine:10.5g} {theirs:10.5g}  {(mine / theirs - 1)*100:+7.2f} %")
+            off = f"{(mine / theirs - 1)*100:+7.2f} %" if theirs else ("  exact" if mine == 0 else "  not 0")
+            lines.append(f"  {label:48s} {mine:10.5g} {theirs:10.5g}  {off}")
     return "\n".join(lines) + "\n"
 
 

@@ -55,16 +55,29 @@ def abc_view(liberty: Path, out_dir: Path) -> Path:
     return path
 
 
-def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path) -> dict:
+# the kit's tie cells and their outputs, as `hilomap` takes them (map.tcl's IRVA_TIES)
+TIES = ("sg13g2_tiehi", "L_HI", "sg13g2_tielo", "L_LO")
+
+
+def map_and_prove(liberty: Path, rtl: Path, top: str, out_dir: Path,
+                  ties: tuple[str, str, str, str] | None = None) -> dict:
     """Map `top` from `rtl` onto `liberty` and prove the result equivalent, the cells
-    modelled by the same library's functions.
+    modelled by the same library's functions. With `ties` (TIES: the high cell and its
+    pin, the low cell and its pin), `hilomap` drives every constant of the mapped
+    netlist from a tie cell of the library, which must hold both.
     Returns cells used with counts, the proof result and any warning lines.
     """
     liberty, rtl, out_dir = _abs(liberty), _abs(rtl), _abs(out_dir)
+    if ties is not None:
+        cells = library_cells(liberty)
+        lacking = [c for c in ties[::2] if c not in cells]
+        if lacking:
+            raise IrvaError(top, "yosys", f"no tie cell {', '.join(lacking)} in {liberty.name}: the constants "
+                            "cannot be mapped")
     abc_liberty = abc_view(liberty, out_dir)
     text = _run("map.tcl", top, out_dir, [liberty, rtl, abc_liberty],
                 IRVA_LIB=liberty, IRVA_ABC_LIB=abc_liberty, IRVA_RTL=rtl,
-                IRVA_TOP=top, IRVA_OUT=out_dir)
+                IRVA_TOP=top, IRVA_OUT=out_dir, IRVA_TIES=" ".join(ties or ()))
     netlist = json.loads((out_dir / "mapped.json").read_text())
     cells = Counter(c["type"] for c in netlist["modules"][top]["cells"].values())
     areas = library_areas(liberty)

@@ -42,6 +42,7 @@ the faults became patches, it took 2342 s (the tests 994 s).
 | `build/extracted/sg13g2_a21oi_1.pex.spice` | a21oi_1 extracted from the kit's GDS by Magic (C to substrate, `cthresh 0`) after Netgen LVS against the CDL |
 | `build/irva_extracted_tt_1p20V_25C.lib` | the library characterised from that extracted netlist |
 | `build/irva_dev_tt_1p20V_25C.lib` | four cells of the development set, one per rule they need (the Makefile's `CI_DEV_CELLS`): and4_2, whose hidden power needs the slow-node rule, mux2_2, one of whose points stops in its first try, nand2b_1, whose input stage's energy is its pin's, not its arcs' (see *How the numbers are made*), and nor2b_2, with nand2b_1 the design power check's stage_pair |
+| `build/irva_arcless_tt_1p20V_25C.lib` | one cell of each kind without logic arcs (the Makefile's `CI_ARCLESS_CELLS`): tiehi, antennanp, decap_4, fill_1, sighold (see *Cells without logic arcs* under *How the numbers are made*); accept judges them as it does the others and at this tree leaves antennanp out, on its leakage and pin power against the kit's (see the table under *Cells without logic arcs*); `build/every/` holds all five |
 | `build/irva_tt_1p20V_74p85C_leakage.lib`, `build/irva_tt_1p20V_99p85C_leakage.lib` | the proving set at 348 K and 373 K: `leakage_power` per state only (`irva characterize --scope leakage`); their timing is not characterised yet |
 | `build/devices/*.npz` | the device tables of every geometry of the proving set (a cache, keyed by the hash of the deck that built them and of the model files it reads) |
 
@@ -67,16 +68,20 @@ copies live.
 
 `make kit` (not part of `make` or `make test`; `IRVA_JOBS=2 make -j4 kit` runs four
 cells at a time, each on a pool of 2) characterises the Makefile's `DEV_CELLS`, the
-development set (32 combinational kit cells nobody tuned Irva to), and the proving set's
-kit cells by the same per-cell rule; a cell whose characterisation fails is left out,
-not the end of the run. Then `python -m irva.signoff.kit_report` judges each of the 42:
+development set (32 combinational kit cells nobody tuned Irva to), the proving set's
+kit cells and `ARCLESS_CELLS`, the kit's ten cells without logic arcs (see *The cells
+without logic arcs*), by the same per-cell rule; a cell whose characterisation fails is
+left out, not the end of the run. Then `python -m irva.signoff.kit_report` judges each of
+the 52 (each on what it carries: a cell without arcs on no arc class the kit does not
+ship for it):
 whether its characterisation failed in this run, read from the cells' make log
 (`build/kit_cells.log`: a cell's `irva: error:` line, else make's failure line of its
 rule) and the exit status beside it (`build/kit_cells.status`; a failure outside every
 cell's rule, or a non-zero status the log names no rule for, fails every cell, and a log
 that is missing or unreadable is an error, since nothing could then say a Liberty found
 is this run's), its `cell.json` (missing, unreadable or lacking a field: the cell fails), OpenSTA's read
-of its Liberty, the shipped comparison's medians per class against `[shipped.plain]`,
+of its Liberty, the shipped comparison's medians per class against `[shipped.plain]` (and,
+reported without a bound, its pin capacitance's),
 and the independent check at spec.toml's points (run once over every cell, in
 `build/runs/kit_independent`). It writes `reports/kit_tt.txt` (per cell: CPU and wall
 seconds, ngspice sessions, table points, medians against the kit, the independent
@@ -110,6 +115,7 @@ rule at all seven slews.
 ## Command line
 
     irva arcs NETLIST --cell NAME [--json]      # function, arcs, when, leakage states; no simulation
+                                                # (a cell without logic arcs: its kind and its pins)
     irva characterize NETLIST --cell NAME [--corner tt] [--vdd 1.20] [--temp 25] [--area UM2] --out DIR
                                                 # writes DIR/NAME__tt_1p20V_25C.lib; the area comes
                                                 # from the kit's LEF unless given
@@ -152,7 +158,14 @@ range the header of the kit's corner file states for its model (lv: L 0.13 to 10
 W 0.15 to 10 um; hv: L from 0.45 um nmos, 0.40 um pmos, W 0.30 to 10 um), a body off
 its rail (every nmos body on the ground net, every pmos body on the power net), and a
 channel path from the power to the ground net in some input state (the rails shorted,
-the states and the devices of the path named). The output places are checked before
+the states and the devices of the path named). A diode (a CDL `D` line or the SPICE
+form's `X` instance of the kit's `dantenna` or `dpantenna`, written `X<name>` like an `M`
+device) of another model, whose length or width is not positive, whose multiplier is no
+positive whole number, or whose `a` and `p` are other than the model computes from l
+and w (l·w and 2(l+w), within 0.1 %: it reads no `a` or `p`) is refused; so is one whose
+body is off its rail (a dantenna's anode, the substrate, off the ground net, a
+dpantenna's cathode, the well, off the power net) or that joins a rail to no signal pin,
+and a diode in a cell with transistors (Irva characterises diodes in antenna cells only). The output places are checked before
 any simulation (`--out` naming a file, `--runs` under a file), and argparse's own
 refusals read `irva: error: -: arguments: ...`. `tests/test_cli_errors.py` walks every
 command with each wrong argument a user can give (missing, unreadable, a folder for a
@@ -485,7 +498,8 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   minimal SOP/POS terms (a21oi, o21ai, a221oi), xor2/xnor2, mux2/mux4, majN; else a
   name from the truth table. Cells of equal function share one. It equals the kit's
   on 49 of the 52 combinational kit cells; the three delay gates carry the kit's own
-  names, though their function (A → X) is buf's.
+  names, though their function (A → X) is buf's. The ten cells without logic arcs take
+  the kit's names by kind (*Cells without logic arcs*, below): equal on all ten.
 - **Pin capacitance**: the charge the input source delivers from the start of its
   edge to its 50 % crossing, over the half VDD it moved, averaged over every measured
   arc state and the kit's grid points; the ranges are its min and max. Of the candidates measured
@@ -513,6 +527,87 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   agrees within 7e-6 with a tighter solve (reltol 1e-6, inputs at VDD also loaded by
   1 MΩ), with the old options where they converge, and with a 100 s transient at DC
   inputs where they did not (a test runs the 52 at tt).
+- **Cells without logic arcs** (`arcless.py`, from the netlist alone; `measure/arcless.py`,
+  ngspice). The kit's ten without timing arcs are recognised by rules, in this order,
+  and anything else is left to the logic, which refuses it with its own message:
+  - the rails are the transistors' body nets (as for every cell) or, in a cell without
+    transistors, the pins named as power (VDD, VPWR, VCC) and ground (VSS, VGND, GND);
+  - a cell with **supply pins only** is a **filler** (`is_filler_cell`) when it holds no
+    device (parasitic C and R may be there; fill_1 to fill_8) and a **decap**
+    (`is_decap_cell`) when every gate of its transistors is on a rail and no channel path
+    joins the rails in any state (decap_4, decap_8: long devices whose gate sits on the
+    opposite rail); a gate on a net of the cell's own leaves it to the logic ("the cell
+    has no input pin"), a device that joins the rails is refused as a short;
+  - a pin that reaches **only diodes** is an **antenna** input (antennanp's A), each diode
+    from the pin to the rail its body is on, reverse-biased at either level of the pin;
+  - an **output that no input controls** (transistors, no input or inout pin, every
+    signal pin on a channel: tiehi's L_HI, tielo's L_LO) is a **tie**, its constant left
+    to one DC operating point: the output must sit within 1 % of VDD of a rail (it drives
+    gates alone, whose femtoamps its on device carries with a drop of microvolts), else
+    the cell fails naming the output's voltage (two devices that fight give a mid-rail
+    output: a test);
+  - an **inout pin held by a loop of two inverters** (sighold: SH → inverter → net1 →
+    long-channel inverter → SH; the devices whose channel touches the pin are the
+    feedback stage, the rest the forward one, each one static CMOS stage inverting its
+    one input) is a **bus holder** (`driver_type : bus_hold`); one inverter that reads the
+    pin and none that holds it, or a loop of three stages, is left to the logic ("inout
+    pin SH is not supported").
+
+  `irva arcs` prints the kind and the pins (and `--json` gives them, with the antenna's
+  diodes and the holder's loop). They are measured by the combinational cells'
+  definitions where a pin has a state: **leakage** by `decks/leakage.sp` per state of the
+  pins a source holds (A and SH at VDD and at 0 V, each a `leakage_power` with its
+  `when`; a tie's output open, and a tie, a decap or a filler has one state and
+  `cell_leakage_power` alone), the mean over the states; a filler's is what ngspice's
+  operating point of its empty subcircuit gives, 0, like any other run's number, not a
+  default. **SH's capacitance** is an input's: the charge its source delivers from the
+  start of its edge to the 50 % crossing over the half VDD it moved, here at each slew
+  of the passive template (a ramp from DC, the arcs' step rule, `decks/arcless_pin.sp`),
+  the mean over the slews and their min and max: the holder fights the edge until it
+  flips, so rise and fall differ and the charge grows with the slew (rise 2.6 to 103
+  fF). **SH's pin-level `internal_power`** is measured as hidden power is (the supplies'
+  energy of the edge from DC to DC, `decks/hidden.sp` with its windows and rules), at
+  the passive template's slews. **A** is measured at DC: no ngspice 45 transient of its
+  edge gets past the kit's dantenna model, whose current steps by 35 pA where its
+  junction passes −3·n·Vt (−77.8 mV at 25 C: its soft breakdown, nbv 48.9, is added in
+  ngspice's reverse region alone) and whose 701 ns transit time makes that a 24 aC step
+  in its charge; the run takes femtosecond steps there (reltol 1e-4), or chatters at it
+  for as long as it lasts (reltol 1e-3, the defaults). So A's capacitance is the charge
+  its junctions take at DC operating points (`show d : charge`, the step included; a
+  small-signal sum of dQ/dV misses the step, 2.5 % of A's rise capacitance: a test) from
+  0 V to the threshold over that voltage (rise) and from VDD down to it (fall): the slow
+  ramp's limit of the definition, one value at every slew (a cell of the kit's
+  dpantenna alone, which a transient steps through, gives the same charge on a 60 ns
+  ramp, and the same energy from DC to DC at every slew, within 0.5 %: a test). Its
+  power is the supplies' energy of the full swing, VDD·(Q_vdd + Q_vss)/2, rising
+  (negative: the well's junction returns more to VDD than the substrate's takes from
+  VSS), and its opposite falling. The models: a cell with diodes is written for ngspice
+  with the `.lib` line of `cornerDIO.lib`'s section for the MOS corner (dio_tt, dio_ss,
+  dio_ff; sf and fs, which have none, take dio_tt: the sections differ only in the
+  Schottky diode's parameters, the antenna diodes of `diodes.lib` are the same in each),
+  and each diode as an `X` instance with its l, w and m. The Liberty: `area` from the
+  LEF, `cell_footprint` (below), `dont_touch` and `dont_use` on every kind but the tie
+  (none drives an output by a function), a tie's output `function : "1"` or `"0"`, A an
+  `input` with `max_transition`, SH `inout` with `driver_type : bus_hold`, each with
+  `capacitance`, `rise_/fall_capacitance`, their ranges and one pin-level
+  `internal_power` over `passive_POWER_7x1ds1`. `--scope leakage` writes the operating
+  points' entries alone (leakage, a tie's function). The footprints are the kit's
+  names, by rule: `fill`, `decap`, `sighold` (a bus holder), `tiehi`/`tielo` by the
+  constant, and `antenna` with a letter per kind of diode on its pins, `n` (dantenna)
+  then `p` (dpantenna): `antennanp`. The ten at tt 1.20 V 25 C against the kit's library:
+
+  | cell | leakage, pW (kit) | pin capacitance rise / fall, fF (kit) | pin power rise / fall, fJ (kit) |
+  |---|---|---|---|
+  | tiehi, tielo | 58.03, 57.83 (58.07, 57.85) | – | – |
+  | antennanp | !A 0.0043, A 101.97, mean 50.99 (4.32 both) | 1.668 / 1.738, every slew (1.047 / 1.114, ranges to 1.674 / 1.773) | −0.384 / +0.384, every slew (−0.274 / +0.274 to −0.278 / +0.278) |
+  | decap_4, decap_8 | 395.60, 802.69 (395.59, 791.20) | – | – |
+  | fill_1, 2, 4, 8 | 0 (0) | – | – |
+  | sighold | !SH 178.48, SH 133.15, mean 155.81 (184.24, 138.90, 161.57) | 31.6 / 10.4, ranges 2.6–103 / 2.0–30.8 (26.8 / 9.6, one value) | 5.01–53.97 / 4.08–42.76 over the slews (5.26–51.93 / 4.25–52.73) |
+
+  antennanp's leakage: A high, the dantenna reverse-biased by VDD carries 85 pA, its
+  soft breakdown (the model's `ibv`·e^(−(bv−V)/(nbv·Vt))); A low, the dpantenna's
+  3.6 fA, 4.32 fW. The kit's 4.32 pW in both states is that 4.32 fW written 1000 times
+  over, and without the dantenna's breakdown current: a finding on the kit's library.
 - **Device tables** (`solver/tables.py`, `decks/device_tables.sp`): one ngspice session
   per device geometry (model, w, l, ng, numbers normalised; `m` only multiplies) and MOS
   corner, which `source`s one circuit per sweep (`decks/device_{iv,slope,diagonal,caps}.sp`)
@@ -587,11 +682,14 @@ that item; just inside, it passes.
 | a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |
 | no ngspice outlives its pool: a stand-in ngspice that sleeps in three jobs, one that fails | `test_session.py` | none left when the error arrives |
 | the slow-node rule: its bound just past and just inside the tolerance, each term (0.1 fJ, 2 %), either sign; the node's capacitance by the AC probe against a capacitor added; the farthest node named | `test_slow_node_*`, `test_node_capacitance_of_a_known_node`, `test_and4_2_slow_node_is_bounded_and_counted` | as stated; a 5 fF capacitor reads 5 fF within 1 % |
+| the cells without logic arcs (ties, the antenna, decaps, fillers, the bus holder; CI's sample, the Makefile's `CI_ARCLESS_CELLS`): strict reading, the shipped comparison on what the kit ships for each, every entry against the independent check, each bound and tolerance with a case just past it on either side (see *The cells without logic arcs*) | `test_arcless_signoff.py` | clean, OpenSTA too; against the kit: tiehi −0.06 %, decap_4 +0.00 %, fill_1 exactly 0, sighold leakage 3.6 %, SH's pin power 4.3 %, antennanp's A 39.0 %; antennanp left out on its leakage (1180 %, `UNMET.md`); independent: every value within (SH's capacitance 0.06 %, its power 0.014 %, A's 0.001 %; `reports/entries_arcless.txt`) |
+| Yosys: `tests/cases/ties.v` (outputs tied to 1 and 0, gates with a constant input) mapped with `hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO` onto the proving set's library, tiehi as `make` built it and tielo characterised by the test; `tests/cases/ties_cells.v` (nand2_1's B and a21oi_1's B1 each on a tie cell) and CI's arcless library on `tie_high_cells.v`; tiehi written "0" fails the proof; `make kit` maps ties with the kit library too | `test_yosys.py` | proven: one tiehi, one tielo, inv_1, nand2_1 |
 | planted faults | `tests/faults/*.patch` | all caught (see *Planted faults*) |
 
 Reports: `reports/shipped_compare*.txt` (histograms per arc class, per-cell medians,
 hidden power per cell, leakage and pin capacitance rows), `reports/drive_scale.txt`
 (the kit's own load scale against the derived drive), `reports/entries.txt`,
+`reports/entries_arcless.txt` (the cells without logic arcs, those accept left out too),
 `reports/interpolation.txt`, `reports/path_check.txt`, `reports/design_power.txt` (per
 design and instance; `make design-power` or the tests write it), `reports/power_convention.txt`
 (`make power-convention`, not in CI), `reports/yosys.txt`,
@@ -601,6 +699,96 @@ flavour, lv and hv, at 298, 348 and 373 K, `solver/flavours.py`) and
 temperatures, with the stack depth of its dominant leak path and its gate-tunnelling
 share; `python -m irva.signoff.ranking` writes it). The tests fail when either report
 is not what a fresh run writes.
+
+### The cells without logic arcs
+
+The kit's ten cells without timing arcs, sg13g2_tiehi, tielo, antennanp, decap_4,
+decap_8, fill_1, fill_2, fill_4, fill_8 and sighold (the Makefile's `ARCLESS_CELLS`, in
+`make kit`; CI builds one of each kind, `CI_ARCLESS_CELLS`), are signed off on what they
+carry (`tests/test_arcless_signoff.py`):
+
+- **Strict reading** (`liberty_check`): `is_filler_cell` and `is_decap_cell` only on a
+  cell with no pin but its supplies, never both; a constant `function` ("1", "0") on an
+  output with no timing or power group (no `max_capacitance` either: no table ends
+  anywhere), and a timing group on any output whose function names an input; an `inout`
+  pin carries `driver_type : bus_hold`, the only driver_type Irva writes (the kit's
+  `open_drain` on tiehi's L_HI and `open_source` on tielo's L_LO, drivers of one level
+  that contradict the constant they drive, are refused), no function, and an input's
+  capacitance and pin-level power groups; a cell none of whose outputs has a function is
+  `dont_use` and `dont_touch` (a tool would map logic onto it, or remove it as logic that
+  drives nothing). Each refusal has a garbled copy that must fail (14).
+- **Against the kit** (`shipped.py`, `accept.py`): a cell is judged on the classes the
+  kit ships for it (`accept.needed_classes`: delay and slew where it has a timing group,
+  power where an output has power groups, hidden where a pin has a pin-level one), so
+  `NEEDED_CLASSES` (delay, slew, power) holds for a combinational cell and a tie, a decap
+  or a filler is judged on its leakage alone, the antenna and the bus holder on their
+  leakage states and their pin's power. That pin-level power is **hidden power**: a group
+  of the pin with no related_pin, whose edges move no output (the cells have none),
+  spec.toml's definition; the bound is 40 % as for arc power. A cell of one state (no pin
+  a source drives), for which the kit writes no leakage_power, is compared by its
+  cell_leakage_power (25 %). Against the fillers' kit leakage of 0 no relative error can
+  be formed: ours must be **exactly 0** (spec.toml `leakage_zero = 0.0` pW, an absolute
+  bound of 0: a cell without devices has no path for a current, and ngspice's operating
+  point of it gives exactly 0 A); the smallest number either side of 0 misses. The pin
+  capacitance (capacitance, rise and fall, their ranges' ends) is compared and reported
+  (`reports/shipped_compare_arcless.txt`, the `cap` column of `reports/kit_tt.txt`) with
+  **no gate: spec.toml has no capacitance bound against the kit**, and no test holds
+  one. Cases just past each bound on either side: tiehi's, decap_4's and sighold's
+  leakage, SH's power, each above and below the kit's.
+- **The independent check** (`independent.py`, its own decks): leakage per state and
+  cell_leakage_power (a tie's, a decap's or a filler's one state), within `leakage` 2 %,
+  a filler's exactly 0 as its independent one is; the capacitance of A and SH and their
+  ranges by value within `capacitance` 2 %: SH sampled on its own edges at each of the
+  seven slews its written mean is over (the mean against their mean, each range end
+  against the least and the largest sample: the width rule an input with arcs is judged
+  by would let SH's range, 2.6 to 103 fF, pass its mean doubled), A from its junctions'
+  charges at DC (below); the power of A and SH as hidden power at every slew, within
+  `hidden_power` 2 % of max(value, 5 fJ); a tie's function from its own DC operating
+  points, the output pulled to either rail through spec.toml's `tie_load` (1 MΩ, 1.2 µA:
+  far above the gate leakage of what a tie drives, far below what a conducting channel
+  carries with a drop under 1 %; tiehi's MP1 drops 2 mV): the constant is the rail it
+  stays within 5 % of VDD of against both pulls (an open output of an off device sits at
+  a rail all the same); the cell's kind from the netlist's devices and pins:
+  `is_filler_cell` exactly where it has no device and no pin but its supplies,
+  `is_decap_cell` where it has devices and no pin but its supplies, `dont_use` and
+  `dont_touch` where no output has a function, `driver_type : bus_hold` exactly on the
+  pins a feedback pair holds (of every cell of the kit's CDL, flip-flops and latches
+  included, sighold's SH alone). Every value type has cases just past its tolerance on
+  either side, doubled, halved, rise and fall swapped, a range's min and max swapped, a
+  logical entry flipped, an entry removed. An ngspice run of the check stops after
+  spec.toml's `max_points` (50000) time points; one stopped short of its end is an
+  error, never a result.
+- **The antenna's diodes in ngspice 45**: no edge of sg13g2_antennanp can be stepped
+  through. The kit's dantenna (darea) has a soft breakdown (nbv 48.9) and a transit time
+  of 701 ns, and its current jumps by 35 pA where its junction passes −3·n·Vt (A at
+  77.8 mV), a step of 24 aC in its charge; ngspice's steps shrink to femtoseconds there
+  (30000 points of a run of its fastest edge reach 49.5 ps). So A is measured at DC, the
+  slow edge's limit of the definition: characterisation reads every junction's charge
+  at the pin's levels by `show d : charge` (`measure/arcless.py`), and the check by a
+  deck of its own that writes each part's `@d[charge]` of the kit's diode subcircuits
+  (read from diodes.lib) at 0, the threshold and VDD; they agree within 0.001 % on the
+  capacitance and the power. (An earlier build summed small-signal dQ/dV instead, which
+  does not see the step: its rise capacitance was 2.45 % under the check's, 1.627
+  against 1.668 fF, and the check failed it.) The kit's ranges end at 1.674 and
+  1.773 fF, ours is the one value 1.668 and 1.738 fF.
+
+`make kit`'s per-cell rules and `kit_report` over the ten alone (`make -k kit-cells
+KIT_CELLS="<the ten>"` with `IRVA_JOBS=2 taskset -c 2-7`, then kit_report with its own
+report and library, 5.4 s): all ten characterised (3.7 CPU-s), every entry of the ten
+within the independent check (127 values, 18 ngspice runs); nine in, antennanp left out
+on its leakage:
+
+| cell | against the kit | independent check |
+|---|---|---|
+| tiehi | cell_leakage_power 58.03 pW, kit 58.07 (−0.06 %); function "1" | leakage 0.000 %; function, kind agree |
+| tielo | 57.83 pW, kit 57.85 (−0.03 %); function "0" | 0.000 %; agree |
+| antennanp | leakage A 101.97 pW, !A 0.0043 pW, kit 4.32 both (median 1180 %: left out); power −0.384 fJ rising, kit −0.274 to −0.278 (39.0 %, within 40 %); capacitance 1.703 fF, kit 1.080 (+58 %, information; rise 1.668, fall 1.738, the kit's range ends 1.674 and 1.773 fF) | leakage 0.000 %, power 0.000 %, capacitance 0.001 % |
+| decap_4, decap_8 | 395.60 pW, kit 395.59 (+0.00 %); 802.69 pW, kit 791.20 (+1.45 %) | 0.000 %; kind agrees |
+| fill_1, 2, 4, 8 | 0, exactly the kit's 0 | 0 exactly; kind agrees |
+| sighold | leakage SH 133.15 pW, kit 138.90 (−4.15 %), !SH 178.48, kit 184.24 (−3.12 %); power 4.30 %; capacitance 21.0 fF, kit 18.2 (+15.5 %: rise 31.6 against 26.8 fF, fall 10.4 against 9.6; our ranges 2.6–103 and 2.0–31 fF, the kit's one value) | leakage 0.000 %, power 0.014 %, capacitance 0.058 %; bus_hold agrees |
+
+With the kit library of the 41 cells of the last `make kit` and these nine, OpenSTA reads
+it clean and Yosys maps cmp4, and ties by `hilomap`, and proves both.
 
 ### Planted faults
 
@@ -660,6 +848,8 @@ dies, a leakage run that finds no operating point) are not faults; their tests s
 | `tests/faults/o21ai_1_without_mn1.patch` | sg13g2_o21ai_1 without MN1, the B1 device in series with the pull-down's legs, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=0, A2=1, B1=1, a state where the kit's cell pulls Y down |
 | `tests/faults/o21ai_1_without_mn2.patch` | sg13g2_o21ai_1 without MN2, its A1 leg of the pull-down, in the kit's CDL | a copy of the kit's CDL | `test_faults.py::test_dropped_pull_down_device_is_caught` | caught by logic.analyse: it refuses the cell (step logic), net Y floating at A1=1, A2=0, B1=1, a state where the kit's cell pulls Y down |
 | `tests/faults/refine_settles_every_interval.patch` | refine() settles every interval it probes, whatever its candidate lines miss, so it inserts no line and a cell keeps the kit's grid alone | a copy of src/irva/refine.py | `test_signoff.py::test_fault_refinement_settling_every_interval_is_caught` | caught by the interpolation check (check 4): inv_1 keeps the kit's 7 loads and OpenSTA misses ngspice by more than max(5 %, 2 ps) at 7 of its check points (both edges), each in an interval refinement splits on the built inv_1 (loads 0.001 to 0.0234 pF, slews 0.0186 to 0.0966 ns), worst 3.40 at 0.41 ns, 8.48 fF; none outside them |
+| `tests/faults/sg13g2_antennanp_dd0_area_doubled.patch` | sg13g2_antennanp's DD0 (the dpantenna diode from A to VDD) is 2.1 um wide in the kit's CDL, not 1.05 um (a and p with it), twice the area its model computes from l and w | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_antennanp_dd0_area_doubled_is_caught` | caught by the independent check (irva.signoff.independent), by the capacitance of pin A: 2.73 fF from the junctions' charges at DC against the 1.70 fF written (rise 2.62 against 1.67, fall 2.85 against 1.74), 38 % off against spec.toml's 2 %, and by its pin power, -1.13 fJ against -0.38 fJ, past 2 % of 5 fJ; nothing else |
+| `tests/faults/sg13g2_tiehi_mp1_gate_on_vdd.patch` | sg13g2_tiehi's MP1 (the L_HI pull-up) has its gate on VDD in the kit's CDL, not on net3, so no device holds L_HI | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_tiehi_mp1_gate_on_vdd_is_caught` | caught by the independent check (irva.signoff.independent), by tiehi's function: written "1", its output pulled to ground through spec.toml's tie_load (1 MOhm) follows the pull (47 uV), so the cell holds no constant; with no output held, dont_use and dont_touch are wanted too, and its cell_leakage_power is 36.1 pW against the 58.0 written (the open output sits at VDD, where the off MP1's leakage drifts it: an operating point of the open cell alone would read 1); Irva's own characterisation of that netlist refuses the cell too (tests/test_arcless.py::test_a_tie_whose_output_nothing_drives_is_refused, step tie constant): pulled to ground through 1 MOhm, L_HI follows the pull |
 | `tests/faults/solver_device_reads_25C_at_every_temperature.patch` | a device model (solver.device.DeviceModel) reads its tables' first temperature, 25 C, whatever temperature it is asked for, so the solver's 373 K solve runs on the 25 C tables | a copy of src/irva/solver/device.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.052 to 0.418 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.6 x the bound |
 | `tests/faults/solver_tables_swept_at_27C.patch` | the device tables' current sweeps run at 27 C (option temp=27), whatever temperature each table is filed under, so the tables the solver reads at 373 K are room-temperature ones | a copy of src/irva/solver/tables.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.056 to 0.424 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.5 x the bound |
 

@@ -29,3 +29,4 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 | `tests/test_specification.py::test_fault_ff_surface_applied_as_tt_is_caught` | planted fault: a surface fitted at mos_ff, applied as tt, fails the check | not built: `irva surface` is no command | as above |
 | `tests/test_specification.py::test_session_cost_against_one_run_per_point` | a benchmark figure read from its report: CPU-seconds per table point at least 4 times below one ngspice run per point, side by side on the proving set (`reports/session_cost.txt`, written by `IRVA_JOBS=2 .venv/bin/python bench/session_cost.py SCRATCH --report reports/session_cost.txt` at 68790bf against cf3b73a, as its first line says), every value within max(0.1 %, 0.1 ps) of the old path's (energies, capacitances, leakage 0.5 %) | 2.12 times (old 0.1555, new 0.0732 CPU-s per point; 1851 s and 910 s on 2 workers); delay within 0.23 of the bound, transition 0.45, hidden power 0.03, leakage 0.001, capacitance 0.03; internal power 1.05: inv_1 fall_power at 0.174 ns, 64.8-300 fF, 4 of 9254 values 0.52-0.53 % above the old path's | the session saves ngspice's start per point and the step rule a heavy load's 5 ps tail, but the hidden-power runs (10 ms per state and slew, unchanged to the last digit) are about a fifth of the CPU and the arcs' steps follow the truncation error; the 4 internal-power values are the old path's error (a sum of samples, 0.48 % under runs of 0.1 ps steps there), which the integrators correct (0.05 % from them) |
 | `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves it out until then | power median 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j3 kit` at 97fd1fd) | the kit divides a cycle's internal energy between the rising and the falling edge otherwise than Irva, which gives each edge half the supply's charge: nor4_2's `rise_power` is 37 % under the kit's and its `fall_power` 67 % over it while their sum over a cycle is within 7 % (`reports/power_convention.txt` measured each candidate split against the kit's tables; none of them is the kit's); nand2b_1, left out before on the same gate (53.7 %), is in since its input stage's energy is the pin's (11.4 %) |
+| `tests/test_accept.py::test_every_cell_is_in_its_library[irva_arcless_tt_1p20V_25C.lib-sg13g2_antennanp]` | sg13g2_antennanp (CI's sample of the cells without logic arcs) in `build/irva_arcless_tt_1p20V_25C.lib`, in it once its shipped comparison meets spec.toml's [shipped.plain] bounds: leakage median over its 2 states within 25 % | leakage median 1180 % (A: 101.97 pW against the kit's 4.32; !A: 0.00432 pW against 4.32); its pin's hidden power within (39.0 %, bound 40 %); `build/every/irva_arcless_tt_1p20V_25C.lib.left_out.txt` | the kit writes 4.32 pW in either state, which is not the diodes' current on the kit's models: with A high the dantenna (A to VSS) carries 85 pA, the soft-breakdown tail of its darea model (ibv, nbv 48.9), with A low the dpantenna 3.6 fA (the independent check's own operating points agree within 0.001 %) |
