@@ -772,9 +772,10 @@ carry (`tests/test_arcless_signoff.py`):
   against 1.668 fF, and the check failed it.) The kit's ranges end at 1.674 and
   1.773 fF, ours is the one value 1.668 and 1.738 fF.
 
-`make kit`'s per-cell rules and `kit_report` over the ten alone (`make -k kit-cells
-KIT_CELLS="<the ten>"` with `IRVA_JOBS=2 taskset -c 2-7`, then kit_report with its own
-report and library, 5.4 s): all ten characterised (3.7 CPU-s), every entry of the ten
+`make kit`'s per-cell rules and `kit_report` over the ten alone, at edb6022
+(`IRVA_JOBS=2 make -k kit-cells KIT_CELLS="<the ten>"`, then kit_report with a report
+and a library of their own, 9.9 s on 6 cores; `make kit` has not been run over all 52
+since the ten joined it): all ten characterised (3.7 CPU-s), every entry of the ten
 within the independent check (127 values, 18 ngspice runs); nine in, antennanp left out
 on its leakage:
 
