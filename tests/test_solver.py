@@ -82,13 +82,17 @@ GEOMETRY_KEYS = sorted({g.key for c in CELLS for g in geometries(subckt(c))})
 # ---------------------------------------------------------------- tables
 
 def test_second_run_builds_nothing(tmp_path):
+    """The cache: inv_1's two geometries built once, then found, not built again, every
+    file untouched. The current tables alone (caps=False, a fifth of the cost): the same
+    cache rule keeps the capacitance tables, which `make` builds and
+    test_devices_command_finds_every_table_cached finds cached."""
     kit = open_kit()
     sub = subckt("sg13g2_inv_1")
-    first, built = cell_tables(kit, "mos_tt", [sub], cache=tmp_path)
+    first, built = cell_tables(kit, "mos_tt", [sub], cache=tmp_path, caps=False)
     assert built == 2 == len(first)
     files = {p: p.stat().st_mtime_ns for p in tmp_path.glob("*.npz")}
     assert len(files) == 2
-    again, built = cell_tables(kit, "mos_tt", [sub], cache=tmp_path)
+    again, built = cell_tables(kit, "mos_tt", [sub], cache=tmp_path, caps=False)
     assert built == 0
     assert {p: p.stat().st_mtime_ns for p in tmp_path.glob("*.npz")} == files
     assert not list((tmp_path / "runs").iterdir())  # no raw file is kept

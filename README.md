@@ -26,11 +26,17 @@ parse ends the run. Accuracy gates are never rows: they fail the run when missed
 No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
 CI's own limit.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 36 minutes
-here at e7f5387 (2131 s: install 19 s, the Liberty files 909 s, the device tables 256 s,
-the tests 947 s; 1338 passed, 51 expected to fail through their rows), the machine's other
-six cores idle but for two test runs of under a minute. At aacc87b, before the checks that could not run were made to fail and
-the faults became patches, it took 2342 s (the tests 994 s).
+(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 3746 s
+at 4dd3f76 (install 32 s, the Liberty files 1469 s, the device tables 370 s, the tests
+1875 s; 1850 passed, 40 expected to fail through their rows), the machine's other six
+cores idle but for one profiling run in the last minutes: past the 60 minutes the
+specification allows. The Liberty files were then made one at a time; `.ci/run` now makes
+them as many at a time as there are cores (`make -j"$(nproc)" liberty`), and the device
+cache's own test builds the current tables alone. Earlier runs on the same machine, each
+with other jobs on the other six cores: 3283 s at 63b4eb2, 3469 s at f1606d0; at e7f5387,
+2131 s. The Liberty files' share is the characterisation itself: a221oi_1 alone takes
+426 s of it (11626 table points, 117 ngspice sessions), and the interpolation check's
+ngspice runs at unseen points take 403 s of the tests.
 
 `make` writes:
 
