@@ -67,7 +67,7 @@ ARCLESS_CI_LIBRARY := build/irva_arcless_$(CORNER).lib
 export TMPDIR ?= /tmp
 
 .PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
-        interpolation-grid kit kit-cells design-power power-convention
+        interpolation-grid kit kit-cells design-power power-convention corners
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -86,7 +86,7 @@ EXT_NETLISTS := $(foreach c,$(EXTRACTED),build/extracted/$(c).pex.spice)
 libraries: liberty devices
 
 # the Liberty files alone, and the device tables alone (CI times each on its own)
-liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY)
+liberty: $(LIBRARY) $(EXT_LIBRARY) $(EXT_NETLISTS) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY) $(SAMPLE_LIBS)
 
 devices: $(DEVICES)
 
@@ -107,6 +107,7 @@ build/irva_$(call hot_tag,$(1))_leakage.lib: $(foreach c,$(CELLS) $(OWN_CELLS),b
 	$(IRVA) merge $$^ --out $$@
 endef
 $(foreach t,$(HOT_TEMPS),$(eval $(call hot_rules,$(t))))
+
 
 build/cells/sg13g2_%__$(CORNER).lib: $(VENV)/.installed $(SOURCES)
 	$(IRVA) characterize $(CDL) --cell sg13g2_$* --out build/cells --runs build/runs
@@ -134,6 +135,7 @@ build/every/irva_arcless_$(CORNER).lib: $(foreach c,$(CI_ARCLESS_CELLS),build/ce
 
 ACCEPT     := src/irva/signoff/accept.py src/irva/signoff/shipped.py src/irva/signoff/spec.toml
 accepted = $(PY) -m irva.signoff.accept $< --shipped $(SHIPPED) --bounds $(1) --out $@ --left-out $<.left_out.txt
+accepted_at = $(PY) -m irva.signoff.accept $< --shipped $(2) --bounds $(1) --out $@ --left-out $<.left_out.txt
 
 $(LIBRARY): build/every/irva_$(CORNER).lib $(ACCEPT)
 	$(call accepted,plain)
@@ -147,13 +149,62 @@ $(DEV_CI_LIBRARY): build/every/irva_dev_$(CORNER).lib $(ACCEPT)
 $(ARCLESS_CI_LIBRARY): build/every/irva_arcless_$(CORNER).lib $(ACCEPT)
 	$(call accepted,plain)
 
+# every other condition of the specification (spec.toml's [conditions]): the kit's five other
+# shipped conditions, and the skewed MOS corners sf and fs, for which the kit ships none
+CORNERS    := tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+# a condition's tag spelled out: `ff_1p32V_m40C` -> --corner ff --vdd 1.32 --temp -40
+tag_word    = $(word $(2),$(subst _, ,$(1)))
+corner_args = --corner $(call tag_word,$(1),1) --vdd $(subst p,.,$(subst V,,$(call tag_word,$(1),2))) \
+              --temp $(subst m,-,$(subst p,.,$(subst C,,$(call tag_word,$(1),3))))
+# the kit's library at a condition (its name: typ, slow, fast); none at sf and fs
+KIT_PROCESS_tt := typ
+KIT_PROCESS_ss := slow
+KIT_PROCESS_ff := fast
+shipped_at  = $(if $(KIT_PROCESS_$(call tag_word,$(1),1)),$(dir $(SHIPPED))sg13g2_stdcell_$(KIT_PROCESS_$(call \
+              tag_word,$(1),1))_$(call tag_word,$(1),2)_$(call tag_word,$(1),3).lib)
+# CI's sample at every condition (spec.toml's [corner_sample]); `make corners` builds the
+# whole proving set at each
+CORNER_SAMPLE := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_buf_8
+SAMPLE_LIBS := $(foreach t,$(CORNERS),build/irva_sample_$(t).lib)
+CORNER_LIBS := $(foreach t,$(CORNERS),build/irva_$(t).lib)
+
+define corner_rules
+build/cells/sg13g2_%__$(1).lib: $(VENV)/.installed $(SOURCES)
+	$(IRVA) characterize $(CDL) --cell sg13g2_$$* $(call corner_args,$(1)) --out build/cells --runs build/runs
+
+build/cells/irva_%__$(1).lib: tests/cases/%.cdl $(VENV)/.installed $(SOURCES)
+	$(IRVA) characterize $$(NETLIST_irva_$$*) --cell irva_$$* --area $$(AREA_irva_$$*) $(call corner_args,$(1)) \
+	  --out build/cells --runs build/runs
+
+build/every/irva_$(1).lib: $(foreach c,$(CELLS) $(OWN_CELLS),build/cells/$(c)__$(1).lib)
+build/every/irva_sample_$(1).lib: $(foreach c,$(CORNER_SAMPLE),build/cells/$(c)__$(1).lib)
+
+# with the kit's library of the condition, the cells that miss it left out; at sf and fs,
+# where the kit ships none, every cell (their check is against tt: tests/test_specification.py)
+build/irva_$(1).lib build/irva_sample_$(1).lib: build/irva_%.lib: build/every/irva_%.lib $(ACCEPT)
+	$(if $(call shipped_at,$(1)),$$(call accepted_at,plain,$(call shipped_at,$(1))),cp $$< $$@ && : > $$<.left_out.txt)
+endef
+$(foreach t,$(CORNERS),$(eval $(call corner_rules,$(t))))
+
+# every condition's library of the proving set (not part of `all` or `test`): each one read
+# strictly and by OpenSTA, against the kit's library of its condition (sf and fs: ratios to
+# tt, stated), chain4 and chain5 timed at it against ngspice, the cost of each (its cells'
+# cell.json); reports/shipped_compare_corners.txt
+corners: $(LIBRARY) $(CORNER_LIBS)
+	$(PY) -m irva.signoff.corners $(LIBRARY) $(CORNER_LIBS) --tt $(LIBRARY) --chain chain4 --chain chain5 \
+	  --runs build/runs/corners --cell-runs build/runs --out reports/shipped_compare_corners.txt
+
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
 	mkdir -p samples
-	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY) samples/
+	cp $(LIBRARY) $(EXT_LIBRARY) $(HOT_LIBS) $(DEV_CI_LIBRARY) $(ARCLESS_CI_LIBRARY) $(SAMPLE_LIBS) samples/
 
+# the tests in as many pytest processes as there are cores, each file's tests in one of them
+# (--dist loadfile): a file's module fixtures (the independent check's runs, the off-grid
+# points) are made once, and the reports a file writes have one writer
+TEST_WORKERS ?= $(shell nproc)
 test: libraries
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadfile
 
 # every Liberty entry of the sample against its own ngspice runs in every state each group
 # admits, at every point of every table (the tests check spec.toml's points)

@@ -38,6 +38,9 @@ LIBRARIES = {
     "irva_extracted_tt_1p20V_25C.lib": _make_list("EXTRACTED"),
     "irva_dev_tt_1p20V_25C.lib": _make_list("CI_DEV_CELLS"),
     "irva_arcless_tt_1p20V_25C.lib": _make_list("CI_ARCLESS_CELLS"),
+    # the corner sample at every other condition (sf and fs: written whole, the kit ships
+    # no library there to judge them by)
+    **{f"irva_sample_{tag}.lib": _make_list("CORNER_SAMPLE") for tag in _make_list("CORNERS")},
 }
 
 

@@ -91,6 +91,8 @@ WALK = {
                                 "--cache {taken} is a file, not a folder"),
     "devices-temp-not-a-number": ("devices --cell {cell} --temp hot", "-", "arguments",
                                   "argument --temp: invalid float value: 'hot'"),
+    "devices-supply-past-the-models": ("devices --cell {cell} --vdd 1.66 --cache {cache}", "{cell}", "conditions",
+                                       "supply 1.66 V is outside the models' range of 0 to 1.65 V"),
     # leakage
     "leakage-missing-netlist": ("leakage {missing} --cell {cell} --runs {runs}", "{cell}", "netlist",
                                 "no netlist file {missing}"),

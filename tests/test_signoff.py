@@ -93,6 +93,21 @@ def test_strict_check_catches_max_capacitance_past_the_table(merged_liberty, tmp
     assert any("max_capacitance" in p for p in check_file(bad))
 
 
+@pytest.mark.parametrize("table,clean", [("cell_rise", True), ("cell_fall", True),
+                                         ("rise_transition", False), ("fall_transition", False)])
+def test_strict_check_takes_a_negative_delay_never_a_negative_transition(table, clean, merged_liberty, tmp_path):
+    """The first value of the first table of a kind set to -0.01 ns: a delay below 0 is a
+    value a fast corner writes (the output crosses its threshold before a slow input
+    crosses its own) and reads clean; a transition below 0 is named."""
+    text = re.sub(rf"({table} \(\w+\) \{{(?:(?!values)[^}}])*values \( \\\s*\")([-\d.e]+)",
+                  lambda m: m.group(1) + "-0.01", merged_liberty.read_text(), count=1)
+    assert '"-0.01,' in text
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    found = [x for x in check_file(bad) if "-0.01 out of range" in x]
+    assert (not found) == clean and all(table in x for x in found), found
+
+
 def _first_cell_rise(text: str) -> tuple[int, int, str]:
     m = re.search(r"cell_rise \(\w+\) \{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)
     return m.start(1), m.start(2), m.group(2)

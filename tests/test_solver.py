@@ -26,7 +26,7 @@ from irva.solver.dc import operating_points
 from irva.solver.device import DeviceModel
 from irva.signoff.gates import misses
 from irva.signoff.spec import SPEC
-from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, TEMPS, cell_tables,
+from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, FLAVOURS, TEMPS, cell_tables,
                                device_tables, geometries, read_caps)
 
 REPO = Path(__file__).resolve().parents[1]
@@ -377,3 +377,69 @@ def test_leakage_grows_with_temperature():
     for cell in CELLS:
         means = [np.mean(list(library_leakage(library(t), cell).values())) for t in TEMPS]
         assert means[0] < means[1] < means[2], (cell, means)
+
+
+# ---------------------------------------------------------------- every condition
+
+CONDITIONS = {tag: c for tag, c in SPEC["conditions"].items() if tag != "tt_1p20V_25C"}
+CORNER_SAMPLE = SPEC["corner_sample"]["cells"]
+
+
+@lru_cache(maxsize=None)
+def condition_tables(tag: str):
+    """The corner sample's device tables at a condition: its MOS section, currents only at
+    its temperature, on the grid that covers its supply."""
+    c = CONDITIONS[tag]
+    got, _ = cell_tables(open_kit(), corner(c["process"], c["vdd"], c["temp"]).mos_section,
+                         [subckt(x) for x in CORNER_SAMPLE], (c["temp"],), CACHE, caps=False,
+                         supply=c["vdd"])
+    return got
+
+
+@pytest.mark.parametrize("tag", CONDITIONS)
+def test_solver_leakage_against_ngspice_at_every_condition(tag):
+    """At every other condition, every state of every cell of the corner sample: the
+    solver on that condition's tables against the leakage ngspice wrote into the
+    condition's sample library (`make` builds it)."""
+    c = CONDITIONS[tag]
+    path = REPO / "build" / f"irva_sample_{tag}.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make` first")
+    lib, built = parse(path.read_text()), condition_tables(tag)
+    pairs = {}
+    for cell in CORNER_SAMPLE:
+        sub = subckt(cell)
+        models = {g: DeviceModel(built[g], c["temp"]) for g in geometries(sub)}
+        ours = {p.state.when: p.leakage_power / 1e-12
+                for p in operating_points(sub, analyse(sub), models, c["vdd"])}
+        theirs = library_leakage(lib, cell)
+        assert set(ours) == set(theirs), cell
+        whens = sorted(theirs)
+        pairs[(cell, c["temp"])] = ([ours[w] for w in whens], [theirs[w] for w in whens])
+    verdict = leakage_verdict(pairs, c["vdd"])
+    assert verdict.passed, verdict.text
+
+
+def test_grid_covers_every_supply():
+    """The lv grid reaches 0.2 V past the supply at 0.05 V: at 1.20 V (and below) the
+    flavour's own, -0.2 to 1.4 V; past it, on to the first grid point at or past the
+    supply plus 0.2 V, its finer and capacitance grids as far."""
+    own = FLAVOURS["sg13_lv_nmos"]
+    assert own.at(None) is own and own.at(1.08) is own and own.at(1.2) is own
+    assert (own.grid[0], own.grid[-1], own.grid.size) == (-0.2, 1.4, 33)
+    for supply, top in ((1.2001, 1.45), (1.32, 1.55), (1.35, 1.55), (1.5, 1.7), (1.65, 1.85)):
+        f = own.at(supply)
+        assert (f.grid[0], f.grid[-1]) == (-0.2, pytest.approx(top)), supply
+        assert np.allclose(np.diff(f.grid), 0.05)
+        assert f.fine_grid[-1] == pytest.approx(top) and f.fine_grid[::5] == pytest.approx(f.grid)
+        assert f.cap_grid[-1] >= top - 1e-9 and f.cap_grid[-2] < top
+        assert f.grid[-1] >= supply + 0.2 - 1e-9
+
+
+def test_tables_of_another_supply_refuse_its_bias():
+    """The flavour's own tables (to 1.4 V) at a 1.65 V supply: the solver refuses the
+    bias outside them rather than extrapolate (a check that cannot run fails)."""
+    sub = subckt("sg13g2_inv_1")
+    models = {g: DeviceModel(tables()[g], 25.0) for g in geometries(sub)}
+    with pytest.raises(IrvaError, match="bias outside the table"):
+        operating_points(sub, analyse(sub), models, 1.65)

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import inspect
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -242,3 +243,43 @@ def test_every_condition_pairs_a_mos_corner_with_a_parasitic_corner(kit):
             assert (kit.stdcell / "lib" / c["shipped"]).is_file(), c["shipped"]
     assert set(SPEC["corner_sample"]["cells"]) <= set(c.name for c in parse(
         (kit.stdcell / "lib" / SPEC["conditions"]["tt_1p20V_25C"]["shipped"]).read_text()).sub("cell"))
+
+
+def _make_value(name: str) -> str:
+    """A variable of the Makefile, as make expands it."""
+    run = subprocess.run(["make", "-s", "--no-print-directory", "-f", "Makefile", "-f", "-", f"irva-print-{name}"],
+                         cwd=REPO, input="irva-print-%: ; @echo '$($*)'\n", capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def _make_commands(target: str) -> str:
+    """What make would run to build `target` (forced: -n -B), its prerequisites aside."""
+    run = subprocess.run(["make", "-s", "--no-print-directory", "-n", "-B", "-o", "build/every/" + Path(target).name,
+                          target], cwd=REPO, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def test_conditions_are_the_kit_modules_and_makes(kit):
+    """spec.toml's [conditions] is the kit module's table of shipped libraries (the
+    conditions with one), and the Makefile builds every condition with its own corner,
+    supply and temperature, judging each sample against the kit's library of the same
+    condition (sf, fs: none); its corner sample is the spec's."""
+    from irva.kit import SHIPPED_LIBRARY
+
+    conditions = SPEC["conditions"]
+    assert {(c["process"], c["vdd"], c["temp"]): c["shipped"] for c in conditions.values()
+            if "shipped" in c} == SHIPPED_LIBRARY
+    assert [_make_value("CORNER")] + _make_value("CORNERS").split() == list(conditions)
+    assert _make_value("CORNER_SAMPLE").split() == SPEC["corner_sample"]["cells"]
+    for tag, c in conditions.items():
+        if tag == _make_value("CORNER"):
+            continue
+        line = _make_commands(f"build/cells/sg13g2_inv_1__{tag}.lib")
+        args = re.search(r"--corner (\S+) --vdd (\S+) --temp (\S+)", line)
+        assert args and (args.group(1), float(args.group(2)), float(args.group(3))) == \
+            (c["process"], c["vdd"], c["temp"]), line
+        accepted = _make_commands(f"build/irva_sample_{tag}.lib")
+        shipped = re.search(r"--shipped (\S+)", accepted)
+        assert (Path(shipped.group(1)).name if shipped else None) == c.get("shipped"), accepted

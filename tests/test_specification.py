@@ -20,6 +20,7 @@ from irva.session import pool_size, run_pool
 from irva.kit import MOS_CORNERS, corner, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
 from irva.signoff import independent, sta
+from irva.signoff.corners import common_points
 from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate, worst_case_gate
 from irva.signoff.liberty_check import check_file, truth_table
 from irva.signoff.shipped import (CLASSES, compare_libraries, leakage_by_cell, leakage_verdicts, read_pair,
@@ -235,9 +236,9 @@ UNSHIPPED_CONDITIONS = [t for t, c in CONDITIONS.items() if "shipped" not in c]
 
 
 def corner_library(tag: str) -> Path:
-    """The library `make` writes at a condition: strictly clean, OpenSTA-clean, at the
-    condition's supply and temperature, holding the spec's corner sample."""
-    path = BUILD / f"irva_{tag}.lib"
+    """The sample library `make` writes at a condition: strictly clean, OpenSTA-clean, at
+    the condition's supply and temperature, holding the spec's corner sample."""
+    path = BUILD / f"irva_sample_{tag}.lib"
     assert path.is_file(), f"{path.name} is not written"
     assert not check_file(path)
     sta.read_check([path])
@@ -277,8 +278,7 @@ def test_corner_library_without_shipped(tag):
         for mine, tt in pairs:
             for edge in EDGES:
                 table = f"{edge}_transition"
-                ratio = float(np.median(np.array(table_values(mine.one(table)))
-                                        / table_values(tt.one(table))))
+                ratio = float(np.median(np.divide(*common_points(mine.one(table), tt.one(table)))))
                 assert (ratio > 1) == (edge == slower), (cell, mine.attr("related_pin"), table, ratio)
 
 

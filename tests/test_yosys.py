@@ -5,11 +5,13 @@ tests/faults, applied to a copy of the built library or of a committed netlist."
 from pathlib import Path
 
 import pytest
+
 from faultpatch import patched_copy
 
 from conftest import built
 from irva.errors import IrvaError
 from irva.liberty_parse import parse
+from irva.signoff.spec import SPEC
 from irva.signoff.yosys_check import TIES, designs_verdict, library_cells, map_and_prove, prove, report
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -94,11 +96,14 @@ def test_missing_rtl_is_an_irva_error(merged_liberty, tmp_path):
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
 # every library `make` writes, and the small design each is checked on
+CONDITIONS = [t for t in SPEC["conditions"] if t != "tt_1p20V_25C"]
 LIBRARIES = ["irva_tt_1p20V_25C.lib", "irva_extracted_tt_1p20V_25C.lib", "irva_dev_tt_1p20V_25C.lib",
              "irva_tt_1p20V_74p85C_leakage.lib", "irva_tt_1p20V_99p85C_leakage.lib",
-             "irva_arcless_tt_1p20V_25C.lib"]
-# the library `make kit` writes (not in CI): kit_report has Yosys map cmp4 with it and prove it
+             "irva_arcless_tt_1p20V_25C.lib"] + [f"irva_sample_{t}.lib" for t in CONDITIONS]
+# the libraries `make kit` and `make corners` write (not in CI): kit_report has Yosys map
+# cmp4 with the kit library and prove it, signoff/corners.py the slow ones
 KIT_LIBRARY = "irva_kit_tt_1p20V_25C.lib"
+NOT_IN_CI = {KIT_LIBRARY} | {f"irva_{t}.lib" for t in CONDITIONS}
 # a library without an inverter (ABC's mapper needs one) is proven on a netlist of its cells,
 # a test case of the project's (tests/cases: the design's RTL and its netlist): the cells
 # it uses, and the design
@@ -111,7 +116,7 @@ NO_INVERTER = {"irva_extracted_tt_1p20V_25C.lib": ({"sg13g2_a21oi_1": 2}, "a21oi
 
 
 def test_every_written_library_is_checked(merged_liberty):
-    written = sorted(p.name for p in BUILD.glob("*.lib") if p.name != KIT_LIBRARY)
+    written = sorted(p.name for p in BUILD.glob("*.lib") if p.name not in NOT_IN_CI)
     assert written == sorted(LIBRARIES)
 
 

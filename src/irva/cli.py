@@ -9,7 +9,7 @@ from pathlib import Path
 from .errors import IrvaError
 from .paths import file_to_write, folder_to_write
 from .refine import INDEXES
-from .solver.tables import TEMPS
+from .solver.tables import TEMPS, TIMING_SUPPLY
 
 
 ARCLESS_NOTES = {
@@ -131,9 +131,11 @@ def cmd_devices(args) -> int:
     names = args.cell or []
     try:
         kit = open_kit(args.kit)
-        section = corner(args.corner, 1.2, 25.0).mos_section
+        c = corner(args.corner, args.vdd, 25.0)
+        kit.check_conditions(c, ",".join(names) or "-")
     except IrvaError as e:
         raise IrvaError(",".join(names) or "-", e.step, e.message) from None
+    section = c.mos_section
     netlist = Path(args.netlist) if args.netlist else kit.cdl
     if not names:
         raise IrvaError("-", "devices", "name at least one --cell")
@@ -141,7 +143,7 @@ def cmd_devices(args) -> int:
     for sub in subs:
         kit.check_devices(sub)
     folder_to_write(args.cache, ",".join(names), "--cache")
-    tables, built = cell_tables(kit, section, subs, tuple(args.temp), Path(args.cache))
+    tables, built = cell_tables(kit, section, subs, tuple(args.temp), Path(args.cache), supply=args.vdd)
     for g in sorted(tables, key=lambda g: g.key):
         print(g.key)
     print(f"{len(tables)} geometries, {built} built, {len(tables) - built} from the cache "
@@ -236,6 +238,8 @@ def parser() -> argparse.ArgumentParser:
     d.add_argument("--cell", action="append", help="a cell whose devices to tabulate (repeat)")
     d.add_argument("--kit", default="ihp-sg13g2")
     d.add_argument("--corner", default="tt")
+    d.add_argument("--vdd", type=float, default=TIMING_SUPPLY,
+                   help="the supply the tables' grid must cover, V (to it plus 0.2 V)")
     d.add_argument("--temp", type=float, nargs="+", default=list(TEMPS),
                    help="temperatures of the current tables, C (the capacitances: 25 C)")
     d.add_argument("--cache", default="build/devices")

@@ -13,7 +13,7 @@ from .logic import CellLogic, LeakageState, analyse
 from .netlist import Subckt, read_subckt, to_spice
 from .solver.dc import OperatingPoint, operating_points
 from .solver.device import DeviceModel
-from .solver.tables import TEMPS, TIMING_TEMP, cell_tables
+from .solver.tables import TEMPS, TIMING_SUPPLY, cell_tables
 
 ENGINES = ("ngspice", "solver")
 PW = 1e-12
@@ -39,8 +39,12 @@ class CellLeakage:
 
 def solver_leakage(kit: Kit, corner: Corner, sub: Subckt, logic: CellLogic,
                    cache: Path) -> CellLeakage:
-    temps = TEMPS if corner.temp in TEMPS else (TIMING_TEMP, corner.temp)
-    tables, _ = cell_tables(kit, corner.mos_section, [sub], temps, cache)
+    if corner.temp in TEMPS and corner.vdd <= TIMING_SUPPLY:
+        # the tables `irva devices` builds (and caches) for the transient, capacitances too
+        tables, _ = cell_tables(kit, corner.mos_section, [sub], TEMPS, cache)
+    else:  # another condition's: the currents at its temperature, on a grid over its supply
+        tables, _ = cell_tables(kit, corner.mos_section, [sub], (corner.temp,), cache, caps=False,
+                                supply=corner.vdd)
     models = {g: DeviceModel(t, corner.temp) for g, t in tables.items()}
     points = operating_points(sub, logic, models, corner.vdd)
     return CellLeakage(sub.name, corner.temp, "solver",

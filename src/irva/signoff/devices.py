@@ -143,7 +143,7 @@ CAP_VECTORS = [f"i(vk{k}_{j})" for k in "dgs" for j in "dgsb"]
 
 def off_cap_grid_points(tables: DeviceTables, count: int, seed: int) -> np.ndarray:
     """As `off_grid_points`, on the capacitance grid."""
-    return off_grid_points(tables, count, seed, tables.geometry.flavour.cap_grid)
+    return off_grid_points(tables, count, seed, tables.flavour.cap_grid)
 
 
 def direct_capacitances(kit: Kit, tables: DeviceTables, points: np.ndarray,

@@ -70,6 +70,7 @@ CHILDREN = {
 }
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 TIMING_TYPES = {"combinational"}
+DELAY_TABLES = ("cell_rise", "cell_fall")  # the tables whose values may be below 0
 DIRECTIONS = ("input", "output", "inout")
 BOOLEANS = ("dont_use", "dont_touch", "is_filler_cell", "is_decap_cell")  # cell attributes: true or false
 DRIVER_TYPES = {"bus_hold"}  # on an inout pin held by a feedback pair; Irva writes no other
@@ -333,7 +334,10 @@ def _check_cell(cell: Group, templates: dict, problems: list[str], where: str) -
             if kinds != {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}:
                 problems.append(f"{w}: tables {sorted(kinds)}")
             for g in t.groups:
-                _table(g, templates, problems, f"{w} {g.type}")
+                # a delay may be below 0: a slow input edge at a light load on a fast corner
+                # (ff 1.65 V -40 C, sf) lets the output cross its threshold before the input
+                # crosses its own; a transition never is
+                _table(g, templates, problems, f"{w} {g.type}", allow_negative=g.type in DELAY_TABLES)
                 _within_max_capacitance(g, p, templates, problems, f"{w} {g.type}")
         for ip in p.sub("internal_power"):
             w = f"{where}: pin {n} internal_power from {ip.attr('related_pin')}"

@@ -23,7 +23,6 @@ MAX_ITERATIONS = 200
 V_TOLERANCE = 1e-12  # V
 MAX_STEP = 0.1  # V: the largest move of a net in one Newton step
 FD_STEP = 1e-7  # V: the finite-difference step of the Jacobian
-V_LIMITS = (-0.2, 1.4)  # V: the nets stay inside the tables
 
 
 @dataclass
@@ -56,6 +55,10 @@ class CellCircuit:
             if g not in models:
                 raise IrvaError(sub.name, "solver", f"no tables for {g.key}")
             self.groups.append((models[g], np.array([k for k, x in enumerate(keys) if x == g])))
+        # the nets stay inside every device's table: an nmos's bulk sits at 0 V, a pmos's at
+        # the supply, and its mirror-frame table covers lo..hi from it
+        ends = [(m.lo, m.hi) if m.polarity > 0 else (vdd - m.hi, vdd - m.lo) for m, _ in self.groups]
+        self.limits = (max(lo for lo, _ in ends), min(hi for _, hi in ends))
 
     def fixed_voltages(self, state: LeakageState) -> np.ndarray:
         return np.array([self.vdd, 0.0] + [self.vdd * state.inputs[i] for i in self.logic.inputs])
@@ -115,7 +118,7 @@ class CellCircuit:
             step = -np.linalg.solve(np.swapaxes(jac, 1, 2), residual[..., None])[..., 0]
             largest = np.abs(step).max(axis=1, keepdims=True)
             step *= np.minimum(1.0, MAX_STEP / np.maximum(largest, 1e-300))
-            v[:, unknown] = np.clip(v[:, unknown] + step, *V_LIMITS)
+            v[:, unknown] = np.clip(v[:, unknown] + step, *self.limits)
             if np.abs(step).max() < V_TOLERANCE:
                 return v, iteration
         raise IrvaError(self.sub.name, "solver", f"Newton did not converge in {MAX_ITERATIONS} "

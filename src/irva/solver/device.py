@@ -89,7 +89,7 @@ class DeviceModel:
         self.ut = thermal_voltage(temp)
         grid = tables.grid
         self.lo, self.hi = grid[0], grid[-1]
-        fine = (tables.geometry.flavour.fine_grid,) * 2
+        fine = (tables.flavour.fine_grid,) * 2
         self._inc_d = _Scaled(fine, tables.diagonal[0, t], "linear")  # [vg, v] at Vd = Vs = v
         self._inc_s = _Scaled(fine, tables.diagonal[1, t], "linear")
         j0 = self.ut * tables.slope[t]
@@ -104,7 +104,7 @@ class DeviceModel:
             t = self.tables
             if t.caps is None:
                 raise IrvaError(t.geometry.key, "solver", "its tables hold currents only")
-            axes = (t.geometry.flavour.cap_grid,) * 3
+            axes = (t.flavour.cap_grid,) * 3
             self._caps = [[_Scaled(axes, t.caps[j, k], "cubic") for k in range(3)] for j in range(4)]
         p = self.polarity
         pts = np.stack(np.broadcast_arrays(*(p * np.asarray(v, float) for v in (vg, vd, vs))), -1)

@@ -18,10 +18,11 @@ files it reads: a second request builds nothing.
 from __future__ import annotations
 
 import hashlib
+import math
 import os
 import re
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -41,34 +42,54 @@ CAP_VECTORS = [f"i(vc{k}_{j})" for k in CAP_COLUMNS for j in CAP_ROWS]
 CAP_FILE = "caps.txt"
 FINE = 5  # the Vd = Vs tables are this much finer: GIDL and junctions are exponential
 TIMING_TEMP = 25.0  # C: the kit's nominal temperature, where the capacitances are taken
+TIMING_SUPPLY = 1.20  # V: the lv flavours' own supply, which `irva devices` builds for
 TEMPS = (25.0, 74.85, 99.85)  # C: 298.15 K, 348 K and 373 K
+MARGIN = 0.2  # V: the grid reaches this far below 0 and above the supply
 
 
 @dataclass(frozen=True)
 class Flavour:
     """A MOS flavour: its model pair's corner file, supply and grid."""
     corner_file: str
-    supply: float  # V
-    step: float  # V, the grid's spacing; the rails 0 and `supply` are grid points
+    supply: float  # V: the grid's top rail (a flavour's own is a grid point, as is 0)
+    step: float  # V, the grid's spacing
     reference_l: float  # m: the kit's default (minimum) length, for Ion/Ioff per um
     cap_step: float  # V: the capacitance grid's spacing (C[d][s] bends sharply at Vd = Vs)
 
     @property
+    def top(self) -> float:
+        """The grid's last point: the first at or past the supply plus MARGIN."""
+        return -MARGIN + self.step * self._steps(self.step)
+
+    @property
     def grid(self) -> np.ndarray:
-        return self._grid(self.step)
+        return self._grid(self.step, self._steps(self.step))
 
     @property
     def cap_grid(self) -> np.ndarray:
-        return self._grid(self.cap_step)
+        """At its own spacing, to the first point at or past the currents' top."""
+        return self._grid(self.cap_step, math.ceil((self.top + MARGIN) / self.cap_step - 1e-9))
 
     @property
     def fine_grid(self) -> np.ndarray:
         """The Vd = Vs tables' grid: every `FINE`-th point is a point of `grid`."""
-        return self._grid(self.step / FINE)
+        return self._grid(self.step / FINE, FINE * self._steps(self.step))
 
-    def _grid(self, step: float) -> np.ndarray:
-        n = int(round((self.supply + 0.4) / step))
-        return np.round(-0.2 + step * np.arange(n + 1), 6)
+    def _steps(self, step: float) -> int:
+        return math.ceil((self.supply + 2 * MARGIN) / step - 1e-9)
+
+    @staticmethod
+    def _grid(step: float, n: int) -> np.ndarray:
+        """n steps of `step` from -MARGIN."""
+        return np.round(-MARGIN + step * np.arange(n + 1), 6)
+
+    def at(self, supply: float | None) -> "Flavour":
+        """The flavour whose grid covers `supply`: its own where the supply is not above
+        its own (the grid then reaches at least MARGIN past it), else one whose grid runs on
+        at the same spacing to the supply plus MARGIN (1.65 V: to 1.85 V)."""
+        if supply is None or supply <= self.supply + 1e-9:
+            return self
+        return replace(self, supply=round(float(supply), 6))
 
 
 FLAVOURS = {
@@ -132,12 +153,13 @@ def _volts(v: float) -> str:
     return f"({v:.6g})"  # parenthesised: ngspice reads `-0.4 -0.35` as arithmetic
 
 
-def iv_sweep_lines(g: Geometry, temps: tuple[float, ...]) -> list[str]:
+def iv_sweep_lines(g: Geometry, temps: tuple[float, ...], supply: float | None = None) -> list[str]:
     """Per temperature, two halves: forward (Vd = Vs + u) and reverse (Vs = Vd + u), u
     from 0 over the grid's whole span, each a nested `.dc` over the high terminal (inner)
     and Vg per value of the low one. Each `.dc` goes to its own binary raw file, and its
     plot is destroyed (plots that pile up slow every later analysis down)."""
-    grid, p, step = g.flavour.grid, g.polarity, g.flavour.step
+    fl = g.flavour.at(supply)
+    grid, p, step = fl.grid, g.polarity, fl.step
     span = grid[-1] - grid[0]
     gate = f"vg {_volts(p * grid[0])} {_volts(p * grid[-1])} {_volts(p * step)}"
     out = []
@@ -152,11 +174,11 @@ def iv_sweep_lines(g: Geometry, temps: tuple[float, ...]) -> list[str]:
 
 
 def copy_sweep_lines(g: Geometry, temps: tuple[float, ...], source: str, gate: str,
-                     step: float, name: str, vectors: str) -> list[str]:
+                     step: float, name: str, vectors: str, supply: float | None = None) -> list[str]:
     """Per temperature, one nested `.dc` of a copy's `source` (inner) and `gate` over the
     bias span at `step`, written to `<name>_t<k>.raw`: the slope copies on the grid, the
     Vd = Vs copy on the finer one."""
-    grid, p = g.flavour.grid, g.polarity
+    grid, p = g.flavour.at(supply).grid, g.polarity
     every = f"{_volts(p * grid[0])} {_volts(p * grid[-1])} {_volts(p * step)}"
     out = []
     for t, temp in enumerate(temps):
@@ -165,14 +187,14 @@ def copy_sweep_lines(g: Geometry, temps: tuple[float, ...], source: str, gate: s
     return out
 
 
-def cap_sweep_lines(g: Geometry) -> list[str]:
+def cap_sweep_lines(g: Geometry, supply: float | None = None) -> list[str]:
     """At the timing temperature, every (Vg, Vd, Vs) of the capacitance grid: nested
     `foreach` loops that `alter` each copy's sources, one single-frequency `.ac` per
     point, its currents printed (12 digits) and appended to one text file, the plot
     destroyed (plots that pile up slow ngspice to a crawl; a raw file per point costs a
     quarter more than the print)."""
     p = g.polarity
-    values = " ".join(f"{p * v:.6g}" for v in g.flavour.cap_grid)
+    values = " ".join(f"{p * v:.6g}" for v in g.flavour.at(supply).cap_grid)
     lines = ["source device_caps.sp", f"option temp={TIMING_TEMP:g}"]
     for depth, t in enumerate("gds"):
         indent = "  " * depth
@@ -238,8 +260,10 @@ class TableDeck:
 
 
 def table_deck(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...],
-               caps: bool = True) -> TableDeck:
-    """The build of `g`'s tables; without `caps`, the currents only."""
+               caps: bool = True, supply: float | None = None) -> TableDeck:
+    """The build of `g`'s tables on the grid that covers `supply` (`Flavour.at`); without
+    `caps`, the currents only."""
+    fl = g.flavour.at(supply)
     values = dict(cell=g.key, model=g.model, geometry=g.spice, mos_section=section,
                   mos_lib=kit.models / g.flavour.corner_file,
                   delta_plus=f"{g.polarity * DELTA:g}", delta_minus=f"{-g.polarity * DELTA:g}",
@@ -248,12 +272,12 @@ def table_deck(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...],
                 if caps or name != CAPS_CIRCUIT}
     deck = ngspice.render(
         "device_tables.sp", frame="Mirror frame: every value negated." if g.polarity < 0 else "",
-        iv_sweeps="\n".join(iv_sweep_lines(g, temps)),
-        slope_sweeps="\n".join(copy_sweep_lines(g, temps, "vs2", "vg2", g.flavour.step,
-                                                 "slope", "i(vdp) i(vdm)")),
-        diagonal_sweeps="\n".join(copy_sweep_lines(g, temps, "vs4", "vg4", g.flavour.step / FINE,
-                                                    "diagonal", "i(ed4) i(vs4)")),
-        cap_sweeps="\n".join(cap_sweep_lines(g)) if caps else "* currents only", **values)
+        iv_sweeps="\n".join(iv_sweep_lines(g, temps, supply)),
+        slope_sweeps="\n".join(copy_sweep_lines(g, temps, "vs2", "vg2", fl.step,
+                                                 "slope", "i(vdp) i(vdm)", supply)),
+        diagonal_sweeps="\n".join(copy_sweep_lines(g, temps, "vs4", "vg4", fl.step / FINE,
+                                                    "diagonal", "i(ed4) i(vs4)", supply)),
+        cap_sweeps="\n".join(cap_sweep_lines(g, supply)) if caps else "* currents only", **values)
     return TableDeck(deck, circuits)
 
 
@@ -286,6 +310,12 @@ class DeviceTables:
     caps: np.ndarray | None  # F, dQ_row/dV_column: [row d g s b, column d g s, vg, vd, vs]
     # on the flavour's cap_grid, at TIMING_TEMP (C is unchanged by the mirror frame); None
     # where the currents alone were built
+    supply: float | None = None  # V: the supply the grid was built to cover (None: the flavour's)
+
+    @property
+    def flavour(self) -> Flavour:
+        """The geometry's flavour with the grids these tables were built on."""
+        return self.geometry.flavour.at(self.supply)
 
     def temp_index(self, temp: float) -> int:
         hit = np.flatnonzero(np.isclose(self.temps, temp, atol=1e-6))
@@ -296,8 +326,9 @@ class DeviceTables:
 
 
 def read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ...],
-                 caps: bool) -> DeviceTables:
-    grid, fine = g.flavour.grid, g.flavour.fine_grid
+                 caps: bool, supply: float | None = None) -> DeviceTables:
+    fl = g.flavour.at(supply)
+    grid, fine = fl.grid, fl.fine_grid
     n, m, p = grid.size, fine.size, g.polarity
     halves = {h: np.zeros((3, len(temps), n, n, n)) for h in HALVES}
     slope = np.zeros((len(temps), n, n))
@@ -315,9 +346,9 @@ def read_tables(folder: Path, g: Geometry, section: str, temps: tuple[float, ...
         slope[t] = -(plus - minus) / (2 * DELTA)  # -dId/dVs, [vg, v]
         raw = ngspice.read_raw(folder / f"diagonal_t{t}.raw")
         diagonal[:, t] = [-p * raw[x].reshape(m, m) for x in ("i(ed4)", "i(vs4)")]
-    c = read_caps(folder / CAP_FILE, g.flavour.cap_grid.size, g.key) if caps else None
+    c = read_caps(folder / CAP_FILE, fl.cap_grid.size, g.key) if caps else None
     return DeviceTables(g, section, grid, np.array(temps, float), halves["forward"],
-                        halves["reverse"], slope, diagonal, c)
+                        halves["reverse"], slope, diagonal, c, None if fl is g.flavour else fl.supply)
 
 
 def cache_path(cache: Path, g: Geometry, section: str, digest: str) -> Path:
@@ -328,6 +359,8 @@ def save(tables: DeviceTables, path: Path) -> None:
     """Write through a temporary name: a failed build never leaves a partial table."""
     tmp = path.with_name(f"{path.name}.{os.getpid()}.part")
     caps = {} if tables.caps is None else {"caps": tables.caps}
+    if tables.supply is not None:
+        caps["supply"] = np.array(tables.supply)
     with open(tmp, "wb") as f:
         np.savez_compressed(f, grid=tables.grid, temps=tables.temps, forward=tables.forward,
                             reverse=tables.reverse, slope=tables.slope, diagonal=tables.diagonal,
@@ -338,21 +371,22 @@ def save(tables: DeviceTables, path: Path) -> None:
 def load(path: Path, g: Geometry, section: str) -> DeviceTables:
     z = np.load(path)
     return DeviceTables(g, section, z["grid"], z["temps"], z["forward"], z["reverse"],
-                        z["slope"], z["diagonal"], z["caps"] if "caps" in z else None)
+                        z["slope"], z["diagonal"], z["caps"] if "caps" in z else None,
+                        float(z["supply"]) if "supply" in z else None)
 
 
 def device_tables(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...] = TEMPS,
-                  cache: Path = Path("build/devices"), caps: bool = True
-                  ) -> tuple[DeviceTables, bool]:
-    """The tables of `g` at `section`, from the cache or built now (without `caps`, the
-    currents only); -> (tables, built)."""
-    deck = table_deck(kit, section, g, tuple(temps), caps)
+                  cache: Path = Path("build/devices"), caps: bool = True,
+                  supply: float | None = None) -> tuple[DeviceTables, bool]:
+    """The tables of `g` at `section` on the grid that covers `supply`, from the cache or
+    built now (without `caps`, the currents only); -> (tables, built)."""
+    deck = table_deck(kit, section, g, tuple(temps), caps, supply)
     path = cache_path(cache, g, section, deck_hash(kit, deck, g))
     if path.is_file():
         return load(path, g, section), False
     folder = cache / "runs" / f"{path.stem}.{os.getpid()}"  # two builders never share one
     ngspice.run(deck.deck, folder, kit, g.key, f"device tables at {section}", files=deck.circuits)
-    tables = read_tables(folder, g, section, tuple(temps), caps)
+    tables = read_tables(folder, g, section, tuple(temps), caps, supply)
     arrays = (tables.forward, tables.reverse, tables.slope, tables.diagonal, tables.caps)
     if not all(np.all(np.isfinite(a)) for a in arrays if a is not None):
         raise IrvaError(g.key, "device tables", f"non-finite current in {folder}")
@@ -363,19 +397,20 @@ def device_tables(kit: Kit, section: str, g: Geometry, temps: tuple[float, ...] 
 
 
 def _build_job(job):
-    kit_name, section, g, temps, cache, caps = job
+    kit_name, section, g, temps, cache, caps, *supply = job
     from ..kit import open_kit
-    return device_tables(open_kit(kit_name), section, g, temps, Path(cache), caps)
+    return device_tables(open_kit(kit_name), section, g, temps, Path(cache), caps, *supply)
 
 
 def cell_tables(kit: Kit, section: str, subs: list[Subckt], temps: tuple[float, ...] = TEMPS,
-                cache: Path = Path("build/devices"), caps: bool = True
+                cache: Path = Path("build/devices"), caps: bool = True, supply: float | None = None
                 ) -> tuple[dict[Geometry, DeviceTables], int]:
-    """The tables of every geometry of `subs` (without `caps`, the currents only), built
-    in a pool where not cached; -> (tables by geometry, how many were built now)."""
+    """The tables of every geometry of `subs` on the grid that covers `supply` (without
+    `caps`, the currents only), built in a pool where not cached; -> (tables by geometry,
+    how many were built now)."""
     from ..session import run_pool
 
     wanted = sorted({g for sub in subs for g in geometries(sub)}, key=lambda g: g.key)
-    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), caps)
+    got = run_pool(_build_job, [(kit.name, section, g, tuple(temps), str(cache), caps, supply)
                                 for g in wanted])
     return {t.geometry: t for t, _ in got}, sum(built for _, built in got)

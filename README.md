@@ -26,17 +26,15 @@ parse ends the run. Accuracy gates are never rows: they fail the run when missed
 No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
 CI's own limit.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 3746 s
-at 4dd3f76 (install 32 s, the Liberty files 1469 s, the device tables 370 s, the tests
-1875 s; 1850 passed, 40 expected to fail through their rows), the machine's other six
-cores idle but for one profiling run in the last minutes: past the 60 minutes the
-specification allows. The Liberty files were then made one at a time; `.ci/run` now makes
-them as many at a time as there are cores (`make -j"$(nproc)" liberty`), and the device
-cache's own test builds the current tables alone. Earlier runs on the same machine, each
-with other jobs on the other six cores: 3283 s at 63b4eb2, 3469 s at f1606d0; at e7f5387,
-2131 s. The Liberty files' share is the characterisation itself: a221oi_1 alone takes
+(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 2792 s
+at b95653c (install 25 s, the Liberty files 1084 s, made two at a time, the device
+tables 292 s, the tests 1391 s; 1850 passed, 40 expected to fail through their rows),
+with other jobs on the machine's other six cores.
+Earlier runs on the same machine: 3746 s at 4dd3f76 (the Liberty files one at a time,
+1469 s; past the 60 minutes the specification allows), 3283 s at 63b4eb2, 3469 s at
+f1606d0. The Liberty files' share is the characterisation itself: a221oi_1 alone takes
 426 s of it (11626 table points, 117 ngspice sessions), and the interpolation check's
-ngspice runs at unseen points take 403 s of the tests.
+ngspice runs at unseen points take 354 s of the tests.
 
 `make` writes:
 
@@ -50,6 +48,7 @@ ngspice runs at unseen points take 403 s of the tests.
 | `build/irva_dev_tt_1p20V_25C.lib` | four cells of the development set, one per rule they need (the Makefile's `CI_DEV_CELLS`): and4_2, whose hidden power needs the slow-node rule, mux2_2, one of whose points stops in its first try, nand2b_1, whose input stage's energy is its pin's, not its arcs' (see *How the numbers are made*), and nor2b_2, with nand2b_1 the design power check's stage_pair |
 | `build/irva_arcless_tt_1p20V_25C.lib` | one cell of each kind without logic arcs (the Makefile's `CI_ARCLESS_CELLS`): tiehi, antennanp, decap_4, fill_1, sighold (see *Cells without logic arcs* under *How the numbers are made*); accept judges them as it does the others and at this tree leaves antennanp out, on its leakage and pin power against the kit's (see the table under *Cells without logic arcs*); `build/every/` holds all five |
 | `build/irva_tt_1p20V_74p85C_leakage.lib`, `build/irva_tt_1p20V_99p85C_leakage.lib` | the proving set at 348 K and 373 K: `leakage_power` per state only (`irva characterize --scope leakage`); their timing is not characterised yet |
+| `build/irva_sample_<condition>.lib` | the corner sample (inv_1, nand2_1, a21oi_1, buf_8) at each of the seven other conditions of spec.toml's `[conditions]` (tt 1.50 V 25 C, ss 1.08 and 1.35 V 125 C, ff 1.32 and 1.65 V −40 C, sf and fs 1.20 V 25 C), each judged by accept against the kit's library of its condition; sf and fs, where the kit ships none, written whole |
 | `build/devices/*.npz` | the device tables of every geometry of the proving set (a cache, keyed by the hash of the deck that built them and of the model files it reads) |
 
 Each library (the merged one, the extracted one, the development set's) is written in
@@ -129,9 +128,10 @@ rule at all seven slews.
                  [--index refined|kit]          # refined (default): index points added where bilinear
                                                 # interpolation misses ngspice; kit: the kit's 7x7 grid alone
     irva merge FILE... --out LIB                # one library from per-cell files of one corner
-    irva devices [NETLIST] --cell NAME... [--corner tt] [--temp 25 74.85 99.85] [--cache build/devices]
-                                                # device tables of every geometry of the cells;
-                                                # a cached table is not built again
+    irva devices [NETLIST] --cell NAME... [--corner tt] [--vdd 1.20] [--temp 25 74.85 99.85] [--cache build/devices]
+                                                # device tables of every geometry of the cells, on a
+                                                # grid to 0.2 V past the supply; a cached table is
+                                                # not built again
     irva leakage NETLIST --cell NAME [--corner tt] [--vdd 1.20] [--temp T] [--engine ngspice|solver] [--json]
                                                 # leakage_power per state (pW, with its `when`) and the mean
     irva extract CELL --out DIR                 # Magic extraction + Netgen LVS of a kit cell
@@ -148,8 +148,19 @@ headers differ in those alone. A supply is refused (exit 2, the cell named, step
 `conditions`) unless it is above 0 V and at most 1.65 V: the lv models state a safe
 operating area of 1.6 V across any two terminals (`VDS_MAX` and its kin), and the kit
 ships its fast library at 1.65 V, so the range reaches that; a temperature at or below
-absolute zero is refused too. Only tt at 1.20 V 25 C is compared with a shipped
-library in CI; the other corners are not checked against theirs yet (`UNMET.md`).
+absolute zero is refused too. A delay may be written below 0 (at ff 1.65 V −40 C a
+slow input edge at the lightest load: the output crosses its threshold before the
+input crosses its own); a transition never is.
+
+The specification's eight conditions (spec.toml `[conditions]`; the kit module's
+`SHIPPED_LIBRARY` pairs each shipped one with its library) are tt 1.20 V and 1.50 V
+25 C, ss 1.08 V and 1.35 V 125 C, ff 1.32 V and 1.65 V −40 C, and sf and fs at 1.20 V
+25 C, where the kit ships no library. `make` builds the proving set at tt 1.20 V 25 C
+and the corner sample (spec.toml `[corner_sample]`: inv_1, nand2_1, a21oi_1, buf_8) at
+the seven others, `build/irva_sample_<condition>.lib`, each judged by accept against
+the kit's library of its condition (sf and fs written whole); `make corners` builds
+the whole proving set at each, `build/irva_<condition>.lib`, and writes
+`reports/shipped_compare_corners.txt` (see *Sign-off checks*).
 
 Bad input (a malformed netlist, a missing pin, an unknown kit, a failed or
 unmeasured ngspice run) ends with `irva: error: <cell>: <step>: <what>` and exit
@@ -183,8 +194,9 @@ every input state confirms (`reports/fuzz_arcs.txt`).
 
 ## Needs
 
-- Python 3.11 (`python3.11`); `make` installs numpy, scipy, sympy, networkx and
-  pytest into `.venv`. Liberty is read and written by Irva's own small reader and
+- Python 3.11 (`python3.11`); `make` installs numpy, scipy, sympy, networkx,
+  pytest and pytest-xdist into `.venv` (`make test` runs the tests in `nproc` pytest
+  processes, each file's tests in one of them). Liberty is read and written by Irva's own small reader and
   writer (`liberty_parse.py`, `liberty.py`), strict where OpenSTA is lenient, so
   the liberty-parser package is not used.
 - `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Irva sets `PDK=ihp-sg13g2`
@@ -680,9 +692,14 @@ that item; just inside, it passes.
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
+| solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid that reaches 0.2 V past its supply (to 1.85 V at 1.65 V; the flavour's own, to 1.4 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
 | planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
+| every condition of spec.toml's `[conditions]` (`signoff/corners.py`): the corner sample's library at each of the seven besides tt 1.20 V 25 C (`build/irva_sample_<condition>.lib`) read strictly and by OpenSTA, each kit cell against the kit's library of its condition by accept's gates (each arc class's median per cell, each delay and slew table alone, leakage over its states; bounds `[shipped.plain]`), sf and fs against Irva's tt library (median ratio per table class, stated; sf slows every falling output transition of inv_1, nand2_1 and a21oi_1 and speeds every rising one, fs the reverse: `test_corner_library_without_shipped`), chain4 timed by OpenSTA on the condition's library against ngspice at the condition, Yosys maps and proves cmp4 with the two slow libraries | `test_corners.py::test_every_condition_meets_its_bounds`, `test_specification.py::test_corner_library_*` | every cell within at every condition: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.6 % (inv_1 at ff 1.32 V −40 C), power 20.3 % (nand2_1 at ss 1.08 V 125 C), leakage 3.3 % (inv_1 at tt 1.50 V 25 C); chain4 from −0.60 % (ss 1.08 V 125 C) to +2.13 % (ff 1.65 V −40 C) |
+| the independent check at two conditions other than tt: every entry of nand2_1 at ss 1.08 V 125 C and ff 1.32 V −40 C against its own decks run at the library's condition | `test_independent_check_at_a_condition_other_than_tt` | 89 entries at each, all within |
+| one condition just past a bound while the others pass: nand2_1 at ss 1.35 V 125 C with its delay, slew, arc power or leakage scaled (and mux2_1's select pin's hidden power at tt 1.20 V 25 C: no cell of the corner sample has hidden power in the kit's libraries) until the worst of that term's gates is 1.01 and 0.99 times its bound, ours above the kit's and below it | `test_one_condition_just_past_a_bound_fails_alone` | past: the verdict over the conditions fails on that condition and cell alone; inside: it passes (5 terms × 2 sides) |
+| `make corners` (not in CI): the proving set at the eight conditions, each library read strictly and by OpenSTA, against the kit's library of its condition, chain4 and chain5 timed at it, Yosys with the slow ones, the cost of each | `reports/shipped_compare_corners.txt` | all 8 conditions within, every kit cell (10 of the 11; irva_maj3 has no kit table) of the proving set at each: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.7 % (inv_1 at tt 1.20 V), power 30.0 % (nor4_1 at tt 1.20 V), hidden 10.1 % (mux2_1 at ff 1.65 V −40 C), leakage 5.4 % (xor2_1 at tt 1.20 V); chain4 and chain5 from −2.35 % (chain5 at ss 1.08 V 125 C) to +2.13 % (chain4 at ff 1.65 V −40 C); sf against tt: falling transitions 1.05–1.08 times tt's, rising 0.89–0.93, fs the reverse; the cost of each condition from 0.80 (ff 1.65 V) to 1.47 (ss 1.08 V 125 C) times tt's CPU s per table point (the report's table, from each cell's `cell.json`) |
 | CI's development-set cells (and4_2, mux2_2, nand2b_1, nor2b_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; nand2b_1's A_N->Y within the power bound with its input stage on the pin and past it with the stage put back (the fault `liberty_nand2b_1_stage_energy_in_its_arcs` is caught by A_N->Y's power values, each off by the stage's energy); and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms), and what that run found after 10 ms within the rule's bound; each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/7.3 %, hidden 5.8 %; nand2b_1 1.7/1.0/11.4 %, hidden 2.6 %; nor2b_2 4.4/2.5/21.1 %, hidden 13.2 %; the slow-node edge 0.25 % of max(value, 5 fJ), against 2 %, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
 | the development set's cells left out of the kit library (nor4_2), characterised on the kit's grid and judged as `make kit` judges them | `test_kit_cell_left_out_within_the_shipped_bounds` | expected to fail through `UNMET.md`: power median 41.0 % against 40 % (nand2b_1, left out before at 53.7 %, is in at 11.4 %) |
 | a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |

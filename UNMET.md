@@ -23,9 +23,7 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
 | `tests/test_specification.py::test_ebufn_2_enable_and_disable_arcs_against_the_kit` | sg13g2_ebufn_2 in the merged library: Z three-state on TE_B, A->Z combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense and index; median error per timing_type within 25 % delay and slew, 40 % power | not built: sg13g2_ebufn_2 is not in the merged library | three-state logic, the enable (precharged output) and disable (pull network) measurements and their load index (drive-scaled template plus the output pin's capacitance) are not built |
 | `tests/test_specification.py::test_three_state_fault_is_caught` | planted faults in ebufn_2 (enable and disable swapped; Z1 and Z0 swapped) caught by value by the independent check | not built: no sg13g2_ebufn_2 in the merged library | the independent check has no three-state entries yet |
-| `tests/test_specification.py::test_corner_library_against_shipped` | libraries of the corner sample (inv_1, nand2_1, a21oi_1, buf_8) at tt 1.50 V 25 C, ss 1.08 V and 1.35 V 125 C, ff 1.32 V and 1.65 V -40 C, each OpenSTA-clean and within the shipped comparison's bounds against the kit's library of the same condition | not built: `build/irva_tt_1p50V_25C.lib` (and each of the other four) is not written; `irva characterize` refuses every supply but 1.20 V ("no shipped library header for corner ...") | the kit module knows one header and one shipped library; the device tables stop at 1.4 V (leakage by Newton converges at ss and ff since abstol 1e-15) |
-| `tests/test_specification.py::test_corner_library_without_shipped` | libraries at sf and fs 1.20 V 25 C: OpenSTA-clean; against Irva's tt library, sf slows every falling output transition of the single-stage cells and speeds every rising one, fs the reverse | not built: `build/irva_sf_1p20V_25C.lib` and `build/irva_fs_1p20V_25C.lib` are not written | as above |
-| `tests/test_specification.py::test_leakage_surface_off_the_design` | per-state leakage response surface (central composite rotatable design in supply and temperature, 1.08-1.65 V, -40-125 C) of nand2_1 and a21oi_1 against ngspice at 12 points off the design inside the rotatable circle: RMS within 5 %, worst within 10 % per state; `--at 1.20 25` gives `irva leakage`'s states | not built: `irva surface` is no command ("invalid choice: 'surface'") | the design, the fit and the command are not written; the corners first (leakage must converge at every supply and temperature of the region) |
+| `tests/test_specification.py::test_leakage_surface_off_the_design` | per-state leakage response surface (central composite rotatable design in supply and temperature, 1.08-1.65 V, -40-125 C) of nand2_1 and a21oi_1 against ngspice at 12 points off the design inside the rotatable circle: RMS within 5 %, worst within 10 % per state; `--at 1.20 25` gives `irva leakage`'s states | not built: `irva surface` is no command ("invalid choice: 'surface'") | the design, the fit and the command are not written (leakage by Newton converges at the eight conditions of spec.toml's [conditions]; the design's other points are not run) |
 | `tests/test_specification.py::test_fault_ff_surface_applied_as_tt_is_caught` | planted fault: a surface fitted at mos_ff, applied as tt, fails the check | not built: `irva surface` is no command | as above |
 | `tests/test_specification.py::test_session_cost_against_one_run_per_point` | a benchmark figure read from its report: CPU-seconds per table point at least 4 times below one ngspice run per point, side by side on the proving set (`reports/session_cost.txt`, written by `IRVA_JOBS=2 .venv/bin/python bench/session_cost.py SCRATCH --report reports/session_cost.txt` at 68790bf against cf3b73a, as its first line says), every value within max(0.1 %, 0.1 ps) of the old path's (energies, capacitances, leakage 0.5 %) | 2.12 times (old 0.1555, new 0.0732 CPU-s per point; 1851 s and 910 s on 2 workers); delay within 0.23 of the bound, transition 0.45, hidden power 0.03, leakage 0.001, capacitance 0.03; internal power 1.05: inv_1 fall_power at 0.174 ns, 64.8-300 fF, 4 of 9254 values 0.52-0.53 % above the old path's | the session saves ngspice's start per point and the step rule a heavy load's 5 ps tail, but the hidden-power runs (10 ms per state and slew, unchanged to the last digit) are about a fifth of the CPU and the arcs' steps follow the truncation error; the 4 internal-power values are the old path's error (a sum of samples, 0.48 % under runs of 0.1 ps steps there), which the integrators correct (0.05 % from them) |
 | `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped_bounds` | cells left out of the kit library, by name: sg13g2_nor4_2 (development set), in it once every arc class's median against the kit's typ tables is within spec.toml's [shipped.plain] bound (power 40 %); `make kit` leaves it out until then | power median 41.03 % (nor4_2, 392 points); delay, slew, hidden and leakage within (`reports/kit_tt.txt`, `IRVA_JOBS=2 make -j3 kit` at 97fd1fd) | the kit divides a cycle's internal energy between the rising and the falling edge otherwise than Irva, which gives each edge half the supply's charge: nor4_2's `rise_power` is 37 % under the kit's and its `fall_power` 67 % over it while their sum over a cycle is within 7 % (`reports/power_convention.txt` measured each candidate split against the kit's tables; none of them is the kit's); nand2b_1, left out before on the same gate (53.7 %), is in since its input stage's energy is the pin's (11.4 %) |
