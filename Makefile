@@ -64,10 +64,20 @@ DEV_CI_LIBRARY := build/irva_dev_$(CORNER).lib
 # CI's sample of the cells without logic arcs, a library of their own
 ARCLESS_CI_LIBRARY := build/irva_arcless_$(CORNER).lib
 
+# every other condition of the specification (spec.toml's [conditions]): the kit's five other
+# shipped conditions, and the skewed MOS corners sf and fs, for which the kit ships none
+CORNERS    := tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+# CI's sample at every condition (spec.toml's [corner_sample]); `make corners` builds the whole
+# proving set at each. Defined before the rules that list them: make expands a rule's
+# prerequisites as it reads the rule.
+CORNER_SAMPLE := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_buf_8
+SAMPLE_LIBS := $(foreach t,$(CORNERS),build/irva_sample_$(t).lib)
+CORNER_LIBS := $(foreach t,$(CORNERS),build/irva_$(t).lib)
+
 export TMPDIR ?= /tmp
 
 .PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
-        interpolation-grid kit kit-cells design-power power-convention corners
+        interpolation-grid kit kit-cells design-power power-convention corners solver-check
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -149,9 +159,7 @@ $(DEV_CI_LIBRARY): build/every/irva_dev_$(CORNER).lib $(ACCEPT)
 $(ARCLESS_CI_LIBRARY): build/every/irva_arcless_$(CORNER).lib $(ACCEPT)
 	$(call accepted,plain)
 
-# every other condition of the specification (spec.toml's [conditions]): the kit's five other
-# shipped conditions, and the skewed MOS corners sf and fs, for which the kit ships none
-CORNERS    := tt_1p50V_25C ss_1p08V_125C ss_1p35V_125C ff_1p32V_m40C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+# every other condition of the specification: CORNERS, above
 # a condition's tag spelled out: `ff_1p32V_m40C` -> --corner ff --vdd 1.32 --temp -40
 tag_word    = $(word $(2),$(subst _, ,$(1)))
 corner_args = --corner $(call tag_word,$(1),1) --vdd $(subst p,.,$(subst V,,$(call tag_word,$(1),2))) \
@@ -162,11 +170,6 @@ KIT_PROCESS_ss := slow
 KIT_PROCESS_ff := fast
 shipped_at  = $(if $(KIT_PROCESS_$(call tag_word,$(1),1)),$(dir $(SHIPPED))sg13g2_stdcell_$(KIT_PROCESS_$(call \
               tag_word,$(1),1))_$(call tag_word,$(1),2)_$(call tag_word,$(1),3).lib)
-# CI's sample at every condition (spec.toml's [corner_sample]); `make corners` builds the
-# whole proving set at each
-CORNER_SAMPLE := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_buf_8
-SAMPLE_LIBS := $(foreach t,$(CORNERS),build/irva_sample_$(t).lib)
-CORNER_LIBS := $(foreach t,$(CORNERS),build/irva_$(t).lib)
 
 define corner_rules
 build/cells/sg13g2_%__$(1).lib: $(VENV)/.installed $(SOURCES)
@@ -193,6 +196,13 @@ $(foreach t,$(CORNERS),$(eval $(call corner_rules,$(t))))
 corners: $(LIBRARY) $(CORNER_LIBS)
 	$(PY) -m irva.signoff.corners $(LIBRARY) $(CORNER_LIBS) --tt $(LIBRARY) --chain chain4 --chain chain5 \
 	  --runs build/runs/corners --cell-runs build/runs --out reports/shipped_compare_corners.txt
+
+# Irva's transient solver against ngspice at unseen points on the spine's cells (not part of
+# `all`; `make test` checks nand2_1): reports/solver_vs_ngspice.txt
+SOLVER_CHECK_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1
+solver-check: $(VENV)/.installed
+	$(PY) -m irva.signoff.solver_check $(SOLVER_CHECK_CELLS) --runs build/runs/solver_check \
+	  --report reports/solver_vs_ngspice.txt
 
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries
