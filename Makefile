@@ -77,7 +77,7 @@ CORNER_LIBS := $(foreach t,$(CORNERS),build/irva_$(t).lib)
 export TMPDIR ?= /tmp
 
 .PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
-        interpolation-grid kit kit-cells design-power power-convention corners solver-check
+        interpolation-grid kit kit-cells design-power power-convention corners solver-check solver-cost
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -197,12 +197,16 @@ corners: $(LIBRARY) $(CORNER_LIBS)
 	$(PY) -m irva.signoff.corners $(LIBRARY) $(CORNER_LIBS) --tt $(LIBRARY) --chain chain4 --chain chain5 \
 	  --runs build/runs/corners --cell-runs build/runs --out reports/shipped_compare_corners.txt
 
-# Irva's transient solver against ngspice at unseen points on the spine's cells (not part of
-# `all`; `make test` checks nand2_1): reports/solver_vs_ngspice.txt
-SOLVER_CHECK_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1
-solver-check: $(VENV)/.installed
-	$(PY) -m irva.signoff.solver_check $(SOLVER_CHECK_CELLS) --runs build/runs/solver_check \
-	  --report reports/solver_vs_ngspice.txt
+# Irva's transient solver against ngspice at unseen points, every arc and hidden-power event of
+# the proving set (not part of `all`; `make test` checks nand2_1's arcs): reports/solver_vs_ngspice.txt
+solver-check: $(VENV)/.installed $(DEVICES)
+	$(PY) -m irva.signoff.solver_check $(CELLS) $(OWN_CELLS) $(foreach c,$(OWN_CELLS),--own $(c)=$(NETLIST_$(c))) \
+	  --runs build/runs/solver_check --report reports/solver_vs_ngspice.txt
+
+# the solver's CPU-s per table point against the ngspice path's, side by side (a benchmark):
+# reports/solver_cost.txt
+solver-cost: $(VENV)/.installed $(DEVICES)
+	$(PY) bench/solver_cost.py build/runs/solver_cost --report reports/solver_cost.txt
 
 # the committed samples: the libraries as the last `make` wrote them
 samples: libraries

@@ -21,7 +21,7 @@ from irva.kit import MOS_CORNERS, corner, open_kit
 from irva.liberty_parse import Group, floats, parse, table_values
 from irva.signoff import independent, sta
 from irva.signoff.corners import common_points
-from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate, worst_case_gate
+from irva.signoff.gates import each_gate, median_gate, rms_gate, within_gate
 from irva.signoff.liberty_check import check_file, truth_table
 from irva.signoff.shipped import (CLASSES, compare_libraries, leakage_by_cell, leakage_verdicts, read_pair,
                                   table_verdicts)
@@ -94,25 +94,24 @@ def solver_points(cell: str, folder: Path) -> list:
 def test_solver_transient_at_unseen_points(cell, tmp_path):
     """Delay and transition of every arc and state by the solver against ngspice at
     (slew, load) points no table sampled: worst case within max(5 %, 2 ps)."""
-    spec = SPEC["solver"]
+    from irva.signoff import solver_check
+
     solver_library(cell, tmp_path)
-    points = solver_points(cell, tmp_path / "check")
+    found = solver_check.verdicts(solver_points(cell, tmp_path / "check"))
     for kind in ("delay", "transition"):
-        v = worst_case_gate([p.solver[kind] for p in points], [p.ngspice[kind] for p in points],
-                            spec["transient_rel"], spec["transient_abs"], f"{cell} {kind}")
-        assert v.passed, v.text
+        assert found[kind].passed, found[kind].text
 
 
 @pytest.mark.parametrize("cell", PROVING)
 def test_solver_energy_at_unseen_points(cell, tmp_path):
     """Internal energy of every arc and hidden energy of every event by the solver against
     ngspice at unseen points: within 5 % or 0.5 fJ per transition, worst case."""
-    spec = SPEC["solver"]
+    from irva.signoff import solver_check
+
     solver_library(cell, tmp_path)
-    points = solver_points(cell, tmp_path / "check")
-    v = worst_case_gate([p.solver["energy"] for p in points], [p.ngspice["energy"] for p in points],
-                        spec["energy_rel"], spec["energy_abs"], f"{cell} energy")
-    assert v.passed, v.text
+    found = solver_check.verdicts(solver_points(cell, tmp_path / "check"))
+    for kind in ("energy", "hidden"):
+        assert kind not in found or found[kind].passed, found[kind].text
 
 
 # ================================================================ three-state cells

@@ -33,10 +33,15 @@ class _Scaled:
     """A table interpolated on its grid, values scaled to order one first: "cubic" is the
     not-a-knot tensor-product spline, fitted by a direct solve one axis at a time (exact
     at the grid points; scipy's RegularGridInterpolator fits it iteratively, to an
-    absolute tolerance that returns 0 for values in amperes), "linear" multilinear."""
+    absolute tolerance that returns 0 for values in amperes), "linear" multilinear.
+    `values` may hold several tables on the same grid in trailing axes, each scaled on
+    its own; one evaluation then gives all of them, [..., tables]."""
 
     def __init__(self, axes, values, method):
-        self.scale = float(np.max(np.abs(values))) or 1.0
+        values = np.asarray(values, float)
+        scale = np.max(np.abs(values.reshape(values.shape[:len(axes)] + (-1,))), axis=tuple(range(len(axes))))
+        scale = np.where(scale > 0, scale, 1.0).reshape(values.shape[len(axes):])
+        self.scale = float(scale) if scale.ndim == 0 else scale
         v = values / self.scale
         if method == "cubic":
             c = v
@@ -53,6 +58,31 @@ class _Scaled:
 
     def __call__(self, pts):
         return self.f(pts) * self.scale
+
+
+class _Bilinear:
+    """A table on a uniform grid in two axes, interpolated bilinearly: what
+    RegularGridInterpolator's "linear" gives, by index arithmetic (it searches the axes
+    for every point, a third of the solver's time on small batches)."""
+
+    def __init__(self, axes, values):
+        self.x0 = np.array([a[0] for a in axes], float)
+        self.dx = np.array([(a[-1] - a[0]) / (len(a) - 1) for a in axes], float)
+        for a, d in zip(axes, self.dx):
+            if not np.allclose(np.diff(a), d, rtol=1e-9, atol=0):
+                raise IrvaError("-", "solver", "a bilinear table's grid is not uniform")
+        self.n = np.array([len(a) for a in axes])
+        self.values = np.asarray(values, float)
+
+    def __call__(self, pts):
+        u = (pts - self.x0) / self.dx
+        k = np.clip(np.floor(u).astype(int), 0, self.n - 2)
+        f = u - k
+        i, j = k[..., 0], k[..., 1]
+        fi, fj = f[..., 0], f[..., 1]
+        v = self.values
+        return ((v[i, j] * (1 - fj) + v[i, j + 1] * fj) * (1 - fi)
+                + (v[i + 1, j] * (1 - fj) + v[i + 1, j + 1] * fj) * fi)
 
 
 class _Half:
@@ -72,11 +102,13 @@ class _Half:
         j[:, 0, :] = j0
         axes = (grid, u, grid)
         self.sign, self.ut = sign, ut
-        self.log_j = _Scaled(axes, np.log(np.maximum(np.abs(j), J_FLOOR)), "cubic")
-        self.ig = _Scaled(axes, cur[1], "cubic")
+        # log J and the gate current on one spline (two tables, one evaluation)
+        self.both = _Scaled(axes, np.stack([np.log(np.maximum(np.abs(j), J_FLOOR)), cur[1]], -1), "cubic")
 
-    def channel(self, pts):
-        return self.sign * -np.expm1(-pts[:, 1] / self.ut) * np.exp(self.log_j(pts))
+    def channel_and_gate(self, pts) -> tuple[np.ndarray, np.ndarray]:
+        """(I_ch, Ig) at the points [..., (Vg, u, v)]."""
+        f = self.both(pts)
+        return self.sign * -np.expm1(-pts[..., 1] / self.ut) * np.exp(f[..., 0]), f[..., 1]
 
 
 class DeviceModel:
@@ -90,8 +122,8 @@ class DeviceModel:
         grid = tables.grid
         self.lo, self.hi = grid[0], grid[-1]
         fine = (tables.flavour.fine_grid,) * 2
-        self._inc_d = _Scaled(fine, tables.diagonal[0, t], "linear")  # [vg, v] at Vd = Vs = v
-        self._inc_s = _Scaled(fine, tables.diagonal[1, t], "linear")
+        self._inc_d = _Bilinear(fine, tables.diagonal[0, t])  # [vg, v] at Vd = Vs = v
+        self._inc_s = _Bilinear(fine, tables.diagonal[1, t])
         j0 = self.ut * tables.slope[t]
         self._forward = _Half(grid, tables.forward[:, t], self._inc_d, j0, self.ut, +1)
         self._reverse = _Half(grid, tables.reverse[:, t], self._inc_d, j0, self.ut, -1)
@@ -105,13 +137,15 @@ class DeviceModel:
             if t.caps is None:
                 raise IrvaError(t.geometry.key, "solver", "its tables hold currents only")
             axes = (t.flavour.cap_grid,) * 3
-            self._caps = [[_Scaled(axes, t.caps[j, k], "cubic") for k in range(3)] for j in range(4)]
+            # the twelve entries on one spline: [vg, vd, vs, row * 3 + column]
+            self._caps = _Scaled(axes, np.moveaxis(np.asarray(t.caps, float).reshape((12,) + t.caps.shape[2:]),
+                                                   0, -1), "cubic")
         p = self.polarity
         pts = np.stack(np.broadcast_arrays(*(p * np.asarray(v, float) for v in (vg, vd, vs))), -1)
         if not all(self.inside(p * pts[..., k]) for k in range(3)):
             raise IrvaError(self.tables.geometry.key, "solver",
                             f"bias outside the table ({self.lo:g} to {self.hi:g} V)")
-        return np.stack([np.stack([f(pts) for f in row], -1) for row in self._caps], -2)
+        return self._caps(pts).reshape(pts.shape[:-1] + (4, 3))
 
     def inside(self, v: np.ndarray) -> bool:
         w = self.polarity * np.asarray(v)
@@ -130,8 +164,7 @@ class DeviceModel:
         for half, mask, low in ((self._forward, fwd, s), (self._reverse, ~fwd, d)):
             if mask.any():
                 pts = np.stack([g[mask], np.abs(d - s)[mask], low[mask]], axis=-1)
-                ich[mask] = half.channel(pts)
-                ig[mask] = half.ig(pts)
+                ich[mask], ig[mask] = half.channel_and_gate(pts)
         id_ = ich + self._inc_d(np.stack([g, d], -1))
         is_ = -ich + self._inc_s(np.stack([g, s], -1))
         return p * id_, p * ig, p * is_

@@ -656,6 +656,23 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   at once, from a switch-level first guess; steps clipped to 0.1 V, converged when no
   net moves more than 1e-12 V, at most 200 iterations. Leakage is what VDD and the input
   drivers deliver, as the kit counts it.
+- **Transient solver** (`solver/transient.py`): one arc (or hidden-power event) of a
+  cell in time, all its (slew, load) points as one batch. The rails and inputs are fixed
+  (the related input a linear ramp), the other nets unknowns; each step's Kirchhoff sums
+  are trapezoidal in the currents, and each device terminal's charge moves by its
+  small-signal capacitance matrix at the step's midpoint times the step's voltage change
+  (the bulk's row minus the sum of the others, so charge is conserved per step: the d
+  and s rows of the matrix are no gradient of any charge function, so no charge table
+  can be built from them). Newton with a finite-difference Jacobian, iterates kept inside
+  the device tables; the step from a local truncation error estimate (the third divided
+  difference, 0.1 mV plus 1e-4 of the supply), never across the ramp's ends or its
+  threshold crossing, halved where Newton fails; limits by count (20000 steps per point,
+  40 iterations, 12 halvings). A run ends when the output is within 0.1 % of the supply
+  of its DC end value and still (a hidden event's: every net). Delay, transition and the
+  supply energy VDD (Q_vdd + Q_vss) / 2 as the ngspice path measures them. A net that a
+  step would take past the tables' range (−0.2 to 1.4 V at 1.20 V) is an error naming
+  it. `irva characterize --engine solver` (the solver's tables into Liberty) is not
+  built (`UNMET.md`).
 - One folder per ngspice run, the kit's `.spiceinit` plus `set num_threads=1`, a
   process pool of `nproc` workers (`IRVA_JOBS` overrides).
 
@@ -694,12 +711,13 @@ that item; just inside, it passes.
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
 | solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid that reaches 0.2 V past its supply (to 1.85 V at 1.65 V; the flavour's own, to 1.4 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
 | planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
+| Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs in CI; its hidden events a row of `UNMET.md`), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs in CI: 80 point-edges, worst delay 0.047, transition 0.176, energy 0.123 of the tolerance. The report (inv_1, nand2_1, a21oi_1; written from the tree of the commit that added it, before that commit: its first line names a25691f, the tree dirty): 440 arc point-edges, worst delay 0.075, transition 0.189, internal energy 0.142; hidden energy 0.019 over 280 event-points; 4 falling hidden edges refused (a stack node past the tables' −0.2 V); the other 8 cells of the proving set not run. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | every condition of spec.toml's `[conditions]` (`signoff/corners.py`): the corner sample's library at each of the seven besides tt 1.20 V 25 C (`build/irva_sample_<condition>.lib`) read strictly and by OpenSTA, each kit cell against the kit's library of its condition by accept's gates (each arc class's median per cell, each delay and slew table alone, leakage over its states; bounds `[shipped.plain]`), sf and fs against Irva's tt library (median ratio per table class, stated; sf slows every falling output transition of inv_1, nand2_1 and a21oi_1 and speeds every rising one, fs the reverse: `test_corner_library_without_shipped`), chain4 timed by OpenSTA on the condition's library against ngspice at the condition, Yosys maps and proves cmp4 with the two slow libraries | `test_corners.py::test_every_condition_meets_its_bounds`, `test_specification.py::test_corner_library_*` | every cell within at every condition: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.6 % (inv_1 at ff 1.32 V −40 C), power 20.3 % (nand2_1 at ss 1.08 V 125 C), leakage 3.3 % (inv_1 at tt 1.50 V 25 C); chain4 from −0.60 % (ss 1.08 V 125 C) to +2.13 % (ff 1.65 V −40 C) |
 | the independent check at two conditions other than tt: every entry of nand2_1 at ss 1.08 V 125 C and ff 1.32 V −40 C against its own decks run at the library's condition | `test_independent_check_at_a_condition_other_than_tt` | 89 entries at each, all within |
 | one condition just past a bound while the others pass: nand2_1 at ss 1.35 V 125 C with its delay, slew, arc power or leakage scaled (and mux2_1's select pin's hidden power at tt 1.20 V 25 C: no cell of the corner sample has hidden power in the kit's libraries) until the worst of that term's gates is 1.01 and 0.99 times its bound, ours above the kit's and below it | `test_one_condition_just_past_a_bound_fails_alone` | past: the verdict over the conditions fails on that condition and cell alone; inside: it passes (5 terms × 2 sides) |
-| `make corners` (not in CI): the proving set at the eight conditions, each library read strictly and by OpenSTA, against the kit's library of its condition, chain4 and chain5 timed at it, Yosys with the slow ones, the cost of each | `reports/shipped_compare_corners.txt` | all 8 conditions within, every kit cell (10 of the 11; irva_maj3 has no kit table) of the proving set at each: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.7 % (inv_1 at tt 1.20 V), power 30.0 % (nor4_1 at tt 1.20 V), hidden 10.1 % (mux2_1 at ff 1.65 V −40 C), leakage 5.4 % (xor2_1 at tt 1.20 V); chain4 and chain5 from −2.35 % (chain5 at ss 1.08 V 125 C) to +2.13 % (chain4 at ff 1.65 V −40 C); sf against tt: falling transitions 1.05–1.08 times tt's, rising 0.89–0.93, fs the reverse; the cost of each condition from 0.80 (ff 1.65 V) to 1.47 (ss 1.08 V 125 C) times tt's CPU s per table point (the report's table, from each cell's `cell.json`) |
+| `make corners` (not in CI): the proving set at the eight conditions, each library read strictly and by OpenSTA, against the kit's library of its condition, chain4 and chain5 timed at it, Yosys with the slow ones, the cost of each | `reports/shipped_compare_corners.txt`, written from the uncommitted tree that became 35ed717 (its first line names b95653c, tree dirty); its cost column reads each cell's `cell.json`, some of them from runs of earlier trees; not re-run from a clean clone | all 8 conditions within, every kit cell (10 of the 11; irva_maj3 has no kit table) of the proving set at each: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.7 % (inv_1 at tt 1.20 V), power 30.0 % (nor4_1 at tt 1.20 V), hidden 10.1 % (mux2_1 at ff 1.65 V −40 C), leakage 5.4 % (xor2_1 at tt 1.20 V); chain4 and chain5 from −2.35 % (chain5 at ss 1.08 V 125 C) to +2.13 % (chain4 at ff 1.65 V −40 C); sf against tt: falling transitions 1.05–1.08 times tt's, rising 0.89–0.93, fs the reverse; the cost of each condition from 0.80 (ff 1.65 V) to 1.47 (ss 1.08 V 125 C) times tt's CPU s per table point (the report's table, from each cell's `cell.json`) |
 | CI's development-set cells (and4_2, mux2_2, nand2b_1, nor2b_2; `build/irva_dev_tt_1p20V_25C.lib`): OpenSTA-clean, within the shipped bounds per class, every entry against the independent check in every admitted state; nand2b_1's A_N->Y within the power bound with its input stage on the pin and past it with the stage put back (the fault `liberty_nand2b_1_stage_energy_in_its_arcs` is caught by A_N->Y's power values, each off by the stage's energy); and4_2's slow-node edge against the independent check's own run of it, which runs until the node is back at DC (longer than 10 ms), and what that run found after 10 ms within the rule's bound; each cell's `cell.json` lists its rule's cases | `test_dev_set.py` | within (the same cells in `reports/kit_tt.txt`: and4_2 delay 2.2 %, slew 2.3 %, power 11.6 % against the kit; mux2_2 2.3/2.0/7.3 %, hidden 5.8 %; nand2b_1 1.7/1.0/11.4 %, hidden 2.6 %; nor2b_2 4.4/2.5/21.1 %, hidden 13.2 %; the slow-node edge 0.25 % of max(value, 5 fJ), against 2 %, the worst hidden-power value of the 42 cells); and4_2: 7 slow-node cases (A falling with B, D low and C high, every slew), mux2_2: 1 retry |
 | the development set's cells left out of the kit library (nor4_2), characterised on the kit's grid and judged as `make kit` judges them | `test_kit_cell_left_out_within_the_shipped_bounds` | expected to fail through `UNMET.md`: power median 41.0 % against 40 % (nand2b_1, left out before at 53.7 %, is in at 11.4 %) |
 | a point whose transient stops runs again in its session; each retry's settings against the first try's where both run; a point that stops under every try fails naming it | `test_tries.py`, `test_a_point_that_fails_fails_the_table_naming_its_step` | within the independent check's tolerances on inv_1, mux2_1 S and nor4_1 A at the grid's corners and middle (arcs) and three floating-node hidden states (`reports/retry_settings.txt` for all 928 points); mux2_2's stopped point runs in its second try |
@@ -875,6 +893,7 @@ dies, a leakage run that finds no operating point) are not faults; their tests s
 | `tests/faults/sg13g2_antennanp_dd0_area_doubled.patch` | sg13g2_antennanp's DD0 (the dpantenna diode from A to VDD) is 2.1 um wide in the kit's CDL, not 1.05 um (a and p with it), twice the area its model computes from l and w | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_antennanp_dd0_area_doubled_is_caught` | caught by the independent check (irva.signoff.independent), by the capacitance of pin A: 2.73 fF from the junctions' charges at DC against the 1.70 fF written (rise 2.62 against 1.67, fall 2.85 against 1.74), 38 % off against spec.toml's 2 %, and by its pin power, -1.13 fJ against -0.38 fJ, past 2 % of 5 fJ; nothing else |
 | `tests/faults/sg13g2_tiehi_mp1_gate_on_vdd.patch` | sg13g2_tiehi's MP1 (the L_HI pull-up) has its gate on VDD in the kit's CDL, not on net3, so no device holds L_HI | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_tiehi_mp1_gate_on_vdd_is_caught` | caught by the independent check (irva.signoff.independent), by tiehi's function: written "1", its output pulled to ground through spec.toml's tie_load (1 MOhm) follows the pull (47 uV), so the cell holds no constant; with no output held, dont_use and dont_touch are wanted too, and its cell_leakage_power is 36.1 pW against the 58.0 written (the open output sits at VDD, where the off MP1's leakage drifts it: an operating point of the open cell alone would read 1); Irva's own characterisation of that netlist refuses the cell too (tests/test_arcless.py::test_a_tie_whose_output_nothing_drives_is_refused, step tie constant): pulled to ground through 1 MOhm, L_HI follows the pull |
 | `tests/faults/solver_device_reads_25C_at_every_temperature.patch` | a device model (solver.device.DeviceModel) reads its tables' first temperature, 25 C, whatever temperature it is asked for, so the solver's 373 K solve runs on the 25 C tables | a copy of src/irva/solver/device.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.052 to 0.418 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.6 x the bound |
+| `tests/faults/solver_transient_half_the_load.patch` | the solver's transient takes half the load's current at each loaded net (the load's charge per step divided by 2), as though the output drove half its load | a copy of src/irva/solver/transient.py | `test_solver_transient.py::test_fault_half_the_load_is_caught` | caught by the solver check against ngspice at unseen points: inv_1's delay and transition outside max(5 %, 2 ps) |
 | `tests/faults/solver_tables_swept_at_27C.patch` | the device tables' current sweeps run at 27 C (option temp=27), whatever temperature each table is filed under, so the tables the solver reads at 373 K are room-temperature ones | a copy of src/irva/solver/tables.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.056 to 0.424 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.5 x the bound |
 
 ## What characterisation costs
@@ -911,6 +930,23 @@ where the old path's sum of samples was off: at 64.8 fF the old path gives 1.790
 the new 1.799 fJ, and runs of 0.1 ps steps 1.799 fJ (summed or integrated alike). Delay within 0.23 of the bound, transition 0.45,
 hidden power 0.03, capacitance 0.03, leakage 0.001; no group written by one side
 alone.
+
+`make solver-cost` (`bench/solver_cost.py`) runs Irva's transient solver and the ngspice
+path side by side on every full arc state at the kit's grid, both input edges (the
+ngspice path as `irva characterize` takes it, one session per state on the pool; the
+solver a state's points as one batch per input edge, in one process, BLAS on one
+thread) and prints either side's CPU-seconds per table point, a point being one
+(slew, load) of one state. On the spine's three cells (`IRVA_JOBS=2 … bench/solver_cost.py
+build/runs/solver_cost --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1`, written from
+the tree of the commit that added it, before that commit: its first line names a25691f,
+the tree dirty; pinned to 2 cores while other work ran beside it;
+`reports/solver_cost.txt`): ngspice 0.324 CPU-s per point, the solver 0.181, a ratio of
+1.79 (inv_1 1.38, nand2_1 1.42, a21oi_1 1.96), the solver within 0.08 of the bound in
+delay, 0.18 in transition and 0.28 in internal energy of the ngspice path's at those
+points. The specification's 10 times is not reached (`UNMET.md`); the rest of the
+proving set was not run. Per step the solver evaluates the device tables' splines once
+per Newton iteration for every point and every finite-difference probe; batched over
+49 points a nand2_1 edge costs 67 ms per point, over 4 points 0.54 s.
 
 `.venv/bin/python bench/cost.py SCRATCH [--cells CELL ...]` runs this tree alone on the
 proving set with the pool of `nproc` workers (`IRVA_JOBS` overrides) and prints per
