@@ -26,15 +26,22 @@ parse ends the run. Accuracy gates are never rows: they fail the run when missed
 No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
 CI's own limit.
 `make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 0,1`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run` took 2792 s
-at b95653c (install 25 s, the Liberty files 1084 s, made two at a time, the device
-tables 292 s, the tests 1391 s; 1850 passed, 40 expected to fail through their rows),
-with other jobs on the machine's other six cores.
-Earlier runs on the same machine: 3746 s at 4dd3f76 (the Liberty files one at a time,
-1469 s; past the 60 minutes the specification allows), 3283 s at 63b4eb2, 3469 s at
-f1606d0. The Liberty files' share is the characterisation itself: a221oi_1 alone takes
-426 s of it (11626 table points, 117 ngspice sessions), and the interpolation check's
-ngspice runs at unseen points take 354 s of the tests.
+(`taskset -c 2,3`, the machine's other six idle) and an empty `HOME`,
+`HOME=$(mktemp -d) bash .ci/run` passed at 45df813 in 7019 s (install 50 s, the
+Liberty files 3609 s, made two at a time, the device tables 688 s, the tests
+2672 s in two pytest processes; 1946 passed, 34 expected to fail through their rows), past the 60 minutes CI is
+allowed. The machine it ran on is slower than the one of the earlier runs: a221oi_1 alone,
+whose characterisation has not changed since b95653c, took 1670 s and 1734 CPU-s
+(11626 table points, 117 ngspice sessions) against 426 s there, and
+`sum(range(10**8))` takes 3.3 s on one of its cores. The corner sample (4 cells at 7
+conditions, 28 characterisations) is 1888 of the phase's 7011 CPU-s (27 %; each cell's
+`cell.json`). At a25691f, with other
+work on the other six cores, it passed in 7148 s (1936 passed, 33 expected to fail).
+Earlier runs, on the earlier machine: 2792 s at b95653c (the Liberty files 1084 s, the
+tests 1391 s in one process, before the corner sample existed), 3746 s at 4dd3f76 (the Liberty files one at a time), 3283 s at
+63b4eb2, 3469 s at f1606d0. The Liberty files' share is the characterisation itself,
+a221oi_1 the longest (see above), and the interpolation check's ngspice runs at unseen
+points are the longest of the tests.
 
 `make` writes:
 
