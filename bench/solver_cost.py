@@ -29,7 +29,6 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import argparse  # noqa: E402
 import itertools  # noqa: E402
-import resource  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -40,27 +39,20 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "src"))
 sys.path.insert(0, str(REPO / "bench"))
 
-from cost import CORNER, makefile_vars, proving_set  # noqa: E402
-from irva.characterize import (NS, PJ, arc_setup, full_state_arc, output_drives,  # noqa: E402
+from cost import CORNER, children_cpu, makefile_vars, proving_set  # noqa: E402
+from irva.characterize import (NS, PF, PJ, arc_setup, full_state_arc, output_drives,  # noqa: E402
                                simulate_points)
 from irva.grid import load_index  # noqa: E402
 from irva.kit import open_kit, read_shipped_header  # noqa: E402
 from irva.logic import analyse, completions  # noqa: E402
 from irva.netlist import read_subckt, to_spice  # noqa: E402
 from irva.signoff.gates import misses  # noqa: E402
-from irva.signoff.spec import SPEC  # noqa: E402
+from irva.signoff.solver_check import bounds  # noqa: E402
 from irva.solver.dc import CellCircuit  # noqa: E402
 from irva.solver.device import DeviceModel  # noqa: E402
 from irva.solver.tables import TEMPS, cell_tables, geometries  # noqa: E402
 from irva.solver.transient import ArcTransient, Thresholds  # noqa: E402
 
-PF = 1e-12
-SOLVER = SPEC["solver"]
-
-
-def children_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def one_cell(cell: str, netlist: Path, scratch: Path) -> dict:
@@ -107,9 +99,7 @@ def one_cell(cell: str, netlist: Path, scratch: Path) -> dict:
                          "transition": (r.transition / NS, ref.transition / NS),
                          "energy": ((r.energy - r.load * CORNER.vdd ** 2 / 2) / PJ, ref.e_internal / PJ)}
                 for kind, (ours, theirs) in pairs.items():
-                    rel, tol = ((SOLVER["energy_rel"], SOLVER["energy_abs"]) if kind == "energy"
-                                else (SOLVER["transient_rel"], SOLVER["transient_abs"]))
-                    worst[kind] = max(worst[kind], float(misses([ours], [theirs], rel, tol)[0]))
+                    worst[kind] = max(worst[kind], float(misses([ours], [theirs], *bounds(kind))[0]))
     return {"cell": cell, "points": points, "ngspice": ngspice_cpu, "solver": solver_cpu, "worst": worst}
 
 

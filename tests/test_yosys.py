@@ -193,7 +193,7 @@ def test_hilomap_drives_the_constants_from_tie_cells(tie_library, tmp_path):
 
 
 def test_a_gate_with_a_tie_on_its_input_proves(tie_library, tmp_path):
-    """tests/cases/ties_cells.v, written by hand: nand2_1's B and a21oi_1's B1 each driven
+    """tests/cases/ties_cells.v, a netlist the project wrote: nand2_1's B and a21oi_1's B1 each driven
     by a tie cell of their own, the outputs tied too; proven equal to tests/cases/ties.v."""
     text = (CASES / "ties_cells.v").read_text()
     assert "sg13g2_nand2_1 u1 (.A(a), .B(high)" in text and ".B1(low)" in text
