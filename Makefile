@@ -30,9 +30,9 @@ CI_DEV_CELLS := sg13g2_and4_2 sg13g2_mux2_2 sg13g2_nand2b_1 sg13g2_nor2b_2
 # CI's sample of the cells without logic arcs, one of each kind: a tie, the antenna diodes, a
 # decap, a filler and the bus holder (measure/arcless.py)
 CI_ARCLESS_CELLS := sg13g2_tiehi sg13g2_antennanp sg13g2_decap_4 sg13g2_fill_1 sg13g2_sighold
-# what a library depends on (the solver's decks and code make no library, nor do the checks'
+# what a library depends on (the solver's decks and code make no ngspice library, nor do the checks'
 # and the benchmarks' own decks)
-SOURCES    := $(filter-out src/irva/leakage.py src/irva/decks/device_% src/irva/decks/check_% \
+SOURCES    := $(filter-out src/irva/leakage.py src/irva/measure/solver.py src/irva/decks/device_% src/irva/decks/check_% \
               src/irva/decks/design_power% src/irva/decks/bench_%,\
               $(wildcard src/irva/*.py src/irva/measure/*.py src/irva/decks/*.sp src/irva/layout/*.tcl)) \
               pyproject.toml
@@ -77,7 +77,8 @@ CORNER_LIBS := $(foreach t,$(CORNERS),build/irva_$(t).lib)
 export TMPDIR ?= /tmp
 
 .PHONY: all install libraries liberty devices test samples release release-check clean entries-grid \
-        interpolation-grid kit kit-cells design-power power-convention corners solver-check solver-cost
+        interpolation-grid kit kit-cells design-power power-convention corners solver-check solver-cost \
+        solver-library
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -202,6 +203,30 @@ corners: $(LIBRARY) $(CORNER_LIBS)
 solver-check: $(VENV)/.installed $(DEVICES)
 	$(PY) -m irva.signoff.solver_check $(CELLS) $(OWN_CELLS) $(foreach c,$(OWN_CELLS),--own $(c)=$(NETLIST_$(c))) \
 	  --runs build/runs/solver_check --report reports/solver_vs_ngspice.txt
+
+# the proving set characterised by Irva's own solver (irva characterize --engine solver), merged,
+# the cells that meet the kit's tables kept (signoff/accept.py), OpenSTA's reading of it, and every
+# entry against the ngspice path's library (not part of `all`; `make test` runs nand2_1):
+# reports/solver_library.txt
+SOLVER_LIBS := $(foreach c,$(CELLS) $(OWN_CELLS),build/cells_solver/$(c)__$(CORNER).lib)
+SOLVER_LIBRARY := build/irva_solver_$(CORNER).lib
+
+build/cells_solver/sg13g2_%__$(CORNER).lib: $(VENV)/.installed $(SOURCES) $(SOLVER) src/irva/measure/solver.py $(DEVICES)
+	$(IRVA) characterize $(CDL) --cell sg13g2_$* --engine solver --out build/cells_solver --runs build/runs_solver
+
+build/cells_solver/irva_%__$(CORNER).lib: tests/cases/%.cdl $(VENV)/.installed $(SOURCES) $(SOLVER) \
+    src/irva/measure/solver.py $(DEVICES)
+	$(IRVA) characterize $(NETLIST_irva_$*) --cell irva_$* --area $(AREA_irva_$*) --engine solver \
+	  --out build/cells_solver --runs build/runs_solver
+
+build/every/irva_solver_$(CORNER).lib: $(SOLVER_LIBS)
+
+$(SOLVER_LIBRARY): build/every/irva_solver_$(CORNER).lib $(ACCEPT)
+	$(call accepted,plain)
+
+solver-library: $(SOLVER_LIBRARY) build/every/irva_$(CORNER).lib
+	$(PY) -m irva.signoff.solver_library build/every/irva_solver_$(CORNER).lib build/every/irva_$(CORNER).lib \
+	  --cells $(CELLS) $(OWN_CELLS) --accepted $(SOLVER_LIBRARY) --report reports/solver_library.txt
 
 # the solver's CPU-s per table point against the ngspice path's, side by side (a benchmark):
 # reports/solver_cost.txt

@@ -26,8 +26,9 @@ from irva.solver.dc import operating_points
 from irva.solver.device import DeviceModel
 from irva.signoff.gates import misses
 from irva.signoff.spec import SPEC
-from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, FLAVOURS, TEMPS, cell_tables,
-                               device_tables, geometries, read_caps)
+from irva.solver.flavours import check_grid, reference_geometry
+from irva.solver.tables import (CAP_FREQUENCY, CAP_VECTORS, FLAVOURS, MARGIN_ABOVE, MARGIN_BELOW, TEMPS,
+                               DeviceTables, cell_tables, device_tables, geometries, read_caps)
 
 REPO = Path(__file__).resolve().parents[1]
 CACHE = REPO / "build" / "devices"
@@ -421,23 +422,49 @@ def test_solver_leakage_against_ngspice_at_every_condition(tag):
 
 
 def test_grid_covers_every_supply():
-    """The lv grid reaches 0.2 V past the supply at 0.05 V: at 1.20 V (and below) the
-    flavour's own, -0.2 to 1.4 V; past it, on to the first grid point at or past the
-    supply plus 0.2 V, its finer and capacitance grids as far."""
+    """The lv grid reaches 0.4 V below 0 and 0.4 V past the supply at 0.05 V: at 1.20 V
+    (and below) the flavour's own, -0.4 to 1.6 V; past it, on to the first grid point at
+    or past the supply plus 0.4 V, its finer and capacitance grids as far."""
     own = FLAVOURS["sg13_lv_nmos"]
     assert own.at(None) is own and own.at(1.08) is own and own.at(1.2) is own
-    assert (own.grid[0], own.grid[-1], own.grid.size) == (-0.2, 1.4, 33)
-    for supply, top in ((1.2001, 1.45), (1.32, 1.55), (1.35, 1.55), (1.5, 1.7), (1.65, 1.85)):
+    assert (own.grid[0], own.grid[-1], own.grid.size) == (-0.4, 1.6, 41)
+    for supply, top in ((1.2001, 1.65), (1.32, 1.75), (1.35, 1.75), (1.5, 1.9), (1.65, 2.05)):
         f = own.at(supply)
-        assert (f.grid[0], f.grid[-1]) == (-0.2, pytest.approx(top)), supply
+        assert (f.grid[0], f.grid[-1]) == (-0.4, pytest.approx(top)), supply
         assert np.allclose(np.diff(f.grid), 0.05)
         assert f.fine_grid[-1] == pytest.approx(top) and f.fine_grid[::5] == pytest.approx(f.grid)
-        assert f.cap_grid[-1] >= top - 1e-9 and f.cap_grid[-2] < top
-        assert f.grid[-1] >= supply + 0.2 - 1e-9
+        assert f.cap_grid[0] == -0.4 and f.cap_grid[-1] >= top - 1e-9 and f.cap_grid[-2] < top
+        assert f.grid[-1] >= supply + 0.4 - 1e-9
+
+
+@pytest.mark.parametrize("model", FLAVOURS)
+def test_grid_holds_zero_the_supply_and_both_margins(model):
+    """Every flavour's grids (currents, the finer Vd = Vs one, capacitances) start
+    MARGIN_BELOW (0.4 V) below 0 and hold 0, the supply and the supply plus MARGIN_ABOVE
+    (0.4 V) as points, at the flavour's spacings; so does the grid for a 1.65 V supply
+    (`Flavour.at`: the lv flavours' runs on to 2.05 V; its capacitance grid, at 0.04 V,
+    holds 0 and runs past 2.05 V), and the flavour's reference device passes
+    flavours.check_grid."""
+    assert (MARGIN_BELOW, MARGIN_ABOVE) == (0.4, 0.4)
+    own = FLAVOURS[model]
+    for f in (own, own.at(1.65)):
+        ends = [0.0, -0.4, f.supply, round(f.supply + 0.4, 6)]
+        for name, step in {"grid": f.step, "fine_grid": f.step / 5, "cap_grid": f.cap_step}.items():
+            grid = getattr(f, name)
+            assert grid[0] == -0.4 and np.allclose(np.diff(grid), step, rtol=0, atol=1e-9), (model, name)
+            on_spacing = f is own or name != "cap_grid"
+            for v in ends if on_spacing else ends[:2]:
+                assert np.any(grid == v), (model, f.supply, name, v)
+        assert f.grid[-1] == round(f.supply + 0.4, 6), (model, f.supply)
+    if model.startswith("sg13_lv"):
+        assert own.at(1.65).supply == 1.65 and own.at(1.65).grid[-1] == 2.05
+        assert own.at(1.65).cap_grid[-1] >= 2.05
+    reference = reference_geometry(model)
+    check_grid(DeviceTables(reference, "mos_tt", reference.flavour.grid, np.array(TEMPS), *(None,) * 5))
 
 
 def test_tables_of_another_supply_refuse_its_bias():
-    """The flavour's own tables (to 1.4 V) at a 1.65 V supply: the solver refuses the
+    """The flavour's own tables (to 1.6 V) at a 1.65 V supply: the solver refuses the
     bias outside them rather than extrapolate (a check that cannot run fails)."""
     sub = subckt("sg13g2_inv_1")
     models = {g: DeviceModel(tables()[g], 25.0) for g in geometries(sub)}

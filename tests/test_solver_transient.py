@@ -5,6 +5,7 @@ load's current) caught; the check's pieces on inputs of their own."""
 from __future__ import annotations
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,9 +13,13 @@ import pytest
 from faultpatch import patched_module
 from irva.errors import IrvaError
 from irva.kit import open_kit
+from irva.logic import analyse
+from irva.netlist import read_subckt
 from irva.signoff import solver_check
 from irva.signoff.spec import SPEC
-from irva.solver.transient import Thresholds, crossing
+from irva.solver.dc import FD_STEP, CellCircuit
+from irva.solver.tables import geometries
+from irva.solver.transient import ArcTransient, Thresholds, crossing
 
 SPEC_SOLVER = SPEC["solver"]
 
@@ -112,3 +117,30 @@ def test_verdicts_judge_a_hidden_event_on_its_energy_alone():
             found = solver_check.verdicts([arc(), hidden(e_ref + delta * tol, e_ref)])
             assert found["hidden"].passed == ok, (e_ref, delta)
             assert all(v.passed for k, v in found.items() if k != "hidden")
+
+
+def test_each_net_keeps_its_own_devices_range():
+    """nand2_1's nets on tables of a range that is not symmetric (-0.4 to 1.4 V in each
+    device's frame; a pmos's, its bulk at VDD, -0.2 to 1.6 V): net1, between the two
+    nmos, may go to -0.4 V; Y, on both, keeps the intersection, -0.2 to 1.4 V. The
+    transient keeps each net's iterates 2 FD_STEP inside its own range, and the range an
+    error names is that net's."""
+    sub = read_subckt(open_kit().cdl, "sg13g2_nand2_1")
+    models = {g: SimpleNamespace(lo=-0.4, hi=1.4, polarity=g.polarity) for g in geometries(sub)}
+    circuit = CellCircuit(sub, analyse(sub), models, 1.2)
+    assert circuit.unknown == ["Y", "net1"]
+    assert circuit.net_limits("net1") == pytest.approx((-0.4, 1.4), abs=1e-12)
+    assert circuit.net_limits("Y") == pytest.approx((-0.2, 1.4), abs=1e-12)
+    assert circuit.net_limits("VSS") == pytest.approx((-0.4, 1.4), abs=1e-12)  # nmos alone
+    assert circuit.net_limits("VDD") == pytest.approx((-0.2, 1.6), abs=1e-12)  # pmos alone
+    arc = ArcTransient(circuit, "B", {"A": 0}, "Y", hidden=True)
+    inset = 2 * FD_STEP
+    assert arc.net_range("net1") == pytest.approx((-0.4 + inset, 1.4 - inset), abs=1e-12)
+    assert arc.net_range("Y") == pytest.approx((-0.2 + inset, 1.4 - inset), abs=1e-12)
+    lo, hi = arc._limits
+    assert lo.shape == hi.shape == (len(circuit.unknown),)
+    below = np.zeros((1, len(circuit.nets)))
+    below[0, circuit.nets.index("net1")], below[0, circuit.nets.index("Y")] = -0.3, 0.6
+    assert arc._near_edge(below) == set()  # -0.3 V is inside net1's range
+    below[0, circuit.nets.index("Y")] = -0.195
+    assert arc._near_edge(below) == {"Y"}  # within 10 mV of Y's own bottom

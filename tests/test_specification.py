@@ -73,45 +73,119 @@ def index_point(table: Group, slew: float, load: float) -> tuple[int, int]:
 
 # ================================================================ Irva's transient solver
 
-def solver_library(cell: str, out: Path) -> Path:
-    """The cell characterised by Irva's own transient solver."""
-    run = irva("characterize", netlist(cell), "--cell", cell, "--engine", "solver", "--out", out,
-               "--runs", out / "runs")
-    assert run.returncode == 0, f"irva characterize --engine solver: {said(run)}"
-    return Path(run.stdout.split()[-1])
+SOLVER_CHECK = REPO / "reports" / "solver_vs_ngspice.txt"
+SOLVER_LIBRARY = REPO / "reports" / "solver_library.txt"
 
 
-def solver_points(cell: str, folder: Path) -> list:
-    """Every arc, state and hidden-power event of the cell by the solver and by ngspice
-    (each point its own deck, batch mode with `.measure`) at the spec's unseen points."""
-    from irva.signoff import solver_check  # the solver's check, beside the solver
+def report_section(text: str, cell: str) -> list[str]:
+    """The lines of a cell's section of a solver report: from the line that opens with
+    `<cell>:` to the next blank line."""
+    lines = text.splitlines()
+    starts = [k for k, ln in enumerate(lines) if ln.startswith(f"{cell}:")]
+    assert len(starts) == 1, f"{len(starts)} sections of {cell}"
+    out = []
+    for ln in lines[starts[0]:]:
+        if not ln.strip():
+            break
+        out.append(ln)
+    return out
 
-    spec = SPEC["solver"]
-    return solver_check.unseen_points(cell, netlist(cell), folder, spec["points"], spec["seed"])
+
+def report_verdicts(text: str, cell: str, kinds: tuple[str, ...]) -> dict[str, str]:
+    """Each kind's verdict line of the cell's section (`  <cell> <kind>: ...: ok|OVER`); a
+    kind without exactly one such line fails, as does a report without a commit named."""
+    first = text.splitlines()[0] if text.strip() else ""
+    assert re.search(r"\bat \w{7,}\b", first), f"no commit named: {first}"
+    section = report_section(text, cell)
+    found = {}
+    for kind in kinds:
+        lines = [ln for ln in section if re.match(rf"^  {re.escape(cell)} {kind}: .*: (ok|OVER)$", ln)]
+        assert len(lines) == 1, f"{cell}: {len(lines)} verdict lines of {kind}"
+        found[kind] = lines[0]
+    return found
+
+
+def cell_kinds(cell: str) -> tuple[bool, bool]:
+    """(whether the cell has hidden-power events, whether it has input pins)."""
+    from irva.logic import analyse
+    from irva.netlist import read_subckt
+    logic = analyse(read_subckt(netlist(cell), cell))
+    return bool(logic.hidden), bool(logic.inputs)
+
+
+def solver_verdicts(cell: str, check_kinds: tuple[str, ...], library_kinds: tuple[str, ...]) -> list[str]:
+    """The lines that miss: the cell in `make solver-check`'s report (the solver's transient
+    against ngspice at unseen points) and in `make solver-library`'s (the library
+    `irva characterize --engine solver` wrote against the ngspice path's, and kept by the
+    shipped comparison; OpenSTA reads it clean)."""
+    for report, made_by in ((SOLVER_CHECK, "solver-check"), (SOLVER_LIBRARY, "solver-library")):
+        assert report.is_file(), f"not built: no `make {made_by}` has written {report.name}"
+    check = report_verdicts(SOLVER_CHECK.read_text(), cell, check_kinds)
+    library_text = SOLVER_LIBRARY.read_text()
+    library = report_verdicts(library_text, cell, library_kinds + ("shipped comparison",))
+    read = [ln for ln in library_text.splitlines() if ln.startswith("OpenSTA reads")]
+    assert len(read) == 1, "no OpenSTA line in reports/solver_library.txt"
+    return [ln for ln in [*check.values(), *library.values(), read[0]] if not ln.endswith(": ok")]
 
 
 @pytest.mark.parametrize("cell", PROVING)
-def test_solver_transient_at_unseen_points(cell, tmp_path):
+def test_solver_transient_at_unseen_points(cell):
     """Delay and transition of every arc and state by the solver against ngspice at
-    (slew, load) points no table sampled: worst case within max(5 %, 2 ps)."""
-    from irva.signoff import solver_check
-
-    solver_library(cell, tmp_path)
-    found = solver_check.verdicts(solver_points(cell, tmp_path / "check"))
-    for kind in ("delay", "transition"):
-        assert found[kind].passed, found[kind].text
+    (slew, load) points no table sampled: worst case within max(5 %, 2 ps); and the cell's
+    delay and transition tables by `irva characterize --engine solver` against the ngspice
+    path's. Reads the reports of `make solver-check` and `make solver-library`, which run
+    the proving set (CI runs nand2_1: tests/test_solver_transient.py, test_solver_engine.py)."""
+    missed = solver_verdicts(cell, ("delay", "transition"), ("delay", "transition"))
+    assert not missed, missed
 
 
 @pytest.mark.parametrize("cell", PROVING)
-def test_solver_energy_at_unseen_points(cell, tmp_path):
+def test_solver_energy_at_unseen_points(cell):
     """Internal energy of every arc and hidden energy of every event by the solver against
-    ngspice at unseen points: within 5 % or 0.5 fJ per transition, worst case."""
-    from irva.signoff import solver_check
+    ngspice at unseen points: within 5 % or 0.5 fJ per transition, worst case; and the
+    library's internal and hidden power, leakage and pin capacitance against the ngspice
+    path's."""
+    hidden, _ = cell_kinds(cell)
+    missed = solver_verdicts(cell, ("energy",) + (("hidden",) if hidden else ()),
+                             ("power", "leakage", "capacitance") + (("hidden",) if hidden else ()))
+    assert not missed, missed
 
-    solver_library(cell, tmp_path)
-    found = solver_check.verdicts(solver_points(cell, tmp_path / "check"))
-    for kind in ("energy", "hidden"):
-        assert kind not in found or found[kind].passed, found[kind].text
+
+SOLVER_SECTION = """{first}
+
+sg13g2_inv_1: 40 point-edges run, 0 edge(s) refused by the solver
+  sg13g2_inv_1 delay: worst point 0.05 x the tolerance max(5 %, 0.002 ns) over 40 points: ok
+  sg13g2_inv_1 transition: worst point {t} x the tolerance max(5 %, 0.002 ns) over 40 points: {verdict}
+  sg13g2_inv_1 energy: worst point 0.1 x the tolerance max(5 %, 0.0005 pJ) over 40 points: ok
+
+"""
+
+
+@pytest.mark.parametrize("verdict", ["ok", "OVER"])
+def test_solver_report_verdicts_read_each_line(verdict):
+    text = SOLVER_SECTION.format(first="check: `x` at abc1234, tree clean", t=0.2, verdict=verdict)
+    found = report_verdicts(text, "sg13g2_inv_1", ("delay", "transition", "energy"))
+    assert found["transition"].endswith(f": {verdict}")
+    assert found["delay"].endswith(": ok")
+
+
+@pytest.mark.parametrize("garble", ["no_commit", "no_line", "no_verdict", "no_section", "two_sections"])
+def test_solver_report_missing_or_garbled_fails(garble):
+    """A report without a commit named, a kind's line missing, a line with no verdict, the
+    cell's section missing or given twice: each fails, never a pass."""
+    text = SOLVER_SECTION.format(first="check: `x` at abc1234, tree clean", t=0.2, verdict="ok")
+    if garble == "no_commit":
+        text = text.replace(" at abc1234", "")
+    elif garble == "no_line":
+        text = "\n".join(ln for ln in text.splitlines() if "transition" not in ln)
+    elif garble == "no_verdict":
+        text = text.replace("40 points: ok\n  sg13g2_inv_1 energy", "40 points\n  sg13g2_inv_1 energy")
+    elif garble == "no_section":
+        text = text.replace("sg13g2_inv_1:", "sg13g2_inv_2:")
+    else:
+        text = text + text.split("\n", 1)[1]
+    with pytest.raises(AssertionError):
+        report_verdicts(text, "sg13g2_inv_1", ("delay", "transition", "energy"))
 
 
 # ================================================================ three-state cells

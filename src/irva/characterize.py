@@ -24,6 +24,7 @@ import time
 from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -704,11 +705,12 @@ def arc_groups(logic: CellLogic, full: list[Arc]) -> list[refine.Arc]:
 
 
 def characterize_arcs(setups: list[tuple[Arc, ArcSetup]], slews_ns, loads_pf: dict[str, list[float]],
-                      run_dir: Path, logic: CellLogic,
-                      index: str = "refined") -> tuple[dict[int, ArcTables], list[refine.Arc]]:
+                      run_dir: Path, logic: CellLogic, index: str = "refined",
+                      simulate_points=simulate_points) -> tuple[dict[int, ArcTables], list[refine.Arc]]:
     """Every arc state's tables: the kit's grid, one ngspice session per full side-input
     state (a job of the pool); then, with `index` "refined", the points refine.refine
-    adds to each arc's index (each of its rounds in sessions of their own)."""
+    adds to each arc's index (each of its rounds in sessions of their own).
+    `simulate_points`: the engine's (Engine.arc_points)."""
     runs = [s for _, s in setups]
     grid = {a: list(itertools.product(slews_ns, loads_pf[arc.pin])) for a, (arc, _) in enumerate(setups)}
     results = simulate_points(runs, grid, run_dir)
@@ -1346,6 +1348,20 @@ def output_drives(kit: Kit, sub: Subckt, logic: CellLogic) -> dict[str, int]:
 SCOPES = ("full", "leakage")
 
 
+@dataclass(frozen=True)
+class Engine:
+    """What measures a cell: its arc states' points (simulate_points' contract), its hidden
+    states (characterize_hidden's) and its leakage states (characterize_leakage's)."""
+    name: str
+    arc_points: Callable
+    hidden: Callable
+    leakage: Callable
+
+
+NGSPICE = Engine("ngspice", simulate_points, characterize_hidden, characterize_leakage)
+ENGINES = ("ngspice", "solver")
+
+
 def prepare_run_dir(run_dir: Path) -> Path:
     """The cell's run folder, made empty: it holds this run's sessions alone (the record
     counts them)."""
@@ -1358,23 +1374,31 @@ def prepare_run_dir(run_dir: Path) -> Path:
 
 def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Path,
                       kit: Kit | None = None, area: float | None = None,
-                      scope: str = "full", index: str = "refined"):
+                      scope: str = "full", index: str = "refined", engine: str = "ngspice",
+                      devices: Path = Path("build/devices")):
     """Everything of the cell at `corner`; with `scope` "leakage", its leakage states only
     (a library of leakage_power alone, for a temperature whose timing is not needed).
     `index` "refined" adds index points where interpolation needs them (refine.py);
     "kit" keeps the kit's grid alone. A cell without logic arcs (arcless.recognise: a
     filler, decap, antenna, tie or bus holder) is measured by measure.arcless and comes
-    back as its ArclessCharacterization; any other as a CellCharacterization."""
+    back as its ArclessCharacterization; any other as a CellCharacterization. `engine`
+    "ngspice" runs every measurement in ngspice; "solver" on Irva's own solver
+    (measure/solver.py) on the device tables in `devices`, built there if missing."""
     if index not in refine.INDEXES:
         raise IrvaError(cell, "characterize", f"unknown index {index!r} (known: {', '.join(refine.INDEXES)})")
     if scope not in SCOPES:
         raise IrvaError(cell, "characterize", f"unknown scope {scope!r} (known: {', '.join(SCOPES)})")
+    if engine not in ENGINES:
+        raise IrvaError(cell, "characterize", f"unknown engine {engine!r} (known: {', '.join(ENGINES)})")
     kit = kit or open_kit()
     kit.check_conditions(corner, cell)
     sub = read_subckt(netlist_path, cell)
     kit.check_devices(sub)
     arcless = recognise(sub)
     if arcless is not None:
+        if engine != "ngspice":
+            raise IrvaError(cell, "characterize", f"a cell without logic arcs ({arcless.kind}) is measured by "
+                            "ngspice alone")
         # imported here: measure.arcless builds on this module's procedures
         from .measure.arcless import characterize_arcless
         header = read_shipped_header(kit, corner)
@@ -1382,6 +1406,10 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
                                     kit.cell_area(cell) if area is None else area, scope)
     logic = analyse(sub)
     header = read_shipped_header(kit, corner)
+    measures = NGSPICE
+    if engine == "solver":
+        from .measure.solver import engine as solver_engine  # it builds on this module's types
+        measures = solver_engine(kit, corner, sub, logic, devices)
     if area is None:
         area = kit.cell_area(cell)
     drive = output_drives(kit, sub, logic)
@@ -1391,17 +1419,18 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
     spice = run_dir / f"{cell}.spice"
     spice.write_text(to_spice(sub))
     # leakage first: the cheapest step, so a cell whose DC point cannot be found fails in seconds
-    leakage = characterize_leakage(kit, corner, sub, logic, spice, run_dir)
+    leakage = measures.leakage(kit, corner, sub, logic, spice, run_dir)
     if scope == "leakage":
         return CellCharacterization(logic, corner, header, area, header.slews, loads, drive, [], {},
                                     leakage, [], scope)
     full = [full_state_arc(a, side) for a in logic.arcs if a.state is not None
             for side in completions(a.state, logic.inputs, a.related_pin)]
     setups = [(a, arc_setup(kit, corner, header, sub, logic, spice, a, drive[a.pin])) for a in full]
-    tables, refined = characterize_arcs(setups, header.slews, loads, run_dir, logic, index)
+    tables, refined = characterize_arcs(setups, header.slews, loads, run_dir, logic, index,
+                                        measures.arc_points)
     runs = list(tables.values())
     hidden_runs = characterize_cell_hidden(kit, corner, header, sub, logic, spice, drive, run_dir,
-                                           hidden_slews(logic, header, runs))
+                                           hidden_slews(logic, header, runs), measures.hidden)
     hidden = written_hidden(logic, hidden_runs)
     stages = {g.pin: g for g in hidden if g.stage}
     runs = [without_input_stage(r, stages[r.arc.related_pin]) if r.arc.related_pin in stages else r
@@ -1414,7 +1443,8 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
                               [refine_record(g) for g in refined])
     (run_dir / ENERGY_RECORD).write_text(json.dumps(ch.energy_points(), indent=0))
     (run_dir / REFINE_RECORD).write_text(json.dumps(ch.refined, indent=1))
-    (run_dir / CELL_RECORD).write_text(json.dumps(cell_record(ch, run_dir, started), indent=1))
+    (run_dir / CELL_RECORD).write_text(json.dumps({**cell_record(ch, run_dir, started),
+                                                   "engine": measures.name}, indent=1))
     return ch
 
 
@@ -1484,9 +1514,11 @@ def hidden_slews(logic: CellLogic, header: Header, runs: list[ArcTables]) -> dic
 
 def characterize_cell_hidden(kit: Kit, corner: Corner, header: Header, sub: Subckt, logic: CellLogic,
                              spice: Path, drive: dict[str, int], run_dir: Path,
-                             slews: dict[str, list[float]]) -> list[HiddenTables]:
+                             slews: dict[str, list[float]],
+                             characterize_hidden=characterize_hidden) -> list[HiddenTables]:
     """Hidden power of every full side-input state of every hidden state, at its pin's
-    `slews` (ns). The outputs carry the smallest load of the grid."""
+    `slews` (ns). The outputs carry the smallest load of the grid. `characterize_hidden`:
+    the engine's (Engine.hidden)."""
     weakest = min(drive.values())
     setups = [(h, hidden_setup(kit, corner, header, sub, logic, spice, h, header.loads[0] * PF, weakest),
                slews[h.pin])

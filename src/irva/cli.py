@@ -111,13 +111,16 @@ def cmd_characterize(args) -> int:
         raise IrvaError(args.cell, "arguments", f"--area {args.area:g}: a cell's area must be positive")
     # every place the run writes, checked before a simulation starts
     folder_to_write(args.out, args.cell, "--out")
+    if args.engine == "solver":
+        folder_to_write(args.devices, args.cell, "--devices")
     file_to_write(Path(args.out) / cell_file_name(args.cell, c, args.scope), args.cell, "--out")
     scope = "" if args.scope == "full" else f"_{args.scope}"
     run_dir = folder_to_write(args.runs, args.cell, "--runs") / \
         f"{args.cell}__{c.tag}{scope}{args.run_suffix}"
     folder_to_write(run_dir, args.cell, "--runs")
     ch = characterize_cell(Path(args.netlist), args.cell, c, run_dir, kit=kit, area=args.area,
-                           scope=args.scope, index=args.index)
+                           scope=args.scope, index=args.index, engine=args.engine,
+                           devices=Path(args.devices))
     path = write_cell(ch, Path(args.out), kit.name)
     print(path)
     return 0
@@ -230,6 +233,10 @@ def parser() -> argparse.ArgumentParser:
     c.add_argument("--index", choices=INDEXES, default="refined",
                    help="refined: index points added where bilinear interpolation misses ngspice "
                         "(the default); kit: the kit's grid alone, for a drop-in comparison")
+    c.add_argument("--engine", choices=("ngspice", "solver"), default="ngspice",
+                   help="ngspice (the default), or Irva's own solver on the device tables")
+    c.add_argument("--devices", default="build/devices",
+                   help="the device tables' folder, for --engine solver (built there if missing)")
     c.add_argument("--run-suffix", default="", help=argparse.SUPPRESS)
     c.set_defaults(func=cmd_characterize)
 

@@ -279,7 +279,8 @@ def verdicts(points: list[CheckPoint]) -> dict[str, Verdict]:
         if lost:
             out[k] = Verdict(False, float("inf"), 1.0, f"{points[0].cell} {k}: the solver refused "
                              f"{len(lost)} edge(s), first {lost[0].label}: {lost[0].refused}"
-                             + (f"; over the {len(mine)} it ran: {ran.text}" if ran else ""))
+                             + (f"; over the {len(mine)} it ran: {ran.text.rsplit(': ', 1)[0]}" if ran else "")
+                             + ": OVER")
         elif ran:
             out[k] = ran
     return out

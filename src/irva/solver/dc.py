@@ -55,10 +55,30 @@ class CellCircuit:
             if g not in models:
                 raise IrvaError(sub.name, "solver", f"no tables for {g.key}")
             self.groups.append((models[g], np.array([k for k, x in enumerate(keys) if x == g])))
-        # the nets stay inside every device's table: an nmos's bulk sits at 0 V, a pmos's at
-        # the supply, and its mirror-frame table covers lo..hi from it
+        # each net stays inside the table of every device terminal on it: an nmos's bulk sits
+        # at 0 V, a pmos's at the supply, and its mirror-frame table covers lo..hi from it (a
+        # net on nmos alone may go MARGIN_BELOW under 0, one on pmos alone as far over the
+        # supply); a net on no device keeps the range every table covers
         ends = [(m.lo, m.hi) if m.polarity > 0 else (vdd - m.hi, vdd - m.lo) for m, _ in self.groups]
-        self.limits = (max(lo for lo, _ in ends), min(hi for _, hi in ends))
+        common = (max(lo for lo, _ in ends), min(hi for _, hi in ends))
+        lo, hi = np.full(len(self.nets), -np.inf), np.full(len(self.nets), np.inf)
+        for (model_lo, model_hi), (_, devs) in zip(ends, self.groups):
+            on = np.unique(self.terminals[devs])
+            lo[on] = np.maximum(lo[on], model_lo)
+            hi[on] = np.minimum(hi[on], model_hi)
+        alone = np.isinf(lo)
+        lo[alone], hi[alone] = common
+        empty = [n for k, n in enumerate(self.nets) if n in self.unknown and lo[k] >= hi[k]]
+        if empty:
+            raise IrvaError(sub.name, "solver", f"net {', '.join(empty)}: its devices' tables share no "
+                            f"voltage at a {vdd:g} V supply")
+        # [net] each, V: the lowest and highest voltage of each net
+        self.limits: tuple[np.ndarray, np.ndarray] = (lo, hi)
+
+    def net_limits(self, net: str) -> tuple[float, float]:
+        """(lowest, highest) voltage the net may take, V."""
+        k = self.nets.index(net)
+        return float(self.limits[0][k]), float(self.limits[1][k])
 
     def fixed_voltages(self, state: LeakageState) -> np.ndarray:
         return np.array([self.vdd, 0.0] + [self.vdd * state.inputs[i] for i in self.logic.inputs])
@@ -118,7 +138,7 @@ class CellCircuit:
             step = -np.linalg.solve(np.swapaxes(jac, 1, 2), residual[..., None])[..., 0]
             largest = np.abs(step).max(axis=1, keepdims=True)
             step *= np.minimum(1.0, MAX_STEP / np.maximum(largest, 1e-300))
-            v[:, unknown] = np.clip(v[:, unknown] + step, *self.limits)
+            v[:, unknown] = np.clip(v[:, unknown] + step, self.limits[0][unknown], self.limits[1][unknown])
             if np.abs(step).max() < V_TOLERANCE:
                 return v, iteration
         raise IrvaError(self.sub.name, "solver", f"Newton did not converge in {MAX_ITERATIONS} "

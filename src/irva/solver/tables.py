@@ -10,7 +10,9 @@ terminal capacitance matrix at the timing temperature (a low-frequency `.ac` per
 point: the op-point capacitances do not match what ngspice simulates in the d and s
 rows); the currents alone where no capacitance is wanted (the flavours' reference
 devices). A pmos is swept in its mirror frame (every voltage and current negated), so
-that both types share one grid.
+that both types share one grid: MARGIN_BELOW under 0 to MARGIN_ABOVE past the supply in
+the device's own frame (a floating nmos stack node goes below 0, a pmos one past the
+supply; `dc.CellCircuit` keeps each net inside the tables of the devices on it).
 
 Tables are cached under `build/` by the hash of the deck that built them and of the model
 files it reads: a second request builds nothing.
@@ -44,7 +46,15 @@ FINE = 5  # the Vd = Vs tables are this much finer: GIDL and junctions are expon
 TIMING_TEMP = 25.0  # C: the kit's nominal temperature, where the capacitances are taken
 TIMING_SUPPLY = 1.20  # V: the lv flavours' own supply, which `irva devices` builds for
 TEMPS = (25.0, 74.85, 99.85)  # C: 298.15 K, 348 K and 373 K
-MARGIN = 0.2  # V: the grid reaches this far below 0 and above the supply
+# V: the grid reaches MARGIN_BELOW below 0 and MARGIN_ABOVE above the supply, in the device's
+# own frame (a pmos's mirror frame). A floating nmos stack node coupled down through a falling
+# gate goes below 0 (ngspice: -0.239 V on nand2_1's net1 at a 32 ps ramp), a pmos's above the
+# supply; an output a fast input couples past its rail before it moves (o21ai_1's Y with
+# A1 = 0 and B1 = 1, A2 rising at 18.6 ps into 1 fF, goes more than 0.2 V past the supply)
+# lies on both kinds, within the nmos's MARGIN_ABOVE above the supply and the pmos's below
+# 0. Each is a whole number of every flavour's spacings, so 0 and the supply stay grid points.
+MARGIN_BELOW = 0.4
+MARGIN_ABOVE = 0.4
 
 
 @dataclass(frozen=True)
@@ -58,8 +68,8 @@ class Flavour:
 
     @property
     def top(self) -> float:
-        """The grid's last point: the first at or past the supply plus MARGIN."""
-        return -MARGIN + self.step * self._steps(self.step)
+        """The grid's last point: the first at or past the supply plus MARGIN_ABOVE."""
+        return -MARGIN_BELOW + self.step * self._steps(self.step)
 
     @property
     def grid(self) -> np.ndarray:
@@ -68,7 +78,7 @@ class Flavour:
     @property
     def cap_grid(self) -> np.ndarray:
         """At its own spacing, to the first point at or past the currents' top."""
-        return self._grid(self.cap_step, math.ceil((self.top + MARGIN) / self.cap_step - 1e-9))
+        return self._grid(self.cap_step, math.ceil((self.top + MARGIN_BELOW) / self.cap_step - 1e-9))
 
     @property
     def fine_grid(self) -> np.ndarray:
@@ -76,17 +86,22 @@ class Flavour:
         return self._grid(self.step / FINE, FINE * self._steps(self.step))
 
     def _steps(self, step: float) -> int:
-        return math.ceil((self.supply + 2 * MARGIN) / step - 1e-9)
+        return math.ceil((self.supply + MARGIN_BELOW + MARGIN_ABOVE) / step - 1e-9)
 
     @staticmethod
     def _grid(step: float, n: int) -> np.ndarray:
-        """n steps of `step` from -MARGIN."""
-        return np.round(-MARGIN + step * np.arange(n + 1), 6)
+        """n steps of `step` from -MARGIN_BELOW (a whole number of steps below 0: 0 is a
+        grid point, and so is the supply where it is a whole number of steps)."""
+        below = MARGIN_BELOW / step
+        if abs(below - round(below)) > 1e-9:
+            raise ValueError(f"MARGIN_BELOW {MARGIN_BELOW:g} V is not a whole number of {step:g} V steps")
+        return np.round(-MARGIN_BELOW + step * np.arange(n + 1), 6)
 
     def at(self, supply: float | None) -> "Flavour":
         """The flavour whose grid covers `supply`: its own where the supply is not above
-        its own (the grid then reaches at least MARGIN past it), else one whose grid runs on
-        at the same spacing to the supply plus MARGIN (1.65 V: to 1.85 V)."""
+        its own (the grid then reaches at least MARGIN_ABOVE past it), else one whose grid
+        runs on at the same spacing to the supply plus MARGIN_ABOVE (1.65 V: to 1.85 V),
+        from the same -MARGIN_BELOW."""
         if supply is None or supply <= self.supply + 1e-9:
             return self
         return replace(self, supply=round(float(supply), 6))

@@ -78,6 +78,8 @@ class EdgeResult:
     v_out_start: float = 0.0  # V: the output at the start, at the run's end, and at the end's DC point
     v_out: float = 0.0
     v_out_end: float = 0.0
+    v_out_min: float = 0.0  # V: the output's least and greatest value over the run
+    v_out_max: float = 0.0
 
 
 class ArcTransient:
@@ -97,8 +99,9 @@ class ArcTransient:
         self.unknown = np.arange(self.n_fixed, len(circuit.nets))
         self.hidden = hidden
         self._incidences: dict[bytes, np.ndarray] = {}
-        lo, hi = circuit.limits
-        self._limits = (lo + 2 * FD_STEP, hi - 2 * FD_STEP)  # the probes' steps stay inside too
+        # each unknown net's own range [unknown], inset so that the probes' steps stay inside too
+        lo, hi = (x[self.unknown] for x in circuit.limits)
+        self._limits = (lo + 2 * FD_STEP, hi - 2 * FD_STEP)
         self._at_edge: list[str | None] = []  # per point of the last step: a net on the tables' edge
         if min(self.out, *self.loaded) < self.n_fixed:
             raise IrvaError(circuit.sub.name, "solver transient", f"output {out} is a fixed net")
@@ -207,9 +210,10 @@ class ArcTransient:
         # a solution on the tables' edge is none: the net would go past it
         lo, hi = self._limits
         u = v1[:, self.unknown]
-        edge = ((u <= lo + 1e-9) | (u >= hi - 1e-9)).any(axis=1)
-        self._at_edge = [self.c.nets[self.unknown[int(np.argmax((u[k] <= lo + 1e-9) | (u[k] >= hi - 1e-9)))]]
-                         if edge[k] else None for k in range(len(v1))]
+        at = (u <= lo + 1e-9) | (u >= hi - 1e-9)  # [point, unknown]
+        edge = at.any(axis=1)
+        self._at_edge = [self.c.nets[self.unknown[int(np.argmax(at[k]))]] if edge[k] else None
+                         for k in range(len(v1))]
         i1, _ = self.c.injections(v1)
         return v1, i1, done & ~edge
 
@@ -241,7 +245,10 @@ class ArcTransient:
         while running.any():
             a = np.flatnonzero(running)
             if (steps[a] >= MAX_STEPS).any():
-                raise IrvaError(self.c.sub.name, "solver transient", f"no end in {MAX_STEPS} steps")
+                near = sorted(self._near_edge(v[a]))
+                raise IrvaError(self.c.sub.name, "solver transient", f"no end in {MAX_STEPS} steps"
+                                + (f"; net {', '.join(near)} within 10 mV of its device tables' range"
+                                   if near else ""))
             hh = h[a].copy()
             # never step across the ramp's ends (the input's corners) or its threshold crossing
             for edge in (START, t_in[a], START + ramp[a]):
@@ -283,10 +290,11 @@ class ArcTransient:
             else:
                 nets = sorted({x for x in self._at_edge if x} | self._near_edge(v[rows]))
                 if nets:
+                    spans = {x: "{:.3g} to {:.3g} V".format(*self.net_range(x)) for x in nets}
+                    ranges = "; ".join(f"{x}: {r}" for x, r in spans.items()) if len(nets) > 1 else spans[nets[0]]
                     raise IrvaError(self.c.sub.name, "solver transient", f"net {', '.join(nets)} goes past the "
-                                    f"device tables' range ({self._limits[0]:.3g} to {self._limits[1]:.3g} V) at "
-                                    f"{t[rows][0] * 1e12:.4g} ps; a step halved {MAX_HALVINGS} times does not keep "
-                                    "it inside")
+                                    f"device tables' range ({ranges}) at {t[rows][0] * 1e12:.4g} ps; a step halved "
+                                    f"{MAX_HALVINGS} times does not keep it inside")
                 raise IrvaError(self.c.sub.name, "solver transient", f"a step halved {MAX_HALVINGS} times "
                                 "without Newton converging within the truncation error")
             running[a[self._settled(last_t[a], last_v[a], ramp[a], v_end[a])]] = False
@@ -294,8 +302,14 @@ class ArcTransient:
                               i_end[p, [pw, gd]], v[p, self.out], v_end[p, self.out])
                 for p in range(n)]
 
+    def net_range(self, net: str) -> tuple[float, float]:
+        """The range an unknown net's iterates are kept in (V): its tables' range, inset by
+        the probes' steps."""
+        k = int(np.flatnonzero(self.unknown == self.c.nets.index(net))[0])
+        return float(self._limits[0][k]), float(self._limits[1][k])
+
     def _near_edge(self, v: np.ndarray) -> set[str]:
-        """The unknown nets within 10 mV of the tables' edge at any of the points [point, net]."""
+        """The unknown nets within 10 mV of their tables' edge at any of the points [point, net]."""
         lo, hi = self._limits
         u = v[:, self.unknown]
         near = ((u <= lo + 0.01) | (u >= hi - 0.01)).any(axis=0)
@@ -342,7 +356,7 @@ class ArcTransient:
             delay, transition = t50 - t_in, abs(thi - tlo) / th.derate
         return EdgeResult(slew, load, delay, transition, self.vdd * (q[0] + q[1]) / 2, float(t[-1]), int(steps),
                           float(q[0]), float(q[1]), float(q[2]), (float(i_end[0]), -float(i_end[1])),
-                          float(vo[0]), float(v_out), float(v_out_end))
+                          float(vo[0]), float(v_out), float(v_out_end), float(vo.min()), float(vo.max()))
 
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, up: bool) -> float:

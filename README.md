@@ -137,8 +137,8 @@ rule at all seven slews.
     irva merge FILE... --out LIB                # one library from per-cell files of one corner
     irva devices [NETLIST] --cell NAME... [--corner tt] [--vdd 1.20] [--temp 25 74.85 99.85] [--cache build/devices]
                                                 # device tables of every geometry of the cells, on a
-                                                # grid to 0.2 V past the supply; a cached table is
-                                                # not built again
+                                                # grid from 0.4 V below 0 to 0.4 V past the supply
+                                                # (a pmos's mirrored); a cached table is not built again
     irva leakage NETLIST --cell NAME [--corner tt] [--vdd 1.20] [--temp T] [--engine ngspice|solver] [--json]
                                                 # leakage_power per state (pW, with its `when`) and the mean
     irva extract CELL --out DIR                 # Magic extraction + Netgen LVS of a kit cell
@@ -639,7 +639,7 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   and drops it after (`remcirc`): every `.dc` point and `.ac` evaluates every device of its
   circuit, and one circuit of all seven copies costs twice as much
   (`bench/device_tables.py`). Every terminal on an ideal source, bulk at 0 (a pmos in its mirror frame):
-  Id, Ig, Is over a 50 mV (Vg, Vd, Vs) grid from −0.2 to 1.4 V at 25, 74.85 and 99.85 C
+  Id, Ig, Is over a 50 mV (Vg, Vd, Vs) grid from −0.4 to 1.6 V at 25, 74.85 and 99.85 C
   (abstol 1e-15 A: ngspice's default 1 pA leaves sub-pA sweep currents tens of % off),
   as two halves (forward Vd ≥ Vs and reverse, each over Vg, |Vds| and the lower terminal);
   what flows at Vd = Vs on a 10 mV grid; the channel's slope at Vd = Vs from two copies
@@ -676,9 +676,12 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   threshold crossing, halved where Newton fails; limits by count (20000 steps per point,
   40 iterations, 12 halvings). A run ends when the output is within 0.1 % of the supply
   of its DC end value and still (a hidden event's: every net). Delay, transition and the
-  supply energy VDD (Q_vdd + Q_vss) / 2 as the ngspice path measures them. A net that a
-  step would take past the tables' range (−0.2 to 1.4 V at 1.20 V) is an error naming
-  it. `irva characterize --engine solver` (the solver's tables into Liberty) is not
+  supply energy VDD (Q_vdd + Q_vss) / 2 as the ngspice path measures them. Each net keeps the range of
+  every device terminal on it (the tables reach 0.4 V below 0 and 0.4 V past the supply
+  in each device's own frame, −0.4 to 1.6 V at 1.20 V: a floating nmos stack node coupled
+  through a falling gate goes to −0.25 V, an output a fast input couples past its rail
+  more than 0.2 V above the supply); a net that a step would take past its range is an
+  error naming it and the range. `irva characterize --engine solver` (the solver's tables into Liberty) is not
   built (`UNMET.md`).
 - One folder per ngspice run, the kit's `.spiceinit` plus `set num_threads=1`, a
   process pool of `nproc` workers (`IRVA_JOBS` overrides).
@@ -716,9 +719,9 @@ that item; just inside, it passes.
 | device tables vs direct ngspice operating points (separate deck, `.temp`), 200 off-grid points per geometry and temperature, 13 geometries × 3 temperatures (1 % or 1 pA) | `test_table_currents_against_direct_ngspice` | worst 0.91 × the tolerance (Id, Ig, Is); exact at grid points |
 | capacitance tables vs a direct `.ac` (2 % or 5 aF), 200 points per geometry; the `.ac` vs the charge a transient step moves | `test_table_capacitances_against_direct_ngspice`, `test_capacitance_by_ac_is_what_a_transient_moves` | worst 0.55 × the tolerance; `.ac` and transient agree within 3e-6 |
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
-| solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid that reaches 0.2 V past its supply (to 1.85 V at 1.65 V; the flavour's own, to 1.4 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
+| solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid from 0.4 V below 0 to 0.4 V past its supply (to 2.05 V at 1.65 V; the flavour's own, to 1.6 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
 | planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
-| Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs in CI; its hidden events a row of `UNMET.md`), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs in CI: 80 point-edges, worst delay 0.047, transition 0.176, energy 0.123 of the tolerance. The report (inv_1, nand2_1, a21oi_1; written from the tree of the commit that added it, before that commit: its first line names a25691f, the tree dirty): 440 arc point-edges, worst delay 0.075, transition 0.189, internal energy 0.142; hidden energy 0.019 over 280 event-points; 4 falling hidden edges refused (a stack node past the tables' −0.2 V); the other 8 cells of the proving set not run. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
+| Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs and hidden events in CI), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs in CI: 80 point-edges, worst delay 0.047, transition 0.176, energy 0.123 of the tolerance. The report (inv_1, nand2_1, a21oi_1; written from the tree of the commit that added it, before that commit: its first line names a25691f, the tree dirty): 440 arc point-edges, worst delay 0.075, transition 0.189, internal energy 0.142; hidden energy 0.019 over 280 event-points; 4 falling hidden edges refused (a stack node past the tables' −0.2 V); the other 8 cells of the proving set not run. Since the tables reach 0.4 V below 0 and each net keeps its own devices' range, nand2_1 and a21oi_1 rerun (the report not yet rewritten): no edge refused, 760 point-edges, hidden energy worst 0.015 (nand2_1) and 0.019 (a21oi_1) of the tolerance, the four edges once refused worst 0.0071 over their 80 points (the stack node down to −0.25 V), the arcs' figures unchanged. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | every condition of spec.toml's `[conditions]` (`signoff/corners.py`): the corner sample's library at each of the seven besides tt 1.20 V 25 C (`build/irva_sample_<condition>.lib`) read strictly and by OpenSTA, each kit cell against the kit's library of its condition by accept's gates (each arc class's median per cell, each delay and slew table alone, leakage over its states; bounds `[shipped.plain]`), sf and fs against Irva's tt library (median ratio per table class, stated; sf slows every falling output transition of inv_1, nand2_1 and a21oi_1 and speeds every rising one, fs the reverse: `test_corner_library_without_shipped`), chain4 timed by OpenSTA on the condition's library against ngspice at the condition, Yosys maps and proves cmp4 with the two slow libraries | `test_corners.py::test_every_condition_meets_its_bounds`, `test_specification.py::test_corner_library_*` | every cell within at every condition: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.6 % (inv_1 at ff 1.32 V −40 C), power 20.3 % (nand2_1 at ss 1.08 V 125 C), leakage 3.3 % (inv_1 at tt 1.50 V 25 C); chain4 from −0.60 % (ss 1.08 V 125 C) to +2.13 % (ff 1.65 V −40 C) |
@@ -900,6 +903,7 @@ dies, a leakage run that finds no operating point) are not faults; their tests s
 | `tests/faults/sg13g2_antennanp_dd0_area_doubled.patch` | sg13g2_antennanp's DD0 (the dpantenna diode from A to VDD) is 2.1 um wide in the kit's CDL, not 1.05 um (a and p with it), twice the area its model computes from l and w | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_antennanp_dd0_area_doubled_is_caught` | caught by the independent check (irva.signoff.independent), by the capacitance of pin A: 2.73 fF from the junctions' charges at DC against the 1.70 fF written (rise 2.62 against 1.67, fall 2.85 against 1.74), 38 % off against spec.toml's 2 %, and by its pin power, -1.13 fJ against -0.38 fJ, past 2 % of 5 fJ; nothing else |
 | `tests/faults/sg13g2_tiehi_mp1_gate_on_vdd.patch` | sg13g2_tiehi's MP1 (the L_HI pull-up) has its gate on VDD in the kit's CDL, not on net3, so no device holds L_HI | a copy of the kit's CDL | `test_arcless_signoff.py::test_fault_tiehi_mp1_gate_on_vdd_is_caught` | caught by the independent check (irva.signoff.independent), by tiehi's function: written "1", its output pulled to ground through spec.toml's tie_load (1 MOhm) follows the pull (47 uV), so the cell holds no constant; with no output held, dont_use and dont_touch are wanted too, and its cell_leakage_power is 36.1 pW against the 58.0 written (the open output sits at VDD, where the off MP1's leakage drifts it: an operating point of the open cell alone would read 1); Irva's own characterisation of that netlist refuses the cell too (tests/test_arcless.py::test_a_tie_whose_output_nothing_drives_is_refused, step tie constant): pulled to ground through 1 MOhm, L_HI follows the pull |
 | `tests/faults/solver_device_reads_25C_at_every_temperature.patch` | a device model (solver.device.DeviceModel) reads its tables' first temperature, 25 C, whatever temperature it is asked for, so the solver's 373 K solve runs on the 25 C tables | a copy of src/irva/solver/device.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.052 to 0.418 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.6 x the bound |
+| `tests/faults/solver_engine_swapped_output_edges.patch` | the solver engine (measure/solver.py) files each input edge's measurements under the other output edge, so an arc's `cell_rise` holds its falling output's delay and the load's rest is taken from the other rail | a copy of src/irva/measure/solver.py | `test_solver_engine.py::test_fault_swapped_output_edges_is_caught` | caught by the solver library's comparison with the ngspice path's inv_1: delay and transition outside max(5 %, 2 ps) |
 | `tests/faults/solver_transient_half_the_load.patch` | the solver's transient takes half the load's current at each loaded net (the load's charge per step divided by 2), as though the output drove half its load | a copy of src/irva/solver/transient.py | `test_solver_transient.py::test_fault_half_the_load_is_caught` | caught by the solver check against ngspice at unseen points: inv_1's delay and transition outside max(5 %, 2 ps) |
 | `tests/faults/solver_tables_swept_at_27C.patch` | the device tables' current sweeps run at 27 C (option temp=27), whatever temperature each table is filed under, so the tables the solver reads at 373 K are room-temperature ones | a copy of src/irva/solver/tables.py | `test_solver.py::test_fault_room_temperature_tables_into_373K_is_caught` | caught by the solver's leakage check against ngspice at 373 K: every state of the 11 cells below ngspice's leakage (0.056 to 0.424 of it) and outside the bound max(5 %, 5 pA x VDD), the nearest nand3_1 with every input low at 11.5 x the bound |
 

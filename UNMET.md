@@ -20,7 +20,6 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 | `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3, the cell characterised by `irva characterize --engine solver`: delay and transition worst case within max(5 %, 2 ps) | `irva characterize --engine solver` refuses ("unrecognized arguments: --engine solver") on all 11 cells. The transient and its check are built (`make solver-check`, `reports/solver_vs_ngspice.txt`): inv_1, nand2_1 and a21oi_1 within, worst delay 0.075 and transition 0.189 of the tolerance over 440 point-edges; the other 8 cells of the proving set not run by the check | the solver's tables into Liberty (arcs, hidden power, leakage, pin capacitance from the related pin's charge: `--engine solver`) are not built |
 | `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | `--engine solver` refuses, as above. In the check: internal energy within on inv_1, nand2_1 and a21oi_1 (worst 0.142 of the tolerance); hidden energy within on the 280 event-points the solver ran (worst 0.019), but it refuses 4 hidden edges (below) | as above, and the hidden events of the row below |
 | `tests/test_specification.py::test_solver_cost_against_ngspice` | the solver's speed, a benchmark figure read from its report: CPU-seconds per table point at least [solver] cpu_ratio (10) times below the ngspice path's, side by side on the proving set (`bench/solver_cost.py`, `reports/solver_cost.txt`, the command and the commit that ran it on its first line) | 1.79 times (`make solver-cost` on inv_1, nand2_1 and a21oi_1: ngspice 0.324, the solver 0.181 CPU-s per (slew, load) point of a state, both edges; the rest of the proving set not run) | the solver evaluates the device tables' splines in numpy once per Newton iteration for every point and finite-difference probe, a state's points batched per input edge (67 ms per point-edge over 49 points, 0.54 s over 4); batching every state and edge of a cell together, an analytic Jacobian and fewer spline calls per step are not built |
-| `tests/test_solver_transient.py::test_nand2_1_hidden_events_at_unseen_points` | every hidden-power event of nand2_1 (A with B low, B with A low), both input edges, at the spec's 20 slews, by the solver against ngspice: within 5 % or 0.5 fJ, worst case, no edge refused | B falling with A low refused: the stack node net1, coupled through B's gate while both nmos are off, goes below the device tables' −0.2 V at 45 ps (ngspice's own run of that edge at the fastest slew, 32 ps: −0.239 V); the other three edges within, worst 0.015 of the tolerance over 60 points. a21oi_1 likewise refuses three falling hidden edges (`reports/solver_vs_ngspice.txt`) | the device tables reach 0.2 V past the rails (solver/tables.py MARGIN); a floating stack node goes further, and a wider grid (its sweeps, the cache, the tables' checks against ngspice) is not built |
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
 | `tests/test_specification.py::test_ebufn_2_enable_and_disable_arcs_against_the_kit` | sg13g2_ebufn_2 in the merged library: Z three-state on TE_B, A->Z combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense and index; median error per timing_type within 25 % delay and slew, 40 % power | not built: sg13g2_ebufn_2 is not in the merged library | three-state logic, the enable (precharged output) and disable (pull network) measurements and their load index (drive-scaled template plus the output pin's capacitance) are not built |
 | `tests/test_specification.py::test_three_state_fault_is_caught` | planted faults in ebufn_2 (enable and disable swapped; Z1 and Z0 swapped) caught by value by the independent check | not built: no sg13g2_ebufn_2 in the merged library | the independent check has no three-state entries yet |
