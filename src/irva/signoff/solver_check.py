@@ -140,13 +140,15 @@ def point_deck(kit, c: Corner, sub, spice: Path, p: CheckPoint, th: Thresholds, 
         load=f"{p.load:.6g}", mos_lib=kit.mos_lib, mos_section=c.mos_section, netlist=spice, temp=c.temp,
         options=OPTIONS, vdd=c.vdd, v_from=c.vdd * (0 if rising else 1), v_to=c.vdd * (1 if rising else 0),
         t0=f"{START:.6e}", t1=f"{START + ramp:.6e}", side_sources=sides, ports=ports,
-        tstep=f"{tmax / 10:.4e}", t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.4e}",
+        # the print step at tmax: at tmax / 10, ngspice found no initial timepoint on a hidden
+        # edge ("Timestep too small", a21oi_1's A1 rising with A2 low and B1 high, 61 ps, a
+        # 156 ps run) and on an arc (a21oi_1's B1 rising with A1 high and A2 low, 46 ps into
+        # 4 fF, a 186 ps run: at 1e-16 s, on the ground source's current)
+        tstep=f"{tmax:.4e}", t_stop=f"{t_stop:.6e}", tmax=f"{tmax:.4e}",
         v_in=f"{th.th_in * c.vdd:.6g}", in_dir="rise" if rising else "fall")
     if p.hidden:
-        # its print step at tmax: at tmax / 10, ngspice found no initial timepoint ("Timestep
-        # too small", a21oi_1's A1 rising with A2 low and B1 high, 61 ps, a 156 ps run)
         loads = "\n".join(f"CL_{o} o_{o} 0 {p.load:.6g}" for o in logic.outputs)
-        return ngspice.render("check_solver_hidden.sp", loads=loads, **{**common, "tstep": f"{tmax:.4e}"})
+        return ngspice.render("check_solver_hidden.sp", loads=loads, **common)
     out_up = not rising if p.solver["inverting"] else rising
     return ngspice.render(
         "check_solver_arc.sp", v_out=f"{th.th_out * c.vdd:.6g}", v_lo=f"{th.slew_lo * c.vdd:.6g}",
