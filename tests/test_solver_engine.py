@@ -8,18 +8,16 @@ library of its own."""
 from __future__ import annotations
 
 import copy
-import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from conftest import built
 from faultpatch import patched_module
 from irva.errors import IrvaError
 from irva.kit import corner, open_kit
-from irva.liberty_parse import Group, floats, parse, table_values
+from irva.liberty_parse import Group, floats, parse
 from irva.signoff import accept, sta, solver_library
 from irva.signoff.spec import SPEC
 
@@ -121,15 +119,27 @@ def table(cell: Group, kind: str) -> Group:
     raise AssertionError(f"no {kind} table")
 
 
+def rows_of(t: Group, name: str) -> list[str]:
+    """A complex attribute's arguments (a table's `values` rows, its `index_1`)."""
+    return next(rows for n, rows, _ in t.complex if n == name)
+
+
+def put_rows(t: Group, name: str, rows: list[str] | None) -> None:
+    """Replace a complex attribute's arguments; None removes the attribute."""
+    k = next(i for i, (n, _, _) in enumerate(t.complex) if n == name)
+    if rows is None:
+        t.complex.pop(k)
+    else:
+        t.complex[k] = (name, rows, t.complex[k][2])
+
+
 def set_point(t: Group, value: float) -> float:
     """Write `value` at the table's last point (the last row's last column); its old value."""
-    k = next(i for i, (n, _, _) in enumerate(t.complex) if n == "values")
-    name, rows, line = t.complex[k]
+    rows = rows_of(t, "values")
     last = floats(rows[-1])
     old = last[-1]
     last[-1] = value
-    rows = rows[:-1] + [", ".join(repr(x) for x in last)]
-    t.complex[k] = (name, rows, line)
+    put_rows(t, "values", rows[:-1] + [", ".join(repr(x) for x in last)])
     return old
 
 
@@ -174,13 +184,11 @@ def test_the_worst_point_is_the_largest_miss_in_either_order(order):
     theirs = sample_cell()
     ours = copy.deepcopy(theirs)
     t = table(ours, "delay")
-    k = next(i for i, (n, _, _) in enumerate(t.complex) if n == "values")
-    name, rows, line = t.complex[k]
+    rows = rows_of(t, "values")
     first, last = floats(rows[0]), floats(rows[-1])
     first[0] += 0.3 * tolerance("delay", first[0])
     last[-1] += 0.8 * tolerance("delay", last[-1])
-    rows = [", ".join(map(repr, first))] + rows[1:-1] + [", ".join(map(repr, last))]
-    t.complex[k] = (name, rows, line)
+    put_rows(t, "values", [", ".join(map(repr, first))] + rows[1:-1] + [", ".join(map(repr, last))])
     a, b = (ours, theirs) if order == "solver_first" else (theirs, ours)
     found = solver_library.compare_cell(a, b, 1.2)["delay"]
     # either library's value is the reference: its share is of the reference's tolerance
@@ -204,12 +212,10 @@ def test_a_garbled_table_is_an_error():
     theirs = sample_cell()
     ours = copy.deepcopy(theirs)
     t = table(ours, "transition")
-    k = next(i for i, (n, _, _) in enumerate(t.complex) if n == "values")
-    name, rows, line = t.complex[k]
-    t.complex[k] = (name, rows[:-1], line)
+    put_rows(t, "values", rows_of(t, "values")[:-1])
     with pytest.raises((IrvaError, ValueError)):
         solver_library.compare_cell(ours, theirs, 1.2)
-    t.complex.pop(k)
+    put_rows(t, "values", None)
     with pytest.raises((IrvaError, ValueError)):
         solver_library.compare_cell(ours, theirs, 1.2)
 
@@ -218,9 +224,7 @@ def test_no_common_index_point_is_an_error():
     theirs = sample_cell()
     ours = copy.deepcopy(theirs)
     t = table(ours, "delay")
-    k = next(i for i, (n, _, _) in enumerate(t.complex) if n == "index_1")
-    name, rows, line = t.complex[k]
-    t.complex[k] = (name, [", ".join(repr(x * 1.5 + 0.001) for x in floats(rows[0]))], line)
+    put_rows(t, "index_1", [", ".join(repr(x * 1.5 + 0.001) for x in floats(rows_of(t, "index_1")[0]))])
     with pytest.raises(IrvaError, match="no index point in common"):
         solver_library.compare_cell(ours, theirs, 1.2)
 

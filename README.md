@@ -134,6 +134,8 @@ rule at all seven slews.
                  [--scope leakage]              # leakage_power per state only (no transient)
                  [--index refined|kit]          # refined (default): index points added where bilinear
                                                 # interpolation misses ngspice; kit: the kit's 7x7 grid alone
+                 [--engine ngspice|solver]      # ngspice (default), or Irva's own solver on the device
+                 [--devices build/devices]      # tables (built there if missing; 25 C, up to 1.20 V)
     irva merge FILE... --out LIB                # one library from per-cell files of one corner
     irva devices [NETLIST] --cell NAME... [--corner tt] [--vdd 1.20] [--temp 25 74.85 99.85] [--cache build/devices]
                                                 # device tables of every geometry of the cells, on a
@@ -681,8 +683,26 @@ every input state confirms (`reports/fuzz_arcs.txt`).
   in each device's own frame, −0.4 to 1.6 V at 1.20 V: a floating nmos stack node coupled
   through a falling gate goes to −0.25 V, an output a fast input couples past its rail
   more than 0.2 V above the supply); a net that a step would take past its range is an
-  error naming it and the range. `irva characterize --engine solver` (the solver's tables into Liberty) is not
-  built (`UNMET.md`).
+  error naming it and the range; so is a run that reaches its step limit, naming the nets
+  then within 10 mV of their range.
+- **The solver as an engine** (`measure/solver.py`, `irva characterize --engine solver`):
+  the ngspice path's steps (`characterize.characterize_cell`, its `Engine`: arc states,
+  hidden-power states, leakage states), each measured by the solver to the same
+  definitions, so that refinement, `when` groups, input stages, pin capacitance and the
+  writer are the ngspice path's own. An arc state's (slew, load) points run as one batch
+  per input edge, a state per job of the process pool; the supply energy is
+  VDD (Q_vdd + Q_vss) / 2 over the run less the DC currents' charge (the start state's
+  over the stretch before the ramp, the end state's after), plus the charge the load
+  still takes after the run, as `characterize.edge_charges` and `load_rest` take them;
+  the pin capacitance from the related pin's charge up to its threshold crossing. A
+  hidden-power state's slews run until every net is back within 0.1 % of the supply of
+  its DC end value, the output on the grid's smallest load; an output that moves more
+  than the lower slew threshold's share of the supply is an error. Leakage per state
+  from the DC solver. The capacitance tables are taken at 25 C on the grid of the lv
+  flavours' 1.20 V: another condition is refused naming the cell. A cell without logic
+  arcs is measured by ngspice alone. `make solver-library` characterises the proving set
+  so and holds the library against the ngspice path's (`signoff/solver_library.py`,
+  `reports/solver_library.txt`); `--engine ngspice` stays the default.
 - One folder per ngspice run, the kit's `.spiceinit` plus `set num_threads=1`, a
   process pool of `nproc` workers (`IRVA_JOBS` overrides).
 
