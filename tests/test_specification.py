@@ -120,12 +120,25 @@ def solver_verdicts(cell: str, check_kinds: tuple[str, ...], library_kinds: tupl
     shipped comparison; OpenSTA reads it clean)."""
     for report, made_by in ((SOLVER_CHECK, "solver-check"), (SOLVER_LIBRARY, "solver-library")):
         assert report.is_file(), f"not built: no `make {made_by}` has written {report.name}"
-    check = report_verdicts(SOLVER_CHECK.read_text(), cell, check_kinds)
+    check_text = SOLVER_CHECK.read_text()
+    check = report_verdicts(check_text, cell, check_kinds)
+    refused = refused_edges(check_text, cell)
     library_text = SOLVER_LIBRARY.read_text()
     library = report_verdicts(library_text, cell, library_kinds + ("shipped comparison",))
     read = [ln for ln in library_text.splitlines() if ln.startswith("OpenSTA reads")]
     assert len(read) == 1, "no OpenSTA line in reports/solver_library.txt"
-    return [ln for ln in [*check.values(), *library.values(), read[0]] if not ln.endswith(": ok")]
+    missed = [ln for ln in [*check.values(), *library.values(), read[0]] if not ln.endswith(": ok")]
+    return missed + ([report_section(check_text, cell)[0]] if refused else [])
+
+
+def refused_edges(text: str, cell: str) -> int:
+    """How many edges the solver refused, from the head of the cell's section of the
+    solver check's report (`<cell>: N point-edges run, K edge(s) refused by the solver`);
+    a head that does not read so fails."""
+    head = report_section(text, cell)[0]
+    m = re.match(rf"^{re.escape(cell)}: \d+ point-edges run, (\d+) edge\(s\) refused by the solver$", head)
+    assert m, f"the head of {cell}'s section does not read: {head}"
+    return int(m.group(1))
 
 
 @pytest.mark.parametrize("cell", PROVING)
@@ -167,6 +180,17 @@ def test_solver_report_verdicts_read_each_line(verdict):
     found = report_verdicts(text, "sg13g2_inv_1", ("delay", "transition", "energy"))
     assert found["transition"].endswith(f": {verdict}")
     assert found["delay"].endswith(": ok")
+
+
+@pytest.mark.parametrize("refused", [0, 1])
+def test_solver_report_counts_refused_edges(refused):
+    """An edge the solver refused is a miss of its cell, whatever its kinds' lines say."""
+    text = SOLVER_SECTION.format(first="check: `x` at abc1234, tree clean", t=0.2, verdict="ok")
+    text = text.replace("0 edge(s) refused", f"{refused} edge(s) refused")
+    assert refused_edges(text, "sg13g2_inv_1") == refused
+    garbled = text.replace("edge(s) refused by the solver", "edges refused")
+    with pytest.raises(AssertionError):
+        refused_edges(garbled, "sg13g2_inv_1")
 
 
 @pytest.mark.parametrize("garble", ["no_commit", "no_line", "no_verdict", "no_section", "two_sections"])

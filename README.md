@@ -741,6 +741,7 @@ that item; just inside, it passes.
 | solver leakage per state vs ngspice (5 % or 5 pA), 11 cells × 3 temperatures | `test_solver_leakage_against_ngspice` | worst 0.22 % (`reports/leakage_ranking.txt`) |
 | solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid from 0.4 V below 0 to 0.4 V past its supply (to 2.05 V at 1.65 V; the flavour's own, to 1.6 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
 | planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
+| the library `irva characterize --engine solver` writes against the ngspice path's (`signoff/solver_library.py`): every table of every group at every index point both hold, delay and transition within max(5 %, 2 ps), internal and hidden power within 5 % or 0.5 fJ, worst point; `leakage_power` per state and `cell_leakage_power` within 5 % or 5 pA × VDD; each pin's capacitance, rise and fall capacitance and their ranges within 5 % (spec.toml's [solver]); the kit-compared library keeps every cell that meets [shipped.plain] (`signoff/accept.py`) and OpenSTA reads it clean; one entry kind just past its bound, either side, fails, the rest passing; an entry one library lacks, a garbled table, no index point in common, a cell not written: each fails | `test_solver_engine.py` (nand2_1 in CI), `make solver-library` (`reports/solver_library.txt`) | The proving set and maj3 (`make solver-library` at 00431b2, the tree clean, the ngspice path's library from `make` at 45df813, whose ngspice path is this one's: since then characterize.py only takes an engine): all 11 cells written and kept, OpenSTA reads the library clean; worst over the cells delay 0.122 (a221oi_1), transition 0.215 (o21ai_1), internal power 0.601 (nor4_1), hidden power 0.098 (mux2_1), leakage 0.012 (a21oi_1), capacitance 0.139 (mux2_1) of the tolerance. nand2_1 in CI: delay 0.058, transition 0.182, power 0.178, hidden 0.0095, leakage 0.0002, capacitance 0.134. Its planted fault, output edges swapped, is caught on inv_1's delay and transition |
 | Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs and hidden events in CI), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs in CI: 80 point-edges, worst delay 0.047, transition 0.176, energy 0.123 of the tolerance. The report (inv_1, nand2_1, a21oi_1; written from the tree of the commit that added it, before that commit: its first line names a25691f, the tree dirty): 440 arc point-edges, worst delay 0.075, transition 0.189, internal energy 0.142; hidden energy 0.019 over 280 event-points; 4 falling hidden edges refused (a stack node past the tables' −0.2 V); the other 8 cells of the proving set not run. Since the tables reach 0.4 V below 0 and each net keeps its own devices' range, nand2_1 and a21oi_1 rerun (the report not yet rewritten): no edge refused, 760 point-edges, hidden energy worst 0.015 (nand2_1) and 0.019 (a21oi_1) of the tolerance, the four edges once refused worst 0.0071 over their 80 points (the stack node down to −0.25 V), the arcs' figures unchanged. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
@@ -967,17 +968,16 @@ path side by side on every full arc state at the kit's grid, both input edges (t
 ngspice path as `irva characterize` takes it, one session per state on the pool; the
 solver a state's points as one batch per input edge, in one process, BLAS on one
 thread) and prints either side's CPU-seconds per table point, a point being one
-(slew, load) of one state. On the spine's three cells (`IRVA_JOBS=2 … bench/solver_cost.py
-build/runs/solver_cost --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1`, written from
-the tree of the commit that added it, before that commit: its first line names a25691f,
-the tree dirty; pinned to 2 cores while other work ran beside it;
-`reports/solver_cost.txt`): ngspice 0.324 CPU-s per point, the solver 0.181, a ratio of
-1.79 (inv_1 1.38, nand2_1 1.42, a21oi_1 1.96), the solver within 0.08 of the bound in
-delay, 0.18 in transition and 0.28 in internal energy of the ngspice path's at those
-points. The specification's 10 times is not reached (`UNMET.md`); the rest of the
-proving set was not run. Per step the solver evaluates the device tables' splines once
-per Newton iteration for every point and every finite-difference probe; batched over
-49 points a nand2_1 edge costs 67 ms per point, over 4 points 0.54 s.
+(slew, load) of one state. On the proving set and maj3 (`make solver-cost` at 00431b2,
+the tree clean, 2 workers for the ngspice side while other runs used the machine's other
+cores; `reports/solver_cost.txt`): ngspice 0.719 CPU-s per point, the solver 0.395, a
+ratio of 1.82, from 0.85 (buf_8) and 0.86 (mux2_1), where the solver is the slower, to
+4.97 (nor4_1); the solver within 0.12 of the bound in delay, 0.20 in transition and 0.56
+in internal energy of the ngspice path's at those points. The specification's 10 times
+is not reached (`UNMET.md`). Per step the solver evaluates the device tables' splines
+once per Newton iteration for every point and every finite-difference probe; batched
+over 49 points a nand2_1 edge costs 67 ms per point, over 4 points 0.54 s (measured at
+45df813).
 
 `.venv/bin/python bench/cost.py SCRATCH [--cells CELL ...]` runs this tree alone on the
 proving set with the pool of `nproc` workers (`IRVA_JOBS` overrides) and prints per

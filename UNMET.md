@@ -17,9 +17,9 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 
 | test id | figure wanted | figure measured | why |
 |---|---|---|---|
-| `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3, the cell characterised by `irva characterize --engine solver`: delay and transition worst case within max(5 %, 2 ps) | `irva characterize --engine solver` refuses ("unrecognized arguments: --engine solver") on all 11 cells. The transient and its check are built (`make solver-check`, `reports/solver_vs_ngspice.txt`): inv_1, nand2_1 and a21oi_1 within, worst delay 0.075 and transition 0.189 of the tolerance over 440 point-edges; the other 8 cells of the proving set not run by the check | the solver's tables into Liberty (arcs, hidden power, leakage, pin capacitance from the related pin's charge: `--engine solver`) are not built |
-| `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | `--engine solver` refuses, as above. In the check: internal energy within on inv_1, nand2_1 and a21oi_1 (worst 0.142 of the tolerance); hidden energy within on the 280 event-points the solver ran (worst 0.019), but it refuses 4 hidden edges (below) | as above, and the hidden events of the row below |
-| `tests/test_specification.py::test_solver_cost_against_ngspice` | the solver's speed, a benchmark figure read from its report: CPU-seconds per table point at least [solver] cpu_ratio (10) times below the ngspice path's, side by side on the proving set (`bench/solver_cost.py`, `reports/solver_cost.txt`, the command and the commit that ran it on its first line) | 1.79 times (`make solver-cost` on inv_1, nand2_1 and a21oi_1: ngspice 0.324, the solver 0.181 CPU-s per (slew, load) point of a state, both edges; the rest of the proving set not run) | the solver evaluates the device tables' splines in numpy once per Newton iteration for every point and finite-difference probe, a state's points batched per input edge (67 ms per point-edge over 49 points, 0.54 s over 4); batching every state and edge of a cell together, an analytic Jacobian and fewer spline calls per step are not built |
+| `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3, the cell characterised by `irva characterize --engine solver`: delay and transition worst case within max(5 %, 2 ps) | the test reads `reports/solver_vs_ngspice.txt` (`make solver-check`) and `reports/solver_library.txt` (`make solver-library`): the first holds inv_1, nand2_1 and a21oi_1 alone (at a25691f, before the tables reached 0.4 V past the rails: 4 hidden edges refused), the second is not in the tree | `make solver-check` of the proving set and maj3 on the tables that reach 0.4 V past either rail has not been committed
+| `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | the test reads `reports/solver_vs_ngspice.txt` (`make solver-check`) and `reports/solver_library.txt` (`make solver-library`): the first holds inv_1, nand2_1 and a21oi_1 alone (at a25691f, before the tables reached 0.4 V past the rails: 4 hidden edges refused), the second is not in the tree | `make solver-check` of the proving set and maj3 on the tables that reach 0.4 V past either rail has not been committed
+| `tests/test_specification.py::test_solver_cost_against_ngspice` | the solver's speed, a benchmark figure read from its report: CPU-seconds per table point at least [solver] cpu_ratio (10) times below the ngspice path's, side by side on the proving set (`bench/solver_cost.py`, `reports/solver_cost.txt`, the command and the commit that ran it on its first line) | 1.82 times (`make solver-cost` at 00431b2 on the proving set and maj3: ngspice 0.719, the solver 0.395 CPU-s per (slew, load) point of a state, both edges; per cell from 0.85 (buf_8) and 0.86 (mux2_1) to 4.97 (nor4_1)) | the solver evaluates the device tables' splines in numpy once per Newton iteration for every point and finite-difference probe, a state's points batched per input edge (67 ms per point-edge over 49 points, 0.54 s over 4); batching every state and edge of a cell together, an analytic Jacobian and fewer spline calls per step are not built |
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
 | `tests/test_specification.py::test_ebufn_2_enable_and_disable_arcs_against_the_kit` | sg13g2_ebufn_2 in the merged library: Z three-state on TE_B, A->Z combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense and index; median error per timing_type within 25 % delay and slew, 40 % power | not built: sg13g2_ebufn_2 is not in the merged library | three-state logic, the enable (precharged output) and disable (pull network) measurements and their load index (drive-scaled template plus the output pin's capacitance) are not built |
 | `tests/test_specification.py::test_three_state_fault_is_caught` | planted faults in ebufn_2 (enable and disable swapped; Z1 and Z0 swapped) caught by value by the independent check | not built: no sg13g2_ebufn_2 in the merged library | the independent check has no three-state entries yet |
