@@ -30,7 +30,7 @@ from ..errors import IrvaError
 from ..grid import UNIT_INVERTER, drive_strength, load_index, unit_widths
 from ..kit import Corner, corner as make_corner, open_kit, read_shipped_header
 from ..characterize import full_hidden_states
-from ..logic import Arc, analyse
+from ..logic import Arc, analyse, completions
 from ..netlist import read_subckt, to_spice
 from ..solver.dc import CellCircuit
 from ..solver.device import DeviceModel
@@ -82,11 +82,12 @@ class CheckPoint:
         return getattr(self, side)["energy" if kind == "hidden" else kind]
 
 
-def full_states(arc: Arc) -> list[dict[str, int]]:
-    """The full side-input states an arc stands for (its own, or those it covers)."""
-    if arc.state is not None:
-        return [dict(arc.state)]
-    return [dict(s) for s in arc.covers] or [{}]
+def full_states(logic, arc: Arc) -> list[dict[str, int]]:
+    """The full side-input states an arc stands for (its own, or those it covers), every
+    input but the related pin given: a state the logic leaves partial (mux2_1's A0->X
+    with S low, whatever A1) stands for each of its completions."""
+    states = [arc.state] if arc.state is not None else (list(arc.covers) or [{}])
+    return [dict(full) for s in states for full in completions(s, logic.inputs, arc.related_pin)]
 
 
 def draw_points(n: int, seed: int, slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
@@ -182,11 +183,16 @@ def unseen_points(cell: str, netlist: Path, folder: Path, n: int, seed: int,
     spice.write_text(to_spice(sub))
     points, jobs = [], []
     solver_cpu = time.process_time()
+    seen: set[tuple] = set()  # (related pin, pin, full side state) already drawn
     for arc in logic.arcs:
         loads = load_index(header.loads, drive_strength(sub, arc.pin, unit))
         drawn = draw_points(n, seed, header.slews, loads)
         slews, caps = np.array([s for s, _ in drawn]) * NS, np.array([x for _, x in drawn]) * PF
-        for side in full_states(arc):
+        for side in full_states(logic, arc):
+            key = (arc.related_pin, arc.pin, tuple(sorted(side.items())))
+            if key in seen:  # a non_unate arc covers states its unate arcs stand for
+                continue
+            seen.add(key)
             tr = ArcTransient(circuit, arc.related_pin, side, arc.pin)
             for edge in ("rise", "fall"):
                 try:
