@@ -78,6 +78,16 @@ def test_solver_outside_its_condition_is_refused(tmp_path):
     assert not list((tmp_path / "out").glob("*.lib"))
 
 
+def test_a_cell_without_logic_arcs_is_refused_by_the_solver(tmp_path):
+    """tiehi has no logic arc: the solver does not measure it, and says so naming the cell;
+    no library is written."""
+    run = characterize("sg13g2_tiehi", tmp_path / "out")
+    assert run.returncode != 0
+    last = run.stderr.strip().splitlines()[-1]
+    assert "sg13g2_tiehi" in last and "ngspice alone" in last, last
+    assert not list((tmp_path / "out").glob("*.lib"))
+
+
 def test_fault_swapped_output_edges_is_caught(tmp_path, monkeypatch):
     """The planted fault tests/faults/solver_engine_swapped_output_edges.patch (each arc's
     rising input measured as though its output made the other edge): inv_1's delay,

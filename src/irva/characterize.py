@@ -1358,8 +1358,13 @@ class Engine:
     leakage: Callable
 
 
-NGSPICE = Engine("ngspice", simulate_points, characterize_hidden, characterize_leakage)
 ENGINES = ("ngspice", "solver")
+
+
+def ngspice_engine() -> Engine:
+    """ngspice as characterize_cell's engine: this module's own steps, as it holds them
+    when the cell is characterised."""
+    return Engine("ngspice", simulate_points, characterize_hidden, characterize_leakage)
 
 
 def prepare_run_dir(run_dir: Path) -> Path:
@@ -1406,7 +1411,7 @@ def characterize_cell(netlist_path: Path, cell: str, corner: Corner, run_dir: Pa
                                     kit.cell_area(cell) if area is None else area, scope)
     logic = analyse(sub)
     header = read_shipped_header(kit, corner)
-    measures = NGSPICE
+    measures = ngspice_engine()
     if engine == "solver":
         from .measure.solver import engine as solver_engine  # it builds on this module's types
         measures = solver_engine(kit, corner, sub, logic, devices)
