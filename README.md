@@ -25,18 +25,24 @@ a failed set-up fail the run), and a list that is missing or holds a row that do
 parse ends the run. Accuracy gates are never rows: they fail the run when missed.
 No step and no check runs a tool under a limit in seconds; a tool that hangs is ended by
 CI's own limit.
-`make release` is refused while `UNMET.md` holds a row. On a clean clone with 2 cores
-(`taskset -c 2,3`, the machine's other six idle) and an empty `HOME`,
-`HOME=$(mktemp -d) bash .ci/run` passed at 45df813 in 7019 s (install 50 s, the
-Liberty files 3609 s, made two at a time, the device tables 688 s, the tests
-2672 s in two pytest processes; 1946 passed, 34 expected to fail through their rows), past the 60 minutes CI is
-allowed. The machine it ran on is slower than the one of the earlier runs: a221oi_1 alone,
-whose characterisation has not changed since b95653c, took 1670 s and 1734 CPU-s
-(11626 table points, 117 ngspice sessions) against 426 s there, and
-`sum(range(10**8))` takes 3.3 s on one of its cores. The corner sample (4 cells at 7
-conditions, 28 characterisations) is 1888 of the phase's 7011 CPU-s (27 %; each cell's
-`cell.json`). At a25691f, with other
-work on the other six cores, it passed in 7148 s (1936 passed, 33 expected to fail).
+`make release` is refused while `UNMET.md` holds a row. On a clean clone of 409608a
+with 2 cores (`taskset -c 2,3`) and an empty `HOME`, `HOME=$(mktemp -d) bash .ci/run`
+took 6484 s, past the 60 minutes CI is allowed (install 38 s, the Liberty files 2852 s, the device tables 1080 s on the
+grid that reaches 0.4 V past either rail, the tests 2512 s in two pytest processes),
+with the solver check's runs on other cores beside it: 1996 passed, 33 expected to fail
+through their rows, and 2 failed: `test_leakage_runs_before_any_transient` (the engine
+had kept ngspice's steps as they were at import, so a stand-in for one was not called)
+and `test_ranking.py::test_committed_report_is_current` (the leakage ranking on the
+wider tables); d5f1218 fixes both. `make test` on a clean clone of d5f1218, with the
+409608a run's `build/` copied in (the libraries' sources differ from it in
+characterize.py's choice of engine alone), on 8 workers: 1999 passed, 33 expected to
+fail, exit 0 (854 s). The full `.ci/run` was not run again on d5f1218 or later. At
+45df813, with the other six cores idle, it passed in 7019 s (install 50 s, the Liberty
+files 3609 s, the device tables 688 s on the grid of 0.2 V past either rail, the tests
+2672 s; 1946 passed, 34 expected to fail), past the 60 minutes CI is allowed; the
+machine is slower than the one of the earlier runs (a221oi_1 alone, whose
+characterisation had not changed since b95653c, 1670 s and 1734 CPU-s against 426 s
+there; `sum(range(10**8))` 3.3 s on one of its cores).
 Earlier runs, on the earlier machine: 2792 s at b95653c (the Liberty files 1084 s, the
 tests 1391 s in one process, before the corner sample existed), 3746 s at 4dd3f76 (the Liberty files one at a time), 3283 s at
 63b4eb2, 3469 s at f1606d0. The Liberty files' share is the characterisation itself,
@@ -742,7 +748,7 @@ that item; just inside, it passes.
 | solver leakage per state vs ngspice at every other condition (5 % or 5 pA): the corner sample's device tables at each condition's MOS section and temperature, currents only, on a grid from 0.4 V below 0 to 0.4 V past its supply (to 2.05 V at 1.65 V; the flavour's own, to 1.6 V, at 1.20 V and below), against the leakage the sample library of the condition holds; the flavour's own tables at 1.65 V are refused (bias outside the table), never extrapolated | `test_solver_leakage_against_ngspice_at_every_condition`, `test_grid_covers_every_supply`, `test_tables_of_another_supply_refuse_its_bias` | worst 0.14 % (a21oi_1 with A1, A2, B1 high at sf 1.20 V 25 C), 4 cells × 7 conditions |
 | planted faults: the device tables' currents swept at 27 C whatever temperature they are filed under (`solver_tables_swept_at_27C.patch`, the specification's), and a device model reading its 25 C tables at every temperature (`solver_device_reads_25C_at_every_temperature.patch`), each in a 373 K solve | `test_fault_room_temperature_tables_into_373K_is_caught` | caught by value on every state of the 11 cells: the solver's leakage below ngspice's (0.056–0.424 of it, and 0.052–0.418), every state outside the bound, the nearest nand3_1 with every input low at 11.5 and 11.6 times it |
 | the library `irva characterize --engine solver` writes against the ngspice path's (`signoff/solver_library.py`): every table of every group at every index point both hold, delay and transition within max(5 %, 2 ps), internal and hidden power within 5 % or 0.5 fJ, worst point; `leakage_power` per state and `cell_leakage_power` within 5 % or 5 pA × VDD; each pin's capacitance, rise and fall capacitance and their ranges within 5 % (spec.toml's [solver]); the kit-compared library keeps every cell that meets [shipped.plain] (`signoff/accept.py`) and OpenSTA reads it clean; one entry kind just past its bound, either side, fails, the rest passing; an entry one library lacks, a garbled table, no index point in common, a cell not written: each fails | `test_solver_engine.py` (nand2_1 in CI), `make solver-library` (`reports/solver_library.txt`) | The proving set and maj3 (`make solver-library` at 00431b2, the tree clean, the ngspice path's library from `make` at 45df813, whose ngspice path is this one's: since then characterize.py only takes an engine): all 11 cells written and kept, OpenSTA reads the library clean; worst over the cells delay 0.122 (a221oi_1), transition 0.215 (o21ai_1), internal power 0.601 (nor4_1), hidden power 0.098 (mux2_1), leakage 0.012 (a21oi_1), capacitance 0.139 (mux2_1) of the tolerance. nand2_1 in CI: delay 0.058, transition 0.182, power 0.178, hidden 0.0095, leakage 0.0002, capacitance 0.134. Its planted fault, output edges swapped, is caught on inv_1's delay and transition |
-| Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs and hidden events in CI), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs in CI: 80 point-edges, worst delay 0.047, transition 0.176, energy 0.123 of the tolerance. The report (inv_1, nand2_1, a21oi_1; written from the tree of the commit that added it, before that commit: its first line names a25691f, the tree dirty): 440 arc point-edges, worst delay 0.075, transition 0.189, internal energy 0.142; hidden energy 0.019 over 280 event-points; 4 falling hidden edges refused (a stack node past the tables' −0.2 V); the other 8 cells of the proving set not run. Since the tables reach 0.4 V below 0 and each net keeps its own devices' range, nand2_1 and a21oi_1 rerun (the report not yet rewritten): no edge refused, 760 point-edges, hidden energy worst 0.015 (nand2_1) and 0.019 (a21oi_1) of the tolerance, the four edges once refused worst 0.0071 over their 80 points (the stack node down to −0.25 V), the arcs' figures unchanged. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
+| Irva's transient solver against ngspice at (slew, load) points no table sampled (`signoff/solver_check.py`, `decks/check_solver_arc.sp`, `check_solver_hidden.sp`): every arc in every full side-input state, both input edges, at spec.toml's 20 points drawn at its seed, log-uniform over the kit's slews and the cell's drive-scaled loads, none within 1 % of an index point; every hidden-power event likewise at the same slews, each output on the grid's smallest load; ngspice runs each point's own deck over the solver's run (batch mode, `.measure`); delay and transition within max(5 %, 2 ps), internal and hidden energy within 5 % or 0.5 fJ, worst case; an edge the solver refuses fails its class | `test_solver_transient.py` (nand2_1's arcs and hidden events in CI), `make solver-check` (`reports/solver_vs_ngspice.txt`) | nand2_1's arcs and hidden events in CI: 160 point-edges, worst delay 0.047, transition 0.176, energy 0.123, hidden energy 0.015 of the tolerance. The report (the check of `make solver-check`, run as three processes side by side at b4f90b7, the tree clean, each part with its own first line; `make solver-check` runs it as one): the proving set and maj3 but a221oi_1, whose check has not run to its end (`UNMET.md`), 10 cells, 4080 point-edges, 0 edge(s) refused; worst delay 0.0751 (a21oi_1), transition 0.189 (inv_1), internal energy 0.142 (inv_1) over 1480 arc point-edges, hidden energy 0.0517 (nor4_1) over 2600 event point-edges, of the tolerance. Its planted fault, half the load's current, is caught on inv_1's delay and transition |
 | Ion/Ioff per flavour (lv and hv, 298/348/373 K) vs direct operating points | `test_flavours.py` | `reports/devices.txt` |
 | leakage ranked by stack depth | `test_ranking.py` | `reports/leakage_ranking.txt`: Spearman ρ(channel power, depth) −0.58 to −0.95 on the stacked cells; at 25 C gate tunnelling (36–57 % of a state) breaks the order of the total |
 | every condition of spec.toml's `[conditions]` (`signoff/corners.py`): the corner sample's library at each of the seven besides tt 1.20 V 25 C (`build/irva_sample_<condition>.lib`) read strictly and by OpenSTA, each kit cell against the kit's library of its condition by accept's gates (each arc class's median per cell, each delay and slew table alone, leakage over its states; bounds `[shipped.plain]`), sf and fs against Irva's tt library (median ratio per table class, stated; sf slows every falling output transition of inv_1, nand2_1 and a21oi_1 and speeds every rising one, fs the reverse: `test_corner_library_without_shipped`), chain4 timed by OpenSTA on the condition's library against ngspice at the condition, Yosys maps and proves cmp4 with the two slow libraries | `test_corners.py::test_every_condition_meets_its_bounds`, `test_specification.py::test_corner_library_*` | every cell within at every condition: worst cell median delay 6.8 % (buf_8 at ss 1.08 V 125 C), slew 4.6 % (inv_1 at ff 1.32 V −40 C), power 20.3 % (nand2_1 at ss 1.08 V 125 C), leakage 3.3 % (inv_1 at tt 1.50 V 25 C); chain4 from −0.60 % (ss 1.08 V 125 C) to +2.13 % (ff 1.65 V −40 C) |

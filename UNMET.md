@@ -17,8 +17,8 @@ writes through `tests/test_dev_set.py::test_kit_cell_left_out_within_the_shipped
 
 | test id | figure wanted | figure measured | why |
 |---|---|---|---|
-| `tests/test_specification.py::test_solver_transient_at_unseen_points` | Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state of the proving set and maj3, the cell characterised by `irva characterize --engine solver`: delay and transition worst case within max(5 %, 2 ps) | the test reads `reports/solver_vs_ngspice.txt` (`make solver-check`) and `reports/solver_library.txt` (`make solver-library`): the first holds inv_1, nand2_1 and a21oi_1 alone (at a25691f, before the tables reached 0.4 V past the rails: 4 hidden edges refused), the second is not in the tree | `make solver-check` of the proving set and maj3 on the tables that reach 0.4 V past either rail has not been committed
-| `tests/test_specification.py::test_solver_energy_at_unseen_points` | the solver's internal and hidden energy against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case | the test reads `reports/solver_vs_ngspice.txt` (`make solver-check`) and `reports/solver_library.txt` (`make solver-library`): the first holds inv_1, nand2_1 and a21oi_1 alone (at a25691f, before the tables reached 0.4 V past the rails: 4 hidden edges refused), the second is not in the tree | `make solver-check` of the proving set and maj3 on the tables that reach 0.4 V past either rail has not been committed
+| `tests/test_specification.py::test_solver_transient_at_unseen_points[sg13g2_a221oi_1]` | sg13g2_a221oi_1 (of the proving set) by Irva's transient solver against ngspice at 20 unseen (slew, load) points per arc, every arc and state, in `reports/solver_vs_ngspice.txt` (`make solver-check`): delay and transition worst case within max(5 %, 2 ps); its library by `irva characterize --engine solver` against the ngspice path's (`reports/solver_library.txt`) | the library: delay 0.122, transition 0.198 of the tolerance, kept by the shipped comparison (`make solver-library` at 00431b2); the check: not in the report (its other 10 cells are, all within) | the check of a221oi_1 (42 arc states and 59 hidden-power states, 4040 point-edges, ngspice one deck per point) has not run to its end: a first run stopped on the check's own fault in a later cell (mux2_1's partial side states, fixed in b4f90b7); a second was ended after 28 minutes in the solver's half, its 4040 ngspice decks not started |
+| `tests/test_specification.py::test_solver_energy_at_unseen_points[sg13g2_a221oi_1]` | sg13g2_a221oi_1's internal and hidden energy by the solver against ngspice at the same points: within 5 % or 0.5 fJ per transition, worst case; its library's power, hidden power, leakage and capacitance against the ngspice path's | the library: power 0.592, hidden 0.045, leakage 0.010, capacitance 0.133 of the tolerance; the check: not in the report | as above |
 | `tests/test_specification.py::test_solver_cost_against_ngspice` | the solver's speed, a benchmark figure read from its report: CPU-seconds per table point at least [solver] cpu_ratio (10) times below the ngspice path's, side by side on the proving set (`bench/solver_cost.py`, `reports/solver_cost.txt`, the command and the commit that ran it on its first line) | 1.82 times (`make solver-cost` at 00431b2 on the proving set and maj3: ngspice 0.719, the solver 0.395 CPU-s per (slew, load) point of a state, both edges; per cell from 0.85 (buf_8) and 0.86 (mux2_1) to 4.97 (nor4_1)) | the solver evaluates the device tables' splines in numpy once per Newton iteration for every point and finite-difference probe, a state's points batched per input edge (67 ms per point-edge over 49 points, 0.54 s over 4); batching every state and edge of a cell together, an analytic Jacobian and fewer spline calls per step are not built |
 | `tests/test_specification.py::test_three_state_cells_are_analysed` | `irva arcs` on ebufn_2/4/8 and einvn_2/4/8 gives the kit's function, three_state condition and timing groups (combinational, three_state_enable, three_state_disable, each with the kit's sense) | refused: "sg13g2_ebufn_2: logic: net Z floats at A=0, TE_B=1 (not static CMOS)" | the logic refuses every net that floats; a three-state output (floating exactly where an enable pin says) is not built |
 | `tests/test_specification.py::test_ebufn_2_enable_and_disable_arcs_against_the_kit` | sg13g2_ebufn_2 in the merged library: Z three-state on TE_B, A->Z combinational, TE_B->Z three_state_enable and three_state_disable with the kit's sense and index; median error per timing_type within 25 % delay and slew, 40 % power | not built: sg13g2_ebufn_2 is not in the merged library | three-state logic, the enable (precharged output) and disable (pull network) measurements and their load index (drive-scaled template plus the output pin's capacitance) are not built |
