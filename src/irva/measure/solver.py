@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterize import (ArcSetup, EdgeResult, Engine, HiddenSetup, HiddenTables, PointResults,
-                            POWER_TABLES, NS, PF, PJ, load_rest)
+                            POWER_TABLES, NS, PF, PJ, PW, load_rest)
 from ..errors import IrvaError
 from ..kit import Corner, Kit, open_kit
 from ..logic import CellLogic, HiddenState, LeakageState
@@ -42,7 +42,6 @@ from ..solver.device import DeviceModel
 from ..solver.tables import TEMPS, TIMING_SUPPLY, TIMING_TEMP, cell_tables, device_tables, geometries
 from ..solver.transient import START, ArcTransient, Thresholds
 
-PW = 1e-12
 STEP = "solver"
 
 

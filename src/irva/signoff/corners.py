@@ -141,17 +141,21 @@ def skew_ratios(cl: ConditionLibrary, tt: Group) -> dict[tuple[str, str], float]
     return out
 
 
-def common_points(a: Group, b: Group) -> tuple[np.ndarray, np.ndarray]:
+def common_points(a: Group, b: Group, step: str = "corners") -> tuple[np.ndarray, np.ndarray]:
     """Two tables' values at the index points both hold (each refined index holds the
-    kit's template points, and refinement adds its own elsewhere at each condition)."""
-    axes = []
+    kit's template points, and refinement adds its own elsewhere at each condition), as
+    [index_1, index_2] arrays; a table without index_2 (hidden power) is one column."""
+    axes, shapes = [], ([], [])
     for k in (1, 2):
-        ia, ib = (floats(t.cattr(f"index_{k}")[0]) for t in (a, b))
+        ia, ib = (floats(t.cattr(f"index_{k}")[0]) if t.cattr(f"index_{k}") else [0.0] for t in (a, b))
         both = sorted(set(ia) & set(ib))
         if not both:
-            raise IrvaError("-", "corners", f"{a.type}: index_{k} of the two tables share no point")
+            raise IrvaError("-", step, f"{a.type}: index_{k} of the two tables share no point")
         axes.append(([ia.index(v) for v in both], [ib.index(v) for v in both]))
-    va, vb = np.asarray(table_values(a)), np.asarray(table_values(b))
+        shapes[0].append(len(ia))
+        shapes[1].append(len(ib))
+    va = np.asarray(table_values(a), float).reshape(shapes[0])
+    vb = np.asarray(table_values(b), float).reshape(shapes[1])
     return va[np.ix_(axes[0][0], axes[1][0])], vb[np.ix_(axes[0][1], axes[1][1])]
 
 

@@ -23,7 +23,8 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import IrvaError
-from ..liberty_parse import Group, floats, parse, table_values
+from ..liberty_parse import Group, parse
+from .corners import common_points
 from .gates import Verdict, within_gate
 from .spec import SPEC
 
@@ -51,8 +52,8 @@ def _key(pin: Group, group: Group) -> tuple:
     return (pin.name, group.type, group.attr("related_pin"), group.attr("when"), group.attr("timing_type"))
 
 
-def tables(cell: Group) -> dict[tuple, tuple[str, list[float], list[float], np.ndarray]]:
-    """Every timing and power table of the cell: key -> (kind, index_1, index_2, values)."""
+def tables(cell: Group) -> dict[tuple, tuple[str, Group]]:
+    """Every timing and power table of the cell: key -> (kind, table)."""
     out = {}
     for pin in cell.sub("pin"):
         hidden = pin.attr("direction") in ("input", "inout")
@@ -61,30 +62,21 @@ def tables(cell: Group) -> dict[tuple, tuple[str, list[float], list[float], np.n
                 if table.type not in TABLE_KIND and table.type not in ("rise_power", "fall_power"):
                     continue
                 kind = TABLE_KIND.get(table.type, "hidden" if hidden else "power")
-                i1 = floats(table.cattr("index_1")[0])
-                i2 = floats(table.cattr("index_2")[0]) if table.cattr("index_2") else [0.0]
-                values = np.array(table_values(table), float).reshape(len(i1), len(i2))
                 key = _key(pin, group) + (table.type,)
                 if key in out:
                     raise IrvaError(cell.name, STEP, f"two {table.type} tables at {key[:5]}")
-                out[key] = (kind, i1, i2, values)
+                out[key] = (kind, table)
     return out
 
 
-def common_points(a: tuple, b: tuple, cell: str, key: tuple) -> tuple[np.ndarray, np.ndarray]:
-    """The values of two tables at every index point both hold (a point matches within
-    1e-9 of its value)."""
-    _, a1, a2, av = a
-    _, b1, b2, bv = b
-
-    def shared(x, y):
-        return [(i, j) for i, u in enumerate(x) for j, w in enumerate(y) if abs(u - w) <= 1e-9 * max(1, abs(u))]
-    rows, cols = shared(a1, b1), shared(a2, b2)
-    if not rows or not cols:
-        raise IrvaError(cell, STEP, f"{' '.join(str(k) for k in key if k)}: no index point in common")
-    ia, ib = [i for i, _ in rows], [j for _, j in rows]
-    ja, jb = [i for i, _ in cols], [j for _, j in cols]
-    return av[np.ix_(ia, ja)].ravel(), bv[np.ix_(ib, jb)].ravel()
+def at_common_points(a: Group, b: Group, cell: str, key: tuple) -> tuple[np.ndarray, np.ndarray]:
+    """Two tables' values at every index point both hold (corners.common_points), flat."""
+    try:
+        x, y = common_points(a, b, STEP)
+    except IrvaError as e:
+        raise IrvaError(cell, STEP, f"{' '.join(str(k) for k in key if k)}: no index point in common "
+                        f"({e.message})") from None
+    return x.ravel(), y.ravel()
 
 
 def leakages(cell: Group) -> dict[str | None, float]:
@@ -133,10 +125,10 @@ def compare_cell(solver: Group, ngspice: Group, vdd: float) -> dict[str, Verdict
     values: dict[str, tuple[list[float], list[float]]] = {k: ([], []) for k in KINDS}
     ours, theirs = tables(solver), tables(ngspice)
     _same_keys(ours, theirs, cell, "tables")
-    for key, a in ours.items():
-        x, y = common_points(a, theirs[key], cell, key)
-        values[a[0]][0].extend(x)
-        values[a[0]][1].extend(y)
+    for key, (kind, table) in ours.items():
+        x, y = at_common_points(table, theirs[key][1], cell, key)
+        values[kind][0].extend(x)
+        values[kind][1].extend(y)
     la, lb = leakages(solver), leakages(ngspice)
     _same_keys(la, lb, cell, "leakage states")
     for when in la:
